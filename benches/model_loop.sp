@@ -52,7 +52,7 @@ ain [ref rst_n standby div duty_q state3 state2 state1 state0
 + d_q31 d_q30 d_q29 d_q28 d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16
 + d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
 + d_reg_we d_a3 d_a2 d_a1 d_a0 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0] a2d
-* din[53:0] and dout[38:0], MSB first (docs/interfaces.md); the logic's outputs leave 10 ps after the
+* din[53:0] and dout[38:0], MSB first (doc/interfaces.md); the logic's outputs leave 10 ps after the
 * input event that caused them
 alogic [d_ref d_rst_n d_standby d_div d_duty_q d_state3 d_state2 d_state1 d_state0
 + d_q31 d_q30 d_q29 d_q28 d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16

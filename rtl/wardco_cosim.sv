@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // wardco_cosim: the d_cosim wrapper of wardco_ctrl, one input and one output vector in
-// the order fixed by docs/interfaces.md (ngspice connects node lists MSB first).
+// the order fixed by doc/interfaces.md (ngspice connects node lists MSB first).
 module wardco_cosim (
   input  logic [53:0] din,
   output logic [38:0] dout

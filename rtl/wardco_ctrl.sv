@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // wardco_ctrl: the top of the Wardco logic, in the ref domain (40 MHz) but for the
 // div-rise counter (wardco_divcount), which is clocked by div and read only while the
-// divider is stopped. Ports follow docs/interfaces.md; status is the status register.
+// divider is stopped. Ports follow doc/interfaces.md; status is the status register.
 module wardco_ctrl (
   input  logic        ref_clk,
   input  logic        rst_n,

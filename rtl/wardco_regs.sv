@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // wardco_regs: the register port (ref domain; a write is one ref cycle with reg_we = 1,
-// sampled on ref's rise). The map is in docs/logic.md.
+// sampled on ref's rise). The map is in doc/logic.md.
 //
 // Address 0 is N. A write outside 8..15 is refused (N keeps its value) and sets the
 // sticky status bit n_err (F6); n_wr pulses for each accepted write, and the

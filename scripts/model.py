@@ -260,7 +260,7 @@ def main():
     parser.add_argument("--starts", type=float, nargs="+", default=[0.25, 0.75],
                         help="rst_n release phases, in reference periods after 100 ns")
     parser.add_argument("--exits", type=int, default=4, help="standby exits in the first run of each N")
-    parser.add_argument("--plot", help="folder for lock-transient PNGs (docs/ for the datasheet)")
+    parser.add_argument("--plot", help="folder for lock-transient PNGs (doc/ for the datasheet)")
     parser.add_argument("--whatif-div-extra", type=int, default=0,
                         help="what-if, not the leaf: the divider's first out rise this many clk rises later")
     parser.add_argument("--whatif-code0", type=float,

@@ -6,7 +6,7 @@
 * for every net out of it, both with explicit 1 ps delays (known.md: XSPICE defaults to 1 ns).
 * The TDC forms its time difference in transistors (ref against div), so the bridges' time-step
 * quantisation reaches only the logic's own edges, never the measured phase.
-* Node lists are MSB first, in the order of docs/interfaces.md.
+* Node lists are MSB first, in the order of doc/interfaces.md.
 
 .subckt wardco vdd vss ref_in clk_out rst_n standby reg_we reg_a3 reg_a2 reg_a1 reg_a0
 + reg_d7 reg_d6 reg_d5 reg_d4 reg_d3 reg_d2 reg_d1 reg_d0 lock ready lol st3 st2 st1 st0
@@ -29,7 +29,7 @@ ain [ref rst_n standby div duty_q state3 state2 state1 state0
 + d_reg_we d_reg_a3 d_reg_a2 d_reg_a1 d_reg_a0
 + d_reg_d7 d_reg_d6 d_reg_d5 d_reg_d4 d_reg_d3 d_reg_d2 d_reg_d1 d_reg_d0] wardco_a2d
 
-* The logic: din[53:0] and dout[38:0] (docs/interfaces.md).
+* The logic: din[53:0] and dout[38:0] (doc/interfaces.md).
 alogic [d_ref d_rst_n d_standby d_div d_duty_q d_state3 d_state2 d_state1 d_state0
 + d_q31 d_q30 d_q29 d_q28 d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16
 + d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0

@@ -1,5 +1,5 @@
 * wardco_analog: the nine analog leaves of Wardco wired together (hand-written; architecture.md,
-* "Block diagram"; ports and levels in docs/interfaces.md). The logic drives the control nets and reads
+* "Block diagram"; ports and levels in doc/interfaces.md). The logic drives the control nets and reads
 * q, div, state and duty_q; wardco.spice joins the two through d_cosim.
 * Wire loads: cparasitic (follows the cap corner) on the nets that cross the macro, until the blocks are
 * drawn and extracted. Values: about 0.1 fF/um of Metal2-3 over the estimated run of each net.

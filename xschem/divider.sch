@@ -642,7 +642,7 @@ C {lab_pin.sym} 5380 -600 0 0 {name=l481 lab=tc}
 C {lab_pin.sym} 5420 -630 0 1 {name=l482 lab=vdd}
 C {lab_pin.sym} 5420 -570 0 1 {name=l483 lab=tcb}
 C {lab_pin.sym} 5420 -600 0 1 {name=l484 lab=vdd}
-T {tcb = not tc, so that the out flop's stage 3 holds fo = tc: fo is low in N - 1 cycles of N and only a high fo can dip when stage 3 fires before stage 2 (seen at sf as a false out pulse, docs/failures.md)} 5470 -620 0 0 0.15 0.15 {}
+T {tcb = not tc, so that the out flop's stage 3 holds fo = tc: fo is low in N - 1 cycles of N and only a high fo can dip when stage 3 fires before stage 2 (seen at sf as a false out pulse, doc/failures.md)} 5470 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -450 0 0 {name=MNOT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5380 -450 0 0 {name=l485 lab=tc}
 C {lab_pin.sym} 5420 -480 0 1 {name=l486 lab=tcb}

@@ -20,7 +20,7 @@ bias ─ib─► dco (3-stage starved ring) ─dco_out─┬─► divider (÷N 
 
 ## Results
 
-Figures from the runs named (docs/datasheet.md lists every run with its CPU-minutes). Rows of the
+Figures from the runs named (doc/datasheet.md lists every run with its CPU-minutes). Rows of the
 specification that are not met or not built are in `signoff/pending`, with their reasons.
 
 | Row | Limit | Result | Run |
@@ -71,5 +71,5 @@ Python 3.11, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
 
 `xschem/` leaves · `spice/` netlists (generated leaves; hand-written `wardco_analog.spice` and
 `wardco.spice` above them) · `benches/` ngspice decks · `model/` Verilog-A and loop equations · `rtl/`
-`tb/` SystemVerilog · `scripts/` runners · `signoff/` configuration and pending list · `docs/` datasheet,
-review table (`docs/review.md`), failure notes (`docs/failures.md`), design notes and plots.
+`tb/` SystemVerilog · `scripts/` runners · `signoff/` configuration and pending list · `doc/` datasheet,
+review table (`doc/review.md`), failure notes (`doc/failures.md`), design notes and plots.

@@ -3,7 +3,7 @@
 Type-2 current-starved three-stage ring (Maymandi-Nejad and Sachdev, "A Monotonic Digitally Controlled
 Delay Element", Sections II, III, V): I_ref = I0 + band*I_B + fine*I_F is summed in one branch and
 mirrored to every starver, so the ring's nodes see the same capacitance at every code.
-Ports: `vdd vss ib en run byp band3..band0 fine7..fine0 out iout` (docs/interfaces.md). 67 MOS, 1 rppd,
+Ports: `vdd vss ib en run byp band3..band0 fine7..fine0 out iout` (doc/interfaces.md). 67 MOS, 1 rppd,
 1 cmim, 3 cparasitic wire loads (8 fF a ring node, until drawn).
 
 ## Topology and the reasons for the sizes
@@ -18,7 +18,7 @@ Ports: `vdd vss ib en run byp band3..band0 fine7..fine0 out iout` (docs/interfac
   (A_vt 2.2 mV um, gm/Id ~ 12): estimate, not yet simulated with seeds.
 - **Steering, not switching.** Each bit steers its source to the summing node (NMOS, on at 1) or to vss
   (PMOS, on at 0), both gated by the bit, so no source ever leaves saturation and the DAC draws a constant
-  ~35 uA (estimate from the finger counts) at every code and in standby. Cutting sources moved `pg` by 25 mV at each en step (docs/failures.md).
+  ~35 uA (estimate from the finger counts) at every code and in standby. Cutting sources moved `pg` by 25 mV at each en step (doc/failures.md).
 - **Summing branch (no filter).** MND (4 x 1.8/0.5 um) at low Vov keeps `vs` <= 0.48 V even at ss/-40 C
   top code, so the NMOS bit switches conduct. MNC copies I_ref into the PMOS diode MPD (4.5/0.5); the
   PMOS starvers are 4 x MPD. MPX/MNX make the NMOS starvers' gate `vn` at the starvers' density; NMOS
@@ -55,7 +55,7 @@ loads; not extracted.
 CPU: 3.3-3.6 min a run (one thread). sf, fs, ff/125 C and tt/125 C were run on an earlier revision only
 (before the summing-branch change); they are not in this table. The step figure is from one code step
 (one fine bit, 64 LSB, at the code nearest 600 MHz); `build/bench/dco/C/dco_codes.csv` holds every code.
-Tuning curve at tt: `docs/dco_tuning.png`.
+Tuning curve at tt: `doc/dco_tuning.png`.
 
 ## Not met or not yet shown
 

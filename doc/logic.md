@@ -6,8 +6,8 @@ asynchronous reset `rst_n`) except the div-rise counter. Bench: `tb/tb_wardco.sv
 
 | Module | Does |
 |---|---|
-| wardco_ctrl | top; ports as docs/interfaces.md plus `status[7:0]` |
-| wardco_cosim | d_cosim wrapper: `input [53:0] din`, `output [38:0] dout`, order of docs/interfaces.md |
+| wardco_ctrl | top; ports as doc/interfaces.md plus `status[7:0]` |
+| wardco_cosim | d_cosim wrapper: `input [53:0] din`, `output [38:0] dout`, order of doc/interfaces.md |
 | wardco_regs | register port and map (below) |
 | wardco_seq | state machine, gears, band steps, standby, N writes, recount |
 | wardco_search | count windows, band and fine search, recount window |
@@ -20,11 +20,11 @@ asynchronous reset `rst_n`) except the div-rise counter. Bench: `tb/tb_wardco.sv
 
 ## What the logic assumes of the leaves
 
-- **divider** (docs/divider.md): `state` counts DCO rises 0..N-1 and `out` rises on the wrap N-1 -> 0
+- **divider** (doc/divider.md): `state` counts DCO rises 0..N-1 and `out` rises on the wrap N-1 -> 0
   (the count formula below depends on it). `rst` = 1 forces state 0 at once; after rst falls, out's first
   rise is the **N-th** clk rise (the ring's first rise counts). `en` = 0 stops the count within 2 DCO
   cycles (latch-type gate); the state is static one ref cycle later.
-- **TDC** (docs/tdc.md): code = ones count, **16 at zero delay** (div's rise with ref's; 16.1 at tt), 0 with
+- **TDC** (doc/tdc.md): code = ones count, **16 at zero delay** (div's rise with ref's; 16.1 at tt), 0 with
   div 16 τ or more early, 32 with div 16 τ or more late. e = code - 16; the loop locks div onto ref.
 - **first edge after an aligned restart** (run 0 -> 1 with div_rst 1 -> 0 on one ref edge): at
   L + (N-1)·T_dco + t_div after that edge, i.e. **T_dco - L - t_div early** on the next ref edge, L the
@@ -36,7 +36,7 @@ asynchronous reset `rst_n`) except the div-rise counter. Bench: `tb/tb_wardco.sv
   lowers the duty.
 - **codes**: a code change reaches the ring within a few ns (CAL's gap cycles make it immune to that
   delay; the bench plant uses 3 ns).
-- **bias**: settled 0.14 µs after en at every corner (docs/small_leaves.md): BIAS_WAIT is 8 cycles.
+- **bias**: settled 0.14 µs after en at every corner (doc/small_leaves.md): BIAS_WAIT is 8 cycles.
 
 ## Sequencer (`st`)
 
@@ -66,7 +66,7 @@ trimmed. Standby is entered only from TRACK (so after CAL). `lol` is sticky (sta
 | 1 | [7:0] | 91 | ACQUIRE Kp at N = 16, Q.8; used as kp_acq·N/16 (g ≤ 0.35 at K 300 kHz, τ 12 ps, F1) |
 | 2 | [7:0] | 40 | g_tgt, CAL's target loop gain, Q.8 (0.156) |
 | 3 | [2:0], [5:4] | 2, 0 | settle cycles before a window; windows × 2^wshift |
-| 4 | [7:0] | 8 | BIAS_WAIT cycles (the bias leaf settles in 0.14 µs at every corner, docs/small_leaves.md; the DCO's filter is bypassed while byp = 1) |
+| 4 | [7:0] | 8 | BIAS_WAIT cycles (the bias leaf settles in 0.14 µs at every corner, doc/small_leaves.md; the DCO's filter is bypassed while byp = 1) |
 | 5 | [7] [6] [3:0] | 0 | force band, force fine, forced band |
 | 6 | [7:0] | 0 | forced fine |
 | 7 | [7] [3:0] | 0 | warm start enable, warm band |

@@ -5,7 +5,7 @@ of the second review (issue 4). Each row names what covers it in the project now
 missing and which row or part it waits for. "Logic bench" is `bash scripts/logic.sh` (tb/tb_wardco.sv
 with a behavioural plant, Verilator); "model" is `python3 scripts/model.py --corner tt` (behavioural loop
 with the logic through d_cosim); "reset bench" is `python3 scripts/bench.py reset` (the whole
-transistor loop). A figure names the run that made it (docs/datasheet.md lists the runs).
+transistor loop). A figure names the run that made it (doc/datasheet.md lists the runs).
 
 | Finding | Covered now by | Still missing (waits for) |
 |---|---|---|
@@ -16,10 +16,10 @@ transistor loop). A figure names the run that made it (docs/datasheet.md lists t
 | F5 held codes stale with temperature | Logic bench case R1: 1 % stale code relocks in 1.89 us, 10 % through SEARCH in 4.69 us | `make sweep-long` relock table; datasheet drift figure |
 | F6 Kp clamp, acc limits, band steps on acc, N write | Logic bench: rails, band steps on acc at a limit, N write -> SEARCH, a refused N flagged; DCO bench prints f(15, 207) and f(0, 48) (968 and 259 MHz at tt) | f(15,207) >= 600 and f(0,48) <= 320 at every corner after extraction |
 | F7 clock gate, no runt pulses | clkgate leaf bench: narrowest pulse 48.8..49.4 % of the period at every corner with en toggled asynchronously; logic bench: gate open only while locked | row clean_clock (loop bench) |
-| F8 DCC range scales with the period, re-trim at each N | dcc_leaf bench: range about +-13 % (600 MHz) and +-10 % (320 MHz) around mid code, step <= 0.43 % at mid, on an ideal ib; logic bench: trim after each first lock at a new N. Open: the leaf raises duty with a higher rise code, the logic assumes the opposite (docs/dcc.md, docs/logic.md) | dcc bench (row duty); the trim polarity |
+| F8 DCC range scales with the period, re-trim at each N | dcc_leaf bench: range about +-13 % (600 MHz) and +-10 % (320 MHz) around mid code, step <= 0.43 % at mid, on an ideal ib; logic bench: trim after each first lock at a new N. Open: the leaf raises duty with a higher rise code, the logic assumes the opposite (doc/dcc.md, doc/logic.md) | dcc bench (row duty); the trim polarity |
 | F9 RC filter on the DAC gate line, bypass | dco bench: filter pole 27.7 kHz with byp = 0 (tt), 24.7..29.2 kHz over the corners run | jitter row (noise bench) |
 | F10 K_fine 210..300 kHz at 600 MHz | dco bench: 272 kHz at tt; 187 kHz at ss, 351 kHz at ff (outside the window) | jitter row; K_fine at every corner |
-| F11 simulation budget | CPU-minutes of every bench in docs/datasheet.md; the whole transistor loop costs about 25 ms of CPU a time point (660 PSP devices) | loop bench |
+| F11 simulation budget | CPU-minutes of every bench in doc/datasheet.md; the whole transistor loop costs about 25 ms of CPU a time point (660 PSP devices) | loop bench |
 | R1 2 K of cooling in standby | Logic bench case 1: after an exit, 24 saturated reads or 4 unsaturated reads of |e| >= 8 -> one short count window corrects acc and restarts aligned, or SEARCH; 1 % stale code relocks in 2.81 us (over the 2 us row: listed under review_R1_R2), 10 % through SEARCH in 5.54 us | a temperature-shifted relock in the model; a faster recovery than 2.81 us |
 | R2 band step while tracking | Logic bench case 2: acc moved by the measured band spacing on the step's edge, lock held with 12..14 LSB band gaps both ways; a spacing 40 LSB off loses lock and re-enters SEARCH | a temperature ramp in the model |
 | R3 frequency gaps between bands | Logic bench case 3: acc held in 8..247, fine saturates at 0 and 255, 56 band boundaries checked | extracted DCO overlap at every corner |

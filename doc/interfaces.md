@@ -42,14 +42,14 @@ is one ref cycle with reg_we = 1, sampled on ref's rising edge.
 ## As built (first cut), where the leaves differ from or add to the lines above
 
 - dco: en = 0 cuts the ring's copy and iout branches but leaves the DAC and its summing diode on
-  (about 46 uA with the bias), so a standby exit never kicks the filtered gate line (docs/dco.md).
+  (about 46 uA with the bias), so a standby exit never kicks the filtered gate line (doc/dco.md).
   iout mirrors the starver branch, about I_ref, 20 uA near 600 MHz at tt.
 - divider: after rst falls, out's first rise comes at the N-th clk rise; state counts clk rises since
   out's last rise (0..N-1). rst needs about 0.2 ns of set-up before the first clk rise at tt.
 - tdc: code 16 means start and stop cross together (not stop 16 tau after start); the range is
   +-16 tau around coincidence.
 - The logic takes the first div edge after an aligned restart as it comes (about 0.8-0.9 of a DCO
-  period early) and slews it in (docs/logic.md); F4's placement within +-8 codes is not met (pending).
+  period early) and slews it in (doc/logic.md); F4's placement within +-8 codes is not met (pending).
 - dcc: a higher rise code raises the duty, a higher fall code lowers it; the logic's trim assumes the
   opposite sense for rise (pending, dcc_trim_polarity).
 - dutydet: q changes about 0.3 ns after div's falling edge; the logic synchronises duty_q.

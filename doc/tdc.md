@@ -32,7 +32,7 @@ Leaves). 270 devices: line 64, samplers 32 x 6, sampling-pulse generator 14.
   precharged during the pulse and kick x when the tap moves, which makes sampling fast and keeps the
   N-path/P-path difference near 2 stage delays at every corner. With the clock devices next to x, all at
   0.15 um, and every sampler on its own tap, the even/odd offset ran from -1.0 LSB (sf) to +1.9 LSB
-  (fs): DNL 0.94 LSB at sf (docs/failures.md).
+  (fs): DNL 0.94 LSB at sf (doc/failures.md).
 - Pulse: stop -> three inverters (the middle one 0.3 um long) -> NAND(stop, delayed stop) -> smp
   (1.2/2.4 um, drives 32 clock NMOS) -> smpb (1.2/2.4 um, drives 32 clock PMOS). About 200 ps wide at
   tt, so x settles fully at ss.

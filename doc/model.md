@@ -83,7 +83,7 @@ limit, the largest peaking. Kp is not read from the logic (no port shows it): as
 ## Results, tt, with the logic's saturation slew and restart kick (latest)
 
 Run: `python3 scripts/model.py --corner tt` at about 22:05 UTC (8.8 CPU-min), rtl/ as committed in
-"Logic: saturation slew and restart kick" (docs/logic.md, run 4 of its table):
+"Logic: saturation slew and restart kick" (doc/logic.md, run 4 of its table):
 
 | N | lock_us (two start phases) | relock_us (exit phases 0, 0.25, 0.5, 0.75) |
 |---|---|---|
@@ -108,8 +108,8 @@ aligned restart (end of SEARCH, RECOUNT, standby exit) the first div edge comes 
 ref's rise (L the DCO's effective start latency, 0.33..0.41 ns; 1.3 ns early at N = 15, 2.7 ns at
 N = 8), so the TDC reads 0 for 10..30 cycles; after a standby exit that takes TRACK → RECOUNT →
 RESTART → ACQUIRE. F4's placement of the first edge within ±8 codes of 16 is not there: the leaves
-and the logic disagree on it. The divider leaf (docs/divider.md) rises first at the N-th clk rise after
-rst, the logic (docs/logic.md) assumes N DCO periods after the ring's first edge (the (N+1)-th rise),
+and the logic disagree on it. The divider leaf (doc/divider.md) rises first at the N-th clk rise after
+rst, the logic (doc/logic.md) assumes N DCO periods after the ring's first edge (the (N+1)-th rise),
 and the TDC leaf reads 16 at about zero delay (code0 16.1 at tt) where the logic assumes 16 τ.
 
 What-if flags (not the leaves; never for sign-off): `--whatif-div-extra 1` makes the divider's first rise
@@ -134,5 +134,5 @@ latency (0.33..0.41 ns) plus the bridge path (~0.05 ns) exceeds 16 τ (0.28 ns),
 | bw MHz at g_nom (range) | 1.91 (1.73..2.09) | 1.92 (1.70..2.16) | 1.92 (1.72..2.13) | 1.93 (1.66..2.24) | 1.89 (1.74..2.15) | 1.89 (1.68..2.23) | 1.91 (1.76..2.12) | 1.92 (1.68..2.18) |
 | peaking dB max | 2.31 | 2.33 | 2.32 | 2.36 | 2.30 | 2.35 | 2.29 | 2.35 |
 
-`docs/model_lock_n15.png`: that run at N = 15 (frequency error, codes, TDC code, lock, standby).
+`doc/model_lock_n15.png`: that run at N = 15 (frequency error, codes, TDC code, lock, standby).
 Other corners: not run.

@@ -17,9 +17,9 @@ specification are judged by `signoff run signoff/wardco.toml`; what is not met i
 | dco | power near 600 MHz | 0.287 mW (tt), 0.262..0.390 mW over the 15 points | same |
 | dco | gate-line filter pole (byp = 0) | 27.7 kHz | `make bench BLOCK=dco CORNER=tt` |
 | dco | code step reaches the ring / settles | 2.0 ns / 8.6 ns (64 LSB step; target 5 ns, not met) | same |
-| dco | standby current (en = run = 0, DAC kept on) | 45.6 uA incl. the 10 uA bias | an `.op` in docs/dco.md |
+| dco | standby current (en = run = 0, DAC kept on) | 45.6 uA incl. the 10 uA bias | an `.op` in doc/dco.md |
 | tdc | tau, DNL, code at zero delay | 17.66 ps, 0.04 LSB, 16.1 | `make bench BLOCK=tdc CORNER=tt` |
-| tdc | tau over corners | 12.7 (ff) .. 25.1 ps (ss) | docs/tdc.md |
+| tdc | tau over corners | 12.7 (ff) .. 25.1 ps (ss) | doc/tdc.md |
 | divider | top frequency at N = 15 | 2.2 GHz (tt), 1.6 GHz (ss) | `make bench BLOCK=divider` |
 | divider | power at 600 MHz | 75.9 uW | same |
 | bias | sink currents, start-up, power | 10.17 / 5.10 uA, 0.138 us, 28.7 uW | `make bench BLOCK=bias` |
