@@ -8,42 +8,71 @@ seed was run.
 
 | Leaf | Devices in the loop deck | Bench CPU (one corner) |
 |---|---|---|
-| bias | 10 PSP + 1 rppd | 0.03 min |
+| bias | 15 PSP + 1 rppd | 0.04 min |
 | refrx | 8 PSP | 0.06 min |
 | outdrv | 8 PSP (wide devices as `m=`) | 0.02 min |
 | clkgate | 88 PSP (kit cells: 2 x sg13g2_dfrbp_1, sg13g2_lgcp_1) | 0.5-0.6 min |
 
 ## bias (vdd vss ib_dco ib_det)
 
-Beta multiplier in weak inversion: MN1 (4u/1u) against MN2 (4 x the same), 1:1 PMOS mirror MP1/MP2
-(2u/2u), rppd R1 (0.5u x 30u, about 16 kohm). A branch carries I = n Vt ln(4) / R, 4.2 uA at tt
-(64 mV across R1). MN3 (2 units) sinks ib_dco, MN4 (1 unit) sinks ib_det; they sit at about 0.6 V
-against MN1's 0.3 V, and DIBL at L = 1u makes a unit sink 5.1 uA. The sink therefore moves a little
-with the load's diode voltage: a DCO whose ib pin sits far from 0.6 V gets a few % more or less. Start-up: MPS (0.15u/20u, always on) holds st
-high until MNS1 sees current on nb; while st is high MNS2 drives current from pb into nb.
+The leaf is a beta multiplier in weak inversion: MN1 (4u/1u) against MN2 (four of the same), a 1:1 PMOS
+mirror MP1/MP2 (2u/2u) and rppd R1 (0.5u x 26u, about 13.8 kohm). A branch carries I = n Vt ln(4) / R,
+5 uA at tt. MN3 (two units) sinks ib_dco and MN4 (one unit) sinks ib_det, each through a cascode of the
+same unit size (MN3C, MN4C). MP3 feeds half a branch current into MNC stacked on MNY (both half a unit),
+so the cascode gate nc sits one cascode Vgs above MN1's Vgs. The cascodes run at MNC's current density
+and hold the sinks' drains near MN1's Vds (0.33 against 0.31 V at tt), so the sinks copy MN1 whatever
+voltage the load holds. Start-up: MPS (0.15u/20u, always on) holds st high until MNS1 sees current on nb, and while
+st is high MNS2 drives current from pb into nb.
 
-Why weak inversion: an unrefined strong-inversion sizing (MN1 1u/4u, I ~ 1/(mu R^2)) spread the sink
-over 18-48 uA across the five corners (exploratory `.op` runs, not kept); the weak-inversion form's
-PTAT Vt against rppd's corner spread holds it within -0.5 % / +4.6 % of tt. Why a start-up although the ring of currents starts
-alone from a supply ramp: forced into the zero-current state at ff, the circuit without MNS2 was still
-at 0.1 uA after 0.2 us (exploratory run); with MNS2 it is at its final value at once.
+The cascodes were added because the bare sinks (4u/1u on nb) sat at the load's voltage against MN1's
+0.3 V, and DIBL moved them with it. Into the DCO's diode (0.72 to 0.88 V) they sank 11.03, 11.61 and
+11.34 uA at tt, ss and ff, 8.7 %, 4.9 % and 14.2 % above the same sinks held at 0.6 V. The present bench
+reproduces these figures on the previous netlist.
 
-Bench `benches/bias.sp`: supply 0 -> vdd in 100 ns from t = 0; each sink loaded by a diode-connected
-PMOS (4u/1u and 2u/1u, like the DCO's and the detector's). t_start_us runs from the start of the ramp
-until both sinks stay within +-2 % of their final value. power_uw is the whole supply, the 15 uA the
-sinks draw through their loads included.
+The weak-inversion form was chosen because an unrefined strong-inversion sizing (MN1 1u/4u,
+I ~ 1/(mu R^2)) spread the sink over 18-48 uA across the five corners (exploratory `.op` runs, not
+kept). The start-up is kept although the ring of currents starts alone from a supply ramp: forced into
+the zero-current state at ff, the circuit without MNS2 was still at 0.1 uA after 0.2 us (exploratory
+run), and with MNS2 it is at its final value at once.
 
-| Corner | i_dco_ua | i_det_ua | t_start_us | power_uw |
-|---|---|---|---|---|
-| tt | 10.17 | 5.10 | 0.138 | 28.7 |
-| ss | 10.64 | 5.33 | 0.133 | 29.1 |
-| ff | 10.50 | 5.27 | 0.108 | 30.6 |
-| sf | 10.19 | 5.11 | 0.138 | 28.9 |
-| fs | 10.12 | 5.07 | 0.135 | 28.6 |
+Bench `benches/bias.sp` ramps the supply from 0 V in 100 ns. The leaf under test drives replicas of the
+DCO's diode (sg13_lv_pmos 45u/2u, ng=150) and of the detector's (4u/0.5u). Two more copies of the leaf,
+on a supply of their own, sink ib_dco from ideal loads: a voltage source that follows the DCO replica's
+node (i_dco_fixed_ua) and one at 0.6 V (i_dco_06_ua). load_shift_pct is the larger difference between
+i_dco_ua and either ideal-load current, relative to the latter. t_start_us runs from the start of the
+ramp until both sinks stay within +-2 % of their final value. power_uw is the leaf's own supply, the
+15 uA through the loads included. Currents and voltages are means over 1.5-2 us.
 
-Budget: +-30 % (met: -0.5 % ... +4.6 %), <= 0.5 us (met), <= 60 uW (met). Not run: mismatch, noise.
-The mirror devices run in weak inversion, where a device's current noise relative to its current is
-largest; the DCO's RC filter on its DAC gate line (F9) is what removes it.
+The figures below were printed by `python3 scripts/bench.py bias --corner C`, with `--temp -40` and
+`--temp 125` for the crossings. i_dco_fixed_ua equals i_dco_ua to four digits in every run and is not
+listed.
+
+| Corner | i_dco_ua | i_dco_06_ua | load_shift_pct | v_dco_v | i_det_ua | v_det_v | t_start_us | power_uw |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.07 | 10.03 | 0.45 | 0.787 | 5.03 | 0.729 | 0.140 | 33.4 |
+| ss | 11.20 | 11.16 | 0.29 | 0.718 | 5.59 | 0.664 | 0.149 | 35.1 |
+| ff | 9.69 | 9.63 | 0.63 | 0.885 | 4.84 | 0.817 | 0.115 | 34.0 |
+| sf | 10.13 | 10.08 | 0.53 | 0.818 | 5.06 | 0.753 | 0.139 | 33.6 |
+| fs | 10.00 | 9.96 | 0.38 | 0.759 | 4.99 | 0.706 | 0.141 | 33.1 |
+| ss, -40 C | 6.45 | 6.44 | 0.19 | 0.665 | 3.22 | 0.627 | 0.134 | 20.4 |
+| ff, 125 C | 16.34 | 16.24 | 0.61 | 0.931 | 8.16 | 0.847 | 0.096 | 56.7 |
+| tt, -40 C | 7.95 | 7.91 | 0.44 | 0.772 | 3.97 | 0.721 | 0.128 | 26.5 |
+| tt, 125 C | 13.54 | 13.48 | 0.47 | 0.821 | 6.76 | 0.755 | 0.119 | 44.7 |
+
+Budget: load shift <= 2 % (met, 0.63 % at most), <= 0.5 us (met), <= 60 uW (met, 56.7 uW at ff,
+125 C). The spread of +-30 % is met over the five corners (-3.8 % ... +11.1 % of tt) and not met at
+the crossings (-35.9 % at ss, -40 C and +62.2 % at ff, 125 C). The current is PTAT (n Vt / R, -21 % and
++34 % from 27 C to -40 C and 125 C at tt). The corners place ss hot and ff cold, where temperature
+offsets the process, and the crossings add the two. The previous netlist missed them by as much (6.72
+and 17.93 uA). A resistor whose temperature coefficient matches Vt would flatten the current: rsil
+(+3100 ppm/K, 0.5u x 985u) held it within 2.5 % over -40...125 C at tt in an exploratory `.op`, but
+spread it over -21 % ... +32 % of tt across corners and crossings, and lowered ss at 125 C to 8.3 uA,
+where the DCO is slowest. That choice belongs with the DCO's range and was not made here.
+
+The cascodes hold their current down to 0.6 V at the pin (the ideal-load copy), and both loads sit
+above 0.62 V in every run. Not run: mismatch, noise. The mirror devices run in weak inversion, where
+a device's current noise relative to its current is largest, and the DCO's RC filter on its DAC gate
+line (F9) is what removes it.
 
 ## refrx (vdd vss ref_in ref)
 
