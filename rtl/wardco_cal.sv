@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
-// wardco_cal: measures the loop's open-loop gain and sets Kp for g = g_tgt (F2).
-//
+// ============================================================================
+// wardco_cal.sv  loop-gain measurement, Kp for g_tgt
+// ============================================================================
 // What is measured: G = K_fine*T_ref/(f_out*tau), the TDC codes of phase that one fine
 // LSB moves in one reference cycle. Since g = Kp*G, Kp = g_tgt/G; K_fine, tau and f_out
 // need not be known one by one, and nothing about them is assumed.
@@ -13,10 +14,12 @@
 // read that rise, so a read at the segment's last edge would miss that tail (a bias of
 // several per cent, seen in the bench with a 3 ns DAC); after the gap all of it is in.
 //   Step 1 (sizing): +2 for 2 cycles, gap, -2 for 2, gap: phases p0, p1, p2 at its start,
-//     middle and end; D1 = p0 - 2 p1 + p2 = 8 G (a linear drift cancels), and the drift,
-//     (p2 - p0)/6 codes a cycle, is a frequency error of (p2 - p0)*4/(3 D1) LSB, by which
-//     acc is nudged when |p2 - p0| >= 2 (one code is the TDC's quantisation, and a nudge
-//     from it doubled the drift in the bench as often as it halved it).
+//     middle and end; D1 = p0 - 2 p1 + p2 = 8 G (a linear drift cancels). acc is then nudged
+//     by the drift measured at entry, slope/64 codes a cycle over two 8-read windows, which
+//     is slope/(8 D1) LSB. (The drift over step 1 alone, (p2 - p0)/6, is read to one code
+//     in six cycles: up to 0.3 code a cycle went unseen and saturated step 2.) On the same
+//     edge a one-cycle probe of 8 p2/D1 LSB returns the phase to code 16: step 1's own drift
+//     left step 2 starting up to 4 codes off, with a swing of 8..10 codes and +-16 to spend.
 //   Step 2: P = m*D from D1, so that the swing a = G*P is about 10 codes (the TDC reads
 //     +-16; the rest is room for drift during step 2), with m <= 2, D = P/2 <= 15 and D
 //     inside 0..255 around acc (a short m costs no precision: the swing sets it, and a
@@ -26,8 +29,10 @@
 //         A = p0 - 2 p1 + 2 p2 - 2 p3 + 2 p4 - p5 = 8 G P   (gaps leave one cycle of drift)
 //     1/G = 8P/A and Kp = g_tgt/G. A is about 80 codes: the quantisation of six reads
 //     leaves a few per cent (two swings, not one: one left the x2 gear of some bench
-//     corners just above g = 0.35). A read at |e| >= 15 (saturated) voids step 2, which is
-//     retried once at half P; failing that, ok = 0 and the sequencer falls back to the preset.
+//     corners just above g = 0.35). A read at |e| >= 15 (saturated) ends CAL with ok = 0:
+//     the sequencer then runs ACQUIRE once more, which re-centres phase and frequency, and
+//     CAL again. (Retrying step 2 in place at half P kept the drift that had saturated it
+//     and failed again, 0.4 us later.)
 // Phases are registered as read; the arithmetic runs on the next edge from registers
 // only (no path from the TDC's fall-edge flop through a divider).
 // Length: (2*2 + 6) + (8m + 9) cycles, 35 at most (0.88 us).
@@ -35,6 +40,7 @@ module wardco_cal (
   input  logic              ref_clk,
   input  logic              rst_n,
   input  logic              start,        // pulse: begin (the loop filter is in HOLD from now)
+  input  logic signed [9:0] slope,        // at start: 64 x the entry's phase slope, codes a cycle
   input  logic signed [6:0] e,
   input  logic [7:0]        g_tgt,        // target loop gain, Q.8 (40 = 0.156)
   input  logic [7:0]        acc_int,      // the held code: the probe stays inside 0..255
@@ -48,7 +54,7 @@ module wardco_cal (
   output logic [7:0]        a_meas        // last A (step 2) or D1 (step 1), for benches
 );
   logic [5:0]        cnt;
-  logic [1:0]        step;                // 0: sizing, 1: step 2, 2: step 2 retried
+  logic [1:0]        step;                // 0: sizing, 1: step 2
   logic              calc;                // the cycle after the last read of a step
   logic [3:0]        dlt;                 // probe size D
   logic [2:0]        m;                   // cycles a segment
@@ -73,8 +79,10 @@ module wardco_cal (
   assign g4 = 6'd7 * mm + 6'd4;
   assign g5 = 6'd8 * mm + 6'd5;
   assign rlast = (step == 2'd0) ? g2 + 6'd2 : g5 + 6'd2;
+  logic signed [7:0] ctr;                  // one-cycle probe that returns the phase to 0
   always_comb begin
     probe = '0;
+    if (busy && calc && step == 2'd0 && !bad) probe = ctr;
     if (busy && !calc && cnt >= 6'd1) begin
       if (cnt < g1)                                   probe = 8'(dlt);
       else if (cnt > g1 && cnt < g2)                  probe = -8'(dlt);
@@ -102,8 +110,7 @@ module wardco_cal (
   logic [3:0] d_sz;
   logic [2:0] m_sz;
   always_comb begin
-    if (step == 2'd0) p_in = (d1 <= 0) ? 7'd45 : 7'(7'd80 / (7'(d1n) + 7'd2));
-    else              p_in = 7'((6'(m) * 6'(dlt)) >> 1);          // retry at half P
+    p_in = (d1 <= 0) ? 7'd45 : 7'(7'd80 / (7'(d1n) + 7'd2));
     p_sz = (p_in > 7'd30) ? 7'd30 : (p_in < 7'd2) ? 7'd2 : p_in;
     d_sz7 = p_sz >> 1;
     if (d_sz7 > 7'd15) d_sz7 = 7'd15;
@@ -114,17 +121,29 @@ module wardco_cal (
     m_sz = (m_q > 7'd2) ? 3'd2 : (m_q < 7'd1) ? 3'd1 : m_q[2:0];
   end
 
-  // drift after step 1: (p2 - p0)*4/(3 D1) LSB, Q.12 via Q.6 (64*4/3 = 85), within +-4 LSB
+  // centring: p2/G = 8 p2/D1 LSB for one cycle, so step 2 swings about code 16
+  logic signed [9:0] cnum, cq;
+  always_comb begin
+    cnum = 10'(p2) * 10'sd8;                           // a positive probe makes div earlier
+    /* verilator lint_off WIDTHEXPAND */
+    cq   = (d1 > 0) ? cnum / 10'(d1n) : 10'sd0;
+    /* verilator lint_on WIDTHEXPAND */
+    ctr  = (cq > 10'sd15) ? 8'sd15 : (cq < -10'sd15) ? -8'sd15 : 8'(cq);
+  end
+
+  // entry drift: slope/(8 D1) LSB, Q.12 via Q.6, held to +-1 LSB because D1 is read to a
+  // code: at G = 0.3 (D1 about 2) a drift of 0.9 LSB came out as 2
   logic signed [13:0] nd6, nnum;
+  logic signed [9:0]  slope_q;
   logic signed [17:0] nd;
   always_comb begin
-    nnum = 14'(9'(p2) - 9'(p0)) * 14'sd85;
+    nnum = 14'(slope_q) * 14'sd8;
     /* verilator lint_off WIDTHEXPAND */        // a narrow divisor on purpose (divider area)
-    nd6  = (d1 > 0 && (p2 - p0 >= 7'sd2 || p0 - p2 >= 7'sd2)) ? nnum / d1n : 14'sd0;
+    nd6  = (d1 > 0) ? nnum / d1n : 14'sd0;
     /* verilator lint_on WIDTHEXPAND */
     nd  = 18'(nd6) <<< 6;
-    if (nd > 18'sd16384)  nd = 18'sd16384;
-    if (nd < -18'sd16384) nd = -18'sd16384;
+    if (nd > 18'sd4096)  nd = 18'sd4096;
+    if (nd < -18'sd4096) nd = -18'sd4096;
   end
 
   // 1/G = 8P/A (Q.8), Kp = g_tgt/G
@@ -146,10 +165,12 @@ module wardco_cal (
       busy <= 1'b0; done <= 1'b0; ok <= 1'b0; kp_cal <= '0; inv_g <= '0; a_meas <= '0;
       cnt <= '0; step <= '0; calc <= 1'b0; dlt <= 4'd2; m <= 3'd2;
       p0 <= '0; p1 <= '0; p2 <= '0; p3 <= '0; p4 <= '0; p5 <= '0; bad <= 1'b0; nudge <= '0;
+      slope_q <= '0;
     end else begin
       done  <= 1'b0;
       nudge <= '0;
       if (start) begin
+        slope_q <= slope;
         busy <= 1'b1; cnt <= '0; step <= '0; calc <= 1'b0; dlt <= 4'd2; m <= 3'd2;
         bad <= 1'b0; ok <= 1'b0;
       end else if (busy && !calc) begin
@@ -176,8 +197,6 @@ module wardco_cal (
           busy   <= 1'b0; done <= 1'b1; ok <= 1'b1;
           inv_g  <= ig[11:0];
           kp_cal <= (kq > 20'd511) ? 10'd511 : (kq < 20'd4) ? 10'd4 : kq[9:0];
-        end else if (step == 2'd1) begin
-          step <= 2'd2; dlt <= d_sz; m <= m_sz;
         end else begin
           busy <= 1'b0; done <= 1'b1; ok <= 1'b0;
         end

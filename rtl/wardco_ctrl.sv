@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
-// wardco_ctrl: the top of the Wardco logic, in the ref domain (40 MHz) but for the
-// div-rise counter (wardco_divcount), which is clocked by div and read only while the
-// divider is stopped. Ports follow doc/interfaces.md; status is the status register.
+// ============================================================================
+// wardco_ctrl.sv  top of the Wardco logic, ref domain
+// ============================================================================
 module wardco_ctrl (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -25,10 +25,11 @@ module wardco_ctrl (
   output logic [3:0]  n,
   output logic [3:0]  band,
   output logic [7:0]  fine,
+  output logic        dith,         // one more fine unit, first-order sigma-delta
   output logic [4:0]  rise,
   output logic [4:0]  fall,
   output logic [3:0]  st,
-  output logic [7:0]  status       // {cal_ok, spacing_ok, trimmed, ready, lock, after_step, n_err, lol}
+  output logic [8:0]  status       // {cal_fail, cal_ok, spacing_ok, trimmed, ready, lock, after_step, n_err, lol}
 );
   // ---------------------------------------------------------------- registers
   logic [3:0] n_cfg;  logic n_wr, n_err, clr_lol;
@@ -64,7 +65,7 @@ module wardco_ctrl (
   logic signed [11:0] rc_dc; logic [7:0] dc64; logic [8:0] spacing_meas; logic spacing_ok;
   logic [15:0] inv_dc;
   logic        s_start, s_recount, s_abort, s_rd; logic [11:0] s_rd_count, s_rd_target;
-  logic [3:0]  band_q; logic [7:0] fine_lf;
+  logic [3:0]  band_q; logic [7:0] fine_lf, acc_int; logic dith_lf;
   wardco_search u_search (
     .ref_clk, .rst_n, .start(s_start), .recount(s_recount), .abort(s_abort), .n,
     .wshift, .settle, .band_fine, .cur_band(band_q), .cur_fine(acc_int), .rises, .state,
@@ -73,33 +74,33 @@ module wardco_ctrl (
     .rd_target(s_rd_target));
 
   // ---------------------------------------------------------------- loop filter and cal
-  logic [7:0]  acc_int;
   logic c_start, c_busy, c_done, c_ok; logic [9:0] c_kp; logic [7:0] c_a; logic [11:0] c_inv;
   logic signed [17:0] nudge;
   logic signed [7:0]  probe, c_probe, s_probe;
   assign probe = c_probe + s_probe;            // CAL's probe, or the band step's dead-beat kick
-  wardco_cal u_cal (.ref_clk, .rst_n, .start(c_start), .e, .g_tgt, .acc_int, .nudge, .probe(c_probe),
+  logic signed [9:0] c_slope;
+  wardco_cal u_cal (.ref_clk, .rst_n, .start(c_start), .slope(c_slope), .e, .g_tgt, .acc_int, .nudge, .probe(c_probe),
                     .busy(c_busy), .done(c_done), .ok(c_ok), .kp_cal(c_kp), .inv_g(c_inv),
                     .a_meas(c_a));
-  logic [1:0]  lf_mode; logic lf_freeze, lf_absorb; logic [2:0] lf_load_fr; logic [9:0] lf_kp, kp_now; logic [7:0] lf_load;
+  logic [1:0]  lf_mode; logic lf_freeze, lf_absorb; logic [3:0] lf_load_fr; logic [9:0] lf_kp, kp_now; logic [7:0] lf_load;
   logic signed [9:0] lf_shift; logic at_lo, at_hi;
   wardco_loop_filter u_lf (
     .ref_clk, .rst_n, .ones, .mode(lf_mode), .freeze(lf_freeze), .slew(1'b1), .kp(lf_kp), .load_val(lf_load), .load_fr(lf_load_fr),
-    .shift(lf_shift), .probe, .absorb(lf_absorb), .dither(c_busy), .nudge, .fine(fine_lf), .acc_int, .at_lo, .at_hi, .kp_now);
+    .shift(lf_shift), .probe, .absorb(lf_absorb), .nudge, .fine(fine_lf), .dith(dith_lf), .acc_int, .at_lo, .at_hi, .kp_now);
 
 
   // ---------------------------------------------------------------- sequencer
-  logic searching, trim_start, trim_run, cal_valid, cal_ok, after_step; logic [9:0] kp_c;
+  logic searching, trim_start, trim_run, cal_valid, cal_ok, cal_fail, after_step; logic [9:0] kp_c;
   wardco_seq u_seq (
     .ref_clk, .rst_n, .standby(sb_sync[1]), .n_cfg, .n_wr, .clr_lol, .kp_acq, .bias_cyc,
     .exit_wait, .spacing_reg(spacing), .warm_en, .warm_band, .warm_fine, .warm_kp,
-    .e, .good, .bad, .e_large, .at_lo, .at_hi, .acc_int, .fine_now(fine_lf),
+    .e, .good, .bad, .e_large, .at_lo, .at_hi, .acc_int, .fine_now(fine_lf), .dith_now(dith_lf),
     .s_busy, .s_done, .s_band, .s_fine, .s_div_en, .rc_done, .rc_dc, .dc64, .spacing_meas,
     .spacing_ok, .inv_dc, .c_done, .c_ok, .c_kp, .c_inv,
     .en, .run, .byp, .div_rst, .div_en, .gate_en, .n_act(n), .band(band_q), .searching,
     .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .s_start, .s_recount,
-    .s_abort, .c_start, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,
-    .cal_ok, .after_step);
+    .s_abort, .c_start, .c_slope, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,
+    .cal_ok, .cal_fail, .after_step);
 
   // ---------------------------------------------------------------- duty-cycle trim
   logic trimmed;
@@ -109,6 +110,7 @@ module wardco_ctrl (
   // ---------------------------------------------------------------- codes to the DCO
   assign band  = frc_band_en ? frc_band : (searching ? s_band : band_q);
   assign fine  = frc_fine_en ? frc_fine : (searching ? s_fine : fine_lf);
+  assign dith  = !frc_fine_en && !searching && dith_lf;
   assign ready = lock & (trimmed | dcc_ovr);
-  assign status = {cal_ok, spacing_ok, trimmed | dcc_ovr, ready, lock, after_step, n_err, lol};
+  assign status = {cal_fail, cal_ok, spacing_ok, trimmed | dcc_ovr, ready, lock, after_step, n_err, lol};
 endmodule

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
-// wardco_regs: the register port (ref domain; a write is one ref cycle with reg_we = 1,
-// sampled on ref's rise). The map is in doc/logic.md.
-//
+// ============================================================================
+// wardco_regs.sv  register port and map
+// ============================================================================
 // Address 0 is N. A write outside 8..15 is refused (N keeps its value) and sets the
 // sticky status bit n_err (F6); n_wr pulses for each accepted write, and the
 // sequencer decides what it means (before SEARCH has begun it only sets N; after that
@@ -40,7 +40,7 @@ module wardco_regs (
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       n_cfg <= 4'd15; n_wr <= 1'b0; n_err <= 1'b0; clr_lol <= 1'b0;
-      kp_acq <= 8'd91; g_tgt <= 8'd40; settle <= 3'd2; wshift <= 2'd0;
+      kp_acq <= 8'd66; g_tgt <= 8'd40; settle <= 3'd2; wshift <= 2'd0;
       bias_cyc <= 8'd8; frc_band_en <= 1'b0; frc_fine_en <= 1'b0; frc_band <= '0; frc_fine <= '0;
       warm_en <= 1'b0; warm_band <= '0; warm_fine <= 8'd128; warm_kp <= '0;
       dcc_ovr <= 1'b0; dcc_x <= 5'd16; dcc_wait <= 8'd16; spacing <= 8'd190;

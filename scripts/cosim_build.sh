@@ -4,14 +4,14 @@
 #
 # It runs ngspice's own `ngspice vlnggen` (Verilator, then g++ --shared) in OUT. One fix is
 # made, in a copy in OUT and never in the installed tool: ngspice-45's verilator_shim.cpp
-# moves bits with `1 << i` on an int, so in a vector wider than 32 bits (din is 54, dout 39)
+# moves bits with `1 << i` on an int, so in a vector wider than 32 bits (din is 54, dout 40)
 # bit i >= 32 lands on bit i - 32 (seen here: din[53] also set din[21]). The copy uses
 # `1ULL << i`; vlnggen finds it first through `sourcepath`, set in OUT/.spiceinit.
 # A deck then loads it with
 #   .model wardco_logic d_cosim simulation="OUT/wardco_cosim.so"
 #   alogic [ref rst_n standby div duty_q state3 .. state0 q31 .. q0 reg_we a3 .. a0 d7 .. d0]
 #   + [en run byp div_rst div_en gate_en lock ready lol n3 .. n0 band3 .. band0 fine7 .. fine0
-#   +  rise4 .. rise0 fall4 .. fall0 st3 .. st0] wardco_logic
+#   +  dith rise4 .. rise0 fall4 .. fall0 st3 .. st0] wardco_logic
 set -euo pipefail
 [ $# -eq 1 ] || { echo "usage: $0 OUT" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -46,6 +46,6 @@ if [ ! -f wardco_cosim.so ]; then
   tail -20 vlnggen.log >&2
   exit 1
 fi
-grep -q 'VL_DATA(64,din,53,0)' _obj_dir/inputs.h && grep -q 'VL_DATA(64,dout,38,0)' _obj_dir/outputs.h || {
+grep -q 'VL_DATA(64,din,53,0)' _obj_dir/inputs.h && grep -q 'VL_DATA(64,dout,39,0)' _obj_dir/outputs.h || {
   echo "cosim_build: unexpected port vectors in _obj_dir/inputs.h, outputs.h" >&2; exit 1; }
 echo "cosim_build: $OUT/wardco_cosim.so"

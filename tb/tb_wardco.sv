@@ -1,14 +1,12 @@
 `timescale 1ps/1fs
-// tb_wardco: self-checking bench of the Wardco logic (wardco_ctrl) against a behavioural
-// plant: DCO f(band, fine) = (F0 + K*(band*S + fine + gap)) * (1 + DRIFT), linear in its
-// current as a type-2 ring is, which starts T_START (0.33..0.45 ns, the DCO leaf) after run;
-// a divider with state (counts 0..N-1, rises on the wrap, stops glitch-free on div_en
-// through a latch on the DCO clock; as the leaf, out's first rise after rst is the N-th clk
-// rise, so after an aligned restart the first div edge is about one DCO period early); a
-// 32-stage TDC of step TAU started by ref and stopped by div, reading CODE0 = 16 at zero
-// delay as the leaf does (saturating: 32 late, 0 early); a DCC/duty detector whose duty moves with rise - fall and whose decision
-// comes 0.2 us after a code change (its RC). Every check is counted; a miss is printed
-// as "MISS" and counted as a failure. The last two lines are `failures = N`, `checks = N`.
+// ============================================================================
+// tb_wardco.sv  self-checking bench of wardco_ctrl on a behavioural plant
+// ============================================================================
+// Plant: DCO f = (F0 + K*(band*S + fine + dith + gap))*(1 + DRIFT), codes reaching the ring
+// T_DAC late and the ring starting T_START after run; the divider as the leaf, whose first
+// out rise after rst is the (N+1)-th clk rise, so the first div edge after an aligned restart
+// lands T_START + T_DIV late; a 32-stage TDC of step TAU reading CODE0 at zero delay; a duty
+// detector with a 0.2 us RC. A miss prints "MISS"; the last two lines are failures and checks.
 module tb_wardco;
   // ------------------------------------------------------------------ DUT
   logic        ref_clk = 1'b0, rst_n = 1'b0, standby = 1'b0, div = 1'b0, duty_q = 1'b0;
@@ -16,7 +14,7 @@ module tb_wardco;
   logic [31:0] q;
   logic        reg_we = 1'b0; logic [3:0] reg_addr = '0; logic [7:0] reg_wdata = '0;
   logic        en, run, byp, div_rst, div_en, gate_en, lock, ready, lol;
-  logic [3:0]  n, band, st; logic [7:0] fine, status; logic [4:0] rise, fall;
+  logic [3:0]  n, band, st; logic [7:0] fine; logic [8:0] status; logic [4:0] rise, fall; logic dith;
   logic [3:0]  st_q = '0;
   int          sel = -1;                    // +case=k runs only test k
   int          seed_ofs = 0;                // +seed=k moves every case's noise seed
@@ -25,16 +23,16 @@ module tb_wardco;
 
   wardco_ctrl dut (.ref_clk, .rst_n, .standby, .div, .duty_q, .state, .q, .reg_we, .reg_addr,
                    .reg_wdata, .en, .run, .byp, .div_rst, .div_en, .gate_en, .lock, .ready, .lol,
-                   .n, .band, .fine, .rise, .fall, .st, .status);
+                   .n, .band, .fine, .dith, .rise, .fall, .st, .status);
 
   // a second loop filter, driven by the bench alone (unit checks: clamp, limits, gear shift)
-  logic [1:0] u_mode = 2'd0; logic u_freeze = 1'b0, u_absorb = 1'b0, u_dither = 1'b0, u_slew = 1'b0;
+  logic [1:0] u_mode = 2'd0; logic u_freeze = 1'b0, u_absorb = 1'b0, u_slew = 1'b0;
   logic signed [6:0] u_e = '0; logic [9:0] u_kp = '0; logic [7:0] u_load = 8'd100;
   logic signed [9:0] u_shift = '0; logic signed [4:0] u_probe = '0; logic signed [17:0] u_nudge = '0;
-  logic [7:0] u_fine, u_acc_int; logic u_at_lo, u_at_hi; logic [9:0] u_kp_now;
+  logic [7:0] u_fine, u_acc_int; logic u_dith, u_at_lo, u_at_hi; logic [9:0] u_kp_now;
   wardco_loop_filter u_lfu (.ref_clk, .rst_n(1'b1), .ones(6'(u_e + 7'sd16)), .mode(u_mode), .freeze(u_freeze), .slew(u_slew),
-                            .kp(u_kp), .load_val(u_load), .load_fr(3'd0), .shift(u_shift), .probe(u_probe),
-                            .absorb(u_absorb), .dither(u_dither), .nudge(u_nudge), .fine(u_fine), .acc_int(u_acc_int),
+                            .kp(u_kp), .load_val(u_load), .load_fr(4'd0), .shift(u_shift), .probe(u_probe),
+                            .absorb(u_absorb), .nudge(u_nudge), .fine(u_fine), .dith(u_dith), .acc_int(u_acc_int),
                             .at_lo(u_at_lo), .at_hi(u_at_hi), .kp_now(u_kp_now));
 
   localparam real TREF = 25000.0;                 // ps
@@ -44,15 +42,19 @@ module tb_wardco;
   // ------------------------------------------------------------------ plant parameters
   real K = 250e3, S = 190.0, F0 = 250e6, TAU = 20.0, DRIFT = 0.0, GAP = 0.0;
   int  GAP_B = 99;                                // bands above GAP_B move by GAP codes
-  real T_ST0 = 390.0;                             // the DCO leaf's start latency, 0.33..0.45 ns
-  real T_START = 390.0, T_DIV = 50.0;             // ring start latency, divider clk->out (ps)
+  real T_ST0 = 450.0;                             // the DCO leaf's start latency at tt (0.45..1.1 ns)
+  real T_START = 450.0, T_DIV = 313.0;            // ring start latency, divider clk->out at tt (ps)
   real CODE0 = 16.0;                              // the TDC leaf's code at zero delay (16.1 at tt)
   real JIT = 0.3;                                 // ps rms on each DCO half period
   real D0 = 0.47, DSTEP = 0.0025;                 // raw duty, duty step per (rise - fall) LSB
   int  seed = 12345;
 
+  real WOBBLE = 0.0;                              // LSB of a 32-cycle frequency wobble (CAL entry case)
   function automatic real fdco(input int b, input int c);
-    return (F0 + K * (b * S + c + ((b > GAP_B) ? GAP : 0.0))) * (1.0 + DRIFT);
+    return (F0 + K * (b * S + c + ((b > GAP_B) ? GAP : 0.0))) * (1.0 + DRIFT) + K * wob_now();
+  endfunction
+  function automatic real wob_now();
+    return (WOBBLE == 0.0) ? 0.0 : WOBBLE * $sin(6.2831853 * $realtime / (32.0 * TREF));
   endfunction
   // fractional fine code (in band b) at which the DCO makes f
   function automatic real code_for(input real f, input int b);
@@ -73,10 +75,11 @@ module tb_wardco;
   always @(posedge ref_clk) t_ref_rise = $realtime;
 
   // ------------------------------------------------------------------ DCO (codes reach the ring 3 ns late)
-  logic [3:0] band_d = 4'd8; logic [7:0] fine_d = 8'd128;
+  logic [3:0] band_d = 4'd8; logic [7:0] fine_d = 8'd128; logic dith_d = 1'b0;
   real T_DAC = 3000.0;                           // ps from a code change to the ring
   always @(band) band_d <= #(T_DAC) band;
   always @(fine) fine_d <= #(T_DAC) fine;
+  always @(dith) dith_d <= #(T_DAC) dith;            // a unit source equal to fine0's, no kick
   logic dco = 1'b0;
   int   dco_rises = 0;
   initial begin
@@ -87,7 +90,7 @@ module tb_wardco;
       #(T_START);
       dco = 1'b1; dco_rises++;
       forever begin
-        half = 0.5e12 / fdco(band_d, fine_d) + JIT * gauss();
+        half = 0.5e12 / fdco(band_d, int'(fine_d) + int'(dith_d)) + JIT * gauss();
         t_edge = t_edge + half;
         #(t_edge - $realtime);
         if (!run && !dco) break;
@@ -103,13 +106,11 @@ module tb_wardco;
   int   inc_count = 0;                           // divider increments (DCO cycles counted)
   logic en_l = 1'b0;
   always_latch if (!dco) en_l = div_en;          // the gate's latch: transparent while clk is low
-  logic rst_q = 1'b1;                            // rst released through one flop on clk
-  bit   RST_SYNC = 1'b0;                          // the leaf: the first rise counts; +rst_sync: it does not
+  logic rst_q = 1'b1;                            // rst retimed on one clk flop: the first rise is spent
   always @(posedge dco or posedge div_rst) begin
-    if (div_rst)       rst_q <= 1'b1;
-    else if (RST_SYNC) rst_q <= 1'b0;
+    if (div_rst) rst_q <= 1'b1;
+    else         rst_q <= 1'b0;
   end
-  always @(negedge div_rst) if (!RST_SYNC) rst_q <= 1'b0;
   always @(posedge dco or posedge div_rst) begin
     if (div_rst || rst_q) begin
       dstate = 0; div <= #(T_DIV) 1'b0;
@@ -162,7 +163,23 @@ module tb_wardco;
 
   // always-on monitors (each counts as one check per test, at test end)
   int mon_run_without_en = 0, mon_fine_gate = 0, mon_gate_unlocked = 0, mon_acc_range = 0;
-  int mon_count_bad = 0, mon_count_n = 0, mon_count_far = 0;
+  int mon_count_bad = 0, mon_count_n = 0, mon_count_far = 0, mon_byp_bad = 0, mon_byp_fall = 0;
+  int mon_word_async = 0;
+  real t_byp_fall = -1.0;
+  // G13: fine and dith change together on ref's rise, never between
+  always @(fine or dith) if (rst_n && $realtime != t_ref_rise) mon_word_async++;
+  logic byp_q = 1'b1, run_q = 1'b0;
+  always @(posedge ref_clk) if (rst_n) begin
+    #1;
+    // G17: byp falls only with run's rise at an aligned restart, and is 1 through every search
+    if (byp_q && !byp) begin
+      mon_byp_fall++;
+      if (!(run && !run_q)) mon_byp_bad++;
+      if (t_byp_fall < 0.0) t_byp_fall = ($realtime - 1.0 - t_rst) * 1e-6;
+    end
+    if (int'(st) == S_SEARCH && !byp) mon_byp_bad++;
+    byp_q = byp; run_q = run;
+  end
   always @(posedge ref_clk) if (rst_n) begin
     if (run && !en) mon_run_without_en++;
     if (gate_en && !lock) mon_gate_unlocked++;
@@ -210,12 +227,15 @@ module tb_wardco;
   real t_rst = 0.0;
   task automatic clear_monitors();
     mon_run_without_en = 0; mon_gate_unlocked = 0; mon_acc_range = 0;
-    mon_count_bad = 0; mon_count_n = 0; mon_count_far = 0;
+    mon_count_bad = 0; mon_count_n = 0; mon_count_far = 0; mon_byp_bad = 0; mon_byp_fall = 0;
+    mon_word_async = 0; t_byp_fall = -1.0;
   endtask
   task automatic monitors_check();
     check(mon_run_without_en == 0, "run = 1 only with en = 1");
     check(mon_gate_unlocked == 0, "gate open only while locked (F7)");
     check(mon_acc_range == 0, "acc held in 8..247 (case 3)");
+    check(mon_byp_bad == 0, $sformatf("byp 1 through SEARCH, falling only with run at a restart (%0d falls, G17)", mon_byp_fall));
+    check(mon_word_async == 0, "fine and dith change only on ref's rise (G13)");
     if (mon_count_n > 0) begin
       check(mon_count_bad == 0, $sformatf("every window count equals the DCO cycles counted (%0d windows, F3)", mon_count_n));
       check(mon_count_far == 0, "every window count within 1.5 of f*W*Tref");
@@ -311,10 +331,11 @@ module tb_wardco;
     check(de >= 8.0 && de <= 247.0, $sformatf("target inside the band's 8..247 (band %0d, fine %.1f)", band, de));
     g_cal = g_of(dut.kp_c);
     check(g_cal >= 0.12 && g_cal <= 0.20, $sformatf("CAL: g = %.3f (0.16 +-25 %%, F2; cal_ok %0d)", g_cal, dut.cal_ok));
-    kp_acq_n = (int'(dut.u_regs.kp_acq) * nn) >>> 4;
-    g_acq = g_of(kp_acq_n); g_hi = g_of(2 * dut.kp_c);
+    kp_acq_n = int'(dut.u_seq.kp_acq_n);
+    g_acq = g_of(kp_acq_n); g_hi = g_of(int'(dut.u_seq.kp_hi));
     check(g_acq <= 0.35 && g_hi <= 0.35, $sformatf("no gear above g = 0.35 (acquire %.3f, x2 %.3f) (F1)", g_acq, g_hi));
     check(gate_en, "gate open at lock");
+    check(t_byp_fall >= 3.0, $sformatf("byp falls %.2f us after reset, at the restart after SEARCH (>= 3, G17)", t_byp_fall));
     wait_ready: for (int i = 0; i < 400; i++) begin @(posedge ref_clk); if (ready) break; end
     check(ready && status[5], "ready = lock and trimmed");
     check(fabs(duty_now() - 0.5) <= 0.004, $sformatf("duty after trim %.2f %% (raw %.1f %%)", 100 * duty_now(), 100 * D0));
@@ -338,11 +359,11 @@ module tb_wardco;
     check(int'(u_fine) - int'(u_acc_int) inside {[31:33]}, $sformatf("proportional clamped at +32 LSB (fine %0d, acc %0d)", u_fine, u_acc_int));
     repeat (80) @(posedge ref_clk); #1;
     check(u_at_hi && u_acc_int == 8'd247, $sformatf("acc held at 247 (%0d)", u_acc_int));
-    check(u_fine == 8'd255, $sformatf("fine saturates at 255 (%0d)", u_fine));
+    check(u_fine == 8'd255 && u_dith, $sformatf("x above the range: fine 255 with dith, 256 units (%0d, %0d)", u_fine, u_dith));
     @(posedge ref_clk); #2000; u_e = -7'sd16;
     repeat (90) @(posedge ref_clk); #1;
     check(u_at_lo && u_acc_int == 8'd8, $sformatf("acc held at 8 (%0d)", u_acc_int));
-    check(u_fine == 8'd0, $sformatf("fine saturates at 0 (%0d)", u_fine));
+    check(u_fine == 8'd0 && !u_dith, $sformatf("fine saturates at 0, dith off (%0d, %0d)", u_fine, u_dith));
     // Ki = Kp/16 exactly: Kp = 1.0, e = 4 for 16 cycles moves acc by 4
     @(posedge ref_clk); #2000; u_mode = 2'd2; u_load = 8'd100;
     @(posedge ref_clk); #2000; u_mode = 2'd1; u_kp = 10'd256; u_e = 7'sd4;
@@ -350,21 +371,29 @@ module tb_wardco;
     check(dut_acc_u() == 104.0, $sformatf("Ki = Kp/16: 16 cycles of e = 4 at Kp = 1 move acc by 4 (%.3f)", dut_acc_u() - 100.0));
     // gear shift while running: Kp 200 -> 100 at e = 12 keeps fine (uncompensated: -4.7 LSB)
     @(posedge ref_clk); #2000; u_kp = 10'd200; u_e = 7'sd12;
-    repeat (3) @(posedge ref_clk); #1; f0 = u_fine;
+    repeat (3) @(posedge ref_clk); #1; f0 = int'(u_fine) + int'(u_dith);
     @(posedge ref_clk); #2000; u_kp = 10'd100;
-    @(posedge ref_clk); #1; f1 = u_fine;
-    check(f1 - f0 >= 0 && f1 - f0 <= 1, $sformatf("gear shift Kp 200 -> 100 at e = 12 is code-continuous (fine %0d -> %0d) (F1)", f0, f1));
+    @(posedge ref_clk); #1; f1 = int'(u_fine) + int'(u_dith);
+    check(f1 - f0 >= -1 && f1 - f0 <= 2, $sformatf("gear shift Kp 200 -> 100 at e = 12 is code-continuous within the dither's unit (fine + dith %0d -> %0d) (F1)", f0, f1));
     // HOLD: sigma-delta, the mean of fine is acc
     @(posedge ref_clk); #2000; u_mode = 2'd2; u_load = 8'd100; u_e = '0;
-    @(posedge ref_clk); #2000; u_mode = 2'd0; u_dither = 1'b1; u_nudge = 18'sd1024;   // acc = 100.25
+    @(posedge ref_clk); #2000; u_mode = 2'd0; u_nudge = 18'sd1024;                     // acc = 100.25
     @(posedge ref_clk); #2000; u_nudge = '0;
     a0 = 0;
-    repeat (16) begin @(posedge ref_clk); #1; a0 += u_fine; end
-    check(a0 == 1604, $sformatf("HOLD with dither (CAL): 16 codes of acc 100.25 sum to 1604 (%0d)", a0));
-    @(posedge ref_clk); #2000; u_dither = 1'b0;
-    a0 = 0;
-    repeat (16) begin @(posedge ref_clk); #1; a0 += u_fine; end
-    check(a0 == 1600, $sformatf("HOLD without dither holds round(acc) = 100 (%0d)", a0));
+    repeat (16) begin @(posedge ref_clk); #1; a0 += int'(u_fine) + int'(u_dith); end
+    check(a0 == 1604, $sformatf("HOLD: 16 words fine + dith of acc 100.25 sum to 1604 (%0d)", a0));
+    begin
+      int units0, sd0, moved;
+      @(posedge ref_clk); #2000; u_mode = 2'd3;                                      // STILL (standby)
+      @(posedge ref_clk); #1; units0 = int'(u_fine) * 2 + int'(u_dith); sd0 = int'(u_lfu.sd);
+      moved = 0;
+      repeat (16) begin @(posedge ref_clk); #1; if (int'(u_fine) * 2 + int'(u_dith) != units0 || int'(u_lfu.sd) != sd0) moved++; end
+      check(moved == 0, $sformatf("STILL holds fine, dith and the residue (%0d cycles moved)", moved));
+      @(posedge ref_clk); #2000; u_mode = 2'd0;
+      a0 = 0;
+      repeat (16) begin @(posedge ref_clk); #1; a0 += int'(u_fine) + int'(u_dith); end
+      check(a0 == 1604, $sformatf("HOLD after STILL resumes the sequence: 1604 (%0d)", a0));
+    end
     // saturation slew: Kp = 0.5 at code 32 kicks 0.5*40 = 20 LSB, not 8; acc takes Ki*16
     @(posedge ref_clk); #2000; u_mode = 2'd2; u_load = 8'd100; u_e = '0;
     @(posedge ref_clk); #2000; u_mode = 2'd1; u_kp = 10'd128; u_e = 7'sd16; u_slew = 1'b1;
@@ -474,7 +503,8 @@ module tb_wardco;
   real relock_us = 0.0;
   task automatic standby_cycle(input string name, input real t_start_ps, output real t_rel);
     real t_us, t0;
-    int  e_gate, e_en, k, moved, e_en1, e_run1, e_rst1;
+    int  e_gate, e_en, k, moved, e_en1, e_run1, e_rst1, sd0;
+    logic d0;
     logic [3:0] b0; logic [7:0] f0; logic [4:0] r0;
     tname = name;
     // in locked TRACK, trimmed
@@ -491,9 +521,13 @@ module tb_wardco;
     check(!en && !run && int'(st) == S_STANDBY, "in standby: en = run = 0");
     T_START = t_start_ps;
     b0 = band; f0 = fine; r0 = rise;                // the codes standby holds
+    sd0 = int'(dut.u_lf.sd); d0 = dith;
     moved = 0;
-    for (k = 0; k < 80; k++) begin @(posedge ref_clk); if (band != b0 || fine != f0 || rise != r0) moved++; end
-    check(moved == 0, "codes and trim held in standby");
+    for (k = 0; k < 80; k++) begin
+      @(posedge ref_clk);
+      if (band != b0 || fine != f0 || rise != r0 || dith != d0 || int'(dut.u_lf.sd) != sd0) moved++;
+    end
+    check(moved == 0, "codes, dith, the sigma-delta residue and trim held in standby (G14)");
     clear_seen();
     e_en1 = -1; e_run1 = -1; e_rst1 = -1;
     @(negedge ref_clk); standby = 1'b0; t0 = $realtime;
@@ -524,12 +558,11 @@ module tb_wardco;
     @(negedge ref_clk); standby = 1'b0; t0 = $realtime;
     wait_lock(4.0, t0, t_us);
     check(t_us > 0.0, $sformatf("locks after that exit (%.2f us)", t_us));
-    // standby and exit, over ring start latencies (exit phases: first div edge -8..+8 codes)
-    // the DCO leaf's start latency over its range (0.33..0.45 ns): the first div edge after an
-    // exit comes 1/f - T_START - T_DIV early, a saturated TDC
-    standby_cycle("standby mid", T_ST0, relock_us);
-    standby_cycle("standby early", 330.0, t_rel);
-    standby_cycle("standby late", 450.0, t_rel);
+    // standby and exit over the leaf's start latency at tt (0.45..1.1 ns): the first div
+    // edge lands T_START + T_DIV late, a saturated TDC
+    standby_cycle("standby mid", 775.0, relock_us);
+    standby_cycle("standby early", 450.0, t_rel);
+    standby_cycle("standby late", 1100.0, t_rel);
     T_START = T_ST0;
     standby_cycle("standby N=8", T_ST0, t_rel);
     tname = "standby";
@@ -568,6 +601,17 @@ module tb_wardco;
     check(seen[S_RECOUNT] && !seen[S_SEARCH], "|e| >= 8 for 4 cycles: one count window, no search");
     check(t_us > 0.0 && t_us <= 3.0, $sformatf("relock with a 1 %% stale code in %.2f us", t_us));
     check(fabs(ferr_lsb()) < 1.0, $sformatf("locked on the drifted DCO (%.2f LSB)", ferr_lsb()));
+    // a small stale code (+0.12 %, 2.9 LSB): the phase settles short of the lock window with
+    // acc held until it lands, then the integrator takes it in; no recount
+    for (int i = 0; i < 400 && !ready; i++) @(posedge ref_clk);
+    @(negedge ref_clk); standby = 1'b1;
+    wait_st(S_STANDBY, 20, ok);
+    DRIFT = DRIFT + 0.0012;
+    cycles(40);
+    clear_seen();
+    @(negedge ref_clk); standby = 1'b0; t0 = $realtime;
+    wait_lock(8.0, t0, t_us);
+    check(t_us > 0.0 && t_us <= 2.0 && !seen[S_RECOUNT], $sformatf("relock with a 2.9 LSB stale code in %.2f us (<= 2), no recount (%0d)", t_us, seen[S_RECOUNT]));
     // target outside the band after the drift: SEARCH
     @(negedge ref_clk); standby = 1'b1;
     wait_st(S_STANDBY, 20, ok);
@@ -599,7 +643,7 @@ module tb_wardco;
     end
     clear_seen();
     do_reset();
-    if (wrong_spacing) reg_write(4'd12, 8'd150);    // a spacing register 40 LSB off: the step's phase saturates
+    if (wrong_spacing) reg_write(4'd12, 8'd130);    // a spacing register 60 LSB off: the step's phase saturates
     wait_lock(12.0, t_rst, t_us);
     for (int i = 0; i < 400 && !ready; i++) @(posedge ref_clk);
     b0 = band;
@@ -682,7 +726,7 @@ module tb_wardco;
     wait_st(S_ACQ, 100, ok);
     check(ok && lol && !lock && !gate_en, "a frequency step: lol, gate closed, ACQUIRE");
     @(posedge ref_clk); #1;
-    kp_x2 = dut.u_lf.kp_now == ((dut.kp_c > 511) ? 10'd1023 : 10'(2 * dut.kp_c));
+    kp_x2 = dut.u_lf.kp_now == dut.u_seq.kp_hi && dut.u_seq.kp_hi <= 10'(2 * dut.kp_c) && dut.u_seq.kp_hi > dut.kp_c;
     check(kp_x2, $sformatf("ACQUIRE after lol at x2 the calibrated Kp (%0d, cal %0d)", dut.u_lf.kp_now, dut.kp_c));
     t0 = $realtime;
     wait_lock(4.0, t0, t_us);
@@ -717,9 +761,9 @@ module tb_wardco;
     f_after = fine;
     pterm = kp0 * 8.0 / 256.0;
     sum   = acc0 + kp0 * 8.0 + pterm * 4096.0;       // Q.12: acc + Ki e + Kp e
-    f_exp = int'($floor(sum / 4096.0 + 0.5));
+    f_exp = int'($floor(sum / 4096.0));                // fine = floor(x), the fraction in dith
     check(f_mid == f_before, "q captured on ref's fall does not reach fine before the next rise");
-    check(f_after == f_exp, $sformatf("on the next rise fine = acc + Ki e + Kp e for e = 8 (%0d, expected %0d): d = 2", f_after, f_exp));
+    check(f_after == f_exp, $sformatf("on the next rise fine = floor(acc + Ki e + Kp e) for e = 8 (%0d, expected %0d): d = 2", f_after, f_exp));
     cycles(60);
     check(lock, "one kick of e = 8 does not lose lock");
     monitors_check();
@@ -760,6 +804,124 @@ module tb_wardco;
     reg_write(4'd7, 8'h00);
   endtask
 
+  // ------------------------------------------------------------------ test: the leaves' corners
+  // K_fine at 600 MHz, tau and the start latency from the dco and tdc leaves, t_div from the
+  // divider; K_fine at 320 MHz from the phase step of one LSB at N = 8 (1.6 codes at tt, 2.7
+  // at ff, ss scaled as tt). kf = 1 takes K_fine proportional to f instead (G 0.3..1.2).
+  // The target is placed at band 3, code 120 + frac.
+  real lock_c[3][2];                              // worst lock time, corner x (N = 8, 15)
+  real relock_c[3];
+  string cname[3] = '{"tt", "ss", "ff"};
+  task automatic corner_set(input int c, input int nn, input bit kf, input real frac);
+    real k600, k320, f, kk;
+    case (c)
+      0: begin k600 = 272e3; k320 = 362e3; TAU = 17.66; T_DIV = 313.0; CODE0 = 16.1; end
+      1: begin k600 = 187e3; k320 = 249e3; TAU = 25.05; T_DIV = 445.0; CODE0 = 16.0; end
+      default: begin k600 = 351e3; k320 = 439e3; TAU = 12.71; T_DIV = 232.0; CODE0 = 16.0; end
+    endcase
+    f = 40e6 * nn;
+    kk = kf ? k600 * f / 600e6 : k320 + (k600 - k320) * (f - 320e6) / 280e6;
+    K = kk; S = 185.0; DRIFT = 0.0; GAP = 0.0; GAP_B = 99; WOBBLE = 0.0;
+    F0 = f - K * (3 * S + 120.0 + frac);
+  endtask
+  function automatic real lat(input int c, input int i);      // start latency lo, mid, hi (ps)
+    real lo, hi;
+    case (c)
+      0: begin lo = 450.0; hi = 1100.0; end
+      1: begin lo = 530.0; hi = 1270.0; end
+      default: begin lo = 370.0; hi = 930.0; end
+    endcase
+    return lo + (hi - lo) * i / 2.0;
+  endfunction
+  task automatic corner_reset(input int c, input int nn, input bit kf, input real frac, input int li);
+    real t_us, g_cal, g_acq, g_hi, t_rel;
+    int  kp_acq_n;
+    tname = $sformatf("%s N=%0d frac %.2f L %.0f%s", cname[c], nn, frac, lat(c, li), kf ? " K~f" : "");
+    corner_set(c, nn, kf, frac);
+    T_START = lat(c, li);
+    clear_seen();
+    do_reset();
+    if (nn != 15) reg_write(4'd0, 8'(nn));
+    wait_lock(12.0, t_rst, t_us);
+    if (!kf && (t_us < 0.0 || t_us > lock_c[c][nn == 15])) lock_c[c][nn == 15] = (t_us < 0.0) ? 99.0 : t_us;
+    check(t_us > 0.0 && t_us <= 8.0, $sformatf("lock from reset in %.2f us (<= 8), G = %.2f", t_us, g_of(256) ));
+    check(searches == 1 && fabs(ferr_lsb()) < 1.0, $sformatf("one search, frequency within 1 LSB (%.2f)", ferr_lsb()));
+    g_cal = g_of(dut.kp_c);
+    kp_acq_n = int'(dut.u_seq.kp_acq_n);
+    g_acq = g_of(kp_acq_n); g_hi = g_of(int'(dut.u_seq.kp_hi));
+    check(dut.cal_ok && g_cal >= 0.12 && g_cal <= 0.20, $sformatf("CAL: g = %.3f (cal_ok %0d)", g_cal, dut.cal_ok));
+    check(g_acq <= 0.35 && g_hi <= 0.35, $sformatf("no gear above g = 0.35 (acquire %.3f, x2 %.3f)", g_acq, g_hi));
+    begin
+      int u, emax; real code_t;
+      u = 0; emax = 0;
+      for (int i = 0; i < 64; i++) begin
+        @(posedge ref_clk); #1;
+        u += int'(fine) + int'(dith);
+        if (dut.e > emax) emax = dut.e;
+        if (-dut.e > emax) emax = -dut.e;
+      end
+      code_t = code_for(40e6 * nn, band);
+      check(fabs(u / 64.0 - code_t) <= 0.1, $sformatf("locked: mean of fine + dith %.3f against the plant's %.3f (<= 0.1 LSB); |e| <= %0d", u / 64.0, code_t, emax));
+    end
+    cycles(36);
+    check(lock && !lol, "still locked 100 cycles later");
+    monitors_check();
+    if (frac == 0.5 && !kf) begin
+      for (int i = 0; i < 3; i += 2) begin
+        standby_cycle($sformatf("%s N=%0d standby L %.0f", cname[c], nn, lat(c, i)), lat(c, i), t_rel);
+        if (t_rel < 0.0 || t_rel > relock_c[c]) relock_c[c] = (t_rel < 0.0) ? 99.0 : t_rel;
+      end
+      tname = $sformatf("%s N=%0d standby", cname[c], nn);
+      monitors_check();
+    end
+  endtask
+  task automatic corner_tests();
+    real fr[3] = '{0.06, 0.5, 0.94};
+    for (int c = 0; c < 3; c++) begin
+      lock_c[c][0] = 0.0; lock_c[c][1] = 0.0; relock_c[c] = 0.0;
+      for (int ni = 0; ni < 2; ni++)
+        for (int j = 0; j < 3; j++)
+          corner_reset(c, ni ? 15 : 8, 1'b0, fr[j], (j + ni) % 3);
+      corner_reset(c, 8, 1'b1, 0.5, 1);
+      corner_reset(c, 15, 1'b1, 0.5, 1);
+    end
+  endtask
+
+  // ------------------------------------------------------------------ test: CAL cannot succeed (G5)
+  task automatic cal_fail_tests();
+    real t_us, t0;
+    bit  ok;
+    // a plant gain below G = 0.2: CAL's result is refused
+    tname = "cal fail G 0.14";
+    K = 100e3; S = 190.0; TAU = 30.0; DRIFT = 0.0; GAP = 0.0; GAP_B = 99; WOBBLE = 0.0; T_START = T_ST0;
+    T_DIV = 313.0; CODE0 = 16.0;
+    F0 = 600e6 - K * (3 * S + 120.5);
+    clear_seen();
+    do_reset();
+    wait_st(S_TRACK, 800, ok);
+    check(ok && status[8] && !dut.cal_ok, $sformatf("G = %.2f: cal_fail set, TRACK on the preset gain (CAL ran %0d)", g_of(256), seen[S_CAL]));
+    t0 = $realtime;
+    wait_lock(12.0, t0, t_us);
+    check(t_us > 0.0, $sformatf("locks on the preset gain (g = %.3f) in %.2f us after TRACK", g_of(dut.kp_c), t_us));
+    monitors_check();
+    // a frequency that never settles (a ramp of 0.15 LSB a cycle through ACQUIRE): no entry
+    tname = "cal fail no entry";
+    K = 250e3; S = 190.0; F0 = 250e6; TAU = 20.0; DRIFT = 0.0; T_DIV = 313.0;
+    clear_seen();
+    do_reset();
+    wait_st(S_ACQ, 400, ok);
+    for (int i = 0; i < 200 && int'(st) == S_ACQ; i++) begin
+      @(posedge ref_clk);
+      DRIFT = DRIFT + 0.15 * K / 600e6;
+    end
+    check(int'(st) == S_TRACK && !seen[S_CAL] && status[8], $sformatf("no entry: TRACK after the 64-read fallback, cal_fail (st %0d)", st));
+    t0 = $realtime;
+    wait_lock(12.0, t0, t_us);
+    check(t_us > 0.0, $sformatf("locks on the preset gain (g = %.3f) in %.2f us after the ramp stops", g_of(dut.kp_c), t_us));
+    DRIFT = 0.0;
+    monitors_check();
+  endtask
+
 
   // ------------------------------------------------------------------ seed sweep
   // The reset cases and the band steps again with other noise seeds (jitter on every DCO
@@ -791,7 +953,7 @@ module tb_wardco;
         if (nn != 15) reg_write(4'd0, 8'(nn));
         wait_lock(12.0, t_rst, t_us);
         if (t_us > lock_max_us) lock_max_us = t_us;
-        g_cal = g_of(dut.kp_c); g_hi = g_of(2 * dut.kp_c);
+        g_cal = g_of(dut.kp_c); g_hi = g_of(int'(dut.u_seq.kp_hi));
         check(t_us > 0.0 && t_us <= 8.0 && g_cal >= 0.12 && g_cal <= 0.20 && g_hi <= 0.35 && dut.cal_ok,
               $sformatf("lock in %.2f us, CAL g = %.3f, x2 %.3f", t_us, g_cal, g_hi));
       end
@@ -808,7 +970,6 @@ module tb_wardco;
     int  b0, f0i, dfine;
     $display("tb_wardco: behavioural plant, Verilator");
     if ($test$plusargs("dac0")) T_DAC = 1.0;
-    if ($test$plusargs("rst_sync")) RST_SYNC = 1'b1;     // the old divider: first div edge N periods after the ring's first
 
     // ---- lock from reset, mid-range plant (K 250 kHz, S 190, tau 20 ps)
     if (sel < 0 || sel == 0) lock_from_reset("reset N=8 mid", 8, 250e3, 190.0, 250e6, 20.0, lock_us_n8);
@@ -840,10 +1001,18 @@ module tb_wardco;
     if (sel < 0 || sel == 33) case2("case 2 band step up", 0.0, 1'b0, 1'b1);
     if (sel < 0 || sel == 34) case2("case 2 band gap up", 14.0, 1'b0, 1'b1);
     if (sel < 0 || sel == 35) seed_sweep(4);
+    if (sel < 0 || sel == 36) corner_tests();
+    if (sel < 0 || sel == 37) cal_fail_tests();
 
     $display("lock_us_max = %.3f", lock_max_us);
     $display("lock_us_n8 = %.3f", lock_us_n8);
     $display("lock_us_n15 = %.3f", lock_us_n15);
+    if (sel < 0 || sel == 36)
+      for (int c = 0; c < 3; c++) begin
+        $display("lock_us_n8_%s = %.3f", cname[c], lock_c[c][0]);
+        $display("lock_us_n15_%s = %.3f", cname[c], lock_c[c][1]);
+        $display("relock_us_%s = %.3f", cname[c], relock_c[c]);
+      end
     $display("search_cycles_n8 = %0d", search_len_n8);
     $display("search_cycles_n15 = %0d", search_len_n15);
     $display("failures = %0d", failures);

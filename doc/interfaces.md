@@ -33,8 +33,8 @@ Control inputs of analog leaves are CMOS levels, 0 or vdd.
 node list MSB first (known.md), so the instance's node lists are written in exactly this order:
 
     din[53:0]  = {ref, rst_n, standby, div, duty_q, state[3:0], q[31:0], reg_we, reg_addr[3:0], reg_wdata[7:0]}
-    dout[38:0] = {en, run, byp, div_rst, div_en, gate_en, lock, ready, lol, n[3:0], band[3:0], fine[7:0],
-                  rise[4:0], fall[4:0], st[3:0]}
+    dout[39:0] = {en, run, byp, div_rst, div_en, gate_en, lock, ready, lol, n[3:0], band[3:0], fine[7:0],
+                  dith, rise[4:0], fall[4:0], st[3:0]}
 
 `st` is the sequencer's state for benches and debugging. The register port is in the ref domain: a write
 is one ref cycle with reg_we = 1, sampled on ref's rising edge.

@@ -1,268 +1,335 @@
 # Wardco logic
 
-Synthesisable SystemVerilog in `rtl/`, one module a file, all in the ref domain (40 MHz, active-low
-asynchronous reset `rst_n`) except the div-rise counter. Bench: `tb/tb_wardco.sv` (Verilator), run by
-`bash scripts/logic.sh`. d_cosim object: `bash scripts/cosim_build.sh OUT`.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file. It runs in the ref domain
+(40 MHz, active-low asynchronous reset `rst_n`) except the div-rise counter. The loop filter drives the
+DCO with an integer word `fine` and a one-unit `dith` bit from a first-order sigma-delta, both
+registered on ref's rise, so the loop is linear below one LSB and its latency is two cycles for the
+integer and the fraction alike. The bench is `tb/tb_wardco.sv` (Verilator), run by
+`bash scripts/logic.sh [OUT [+case=k ...]]`; the d_cosim object is built by
+`bash scripts/cosim_build.sh OUT`.
+
+## 1. Modules
+
+The modules are listed below.
 
 | Module | Does |
 |---|---|
-| wardco_ctrl | top; ports as doc/interfaces.md plus `status[7:0]` |
-| wardco_cosim | d_cosim wrapper: `input [53:0] din`, `output [38:0] dout`, order of doc/interfaces.md |
-| wardco_regs | register port and map (below) |
-| wardco_seq | state machine, gears, band steps, standby, N writes, recount |
+| wardco_ctrl | top; ports as doc/interfaces.md plus `status[8:0]` |
+| wardco_cosim | d_cosim wrapper: `input [53:0] din`, `output [39:0] dout`, order of doc/interfaces.md |
+| wardco_regs | register port and map |
+| wardco_seq | state machine, gears, CAL entry, exit allowance, band steps, standby, N writes, recount |
 | wardco_search | count windows, band and fine search, recount window |
 | wardco_divcount | div-rise counter, clocked by `div` (the only second-domain logic) |
 | wardco_tdc_decode | ones count of q, registered on ref's fall |
-| wardco_loop_filter | PI filter, d = 2, gear shift, limits |
+| wardco_loop_filter | PI filter, sigma-delta fine word, d = 2, gear shift, limits |
 | wardco_cal | loop-gain measurement, Kp for g_tgt |
 | wardco_lock_detect | run lengths of \|e\| <= 2 and \|e\| >= 8 |
 | wardco_dcc_trim | duty-cycle trim |
 
-## What the logic assumes of the leaves
+## 2. What the logic assumes of the leaves
 
-- **divider** (doc/divider.md): `state` counts DCO rises 0..N-1 and `out` rises on the wrap N-1 -> 0
-  (the count formula below depends on it). `rst` = 1 forces state 0 at once; after rst falls, out's first
-  rise is the **N-th** clk rise (the ring's first rise counts). `en` = 0 stops the count within 2 DCO
-  cycles (latch-type gate); the state is static one ref cycle later.
-- **TDC** (doc/tdc.md): code = ones count, **16 at zero delay** (div's rise with ref's; 16.1 at tt), 0 with
-  div 16 τ or more early, 32 with div 16 τ or more late. e = code - 16; the loop locks div onto ref.
-- **first edge after an aligned restart** (run 0 -> 1 with div_rst 1 -> 0 on one ref edge): at
-  L + (N-1)·T_dco + t_div after that edge, i.e. **T_dco - L - t_div early** on the next ref edge, L the
-  DCO's start latency (0.33..0.45 ns). That is 0.8 to 0.9 of a DCO period: 2.7 ns at N = 8, 1.3 ns at
-  N = 15, 70 to 230 codes, so the TDC reads 0 at every restart (end of SEARCH, RECOUNT, standby exit).
-  The logic can only choose the ref edge (25 ns steps); it takes the offset in with the restart kick
-  and the saturation slew (Loop filter, below). F4's ±8-code placement is not what the leaves give.
-- **duty detector**: duty_q = 1 when the duty is above 50 %; a later rising edge (larger `rise`)
-  lowers the duty.
-- **codes**: a code change reaches the ring within a few ns (CAL's gap cycles make it immune to that
-  delay; the bench plant uses 3 ns).
-- **bias**: settled 0.14 µs after en at every corner (doc/small_leaves.md): BIAS_WAIT is 8 cycles.
+- **dco**: `dith` steers one more unit source equal to fine0's, so the DCO sees fine + dith units
+  (0..256). Codes reach the ring within a few ns of ref's rise.
+- **divider** (doc/divider.md): `state` counts DCO rises 0..N-1 and `out` rises on the wrap. `rst` is
+  retimed on one clk flop, so after rst falls out's first rise is the **(N+1)-th** clk rise. `en` = 0
+  stops the count within 2 DCO cycles; the state is static one ref cycle later.
+- **TDC** (doc/tdc.md): code = ones count, 16 at zero delay, 0 and 32 saturated. e = code - 16.
+- **first edge after an aligned restart** (run 0 -> 1 with div_rst 1 -> 0 on one ref edge): it lands
+  L + t_div **late** on the next ref edge, L being the ring's start latency and t_div the divider's
+  clk -> out delay. With the leaves' figures (L 0.45..1.1 ns at tt, 0.53..1.27 at ss, 0.37..0.93 at ff;
+  t_div 313, 445, 232 ps) that is 43..80 codes at tt, 39..68 at ss and 47..91 at ff, so every restart
+  starts with saturated reads.
+- **bias**: settled 0.14 µs after en (BIAS_WAIT is 8 cycles). The DCO's gate-line filter is bypassed
+  while byp = 1; through the bypass I_ref settles with τ ≈ 0.2 µs, through the filter 5.7 µs.
 
-## Sequencer (`st`)
+## 3. Sequencer
+
+The states, the outputs they drive and the conditions that end them are listed below (`st` is the
+state number on the d_cosim vector).
 
 | st | State | en run byp div_rst div_en gate | Leaves when |
 |---|---|---|---|
 | 0 | RESET | 0 0 1 1 0 0 | next cycle |
-| 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles (8 = 0.2 µs; the bias settles in 0.14 µs); warm start -> RESTART |
+| 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles; warm start -> RESTART |
 | 2 | SEARCH | 1 1 1 0 (windows) 0 | search done -> RESTART |
-| 3 | RESTART | 1 0 0 1 1 0 | 2 cycles, then run = 1 and div_rst = 0 on one edge |
-| 4 | ACQUIRE | 1 1 0 0 1 0 | restart kick, then phase still -> CAL (or TRACK when calibrated) |
-| 5 | CAL | 1 1 0 0 1 0 | done -> TRACK (a failed CAL goes back to ACQUIRE once) |
+| 3 | RESTART | 1 0 held 1 1 0 | 2 cycles, then run = 1 and div_rst = 0 on one edge |
+| 4 | ACQUIRE | 1 1 0 0 1 0 | settled frequency -> CAL; 64 reads without it -> TRACK on the preset (cal_fail) |
+| 5 | CAL | 1 1 0 0 1 0 | done -> TRACK; a failed CAL -> ACQUIRE once, then TRACK on the preset |
 | 6 | TRACK | 1 1 0 0 1 at lock | standby, N write, loss of lock, band at its end |
 | 7 | SB_GATE | 1 1 0 0 1 0 | 1 cycle (the gate's 2-flop synchroniser) |
 | 8 | STANDBY | 0 0 0 1 1 0 | standby = 0 |
 | 9 | EXIT | 1 0 0 1 1 0 | exit_wait (4) cycles, then run = 1, div_rst = 0 on one edge -> TRACK |
 | 10 | RECOUNT | 1 1 0 0 (window) 0 | count read: acc corrected -> RESTART -> ACQUIRE, or SEARCH |
-| 11 | N_GATE | 1 1 0 1 1 0 | 1 cycle, then N changes -> SEARCH |
+| 11 | N_GATE | 1 1 held 1 1 0 | 1 cycle, then N changes -> SEARCH |
 
-`lock` after 32 consecutive |e| <= 2 in TRACK; the gate opens on the same edge. `ready` = lock and
-trimmed. Standby is entered only from TRACK (so after CAL). `lol` is sticky (status write clears it).
+byp is 1 from reset through SEARCH and falls on the edge of the aligned restart that ends SEARCH, with
+run's rise, 3.26 µs after reset; RESTART and N_GATE hold it. There is no byp pulse at band steps: the
+filtered line is a constant bias that a code change does not move (every source steers into a dump at
+the sum's voltage), and each fall of byp would inject about 0.2 LSB.
 
-## Register map (address, reset value)
+`lock` is set after 32 consecutive |e| <= 2 in TRACK and opens the gate on the same edge. `ready` is lock
+and trimmed. Standby is entered only from TRACK, so after CAL. `lol` is sticky until a status write.
+
+## 4. Register map
+
+The registers, their reset values and meanings are listed below.
 
 | Addr | Bits | Reset | Meaning |
 |---|---|---|---|
-| 0 | [3:0] | 15 | N. A write outside 8..15 is refused and sets status bit n_err (sticky). Before SEARCH has begun it only sets N; after that: gate closed, 1 cycle, N changes, SEARCH (F6) |
-| 1 | [7:0] | 91 | ACQUIRE Kp at N = 16, Q.8; used as kp_acq·N/16 (g ≤ 0.35 at K 300 kHz, τ 12 ps, F1) |
+| 0 | [3:0] | 15 | N. A write outside 8..15 is refused and sets n_err (sticky). Before SEARCH it only sets N; after that: gate closed, 1 cycle, N changes, SEARCH |
+| 1 | [7:0] | 66 | ACQUIRE Kp at N = 16, Q.8, used as kp_acq·N/16 only before any search has run (g = 0.35 at G = 2.7, N = 8) |
 | 2 | [7:0] | 40 | g_tgt, CAL's target loop gain, Q.8 (0.156) |
 | 3 | [2:0], [5:4] | 2, 0 | settle cycles before a window; windows × 2^wshift |
-| 4 | [7:0] | 8 | BIAS_WAIT cycles (the bias leaf settles in 0.14 µs at every corner, doc/small_leaves.md; the DCO's filter is bypassed while byp = 1) |
-| 5 | [7] [6] [3:0] | 0 | force band, force fine, forced band |
+| 4 | [7:0] | 8 | BIAS_WAIT cycles |
+| 5 | [7] [6] [3:0] | 0 | force band, force fine (dith 0), forced band |
 | 6 | [7:0] | 0 | forced fine |
 | 7 | [7] [3:0] | 0 | warm start enable, warm band |
 | 8 | [7:0] | 128 | warm fine |
 | 9 | [7:0] | 0 | warm Kp (Q.8; 0: preset-derived) |
 | 10 | [7] [4:0] | 0, 16 | DCC override, override code x (rise = x, fall = 31 - x) |
-| 11 | [7:0] | 16 | ref cycles a duty decision (≥ 5 RC of the detector; min 4) |
-| 12 | [7:0] | 190 | band spacing in fine LSB until one is measured (the DCO's I_B/I_F) |
+| 11 | [7:0] | 16 | ref cycles a duty decision (at least 5 RC of the detector; min 4) |
+| 12 | [7:0] | 190 | band spacing in fine LSB until one is measured |
 | 13 | [3:0] | 4 | cycles of en before run at standby exit |
 | 14 | w1c | | bit 0 clears lol, bit 1 clears n_err |
 | 15 | [7:0] | 32 | fine code of the band search |
 
-`status` = {cal_ok, spacing_ok, trimmed, ready, lock, after_step, n_err, lol} (an output of
-wardco_ctrl; the d_cosim vector has no room for it).
+The status word is an output of wardco_ctrl (the d_cosim vector has no room for it):
 
-## Search (F3)
+| Bit | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| status | cal_fail | cal_ok | spacing_ok | trimmed | ready | lock | after_step | n_err | lol |
+
+cal_fail is set when TRACK runs on the preset gain because CAL found no settled frequency or failed
+twice or measured G outside 0.2..4; it clears at the next successful CAL.
+
+## 5. Search
 
 A window: div_en = 0, the divider's state s0 and the div-rise count r0 read while static; div_en = 1
 for W ref cycles exactly; div_en = 0; one cycle later s1, r1 read. DCO cycles C = N(r1 - r0) + s1 - s0,
-to one cycle; target T = N·W (the DCO makes N·W cycles per W ref cycles at lock). A trial is settle +
-W + 1 cycles.
+to one cycle; the target is T = N·W. A trial is settle + W + 1 cycles.
+
 1. Band, binary, W = 8, fine = 32: the largest band whose code 32 is not above the target.
-2. Fine: W = 16 at 128 and at 64 or 192; dC64 (their count step) is the slope; fine_e from the nearer
-   count. W = 32 at fine_e; its count read as a number gives the final code (±1 count = ±5 LSB).
-3. Within 16 LSB of a rail: the fine search runs once more in the next band (the two results also
-   give a count-based spacing, ±10 LSB).
+2. Fine: W = 16 at 128 and at 64 or 192; their count step dC64 is the slope (inv_dc = 64/dC64);
+   W = 32 at the interpolated code; its count gives the final code (±1 count = ±5 LSB).
+3. Within 16 LSB of a rail the fine search runs once more in the next band, which also measures the
+   band spacing (±10 LSB).
 4. Aligned restart.
 
-Search length **118 ref cycles (2.95 µs)** without the rerun (bench, every N).
+The search takes 118 ref cycles (2.95 µs) without the rerun, at every N in the bench.
 
-## Loop filter (F1, F6, case 3)
+## 6. Loop filter
 
-e = q - 16; p = clamp(Kp·e, ±32 LSB); acc += Ki·e with Ki = Kp/16; fine = sat(round(acc + p), 0, 255);
-acc held in 8..247. Kp is Q2.8, acc Q10.12 (so Kp·e read as Q.12 is Ki·e). The TDC word is captured on
-ref's fall; the products Kp·e are registered on that same fall from the ones count; the rise adds and
-registers fine: **d = 2** (bench: a single forced e = 8 changes fine on the next rise only, by exactly
-acc + Ki e + Kp e). A Kp change while running is code-continuous: acc += p_old - p_new on that edge.
-HOLD (open loop) drives fine = round(acc), or, in CAL, acc through a first-order ΣΔ of its fraction.
+e = q - 16; p = clamp(Kp·e, ±32 LSB); acc += Ki·e with Ki = Kp/16 (ρ = 1/16), acc held in 8..247;
+x = acc + p. Kp is Q2.8 and acc Q10.12. The products Kp·e are registered on ref's fall with the TDC
+word; the rise adds and registers the outputs, so d = 2.
 
-**Saturation slew.** A code of 0 or 32 says only that the phase is 16 codes or more off. The
-proportional path then takes e = ±40 (p = clamp(Kp·40, ±32 LSB)); the integrator keeps e = ±16. The
-phase comes in at g·40 codes a cycle, **≤ 14 at the highest gain g = 0.35** (F1). Why it cannot cross
-the ±16-code window: with d = 2, two saturated kicks are still in flight when the phase enters the
-range, so from below -16 it reaches at most -16 + 2·14 = +12 on the next read (4 codes of margin for a
-frequency error in the slew's direction); the kicks that follow are the linear Kp·e. (±48 would give
-16.8 a cycle and +17.6.) Holding the integrator while saturated was tried: a search error opposing the
-slew (5 LSB at N = 8 mid, 4.9 codes a cycle against 7) then kept the bench's N = 8 mid 52 cycles
-saturated, lock 7.06 µs; with the integrator kept, 6.26 µs.
+**Fine word.** fine = ⌊x⌋ and dith is the carry of a first-order sigma-delta on x's 12 fractional
+bits; both come from the same x on the same rise. The mean of fine + dith is x to 1/4096 LSB, and the
+phase wanders by at most G codes peak to peak. For x ≥ 256 the word is fine = 255 with dith = 1 (256
+units); for x < 0 it is 0 with dith = 0; in both the residue is held. Modes:
 
-**Restart kick.** The early first edge is a known fraction of a DCO period, 1 - (L + t_div)·f; with
-L + t_div taken as 0.39 ns = 1/(64·40 MHz) that is (64 - N)/64. Losing one DCO cycle takes 16·inv_dc
-LSB·cycles (inv_dc = 64/dC64, fine LSB per count at W = 16, from the search; no kick before a search
-has measured it, i.e. after a warm start), so
-after each aligned restart into ACQUIRE (after SEARCH or RECOUNT) the loop is held open with
-fine = round(acc) - 32 (the F6 bound) until inv_dc·(64 - N)/4 LSB·cycles are spent (at most 9 cycles),
-then one gap cycle (the TDC then reads a phase that has seen every kick), then closed. What is left
-(inv_dc ±15 % from counts, L ±0.06 ns, and what fine's floor at 0 cuts off when acc < 32) the slew
-takes in. Bench N = 8 mid: 5 kick cycles, first read e = -12, then e = 4. The kick assumes the
-leaves' divider; with the earlier one (`+rst_sync`) it overshoots by a period. A standby exit has no
-kick: in TRACK acc is frozen while |e| ≥ 8 and Kp is small, so the kick's rest (+9..+16 codes at N = 8
-in the tt model) crept in at 0.25 code a cycle (model relock 2.1..3.0 µs against 1.6 µs with the
-slew alone).
+| Mode | acc | x |
+|---|---|---|
+| RUN | integrates (unless frozen) | acc + p |
+| HOLD (CAL, restarts, band-step cycles) | shift, nudge and absorb only | acc + probe |
+| LOAD | load_val + load_fr/16 | acc |
+| STILL (STANDBY, EXIT) | held | fine, dith and the residue held |
 
-Gears: ACQUIRE at kp_acq·N/16 (or x2 calibrated on re-entry); TRACK at x2 calibrated, shifted to x1
-after 16 cycles of |e| <= 2. ACQUIRE absorbs half the proportional term into acc when the phase has
-stood still at 3 <= |e| <= 14 for 2 cycles, and then holds the integrator while the phase returns
-(ρ = 1/16 alone takes many 16-cycle time constants to remove a frequency error).
+**Gear shift.** A Kp change while running is code-continuous: acc += p_old - p_new on that edge.
 
-## CAL (F2): what is measured, what is assumed
+**Saturation slew.** A code of 0 or 32 drives the proportional path with e = ±40; the integrator keeps
+±16. The phase then comes in at g·40 codes a read, at most 14 at g = 0.35, and with d = 2 two kicks in
+flight land it no further than -16 + 28 = +12 from the far side. The slew alone takes the restart's
+late first edge in: there is no restart kick.
 
-Measured: G = K_fine·T_ref/(f_out·τ), the TDC codes one fine LSB moves the phase in one ref cycle, with
-the loop open. Kp = g_tgt/G. Nothing about K_fine, τ or f_out is assumed separately. CAL starts when
-the phase has moved by at most 1 code over 8 cycles and holds acc at the mean of those 8 fine codes.
-Step 1: +2 LSB for 2 cycles, -2 for 2, each segment followed by a zero cycle (a code reaches the ring a
-few ns after the TDC has read that rise): D1 = 8G sizes step 2 and a drift of ≥ 2 codes nudges acc.
-Step 2: +D, -D, +D, -D, +D for m, 2m, 2m, 2m, m cycles (m ≤ 2, D ≤ 15), sized for a ±10-code swing:
-A = p0 - 2p1 + 2p2 - 2p3 + 2p4 - p5 = 8·G·m·D, so 1/G = 8mD/A; drift cancels. A saturated read voids
-step 2 (retried once at half size); a failed CAL returns to ACQUIRE once; only then the preset is used
-(Kp = kp_acq·N/16·15/32, 1/G = Kp/0.16). Length ≤ 35 cycles. 1/G is kept for band steps.
-Assumed: the phase is linear in the code over ±15 LSB and the drift over a step is linear.
+## 7. Gains
 
-## Band steps (case 2), standby (F4, F5, case 1), N writes (case 4)
+- **ACQUIRE preset.** After a search, Kp = 149·N·inv_dc/2^16 (Q.8). inv_dc gives K_fine/f_out, so
+  only τ is assumed, at its fastest corner (12.7 ps): g = 0.28 there, under 0.35 with a 20 % slope
+  error, and about 0.14 at τ = 25 ps. A fixed N-scaled preset, held to g = 0.35 at G = 2.7, gave
+  g = 0.04..0.08 at G = 0.3 and ACQUIRE missed CAL's entry. Before any search (warm start) the
+  register is used.
+- **CAL**: Kp for g_tgt = 0.156 from the measured G (section 8).
+- **TRACK**: ×2 the calibrated Kp, held to g = 0.30 by CAL's own G (at G = 2.7 one Kp LSB is 7 % of
+  g), shifted code-continuously to ×1 after 16 reads of |e| <= 2; also ×2 after an exit, a band step,
+  and on ACQUIRE re-entry after loss of lock.
+- **Preset fallback**: Kp = preset·15/32 (g = 0.13 where the preset gives 0.28), 1/G = Kp/0.16.
 
-- acc at 8 or 247 for 8 cycles in TRACK: band ∓ 1 and acc ± spacing on the same edge. The spacing is
-  then measured by the step itself: one cycle held, E = Δφ·(1/G) (|Δφ| ≤ 1 is taken as 0), then acc += E
-  and, for one cycle, fine += 2E, which returns the phase (dead-beat); x2 gear after the step. |e| is
-  large for two cycles at most, inside the 4 that lose lock. The measured spacing is kept. If lock is
-  lost before it is confirmed again: SEARCH. A step whose phase read saturates falls back to the x2
-  gear alone (bench: a 40-LSB spacing error loses lock and goes to SEARCH).
-- Standby: gate closed, one cycle, en = run = 0; codes and trim held. Exit: en = 1, after 4 cycles
-  run = 1 and div_rst = 0 on one edge; TRACK at x2 with acc frozen while |e| ≥ 8 until the first lock
-  (the first reads are saturated; the slew brings the phase in).
-- Case 1: after an exit, 4 consecutive unsaturated |e| ≥ 8, or 24 consecutive saturated codes (the
-  exit's own offset saturates the TDC for about 11 cycles at N = 8 and is not a stale code; 4
-  consecutive |e| ≥ 8 of any kind, as before, recounted at every exit: model relock 2.3..3.6 µs). Then one W = 16 window at the held codes, acc += (T - C)·64/dC64,
-  aligned restart, ACQUIRE; if acc would leave 8..247, SEARCH. The window runs at round(acc), the
-  code the correction is added to (it ran at fine = acc + p, which the slew makes 12 LSB off: the
-  correction then missed by that much).
-- Case 4: an N write in any running state: gate closed (gate_en = 0), one ref cycle with div_rst = 1
-  (the divider's state below the new N), then N, band, run; SEARCH, CAL; the gate reopens at lock.
+## 8. CAL
 
-## DCC trim (F8)
+CAL measures G = K_fine·T_ref/(f_out·τ), the TDC codes one fine LSB moves the phase in one ref cycle,
+with the loop open, and sets Kp = g_tgt/G. Nothing about K_fine, τ or f_out is assumed separately.
 
-x (0..31), rise = x, fall = 31 - x: the mean edge delay stays, the duty moves. Binary search on x at
-the first lock after each new N, one decision per 16 ref cycles (register 11), then ±1 LSB tracking at
-the same pace while locked; codes held through standby. duty_q is synchronised by two flops.
+**Entry.** In ACQUIRE, after the allowance (section 9), the reads are summed in windows of 8. CAL
+starts when two successive sums of fine + dith agree within 8 (1 LSB of mean) and |mean e| <= 2 in both
+windows (sum of e within ±16; the two e sums within 16 of each other). A quantised loop never holds a
+still phase, so none is asked for. acc is loaded with the mean of the 16 words (to 1/16 LSB), and the
+phase slope between the windows, e_diff/64 codes a cycle, is passed to CAL as the drift left in that
+mean. An absorb (ACQUIRE's step of acc by half of p when the phase stands still) restarts the windows,
+because its step is in the mean but not yet in the phase. Without entry for 64 reads, TRACK runs on the
+preset gain and cal_fail is set.
 
-## Timing and clock domains (for the flow)
+**Step 1.** +2 LSB for 2 cycles, -2 for 2, each segment followed by a zero cycle: D1 = p0 - 2p1 + p2 =
+8G sizes step 2. On the next edge acc is nudged by the entry drift, e_diff/(8·D1) LSB, held to ±1 LSB
+because D1 is read to a code (at G = 0.3 a drift of 0.9 LSB came out as 2). On the same edge a
+one-cycle probe of 8·p2/D1 LSB returns the phase to code 16, since step 2 swings 8..10 codes and has
+±16 to spend.
 
-- `div` is a second clock (≤ 100 MHz): only wardco_divcount. Its count is read only while the divider
-  is stopped: make div asynchronous to ref (false paths into ref flops).
-- Fall-edge flops (tdc_decode, the loop filter's products) give half-cycle paths (12.5 ns): q → ones
-  count → multiply → fall flops, and fall flops → adds → fine on the rise. `q`, `state`, `duty_q`,
-  `standby` are asynchronous inputs (q and state are static when read).
-- Size: yosys `synth -flatten` (generic cells, no liberty): 10.6k cells before the slew and the kick
-  (not re-run: they add two small multipliers and a 9-bit counter); the dividers and
-  multipliers of the search, CAL and the sequencer are most of it.
+**Step 2.** +D, -D, +D, -D, +D for m, 2m, 2m, 2m, m cycles (m ≤ 2, D ≤ 15), sized for a ±10-code
+swing: A = p0 - 2p1 + 2p2 - 2p3 + 2p4 - p5 = 8·G·m·D, so 1/G = 8mD/A, and a linear drift cancels.
+CAL takes at most 35 cycles (0.88 µs).
 
-## The d_cosim object
+**Failure.** A read at |e| >= 15 ends CAL with ok = 0; the sequencer runs ACQUIRE once more, which
+re-centres phase and frequency, and CAL again. A second failure, or a result outside G = 0.2..4, puts
+TRACK on the preset gain with cal_fail set. (Retrying step 2 in place at half size kept the drift that
+had saturated it and failed again 0.4 µs later.) 1/G is kept for band steps.
+
+CAL assumes that the phase is linear in the code over ±15 LSB and that the drift over a step is linear.
+
+## 9. Restarts, standby and relock
+
+**Allowance.** After every aligned restart and standby exit the first reads are saturated by the
+late first edge (section 2). Loss of lock and the saturated-start rule are armed only after
+ALLOW = 2 + ⌈(OFS_MAX - 8)/(g_min·E_SAT)⌉ = 12 reads, with OFS_MAX = 96 codes (the longest latency at
+ff is 91), g_min = 0.24 (the ×2 gear of the lowest calibrated g) and E_SAT = 40. In ACQUIRE the
+integrator is also held on saturated reads during the allowance: the offset is the restart's own, not
+a frequency error, and integrating it overshot the phase to -14 codes at G = 0.6.
+
+**Standby.** The gate closes, then after one cycle en = run = 0; codes, dith, the sigma-delta residue
+and the trim are held. Exit: en = 1, after 4 cycles run = 1 and div_rst = 0 on one edge, TRACK at ×2.
+Until the first lock acc is frozen while |e| >= 8, and until the phase first lands in |e| <= 2, for
+at most 4 reads after the allowance. Integrating the slew's overshoot had wound acc 0.1 LSB off at ff,
+N = 8 (relock 2.04 µs); a stale code may never land, and holding acc 16 reads after the allowance made
+a 2.9-LSB stale code relock in 2.04 µs against 1.71 with 4.
+
+**Case 1 (stale code).** After an exit, 4 consecutive |e| >= 8 once the allowance is over start one
+W = 16 window at round(acc), acc += (T - C)·64/dC64, an aligned restart and ACQUIRE; if acc would
+leave 8..247, SEARCH.
+
+**Band steps (case 2).** acc at 8 or 247 for 8 cycles in TRACK moves the band by one and acc by the
+spacing on the same edge. The step measures its own error: one cycle held, E = Δφ/G (|Δφ| <= 1 is
+taken as 0), then acc += E and, for one cycle, x += 2E (dead-beat); ×2 gear after the step. The
+measured spacing is kept. If lock is lost before it is confirmed again: SEARCH.
+
+**N writes (case 4).** In any running state: gate closed, one ref cycle with div_rst = 1, then N,
+band, run; SEARCH and CAL; the gate reopens at lock.
+
+## 10. DCC trim
+
+x (0..31), rise = x, fall = 31 - x: the mean edge delay stays, the duty moves. A binary search on x
+runs at the first lock after each new N, one decision per 16 ref cycles (register 11), then ±1 LSB
+tracking at the same pace while locked; codes are held through standby. duty_q is synchronised by two
+flops.
+
+## 11. Timing, clock domains and size
+
+- `div` is a second clock (≤ 100 MHz) for wardco_divcount only. Its count is read only while the
+  divider is stopped: make div asynchronous to ref (false paths into ref flops).
+- Fall-edge flops (tdc_decode, the loop filter's products) give half-cycle paths (12.5 ns): q -> ones
+  count -> multiply -> fall flops, and fall flops -> adds -> fine and dith on the rise. `q`, `state`,
+  `duty_q` and `standby` are asynchronous inputs (q and state are static when read).
+- fine and dith come from one flop bank on ref's rise; nothing of the fine word crosses a clock domain.
+- The RTL elaborates in Verilator, Icarus (`iverilog -g2012 -s wardco_ctrl rtl/wardco_*.sv`) and yosys
+  `read_slang`. yosys `synth -flatten` (generic cells, no liberty) gives 12,425 cells; the
+  dividers and multipliers of the search, CAL and the sequencer are most of it, and the shared serial
+  multiply and divide of the architecture is not yet built.
+
+## 12. The d_cosim object
 
 `bash scripts/cosim_build.sh build/cosim` runs `ngspice vlnggen` on rtl/*.sv (top wardco_cosim) in the
 given folder and leaves `wardco_cosim.so` there. ngspice-45's `verilator_shim.cpp` moves port bits with
-an int `1 << i`, so bits ≥ 32 of a wider vector alias onto bit i - 32 (seen: din[53] also set din[21]);
-the script compiles a copy with `1ULL << i` (found first through `sourcepath` in the folder's
-`.spiceinit`); the installed tool is not touched. A deck:
+an int `1 << i`, so bits ≥ 32 of a wider vector alias onto bit i - 32 (din[53] also set din[21]); the
+script compiles a copy with `1ULL << i` (found first through `sourcepath` in the folder's
+`.spiceinit`) and checks that the vectors are din[53:0] and dout[39:0]. A deck:
 
     .model wardco_logic d_cosim simulation="build/cosim/wardco_cosim.so" delay=10p
     alogic [ref rst_n standby div duty_q st3 st2 st1 st0 q31 ... q0 reg_we a3 a2 a1 a0 d7 ... d0]
     + [en run byp div_rst div_en gate_en lock ready lol n3 n2 n1 n0 band3 band2 band1 band0
-    +  fine7 ... fine0 rise4 ... rise0 fall4 ... fall0 st3 st2 st1 st0] wardco_logic
+    +  fine7 ... fine0 dith rise4 ... rise0 fall4 ... fall0 st3 st2 st1 st0] wardco_logic
 
-(`st3..st0` in the input list are the divider's state bits; give `delay` explicitly, its default is
-1 ns.) benches/cosim_smoke.sp clocks it at 40 MHz and writes N = 9 through the register port:
-en rises 0.03 ns after the first ref edge after reset, run at 625 ns, n reads 1001 (run at tt,
-0.02 CPU-min).
+`st3..st0` in the input list are the divider's state bits; give `delay` explicitly (its default is
+1 ns). The wrapper prints a `wardco-state` line at each state change and a `wardco-code` line (TDC code,
+band, fine, dith) every ref cycle after the search.
 
-## The bench
+## 13. The bench
 
-`tb/tb_wardco.sv` with a behavioural plant: DCO f = (F0 + K(band·S + fine + gap))(1 + drift) with
-0.3 ps rms jitter a half period, codes arriving 3 ns late and a start latency of 0.39 ns (0.33 and
-0.45 in the standby cases); the divider as the leaf (first rise at the N-th clk rise after rst,
-clk->out 50 ps); a 32-stage TDC of step τ reading 16 at zero delay, saturating at 0 and 32; a duty
-detector with a 0.2 µs RC. So every aligned restart reads a saturated TDC, as the leaves do.
-`+rst_sync` gives the earlier divider (first edge N periods after the ring's first), not the leaves: the
-restart kick then overshoots by a period; 2 misses (case 1 acc moved at |e| ≥ 8; one seeded N = 8 lock
-8.11 µs), lock 6.81 / 6.41 µs. Plants: K 210/250/300 kHz,
-S 150/170/190/205 LSB (overlap 41 to 20 %), τ 12/20/30 ps, N = 8, 11, 15; a band gap of ±12 and 14 LSB;
-temperature ramps and steps. Cases: lock from reset (9 plants, and again over 4 more seeds), register
-refusals (the first before BIAS_WAIT ends, the rest after), N writes while running and during SEARCH,
-standby entry during SEARCH, standby/exit at ring start 0.33/0.39/0.45 ns, case 1 (1 % and 10 % stale
-codes), case 2 (steps down and up, band gaps, a spacing register 40 LSB off), case 3 (30 + 26 band
-boundaries at S = 150 and 205), loss of lock, d = 2, a unit test of the loop filter (clamp, limits,
-Ki = Kp/16, gear shift, ΣΔ, saturation slew), warm start, forced codes, DCC override. Monitors in every
-case: run only with en, gate open only while locked, acc in 8..247, every window count equal to the
-DCO cycles the divider counted and within 1.5 of f·W·T_ref. Each case has its own fixed seed
-(`+seed=k` moves them all); `+case=k` runs one; `+trace` prints states.
+The plant is behavioural: DCO f = (F0 + K(band·S + fine + dith + gap))(1 + drift) with 0.3 ps rms
+jitter a half period, codes and dith reaching the ring 3 ns after ref's rise and the ring starting
+T_START after run; the divider as the leaf (first rise at the (N+1)-th clk rise, clk -> out T_DIV); a
+32-stage TDC of step τ reading CODE0 at zero delay; a duty detector with a 0.2 µs RC.
 
-Figures (scripts/logic.sh, 45 s wall, 42 s user, nearly all of it Verilator's build): failures = 0,
-checks = 488; lock from reset **6.26 µs at N = 8, 6.09 µs at N = 15** (mid plant: K 250 kHz, τ 20 ps,
-S 190), 5.74 to 6.71 µs over the 9 plants, worst of the 36 seeded resets 6.81 µs; relock after standby
-1.36 µs (ring start 0.39 ns), 1.39 / 1.31 µs (0.33 / 0.45 ns), no recount; case 1 relock 2.81 µs (1 %
-stale, through the recount), 5.54 µs through SEARCH (10 %); warm start 1.49 µs; relock after lol
-1.95 µs. N = 8 mid from reset: bias 0.23, search 2.95, restart 0.08, ACQUIRE 1.25 (5 kick cycles, then
-a 5-LSB search error pulled in), CAL 0.90, lock count 0.80 µs. Over base seeds 1..5 (`+seed=k`):
-failures 0, 1, 0, 0, 0 (case 1 relock 2.54 to 2.81 µs); the one miss is seed 2, sweep 3 N = 15 K 210 kHz τ 30 ps: lock in 8.36 µs
-(CAL's step 2 saturated on drift, CAL failed once and ran again: 1.5 + 1.3 µs); lock from reset
-otherwise ≤ 7.11 µs; CAL g 0.146 to 0.168, x2 gear ≤ 0.336.
-Before this change (divider and TDC as the logic then assumed, BIAS_WAIT 20): 5.86 / 6.01 µs; with the
-leaves' divider (`+rst_async` then) 7.71 / 6.89 µs and standby relock 2.31..2.76 µs.
-Behavioural loop with the leaves at tt (`python3 scripts/model.py --corner tt`, 2026-12-21):
+The leaves' corners are run from the figures below, K_fine at 320 MHz being taken from the phase step of
+one LSB at N = 8 (ss scaled as tt) and K_fine linear in f between 320 and 600 MHz. The target is placed
+at band 3, code 120 plus a fraction (0.06, 0.5, 0.94 of an LSB), S = 185.
 
-| rtl/ state | N = 8 lock (start 0.25, 0.75) | N = 8 relock ×4 | N = 15 lock | N = 15 relock ×4 | CPU-min |
-|---|---|---|---|---|---|
-| before (model helper's run) | 8.42, 8.41 | 2.75, 3.62, 3.61, 3.61 | 6.59, 6.58 | 2.28, 2.27, 2.26, 2.26 | 9.1 |
-| run 1: slew, BIAS_WAIT 8, exit rule as now, no kick | 7.64, 7.63 | 1.65, 1.64, 1.64, 1.63 | 6.07, 6.06 | 1.45, 1.39, 1.39, 1.36 | 7.7 |
-| run 2: + kick at every restart, recount at round(acc), exit rule 8 sat / 4 unsat | 6.42, 6.41 | 2.98, 2.19, 2.09, 2.13 | 5.57, 5.56 | 1.33, 1.32, 1.34, 1.31 | 7.4 |
-| run 3: as run 2, exit rule 8 sat / 16 any | 6.42, 6.41 | 2.98, 2.97, 2.96, 2.08 | 5.57, 5.56 | 1.33, 1.32, 1.34, 1.31 | 7.4 |
+| Corner | K_fine 600 / 320 MHz, kHz | G at N = 8 / 15 | τ, ps | L, ns | t_div, ps | CODE0 |
+|---|---|---|---|---|---|---|
+| tt | 272 / 362 | 1.60 / 0.64 | 17.66 | 0.45..1.1 | 313 | 16.1 |
+| ss | 187 / 249 | 0.78 / 0.31 | 25.05 | 0.53..1.27 | 445 | 16.0 |
+| ff | 351 / 439 | 2.70 / 1.15 | 12.71 | 0.37..0.93 | 232 | 16.0 |
 
-| run 4: final rtl/ (kick into ACQUIRE only, exit as run 1) | **6.42, 6.41** | **1.65, 1.64, 1.64, 1.63** | **5.57, 5.56** | **1.38, 1.37, 1.39, 1.38** | 8.8 |
+At each corner and N = 8 and 15 the reset case runs at the three fractions with the start latency at its
+low, middle and high value, once more with K_fine proportional to f (G 0.31..1.15), and the middle
+fraction is followed by two standby exits at the low and high latency. Each reset case checks lock
+within 8 µs, one search, the frequency within 1 LSB, cal_ok with g in 0.12..0.20, no gear above g =
+0.35, the mean of fine + dith over 64 locked cycles within 0.1 LSB of the plant's code, and lock 100
+cycles later. The remaining cases: nine plants from reset (K 210/250/300 kHz, τ
+12/20/30 ps, N = 8, 11, 15) and again over four seeds, register refusals, N writes while running and
+during SEARCH, standby entry during SEARCH, standby and exit, case 1 (1 %, 0.12 % and 10 % stale codes),
+case 2 (steps down and up, band gaps, a spacing register 60 LSB off, which saturates the step's phase
+read), case 3 (every band boundary at S = 150 and 205), loss of lock, d = 2, warm start, forced codes,
+DCC override and a unit test of the loop filter (clamp, limits, Ki = Kp/16, gear shift, sigma-delta mean
+and saturation at 256 units, STILL, saturation slew). Two cases cannot calibrate: a plant with G = 0.14
+(CAL's result refused) and a frequency ramp of 0.15 LSB a cycle through ACQUIRE (no entry); each checks
+cal_fail and lock on the preset gain. Monitors in every case: run only with en, gate open only while
+locked, acc in 8..247, byp 1 through SEARCH and falling only with run at a restart, fine and dith
+changing only on ref's rise, every window count equal to the DCO cycles counted and within 1.5 of
+f·W·T_ref.
 
-In the model at N = 8 (G = 1.64 codes a fine
-LSB) the calibrated Kp leaves a dead zone (|Kp e| < 0.5 LSB for |e| < 5): fine toggles 35/36, the phase
-wanders ±3 codes and the lock count (32 cycles of |e| ≤ 2) restarts, about 1.1 µs of TRACK in run 1.
+Results of `bash scripts/logic.sh` (build/logic, base seed; 53 s wall, 49 s user, nearly all of it the
+Verilator build) and of `build/logic/obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each):
 
-## Repairs, where
+| Figure | Base seed | Seeds 1..20 |
+|---|---|---|
+| failures / checks | 0 / 1015 | 0 in every run |
+| lock from reset, tt, N = 8 / 15, µs | 6.19 / 6.11 | 6.09..6.44 / 5.99..6.21 |
+| lock from reset, ss, N = 8 / 15, µs | 6.64 / 6.39 | 6.36..6.76 / 6.16..6.61 |
+| lock from reset, ff, N = 8 / 15, µs | 6.76 / 5.84 | 6.19..7.79 / 5.81..7.46 |
+| relock after standby, tt / ss / ff, µs | 1.36 / 1.34 / 1.39 | ≤ 1.49 / ≤ 1.36 / ≤ 1.76 |
+| relock with a 2.9-LSB (0.12 %) stale code, µs | 1.71 | 1.54..1.84 |
+| relock with a 1 % stale code (recount), µs | 2.46 | |
+| CAL g over every corner case | 0.137..0.179 | 0.137..0.179 |
+| ×2 gear, highest g | 0.337 | 0.337 |
+| locked \|e\| over 64 cycles | ≤ 1 (≤ 2 at ff, N = 8) | |
+| lock from reset, nine plants, µs | 5.74..6.39 | ≤ 7.46 |
+| cal_fail cases: lock after TRACK, µs | 0.82 (G = 0.14), 1.07 (ramp) | |
+| warm start / relock after lol, µs | 1.39 / 1.82 | |
+
+The lock times printed as lock_us_n8_C and lock_us_n15_C are the worst of the three fractions at
+corner C, relock_us_C the worst exit. From reset at tt, N = 8: bias 0.23, search 2.95, restart 0.08,
+ACQUIRE 1.08, CAL 0.90, lock count 0.90 µs. The slowest resets (ff, 7.5..7.8 µs) are those in which
+CAL failed once and ran again after ACQUIRE. At G = 2.7 the sigma-delta and the TDC's quantisation span
+four of the five codes of the lock window, so one read of |e| = 3 while the integrator still centres
+the phase restarts the 32-read count; that is what the hold of acc after an exit is for.
+
+## 14. Repairs, where
+
+The findings of the design reviews and where the logic answers them:
 
 | Finding | In the logic |
 |---|---|
-| F1 | d = 2 by construction (fall capture, rise update); ACQUIRE Kp scaled by N, g ≤ 0.35 at the fastest plant; x2 gear of calibrated Kp, shifted code-continuously; lol re-enters at x2 calibrated |
-| F2 | CAL measures G with the TDC and sets Kp for g_tgt = 0.156; bench 0.142..0.171 |
-| F3 | DCO-cycle counts with the divider's state, read while stopped; fine to a few LSB; aligned restart |
-| F4 | run and div_rst on one ref edge at every restart and exit; en 4 cycles earlier; the leaves' early first edge taken by the restart kick and the saturation slew; acc frozen at \|e\| ≥ 8 after exit |
+| F1 | d = 2 by construction for fine and dith; ACQUIRE preset g ≤ 0.35; ×2 gear held to g = 0.30, shifted code-continuously; lol re-enters at ×2 |
+| F2 | CAL measures G with the TDC and sets Kp for g_tgt = 0.156 |
+| F3 | DCO-cycle counts with the divider's state, read while stopped; aligned restart |
+| F4 | run and div_rst on one ref edge at every restart and exit; en 4 cycles earlier; the late first edge taken by the slew; acc frozen after an exit |
 | F5 | case 1: a stale code after exit is recounted, or searched |
-| F6 | \|Kp e\| ≤ 32; band steps and lol on acc at a limit, never on fine; N write re-enters SEARCH; refused N flagged |
-| F7 | gate closed one ref cycle before en/run fall, before any N/band/run change, opened at lock |
+| F6 | \|Kp e\| ≤ 32; band steps and lol on acc at a limit; N write re-enters SEARCH; refused N flagged |
+| F7 | gate closed one ref cycle before en/run fall and before any N/band/run change, opened at lock |
 | F8 | trim after the first lock at each N, then ±1 tracking; held in standby |
-| case 2 | band step with the spacing measured at the step (dead-beat); SEARCH if lock is lost |
-| case 3 | acc 8..247, fine saturates; band chosen so the target sits in 8..247; every boundary in the bench |
+| G1, G13 | fine = ⌊x⌋ and a first-order sigma-delta on dith, registered together on ref's rise |
+| G4, G14 | no restart kick; first edge (N+1)-th clk rise in the bench plant; 12-read allowance; residue held in standby |
+| G5 | CAL entry on a settled frequency; 64-read fallback; G outside 0.2..4 refused; cal_fail |
+| G17 | byp 1 until the aligned restart after SEARCH |
+| case 2 | band step with the spacing measured at the step; SEARCH if lock is lost |
+| case 3 | acc 8..247; band chosen so the target sits in 8..247 |
 | case 4 | N_GATE state |
