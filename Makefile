@@ -14,16 +14,16 @@ export TMPDIR := /tmp
 
 help:
 	@echo "make bench BLOCK=<$(BENCHES)> CORNER=<$(CORNERS)>"
-	@echo "make netlist | netlist-check | logic | model CORNER=.. | reset | test"
+	@echo "make netlist [LEAF=..] | netlist-check | logic | model CORNER=.. | reset | test"
 	@echo "not built yet: loop noise layout lvs pex-loop pnr sweep-long"
 
 # One bench of one block at one corner (an unknown BLOCK or CORNER lists the valid ones).
 bench:
 	@$(PYTHON) scripts/bench.py "$(BLOCK)" --corner "$(CORNER)"
 
-# Leaf netlists from the xschem schematics (generated, committed).
+# Leaf netlists from the xschem schematics (generated, committed); LEAF= limits it to one leaf.
 netlist:
-	@bash scripts/netlist.sh
+	@bash scripts/netlist.sh spice $(LEAF)
 
 # CI: the committed netlists equal freshly generated ones.
 netlist-check:

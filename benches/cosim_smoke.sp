@@ -26,7 +26,7 @@ alogic [ref rst_n zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + reg_we zero zero zero zero zero zero zero zero one zero zero one]
 + [en run byp div_rst div_en gate_en lock ready lol n3 n2 n1 n0 band3 band2 band1 band0
-+  fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 rise4 rise3 rise2 rise1 rise0
++  fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith rise4 rise3 rise2 rise1 rise0
 +  fall4 fall3 fall2 fall1 fall0 st3 st2 st1 st0] wardco_logic
 aout [en run n3 n1 n0 st1 st0] [v_en v_run v_n3 v_n1 v_n0 v_st1 v_st0] d2a
 

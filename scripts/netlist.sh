@@ -1,16 +1,21 @@
 #!/usr/bin/env bash
 # Netlist every xschem leaf in xschem/ into spice/LEAF.spice (the committed, generated netlists).
-# usage: scripts/netlist.sh [OUTDIR]   (default spice/; CI netlists into a scratch folder and compares)
+# usage: scripts/netlist.sh [OUTDIR [LEAF ...]]   (default spice/ and every leaf; CI netlists into a
+# scratch folder and compares)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-$root/spice}
+shift $(( $# > 0 ? 1 : 0 ))
 mkdir -p "$out" "${HOME:-/tmp}/.xschem"
 rc=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 [ -f "$rc" ] || { echo "netlist: no xschemrc at $rc (is PDK_ROOT set?)" >&2; exit 1; }
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
-for sch in "$root"/xschem/*.sch; do
-  leaf=$(basename "$sch" .sch)
+leaves=("$@")
+[ ${#leaves[@]} -gt 0 ] || leaves=($(cd "$root/xschem" && ls *.sch | sed 's/\.sch$//'))
+for leaf in "${leaves[@]}"; do
+  sch=$root/xschem/$leaf.sch
+  [ -f "$sch" ] || { echo "netlist: unknown leaf '$leaf'; valid leaves: $(cd "$root/xschem" && ls *.sch | sed 's/\.sch$//' | tr '\n' ' ')" >&2; exit 2; }
   (cd "$root/xschem" && xschem -n -s -q -x --rcfile "$rc" --tcl 'set undo_type memory; set top_is_subckt 1' \
       -o "$tmp" "$sch" >"$tmp/$leaf.log" 2>&1) || { cat "$tmp/$leaf.log" >&2; echo "netlist: xschem failed on $leaf" >&2; exit 1; }
   [ -s "$tmp/$leaf.spice" ] && grep -q "^\.subckt $leaf " "$tmp/$leaf.spice" \
