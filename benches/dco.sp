@@ -1,20 +1,29 @@
-* dco bench: the DCO leaf alone; frequency of fine 0 and 255 in every band and of the design-target codes
-* (15, 207) and (0, 48), run-to-first-edge latency at each code, power and iout near 600 MHz, and the time a
-* fine-code step takes to reach the ring. Figures are formed by scripts/post_dco.py.
-* Cost: 67 PSP devices x ~2,500 points (20 ps steps) x 38 transients x 45 us = ~4.8 CPU-min (measured 3.3-3.6).
+* ============================================================================
+* dco.sp  DCO range, design-target codes and fine step on the bias leaf
+* ============================================================================
+* Cost: ~140 PSP devices x ~45,000 points (20 ps; each run stops ~7 periods after its third edge)
+* x 45 us = ~4.7 CPU-min; measured 1.8-2.9.
 .include header.spice
 .include cells.spice
 
-vdd vdd 0 {vdd}
-
-* ib: an ideal 10 uA sink, as the bias (interfaces.md, "Bias currents")
-ibias ib 0 dc 10u ac 1u
-* iout: an ideal load at the DCC's diode voltage (about vdd - 0.6 V)
-viout iout 0 dc {vdd-0.6}
+* ----------------------------------------------------------------------------
+* supply, bias leaf and loads
+* ----------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+xbias vdd 0 ib ibdet bias
+XLDET ibdet ibdet vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+* iout into the DCC's PMOS diode, read through a 0 V source
+viout pio iout 0
+XLIO  pio pio vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=52
 * out: divider clock input and DCC, about 20 fF
-cout out 0 20f
+XCOUT out 0 cparasitic C=20f
+* ac probe for the filter run only
+iprobe ib 0 dc 0 ac 1n
 
-* controls: en = byp = 1 (byp = 0 in the filter's ac run); run rises at tr so each run starts the ring from its stopped state
+* ----------------------------------------------------------------------------
+* controls
+* ----------------------------------------------------------------------------
+* en = byp = 1 (byp = 0 in the filter's ac run); run rises at tr so each run starts the ring from its stopped state
 .param bp=1 tr=1n ts=1 b3=0 b2=0 b1=0 b0=0
 .param f7=0 f6=0 f5=0 f4=0 f3=0 f2=0 f1=0 f0=0
 .param g7=0 g6=0 g5=0 g4=0 g3=0 g2=0 g1=0 g0=0
@@ -35,8 +44,14 @@ vf2 fine2 0 pwl(0 {vdd*f2} {ts} {vdd*f2} {ts+50p} {vdd*g2})
 vf1 fine1 0 pwl(0 {vdd*f1} {ts} {vdd*f1} {ts+50p} {vdd*g1})
 vf0 fine0 0 pwl(0 {vdd*f0} {ts} {vdd*f0} {ts+50p} {vdd*g0})
 
-xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out iout dco
+* the DCO's own supply current, read through a 0 V source
+vdco  vdco vdd 0
+vdith dith 0 0
+xdco vdco 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
 
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
 .options method=trap
 
 .control
@@ -44,6 +59,9 @@ let vh = @vdd[dc]/2
 * ---- 1: fine 0 and 255 of every band, then the design-target codes (15, 207) and (0, 48)
 compose bandv values 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15 15 0
 compose finev values 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 207 48
+* after the first (70 ns), each run stops 7.5 periods past 3 ns at 3/4 of an earlier code's frequency
+* (fine 0 of band 0 for (0, 48)); too short a run fails its measure and the bench
+compose prior values 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 0
 let ncode = length(bandv)
 let fv = vector(ncode)
 let i = 0
@@ -69,17 +87,21 @@ while i < ncode
     alterparam g$&k = $&bit
     let k = k + 1
   end
+  let tstop = 70n
+  if i > 0
+    let tstop = 3n + 7.5/(0.75*fv[prior[i]]*1e6)
+  end
   reset
-  tran 20p 55n 0 20p
+  tran 20p $&tstop 0 20p
   meas tran tlat trig v(run) val=$&vh rise=1 targ v(out) val=$&vh rise=1
   meas tran ta when v(out)=$&vh rise=3
-  meas tran tb when v(out)=$&vh rise=9
-  meas tran isup avg i(vdd) from=ta to=tb
+  meas tran tb when v(out)=$&vh rise=7
+  meas tran isup avg i(vdco) from=ta to=tb
   meas tran iiout avg i(viout) from=ta to=tb
-  let fmhz = 6/(tb - ta)/1e6
+  let fmhz = 4/(tb - ta)/1e6
   let fv[i] = fmhz
   let pmw = -isup*@vdd[dc]*1e3
-  let iua = -iiout*1e6
+  let iua = iiout*1e6
   let latps = tlat*1e12
   echo "code_band = $&bnd"
   echo "code_fine = $&fin"
@@ -110,13 +132,15 @@ while b < 16
   end
   let b = b + 1
 end
+* no band reaches 600 MHz: the top band stands in, so the range figures still print and fail their limit
 if b600 < 0
-  echo "Error: no band holds 600 MHz"
-  quit 1
+  let b600 = 15
+  echo "no_band_holds_600 = 1"
 end
 let flo = fv[2*b600]
 let fhi = fv[2*b600+1]
 let c600 = floor(255*(600 - flo)/(fhi - flo) + 0.5)
+let c600 = min(max(c600, 0), 255)
 let cm = max(c600 - 32, 0)
 let cp = min(c600 + 32, 255)
 let cl = max(c600 - 16, 0)
@@ -156,11 +180,11 @@ while i < 4
     tran 20p 30n 0 20p
     meas tran ta when v(out)=$&vh rise=3
     meas tran tb when v(out)=$&vh rise=13
-    meas tran isup avg i(vdd) from=ta to=tb
+    meas tran isup avg i(vdco) from=ta to=tb
     meas tran iiout avg i(viout) from=ta to=tb
     let fmhz = 10/(tb - ta)/1e6
     let pmw = -isup*@vdd[dc]*1e3
-    let iua = -iiout*1e6
+    let iua = iiout*1e6
     let fcode = finea[i]
     echo "near_fine = $&fcode"
     echo "near_f_mhz = $&fmhz"
@@ -169,7 +193,7 @@ while i < 4
   else
     alterparam ts = 25n
     reset
-    tran 20p 50n 0 20p
+    tran 20p 60n 0 20p
     echo "step_from = $&cm"
     echo "step_to = $&cp"
     echo "step_ts_ns = 25"

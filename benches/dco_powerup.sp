@@ -1,0 +1,80 @@
+* ============================================================================
+* dco_powerup.sp  I_ref settling from power-up through the bypass
+* ============================================================================
+* Cost: ~140 PSP devices x ~6,000 points (adaptive, ring stopped) x 45 us = ~0.6 CPU-min; measured 0.05.
+.include header.spice
+.include cells.spice
+
+* ----------------------------------------------------------------------------
+* supply, bias leaf and loads
+* ----------------------------------------------------------------------------
+* vdd ramps from 0 V in 100 ns; its dc value serves the settled operating point
+vdd   vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+xbias vdd 0 ib ibdet bias
+XLDET ibdet ibdet vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+* iout into the DCC's PMOS diode, read through a 0 V source
+viout pio iout 0
+XLIO  pio pio vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=52
+XCOUT out 0 cparasitic C=20f
+
+* ----------------------------------------------------------------------------
+* controls, as the logic drives them
+* ----------------------------------------------------------------------------
+* byp follows vdd from power-up and falls at 3.2 us; en rises after reset (0.3 us) and BIAS_WAIT (0.2 us)
+* code: band 0, fine 128, the middle of SEARCH's first step; the ring stays stopped (run = 0)
+vbyp byp   0 dc {vdd} pwl(0 0 100n {vdd} 3.2u {vdd} 3.2001u 0)
+ven  en    0 dc {vdd} pwl(0 0 0.5u 0 0.5001u {vdd})
+vrun run   0 0
+vb3  band3 0 0
+vb2  band2 0 0
+vb1  band1 0 0
+vb0  band0 0 0
+vf7  fine7 0 dc {vdd} pwl(0 0 100n {vdd})
+vf6  fine6 0 0
+vf5  fine5 0 0
+vf4  fine4 0 0
+vf3  fine3 0 0
+vf2  fine2 0 0
+vf1  fine1 0 0
+vf0  fine0 0 0
+vdi  dith  0 0
+
+xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
+
+* Gear, not trap: with 5 ns steps trap's undamped capacitor currents read as a 1 % drift of i(viout)
+.options method=gear
+
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
+.control
+* settled: operating point with byp = 1, the bypass's resistance from its channel conductance
+op
+let ifinal = i(viout)
+let rbyp = 1/@n.xdco.xmbyp.nsg13_lv_pmos[gds]
+let rk = rbyp/1e3
+let iua = ifinal*1e6
+echo "iref_final_ua = $&iua"
+echo "bypass_kohm = $&rk"
+set ifs = "$&ifinal"
+
+* power-up: I_ref 3 us after the ramp starts, and 0.3 us after byp's fall
+tran 1n 4u 0 5n
+let ifinal = $ifs
+meas tran i3 find i(viout) at=3u
+meas tran i35 find i(viout) at=3.5u
+let err3 = 100*abs(i3 - ifinal)/ifinal
+let errbyp = 100*(i35 - ifinal)/ifinal
+echo "iref_err_pct = $&err3"
+echo "iref_byp_fall_pct = $&errbyp"
+let k = 0
+compose tprint values 1u 1.5u 2u 2.5u
+while k < 4
+  let tp = tprint[k]
+  meas tran ik find i(viout) at=$&tp
+  let ek = 100*abs(ik - ifinal)/ifinal
+  echo "iref_err_t_pct = $&ek"
+  let k = k + 1
+end
+.endc
+.end
