@@ -1,0 +1,223 @@
+=====================================
+Wardco design review: findings table
+=====================================
+
+1. Scope
+========
+
+The plan was reviewed three times before and during design: the first plan (findings F1 to F11), four
+cases of a second reading (R1 to R4), and the first transistor loop with its amended plan (G1 to G17).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it now. Severity is *high* where the case stops lock or misses a binding row, *medium* where it
+costs margin on a row, and *low* where it costs simulation time or documentation only. "Logic bench" is
+``make logic`` (tb/tb_wardco.sv, Verilator, plants at tt, ss and ff), "model" is ``make model
+CORNER=<c>``, "reset bench" is ``make reset`` (the whole transistor loop from power-up) and a leaf bench
+is ``make bench BLOCK=<leaf> CORNER=<c>``. Figures are in the datasheet with the run that made them.
+Where the test named is not built yet, the row says so and ``signoff/pending`` lists it.
+
+2. First plan (F1 to F11)
+=========================
+
+The table below covers the first plan's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Latency of three reference cycles at ff, N = 8 puts the ACQUIRE gain near instability.
+     - high
+     - d = 2 by construction (TDC on ref's fall, fine and dith on the next rise); no gear above g = 0.35.
+     - Logic bench (latency monitor, highest gear g = 0.337); rows lock_time, bandwidth, peaking (model).
+   * - F2
+     - No stated target gain, so bandwidth and peaking were unbounded over corners.
+     - high
+     - CAL sets g = 0.16 +-25 %; bandwidth and peaking are computed for each N from measured gains.
+     - Rows bandwidth and peaking (model, every corner).
+   * - F3
+     - A search by div rises resolves only 1/W, and the TDC carries no frequency sign outside its range.
+     - high
+     - Count DCO cycles (N x div rises + divider state read while stopped); aligned restart after SEARCH.
+     - Logic bench (count against the plant); reset bench (search to lock in transistors).
+   * - F4
+     - A standby exit with div_rst released asynchronously lands the first edge anywhere in a DCO period.
+     - high
+     - en first, then run and div_rst on one ref edge from a stopped ring; acc frozen while abs(e) >= 8.
+     - Row relock_time (model); logic bench standby cases; row model_relock (loop bench, not built).
+   * - F5
+     - Held codes go stale when the die warms or cools in standby.
+     - medium
+     - Recount after a saturated or badly missed exit; datasheet states the drift within 2 us.
+     - Logic bench stale-code cases; ``make sweep-long`` drift table (not built).
+   * - F6
+     - Band steps and loss of lock keyed on fine follow the proportional kick.
+     - high
+     - abs(Kp e) <= 32 LSB; band steps and loss of lock on acc at a limit; an N write re-enters SEARCH.
+     - Logic bench (rails, band steps, N write); dco bench prints f(15, 207) and f(0, 48).
+   * - F7
+     - Nothing gates clk_out, so runts reach the fabric at standby and trim steps.
+     - high
+     - Glitch-free clkgate leaf closed in a low phase before the ring stops; opened at lock.
+     - clkgate bench; row clean_clock (loop bench, not built).
+   * - F8
+     - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
+     - high
+     - DCC DACs fed from iout, so range and step scale with the period; re-trim at each new N.
+     - dcc_leaf bench; row duty (dcc bench, not built).
+   * - F9
+     - Bias noise reaches all six starvers at once (about 14 ps).
+     - high
+     - RC filter (pole <= 50 kHz) on the DAC's unit-source gate line, bypassed at start-up.
+     - dco bench (filter pole); row jitter (noise bench, not built).
+   * - F10
+     - The fine step window contradicted the range rows.
+     - medium
+     - K_fine 210 to 300 kHz at 600 MHz.
+     - dco bench (K_fine at 600 MHz); row jitter (not built).
+   * - F11
+     - The simulation budget was several times too small.
+     - low
+     - Budget by devices x time points; longest run first; spur window only at 200 steps a cycle.
+     - CPU-minutes of every bench in the datasheet.
+
+3. Second reading (R1 to R4)
+============================
+
+The four cases of the second reading are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - 2 K of cooling in standby leaves the held code about 1 % off.
+     - medium
+     - Recount window after an exit that stays saturated, then an aligned restart.
+     - Logic bench (1 % stale code relocks in 2.46 us, over the 2 us row); temperature-shifted model run not built.
+   * - R2
+     - A band step while tracking moves the frequency by the band spacing's error.
+     - medium
+     - acc moved by the spacing measured at the step; SEARCH if lock is lost before it is confirmed.
+     - Logic bench (band gaps both ways, a 60-LSB spacing error); temperature ramp in the model not built.
+   * - R3
+     - Frequency gaps between bands strand the loop at a rail.
+     - medium
+     - acc held in 8 to 247, fine saturates, band chosen with the count error.
+     - Logic bench (56 band boundaries); row band_overlap (dco bench).
+   * - R4
+     - An N change while running passes runts.
+     - medium
+     - The gate closes and its synchroniser is waited for before N, band or run change.
+     - Logic bench (N write); an N change in the clean_clock run (loop bench, not built).
+
+4. First transistor loop (G1 to G17)
+====================================
+
+The findings of the first transistor loop and the amended plan are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - An integer fine word makes the loop a relay that limit-cycles at +-2.5 codes at N = 8.
+     - high
+     - fine = floor(x) and a first-order sigma-delta on the fraction drives a unit dith source.
+     - Reset bench (lock in transistors); logic bench (locked abs(e) <= 2); dith bench.
+   * - G2
+     - The NMOS filter bypass sits in subthreshold at pg = 0.8 V (0.35 to 1.3 Mohm).
+     - high
+     - Transmission-gate bypass of <= 10 kohm at ff, -40 C.
+     - dco_powerup bench (I_ref error 3 us after power-up, tt, ss, ff); reset bench (error at byp's fall).
+   * - G3
+     - The TDC's q pins are floating storage nodes and lose the code under a flop's load.
+     - high
+     - Every q a static, regenerated level from div's rise to ref's fall.
+     - tdc bench with a kit flop and 15 fF on each q (tt, ss, ff); reset bench loads q the same way.
+   * - G4
+     - The first div edge after a restart lands a DCO period early.
+     - high
+     - rst retimed on one clk flop, so the first out rise is the (N+1)-th clk rise; the restart kick goes.
+     - divider bench (first_rise_count); row relock_time (model); logic bench standby cases.
+   * - G5
+     - CAL waits for a still phase that a quantised loop never has.
+     - high
+     - Entry on a settled frequency (two 8-cycle sums within 1 LSB, abs(mean e) <= 2); 64-cycle fallback
+       to TRACK on the preset gain with cal_fail.
+     - Logic bench (entry with dither, two cal-fail cases); reset bench.
+   * - G6
+     - The bias sinks more current into the DCO's diode than into its bench load (+8.7 % at tt).
+     - high
+     - Cascoded sinks; the dco, model and dutydet benches fed from the bias leaf.
+     - bias bench (load_shift_pct <= 0.63 %); dco bench and model on the bias leaf.
+   * - G7
+     - The RTL does not elaborate outside Verilator, and is about 11.5k generic cells.
+     - medium
+     - Declaration order fixed: the RTL elaborates in Verilator, Icarus and yosys read_slang.
+       The shared serial multiply and divide is not built (12.4k generic cells).
+     - Logic bench; the Icarus reset test and rows pnr_* (not built).
+   * - G8
+     - The model computed bandwidth from a replica of an older CAL and had no divider delay or code kick.
+     - high
+     - Bandwidth and peaking from the Kp that CAL set in the model's own run; the leaf's divider delay.
+     - Rows bandwidth and peaking (model); rows model_relock and model_code (loop bench, not built).
+   * - G9
+     - The fine DAC's MSB step has sigma 0.35 LSB at ff (worst 1.75).
+     - medium
+     - To be mended in the drawn DCO (thermometer top bits or larger units).
+     - Rows fine_monotonic and fine_step (fine bench, not built); 40-seed sigma in sweep-long (not built).
+   * - G10
+     - No planted fault exists, so a pass could stand with none.
+     - medium
+     - Four faults, each with the part it tests.
+     - ``[[fault]]`` entries in signoff/wardco.toml (not built; listed).
+   * - G11
+     - The reset run stood near the end of CI and would end past 120 minutes.
+     - medium
+     - Locked rows longest run first.
+     - Whole run's wall time in the datasheet.
+   * - G12
+     - Measurement code has no known-answer tests.
+     - medium
+     - pytest cases with known answers, both orders of a worst, garbled input failing.
+     - tests/ (not built for the post scripts and model fits; listed).
+   * - G13
+     - A fraction taken by a DCO-derived clock reaches the DCO a cycle after the integer.
+     - high
+     - Sigma-delta at the reference rate; fine and dith registered together on ref's rise.
+     - Logic bench (fine and dith change only on ref's rise); reset bench.
+   * - G14
+     - The exit slew cannot finish in 4 reads, so loss of lock fires on every standby exit.
+     - high
+     - Loss of lock and the saturated-start rule armed after a 12-read allowance; residue held in standby.
+     - Logic bench standby exits at the leaves' latencies; row relock_time (model).
+   * - G15
+     - One loop deck of exit, lock, N write and standby costs 130 CPU-min a corner.
+     - medium
+     - The N write in a short deck of its own; the loop deck <= 55 CPU-min.
+     - Loop bench (not built).
+   * - G16
+     - A toggle of the binary DAC's bit 0 kicks 0.61 LSB above its static mean.
+     - high
+     - Every DAC source dumps into a node held at the sum's voltage; a separate unit dith source.
+     - dith bench (kick of a toggle pair, patterns 1/2 and 1/64, tt, ss, ff).
+   * - G17
+     - Through the bypass I_ref cannot settle to 0.05 % in 0.3 us.
+     - high
+     - byp stays 1 until the aligned restart after SEARCH.
+     - Logic bench (byp monitor); reset bench (I_ref error at byp's fall).

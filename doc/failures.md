@@ -149,3 +149,62 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   model, with an ideal TDC, met the test and locked in 6.42 us.
 - Fix: not made yet. Candidates: an entry test on the mean of 8 codes rather than their spread, a
   sigma-delta on the fine LSB in ACQUIRE, or a CAL that tolerates a dithering phase.
+
+## Bias: the sinks followed their load (G6)
+- Seen: `python3 scripts/bench.py bias --corner C` with a replica of the DCO's diode: 11.03 / 11.61 /
+  11.34 uA (tt / ss / ff) against 10.17 / 10.64 / 10.50 uA into the old bench's 4/1 um diode, 8.7 / 4.9 /
+  14.2 % above the same sinks held at 0.6 V.
+- Cause: the 4/1 um sinks sat at the load's 0.72..0.88 V against MN1's 0.3 V, and DIBL moved them with it.
+- Fix: a cascode on each sink, biased so the sinks' drains sit at MN1's Vds; R1 shortened to 26 um to
+  keep 10 uA. The shift is now at most 0.63 % (same bench, five corners and the crossings).
+
+## DCO: dither kick and range on the bias leaf
+- Drain dummy: with only a sum-side dummy, a dith 0-1-0 pair ran 0.69 of its static step behind
+  (`python3 scripts/bench.py dith --corner tt`, band 0). The dump switch releases its channel charge into
+  the sum when the bit rises and takes it from the dump when it falls. Fix: a dummy on each source's
+  drain, the size of the dump switch and gated by the bit: -0.09 at the same point.
+- Open: at ff (-40 C), band 0, the kick is -0.38 (limit 0.25); over six cases it spans -0.38..+0.20, so
+  one dummy size cannot centre it (own key dith_kick in signoff/pending).
+- Range at ff 125 C on the bias leaf: f_low 320.4 MHz and f(0, 48) 348.0 MHz, because the leaf sinks
+  16.3 uA there. Fix: I0 cut from 85 to 70 fingers.
+- Range at ss -40 C on the bias leaf: f_high 515.9 MHz, because the beta multiplier's current falls to
+  6.45 uA there (7.95 uA at tt -40 C). Fix: a flatter bias (next note).
+- Power-up bench: with trap and 5 ns steps, iout drifted 1.4 % while every node voltage stood still
+  (trap's undamped capacitor current). Fix: Gear integration in that bench.
+
+## TDC: keeper-regenerated samplers (G3)
+- Slow y reversed the writes: with a 0.15/8 um keeper NMOS, code 32 read 16 (tt). Its 1.2 um2 gate
+  slowed y, so the keeper pulled x back after the pulse. Fix: a thick-oxide keeper NMOS with a small gate,
+  and a separate q inverter so y stays unloaded.
+- Keepers on switched shared rails tied every x to the floating rail's capacitance and slowed every
+  write. Dropped.
+- `.nodeset` did not set the bistable keeper loops, so odd samplers started "passed" and the parity
+  offset read -8 LSB. Fix: `.ic` at code 0 in the bench.
+- 20 ps and 50 ps step caps read the lock code 1 and 2 low, loaded and unloaded alike, while 1..10 ps
+  agreed. Fix: a 10 ps cap in the bench's period runs.
+- Open: the even/odd offset at sf / fs widened to +0.73 / -0.49 LSB (DNL 0.77 at sf); no row limits it.
+
+## Divider: first edge and en (G4)
+- The first out rise came with the N-th clk rise, a DCO period early, because rst was released
+  asynchronously into the gate latch. Fix: rst retimed on one clk flop; the first rise is the (N+1)-th at
+  every corner (`python3 scripts/bench.py divider --corner C`).
+- Slow gate latch at ss: en falling 0.47 ns before a clk rise left the latch between the rails and the
+  count half-written (state 6 for 5). Fix: latch devices 1 um wide.
+- en 133..183 ps before a clk rise (tt) gave a runt on the gated clock and a wrong count. Fix: a master
+  latch, so en is taken on clk's fall.
+- The bench's operating point failed at ss -40 C on the floating dynamic nodes. Fix: supplies ramp from
+  0 V and runs start from zero.
+
+## Logic: the fractional loop (seen in `make logic`, plants at tt, ss and ff)
+- An 11-read exit allowance at a 1.1 ns start latency (80..91 codes) sent every exit to a recount, with
+  relock 2.3..2.6 us. Fix: a 96-code maximum, the x2 gear after an exit, 12 reads.
+- A fixed N-scaled ACQUIRE preset that keeps g <= 0.35 at G = 2.7 gave g = 0.04..0.08 at G = 0.3, so CAL
+  never entered. Fix: the preset from the search's measured slope.
+- CAL started up to 1.8 LSB from the mean code and its second step saturated on the drift. Fix: acc
+  nudged by the entry windows' phase slope (clamped to 1 LSB) and one centring probe before step 2.
+- The x2 gear reached g = 0.36..0.38 at ff, N = 8 (one Kp LSB is 7 % of g there). Fix: capped at
+  g = 0.30 with CAL's own G.
+- Integrating the saturated reads after a restart overshot the phase to -14 codes. Fix: the integrator
+  holds on saturated reads during the allowance.
+- After an exit at ff, N = 8 the slew's overshoot wound acc 0.1 LSB off and restarted the lock count
+  (relock 2.0..2.4 us). Fix: acc held until the phase first lands, at most 4 reads past the allowance.
