@@ -1,21 +1,32 @@
-Wardco model: the DCO leaf's steady frequency at fine 0, 128, 255 of every band, and its start latency
-* For scripts/model.py (the behavioural DCO, model/dco.va), at the corner of the header.
-* One transient a band: run rises at 1 ns with fine = 255; fine steps to 128 at 41 ns and to 0 at 61 ns
-* (a code reaches the ring within 5 ns, the summing branch has no filter); each frequency is the mean
-* over the whole cycles of the segment's last 14 ns, after the ring's start transient (its first ~8
-* periods run up to 3 % away from the steady period; 8 periods are 25 ns at the slowest, band 0 fine
-* 255) and the code step have settled.
-* Start latency: the leaf's first periods differ from the steady one, so what places the divider's
-* N-th edge (N >= 8) is the effective latency L = t(edge 12) - t(run) - 11 T(fine 255), printed with
-* the first edge's own latency.
-* Cost: ~55 PSP devices x ~4,100 points (81 ns at 20 ps) x 45 us = ~10 s a band, 16 bands: ~2.7 CPU-min.
+* ============================================================================
+* model_dco.sp  DCO leaf on its bias: steady frequencies and start latency
+* ============================================================================
+* For scripts/model.py (model/dco.va), at the corner of the header. One transient a band: run rises
+* at 1 ns with fine = 255, fine steps to 128 at 41 ns and to 0 at 61 ns, dith = 0 throughout. Each
+* frequency is the mean over the whole cycles of the segment's last 14 ns, after the ring's start
+* transient (its first ~8 periods run up to 3 % off the steady period) and the code step.
+* The leaf's first periods differ from the steady one, so what places the divider's first edge
+* (N >= 8) is the effective latency L = t(edge 12) - t(run) - 11 T(fine 255), printed with the first
+* edge's own latency.
+* Cost: ~80 PSP devices (dco, bias, diodes) x ~4,100 points (81 ns at 20 ps) x 45 us = ~15 s a band,
+* 16 bands: ~4 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff).
 .include header.spice
 .include cells.spice
 
 vdd vdd 0 {vdd}
-ibias ib 0 dc 10u
-viout iout 0 dc {vdd-0.6}
-cout out 0 20f
+
+* ----------------------------------------------------------------------------
+* bias leaf; the detector's sink into a copy of its input diode
+* ----------------------------------------------------------------------------
+xbias vdd 0 ibs ibdet bias
+vib ib ibs 0
+xpdet ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+
+* ----------------------------------------------------------------------------
+* loads: the DCC's input diode on iout; divider and DCC pins and 150 um of wire on out
+* ----------------------------------------------------------------------------
+xpiout iout iout vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=52
+xwout out 0 cparasitic c=20f
 
 .param b3=0 b2=0 b1=0 b0=0
 ven en 0 dc {vdd}
@@ -34,8 +45,9 @@ vf3 fine3 0 pwl(0 {vdd} 41n {vdd} 41.05n 0)
 vf2 fine2 0 pwl(0 {vdd} 41n {vdd} 41.05n 0)
 vf1 fine1 0 pwl(0 {vdd} 41n {vdd} 41.05n 0)
 vf0 fine0 0 pwl(0 {vdd} 41n {vdd} 41.05n 0)
+vdith dith 0 dc 0
 
-xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out iout dco
+xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
 
 .options method=trap
 .control
@@ -54,6 +66,9 @@ while b < 16
   reset
   tran 20p 81n 0 20p
   echo "mdco_band = $&b"
+  meas tran ibias avg i(vib) from=0.2n to=0.9n
+  let ibua = ibias * 1e6
+  echo "mdco_ib_ua = $&ibua"
   meas tran trun when v(run)=$&vh rise=1
   meas tran t1 when v(out)=$&vh rise=1
   meas tran t12 when v(out)=$&vh rise=12

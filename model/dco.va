@@ -1,36 +1,26 @@
-// Wardco behavioural DCO: a phase integrator for the behavioural loop (make model).
-//
-// The transistor leaf (xschem/dco.sch) is a type-2 starved ring: one reference branch carries
-//   I_ref = I0 + band*I_B + fine*I_F,
-// so within a band the frequency is a smooth function of fine. For each band b the model takes the
-// frequencies measured on the leaf at the corner at fine = 0, 128 and 255 (flo_b, fmid_b, fhi_b, set by
-// scripts/model.py) and puts the parabola through them (Lagrange):
-//   f = flo*(x-128)(x-255)/32640 - fmid*x(x-255)/16256 + fhi*x(x-128)/32385,   x = fine
-// The phase, in cycles, is
-//   dphi/dt = f*g + f*(1 - g)*H(phi),        g = en*run_d,
-// with run_d the run input through a first-order lag td (part of the start latency) and H a pull that
-// brings a stopping ring to its defined stopped phase phis_b (out low, F4) within a cycle, as the
-// leaf's NAND-type stage does, and holds it there. out rises where phi crosses an integer, so from a stop
-// the edges come at td*ln2 + (1 - phis_b + k)/f after run rises. The leaf's first few periods differ
-// from the steady one; phis_b is set (scripts/model.py) so that the edges from the 12th on fall where
-// the leaf's do, which is what places the divider's first edge after a restart (N >= 8). (The lag is
-// one td for all bands: a charge whose coefficient changes with the band slowed the simulator tenfold.)
-// OpenVAF is continuous-time only (no cross, timer, transition, absdelay): every state here is a charge.
-//
-// Ports: vdd vss en run band3..band0 fine7..fine0 out phi fmon
-//   out  : smooth full-swing clock, vdd/2*(1 + tanh(a*sin(2*pi*phi)))
-//   phi  : the phase in cycles (V), read by the behavioural divider (model/divider.va)
-//   fmon : the phase rate dphi/dt in GHz (V): the frequency while running, 0 when stopped; the divider
-//          integrates it (so its count follows phi step for step) and the plots read it
+// ============================================================================
+// dco.va  behavioural DCO, a phase integrator
+// ============================================================================
+// Per band b, the parabola through the leaf's frequencies at fine 0, 128 and 255:
+//   f    = flo*(x-128)(x-255)/32640 - fmid*x(x-255)/16256 + fhi*x(x-128)/32385,   x = fine + dith
+//   dphi/dt = f*g + f*(1 - g)*tanh(dl/0.02),   g = en * run_d,   run_d = run through a lag td
+//   out  = vdd/2 * (1 + tanh(a*sin(2*pi*phi))),   fmon = dphi/dt in GHz
+// dl is the phase still to go to the stopped phase phis_b (out low), so edges come at
+// td*ln2 + (1 - phis_b + k)/f after run. scripts/model.py sets td and phis_b so that the 12th edge
+// on falls where the leaf's does. dith adds the local fine step; the DAC's code-step kick is not
+// modelled.
+// OpenVAF is continuous-time only (cross, timer, transition and absdelay compile and are wrong), so
+// every state is a charge. One td serves every band because a charge whose coefficient follows the
+// band slowed the simulator tenfold.
 `include "constants.vams"
 `include "disciplines.vams"
 
 module wardco_dco(vdd, vss, en, run, band3, band2, band1, band0,
-                  fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0, out, phi, fmon);
+                  fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0, dith, out, phi, fmon);
   inout vdd, vss, en, run, band3, band2, band1, band0, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  inout out, phi, fmon;
+  inout dith, out, phi, fmon;
   electrical vdd, vss, en, run, band3, band2, band1, band0, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-  electrical out, phi, fmon;
+  electrical dith, out, phi, fmon;
   electrical rund;                            // run through the start-latency lag
 
   // frequency (Hz) of band b at fine = 0, 128, 255: measured on the leaf at the corner
@@ -89,7 +79,8 @@ module wardco_dco(vdd, vss, en, run, band3, band2, band1, band0,
     x = 128.0 * sig((V(fine7, vss) - vh) / vs) + 64.0 * sig((V(fine6, vss) - vh) / vs)
       + 32.0 * sig((V(fine5, vss) - vh) / vs) + 16.0 * sig((V(fine4, vss) - vh) / vs)
       + 8.0 * sig((V(fine3, vss) - vh) / vs) + 4.0 * sig((V(fine2, vss) - vh) / vs)
-      + 2.0 * sig((V(fine1, vss) - vh) / vs) + sig((V(fine0, vss) - vh) / vs);
+      + 2.0 * sig((V(fine1, vss) - vh) / vs) + sig((V(fine0, vss) - vh) / vs)
+      + sig((V(dith, vss) - vh) / vs);
     bi = floor(bnd + 0.5);
     case (bi)
       0: begin fl = flo0; fm = fmid0; fh = fhi0; ps = phis0; end

@@ -1,18 +1,21 @@
-"""Wardco loop equations: the z-domain loop, its jitter transfer, and the loop gain from measured blocks.
-
-The loop (architecture.md, Logic; design-review F1, F2), one sample a reference period T_ref:
+# ============================================================================
+# loop.py  loop gain, jitter transfer, bandwidth and peaking
+# ============================================================================
+"""The loop, one sample a reference period T_ref:
 
     L(z) = g * (1 + rho / (1 - z^-1)) * z^-d / (1 - z^-1),   rho = Ki/Kp = 1/16, d = 2
     H(z) = L / (1 + L)                                        jitter transfer, reference to output
-    g    = Kp * K_fine * T_ref / (f_out * tau)                TDC codes of phase that Kp LSB make in T_ref
+    g    = Kp * K_fine * T_ref / (f_out * tau)
 
-The -3 dB bandwidth is the lowest frequency where |H| falls below 1/sqrt(2), the peaking the largest
-|H| in dB, both on z = exp(j 2 pi f T_ref) up to f_ref / 2.
+    Kp      LSB of fine code a TDC code (set by the logic's calibration, read from the run)
+    K_fine  Hz an LSB, df/dfine of the DCO at the locked code
+    T_ref   s, 25 ns
+    f_out   Hz, N f_ref
+    tau     s a TDC code
 
-Kp comes from the logic's calibration (rtl/wardco_cal.sv), which measures G = K_fine T_ref/(f_out tau)
-on the loop itself and sets Kp = g_tgt / G in Q2.8. Its reading A = p0 - 2 p1 + 2 p2 - p3 (ideally 4 G P)
-is made of four TDC codes, each floored, so it is A +- 3 codes at worst; cal_range() carries that as a
-range of g around g_tgt. The probe size P follows the calibration's own sizing from its first step.
+so g is in TDC codes of phase that one code of error moves in one T_ref (dimensionless). The -3 dB
+bandwidth is the lowest frequency where |H| falls below 1/sqrt(2), the peaking the largest |H| in dB,
+both on z = exp(j 2 pi f T_ref) up to f_ref / 2.
 """
 import math
 
@@ -65,28 +68,23 @@ def plant_gain(kfine_hz, f_out_hz, tau_s):
     return kfine_hz * T_REF / (f_out_hz * tau_s)
 
 
-def cal_kp(big_g, g_tgt=G_TGT):
-    """Kp (LSB a code) that the calibration sets for plant gain G, ideal reading, in Q2.8 (4..511)."""
-    q = round(g_tgt * 256 / big_g)
-    return min(max(q, 4), 511) / 256
+def kp_from_probe(codes, xs, lag=1, code_lock=16):
+    """Kp (LSB a code) of the logic's filter, from its response in the run to a phase probe.
 
-
-def cal_probe(big_g):
-    """The calibration's step-2 probe P = m D from its step-1 reading D1 = 8 G (rtl/wardco_cal.sv)."""
-    d1 = max(int(math.floor(8 * big_g + 0.5)), 0)
-    p = 45 if d1 <= 0 else min(max(96 // (d1 + 2), 2), 45)
-    dd = min(max((p + 2) // 3, 1), 15)
-    m = min(max(p // dd, 1), 3)
-    return m * dd
-
-
-def cal_range(big_g, g_tgt=G_TGT):
-    """(g low, g nominal, g high): the loop gain after calibration, with A read to +-3 codes."""
-    kp = cal_kp(big_g, g_tgt)
-    a = 4 * big_g * cal_probe(big_g)
-    lo = min(max(round(g_tgt * 256 * 4 * cal_probe(big_g) / (a + 3)), 4), 511) / 256
-    hi = min(max(round(g_tgt * 256 * 4 * cal_probe(big_g) / max(a - 3, 1)), 4), 511) / 256
-    return lo * big_g, kp * big_g, hi * big_g
+    codes[k] is the TDC code the logic takes in reference cycle k, xs[k] the mean DCO code fine + dith
+    in cycle k. The filter makes x[k + lag] = acc + Kp e[k], acc += Kp/16 e[k], and the first-order
+    dither keeps the running sum of fine + dith within one LSB of that of x, so
+        sum x  =  a + b k + Kp (E + EE/16),   E = running sum of e, EE = running sum of E
+    is fitted by least squares on the running sums. Returns (Kp, rms residual in LSB)."""
+    e = np.asarray(codes[:len(codes) - lag], dtype=float) - code_lock
+    y = np.asarray(xs[lag:], dtype=float)
+    big_e = np.cumsum(e)
+    big_ee = np.cumsum(big_e)
+    k = np.arange(len(y), dtype=float)
+    basis = np.column_stack([np.ones_like(k), k, big_e + big_ee * RHO])
+    coef, *_ = np.linalg.lstsq(basis, np.cumsum(y), rcond=None)
+    resid = np.cumsum(y) - basis @ coef
+    return float(coef[2]), float(np.sqrt(np.mean(resid ** 2)))
 
 
 if __name__ == "__main__":

@@ -1,27 +1,14 @@
-// Wardco behavioural TDC for the behavioural loop: the leaf's code, formed in the analog domain.
-//
-// The leaf (xschem/tdc.sch): start (ref) launches a 32-stage line, stop (div) samples it on its rising
-// edge; q[i] = 1 where the edge has passed stage i, so the code (ones count) is
-//   code = clamp((t_stop - t_start)/tau + code0, 0, 32),
-// 0 when stop rises while start is low, and q holds until the next stop edge.
-// An adc_bridge would add up to a time step of jitter, so time differences are formed here:
-//   r : (time since start rose)/tau, 0 while start is low:
-//         tau*dr/dt = S*lim(r) - L*r*tau/trr,  S = clamp(start/vdd, 0, 1), L = [start < vdd/10]
-//       S is linear across a linear edge, so r = (t - t_start)/tau exactly once the edge is over,
-//       t_start being the edge's mid-point (ref in the deck is a PULSE source); lim() stops r near 100.
-//   z = A*(r - ts/tau) - (1 - A)*100, with ts the time since stop's rise (model/divider.va): once the
-//       ramp runs, both terms grow alike, so z is constant and equals (t_stop - t_start)/tau, for stop
-//       before start too (negative). A = step(r/0.5 code): before the ramp starts z is -100, so a stop
-//       that comes a window or more before start (or while start is low) reads 0; ts is clipped to +-tw.
-//   m : master, tracks z in a window just after stop's rise (stop high, ts < tw1), holds otherwise:
-//         tm*dm/dt = P*[ts < tw1]*(z - m)
-//       z is flat there (to 100 codes of ramp), so m settles on it whatever time step the simulator
-//       takes (the window holds several), and tm need not be stiff;
-//   s : slave, copies m later in stop's high phase (ts > tw2), holds otherwise:
-//         tm*ds/dt = P*[ts > tw2]*(m - s)
-//       so s is the code of the last stop edge, held until the next one, as the leaf's flops.
-//   q[i] = vdd * step(s + code0 - (i + 1)).
-// Ports: vdd vss start stop ts q31 .. q0 (the leaf's, plus ts in ns from the behavioural divider).
+// ============================================================================
+// tdc.va  behavioural TDC, delay formed in the analog domain
+// ============================================================================
+//   code = clamp((t_stop - t_start)/tau + code0, 0, 32), 0 when stop rises while start is low
+//   r    : tau*dr/dt = S*lim(r) - L*r*tau/trr,   S = clamp(start/vdd, 0, 1), L = [start < vdd/10]
+//   z    = A*(r - ts/tau) - (1 - A)*100,       A = step(r/0.5), ts from the behavioural divider
+//   m    : tm*dm/dt = [stop high, ts < tw1]*(z - m)     master, just after stop's rise
+//   s    : tm*ds/dt = [stop high, ts > tw2]*(m - s)     slave, later in stop's high phase
+//   q[i] = vdd * step(s + code0 - (i + 1))
+// S is linear across a linear start edge, so r = (t - t_start)/tau exactly once the edge is over, and
+// z is flat once the ramp runs: the code does not depend on the time step across either edge.
 // An OSDI vector port connects index 0 first, so the vector is qv[0:31] with qv[k] = q(31 - k).
 `include "disciplines.vams"
 

@@ -1,23 +1,21 @@
 #!/usr/bin/env python3
-"""The behavioural loop at one corner (make model CORNER=C): measure the blocks, run the loop, print figures.
+# ============================================================================
+# model.py  behavioural loop at one corner
+# ============================================================================
+"""Measure the blocks at one corner, run the behavioural loop, print its figures.
 
-usage: model.py [--corner C] [--n 8 15] [--starts 0.25 0.75] [--exits 4] [--plot DIR]
+usage: model.py [--corner C] [--folder DIR] [--plot DIR]
 
-1. Measures at the corner, in transistors, what the model uses (benches share no results): the DCO
-   leaf (benches/model_dco.sp: the steady frequency at fine 0, 128 and 255 of every band, and the
-   effective start latency) and the TDC leaf (benches/tdc.sp: tau and the code at zero delay), each
-   through scripts/bench.py.
-2. Fits the behavioural DCO (model/dco.va): for each band the parabola through fine 0, 128 and 255,
-   and the start latency of each band.
-3. Builds the logic (scripts/cosim_build.sh) and compiles model/*.va (OpenVAF) into the run folder, then
-   runs benches/model_loop.sp for each N and start phase: lock from reset (rst_n release to lock) and,
-   in the first run of each N, standby exits at several phases of the reference (exit to lock).
-4. Computes bandwidth and peaking for every N = 8..15 (model/loop.py) from the measured K_fine and tau
-   and the gains the logic's calibration sets.
+The DCO leaf on its bias (benches/model_dco.sp), the TDC leaf (benches/tdc.sp) and the divider leaf
+(benches/divider.sp, its clk->out delay) are measured at the corner through scripts/bench.py. The
+Verilog-A DCO takes per band the parabola through fine 0, 128 and 255 and the start latency; the loop
+(benches/model_loop.sp, the logic of rtl/ through d_cosim) runs from reset to lock, over standby exits,
+and through a phase probe that reads the Kp the logic set. N = 8 and 15 run at three fractional
+positions of the locked code (0.06, 0.5, 0.94 of an LSB, by the reference period), N = 9..14 at 0.5.
 
-Prints lock_us (each run), relock_us (each exit), bw_mhz and peaking_db (each N); details go to stderr. Exits non-zero when a simulation fails or a figure is missing.
-Under `signoff run` (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set) every run folder lies in
-$SIGNOFF_DIR and the decks include signoff's header and netlist.
+Prints lock_us (each run), relock_us (each exit), bw_mhz and peaking_db (each N); details go to
+stderr. Exits non-zero when a simulation fails or a figure is missing. Under `signoff run`
+(SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set) every run folder lies in $SIGNOFF_DIR.
 """
 import argparse
 import csv
@@ -67,6 +65,7 @@ def run_leaf_bench(block, corner, folder, cpu):
         log(done.stdout + done.stderr)
         raise SystemExit(f"model: the {block} bench failed at {corner} (see {folder}/run.log)")
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    (folder / "figures.txt").write_text(done.stdout)
     for name, value in figures.items():
         log(f"  {block}.{name} = {value:.6g}")
     return figures
@@ -162,21 +161,42 @@ def locked_fine(table, band, f_target):
 
 
 # ---------------------------------------------------------------------------------------------- loop
-def write_run(folder, table, td, phis, tau, code0, n, start, exits, corner_vdd, extra=0):
-    f_out = n * F_REF
-    tmax = 1 / (50 * f_out)
+def write_run(folder, table, td, phis, tau, code0, tdel, extra, run):
+    """model_run.spice: the measured blocks and this run's settings (N, reference period, phases)."""
+    n, tref = run["n"], run["tref"]
+    tmax = 1 / (50 * n / tref)
+    trst = 100e-9 + run["start"] * tref
+    tstop = 12e-6 + run["exits"] * 4.5e-6 + 3e-6
     lines = ["* Written by scripts/model.py: the blocks measured at this corner, and this run's settings.",
              f".model dcom wardco_dco td={td:.6g}"]
     for b, (lo, mid, hi) in enumerate(table):
         lines.append(f"+ flo{b}={lo:.9g} fmid{b}={mid:.9g} fhi{b}={hi:.9g} phis{b}={phis[b]:.6g}")
     lines += [f".model tdcm wardco_tdc tau={tau:.6g} code0={code0:.6g}",
-              f".model divm wardco_divider extra={extra}",
+              f".model divm wardco_divider extra={extra:.0f} tdel={tdel:.6g}",
               ".param " + " ".join(f"nb{i}={(n >> i) & 1}" for i in range(4)),
-              f".param trst={100e-9 + start * 25e-9:.6g}",
-              f".csparam trst={100e-9 + start * 25e-9:.6g}",
-              f".csparam tmax={tmax:.4g} tstop={12e-6 + exits * 4.5e-6:.4g} nexit={exits} tsb=0.3u",
-              f".csparam trelock_max=4u vddv={corner_vdd:.4g}"]
+              f".param trst={trst:.6g} tref={tref:.9g} tprobe={run['probe_s']:.6g}",
+              f".csparam trst={trst:.6g} tref={tref:.9g}",
+              f".csparam tmax={tmax:.4g} tstop={tstop:.4g} nexit={run['exits']} exoff={run['exoff']} tsb=0.3u",
+              f".csparam trelock_max=4u vddv={run['vdd']:.4g}"]
     (folder / "model_run.spice").write_text("\n".join(lines) + "\n")
+
+
+def plan_runs(table, probe_s):
+    """The loop runs: N = 8 and 15 at three fractional positions of the locked code, N = 9..14 at one.
+    The reference period places the fraction: f_ref = f(band, floor(x0) + frac) / N, x0 the code at
+    40 MHz in the band the search is expected to pick (the run prints the code it locked at)."""
+    runs = []
+    for n in range(8, 16):
+        if n in (8, 15):
+            sets = [(0.06, 0.25, 4, 0.0), (0.5, 0.75, 2, 0.125), (0.94, 0.5, 2, 0.375)]
+        else:
+            sets = [(0.5, 0.25, 0, 0.0)]
+        band, x0 = search_band(table, n * F_REF)
+        for i, (frac, start, exits, exoff) in enumerate(sets):
+            x = math.floor(x0) + frac
+            runs.append(dict(n=n, index=i, frac=frac, start=start, exits=exits, exoff=exoff, band=band,
+                             x=x, tref=n / f_model(table, band, x), probe_s=probe_s))
+    return runs
 
 
 def prepare_loop(folder, corner, seed, so_path, osdi):
@@ -235,7 +255,7 @@ def plot_lock(folder, out_png, n):
     ax[0].set_ylabel(f"f - {n * 40} MHz")
     ax[0].set_ylim(-25, 25)
     ax[0].axhline(0, color="grey", lw=0.5)
-    ax[1].step(ts, np.interp(ts, t, v["v(fcode)"]), lw=0.8, where="post", label="fine")
+    ax[1].step(ts, np.interp(ts, t, v["v(xcode)"]), lw=0.8, where="post", label="fine + dith")
     ax[1].step(ts, np.interp(ts, t, v["v(bcode)"]) * 16, lw=0.8, where="post", label="band x 16")
     ax[1].set_ylabel("code")
     ax[1].legend(fontsize=7, loc="upper right")
@@ -252,44 +272,66 @@ def plot_lock(folder, out_png, n):
 
 
 # ---------------------------------------------------------------------------------------------- main
+def dco_has_dith():
+    """True when the DCO netlist the run simulates carries the port dith."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        text = (ROOT / "spice" / "dco.spice").read_text()
+    match = re.search(r"^\.subckt\s+dco\s+(.*)$", text, re.M | re.I)
+    return bool(match) and "dith" in match.group(1).split()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seed", type=int, default=int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None)
-    parser.add_argument("--n", type=int, nargs="+", default=[8, 15])
-    parser.add_argument("--starts", type=float, nargs="+", default=[0.25, 0.75],
-                        help="rst_n release phases, in reference periods after 100 ns")
-    parser.add_argument("--exits", type=int, default=4, help="standby exits in the first run of each N")
+    parser.add_argument("--folder", help="run folder (default build/model/CORNER)")
+    parser.add_argument("--n", type=int, nargs="+", default=list(range(8, 16)), help="N values to run")
     parser.add_argument("--plot", help="folder for lock-transient PNGs (doc/ for the datasheet)")
-    parser.add_argument("--whatif-div-extra", type=int, default=0,
-                        help="what-if, not the leaf: the divider's first out rise this many clk rises later")
-    parser.add_argument("--whatif-code0", type=float,
-                        help="what-if, not the leaf: the TDC's code at zero delay")
+    parser.add_argument("--leaves-from", help="run folder of an earlier run at this corner whose leaf "
+                        "figures the loop reuses (a rerun of the loop alone; never under signoff)")
     args = parser.parse_args()
     corner = args.corner
     bench.corner_header.header(corner)
-    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "model" / corner
+    if os.environ.get("SIGNOFF_DIR"):
+        base = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        base = Path(args.folder).resolve() if args.folder else ROOT / "build" / "model" / corner
     base.mkdir(parents=True, exist_ok=True)
     cpu = {}
+    if not dco_has_dith():
+        raise SystemExit("model: the DCO netlist has no port dith (benches/model_dco.sp drives it)")
 
-    # 1. the leaves at this corner
-    log(f"model at {corner}: measuring the DCO and TDC leaves")
-    run_leaf_bench("model_dco", corner, base / "dco", cpu)
-    tdc = run_leaf_bench("tdc", corner, base / "tdc", cpu)
-    table, meas, lat = dco_table(base / "dco" / "model_dco.csv")
+    # ------------------------------------------------------------------ leaves at this corner
+    log(f"model at {corner}: measuring the DCO, TDC and divider leaves in {base}")
+    if args.leaves_from and not os.environ.get("SIGNOFF_DIR"):
+        given = Path(args.leaves_from).resolve()
+        log(f"  leaf figures reused from {given}")
+        dco, tdc, div = ({name: float(value) for name, value in re.findall(
+            r"^(\w+) = (\S+)$", (given / block / "figures.txt").read_text(), re.M)}
+            for block in ("dco", "tdc", "divider"))
+        csv_path = given / "dco" / "model_dco.csv"
+    else:
+        dco = run_leaf_bench("model_dco", corner, base / "dco", cpu)
+        tdc = run_leaf_bench("tdc", corner, base / "tdc", cpu)
+        div = run_leaf_bench("divider", corner, base / "divider", cpu)
+        csv_path = base / "dco" / "model_dco.csv"
+    table, meas, lat = dco_table(csv_path)
     td, phis = latency_fit(table, lat)
     tau = tdc["tau_ps"] * 1e-12
     code0 = tdc["code_at_zero_delay"] + 0.5     # the fit runs through floored codes: half a code low
-    if args.whatif_code0 is not None:
-        log(f"  WHAT-IF: TDC code at zero delay {args.whatif_code0} instead of the leaf's {code0 - 0.5:.2f}")
-        code0 = args.whatif_code0 + 0.5
-    if args.whatif_div_extra:
-        log(f"  WHAT-IF: the divider's first out rise {args.whatif_div_extra} clk rise(s) after the leaf's")
-    log(f"  DCO {table[0][0] / 1e6:.1f}..{table[15][2] / 1e6:.1f} MHz, effective start latency "
-        f"{min(t for _, t in lat) * 1e12:.0f}..{max(t for _, t in lat) * 1e12:.0f} ps; TDC tau {tau * 1e12:.2f} ps, "
-        f"code0 {code0:.2f}")
+    tdel = div["t_div_ps"] * 1e-12
+    extra = div["first_rise_count_n15"] - 15
+    if extra != div["first_rise_count_n8"] - 8 or extra not in (0, 1, 2):
+        raise SystemExit(f"model: the divider's first rise is rise {div['first_rise_count_n15']:.0f} at N = 15 and "
+                         f"{div['first_rise_count_n8']:.0f} at N = 8")
+    log(f"  DCO {table[0][0] / 1e6:.1f}..{table[15][2] / 1e6:.1f} MHz on {dco['ib_ua']:.2f} uA, effective start "
+        f"latency {min(t for _, t in lat) * 1e12:.0f}..{max(t for _, t in lat) * 1e12:.0f} ps; TDC tau "
+        f"{tau * 1e12:.2f} ps, code0 {code0:.2f}; divider clk->out {tdel * 1e12:.0f} ps, "
+        f"first out rise on clk rise N + {extra:.0f}")
 
-    # 2. the logic and the models, once
+    # ------------------------------------------------------------------ logic and models, once
     log("model: building the logic (scripts/cosim_build.sh) and compiling model/*.va")
     t0 = time.time()
     done = subprocess.run(["bash", str(ROOT / "scripts" / "cosim_build.sh"), str(base / "logic")],
@@ -309,48 +351,66 @@ def main():
         osdi.append(out)
     cpu["build"] = (time.time() - t0) / 60
 
-    # 3. the behavioural loop
-    figures = []
-    for n in args.n:
-        for i, start in enumerate(args.starts):
-            exits = args.exits if i == 0 else 0
-            folder = base / f"loop_n{n}_s{i}"
-            prepare_loop(folder, corner, args.seed, base / "logic" / "wardco_cosim.so", osdi)
-            write_run(folder, table, td, phis, tau, code0, n, start, exits, corner_vdd(folder),
-                      args.whatif_div_extra)
-            log(f"model: loop N = {n}, start phase {start}, {exits} exits ({folder})")
-            values = run_deck(folder, f"loop_n{n}_s{i}", cpu)
-            if "lock_us" not in values or len(values.get("relock_us", [])) != exits:
-                raise SystemExit(f"model: the loop at N = {n} printed no lock or too few relocks (see {folder}/run.log)")
-            figures.append(("lock_us", values["lock_us"][0]))
-            figures += [("relock_us", x) for x in values.get("relock_us", [])]
-            log(f"  lock {values['lock_us'][0]:.3f} us, band {values['lock_band'][0]:.0f} fine {values['lock_fine'][0]:.0f}; "
-                f"relock {', '.join(f'{x:.3f}' for x in values.get('relock_us', []))} us; "
-                f"locked fine {values.get('locked_fine', [float('nan')])[-1]:.1f}, "
-                f"{values.get('time_points', [0])[-1]:.0f} points, {cpu[f'loop_n{n}_s{i}']:.2f} CPU-min")
-            if args.plot and i == 0:
-                Path(args.plot).mkdir(parents=True, exist_ok=True)
-                plot_lock(folder, Path(args.plot) / f"model_lock_n{n}.png", n)
+    # ------------------------------------------------------------------ behavioural loop
+    figures, gains = [], {}
+    queue = [run for run in plan_runs(table, 5 * tau) if run["n"] in args.n]
+    while queue:
+        run = queue.pop(0)
+        n, i = run["n"], run["index"]
+        folder = base / f"loop_n{n}_r{i}"
+        prepare_loop(folder, corner, args.seed, base / "logic" / "wardco_cosim.so", osdi)
+        run["vdd"] = corner_vdd(folder)
+        write_run(folder, table, td, phis, tau, code0, tdel, extra, run)
+        log(f"model: loop N = {n}, fraction {run['frac']}, f_ref {1e-6 / run['tref']:.5f} MHz, start phase "
+            f"{run['start']}, {run['exits']} exits ({folder})")
+        key = folder.name
+        values = run_deck(folder, key, cpu)
+        if ("lock_us" not in values or len(values.get("relock_us", [])) != run["exits"]
+                or len(values.get("probe_code", [])) != 80 or len(values.get("probe_x", [])) != 80):
+            raise SystemExit(f"model: the loop at N = {n} printed no lock, too few relocks or no probe "
+                             f"(see {folder}/run.log)")
+        figures.append(("lock_us", values["lock_us"][0]))
+        figures += [("relock_us", x) for x in values.get("relock_us", [])]
 
-    # 4. bandwidth and peaking for every N, from the measured gains
-    for n in range(8, 16):
-        f_out = n * F_REF
-        band, fine = search_band(table, f_out)
-        kf = kfine_model(table, band, fine)
-        big_g = loop.plant_gain(kf, f_out, tau)
-        g_lo, g_nom, g_hi = loop.cal_range(big_g)
-        results = [(g, *loop.bw_peaking(g)) for g in (g_lo, g_nom, g_hi)]
-        bw = min(results, key=lambda r: min(r[1] - 1.4, 2.8 - r[1]))[1]   # the end nearer a limit
-        peak = max(r[2] for r in results)
+        band, x = round(values["locked_band"][-1]), values["locked_x"][-1]
+        # the logic reads a q above vdd/2 as one: a code within 0.02 of a threshold reads partly
+        codes = [round(c) for c in values["probe_code"]]
+        kp, resid = loop.kp_from_probe(codes, values["probe_x"])
+        kf = kfine_model(table, band, x)
+        big_g = loop.plant_gain(kf, n * F_REF, tau)
+        g = kp * big_g
+        bw, peak = loop.bw_peaking(g)
+        gains.setdefault(n, []).append((bw, peak))
+        log(f"  lock {values['lock_us'][0]:.3f} us; relock {', '.join(f'{r:.3f}' for r in values.get('relock_us', []))} us; "
+            f"locked band {band} x {x:.3f} (fraction {x - math.floor(x):.2f}); probe Kp {kp:.4f} LSB/code "
+            f"(residue {resid:.2f} LSB), K_fine {kf / 1e3:.1f} kHz, G {big_g:.3f}, g {g:.3f}, bw {bw:.2f} MHz, "
+            f"peaking {peak:.2f} dB; {values.get('time_points', [0])[-1]:.0f} points, {cpu[key]:.2f} CPU-min")
+
+        # The search may pick the neighbouring band where two overlap near the target (its count
+        # resolves about 1.6 % at W = 8), so the fraction lands elsewhere: place it again, once, in
+        # the band the run locked in.
+        miss = abs((x - math.floor(x)) - run["frac"])
+        miss = min(miss, 1 - miss)
+        if band != run["band"] and miss > 0.1 and isinstance(i, int):
+            xt = math.floor(x) + run["frac"]
+            queue.insert(0, dict(run, index=f"{i}b", band=band, x=xt, tref=n / f_model(table, band, xt)))
+            log(f"  locked in band {band}, not {run['band']}: fraction {run['frac']} again in band {band}")
+
+    # ------------------------------------------------------------------ bandwidth and peaking per N
+    for n in sorted(gains):
+        bw = min((r[0] for r in gains[n]), key=lambda b: min(b - 1.4, 2.8 - b))   # the run nearest a limit
+        peak = max(r[1] for r in gains[n])
         figures += [("bw_mhz", bw), ("peaking_db", peak)]
-        log(f"  N = {n}: band {band} fine {fine:.1f}, K_fine {kf / 1e3:.1f} kHz, G {big_g:.3f} code/LSB, "
-            f"Kp {loop.cal_kp(big_g):.3f}, g {g_lo:.3f}..{g_nom:.3f}..{g_hi:.3f}, "
-            f"bw {results[1][1]:.2f} MHz ({min(r[1] for r in results):.2f}..{max(r[1] for r in results):.2f}), "
-            f"peaking {results[1][2]:.2f} dB (max {peak:.2f})")
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    log("CPU-minutes (one thread each): " + ", ".join(f"{k} {v:.2f}" for k, v in cpu.items()))
+    if args.plot:
+        Path(args.plot).mkdir(parents=True, exist_ok=True)
+        for n in (8, 15):
+            if (base / f"loop_n{n}_r0" / "loop_trace.raw").exists():
+                plot_lock(base / f"loop_n{n}_r0", Path(args.plot) / f"model_lock_n{n}.png", n)
+    log("CPU-minutes (one thread each): " + ", ".join(f"{k} {v:.2f}" for k, v in cpu.items())
+        + f"; total {sum(cpu.values()):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,138 +1,202 @@
 # Behavioural loop (`make model CORNER=C`)
 
-`scripts/model.py --corner C` measures the leaves it needs at the corner in transistors, runs the
-behavioural loop (Verilog-A DCO, divider and TDC; the logic of `rtl/` through d_cosim/Verilator) and
-prints `lock_us` (each run), `relock_us` (each standby exit), `bw_mhz` and `peaking_db` (each N = 8..15).
-Details go to stderr; any failed simulation or missing figure exits non-zero. Under `signoff run` every
-run folder lies in `$SIGNOFF_DIR` and the decks include `$SIGNOFF_HEADER` / `$SIGNOFF_NETLIST`.
+The behavioural loop is the logic of `rtl/`, run through ngspice's d_cosim with Verilator, closed
+around Verilog-A models of the DCO, the divider and the TDC whose parameters are measured on the
+transistor leaves at the same corner. `python3 scripts/model.py --corner C [--folder DIR] [--plot DIR]`
+runs it from reset to lock and over standby exits, reads the proportional gain that the logic's
+calibration set in each run with a phase probe, and prints `lock_us` (each run), `relock_us` (each
+exit), `bw_mhz` and `peaking_db` (each N). Details go to stderr. A failed simulation, a missing figure
+or a DCO netlist without the port dith exits non-zero. Under `signoff run` every run folder lies in
+`$SIGNOFF_DIR` and the decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+## 1. Flow
+
+The script runs the steps below, in this order, in one run folder a step.
 
 | Step | Deck | What it gives the model |
 |---|---|---|
-| 1 | `benches/model_dco.sp` (+ `scripts/post_model_dco.py`): DCO leaf, one run a band, fine 255 → 128 → 0 | steady f at fine 0, 128, 255 of every band; effective start latency |
-| 2 | `benches/tdc.sp` (the TDC leaf's own bench) | `tau_ps`, `code_at_zero_delay` |
-| 3 | `scripts/cosim_build.sh`, `openvaf model/*.va` | the logic `.so`, the three OSDI models (built once in the run folder) |
-| 4 | `benches/model_loop.sp`, N = 8 and 15, rst_n released at 0.25 and 0.75 of a ref period after 100 ns; the first run of each N has 4 standby exits (after 30 + 3k locked cycles, 0.3 µs + k/4 ref period of standby) | lock and relock times, locked codes |
-| 5 | `model/loop.py` | bw and peaking for every N |
+| 1 | `benches/model_dco.sp` with `scripts/post_model_dco.py`: the DCO leaf fed by the bias leaf (`xbias vdd 0 ib ibdet bias`, ib_det into a PMOS diode), dith = 0, iout into the DCC's input diode, one run a band, fine 255, 128, 0 | steady f at fine 0, 128, 255 of every band, effective start latency, I_ref |
+| 2 | `benches/tdc.sp` (the TDC leaf's bench) | `tau_ps`, `code_at_zero_delay` |
+| 3 | `benches/divider.sp` (the divider leaf's bench) | `t_div_ps` (clk to out), `first_rise_count_n8`, `first_rise_count_n15` |
+| 4 | `scripts/cosim_build.sh`, `openvaf model/*.va` | the logic's `.so` and the three OSDI models |
+| 5 | `benches/model_loop.sp`, one run folder a run (table below) | lock and relock times, locked codes, the probe's codes |
+| 6 | `model/loop.py` | Kp from the probe, g, bandwidth and peaking |
 
-## Models and their equations
+Each loop run releases rst_n after 100 ns plus a start phase, waits for lock, enters standby after
+30 + 3k locked cycles for 0.3 µs plus an exit phase, relocks, holds 30 locked cycles, and ends with the
+phase probe. The runs are listed in the next table.
 
-- `model/dco.va` (phase integrator, phi in cycles): per band b the parabola through the measured
-  f(b, 0), f(b, 128), f(b, 255); `dphi/dt = f g + f (1 - g) tanh(dl/0.02)`, g = en·run_d, run_d = run
-  through a lag td, dl the phase still to go to the stopped phase phis_b (out low; F4). Edges come at
-  `td ln2 + (1 - phis_b + k)/f` after run. out = vdd/2 (1 + tanh(6 sin 2πphi)); fmon = dphi/dt (GHz).
-- `model/divider.va`: count `dc/dt = e·fmon` (the same rate, the same integration rule as phi, so c
-  stays in step with phi exactly); c → frac(phi) while rst; e a latch that follows en only while the
-  clock is low (frac phi in 0.52..0.92); out rises at c = kN (k ≥ 1), falls floor(N/2) counts later;
-  state = floor(c) mod N, every bit blended across the count's edge; ts = N sin(2πu/N)/(2πf), the time
-  since out's rise near it.
-- `model/tdc.va` (the leaf's ports plus ts): ramp r = (t − t_ref)/tau from ref's rise (linear across
-  the PULSE edge, so exact), `z = A (r − ts/tau) − (1 − A) 100`, which is flat and equal to
-  (t_div − t_ref)/tau once the ramp runs; a master tracks z for 500 ps after div's rise, a slave copies
-  it later in div's high phase; q[i] = [s + code0 > i + 1]. Checked on a sweep of 127 delays
-  (−0.9..+0.9 ns, 62 ps steps, code0 0 and 15.5): every code equals floor(Δ/tau + code0) clamped to
-  0..32, except within 1 ps of a threshold (unit decks in build/, not committed).
-- Logic: `rtl/` as it stands when the run builds it (wardco_cosim, din[53:0], dout[38:0]).
-- Not modelled: noise of any kind; the DCO's first ~8 periods (they run up to 3 % off the steady
-  period: the start latency is taken as the effective latency of the 12th edge, L = t12 − t_run − 11 T);
-  TDC DNL; the DCC (a behavioural duty detector, `duty = 51.5 % + 0.4 % (fall − rise)`, lets the trim
-  converge); temperature drift of held codes (F5).
+| N | Fraction of the locked code | Start phase (ref periods) | Exit phases (ref periods) |
+|---|---|---|---|
+| 8, 15 | 0.06 | 0.25 | 0, 0.25, 0.5, 0.75 |
+| 8, 15 | 0.5 | 0.75 | 0.125, 0.625 |
+| 8, 15 | 0.94 | 0.5 | 0.375, 0.875 |
+| 9 .. 14 | 0.5 | 0.25 | none |
 
-## Loop equations (`model/loop.py`)
+The fraction is placed by the reference period: f_ref = f(b, ⌊x0⌋ + fraction)/N, with x0 the model's
+code for N·40 MHz in the band b that the search is expected to pick (within 0.1 % of 40 MHz). Where
+two bands overlap near the target, the search, which resolves about 1.6 % at W = 8, can pick the other
+one. The run then locks at another fraction, and the script repeats it once in the band it locked in
+(folder suffix `b`). Both runs print their figures. Each run logs the fraction it locked at, the mean of
+fine + dith over 30 locked cycles.
 
-`L(z) = g (1 + ρ/(1 − z⁻¹)) z⁻² / (1 − z⁻¹)`, ρ = 1/16, `H = L/(1 + L)`; bandwidth = first |H| = −3 dB,
-peaking = max |H|. Check: g = 0.12, 0.16, 0.21 give 1.40, 1.90, 2.69 MHz and 2.60, 2.20, 1.89 dB
-(`python3 model/loop.py`). This L(z) is stable up to g = 0.937; the 0.56 of design-review F1 is the
-limit with z⁻³ (d = 3), which would also make g = 0.16 give 2.38 MHz / 2.84 dB, not 1.9 / 2.2.
+## 2. Models
 
-`g = Kp G`, `G = K_fine T_ref / (f_out tau)`. For each N: band and fine code the search picks (largest band
-whose fine 32 is below N·40 MHz, moved one band off a rail), K_fine = df/dfine of the DCO model there,
-tau from the TDC bench. Kp is what CAL (rtl/wardco_cal.sv) sets: `g_tgt/G` in Q2.8 (g_tgt = 41/256);
-CAL reads A = p0 − 2p1 + 2p2 − p3 ≈ 4GP from four floored TDC codes, so A ± 3 codes is carried as a
-range of g (P from CAL's own step-1 sizing). Printed per N: the bw at the end of that range nearer a
-limit, the largest peaking. Kp is not read from the logic (no port shows it): assumed, not measured.
+- `model/dco.va` is a phase integrator (phi in cycles). Per band b it uses the parabola through the
+  measured f(b, 0), f(b, 128) and f(b, 255), at x = fine + dith, so dith adds the local fine step.
+  `dphi/dt = f g + f (1 − g) tanh(dl/0.02)`, with g = en·run_d, run_d the run input through a lag td
+  and dl the phase still to go to the stopped phase phis_b (out low). Edges come at
+  `td ln2 + (1 − phis_b + k)/f` after run, and td and phis_b are set so that the 12th edge on falls
+  where the leaf's does. The DAC's code-step kick is not modelled.
+- `model/divider.va` counts `dc/dt = e·fmon`, the same rate and integration rule as phi, so c stays in
+  step with phi exactly. While rst is high, c follows frac(phi) − 1, so the first out rise is the
+  (N+1)-th clk rise, as the leaf's retimed reset makes it (the script takes the count from the divider
+  bench and stops if N = 8 and 15 disagree). The state reads 0 until that first rise has been taken. out rises where c − t_div·f crosses kN, with t_div the
+  leaf's clk-to-out delay, and falls ⌊N/2⌋ counts later. e is a latch that follows en only in the
+  clock's low phase. ts, the time since out's rise, lets the TDC form the delay without time-step error.
+- `model/tdc.va` ramps r = (t − t_ref)/tau from ref's rise and holds
+  `z = A (r − ts/tau) − (1 − A) 100`, which is flat and equal to (t_div − t_ref)/tau once the ramp
+  runs. A master follows z for 500 ps after div's rise, a slave copies it later in div's high phase,
+  and q[i] = [s + code0 > i + 1].
+- Logic: `rtl/` as it stands when the run builds it (wardco_cosim, din[53:0], dout[39:0] with dith
+  after fine0).
+- Not modelled: noise of any kind, the DAC's code-step kick, the DCO's first ~8 periods (up to 3 % off
+  the steady period, absorbed in the effective latency), TDC DNL, the DCC (a behavioural duty detector,
+  `duty = 51.5 % + 0.4 % (fall − rise)`, lets the trim converge), and temperature drift of held codes.
 
-## d_cosim mechanics (also for the transistor loop)
+## 3. Loop gain read from the run
 
-- Build: `bash scripts/cosim_build.sh OUT` (the logic helper's) runs `ngspice vlnggen` in OUT. ngspice-45's
-  `verilator_shim.cpp` moves bits with `1 << i` on an int: in a port wider than 32 bits bit 31 sign-
-  extends and bits ≥ 32 land on bit − 32 (checked here with a 54/39-bit echo module). cosim_build.sh
-  compiles a copy with `1ULL` (through `sourcepath`); checked: all 54 in / 39 out bits then map right.
-  Without it: ports of ≤ 32 bits each; Verilator lists ports by width class (8, 16, 32, 64 bits), then
-  in declaration order, which sets the node order.
-- Instance: `alogic [din53 .. din0] [dout38 .. dout0] wardco_logic` (MSB first, checked) with
-  `.model wardco_logic d_cosim simulation="./wardco_cosim.so" delay=10p`. A path without `/` is looked up
-  as a system library, so keep `./`. `delay` (default 1 ns, least 1 ps) is the time from the input event
-  to the outputs it causes; Verilator without `--timing` evaluates only when an input changes.
-- Bridges: `adc_bridge in_low=in_high=vdd/2 rise_delay=fall_delay=1p`; the event is placed at the first
-  accepted time point past the crossing (up to a step late). `dac_bridge out_low=0 out_high=vdd
+The loop is `L(z) = g (1 + ρ/(1 − z⁻¹)) z⁻² / (1 − z⁻¹)` with ρ = 1/16 and `H = L/(1 + L)`. The
+bandwidth is the first frequency where |H| falls to −3 dB, and the peaking is the largest |H|. The gain
+is `g = Kp K_fine T_ref / (f_out tau)`, with Kp in LSB a code, K_fine in Hz an LSB, T_ref in s, f_out in
+Hz and tau in s a code, so g is in codes a code. `python3 model/loop.py` checks the equations:
+g = 0.12, 0.16 and 0.21 give 1.40, 1.90 and 2.69 MHz and 2.60, 2.20 and 1.89 dB, and the loop is stable
+up to g = 0.937.
+
+Kp is the one the logic's calibration set in the run, read with a phase probe after the last lock.
+The reference moves 5 tau later for 16 cycles, back for 16, and again, while the deck samples the
+logic's TDC code (before ref's fall) and fine + dith (after ref's rise) every cycle. The filter makes
+x[k+1] = acc + Kp e[k] with acc += Kp/16 e[k], and the first-order dither keeps the running sum of
+fine + dith within one LSB of that of x. Kp is therefore the least-squares fit of
+`Σx = a + b k + Kp (E + EE/16)`, with E the running sum of e and EE the running sum of E, over 80
+cycles. The residue is 0.25..0.31 LSB in every run so far. K_fine is df/dx of the model's parabola at
+the locked band and code, and tau comes from the TDC bench at the corner. For N = 8 and 15 the printed
+bandwidth is the run's value nearest a limit, and the printed peaking is the largest of the three runs.
+
+## 4. Results
+
+Runs (UTC, 22 December): the leaves were measured by `python3 scripts/model.py --corner C --folder
+build/model_work/C` (tt 03:58, ss 03:46, ff 03:37, the leaves as they stood then, with dith on the DCO
+and the retimed divider reset). Its loop runs read the divider's state as N − 1 instead of 0 during
+reset (section 5), so the loop was rerun on those leaf figures with the corrected divider model, by
+`python3 scripts/model.py --corner C --folder build/model_work/C --leaves-from build/model_work/C_leaves`
+(tt and ss 04:22, ff 04:29), with the logic of `rtl/` as committed in "Logic: fractional fine word
+with a sigma-delta dith at the reference rate".
+
+Leaves measured at each corner (model_dco, tdc and divider benches, the first run of the corner):
+
+| Corner | DCO range (MHz) | I_ref (µA) | effective start latency (ps) | tau (ps) | code at zero delay | t_div (ps) | CPU-min (model_dco, tdc, divider) |
+|---|---|---|---|---|---|---|---|
+| tt | 204.8..954.1 | 10.07 | 334..407 | 18.05 | 16.65 | 364 | 2.81, 3.30, 5.14 |
+| ss | 243.2..865.8 | 11.20 | 430..660 | 25.47 | 16.74 | 510 | 2.92, 4.25, 5.62 |
+| ff | 178.8..1050.3 | 9.69 | 85..224 | 28.28 | 4.50 | 260 | 3.27, 3.96, 5.72 |
+
+Lock and relock at N = 8 and 15 (the fraction is the mean of fine + dith over 30 locked cycles):
+
+| Corner | N | fraction, aimed / locked | band, code | f_ref (MHz) | lock_us | relock_us (exit phases) | CPU-min |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 0.06 / 0.07 | 1, 123.07 | 39.98837 | 6.02 | 1.23, 1.22, 1.24, 1.21 | 0.58 |
+| tt | 8 | 0.5 / 0.50 | 1, 123.50 | 40.00831 | 6.03 | 1.25, 1.21 | 0.46 |
+| tt | 8 | 0.94 / 0.93 | 1, 123.93 | 40.02825 | 6.21 | 1.22, 1.23 | 0.41 |
+| tt | 15 | 0.06 / 0.03 | 6, 121.03 | 39.99519 | 5.89 | 1.23, 1.24, 1.24, 1.23 | 0.93 |
+| tt | 15 | 0.5 / 0.50 | 6, 121.50 | 40.00304 | 5.96 | 1.25, 1.23 | 0.62 |
+| tt | 15 | 0.94 / 0.93 | 6, 121.93 | 40.01088 | 6.01 | 1.24, 1.23 | 0.63 |
+| ss | 8 | 0.06 / 0.07 | 0, 208.07 | 39.97917 | 6.07 | 1.23, 1.25, 1.24, 1.23 | 0.59 |
+| ss | 8 | 0.5 / 0.50 | 0, 208.50 | 39.99822 | 6.26 | 1.15, 1.16 | 0.47 |
+| ss | 8 | 0.94 / 0.93 | 0, 208.93 | 40.01728 | 6.11 | 1.22, 1.20 | 0.42 |
+| ss | 15 | 0.06 / 0.03 | 6, 165.03 | 39.98993 | 6.17 | 1.20, 1.22, 1.21, 1.21 | 0.92 |
+| ss | 15 | 0.5 / 0.50 | 6, 165.50 | 39.99588 | 5.91 | 1.22, 1.21 | 0.66 |
+| ss | 15 | 0.94 / 0.93 | 6, 165.93 | 40.00182 | 6.14 | 1.22, 1.20 | 0.64 |
+| ff | 8 | 0.06 / 0.07 | 2, 46.07 | 39.96043 | 6.08 | 1.10, 1.12, 1.11, 1.11 | 0.50 |
+| ff | 8 | 0.5 / 0.50 | 2, 46.50 | 39.98055 | 5.93 | 1.15, 1.14 | 0.37 |
+| ff | 8 | 0.94 / 0.93 | 2, 46.93 | 40.00067 | 6.54 | 1.12, 1.10 | 0.38 |
+| ff | 15 | 0.06 / 0.07 | 6, 167.07 | 39.99547 | 5.92 | 1.07, 1.09, 1.09, 1.08 | 0.86 |
+| ff | 15 | 0.5 / 0.50 | 6, 167.50 | 40.00516 | 6.00 | 1.12, 1.08 | 0.65 |
+| ff | 15 | 0.94 / 0.93 | 6, 167.93 | 40.01486 | 6.18 | 1.09, 1.08 | 0.65 |
+
+Gain read from each run and the resulting bandwidth and peaking (N = 8 and 15: the run nearest a limit; lock_us of the single runs at N = 9..14 in the last row):
+
+| tt | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| Kp (LSB/code) | 0.101..0.105 | 0.117 | 0.148 | 0.148 | 0.186 | 0.179 | 0.225 | 0.250..0.263 |
+| g | 0.158..0.165 | 0.165 | 0.176 | 0.152 | 0.170 | 0.142 | 0.157 | 0.154..0.162 |
+| bw_mhz | 1.88 | 1.97 | 2.14 | 1.80 | 2.05 | 1.66 | 1.86 | 1.83 |
+| peaking_db | 2.21 | 2.16 | 2.08 | 2.26 | 2.12 | 2.36 | 2.23 | 2.25 |
+| lock_us | 6.02, 6.03, 6.21 | 5.72 | 5.82 | 5.94 | 5.72 | 5.89 | 6.02 | 5.89, 5.96, 6.01 |
+
+| ss | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| Kp (LSB/code) | 0.143..0.146 | 0.171 | 0.206 | 0.251 | 0.295 | 0.341 | 0.413 | 0.454..0.471 |
+| g | 0.152..0.155 | 0.151 | 0.156 | 0.157 | 0.153 | 0.151 | 0.159 | 0.150..0.156 |
+| bw_mhz | 1.80 | 1.78 | 1.84 | 1.87 | 1.81 | 1.79 | 1.89 | 1.77 |
+| peaking_db | 2.26 | 2.27 | 2.23 | 2.22 | 2.25 | 2.27 | 2.21 | 2.28 |
+| lock_us | 6.07, 6.26, 6.11 | 5.92 | 5.95 | 6.42 | 5.95 | 6.17 | 6.04 | 6.17, 5.91, 6.14 |
+
+| ff | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| Kp (LSB/code) | 0.146..0.154 | 0.171 | 0.190 | 0.226 | 0.253 | 0.253 | 0.284 | 0.323..0.326 |
+| g | 0.147..0.156 | 0.150 | 0.149 | 0.160 | 0.162 | 0.148 | 0.152 | 0.157..0.159 |
+| bw_mhz | 1.73 | 1.77 | 1.76 | 1.91 | 1.94 | 1.74 | 1.79 | 1.87 |
+| peaking_db | 2.31 | 2.28 | 2.29 | 2.20 | 2.18 | 2.30 | 2.27 | 2.22 |
+| lock_us | 6.08, 5.93, 6.54 | 6.19 | 6.04 | 6.02 | 5.99 | 5.94 | 6.09 | 5.92, 6.00, 6.18 |
+
+Every lock, relock, bandwidth and peaking figure meets its row (lock ≤ 8 µs, relock ≤ 2 µs,
+bandwidth 1.4..2.8 MHz, peaking ≤ 3 dB). Relock at ff, N = 8, which took 2.48..2.50 µs with the restart
+kick and the N-th first edge, now takes about 1.1 µs. The fraction the runs locked at is within
+0.04 of the aimed one. The leaves cost 11.2 (tt), 12.8 (ss) and 12.9 (ff) CPU-minutes and
+the logic build and loop runs 5.9, 6.1 and 5.6, so a full `make model` takes about 18..20
+CPU-minutes a corner against the 9 of the budget, because the divider bench (5..6) and the runs at
+N = 9..14 (0.3..0.4 each) were added.
+
+The lock plots (`--plot DIR`) show the frequency error, fine + dith and band, the TDC code, lock
+and standby of the N = 8 and 15 runs at fraction 0.06.
+
+## 5. Known limits
+
+- The DAC's code-step kick (the design review, G8 and G16) is not in the DCO model. The dith bench
+  measures it on the leaf.
+- The divider model must hold its state at 0 through reset. When it read N − 1 there, the search's
+  first window counted N − 1 cycles too few, the first band trial at N = 15 fell below the target,
+  the search ended in band 7 at fine 8, and the sequencer searched again, so lock took 10.9..11.7 µs
+  at tt, ss and ff.
+- The TDC's code at zero delay is 4.5 at ff against 16.7 at tt and ss. The model takes it as measured.
+
+## 6. d_cosim mechanics
+
+These facts were checked in this deck and hold for the transistor loop as well.
+
+- Build: `bash scripts/cosim_build.sh OUT` runs `ngspice vlnggen` in OUT. ngspice-45's
+  `verilator_shim.cpp` moves bits with `1 << i` on an int, so in a port wider than 32 bits bit 31
+  sign-extends and bits 32 and up land on bit − 32. cosim_build.sh compiles a copy with `1ULL`, and
+  all 54 input and 40 output bits then map right.
+- Instance: `alogic [din53 .. din0] [dout39 .. dout0] wardco_logic` (MSB first) with
+  `.model wardco_logic d_cosim simulation="./wardco_cosim.so" delay=10p`. A path without `/` is looked
+  up as a system library, so keep `./`. `delay` (default 1 ns, least 1 ps) is the time from the input
+  event to the outputs it causes. Verilator without `--timing` evaluates only when an input changes.
+- Bridges: `adc_bridge in_low=in_high=vdd/2 rise_delay=fall_delay=1p` places the event at the first
+  accepted time point past the crossing, up to a step late. `dac_bridge out_low=0 out_high=vdd
   t_rise=t_fall=20p`. Only the outputs the deck uses need a dac_bridge.
 - Every model output that feeds an adc_bridge is smooth (the divider's state bits are blended across
-  the count's edge, the duty detector is a tanh): a precaution, not measured alone.
-- Stimulus after an event (standby after lock): `.control` with `stop when v(lock) > 0.6`, `tran ...`,
-  then `alter vstb dc = ...` and `resume` continue the same run (checked: no restart).
-- `.save` only the monitors and `write` a binary raw (a 20 µs run at 600 MHz has ~700k points).
-- OSDI/OpenVAF traps met: an algebraic `ddt(V(node))` inside an expression rings under trap (the
-  divider once read ddt(V(phi)): 4..10 ps steps and 30 iterations a point with the DCO stopped); a
-  charge whose coefficient is selected by a `case` on node voltages (a per-band lag) took a unit deck
-  from 3.7 to 50 s (20 iterations a point); the first Newton guess is all zeros (guard divisions by V(vdd),
-  fmon); `analysis("static")` does not act in the transient's operating point here, so the loop deck
-  runs `uic`.
-- Cost measured: about 140 µs of CPU a time point (3 OSDI models, 55 bridges, the logic), 50 points a
-  DCO cycle: 1.6 CPU-min for N = 15 with 4 exits (663,000 points).
-
-## Results, tt, with the logic's saturation slew and restart kick (latest)
-
-Run: `python3 scripts/model.py --corner tt` at about 22:05 UTC (8.8 CPU-min), rtl/ as committed in
-"Logic: saturation slew and restart kick" (doc/logic.md, run 4 of its table):
-
-| N | lock_us (two start phases) | relock_us (exit phases 0, 0.25, 0.5, 0.75) |
-|---|---|---|
-| 8 | 6.42, 6.41 | 1.65, 1.64, 1.64, 1.63 |
-| 15 | 5.57, 5.56 | 1.38, 1.37, 1.39, 1.38 |
-
-bw and peaking as below (unchanged). The other corners run in `signoff run` (model bench).
-
-## Earlier results, tt (run of 2026-12-21 20:50 UTC, rtl/ and leaves as they stood then)
-
-Run: `python3 scripts/model.py --corner tt --plot build/model/plots` (9.1 CPU-min: model_dco 2.0,
-tdc 3.0, build 0.3, loops 3.7). Leaves then: DCO 239.3..965.7 MHz, effective start latency 332..408 ps;
-TDC tau 17.66 ps, code at zero delay 16.12 (code0 = 16.62).
-
-| N | lock_us (start 0.25, 0.75) | relock_us (exit phases 0, 0.25, 0.5, 0.75) | locked band, fine |
-|---|---|---|---|
-| 8 | 8.42, 8.41 | 2.75, 3.62, 3.61, 3.61 | 1, 35.8 |
-| 15 | 6.59, 6.58 | 2.28, 2.27, 2.26, 2.26 | 6, 43.6 |
-
-Both rows fail at this point (lock ≤ 8 µs at N = 8, relock ≤ 2 µs). Cause seen in the traces: after every
-aligned restart (end of SEARCH, RECOUNT, standby exit) the first div edge comes about 1/f − L before
-ref's rise (L the DCO's effective start latency, 0.33..0.41 ns; 1.3 ns early at N = 15, 2.7 ns at
-N = 8), so the TDC reads 0 for 10..30 cycles; after a standby exit that takes TRACK → RECOUNT →
-RESTART → ACQUIRE. F4's placement of the first edge within ±8 codes of 16 is not there: the leaves
-and the logic disagree on it. The divider leaf (doc/divider.md) rises first at the N-th clk rise after
-rst, the logic (doc/logic.md) assumes N DCO periods after the ring's first edge (the (N+1)-th rise),
-and the TDC leaf reads 16 at about zero delay (code0 16.1 at tt) where the logic assumes 16 τ.
-
-What-if flags (not the leaves; never for sign-off): `--whatif-div-extra 1` makes the divider's first rise
-one clk rise later, `--whatif-code0 X` sets the TDC's code at zero delay. Runs with those settings (a
-one-off script calling model.py's functions on the same tt measurements; start phase 0.25; one exit
-unless four are listed):
-
-| divider first rise | TDC code at 0 delay | N = 8 lock / relock (µs) | N = 15 lock / relock (µs) |
-|---|---|---|---|
-| N-th (leaf) | 0 | 8.77 / 3.83 | 6.52 / 2.40 |
-| (N+1)-th | 16.1 (leaf) | 7.44 / 2.30 | 6.14 / 2.05 |
-| (N+1)-th | 0 | 9.72 / 2.46, 2.47, 2.46, 2.46 | 5.92 / 1.20, 1.19, 1.21, 1.21 |
-
-With (N+1) and code 0, the first code after a restart is about 30 at N = 8 (e = +14): the DCO's start
-latency (0.33..0.41 ns) plus the bridge path (~0.05 ns) exceeds 16 τ (0.28 ns), most at the low bands.
-
-| N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|
-| K_fine (kHz) | 371 | 362 | 353 | 331 | 320 | 306 | 296 | 282 |
-| G (code/LSB) | 1.64 | 1.42 | 1.25 | 1.06 | 0.95 | 0.83 | 0.75 | 0.67 |
-| g (CAL range) | 0.147..0.173 | 0.144..0.178 | 0.146..0.176 | 0.141..0.183 | 0.148..0.177 | 0.143..0.182 | 0.149..0.175 | 0.143..0.179 |
-| bw MHz at g_nom (range) | 1.91 (1.73..2.09) | 1.92 (1.70..2.16) | 1.92 (1.72..2.13) | 1.93 (1.66..2.24) | 1.89 (1.74..2.15) | 1.89 (1.68..2.23) | 1.91 (1.76..2.12) | 1.92 (1.68..2.18) |
-| peaking dB max | 2.31 | 2.33 | 2.32 | 2.36 | 2.30 | 2.35 | 2.29 | 2.35 |
-
-`doc/model_lock_n15.png`: that run at N = 15 (frequency error, codes, TDC code, lock, standby).
-Other corners: not run.
+  the count's edge, the duty detector is a tanh), because a jump makes the simulator halve its step down
+  to the minimum.
+- Stimulus after an event: `.control` with `stop when v(lock) > 0.6`, then `alter vstb dc = ...` and
+  `resume` continue the same run without a restart. The phase probe switches between two pulse
+  sources (`vsel`) the same way, while both are low.
+- Save only the monitors and `write` a binary raw. A 20 µs run at 600 MHz has about 700k points.
+- OSDI and OpenVAF traps: an algebraic `ddt(V(node))` inside an expression rings under trap (4..10 ps
+  steps and 30 iterations a point); a charge whose coefficient is selected by a `case` on node voltages
+  took a unit deck from 3.7 to 50 s; the first Newton guess is all zeros, so divisions by V(vdd) and
+  fmon are guarded; `analysis("static")` does not act in the transient's operating point here, so the
+  loop deck runs `uic`.
+- Cost: about 140 µs of CPU a time point (three OSDI models, 57 bridges, the logic) at 50 points a DCO
+  cycle. A lock-only run with the probe takes 0.3..0.5 CPU-min, one with four exits 0.6..1.3.
