@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.sp  bias sinks on their real and ideal loads
 * ============================================================================
-* Cost: 50 PSP devices x ~2,100 time points x 45 us = ~5 s CPU (1.9 s measured).
+* Cost: 85 PSP devices x ~2,100 time points x 45 us = ~8 s CPU (3 to 4 s measured).
 .include header.spice
 .include cells.spice
 

@@ -8,32 +8,39 @@ seed was run.
 
 | Leaf | Devices in the loop deck | Bench CPU (one corner) |
 |---|---|---|
-| bias | 15 PSP + 1 rppd | 0.04 min |
+| bias | 25 PSP + 2 rppd | 0.05-0.06 min |
 | refrx | 8 PSP | 0.06 min |
 | outdrv | 8 PSP (wide devices as `m=`) | 0.02 min |
 | clkgate | 88 PSP (kit cells: 2 x sg13g2_dfrbp_1, sg13g2_lgcp_1) | 0.5-0.6 min |
 
 ## bias (vdd vss ib_dco ib_det)
 
-The leaf is a beta multiplier in weak inversion: MN1 (4u/1u) against MN2 (four of the same), a 1:1 PMOS
-mirror MP1/MP2 (2u/2u) and rppd R1 (0.5u x 26u, about 13.8 kohm). A branch carries I = n Vt ln(4) / R,
-5 uA at tt. MN3 (two units) sinks ib_dco and MN4 (one unit) sinks ib_det, each through a cascode of the
-same unit size (MN3C, MN4C). MP3 feeds half a branch current into MNC stacked on MNY (both half a unit),
-so the cascode gate nc sits one cascode Vgs above MN1's Vgs. The cascodes run at MNC's current density
-and hold the sinks' drains near MN1's Vds (0.33 against 0.31 V at tt), so the sinks copy MN1 whatever
-voltage the load holds. Start-up: MPS (0.15u/20u, always on) holds st high until MNS1 sees current on nb, and while
-st is high MNS2 drives current from pb into nb.
+The leaf adds two currents on rppd whose temperature slopes cancel. A beta multiplier in weak
+inversion (MN1 4u/1u against MN2, four of the same, a 1:1 PMOS mirror MP1/MP2 2u/2u, R1 0.5u x 78.5u)
+carries a PTAT current n Vt ln(4) / R1, 1.5 uA at tt. A second loop puts the Vgs of MNA (2u/2u) across R2
+(0.5u x 207u) through the follower MNB, and its mirror MPA/MPB (6u/2u) returns that current to MNA. This
+CTAT current Vgs / R2 is 3.4 uA at tt. MPP copies the PTAT current and MPC the CTAT one into the diode MNM
+(4u/1u), so MNM carries 4.9 uA. The ratio 1.5 : 3.4 cancels the slopes (from -40 C to 125 C at tt the PTAT
+current alone goes from 80 % to 135 % of its 27 C value and the CTAT one from 108 % to 85 %, in an
+exploratory DC sweep of the two loops alone). Both currents share rppd's spread, and the slow
+corners raise Vgs while they lower n Vt / R, so the sum also spreads less over process than either part.
 
-The cascodes were added because the bare sinks (4u/1u on nb) sat at the load's voltage against MN1's
-0.3 V, and DIBL moved them with it. Into the DCO's diode (0.72 to 0.88 V) they sank 11.03, 11.61 and
-11.34 uA at tt, ss and ff, 8.7 %, 4.9 % and 14.2 % above the same sinks held at 0.6 V. The present bench
-reproduces these figures on the previous netlist.
+MN3 (two units) sinks ib_dco and MN4 (one unit) sinks ib_det from MNM's gate, each through a cascode of
+the same unit size (MN3C, MN4C). MP3 and MP3B feed half of each share (2.5 uA) into MNC stacked on MNY,
+both half a unit, so the cascode gate nc sits one cascode Vgs above MNM's Vgs and the sinks' drains sit
+near MNM's Vds. The sinks then copy MNM whatever voltage the load holds. The cascodes are there
+because bare sinks moved with the load's voltage through DIBL (4.9 % to 14.2 % into the DCO's diode in
+the revision before them).
 
-The weak-inversion form was chosen because an unrefined strong-inversion sizing (MN1 1u/4u,
-I ~ 1/(mu R^2)) spread the sink over 18-48 uA across the five corners (exploratory `.op` runs, not
-kept). The start-up is kept although the ring of currents starts alone from a supply ramp: forced into
-the zero-current state at ff, the circuit without MNS2 was still at 0.1 uA after 0.2 us (exploratory
-run), and with MNS2 it is at its final value at once.
+Each loop has its own start-up, so neither can be left at zero current by the other. MPS (0.15u/20u,
+always on) holds st high until MNS1, a copy of MN1, sees current, and while st is high MNS2 drives
+current from pb into nb. MPS2, MNS3 (a half copy of MNA) and MNS4 do the same for the CTAT loop, from pc
+into gc. MPA, MPB and MPC are 6u wide because at ss and -40 C (1.14 V) the CTAT loop stacks a PMOS Vsg,
+MNB's Vgs and MNA's Vgs, and narrower devices left MNB 23 mV of Vds.
+
+The previous revision was the beta multiplier alone (5 uA a branch on 26u of rppd, the sinks mirrored
+from MN1). Its current followed n Vt / R, 6.45 uA at ss and -40 C and 16.34 uA at ff and 125 C, and the
+DCO on it reached only 516 MHz at ss and -40 C.
 
 Bench `benches/bias.sp` ramps the supply from 0 V in 100 ns. The leaf under test drives replicas of the
 DCO's diode (sg13_lv_pmos 45u/2u, ng=150) and of the detector's (4u/0.5u). Two more copies of the leaf,
@@ -43,36 +50,57 @@ i_dco_ua and either ideal-load current, relative to the latter. t_start_us runs 
 ramp until both sinks stay within +-2 % of their final value. power_uw is the leaf's own supply, the
 15 uA through the loads included. Currents and voltages are means over 1.5-2 us.
 
-The figures below were printed by `python3 scripts/bench.py bias --corner C`, with `--temp -40` and
-`--temp 125` for the crossings. i_dco_fixed_ua equals i_dco_ua to four digits in every run and is not
-listed.
+The figures below were printed by `python3 scripts/bench.py bias --corner C`, with `--temp T` for the
+other temperatures (0.05-0.06 CPU-min each). i_dco_fixed_ua equals i_dco_ua to four digits in every run
+and is not listed.
 
 | Corner | i_dco_ua | i_dco_06_ua | load_shift_pct | v_dco_v | i_det_ua | v_det_v | t_start_us | power_uw |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.07 | 10.03 | 0.45 | 0.787 | 5.03 | 0.729 | 0.140 | 33.4 |
-| ss | 11.20 | 11.16 | 0.29 | 0.718 | 5.59 | 0.664 | 0.149 | 35.1 |
-| ff | 9.69 | 9.63 | 0.63 | 0.885 | 4.84 | 0.817 | 0.115 | 34.0 |
-| sf | 10.13 | 10.08 | 0.53 | 0.818 | 5.06 | 0.753 | 0.139 | 33.6 |
-| fs | 10.00 | 9.96 | 0.38 | 0.759 | 4.99 | 0.706 | 0.141 | 33.1 |
-| ss, -40 C | 6.45 | 6.44 | 0.19 | 0.665 | 3.22 | 0.627 | 0.134 | 20.4 |
-| ff, 125 C | 16.34 | 16.24 | 0.61 | 0.931 | 8.16 | 0.847 | 0.096 | 56.7 |
-| tt, -40 C | 7.95 | 7.91 | 0.44 | 0.772 | 3.97 | 0.721 | 0.128 | 26.5 |
-| tt, 125 C | 13.54 | 13.48 | 0.47 | 0.821 | 6.76 | 0.755 | 0.119 | 44.7 |
+| tt | 10.00 | 9.96 | 0.46 | 0.787 | 5.00 | 0.730 | 0.171 | 39.3 |
+| ss (125 C) | 9.58 | 9.54 | 0.34 | 0.730 | 4.78 | 0.679 | 0.170 | 35.5 |
+| ff (-40 C) | 10.40 | 10.33 | 0.62 | 0.882 | 5.19 | 0.812 | 0.144 | 43.3 |
+| sf | 10.54 | 10.48 | 0.52 | 0.816 | 5.26 | 0.751 | 0.173 | 41.4 |
+| fs | 9.48 | 9.44 | 0.40 | 0.762 | 4.74 | 0.710 | 0.168 | 37.2 |
+| tt, -40 C | 9.88 | 9.84 | 0.40 | 0.761 | 4.94 | 0.708 | 0.160 | 39.0 |
+| tt, 125 C | 10.04 | 9.98 | 0.57 | 0.845 | 5.01 | 0.783 | 0.140 | 39.2 |
+| ss, -40 C | 9.45 | 9.44 | 0.13 | 0.648 | 4.72 | 0.605 | 0.176 | 35.3 |
+| ss, 27 C | 9.55 | 9.53 | 0.20 | 0.673 | 4.77 | 0.626 | 0.192 | 35.5 |
+| ff, 27 C | 10.55 | 10.48 | 0.67 | 0.908 | 5.27 | 0.835 | 0.140 | 43.7 |
+| ff, 125 C | 10.60 | 10.52 | 0.78 | 0.966 | 5.29 | 0.889 | 0.108 | 43.6 |
+| sf, -40 C | 10.38 | 10.34 | 0.46 | 0.790 | 5.19 | 0.728 | 0.158 | 41.0 |
+| sf, 125 C | 10.64 | 10.57 | 0.63 | 0.873 | 5.31 | 0.803 | 0.141 | 41.6 |
+| fs, -40 C | 9.39 | 9.36 | 0.34 | 0.736 | 4.69 | 0.688 | 0.162 | 37.1 |
+| fs, 125 C | 9.45 | 9.40 | 0.52 | 0.820 | 4.72 | 0.764 | 0.141 | 36.9 |
 
-Budget: load shift <= 2 % (met, 0.63 % at most), <= 0.5 us (met), <= 60 uW (met, 56.7 uW at ff,
-125 C). The spread of +-30 % is met over the five corners (-3.8 % ... +11.1 % of tt) and not met at
-the crossings (-35.9 % at ss, -40 C and +62.2 % at ff, 125 C). The current is PTAT (n Vt / R, -21 % and
-+34 % from 27 C to -40 C and 125 C at tt). The corners place ss hot and ff cold, where temperature
-offsets the process, and the crossings add the two. The previous netlist missed them by as much (6.72
-and 17.93 uA). A resistor whose temperature coefficient matches Vt would flatten the current: rsil
-(+3100 ppm/K, 0.5u x 985u) held it within 2.5 % over -40...125 C at tt in an exploratory `.op`, but
-spread it over -21 % ... +32 % of tt across corners and crossings, and lowered ss at 125 C to 8.3 uA,
-where the DCO is slowest. That choice belongs with the DCO's range and was not made here.
+Over -40...125 C at tt ib_dco stays within -1.2 % and +0.4 % of 10 uA. Over every corner and
+temperature run it spans 9.39 to 10.64 uA (-6.1 % ... +6.4 %). Budget: load shift <= 2 % (met, 0.78 % at
+most), start-up <= 0.5 us (met, 0.192 us at most), <= 60 uW (met, 43.7 uW at most), spread +-30 % (met).
 
-The cascodes hold their current down to 0.6 V at the pin (the ideal-load copy), and both loads sit
-above 0.62 V in every run. Not run: mismatch, noise. The mirror devices run in weak inversion, where
-a device's current noise relative to its current is largest, and the DCO's RC filter on its DAC gate
-line (F9) is what removes it.
+The start-up was also run with both loops forced to zero (every internal node at its zero-current
+value by `.ic`, supply already up, `uic`) at tt, ss and ff. ib_dco reached its final value in every
+case, at tt within 98 % after 38 ns. With MNS4 removed the CTAT loop still left zero through leakage at
+tt, but took 223 ns, so the kick is kept. These decks were run by hand in the work folder and are not
+kept as benches.
+
+The DCO's range bench on this leaf (`python3 scripts/bench.py dco --corner C --temp T`) printed the
+figures below.
+
+| Corner | f_low_mhz | f_high_mhz | overlap_min_pct | f_15_207_mhz | f_0_48_mhz | CPU-min |
+|---|---|---|---|---|---|---|
+| tt | 199.6 | 965.1 | 30.3 | 957.1 | 219.6 | 2.05 |
+| ss, -40 C | 162.0 | 657.3 | 30.9 | 651.3 | 175.6 | 2.57 |
+| ff, 125 C | 175.9 | 1264.3 | 28.3 | 1252.0 | 192.6 | 2.07 |
+| ss (125 C) | 207.5 | 811.5 | 27.9 | 805.8 | 226.4 | 2.12 |
+| ff (-40 C) | 188.5 | 1128.3 | 31.7 | 1116.6 | 207.8 | 2.21 |
+| fs, -40 C | 195.9 | 866.4 | 31.6 | 858.8 | 214.5 | 2.23 |
+| sf, 125 C | 192.2 | 1075.8 | 28.7 | 1067.2 | 211.5 | 1.98 |
+
+f_high and f(15, 207) stay above 600 MHz and f_low and f(0, 48) below 320 MHz in these seven runs.
+The other corners and temperatures were not run on this leaf.
+
+Not run: mismatch, noise. The mirror devices run in weak inversion, where a device's current noise
+relative to its current is largest, and the DCO's RC filter on its DAC gate line (F9) is what removes
+it. The CTAT loop adds its own devices' noise to the sum.
 
 ## refrx (vdd vss ref_in ref)
 
