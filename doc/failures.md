@@ -208,3 +208,24 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   holds on saturated reads during the allowance.
 - After an exit at ff, N = 8 the slew's overshoot wound acc 0.1 LSB off and restarted the lock count
   (relock 2.0..2.4 us). Fix: acc held until the phase first lands, at most 4 reads past the allowance.
+
+## Bias: current rose with temperature
+- Seen: the beta multiplier's n Vt / R current was 6.45 uA at ss -40 C and 16.34 uA at ff 125 C
+  (`python3 scripts/bench.py bias --corner C --temp T`), so the DCO on it reached only 516 MHz at
+  ss -40 C (`python3 scripts/bench.py dco --corner ss --temp -40`), below range_high's 600 MHz.
+- Fix: a Vgs / R2 current on rppd, falling with temperature, added to the PTAT one in the ratio
+  1.5 : 3.4. ib_dco is now 9.39..10.64 uA at every corner and temperature, and f_high is 657 MHz at
+  ss -40 C (same benches).
+- Scaling the PTAT core down to 1.5 uA left its start-up sense device (1u/1u) sinking more than the
+  always-on PMOS gives, so the kick stayed on. Fix: the sense device a full copy of MN1.
+- The new loop's follower had 23 mV of Vds at ss -40 C and 1.14 V. Fix: its PMOS mirror 6 um wide and
+  the follower four units.
+
+## Model: the divider's state during reset
+- Seen: with the first rise moved to the (N+1)-th clock rise, the divider model's state read N - 1
+  while rst was high, so the search's first window counted N - 1 cycles short; at N = 15 the search
+  ended in the wrong band and ran again, and lock took 10.9..11.7 us (`python3 scripts/model.py` at tt,
+  ss and ff). Fix: the state is held at 0 until the retiming flop has taken its rise.
+- Near 320 MHz the bands overlap and the search picked band 1 where the fractional position was planned
+  in band 0, so a run meant to lock at 0.5 of an LSB locked at 0.93. Fix: the script repeats the run
+  once in the band it locked in.
