@@ -30,9 +30,9 @@
 //     1/G = 8P/A and Kp = g_tgt/G. A is about 80 codes: the quantisation of six reads
 //     leaves a few per cent (two swings, not one: one left the x2 gear of some bench
 //     corners just above g = 0.35). A read at |e| >= 15 (saturated) ends CAL with ok = 0:
-//     the sequencer then runs ACQUIRE once more, which re-centres phase and frequency, and
-//     CAL again. (Retrying step 2 in place at half P kept the drift that had saturated it
-//     and failed again, 0.4 us later.)
+//     the sequencer then runs TRACK on the preset gain and sets cal_fail. (A second CAL
+//     after one more ACQUIRE cost 1.5 to 1.9 us in the transistor loop at tt and failed
+//     on the same open-loop drift; retrying step 2 in place at half P failed 0.4 us later.)
 // Phases are registered as read; the arithmetic runs on the next edge from registers
 // only (no path from the TDC's fall-edge flop through a divider).
 // Length: (2*2 + 6) + (8m + 9) cycles, 35 at most (0.88 us).

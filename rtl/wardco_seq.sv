@@ -150,7 +150,7 @@ module wardco_seq (
   logic signed [9:0]  e_acc, e_sum, e_win, e_diff;
   logic signed [12:0] f_diff;
   logic [6:0]         acq_n;
-  logic               settled, w_end, cal_retry;
+  logic               settled, w_end;
   assign f_sum   = f_acc + 12'(fine_now) + 12'(dith_now);
   assign e_sum   = e_acc + 10'(e);
   assign f_diff  = $signed({1'b0, f_sum}) - $signed({1'b0, f_win});
@@ -282,10 +282,7 @@ module wardco_seq (
       end
       CAL: begin
         if (n_wr) begin nx = N_GATE; timer_n = 8'd1; end
-        else if (c_done) begin
-          if (!c_ok && !cal_retry) nx = ACQUIRE;                      // one more try
-          else                     nx = TRACK;
-        end
+        else if (c_done) nx = TRACK;
       end
       TRACK: begin
         if (skip == 0) begin lf_mode = RUN; ld_active = 1'b1; end
@@ -347,7 +344,6 @@ module wardco_seq (
       e1 <= '0; e2 <= '0; hist <= '0; hold_off <= '0; absorbed <= 1'b0;
       stp <= '0; stp_up <= 1'b0; e_ref <= '0; spc_l <= '0; spc_lv <= 1'b0; inv_g <= '0;
       w_cnt <= '0; w_valid <= 1'b0; f_acc <= '0; f_win <= '0; e_acc <= '0; e_win <= '0; acq_n <= '0;
-      cal_retry <= 1'b0;
     end else begin
       s <= nx; timer <= timer_n; after_rs <= after_rs_n; band <= band_n;
       if (s == SEARCH && s_done) dc_ok <= 1'b1;
@@ -391,9 +387,7 @@ module wardco_seq (
       end
 
       // CAL result, or the preset gain
-      if (s == CAL && c_done && !c_ok && !cal_retry) cal_retry <= 1'b1;
-      else if ((s == CAL && c_done) || (s == ACQUIRE && nx == TRACK && !cal_valid)) begin
-        cal_retry <= 1'b0;
+      if ((s == CAL && c_done) || (s == ACQUIRE && nx == TRACK && !cal_valid)) begin
         cal_valid <= 1'b1; gear_hi <= 1'b1;
         if (s == CAL && c_ok && g_in) begin
           cal_ok <= 1'b1; cal_fail <= 1'b0; kp_c <= c_kp; inv_g <= c_inv;
@@ -430,7 +424,7 @@ module wardco_seq (
         end
       end
       if (s != TRACK) stp <= 2'd0;
-      if (nx == SEARCH && s != SEARCH) begin spc_lv <= 1'b0; cal_retry <= 1'b0; end
+      if (nx == SEARCH && s != SEARCH) spc_lv <= 1'b0;
       if (s == TRACK && nx != TRACK) begin
         if (lock && (nx == ACQUIRE || nx == SEARCH)) lol <= 1'b1;
         lock <= 1'b0;

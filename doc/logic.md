@@ -179,10 +179,11 @@ one-cycle probe of 8·p2/D1 LSB returns the phase to code 16, since step 2 swing
 swing: A = p0 - 2p1 + 2p2 - 2p3 + 2p4 - p5 = 8·G·m·D, so 1/G = 8mD/A, and a linear drift cancels.
 CAL takes at most 35 cycles (0.88 µs).
 
-**Failure.** A read at |e| >= 15 ends CAL with ok = 0; the sequencer runs ACQUIRE once more, which
-re-centres phase and frequency, and CAL again. A second failure, or a result outside G = 0.2..4, puts
-TRACK on the preset gain with cal_fail set. (Retrying step 2 in place at half size kept the drift that
-had saturated it and failed again 0.4 µs later.) 1/G is kept for band steps.
+**Failure.** A read at |e| >= 15 ends CAL with ok = 0, and a failure or a result outside G = 0.2..4
+puts TRACK on the preset gain with cal_fail set. A second CAL after one more ACQUIRE was tried and
+dropped: in the transistor loop at tt it failed on the same open-loop drift and cost 1.5 to 1.9 µs
+(reset bench, build/main/reset_a2). Retrying step 2 in place at half size kept the drift that had
+saturated it and failed again 0.4 µs later. 1/G is kept for band steps.
 
 CAL assumes that the phase is linear in the code over ±15 LSB and that the drift over a step is linear.
 
