@@ -3,9 +3,11 @@
 // ============================================================================
 // The count c follows the DCO's phase at the same rate and by the same integration rule, so it stays
 // in step with phi exactly:
-//   dc/dt = e * fmon                       e = clock gate, a latch open while frac(phi) is in 0.52..0.92
+//   dc/dt = e * fmon                       e = clock gate, a latch open while frac(phi) is in 0.52..0.92,
+//                                          regenerating to 0 or 1 while closed
 //   c -> frac(phi) - extra while rst       extra = 1: rst is retimed on one clk flop, so the first out
 //                                          rise is the (N+1)-th clk rise
+//   dc/dt = fmon from rst's fall to c = 0.4, gated or not: the retiming flop runs on the ungated clk
 //   out  rises where c - tdel*f crosses k*N (k >= 1), falls floor(N/2) counts later
 //   state = floor(c) mod N, 0 while c < 0, each bit blended across the count's edge
 //   ts   = N sin(2 pi u/N) / (2 pi f), u = count since out's rise less tdel*f, the time since it
@@ -30,7 +32,7 @@ module wardco_divider(vdd, vss, phi, fmon, rst, en, n3, n2, n1, n0, out, state3,
   parameter real vs = 0.01 from (0:inf);      // width of the logic threshold on control inputs (V)
   parameter real a = 40.0 from (0:inf);       // out's edge sharpness (per count)
 
-  real vh, r, e, dp, nn, cd, u, h, fr, win, x, lam;
+  real vh, r, ein, e, dp, nn, cd, u, h, fr, win, x, lam;
   integer k0, k1;
 
   analog function real sig;
@@ -53,17 +55,22 @@ module wardco_divider(vdd, vss, phi, fmon, rst, en, n3, n2, n1, n0, out, state3,
     // clock gate: transparent in the low phase of the DCO's clock (or in reset), else holding
     win = sig(100.0 * (fr + extra - 0.52)) * sig(100.0 * (0.92 - fr - extra));
     win = win + r - win * r;
+    // A closed latch regenerates to 0 or 1, as the transistor gate does: an en edge late in the low
+    // phase would otherwise leave the gate half open for a whole clk period, and the count would stop
+    // between a wrap of state and out's rise (one div rise lost to the search).
+    ein = sig((V(en, vss) - vh) / vs);
     if (analysis("static"))
-      I(eg) <+ V(eg) - sig((V(en, vss) - vh) / vs);
+      I(eg) <+ V(eg) - ein;
     else
-      I(eg) <+ tg * ddt(V(eg)) - win * (sig((V(en, vss) - vh) / vs) - V(eg)) + 1e-9 * V(eg);
-    e = V(eg) * (1.0 - r);
+      I(eg) <+ tg * ddt(V(eg)) - win * (ein - V(eg)) - (1.0 - win) * (sig(16.0 * (V(eg) - 0.5)) - V(eg));
+    e = sig(30.0 * (V(eg) - 0.5)) * (1.0 - r);
     dp = (V(phi) - V(c)) - floor(V(phi) - V(c) + 0.5);     // phi - c, less its whole cycles
 
     if (analysis("static"))
       I(c) <+ V(c) - fr;
     else
-      I(c) <+ 1e-9 * ddt(V(c)) - e * V(fmon, vss) - 1e-9 * e * dp / ta + 1e-9 * r * (V(c) - fr) / tr;
+      I(c) <+ 1e-9 * ddt(V(c)) - (e + (1.0 - e) * (1.0 - r) * sig(a * (0.4 - V(c)))) * V(fmon, vss)
+               - 1e-9 * e * dp / ta + 1e-9 * r * (V(c) - fr) / tr;
 
     // u: count within the period less the delay, wrapped half a count before each rise (out low)
     cd = V(c) - tdel * 1e9 * V(fmon, vss);

@@ -22,8 +22,9 @@ module wardco_cosim (
 
   // Progress trace into the ngspice log (this wrapper is simulation-only, never synthesised): one
   // line at each sequencer state change and at lock, with the count of ref cycles since power-up
-  // (d_cosim does not pass ngspice's time to Verilator), and once the search is done the TDC code, fine
-  // and dith every ref cycle (the lock transient). No '=' in a line, so none reads as a bench figure.
+  // (d_cosim does not pass ngspice's time to Verilator), each search window's count and target, and
+  // once the search is done the TDC code, fine and dith every ref cycle (the lock transient). No '='
+  // in a line, so none reads as a bench figure.
   // ($fopen in this object crashed ngspice with a double free, and $fdisplay to stderr with a
   // std::system_error, so the log is stdout, line-buffered by scripts/bench.py.)
   logic [3:0] st_seen; logic lock_seen; int unsigned ref_cycles = 0;
@@ -33,6 +34,10 @@ module wardco_cosim (
     if (st != st_seen || lock != lock_seen)
       begin
         $display("wardco-state ref_cycle %0d st %0d band %0d fine %0d n %0d lock %0d lol %0d", ref_cycles, st, band, fine, n, lock, lol);
+      end
+    if (u_ctrl.u_search.rd)
+      begin
+        $display("wardco-window ref_cycle %0d count %0d target %0d", ref_cycles, u_ctrl.u_search.rd_count, u_ctrl.u_search.rd_target);
       end
     if (st >= 4'd3 && st != 4'd8)
       begin
