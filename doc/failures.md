@@ -229,3 +229,17 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
 - Near 320 MHz the bands overlap and the search picked band 1 where the fractional position was planned
   in band 0, so a run meant to lock at 0.5 of an LSB locked at 0.93. Fix: the script repeats the run
   once in the band it locked in.
+
+## Model: the divider's gate latch held a half-open value
+- Seen: `python3 scripts/model.py --corner fs`, loop_n15_r1 (f_ref 39.99899 MHz, start phase 0.75):
+  the search ended at band 6, fine 167, 20 LSB below the target, and the phase slipped cycles in
+  ACQUIRE; the same run at sf locked only after 11.1 us. The search windows read 220 and 256 against
+  about 234 and 241: one lost a div rise (-N) and the next gained it (+N), so dC64 read 36 instead of
+  about 6, and both the search's last step and ACQUIRE's preset Kp were six times off.
+- Cause: when div_en fell late in clk's low phase, the model's gate latch held a half-open value for a
+  clk period and the count stopped between a wrap of state and out's rise. The transistor gate is a
+  flop on clk's fall with a full-swing gated clock and cannot do this. The model also took the retiming
+  flop's first rise only while the gate was open, so a window opened after rst fell with en = 0 read one
+  count short.
+- Fix: the closed latch regenerates to 0 or 1, and the count runs ungated from rst's fall to its first
+  rise. The run now locks in 5.71 us with the search at fine 187.
