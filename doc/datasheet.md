@@ -1,65 +1,119 @@
-# Wardco datasheet (first cut)
+# Wardco datasheet
 
-Integer-N ADPLL, 40 MHz in, N x 40 MHz out (N = 8..15), IHP SG13G2 sg13_lv, 1.2 V +-5 %, -40..125 C.
-Every figure names the run that made it; all are schematic-level (no block is drawn or extracted yet),
-and all transistor runs use the kit's PSP models through ngspice 45, one thread a run. Rows of the
-specification are judged by `signoff run signoff/wardco.toml`; what is not met is in `signoff/pending`.
+## 1. The design
 
-## Figures by block (tt, 1.2 V, 27 C unless named)
+Wardco is an integer-N all-digital PLL for the fabric clock of a network switch chip on IHP SG13G2
+(sg13_lv, 1.2 V ±5 %, -40 to 125 °C). It multiplies a 40 MHz reference by N = 8 to 15 to 320 to 600 MHz
+and drives a 1 pF clock spine. The oscillator is a three-stage current-starved ring whose charge and
+discharge currents are mirrored from one reference branch set by binary-weighted current sources (the
+type-2 element of Maymandi-Nejad and Sachdev, "A Monotonic Digitally Controlled Delay Element",
+Sections II and III): 4 band bits, 8 fine bits and one unit source (dith) driven by a first-order
+sigma-delta on the fine word's fraction. A 32-stage TDC compares the reference with the divided clock,
+and the SystemVerilog controller searches the band and fine code by counting DCO cycles, closes a PI loop
+with a gear shift, calibrates its gain, detects lock and holds the codes through standby.
 
-| Block | Figure | Value | Run |
-|---|---|---|---|
-| dco | range, band 0 fine 0 .. band 15 fine 255 | 239 .. 976 MHz | `make bench BLOCK=dco CORNER=tt` |
-| dco | range over 5 corners x -40/27/125 C | f_low 196.9..254.7 MHz, f_high 691.8..1224.6 MHz | `signoff sim signoff/wardco.toml dco -j 3` |
-| dco | least band overlap over the same 15 points | 27.8 % (ss, 125 C) | same |
-| dco | K_fine at 600 MHz | 272 kHz (tt); 141.7 (ss, -40 C) .. 389.2 kHz (ff, 125 C) | same |
-| dco | f(15, 207), f(0, 48) (F6 targets) | 968, 259 MHz (tt); worst 685.7 (ss, -40 C), 272.8 MHz (ss, 125 C) | same |
-| dco | power near 600 MHz | 0.287 mW (tt), 0.262..0.390 mW over the 15 points | same |
-| dco | gate-line filter pole (byp = 0) | 27.7 kHz | `make bench BLOCK=dco CORNER=tt` |
-| dco | code step reaches the ring / settles | 2.0 ns / 8.6 ns (64 LSB step; target 5 ns, not met) | same |
-| dco | standby current (en = run = 0, DAC kept on) | 45.6 uA incl. the 10 uA bias | an `.op` in doc/dco.md |
-| tdc | tau, DNL, code at zero delay | 17.66 ps, 0.04 LSB, 16.1 | `make bench BLOCK=tdc CORNER=tt` |
-| tdc | tau over corners | 12.7 (ff) .. 25.1 ps (ss) | doc/tdc.md |
-| divider | top frequency at N = 15 | 2.2 GHz (tt), 1.6 GHz (ss) | `make bench BLOCK=divider` |
-| divider | power at 600 MHz | 75.9 uW | same |
-| bias | sink currents, start-up, power | 10.17 / 5.10 uA, 0.138 us, 28.7 uW | `make bench BLOCK=bias` |
-| refrx | hysteresis | 344 mV | `make bench BLOCK=refrx` |
-| outdrv | 20-80 % edges into 1 pF | 84 / 72 ps (tt), 118 / 105 ps (ss) | `make bench BLOCK=outdrv` |
-| outdrv | power at 600 MHz into 1 pF | 1.27 mW (above the 0.86 mW budget line) | same |
-| clkgate | narrowest pulse, en toggled asynchronously | 49.2 % of the period (48.8..49.4 over corners) | `make bench BLOCK=clkgate` |
-| dcc | duty at mid code, range, step at mid (600 MHz) | 51.0 %, 38.6..64.3 %, 0.38 % (ideal ib) | `make bench BLOCK=dcc_leaf` |
-| dutydet | decides 49.3 % / 50.7 % | right at every corner and 5 seeds; settles 63-89 ns | `make bench BLOCK=dutydet` |
-| logic | RTL bench | 0 failures, 488 checks; lock 6.26 us (N = 8), 6.09 us (N = 15) on its plant | `make logic` |
-| model | lock from reset, N = 8 / 15 | 6.42 / 5.57 us | `make model CORNER=tt` |
-| model | relock after standby, 4 exit phases | 1.63..1.65 us (N = 8), 1.37..1.39 us (N = 15) | same |
-| model | bandwidth, peaking, N = 8..15 | 1.66..1.76 MHz, 2.29..2.36 dB | same |
-| model | lock from reset over 5 corners | 5.43..6.97 us (worst ff, N = 8) | model bench of `signoff run` (clean-clone CI run, 22:07 UTC) |
-| model | relock over 5 corners | 1.26..1.82 us, but 2.48..2.50 us at ff, N = 8 (row missed) | same |
-| reset | whole transistor loop, tt, N = 8 | searched band 0, fine 145 in 118 ref cycles; in the TDC's range 18 cycles after the restart; no lock by 8.5 us (limit cycle of +-2.5 codes in ACQUIRE) | reset bench of `signoff run` (clean-clone CI run, 22:07 UTC) |
-| model | bandwidth, peaking over 5 corners | 1.61..1.79 MHz, 2.27..2.41 dB | same |
+Every figure below names the run that made it. All transistor figures are from schematics with
+estimated wire loads (cparasitic); no block is drawn or extracted yet. Model figures come from the
+behavioural loop, whose parameters are measured on the transistor leaves at the same corner. What is not
+met or not built is listed in `signoff/pending` and in section 7.
 
-## CPU-minutes of each bench (one ngspice thread)
+## 2. Ports
 
-| Bench | CPU-min a run | Runs in `signoff run` | Notes |
-|---|---|---|---|
-| dco | 3.2..3.6 | 15 (5 corners x 3 temperatures) | 38 transients and an ac run |
-| model | 7.4..9.1 at tt | 5 | measures the DCO (2.0) and TDC (3.0), builds the logic, four loop runs |
-| reset | about 65 to the 8.5 us end (measured: 38 CPU-min to 4.65 us, 44 to 5.4 us; 32 ms of CPU a time point) | 1 (tt) | stops at lock; it did not lock (signoff/pending) |
-| logic | 0.8 (Verilator build and run) | 1 | |
-| tdc | 2.4..3.0 | 0 (leaf bench) | |
-| divider | 3.0..3.8 | 0 | |
-| dcc_leaf | 1.3..1.8 | 0 | |
-| dutydet | 0.18..0.23 | 0 | |
-| clkgate | 0.5..0.6 | 0 | |
-| bias, refrx, outdrv | 0.02..0.07 | 0 | |
+The macro's ports are listed below; the leaves' ports and the logic's vectors are in doc/interfaces.md.
 
-## Device count of the whole transistor loop
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V ±5 % |
+| ref_in | in | 40 MHz reference (Schmitt receiver, 344 mV hysteresis at tt) |
+| clk_out | out | N × 40 MHz into the 1 pF spine, gated glitch-free until lock |
+| rst_n | in | asynchronous reset, active low |
+| standby | in | asynchronous; holds band, fine, residue and trim codes, stops the ring |
+| reg_we, reg_a[3:0], reg_d[7:0] | in | register port, sampled on the reference's rising edge |
+| lock, ready, lol | out | lock; lock and duty trimmed; loss of lock (sticky) |
+| st[3:0] | out | sequencer state, for test |
 
-bias 10, refrx 8, dco 67 (+ rppd, cmim, 3 wire loads), tdc 270, divider 138, dcc 39, clkgate 88 (kit
-cells), outdrv 8, dutydet 23: about 650 PSP devices, above the 500 planned (architecture.md,
-Simulation); the TDC and the divider are the largest.
+## 3. Registers
 
-## Not characterised yet
+The register map (N, gains, window lengths, forced and warm-start codes, DCC override, status) is given
+in doc/logic.md, section 4. A write of N outside 8 to 15 is refused and sets the sticky flag n_err.
 
-Jitter and phase noise, spur, duty after trim in the loop, power of the locked loop, mismatch of the
-DCO's fine code, extraction, temperature drift of held codes (F5). See signoff/pending.
+## 4. Results against the specification
+
+The rows of the specification are judged by `signoff run signoff/wardco.toml`. The table gives the
+worst figure over the corners that each row names.
+
+| Row | Limit | Result | Form | Run |
+|---|---|---|---|---|
+| reset_lock | <= 8 µs | RESET_RESULT | transistors | `make reset CORNER=tt` |
+| range_low | <= 320 MHz | 207.5 MHz (ss, 125 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
+| range_high | >= 600 MHz | 657.3 MHz (ss, -40 °C) | schematic | same |
+| band_overlap | >= 20 % | 27.9 % (ss, 125 °C) | schematic | same |
+| lock_time | <= 8 µs | MODEL_LOCK | model | `make model CORNER=c`, 5 corners |
+| relock_time | <= 2 µs | MODEL_RELOCK | model | same |
+| bandwidth | 1.4 to 2.8 MHz | MODEL_BW | model | same |
+| peaking | <= 3 dB | MODEL_PEAK | model | same |
+| logic_failures, logic_checks | 0, >= 100 | 0, 1015 | RTL | `make logic` |
+
+The rows fine_monotonic, fine_step, jitter, duty, loop_locked, spur, model_relock, model_code,
+clean_clock, power and the flow's rows are not built (section 7). The stretch row lock_time_stretch
+(5 µs) is missed: lock from reset takes 5.7 to 6.5 µs in the model, of which the search is 2.95 µs.
+
+## 5. Figures by block
+
+The leaves' own benches give the figures below at tt (1.2 V, 27 °C) unless a corner is named. Each run
+is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --corner <c> --temp <T>`).
+
+| Block | Figure | Value |
+|---|---|---|
+| bias | ib_dco, ib_det | 10.00, 5.00 µA; ib_dco 9.39 to 10.64 µA over 5 corners × -40, 27, 125 °C |
+| bias | shift into the DCO's diode against an ideal load | <= 0.78 % |
+| bias | start-up from a 0 V ramp, power | <= 0.192 µs, 39.3 µW (<= 43.7 µW) |
+| dco | range, band 0 fine 0 to band 15 fine 255 | 199.6 to 965.1 MHz |
+| dco | f(15, 207), f(0, 48) (design targets >= 600, <= 320) | 651.3 MHz worst (ss, -40 °C), 226.4 MHz worst (ss, 125 °C) |
+| dco | K_fine at 600 MHz | 274 kHz; 135 (ss, -40 °C) to 410 kHz (ff, 125 °C) |
+| dco | gate-line filter pole, bypass resistance | 24 to 29 kHz; 1.39 kΩ at ff, -40 °C |
+| dco | I_ref error 3 µs after power-up (limit 0.05 %) | <= 0.0005 % at tt, ss, ff * |
+| dco | dith kick of a toggle pair (limit 0.25 of a step) | -0.38 (ff, band 0, missed) to +0.20 (ss, band 6) * |
+| dco | 64-LSB code step to 90 % (target 5 ns) | 7.3 ns; 4.0 to 8.1 ns over tt, ss, ff * |
+| tdc | tau, code at zero delay | 18.05 ps, 16.65; tau 13.35 (ff) to 25.49 ps (ss) |
+| tdc | lock code under a kit flop and 15 fF on every q, held code | no shift, no change at any corner or crossing |
+| tdc | DNL | 0.05 LSB; 0.77 LSB at sf |
+| divider | first out rise after rst | clk rise N + 1 at every corner and crossing |
+| divider | clk to out, top frequency, power at 600 MHz | 364 ps, 1.9 GHz (1.35 GHz at ss), 88 µW |
+| logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
+| logic | size | 12.4k generic cells (yosys read_slang) |
+
+Figures marked * were measured on the bias leaf's revision before its temperature compensation, which
+gave 10.07 µA at tt against 10.00 now; they were not rerun on the final leaf.
+
+## 6. CPU-minutes of each bench
+
+Each run uses one ngspice thread. The table gives the CPU-minutes measured in the runs named in
+sections 4 and 5 (wall time of one thread on a loaded machine).
+
+| Bench | CPU-min a run | Runs in `signoff run` |
+|---|---|---|
+| reset | RESET_CPU | 1 (tt) |
+| model | 18.0 to 18.7 (DCO 2.7, TDC 3.6, divider 5.3, 12 loop runs of 0.3 to 1.0) | 5 |
+| dco | 2.0 to 2.9 | 15 (5 corners × 3 temperatures) |
+| logic | 0.9 (Verilator build and run) | 1 |
+| tdc | 3.5 to 3.8 | 0 (leaf bench) |
+| divider | 4.9 to 5.2 | 0 |
+| dith | 6.7 to 7.0 | 0 |
+| dco_powerup, bias, refrx, outdrv | 0.02 to 0.06 | 0 |
+
+The whole `signoff run` takes about 80 minutes of wall time on 8 cores, set by the reset bench, which
+starts first.
+
+## 7. Not met, not built and not characterised
+
+The items below stand in `signoff/pending` with their reasons.
+
+- Loop bench (loop_locked, spur, model_relock, model_code, clean_clock, power): not built, so no power
+  figure of the locked loop exists yet.
+- Fine bench (fine_monotonic, fine_step), noise bench (jitter), dcc bench (duty), the logic's flow
+  (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
+- CAL fails in the transistor loop at tt: the open loop drifts about 0.4 TDC codes a cycle until the
+  phase saturates, and the loop locks on the preset gain (reset bench trace).
+- The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).
+- Area is not reported: no block is drawn.

@@ -54,7 +54,7 @@ state number on the d_cosim vector).
 | 2 | SEARCH | 1 1 1 0 (windows) 0 | search done -> RESTART |
 | 3 | RESTART | 1 0 held 1 1 0 | 2 cycles, then run = 1 and div_rst = 0 on one edge |
 | 4 | ACQUIRE | 1 1 0 0 1 0 | settled frequency -> CAL; 64 reads without it -> TRACK on the preset (cal_fail) |
-| 5 | CAL | 1 1 0 0 1 0 | done -> TRACK; a failed CAL -> ACQUIRE once, then TRACK on the preset |
+| 5 | CAL | 1 1 0 0 1 0 | done -> TRACK (a failed CAL: TRACK on the preset, cal_fail) |
 | 6 | TRACK | 1 1 0 0 1 at lock | standby, N write, loss of lock, band at its end |
 | 7 | SB_GATE | 1 1 0 0 1 0 | 1 cycle (the gate's 2-flop synchroniser) |
 | 8 | STANDBY | 0 0 0 1 1 0 | standby = 0 |
