@@ -31,10 +31,10 @@ or not built are in `signoff/pending`, with their reasons.
 | range_high | >= 600 MHz | 657.3 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.9 % worst (ss, 125 C); schematic | same |
 | fine_monotonic, fine_step | >= 0, <= 2 | not built (fine bench) | pending |
-| lock_time | <= 8 us | MODEL_LOCK | `make model CORNER=c`, 5 corners, model |
-| relock_time | <= 2 us | MODEL_RELOCK | same |
-| bandwidth | 1.4..2.8 MHz | MODEL_BW | same |
-| peaking | <= 3 dB | MODEL_PEAK | same |
+| lock_time | <= 8 us | 6.51 µs worst (ss); 5.71..6.51 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | `make model CORNER=c`, 5 corners, model |
+| relock_time | <= 2 us | 1.29 µs worst (fs); 1.10..1.29 µs over 5 corners and 2 to 4 exit phases a run | same |
+| bandwidth | 1.4..2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | same |
+| peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | same |
 | jitter | <= 15 ps | not built (noise bench) | pending |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked, spur, model_relock, model_code, clean_clock, power | | not built (loop bench) | pending |

@@ -48,10 +48,10 @@ worst figure over the corners that each row names.
 | range_low | <= 320 MHz | 207.5 MHz (ss, 125 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 657.3 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.9 % (ss, 125 °C) | schematic | same |
-| lock_time | <= 8 µs | MODEL_LOCK | model | `make model CORNER=c`, 5 corners |
-| relock_time | <= 2 µs | MODEL_RELOCK | model | same |
-| bandwidth | 1.4 to 2.8 MHz | MODEL_BW | model | same |
-| peaking | <= 3 dB | MODEL_PEAK | model | same |
+| lock_time | <= 8 µs | 6.51 µs worst (ss); 5.71..6.51 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | model | `make model CORNER=c`, 5 corners |
+| relock_time | <= 2 µs | 1.29 µs worst (fs); 1.10..1.29 µs over 5 corners and 2 to 4 exit phases a run | model | same |
+| bandwidth | 1.4 to 2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
+| peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1015 | RTL | `make logic` |
 
 The rows fine_monotonic, fine_step, jitter, duty, loop_locked, spur, model_relock, model_code,

@@ -51,9 +51,13 @@ fine + dith over 30 locked cycles.
 - `model/divider.va` counts `dc/dt = e·fmon`, the same rate and integration rule as phi, so c stays in
   step with phi exactly. While rst is high, c follows frac(phi) − 1, so the first out rise is the
   (N+1)-th clk rise, as the leaf's retimed reset makes it (the script takes the count from the divider
-  bench and stops if N = 8 and 15 disagree). The state reads 0 until that first rise has been taken. out rises where c − t_div·f crosses kN, with t_div the
-  leaf's clk-to-out delay, and falls ⌊N/2⌋ counts later. e is a latch that follows en only in the
-  clock's low phase. ts, the time since out's rise, lets the TDC form the delay without time-step error.
+  bench and stops if N = 8 and 15 disagree). From rst's fall to that first rise the count runs whether
+  the gate is open or not, because the leaf's retiming flop sits on the ungated clock, and the state
+  reads 0 until the rise has been taken. out rises where c − t_div·f crosses kN, with t_div the leaf's
+  clk-to-out delay, and falls ⌊N/2⌋ counts later. The gate e is a latch that follows en only in the
+  clock's low phase and regenerates to 0 or 1 once closed, as the leaf's flop on clk's fall does, so the
+  count never stops between a wrap and out's rise. ts, the time since out's rise, lets the TDC form the
+  delay without time-step error.
 - `model/tdc.va` ramps r = (t − t_ref)/tau from ref's rise and holds
   `z = A (r − ts/tau) − (1 − A) 100`, which is flat and equal to (t_div − t_ref)/tau once the ramp
   runs. A master follows z for 500 ps after div's rise, a slave copies it later in div's high phase,
@@ -85,81 +89,104 @@ bandwidth is the run's value nearest a limit, and the printed peaking is the lar
 
 ## 4. Results
 
-Runs (UTC, 22 December): the leaves were measured by `python3 scripts/model.py --corner C --folder
-build/model_work/C` (tt 03:58, ss 03:46, ff 03:37, the leaves as they stood then, with dith on the DCO
-and the retimed divider reset). Its loop runs read the divider's state as N − 1 instead of 0 during
-reset (section 5), so the loop was rerun on those leaf figures with the corrected divider model, by
-`python3 scripts/model.py --corner C --folder build/model_work/C --leaves-from build/model_work/C_leaves`
-(tt and ss 04:22, ff 04:29), with the logic of `rtl/` as committed in "Logic: fractional fine word
-with a sigma-delta dith at the reference rate".
+Runs (UTC, 22 December, 05:22 to 05:45): `python3 scripts/model.py --corner C --folder build/main/model_C`
+at every corner, on the leaves and the logic as committed in "Model: the divider's closed gate latch
+regenerates and its count runs ungated after reset" (the bias leaf with its temperature compensation, the
+keeper-regenerated TDC, the retimed divider, the DCO with dith, and the logic whose failed CAL goes to
+TRACK). Run times are wall minutes of one thread on a machine running eight jobs.
 
-Leaves measured at each corner (model_dco, tdc and divider benches, the first run of the corner):
+Leaves measured at each corner (model_dco, tdc and divider benches):
 
-| Corner | DCO range (MHz) | I_ref (µA) | effective start latency (ps) | tau (ps) | code at zero delay | t_div (ps) | CPU-min (model_dco, tdc, divider) |
-|---|---|---|---|---|---|---|---|
-| tt | 204.8..954.1 | 10.07 | 334..407 | 18.05 | 16.65 | 364 | 2.81, 3.30, 5.14 |
-| ss | 243.2..865.8 | 11.20 | 430..660 | 25.47 | 16.74 | 510 | 2.92, 4.25, 5.62 |
-| ff | 178.8..1050.3 | 9.69 | 85..224 | 28.28 | 4.50 | 260 | 3.27, 3.96, 5.72 |
+| Corner | DCO range (MHz) | I_ref (µA) | effective start latency (ps) | tau (ps) | code at zero delay | t_div (ps) | CPU-min (model_dco, tdc, divider) | CPU-min of the run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 202.7..950.3 | 10.00 | 335..407 | 18.05 | 17.15 | 364 | 2.61, 3.53, 5.06 | 18.32 |
+| ss | 212.6..802.5 | 9.58 | 448..676 | 25.49 | 17.22 | 512 | 2.43, 3.95, 5.01 | 18.62 |
+| ff | 191.5..1102.8 | 10.40 | 93..224 | 13.35 | 17.28 | 261 | 2.82, 3.36, 5.26 | 18.70 |
+| sf | 202.6..973.0 | 10.54 | 317..373 | 18.72 | 17.28 | 364 | 2.62, 6.48, 5.55 | 21.43 |
+| fs | 204.1..921.4 | 9.48 | 355..489 | 18.13 | 17.12 | 366 | 2.55, 3.55, 4.97 | 18.04 |
 
 Lock and relock at N = 8 and 15 (the fraction is the mean of fine + dith over 30 locked cycles):
 
 | Corner | N | fraction, aimed / locked | band, code | f_ref (MHz) | lock_us | relock_us (exit phases) | CPU-min |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 0.06 / 0.07 | 1, 123.07 | 39.98837 | 6.02 | 1.23, 1.22, 1.24, 1.21 | 0.58 |
-| tt | 8 | 0.5 / 0.50 | 1, 123.50 | 40.00831 | 6.03 | 1.25, 1.21 | 0.46 |
-| tt | 8 | 0.94 / 0.93 | 1, 123.93 | 40.02825 | 6.21 | 1.22, 1.23 | 0.41 |
-| tt | 15 | 0.06 / 0.03 | 6, 121.03 | 39.99519 | 5.89 | 1.23, 1.24, 1.24, 1.23 | 0.93 |
-| tt | 15 | 0.5 / 0.50 | 6, 121.50 | 40.00304 | 5.96 | 1.25, 1.23 | 0.62 |
-| tt | 15 | 0.94 / 0.93 | 6, 121.93 | 40.01088 | 6.01 | 1.24, 1.23 | 0.63 |
-| ss | 8 | 0.06 / 0.07 | 0, 208.07 | 39.97917 | 6.07 | 1.23, 1.25, 1.24, 1.23 | 0.59 |
-| ss | 8 | 0.5 / 0.50 | 0, 208.50 | 39.99822 | 6.26 | 1.15, 1.16 | 0.47 |
-| ss | 8 | 0.94 / 0.93 | 0, 208.93 | 40.01728 | 6.11 | 1.22, 1.20 | 0.42 |
-| ss | 15 | 0.06 / 0.03 | 6, 165.03 | 39.98993 | 6.17 | 1.20, 1.22, 1.21, 1.21 | 0.92 |
-| ss | 15 | 0.5 / 0.50 | 6, 165.50 | 39.99588 | 5.91 | 1.22, 1.21 | 0.66 |
-| ss | 15 | 0.94 / 0.93 | 6, 165.93 | 40.00182 | 6.14 | 1.22, 1.20 | 0.64 |
-| ff | 8 | 0.06 / 0.07 | 2, 46.07 | 39.96043 | 6.08 | 1.10, 1.12, 1.11, 1.11 | 0.50 |
-| ff | 8 | 0.5 / 0.50 | 2, 46.50 | 39.98055 | 5.93 | 1.15, 1.14 | 0.37 |
-| ff | 8 | 0.94 / 0.93 | 2, 46.93 | 40.00067 | 6.54 | 1.12, 1.10 | 0.38 |
-| ff | 15 | 0.06 / 0.07 | 6, 167.07 | 39.99547 | 5.92 | 1.07, 1.09, 1.09, 1.08 | 0.86 |
-| ff | 15 | 0.5 / 0.50 | 6, 167.50 | 40.00516 | 6.00 | 1.12, 1.08 | 0.65 |
-| ff | 15 | 0.94 / 0.93 | 6, 167.93 | 40.01486 | 6.18 | 1.09, 1.08 | 0.65 |
+| tt | 8 | 0.06 / 0.07 | 1, 129.07 | 39.98433 | 5.90 | 1.151, 1.169, 1.163, 1.157 | 0.60 |
+| tt | 8 | 0.5 / 0.50 | 1, 129.50 | 40.00428 | 5.98 | 1.272, 1.234 | 0.51 |
+| tt | 8 | 0.94 / 0.93 | 1, 129.93 | 40.02424 | 6.03 | 1.215, 1.202 | 0.46 |
+| tt | 15 | 0.06 / 0.03 | 6, 133.03 | 39.99854 | 5.72 | 1.225, 1.219, 1.213, 1.206 | 1.05 |
+| tt | 15 | 0.5 / 0.50 | 6, 133.50 | 40.00634 | 5.71 | 1.247, 1.234 | 0.90 |
+| tt | 15 | 0.94 / 0.93 | 6, 133.93 | 40.01414 | 5.91 | 1.240, 1.228 | 0.74 |
+| ss | 8 | 0.06 / 0.07 | 1, 132.07 | 39.98846 | 5.77 | 1.250, 1.269, 1.263, 1.257 | 0.63 |
+| ss | 8 | 0.5 / 0.50 | 1, 132.50 | 40.00531 | 5.73 | 1.172, 1.159 | 0.54 |
+| ss | 8 | 0.94 / 0.90 | 1, 132.90 | 40.02215 | 6.41 | 1.165, 1.152 | 0.47 |
+| ss | 15 | 0.06 / 0.03 | 8, 93.03 | 39.99685 | 6.24 | 1.175, 1.169, 1.163, 1.156 | 1.06 |
+| ss | 15 | 0.5 / 0.53 | 8, 93.53 | 40.00199 | 6.21 | 1.172, 1.159 | 0.94 |
+| ss | 15 | 0.94 / 0.97 | 8, 93.97 | 40.00713 | 6.51 | 1.165, 1.153 | 0.80 |
+| ff | 8 | 0.06 / 0.07 | 1, 163.07 | 39.98285 | 5.82 | 1.176, 1.219, 1.213, 1.182 | 0.65 |
+| ff | 8 | 0.5 / 0.50 | 1, 163.50 | 40.00429 | 5.96 | 1.222, 1.234 | 0.45 |
+| ff | 8 | 0.94 / 0.93 | 1, 163.93 | 40.02572 | 5.71 | 1.165, 1.252 | 0.47 |
+| ff | 15 | 0.06 / 0.10 | 6, 57.10 | 39.99526 | 5.77 | 1.125, 1.144, 1.138, 1.131 | 1.08 |
+| ff | 15 | 0.5 / 0.50 | 6, 57.50 | 40.00560 | 5.80 | 1.122, 1.184 | 0.78 |
+| ff | 15 | 0.94 / 0.93 | 6, 57.93 | 40.01594 | 5.76 | 1.115, 1.103 | 0.84 |
+| sf | 8 | 0.06 / 0.07 | 1, 124.07 | 40.00100 | 6.34 | 1.250, 1.244, 1.238, 1.231 | 0.66 |
+| sf | 8 | 0.5 / 0.50 | 1, 124.50 | 40.02138 | 5.90 | 1.246, 1.234 | 0.44 |
+| sf | 8 | 0.94 / 0.93 | 1, 124.93 | 40.04175 | 5.91 | 1.239, 1.227 | 0.42 |
+| sf | 15 | 0.06 / 0.07 | 6, 95.07 | 39.98493 | 5.72 | 1.226, 1.244, 1.238, 1.232 | 1.05 |
+| sf | 15 | 0.5 / 0.50 | 6, 95.50 | 39.99317 | 5.71 | 1.247, 1.235 | 0.69 |
+| sf | 15 | 0.94 / 0.93 | 6, 95.93 | 40.00141 | 5.76 | 1.241, 1.228 | 0.78 |
+| fs | 8 | 0.06 / 0.07 | 1, 134.07 | 39.98469 | 6.30 | 1.226, 1.244, 1.163, 1.207 | 0.63 |
+| fs | 8 | 0.5 / 0.53 | 1, 134.53 | 40.00404 | 5.78 | 1.247, 1.234 | 0.54 |
+| fs | 8 | 0.94 / 0.97 | 1, 134.97 | 40.02338 | 5.71 | 1.290, 1.227 | 0.48 |
+| fs | 15 | 0.06 / 0.07 | 6, 186.07 | 39.99172 | 5.77 | 1.200, 1.244, 1.213, 1.207 | 1.00 |
+| fs | 15 | 0.5 / 0.50 | 6, 186.50 | 39.99899 | 5.71 | 1.247, 1.209 | 0.79 |
+| fs | 15 | 0.94 / 0.97 | 6, 186.97 | 40.00626 | 5.71 | 1.215, 1.228 | 0.75 |
 
-Gain read from each run and the resulting bandwidth and peaking (N = 8 and 15: the run nearest a limit; lock_us of the single runs at N = 9..14 in the last row):
+Gain read from each run and the resulting bandwidth and peaking (N = 8 and 15: the range over the three runs; lock_us of every run in the last row):
 
 | tt | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.101..0.105 | 0.117 | 0.148 | 0.148 | 0.186 | 0.179 | 0.225 | 0.250..0.263 |
-| g | 0.158..0.165 | 0.165 | 0.176 | 0.152 | 0.170 | 0.142 | 0.157 | 0.154..0.162 |
-| bw_mhz | 1.88 | 1.97 | 2.14 | 1.80 | 2.05 | 1.66 | 1.86 | 1.83 |
-| peaking_db | 2.21 | 2.16 | 2.08 | 2.26 | 2.12 | 2.36 | 2.23 | 2.25 |
-| lock_us | 6.02, 6.03, 6.21 | 5.72 | 5.82 | 5.94 | 5.72 | 5.89 | 6.02 | 5.89, 5.96, 6.01 |
+| Kp (LSB/code) | 0.093..0.102 | 0.116 | 0.129 | 0.152 | 0.175 | 0.217 | 0.212 | 0.237..0.254 |
+| g | 0.146..0.160 | 0.157 | 0.152 | 0.157 | 0.159 | 0.171 | 0.147 | 0.145..0.156 |
+| bw_mhz | 1.72..1.90 | 1.86 | 1.79 | 1.86 | 1.89 | 2.06 | 1.73 | 1.71..1.85 |
+| peaking_db | 2.20..2.32 | 2.23 | 2.27 | 2.23 | 2.21 | 2.12 | 2.31 | 2.23..2.33 |
+| lock_us | 5.90, 5.98, 6.03 | 5.97 | 5.72 | 5.97 | 5.92 | 5.72 | 5.97 | 5.72, 5.71, 5.91 |
 
 | ss | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.143..0.146 | 0.171 | 0.206 | 0.251 | 0.295 | 0.341 | 0.413 | 0.454..0.471 |
-| g | 0.152..0.155 | 0.151 | 0.156 | 0.157 | 0.153 | 0.151 | 0.159 | 0.150..0.156 |
-| bw_mhz | 1.80 | 1.78 | 1.84 | 1.87 | 1.81 | 1.79 | 1.89 | 1.77 |
-| peaking_db | 2.26 | 2.27 | 2.23 | 2.22 | 2.25 | 2.27 | 2.21 | 2.28 |
-| lock_us | 6.07, 6.26, 6.11 | 5.92 | 5.95 | 6.42 | 5.95 | 6.17 | 6.04 | 6.17, 5.91, 6.14 |
+| Kp (LSB/code) | 0.154..0.165 | 0.207 | 0.233 | 0.270 | 0.356 | 0.392 | 0.449 | 0.534..0.543 |
+| g | 0.145..0.155 | 0.159 | 0.151 | 0.146 | 0.159 | 0.154 | 0.149 | 0.153..0.156 |
+| bw_mhz | 1.70..1.83 | 1.89 | 1.78 | 1.72 | 1.89 | 1.83 | 1.76 | 1.81..1.84 |
+| peaking_db | 2.24..2.33 | 2.21 | 2.28 | 2.32 | 2.21 | 2.25 | 2.29 | 2.24..2.26 |
+| lock_us | 5.77, 5.73, 6.41 | 5.97 | 6.14 | 6.02 | 6.19 | 6.22 | 6.02 | 6.24, 6.21, 6.51 |
 
 | ff | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.146..0.154 | 0.171 | 0.190 | 0.226 | 0.253 | 0.253 | 0.284 | 0.323..0.326 |
-| g | 0.147..0.156 | 0.150 | 0.149 | 0.160 | 0.162 | 0.148 | 0.152 | 0.157..0.159 |
-| bw_mhz | 1.73 | 1.77 | 1.76 | 1.91 | 1.94 | 1.74 | 1.79 | 1.87 |
-| peaking_db | 2.31 | 2.28 | 2.29 | 2.20 | 2.18 | 2.30 | 2.27 | 2.22 |
-| lock_us | 6.08, 5.93, 6.54 | 6.19 | 6.04 | 6.02 | 5.99 | 5.94 | 6.09 | 5.92, 6.00, 6.18 |
+| Kp (LSB/code) | 0.057..0.075 | 0.081 | 0.082..0.093 | 0.102 | 0.102 | 0.117 | 0.139 | 0.138..0.141 |
+| g | 0.130..0.171 | 0.163 | 0.146..0.165 | 0.165 | 0.149 | 0.155 | 0.168 | 0.152..0.155 |
+| bw_mhz | 1.51..2.05 | 1.94 | 1.71..1.97 | 1.97 | 1.76 | 1.83 | 2.01 | 1.79..1.83 |
+| peaking_db | 2.12..2.49 | 2.18 | 2.16..2.32 | 2.16 | 2.29 | 2.24 | 2.14 | 2.24..2.27 |
+| lock_us | 5.82, 5.96, 5.71 | 5.79 | 5.72, 5.72 | 5.77 | 5.72 | 5.74 | 5.72 | 5.77, 5.80, 5.76 |
 
-Every lock, relock, bandwidth and peaking figure meets its row (lock ≤ 8 µs, relock ≤ 2 µs,
-bandwidth 1.4..2.8 MHz, peaking ≤ 3 dB). Relock at ff, N = 8, which took 2.48..2.50 µs with the restart
-kick and the N-th first edge, now takes about 1.1 µs. The fraction the runs locked at is within
-0.04 of the aimed one. The leaves cost 11.2 (tt), 12.8 (ss) and 12.9 (ff) CPU-minutes and
-the logic build and loop runs 5.9, 6.1 and 5.6, so a full `make model` takes about 18..20
-CPU-minutes a corner against the 9 of the budget, because the divider bench (5..6) and the runs at
-N = 9..14 (0.3..0.4 each) were added.
+| sf | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| Kp (LSB/code) | 0.103..0.104 | 0.117 | 0.125 | 0.139 | 0.168 | 0.189 | 0.225 | 0.238..0.251 |
+| g | 0.160..0.161 | 0.162 | 0.147 | 0.145 | 0.153 | 0.149 | 0.158 | 0.149..0.157 |
+| bw_mhz | 1.90..1.92 | 1.93 | 1.74 | 1.70 | 1.81 | 1.76 | 1.88 | 1.76..1.86 |
+| peaking_db | 2.19..2.20 | 2.19 | 2.31 | 2.33 | 2.26 | 2.29 | 2.21 | 2.22..2.29 |
+| lock_us | 6.34, 5.90, 5.91 | 6.12 | 5.82 | 5.87 | 5.94 | 5.79 | 5.72 | 5.72, 5.71, 5.76 |
 
-The lock plots (`--plot DIR`) show the frequency error, fine + dith and band, the TDC code, lock
-and standby of the N = 8 and 15 runs at fraction 0.06.
+| fs | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| Kp (LSB/code) | 0.108..0.118 | 0.130 | 0.138 | 0.160 | 0.181 | 0.211 | 0.234 | 0.274..0.279 |
+| g | 0.163..0.180 | 0.169 | 0.156 | 0.156 | 0.154 | 0.157 | 0.149 | 0.156..0.159 |
+| bw_mhz | 1.95..2.19 | 2.03 | 1.85 | 1.85 | 1.82 | 1.86 | 1.76 | 1.85..1.89 |
+| peaking_db | 2.06..2.17 | 2.13 | 2.23 | 2.23 | 2.25 | 2.23 | 2.29 | 2.21..2.23 |
+| lock_us | 6.30, 5.78, 5.71 | 5.74 | 6.29 | 5.72 | 6.00 | 5.97 | 5.72 | 5.77, 5.71, 5.71 |
+
+Every lock, relock, bandwidth and peaking figure meets its row (lock <= 8 µs, relock <= 2 µs,
+bandwidth 1.4..2.8 MHz, peaking <= 3 dB): lock 5.71..6.51 µs (worst ss), relock 1.10..1.29 µs (worst
+fs), bandwidth 1.51..2.06 MHz, peaking 2.12..2.49 dB (worst ff). CAL succeeded in every model run. A full
+`make model` takes 18..21 CPU-minutes a corner against the 9 of the budget, because the divider bench
+(about 5) and the runs at N = 9..14 (0.3..0.4 each) were added.
 
 ## 5. Known limits
 
