@@ -138,12 +138,14 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - An integer fine word makes the loop a relay that limit-cycles at +-2.5 codes at N = 8.
      - high
      - fine = floor(x) and a first-order sigma-delta on the fraction drives a unit dith source.
-     - Reset bench (lock in transistors); logic bench (locked abs(e) <= 2); dith bench.
+     - Reset bench (lock in 6.45 us at tt); logic bench (locked abs(e) <= 2); dith bench (kick -0.38 at ff,
+       band 0, listed as dith_kick).
    * - G2
      - The NMOS filter bypass sits in subthreshold at pg = 0.8 V (0.35 to 1.3 Mohm).
      - high
      - Transmission-gate bypass of <= 10 kohm at ff, -40 C.
-     - dco_powerup bench (I_ref error 3 us after power-up, tt, ss, ff); reset bench (error at byp's fall).
+     - dco_powerup bench (I_ref error <= 0.0005 % 3 us after power-up, tt, ss, ff); reset bench (0.086 %
+       estimated at byp's fall, listed as byp_error).
    * - G3
      - The TDC's q pins are floating storage nodes and lose the code under a flop's load.
      - high
@@ -159,7 +161,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - high
      - Entry on a settled frequency (two 8-cycle sums within 1 LSB, abs(mean e) <= 2); 64-cycle fallback
        to TRACK on the preset gain with cal_fail.
-     - Logic bench (entry with dither, two cal-fail cases); reset bench.
+     - Logic bench (entry with dither, two cal-fail cases); reset bench (CAL fails in transistors and the
+       loop locks on the preset gain in 6.45 us; listed as cal_transistor).
    * - G6
      - The bias sinks more current into the DCO's diode than into its bench load (+8.7 % at tt).
      - high

@@ -26,7 +26,7 @@ or not built are in `signoff/pending`, with their reasons.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| reset_lock | <= 8 us | RESET_RESULT | `make reset CORNER=tt` (reset bench, transistors) |
+| reset_lock | <= 8 us | 6.45 µs (tt, N = 8, from power-up); CAL failed on open-loop drift and TRACK ran on the preset gain (cal_fail) | `make reset CORNER=tt` (reset bench, transistors) |
 | range_low | <= 320 MHz | 207.5 MHz worst (ss, 125 C); schematic | `make bench BLOCK=dco CORNER=c` at 5 corners x -40, 27, 125 C |
 | range_high | >= 600 MHz | 657.3 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.9 % worst (ss, 125 C); schematic | same |
@@ -54,7 +54,7 @@ fault of the specification not built yet, with its reason.
 ## On a fresh machine
 
     bash .ci/run              # installs what the project uses and passes the tests (make test), about 80 min on 8 cores
-    make reset CORNER=tt      # the main job: the whole transistor loop from power-up to lock at N = 8, RESET_CPU
+    make reset CORNER=tt      # the main job: the whole transistor loop from power-up to lock at N = 8, about 45 CPU-min
 
 `make test` runs the own tests (pytest: bad input, generated netlists), then `signoff run`, then prints
 `signoff/pending`. Other commands (specification.md, "Commands"):

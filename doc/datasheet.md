@@ -44,7 +44,7 @@ worst figure over the corners that each row names.
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
-| reset_lock | <= 8 µs | RESET_RESULT | transistors | `make reset CORNER=tt` |
+| reset_lock | <= 8 µs | 6.45 µs (tt, N = 8, from power-up); CAL failed on open-loop drift and TRACK ran on the preset gain (cal_fail) | transistors | `make reset CORNER=tt` |
 | range_low | <= 320 MHz | 207.5 MHz (ss, 125 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 657.3 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.9 % (ss, 125 °C) | schematic | same |
@@ -93,7 +93,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
-| reset | RESET_CPU | 1 (tt) |
+| reset | 43 (119,764 time points, about 760 PSP devices, to lock at 6.75 µs of simulated time) | 1 (tt) |
 | model | 18.0 to 18.7 (DCO 2.7, TDC 3.6, divider 5.3, 12 loop runs of 0.3 to 1.0) | 5 |
 | dco | 2.0 to 2.9 | 15 (5 corners × 3 temperatures) |
 | logic | 0.9 (Verilator build and run) | 1 |

@@ -138,7 +138,7 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
 - The recount window ran at fine = acc + p, so with the slew its count correction missed by p. Fix:
   the window runs at round(acc).
 
-## Whole transistor loop: no lock from reset within 8 us (attempt 1, open)
+## Whole transistor loop: no lock from reset within 8 us (attempt 1)
 - Seen: the reset bench in the clean-clone CI run (signoff run, 22:07 UTC; build/signoff/wardco/spec/
   reset/tt/run.log there): search to band 0, fine 145 by ref cycle 132; after the aligned restart the
   TDC read 0 (div early) and the saturation slew and restart kick brought it into range by cycle 150;
@@ -243,3 +243,15 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   count short.
 - Fix: the closed latch regenerates to 0 or 1, and the count runs ungated from rst's fall to its first
   rise. The run now locks in 5.71 us with the search at fine 187.
+
+## Whole transistor loop: lock from power-up (attempts 2 and 3)
+- Attempt 2 (`make reset CORNER=tt`, build/main/reset_a2 and reset_a3, after the repairs G1..G6, G13,
+  G14, G16, G17): the search and the restart worked (band 1, first edge slewed in within 6 reads) and
+  the fractional loop held the phase within +-2 codes, but CAL failed twice on an open-loop drift of
+  about 0.4 codes a cycle (the phase reached code 32), and each failure sent the loop back to ACQUIRE;
+  TRACK started at ref cycle 295 and lock would have come at about 8.1 us, past the row.
+- Fix: a failed CAL goes straight to TRACK on the preset gain with cal_fail, as G5 plans.
+- Attempt 3 (build/main/reset_a4, the final leaves and logic): lock 6.45 us after rst_n's release.
+  CAL still fails in transistors (own key cal_transistor in signoff/pending); the model's CAL succeeds
+  at every corner, so the drift comes from something the model lacks (the DAC's code-step kick, the
+  dither's kick or the filter's charge injection at byp's fall are the candidates).
