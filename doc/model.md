@@ -188,6 +188,12 @@ fs), bandwidth 1.51..2.06 MHz, peaking 2.12..2.49 dB (worst ff). CAL succeeded i
 `make model` takes 18..21 CPU-minutes a corner against the 9 of the budget, because the divider bench
 (about 5) and the runs at N = 9..14 (0.3..0.4 each) were added.
 
+The lock transient at tt, N = 15 (lock from reset, then standby exits at four phases) is
+`doc/model_lock_n15.png`, drawn by `python3 scripts/model.py --corner tt --folder build/main/model_tt_plot
+--plot build/main/plots` (06:13 UTC, same leaves and logic).
+
+![Lock transient, tt, N = 15](model_lock_n15.png)
+
 ## 5. Known limits
 
 - The DAC's code-step kick (the design review, G8 and G16) is not in the DCO model. The dith bench
