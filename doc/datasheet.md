@@ -83,6 +83,10 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
 | logic | size | 12.4k generic cells (yosys read_slang) |
 
+The DCO's tuning curves at tt are in doc/dco_tuning.png (`make bench BLOCK=dco CORNER=tt`, on the bias
+leaf before its temperature compensation), and the model's lock transient at tt, N = 15 in
+doc/model_lock_n15.png (section 4 of doc/model.md).
+
 Figures marked * were measured on the bias leaf's revision before its temperature compensation, which
 gave 10.07 µA at tt against 10.00 now; they were not rerun on the final leaf.
 
