@@ -117,35 +117,37 @@ its static effect, in units of one dith step held one reference period (25 ns).
 
 ## 5. Measured
 
-Schematic, not extracted. Bias leaf as in spice/bias.spice with the cascoded sinks.
+Schematic, not extracted, fed from the bias leaf.
 
 ### 5.1 Range
 
-The table lists `python3 scripts/bench.py dco --corner C [--temp T]`.
+The table lists `python3 scripts/bench.py dco --corner C --temp T` on the final bias leaf (with its
+temperature compensation), run at 05:04 to 05:40 UTC into build/main/dco_C_T; these 15 points are the
+ones signoff judges.
 
-| Figure | tt 27 C | ss 125 C | ff -40 C | tt -40 C | tt 125 C | ss -40 C | ss 27 C | ff 27 C | ff 125 C |
-|---|---|---|---|---|---|---|---|---|---|
-| f_low_mhz | 201.0 | 238.2 | 176.4 | 160.8 | 256.2 | 118.9 | 165.5 | 210.7 | 264.2 |
-| f_high_mhz | 968.9 | 874.5 | 1074.7 | 781.9 | 1227.1 | 515.9 | 659.4 | 1305.7 | 1624.8 |
-| overlap_min_pct | 30.3 | 27.4 | 32.5 | 32.7 | 27.9 | 32.1 | 29.6 | 30.3 | 27.2 |
-| f_15_207_mhz | 960.9 | 868.8 | 1063.5 | 774.7 | 1218.9 | 510.9 | 653.8 | 1293.7 | 1612.5 |
-| f_0_48_mhz | 221.1 | 259.2 | 194.5 | 176.8 | 282.7 | 129.5 | 179.7 | 231.9 | 290.8 |
-| kfine_khz_600 | 276.1 | 208.8 | 341.2 | 190.6 | 449.0 | 103.3 | 126.4 | 439.2 | 628.0 |
-| band_600 (the band holding 600 MHz) | 6 | 6 | 6 | 9 | 3 | 15 | 13 | 4 | 2 |
-| iout_ua_600 | 20.8 | 20.7 | 23.5 | 21.7 | 20.8 | 21.1 | 23.3 | 24.0 | 24.8 |
-| power_mw_600 | 0.288 | 0.271 | 0.335 | 0.275 | 0.326 | 0.226 | 0.262 | 0.365 | 0.425 |
-| run_latency_ps_min | 451.8 | 511.1 | 383.3 | 525.6 | 377.8 | 750.0 | 631.7 | 337.9 | 289.1 |
-| run_latency_ps_max | 1225.8 | 1322.6 | 1045.0 | 1509.0 | 944.1 | 2374.4 | 1838.9 | 885.1 | 713.6 |
-| step_reach_ns | 7.26 | 7.20 | 5.49 | 7.00 | 7.72 | 4.02 | 5.23 | 5.75 | 8.12 |
-| filter_pole_khz | 27.3 | 25.3 | 28.9 | 27.3 | 26.6 | 26.0 | 25.9 | 28.9 | 28.2 |
-| CPU-min | 2.60 | 2.50 | 2.54 | 2.72 | 1.83 | 3.13 | 2.94 | 2.13 | 1.86 |
+| Figure | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C | sf -40 C | sf 27 C | sf 125 C | fs -40 C | fs 27 C | fs 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| f_low_mhz | 196.0 | 199.6 | 190.5 | 162.0 | 186.4 | 207.5 | 188.5 | 183.6 | 175.9 | 196.4 | 199.5 | 192.2 | 195.9 | 200.9 | 191.5 |
+| f_high_mhz | 892.0 | 965.1 | 1054.8 | 657.3 | 717.1 | 811.5 | 1128.3 | 1185.1 | 1264.3 | 914.9 | 987.5 | 1075.8 | 866.4 | 936.2 | 1024.3 |
+| overlap_min_pct | 31.9 | 30.3 | 28.6 | 30.9 | 29.2 | 27.9 | 31.7 | 30.3 | 28.3 | 32.1 | 30.4 | 28.7 | 31.6 | 30.0 | 28.6 |
+| f_15_207_mhz | 884.1 | 957.1 | 1046.5 | 651.3 | 711.2 | 805.8 | 1116.6 | 1172.4 | 1252.0 | 906.6 | 979.2 | 1067.2 | 858.8 | 928.6 | 1016.5 |
+| f_0_48_mhz | 215.1 | 219.6 | 209.9 | 175.6 | 201.9 | 226.4 | 207.8 | 201.9 | 192.6 | 215.9 | 219.6 | 211.5 | 214.5 | 220.7 | 211.0 |
+| kfine_khz_600 | 234.1 | 274.2 | 336.0 | 134.7 | 145.7 | 179.6 | 363.9 | 379.7 | 410.4 | 248.1 | 287.8 | 347.7 | 219.7 | 254.9 | 315.8 |
+| band_600 | 7 | 6 | 5 | 13 | 11 | 8 | 5 | 5 | 5 | 7 | 6 | 5 | 7 | 6 | 5 |
+| iout_ua_600 | 21.7 | 20.8 | 20.7 | 25.2 | 23.3 | 20.6 | 23.5 | 24.0 | 24.9 | 22.0 | 21.2 | 21.3 | 21.6 | 20.5 | 20.2 |
+| power_mw_600 | 0.286 | 0.288 | 0.305 | 0.277 | 0.269 | 0.262 | 0.339 | 0.355 | 0.390 | 0.291 | 0.296 | 0.313 | 0.280 | 0.282 | 0.296 |
+| run_latency_ps_min | 471.6 | 453.3 | 428.1 | 612.1 | 587.8 | 546.8 | 369.8 | 361.0 | 346.8 | 450.9 | 433.0 | 407.2 | 494.8 | 477.9 | 453.9 |
+| run_latency_ps_max | 1339.4 | 1230.2 | 1094.2 | 1894.2 | 1696.3 | 1431.5 | 1006.6 | 954.0 | 880.5 | 1277.9 | 1168.2 | 1026.4 | 1416.2 | 1312.1 | 1180.7 |
+| step_reach_ns | 5.37 | 7.25 | 7.64 | 5.15 | 6.92 | 8.87 | 5.53 | 7.39 | 7.82 | 5.36 | 7.20 | 7.51 | 5.41 | 7.29 | 9.46 |
+| filter_pole_khz | 26.4 | 27.3 | 28.1 | 24.4 | 25.3 | 26.0 | 28.6 | 29.6 | 30.4 | 25.9 | 26.7 | 27.5 | 26.9 | 27.8 | 28.7 |
+| CPU-min | 2.29 | 2.39 | 2.21 | 2.86 | 2.44 | 2.08 | 2.29 | 2.21 | 1.96 | 2.38 | 2.19 | 2.00 | 2.29 | 2.16 | 2.04 |
 
-At ss and -40 C no band reaches 600 MHz, so the figures named _600 there are taken at band 15, fine 255
-(the bench prints no_band_holds_600 = 1).
-
-The least overlap is 27.2 % (ff, 125 C). f_low and f(0, 48) are below 320 MHz everywhere. f_high and
-f(15, 207) are above 600 MHz everywhere except at ss and -40 C (section 6). K_fine at tt is 276 kHz
-(limit 210 to 300). `doc/dco_tuning.png` shows fine 0 to 255 of every band from the tt run.
+f_low is at most 207.5 MHz (ss, 125 C), f_high at least 657.3 MHz (ss, -40 C), and the least
+overlap 27.9 %, so range_low, range_high and band_overlap hold at every point on the schematic.
+f(15, 207) and f(0, 48) meet the design targets everywhere. K_fine at 600 MHz is 274 kHz at tt (limit
+210 to 300) and spans 135 to 410 kHz over the points. `doc/dco_tuning.png` shows fine 0 to 255 of every
+band from a tt run on the bias leaf before its temperature compensation (10.07 uA against 10.00 now).
+The power-up and dither figures below were measured on that earlier bias leaf as well.
 
 ### 5.2 Power-up and bypass
 
@@ -209,23 +211,20 @@ the capacitance on the source's drain. Its cause is not yet found.
 
 - The dither kick at ff and -40 C, band 0 fine 254 is -0.38 (1/64) and -0.36 (1/2), against 0.25. Over
   the six cases it spans -0.38 to +0.20, wider than the window, so MX's size alone cannot center it.
-- At ss and -40 C the range tops out at 516 MHz (f_high and f(15, 207) below 600 MHz). The bias
-  leaf sinks 6.45 uA there against 10.07 uA at tt and 16.3 uA at ff and 125 C (its own bench), a spread
-  of -36 % to +63 %, and the ring's frequency follows the current. I0 was cut from 85 to 70 fingers so
-  that f_low and f(0, 48) stay below 320 MHz at ff and 125 C (they were 320.4 and 348.0 MHz). Raising the
-  top by the 15 % that ss and -40 C needs would take I_B and I_F up with it, and K_fine at tt is already
-  276 of the 300 kHz allowed.
-- Code step: a 64-LSB step reaches 90 % of its period change 4.0 to 8.1 ns after the code changes over
-  the nine range runs (tt 7.3 ns), against a 5 ns target. The previous revision reached 90 % in the first cycle (2.0 ns at tt)
+- On the bias leaf before its temperature compensation the range topped out at 516 MHz at ss and
+  -40 C, because that leaf sank 6.45 uA there. The compensated leaf holds 9.39 to 10.64 uA everywhere,
+  and the DCO now reaches 657 MHz there (section 5.1). I0 was cut from 85 to 70 fingers so that f_low and
+  f(0, 48) stay below 320 MHz at ff and 125 C on the earlier leaf (they were 320.4 and 348.0 MHz).
+- Code step: a 64-LSB step reaches 90 % of its period change 5.2 to 9.5 ns after the code changes over
+  the 15 range runs of section 5.1 (tt 7.3 ns), against a 5 ns target. The previous revision reached 90 % in the first cycle (2.0 ns at tt)
   because the switching bit's drain charge kicked the sum, and then took 7 to 9 ns to settle within 10 %.
   With that charge gone, the step follows the vs -> vp -> vn mirror chain, whose time constant is about
   2.4 ns at tt.
-- K_fine at 600 MHz spans 209 to 341 kHz over tt, ss and ff at their own temperatures and 103 to
-  628 kHz over all nine runs (tt 276 is inside 210 to 300). The bias leaf's spread adds to the ring's
-  own +-25 % in df/dI, and CAL must absorb both.
+- K_fine at 600 MHz spans 180 to 364 kHz over tt, ss and ff at their own temperatures and 135 to
+  410 kHz over the 15 runs (tt 274 is inside 210 to 300). CAL must absorb the ring's own spread in df/dI.
 - The leaf holds 132 MOS, above the 100 devices aimed at. Each of the 13 steered bits needs seven devices
   (source, two switches, two dummies, an inverter), and the dump amplifier adds seven and CC.
-- sf and fs, mismatch (fine DNL), noise and extraction were not run on this revision. The 1/64 pattern
+- Mismatch (fine DNL), noise and extraction were not run on this revision. The 1/64 pattern
   was not simulated over its full 1.6 us period (section 4).
 - The power-up bench keeps run = 0. The ring's own kick on `vs` while SEARCH runs it is not in
   iref_err_pct.
