@@ -74,7 +74,7 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | dco | gate-line filter pole, bypass resistance | 24 to 29 kHz; 1.39 kΩ at ff, -40 °C |
 | dco | I_ref error 3 µs after power-up (limit 0.05 %) | <= 0.0005 % at tt, ss, ff * |
 | dco | dith kick of a toggle pair (limit 0.25 of a step) | -0.38 (ff, band 0, missed) to +0.20 (ss, band 6) * |
-| dco | 64-LSB code step to 90 % (target 5 ns) | 7.3 ns; 4.0 to 8.1 ns over tt, ss, ff * |
+| dco | 64-LSB code step to 90 % (target 5 ns) | 7.3 ns; 5.2 to 9.5 ns over 5 corners × -40, 27, 125 °C |
 | tdc | tau, code at zero delay | 18.05 ps, 16.65; tau 13.35 (ff) to 25.49 ps (ss) |
 | tdc | lock code under a kit flop and 15 fF on every q, held code | no shift, no change at any corner or crossing |
 | tdc | DNL | 0.05 LSB; 0.77 LSB at sf |
