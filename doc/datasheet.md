@@ -106,8 +106,8 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | dith | 6.7 to 7.0 | 0 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 0.06 | 0 |
 
-The whole `signoff run` takes about 80 minutes of wall time on 8 cores, set by the reset bench, which
-starts first.
+The whole `signoff run` took 49 minutes of wall time on 8 cores (2,918 s for the rows, in a clean-clone
+`bash .ci/run` started at 06:03 UTC, verdict SIGNOFF OPEN), set by the reset bench, which starts first.
 
 ## 7. Not met, not built and not characterised
 
