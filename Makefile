@@ -29,9 +29,10 @@ netlist:
 netlist-check:
 	@bash scripts/netlist_check.sh
 
-# Self-checking RTL bench (Verilator).
+# Self-checking RTL bench (Verilator), then the reset test in Icarus.
 logic:
 	@bash scripts/logic.sh
+	@bash scripts/icarus_reset.sh
 
 # Behavioural loop: Verilog-A DCO, behavioural TDC and divider, the logic through d_cosim.
 model:

@@ -173,7 +173,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - medium
      - Declaration order fixed: the RTL elaborates in Verilator, Icarus and yosys read_slang.
        The shared serial multiply and divide is not built (12.4k generic cells).
-     - Logic bench; the Icarus reset test and rows pnr_* (not built).
+     - Logic bench; the Icarus reset test (tb/tb_reset_icarus.sv, no unknown output after reset, in
+       ``make logic`` and pytest); rows pnr_* (not built).
    * - G8
      - The model computed bandwidth from a replica of an older CAL and had no divider delay or code kick.
      - high

@@ -1,4 +1,5 @@
-"""Bad input to the project's commands gets a clear error that lists the valid choices."""
+"""The project's commands: bad input gets a clear error, netlists match their schematics, the logic resets."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -50,3 +51,9 @@ def test_committed_netlists_say_they_are_generated():
 def test_netlists_equal_their_schematics():
     done = subprocess.run(["bash", "scripts/netlist_check.sh"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
+
+
+def test_logic_has_no_unknown_output_after_reset(tmp_path):
+    done = subprocess.run(["bash", "scripts/icarus_reset.sh", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert re.search(r"^[1-9][0-9]* passed, 0 failed$", done.stdout, re.M), done.stdout

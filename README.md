@@ -56,12 +56,12 @@ fault of the specification not built yet, with its reason.
     bash .ci/run              # installs what the project uses and passes the tests (make test), about 50 min on 8 cores
     make reset CORNER=tt      # the main job: the whole transistor loop from power-up to lock at N = 8, about 45 CPU-min
 
-`make test` runs the own tests (pytest: bad input, generated netlists), then `signoff run`, then prints
+`make test` runs the own tests (pytest: bad input, generated netlists, the Icarus reset test), then `signoff run`, then prints
 `signoff/pending`. Other commands (specification.md, "Commands"):
 
     make bench BLOCK=dco CORNER=ss     # one block's bench at one corner (an unknown BLOCK or CORNER lists the valid ones)
     make model CORNER=tt               # the behavioural loop (Verilog-A DCO, the logic through d_cosim)
-    make logic                         # the self-checking RTL bench
+    make logic                         # the self-checking RTL bench, then the reset test in Icarus
     make netlist [LEAF=dco]            # xschem leaves into spice/ (generated, committed)
     make loop | noise | layout | lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
 
