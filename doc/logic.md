@@ -313,14 +313,14 @@ CAL failed once and ran again after ACQUIRE. At G = 2.7 the sigma-delta and the 
 four of the five codes of the lock window, so one read of |e| = 3 while the integrator still centres
 the phase restarts the 32-read count; that is what the hold of acc after an exit is for.
 
-## 13a. Reset test in Icarus
+## 14. Reset test in Icarus
 
 `bash scripts/icarus_reset.sh` (run by `make logic` and by pytest) builds tb/tb_reset_icarus.sv with
 rtl/ in Icarus, where every variable starts unknown, asserts rst_n, and checks every output of
 wardco_ctrl for an unknown bit 1 ns into reset, 51 ns into it and on each of the 40 reference cycles
 after its release, with every input driven. It fails on any unknown bit. Result: 42 passed, 0 failed.
 
-## 14. Repairs, where
+## 15. Repairs, where
 
 The findings of the design reviews and where the logic answers them:
 
