@@ -189,7 +189,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - No planted fault exists, so a pass could stand with none.
      - medium
      - Four faults, each with the part it tests.
-     - ``[[fault]]`` entries in signoff/wardco.toml (not built; listed).
+     - ``[[fault]]`` integrator_sign in signoff/wardco.toml (the logic bench reports 217 failed checks on
+       it); the two circuit faults and the layout fault are not built (listed).
    * - G11
      - The reset run stood near the end of CI and would end past 120 minutes.
      - medium

@@ -320,6 +320,9 @@ rtl/ in Icarus, where every variable starts unknown, asserts rst_n, and checks e
 wardco_ctrl for an unknown bit 1 ns into reset, 51 ns into it and on each of the 40 reference cycles
 after its release, with every input driven. It fails on any unknown bit. Result: 42 passed, 0 failed.
 
+A planted fault, tests/cases/faults/integrator_sign.patch (the integrator's error with the wrong sign),
+is applied by signoff to a copy of the project; on it the logic bench reported 217 failed checks of 985.
+
 ## 15. Repairs, where
 
 The findings of the design reviews and where the logic answers them:
