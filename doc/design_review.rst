@@ -200,7 +200,7 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - Measurement code has no known-answer tests.
      - medium
      - pytest cases with known answers, both orders of a worst, garbled input failing.
-     - tests/ (not built for the post scripts and model fits; listed).
+     - tests/test_known_answers.py, tests/test_known_posts.py (71 pass; 5 xfail on bugs found, listed).
    * - G13
      - A fraction taken by a DCO-derived clock reaches the DCO a cycle after the integer.
      - high

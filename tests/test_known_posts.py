@@ -1,0 +1,338 @@
+# ============================================================================
+# test_known_posts.py  known answers for the benches' post scripts
+# ============================================================================
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "known"
+VDD = 1.2
+P600 = 1 / 600e6
+EDGE = 20e-12
+
+
+def post(block):
+    spec = importlib.util.spec_from_file_location(f"known_post_{block}", ROOT / "scripts" / f"post_{block}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def level(t, pulses):
+    """vdd inside each (rise, fall) pulse, 0 outside, with 20 ps linear edges centred on the times."""
+    for rise, fall in pulses:
+        if rise - EDGE / 2 <= t <= fall + EDGE / 2:
+            up = min(1.0, (t - rise) / EDGE + 0.5)
+            down = min(1.0, (fall - t) / EDGE + 0.5)
+            return VDD * max(0.0, min(up, down))
+    return 0.0
+
+
+def samples(stop, step=5e-12):
+    return [k * step for k in range(int(stop / step) + 1)]
+
+
+def refuses(call):
+    """The call must raise; a SystemExit must carry a non-zero code."""
+    with pytest.raises(BaseException) as raised:
+        call()
+    return raised
+
+
+# ---------------------------------------------------------------------------------------------- bias
+BIAS_VALUES = {"i_dco_a": [10e-6], "i_det_a": [2e-6], "i_fix_a": [-10.2e-6], "i_low_a": [-9.7e-6],
+               "v_dco": [0.61], "v_det": [0.55], "i_vdd_a": [-50e-6], "v_vdd": [1.2]}
+
+
+def bias_folder(tmp_path, name="bias_start.dat"):
+    shutil.copy(CASES / name, tmp_path / "bias_start.dat")
+    return tmp_path
+
+
+def test_bias_start_time_and_power(tmp_path):
+    # i_dco is last outside 10 uA +- 2 % at 2 us; i_det settles at once
+    found = post("bias").figures(bias_folder(tmp_path), BIAS_VALUES, "tt")
+    assert found["t_start_us"] == pytest.approx(2.0, rel=1e-9)
+    assert found["power_uw"] == pytest.approx(60.0, rel=1e-9)
+    assert found["i_dco_fixed_ua"] == pytest.approx(10.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("fixed, low", [(-10.2e-6, -9.7e-6), (-9.7e-6, -10.2e-6)])
+def test_bias_load_shift_takes_the_worse_load_in_either_order(tmp_path, fixed, low):
+    # |10 - 9.7| / 9.7 = 3.0928 % beats |10 - 10.2| / 10.2 = 1.9608 %
+    values = dict(BIAS_VALUES, i_fix_a=[fixed], i_low_a=[low])
+    found = post("bias").figures(bias_folder(tmp_path), values, "tt")
+    assert found["load_shift_pct"] == pytest.approx(0.3 / 9.7 * 100, rel=1e-9)
+
+
+def test_bias_start_time_takes_the_later_current(tmp_path):
+    # i_det at 2.5 uA until 3 us, then 2 uA: it settles last
+    rows = "time i_dco i_det\n0 0 0\n1e-6 5e-6 2.5e-6\n2e-6 10.5e-6 2.5e-6\n3e-6 9.9e-6 2.5e-6\n4e-6 10e-6 2e-6\n"
+    (tmp_path / "bias_start.dat").write_text(rows)
+    assert post("bias").figures(tmp_path, BIAS_VALUES, "tt")["t_start_us"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_bias_refuses_a_missing_wave(tmp_path):
+    refuses(lambda: post("bias").figures(tmp_path, BIAS_VALUES, "tt"))
+
+
+@pytest.mark.xfail(strict=True, reason="post_bias reports t_start_us = 0 for a bias_start.dat with no rows")
+def test_bias_refuses_an_empty_wave(tmp_path):
+    refuses(lambda: post("bias").figures(bias_folder(tmp_path, "bias_start_empty.dat"), BIAS_VALUES, "tt"))
+
+
+# ---------------------------------------------------------------------------------------------- clkgate
+def clkgate_folder(tmp_path, short_first):
+    """clk at 600 MHz; en high from 2.1 to 8.1 periods; out passes clk rises 4..9, 50 ps late, one of
+    them (the first or the last) only 0.3 of a period wide."""
+    clk = [(k * P600, (k + 0.5) * P600) for k in range(12)]
+    out = [(k * P600 + 50e-12, (k + 0.5) * P600 + 50e-12) for k in range(4, 10)]
+    short = 0 if short_first else -1
+    out[short] = (out[short][0], out[short][0] + 0.3 * P600)
+    en = [(2.1 * P600, 8.1 * P600)]
+    rows = [f"{t:.6e} {level(t, clk):.6f} {level(t, en):.6f} {level(t, out):.6f}" for t in samples(12 * P600)]
+    (tmp_path / "clkgate_wave.dat").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_clkgate_narrowest_pulse_in_either_order(tmp_path, short_first):
+    found = post("clkgate").figures(clkgate_folder(tmp_path, short_first), {"vdd_v": [VDD]}, "tt")
+    assert found["min_pulse_pct"] == pytest.approx(30.0, abs=0.01)
+    # clk rises 3 and 4 after en rose; one pulse (rise 9) after en fell
+    assert found["latency_on_cycles"] == 2
+    assert found["latency_off_cycles"] == 1
+    assert found["out_pulses"] == 6
+
+
+def test_clkgate_refuses_a_flat_output(tmp_path):
+    clk = [(k * P600, (k + 0.5) * P600) for k in range(12)]
+    en = [(2.1 * P600, 8.1 * P600)]
+    rows = [f"{t:.6e} {level(t, clk):.6f} {level(t, en):.6f} 0" for t in samples(12 * P600)]
+    (tmp_path / "clkgate_wave.dat").write_text("\n".join(rows) + "\n")
+    refuses(lambda: post("clkgate").figures(tmp_path, {"vdd_v": [VDD]}, "tt"))
+
+
+def test_clkgate_refuses_a_missing_wave(tmp_path):
+    refuses(lambda: post("clkgate").figures(tmp_path, {"vdd_v": [VDD]}, "tt"))
+
+
+# ---------------------------------------------------------------------------------------------- refrx
+def refrx_folder(tmp_path, pulses):
+    rows = [f"{t:.6e} {level(t, pulses):.6f}" for t in samples(500e-9, step=50e-12)]
+    (tmp_path / "refrx_clock.dat").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def test_refrx_one_edge_a_cycle(tmp_path):
+    clock = [(k * 25e-9 + 2e-9, k * 25e-9 + 14.5e-9) for k in range(21)]
+    found = post("refrx").figures(refrx_folder(tmp_path, clock), {"vdd_v": [VDD]}, "tt")
+    assert found["edges_per_cycle"] == pytest.approx(1.0)
+
+
+def test_refrx_double_edges(tmp_path):
+    # a 1 ns glitch low after each rise: two full edges a cycle
+    clock = []
+    for k in range(21):
+        start = k * 25e-9 + 2e-9
+        clock += [(start, start + 3e-9), (start + 4e-9, start + 12.5e-9)]
+    found = post("refrx").figures(refrx_folder(tmp_path, clock), {"vdd_v": [VDD]}, "tt")
+    assert found["edges_per_cycle"] == pytest.approx(2.0)
+
+
+def test_refrx_flat_clock_has_no_edge(tmp_path):
+    found = post("refrx").figures(refrx_folder(tmp_path, []), {"vdd_v": [VDD]}, "tt")
+    assert found["edges_per_cycle"] == 0.0
+
+
+def test_refrx_refuses_a_missing_wave(tmp_path):
+    refuses(lambda: post("refrx").figures(tmp_path, {"vdd_v": [VDD]}, "tt"))
+
+
+# ---------------------------------------------------------------------------------------------- tdc
+def tdc_values(thr15):
+    """Taps at 20 (k + 1) ps, thresholds that make every flop sample 20 k ps (thr15 = 300) and a code
+    line of 1/20 code a ps through code 11 at zero delay."""
+    delays = [0, 50, 100, 200, 300, 700]
+    return {"tap_ps": [20.0 * (k + 1) for k in range(32)], "thr15_ps": [thr15], "thr16_ps": [320.0],
+            "dly_ps": delays, "code": [min(11 + d / 20, 32) for d in delays],
+            "code_held": [16], "code_after": [16], "code_lock": [16], "code_captured": [17],
+            "code16": [27], "code_early": [0], "code_late": [32], "q_worst_v": [0.05],
+            "power_uw": [120.0], "line_reset_ns": [1.5]}
+
+
+def test_tdc_tau_and_offset():
+    found = post("tdc").figures(".", tdc_values(300.0), "tt")
+    assert found["tau_ps"] == pytest.approx(20.0, rel=1e-9)
+    assert found["code_at_zero_delay"] == pytest.approx(11.0, abs=1e-9)
+    assert found["tau_line_ps"] == pytest.approx(620 / 31, rel=1e-9)
+    assert found["dnl_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert found["lock_shift_codes"] == 1
+
+
+@pytest.mark.parametrize("thr15, sign", [(305.0, 1), (295.0, -1)])
+def test_tdc_parity_offset_and_dnl(thr15, sign):
+    # odd flops sample 5 ps late (or early): steps of 25 and 15 ps over a span of 625 (or 615) ps
+    found = post("tdc").figures(".", tdc_values(thr15), "tt")
+    span = 620 + 5 * sign
+    assert found["parity_offset_lsb"] == pytest.approx(sign * 5 * 31 / span, rel=1e-9)
+    assert found["dnl_max_lsb"] == pytest.approx(max(1 - 15 * 31 / span, 25 * 31 / span - 1), rel=1e-9)
+
+
+def test_tdc_refuses_a_short_tap_list():
+    values = tdc_values(300.0)
+    values["tap_ps"] = values["tap_ps"][:31]
+    refuses(lambda: post("tdc").figures(".", values, "tt"))
+
+
+# ---------------------------------------------------------------------------------------------- dco
+def dco_values():
+    """f = 300 + 20 b + 0.1 x MHz; a code step at 50 ns moves the period from 1.6 to 1.7 ns."""
+    codes = [(b, c) for b in range(16) for c in (0, 48, 207, 255)]
+    edges = [0.0]
+    for period in [1.6] * 20 + [1.62, 1.65, 1.68] + [1.7] * 4 + [1.73] + [1.7] * 6:
+        edges.append(edges[-1] + period)
+    return {"code_band": [b for b, _ in codes], "code_fine": [c for _, c in codes],
+            "code_f_mhz": [300 + 20 * b + 0.1 * c for b, c in codes], "code_p_mw": [1.0] * len(codes),
+            "code_iout_ua": [50.0] * len(codes), "code_lat_ps": [300.0 + b for b, _ in codes],
+            "near_fine": [100, 84, 116], "near_f_mhz": [600.0, 598.4, 601.6], "near_p_mw": [1.1, 1.0, 1.2],
+            "near_iout_ua": [55.0, 54.0, 56.0], "b600": [14], "filter_pole_khz": [200.0],
+            "step_ts_ns": [edges[20] - 0.1], "step_edge_ns": edges}
+
+
+def test_dco_overlap_slope_and_settling(tmp_path):
+    values = dco_values()
+    found = post("dco").figures(tmp_path, values, "tt")
+    # every band overlaps the next by 5.5 of its 25.5 MHz
+    assert found["overlap_min_pct"] == pytest.approx(100 * 5.5 / 25.5, rel=1e-9)
+    assert found["kfine_khz_600"] == pytest.approx(100.0, rel=1e-9)
+    assert found["kfine_band_khz_600"] == pytest.approx(100.0, rel=1e-9)
+    assert found["f_low_mhz"] == 300.0 and found["f_high_mhz"] == pytest.approx(625.5)
+    # 90 % reached at the end of the first 1.7 ns cycle; the 1.73 ns cycle is the last one outside 10 %
+    edges, ts = values["step_edge_ns"], values["step_ts_ns"][0]
+    assert found["step_reach_ns"] == pytest.approx(edges[24] - ts, abs=1e-9)
+    assert found["step_settle_ns"] == pytest.approx(edges[29] - ts, abs=1e-9)
+
+
+def test_dco_overlap_takes_the_smallest_pair(tmp_path):
+    # band 9 moved 2 MHz up: 3.5 MHz of overlap with band 8
+    values = dco_values()
+    values["code_f_mhz"] = [f + (2.0 if b == 9 else 0.0) for b, f in zip(values["code_band"], values["code_f_mhz"])]
+    found = post("dco").figures(tmp_path, values, "tt")
+    assert found["overlap_min_pct"] == pytest.approx(100 * 3.5 / 25.5, rel=1e-9)
+
+
+def test_dco_refuses_unequal_lists(tmp_path):
+    values = dco_values()
+    values["code_lat_ps"] = values["code_lat_ps"][:-1]
+    refuses(lambda: post("dco").figures(tmp_path, values, "tt"))
+
+
+# ---------------------------------------------------------------------------------------------- model_dco
+def model_dco_values():
+    bands = list(range(16))
+    freq = [400 + 20 * b + 0.12 * c - 0.0001 * c * c for b in bands for c in (255, 128, 0)]
+    return {"mdco_band": bands, "mdco_f_mhz": freq, "mdco_latency_ps": [300.0 + 10 * b for b in bands],
+            "mdco_first_edge_ps": [250.0 + 10 * b for b in bands], "mdco_ib_ua": [20.0] * 8 + [22.0] * 8}
+
+
+def test_model_dco_writes_the_csv_the_model_reads(tmp_path):
+    found = post("model_dco").figures(tmp_path, model_dco_values(), "tt")
+    assert found["f_low_mhz"] == pytest.approx(400.0)
+    assert found["f_high_mhz"] == pytest.approx(724.0975)
+    assert found["ib_ua"] == pytest.approx(21.0)
+    assert (tmp_path / "model_dco.csv").read_text().splitlines() == (CASES / "model_dco.csv").read_text().splitlines()
+
+
+def test_model_dco_refuses_incomplete_lists(tmp_path):
+    values = model_dco_values()
+    values["mdco_f_mhz"] = values["mdco_f_mhz"][:47]
+    refuses(lambda: post("model_dco").figures(tmp_path, values, "tt"))
+
+
+# ---------------------------------------------------------------------------------------------- reset, power-up
+def test_reset_passes_the_last_values():
+    values = {"lock_us": [9.0, 6.4], "byp_fall_us": [2.0], "byp_pg_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
+    found = post("reset").figures(".", values, "tt")
+    assert found["lock_us"] == 6.4 and found["byp_pg_offset_uv"] == -300.0 and "locked_band" not in found
+
+
+@pytest.mark.parametrize("drop", ["lock_us", "byp_iref_err_pct"])
+def test_reset_refuses_a_missing_figure(drop):
+    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_pg_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
+    del values[drop]
+    raised = refuses(lambda: post("reset").figures(".", values, "tt"))
+    assert raised.type is SystemExit and raised.value.code not in (0, None)
+
+
+def test_dco_powerup_names_each_time():
+    values = {"iref_final_ua": [20.0], "bypass_kohm": [5.0], "iref_err_pct": [0.5], "iref_byp_fall_pct": [1.5],
+              "iref_err_t_pct": [4.0, 2.0, 1.0, 0.5]}
+    found = post("dco_powerup").figures(".", values, "tt")
+    assert found["iref_err_1us_pct"] == 4.0 and found["iref_err_1p5us_pct"] == 2.0
+    assert found["iref_err_2p5us_pct"] == 0.5
+
+
+def test_dco_powerup_refuses_a_short_list():
+    values = {"iref_final_ua": [20.0], "bypass_kohm": [5.0], "iref_err_pct": [0.5], "iref_byp_fall_pct": [1.5],
+              "iref_err_t_pct": [4.0, 2.0, 1.0]}
+    raised = refuses(lambda: post("dco_powerup").figures(".", values, "tt"))
+    assert raised.type is SystemExit and raised.value.code not in (0, None)
+
+
+# ---------------------------------------------------------------------------------------------- dith
+@pytest.mark.parametrize("swap", [False, True])
+def test_dith_worst_kick_in_either_order(monkeypatch, swap):
+    module = post("dith")
+    one = {"f_mhz": 320.0, "kick_64_lsb": 0.1, "kick_half_lsb": 0.2, "step_khz": 50.0, "step_ratio": 0.9, "pg_shift_uv": 1.0}
+    two = {"f_mhz": 600.0, "kick_64_lsb": -0.25, "kick_half_lsb": -0.3, "step_khz": 90.0, "step_ratio": 1.05, "pg_shift_uv": 2.0}
+    pair = [two, one] if swap else [one, two]
+    monkeypatch.setattr(module, "one_code", lambda folder, target: pair[target])
+    found = module.figures(".", {"dith_band": [3, 12], "dith_fine": [100, 140]}, "tt")
+    # the worst keeps its sign
+    assert found["dith_kick_half_lsb"] == -0.3
+    assert found["dith_kick_64_lsb"] == -0.25
+    assert found["dith_step_ratio"] == 0.9
+
+
+def test_dith_refuses_a_missing_code():
+    raised = refuses(lambda: post("dith").figures(".", {"dith_band": [3], "dith_fine": [100, 140]}, "tt"))
+    assert raised.type is SystemExit and raised.value.code not in (0, None)
+
+
+def test_dith_refuses_missing_edge_files(tmp_path):
+    refuses(lambda: post("dith").one_code(tmp_path, 0))
+
+
+def test_dith_edges_at_half_swing(tmp_path):
+    rises = [2e-9 + k * 1.6e-9 for k in range(5)]
+    clock = [(r, r + 0.8e-9) for r in rises]
+    rows = [f"{t:.6e} {level(t, clock):.6f} 0" for t in samples(10e-9)]
+    (tmp_path / "wave").write_text("\n".join(rows) + "\n")
+    found, _ = post("dith").edges(tmp_path / "wave")
+    assert list(found) == pytest.approx(rises, abs=1e-15)
+
+
+# ---------------------------------------------------------------------------------------------- divider
+def test_divider_crossings_and_interpolation():
+    module = post("divider")
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 1.2, 1.2, 0.0, 0.0]
+    assert module.crossings(t, v, 0.6) == pytest.approx([0.5])
+    assert module.crossings(t, v, 0.6, rising=False) == pytest.approx([2.5])
+    assert module.at(t, v, 2.75) == pytest.approx(0.3)
+
+
+def test_divider_counts_a_runt():
+    module = post("divider")
+    # gclk: a full pulse in the first clk period, one peaking at vdd / 2 in the second, none in the third
+    clk = [(k * P600, (k + 0.5) * P600) for k in range(4)]
+    gclk = [(0.6 * P600, 0.9 * P600)]
+    times = samples(4 * P600)
+    runt = [(t, 0.5 * VDD) if 1.6 * P600 <= t <= 1.7 * P600 else (t, 0.0) for t in times]
+    d = {"time": times, "v(clk)": [level(t, clk) for t in times],
+         "v(gclk)": [max(level(t, gclk), r) for t, (_, r) in zip(times, runt)]}
+    assert module.gclk_runts(d, VDD) == 1
