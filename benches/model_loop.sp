@@ -38,10 +38,10 @@ ndco vdd 0 en run band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fi
 ndiv vdd 0 phi fmon div_rst div_en n3 n2 n1 n0 div state3 state2 state1 state0 ts divm
 ntdc vdd 0 ref div ts q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 tdcm
-* duty detector (no DCC in this model): duty = 50 % + 1.5 % + 0.4 % x (fall - rise); q = duty > 50 %,
+* duty detector (no DCC in this model): duty = 50 % + 1.5 % + 0.4 % x (rise - fall); q = duty > 50 %,
 * smooth (0.05 % wide) so that its adc_bridge never sees a jump
-bduty duty_q 0 v = {vdd/2} * (1 + tanh((1.5 + 0.4 * ((v(fall4)*16 + v(fall3)*8 + v(fall2)*4 + v(fall1)*2
-+ + v(fall0)) - (v(rise4)*16 + v(rise3)*8 + v(rise2)*4 + v(rise1)*2 + v(rise0))) / {vdd}) / 0.05))
+bduty duty_q 0 v = {vdd/2} * (1 + tanh((1.5 + 0.4 * ((v(rise4)*16 + v(rise3)*8 + v(rise2)*4 + v(rise1)*2
++ + v(rise0)) - (v(fall4)*16 + v(fall3)*8 + v(fall2)*4 + v(fall1)*2 + v(fall0))) / {vdd}) / 0.05))
 
 * ---------------------------------------------------------------- the logic through d_cosim
 * Into the logic: adc_bridge at vdd/2, 1 ps (XSPICE defaults to 1 ns). An event is placed at the first

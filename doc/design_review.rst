@@ -68,7 +68,7 @@ The table below covers the first plan's findings.
      - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
      - high
      - DCC DACs fed from iout, so range and step scale with the period; re-trim at each new N.
-     - dcc_leaf bench; row duty (dcc bench, not built).
+     - dcc_leaf bench; the RTL bench's duty plant with the leaf's sense; row duty (dcc bench, not built).
    * - F9
      - Bias noise reaches all six starvers at once (about 14 ps).
      - high
@@ -190,7 +190,9 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - medium
      - Four faults, each with the part it tests.
      - ``[[fault]]`` integrator_sign in signoff/wardco.toml (the logic bench reports 217 failed checks on
-       it); the two circuit faults and the layout fault are not built (listed).
+       it); ``[[fault]]`` band0_weight (band0's source at band1's size: band_overlap -35.7 % at tt 27 C and
+       -38.6 % at ss 125 C on the patched copy, and the model at tt, N = 8 no longer locks); the fault
+       caught by the fine or dcc bench and the layout fault are not built (listed).
    * - G11
      - The reset run stood near the end of CI and would end past 120 minutes.
      - medium

@@ -46,7 +46,7 @@ module tb_wardco;
   real T_START = 450.0, T_DIV = 313.0;            // ring start latency, divider clk->out at tt (ps)
   real CODE0 = 16.0;                              // the TDC leaf's code at zero delay (16.1 at tt)
   real JIT = 0.3;                                 // ps rms on each DCO half period
-  real D0 = 0.47, DSTEP = 0.0025;                 // raw duty, duty step per (rise - fall) LSB
+  real D0 = 0.47, DSTEP = 0.0038;                 // duty at rise = fall, rise per (rise - fall) LSB
   int  seed = 12345;
 
   real WOBBLE = 0.0;                              // LSB of a 32-cycle frequency wobble (CAL entry case)
@@ -145,10 +145,12 @@ module tb_wardco;
   logic [4:0] rise_d = 5'd16, fall_d = 5'd15;
   always @(rise) rise_d <= #200000 rise;
   always @(fall) fall_d <= #200000 fall;
+  // the dcc leaf's sense and step (dcc_leaf at tt, 600 MHz: 0.38 % a code, up with rise)
+  function automatic real duty_at(input int r, input int f);
+    return D0 + (r - f) * DSTEP;
+  endfunction
   function automatic real duty_now();
-    int r, f;
-    r = rise_d; f = fall_d;
-    return D0 - (r - f) * DSTEP;
+    return duty_at(rise_d, fall_d);
   endfunction
   always @(posedge div) duty_q <= (duty_now() > 0.5);
 
@@ -338,7 +340,8 @@ module tb_wardco;
     check(t_byp_fall >= 3.0, $sformatf("byp falls %.2f us after reset, at the restart after SEARCH (>= 3, G17)", t_byp_fall));
     wait_ready: for (int i = 0; i < 400; i++) begin @(posedge ref_clk); if (ready) break; end
     check(ready && status[5], "ready = lock and trimmed");
-    check(fabs(duty_now() - 0.5) <= 0.004, $sformatf("duty after trim %.2f %% (raw %.1f %%)", 100 * duty_now(), 100 * D0));
+    check(fabs(duty_at(rise, fall) - 0.5) <= 2.0 * DSTEP,
+          $sformatf("duty after trim %.2f %%, within one trim step of 50 %% (raw %.1f %%, rise %0d)", 100 * duty_at(rise, fall), 100 * D0, rise));
     cycles(100);
     check(lock && !lol, "still locked 100 cycles later, no lol");
     monitors_check();
@@ -480,13 +483,17 @@ module tb_wardco;
     check(e_n > e_gate, $sformatf("N changes one ref cycle later or more (edge %0d)", e_n));
     check(e_band < 0 || e_band > e_gate, $sformatf("band changes after the gate closed (edge %0d)", e_band));
     check(e_run < 0 || e_run > e_gate, $sformatf("the ring and divider change after the gate closed (edge %0d)", e_run));
+    // a raw duty above 50 % at N = 10: the trim searches downwards
+    D0 = 0.53;
     t0 = $realtime;
     wait_lock(12.0, t0, t_us);
     check(t_us > 0.0 && searches == 1, $sformatf("relock at N = 10 after a new search in %.2f us", t_us));
     check(int'(n) == 10 && fabs(ferr_lsb()) < 1.0, $sformatf("at 400 MHz (%.2f LSB)", ferr_lsb()));
     check(!status[5], "trim runs again at the new N (trimmed cleared at lock)");
     for (int i = 0; i < 400 && !ready; i++) @(posedge ref_clk);
-    check(ready && fabs(duty_now() - 0.5) <= 0.004, $sformatf("ready, duty %.2f %%", 100 * duty_now()));
+    check(ready && fabs(duty_at(rise, fall) - 0.5) <= 2.0 * DSTEP && rise < 5'd16,
+          $sformatf("ready, duty %.2f %% (raw %.1f %%, rise %0d)", 100 * duty_at(rise, fall), 100 * D0, rise));
+    D0 = 0.47;
     // a write during SEARCH restarts the search at the new N
     clear_seen();
     reg_write(4'd0, 8'd13);

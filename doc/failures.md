@@ -255,3 +255,12 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   CAL still fails in transistors (own key cal_transistor in signoff/pending); the model's CAL succeeds
   at every corner, so the drift comes from something the model lacks (the DAC's code-step kick, the
   dither's kick or the filter's charge injection at byp's fall are the candidates).
+
+## Duty trim searched in the wrong sense
+- The logic's trim was written for a duty that falls as the rise code rises, but the dcc leaf raises
+  the duty with the rise code (38.6 % at x = 0, 64.3 % at x = 31, 0.38 % a code near the middle at tt,
+  600 MHz; `python3 scripts/bench.py dcc_leaf --corner tt`). On the leaf the trim would have run to the
+  end of its range (the RTL bench with the leaf's sense: 10 failures, duty 35.2 %).
+- Cause: the trim and the bench's duty plant were both built from the assumed sense.
+- Fix: a trial bit is kept while the duty is below 50 %, and tracking is reversed; the RTL bench's
+  plant now has the leaf's sense and step (0 failures in 1015 checks).

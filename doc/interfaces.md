@@ -55,6 +55,6 @@ is one ref cycle with reg_we = 1, sampled on ref's rising edge.
 - The logic takes the first div edge after an aligned restart as it comes (L + t_div late, beyond the
   TDC's range) and slews it in (doc/logic.md); F4's placement within +-8 codes is not met, since L + t_div
   is 30 to 50 TDC codes (first_edge in signoff/pending).
-- dcc: a higher rise code raises the duty, a higher fall code lowers it; the logic's trim assumes the
-  opposite sense for rise (pending, dcc_trim_polarity).
+- dcc: a higher rise code raises the duty and a higher fall code lowers it, by about 0.38 % a code at
+  600 MHz and 0.29 % at 320 MHz (dcc_leaf bench, tt). The logic's trim searches in this sense.
 - dutydet: q changes about 0.3 ns after div's falling edge; the logic synchronises duty_q.

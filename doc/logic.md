@@ -222,6 +222,11 @@ runs at the first lock after each new N, one decision per 16 ref cycles (registe
 tracking at the same pace while locked; codes are held through standby. duty_q is synchronised by two
 flops.
 
+The duty rises with x, because a higher rise code moves the rising edge earlier and a lower fall
+code moves the falling edge later. A trial bit is kept while duty_q = 0 (duty below 50 %), so the
+search ends on the highest code below 50 %, within one trim step (about 0.76 % at 600 MHz) of it.
+Tracking steps x down while duty_q = 1 and up while duty_q = 0.
+
 ## 11. Timing, clock domains and size
 
 - `div` is a second clock (≤ 100 MHz) for wardco_divcount only. Its count is read only while the
