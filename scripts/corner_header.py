@@ -17,9 +17,24 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wardco.limits.toml"
 
 
+# Crossings, run by hand only
+# Each takes a locked corner and moves its temperature, supply or passives. They are not in the locked
+# table, so signoff never runs them.
+CROSSINGS = {
+    "ss_cold":     {"base": "ss", "temp": -40},
+    "ff_hot_lowv": {"base": "ff", "temp": 125, "vdd": 1.14},
+    "ss_fastpass": {"base": "ss", "temp": 27, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_slowpass": {"base": "ff", "temp": 27, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+
+
 def corners():
     with open(LIMITS, "rb") as stream:
-        return {entry["name"]: entry for entry in tomllib.load(stream)["corner"]}
+        table = {entry["name"]: entry for entry in tomllib.load(stream)["corner"]}
+    for name, change in CROSSINGS.items():
+        entry = {key: value for key, value in change.items() if key != "base"}
+        table[name] = {**table[change["base"]], **entry, "name": name}
+    return table
 
 
 def header(name, seed=None, temp=None):

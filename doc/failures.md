@@ -264,3 +264,12 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
 - Cause: the trim and the bench's duty plant were both built from the assumed sense.
 - Fix: a trial bit is kept while the duty is below 50 %, and tracking is reversed; the RTL bench's
   plant now has the leaf's sense and step (0 failures in 1015 checks).
+
+## Crossings: dither kick and DCC span
+- The net kick of a dith toggle pair reached +1.09 LSB at ss, -40 C near 600 MHz and -0.60 at ff,
+  125 C, 1.14 V, band 0, against 0.25 (`python3 scripts/bench.py dith --corner ss_cold`, and
+  `--corner ff_hot_lowv`). Cause: the charge left on the dith source's drain, already -0.38 at ff,
+  -40 C, grows at the low supply and the temperature ends, with opposite signs. Fix: none yet.
+- The dcc leaf's span at 600 MHz at ss, -40 C was -7.6/+4.1 % around 54.2 % against 8 %
+  (`--corner ss_cold`). Its bench feeds an ideal 20 uA, below the 25.2 uA of iout there, so the cause is
+  not established. Fix: none yet; rerun with iout as the bias.
