@@ -25,32 +25,34 @@ module wardco_dcc_trim (
   assign dq = sync[1];
 
   // binary search, then +-1 tracking
-  // The dcc leaf's duty rises with x (rise = x moves the rising edge earlier, fall = 31 - x
-  // moves the falling edge later), so a trial bit is kept only while the duty is still below 50 %.
-  logic [4:0] x, bitm;
+  // The trim code y = rise - fall + 31 (0..62) steps one edge code at a time, so the search ends
+  // within one leaf step (0.38 % at 600 MHz, tt) of 50 %, where moving both edges per step
+  // (rise = x, fall = 31 - x) would leave up to twice that. The dcc leaf's duty rises with y, so
+  // a trial bit is kept only while the duty is still below 50 %.
+  logic [5:0] y, bitm;
   logic [7:0] timer;
   logic       sar;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      x <= 5'd16; bitm <= 5'b10000; timer <= '0; sar <= 1'b0; trimmed <= 1'b0;
+      y <= 6'd31; bitm <= 6'b100000; timer <= '0; sar <= 1'b0; trimmed <= 1'b0;
     end else if (start) begin
-      x <= 5'd16; bitm <= 5'b10000; timer <= '0; sar <= 1'b1; trimmed <= 1'b0;
+      y <= 6'd32; bitm <= 6'b100000; timer <= '0; sar <= 1'b1; trimmed <= 1'b0;
     end else if (run) begin
       if (timer < wait_cyc) timer <= timer + 8'd1;
       else begin
         timer <= '0;
         if (sar) begin
-          logic [4:0] keep;
-          keep = dq ? (x & ~bitm) : x;
-          if (bitm == 5'b00001) begin
-            x <= keep; sar <= 1'b0; trimmed <= 1'b1;
+          logic [5:0] keep;
+          keep = dq ? (y & ~bitm) : y;
+          if (bitm == 6'b000001) begin
+            y <= (keep == 6'd63) ? 6'd62 : keep; sar <= 1'b0; trimmed <= 1'b1;
           end else begin
-            x <= keep | (bitm >> 1); bitm <= bitm >> 1;
+            y <= keep | (bitm >> 1); bitm <= bitm >> 1;
           end
         end else if (trimmed) begin
-          if (dq && x != 5'd0)        x <= x - 5'd1;
-          else if (!dq && x != 5'd31) x <= x + 5'd1;
+          if (dq && y != 6'd0)        y <= y - 6'd1;
+          else if (!dq && y != 6'd62) y <= y + 6'd1;
         end
       end
     end else begin
@@ -58,6 +60,11 @@ module wardco_dcc_trim (
     end
 
   // codes to the dcc
-  assign rise = ovr ? ovr_x : x;
-  assign fall = ovr ? 5'd31 - ovr_x : 5'd31 - x;
+  // y = 63 is a trial value only and reads as 62
+  logic [5:0] ys;
+  logic [5:0] rise_y;
+  assign ys     = (y == 6'd63) ? 6'd62 : y;
+  assign rise_y = (ys + 6'd1) >> 1;
+  assign rise = ovr ? ovr_x : rise_y[4:0];
+  assign fall = ovr ? 5'd31 - ovr_x : 5'd31 - ys[5:1];
 endmodule

@@ -340,8 +340,8 @@ module tb_wardco;
     check(t_byp_fall >= 3.0, $sformatf("byp falls %.2f us after reset, at the restart after SEARCH (>= 3, G17)", t_byp_fall));
     wait_ready: for (int i = 0; i < 400; i++) begin @(posedge ref_clk); if (ready) break; end
     check(ready && status[5], "ready = lock and trimmed");
-    check(fabs(duty_at(rise, fall) - 0.5) <= 2.0 * DSTEP,
-          $sformatf("duty after trim %.2f %%, within one trim step of 50 %% (raw %.1f %%, rise %0d)", 100 * duty_at(rise, fall), 100 * D0, rise));
+    check(fabs(duty_at(rise, fall) - 0.5) <= 0.004,
+          $sformatf("duty after trim %.2f %% (raw %.1f %%, rise %0d)", 100 * duty_at(rise, fall), 100 * D0, rise));
     cycles(100);
     check(lock && !lol, "still locked 100 cycles later, no lol");
     monitors_check();
@@ -491,7 +491,7 @@ module tb_wardco;
     check(int'(n) == 10 && fabs(ferr_lsb()) < 1.0, $sformatf("at 400 MHz (%.2f LSB)", ferr_lsb()));
     check(!status[5], "trim runs again at the new N (trimmed cleared at lock)");
     for (int i = 0; i < 400 && !ready; i++) @(posedge ref_clk);
-    check(ready && fabs(duty_at(rise, fall) - 0.5) <= 2.0 * DSTEP && rise < 5'd16,
+    check(ready && fabs(duty_at(rise, fall) - 0.5) <= 0.004 && rise < 5'd16,
           $sformatf("ready, duty %.2f %% (raw %.1f %%, rise %0d)", 100 * duty_at(rise, fall), 100 * D0, rise));
     D0 = 0.47;
     // a write during SEARCH restarts the search at the new N

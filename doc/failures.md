@@ -263,7 +263,9 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   end of its range (the RTL bench with the leaf's sense: 10 failures, duty 35.2 %).
 - Cause: the trim and the bench's duty plant were both built from the assumed sense.
 - Fix: a trial bit is kept while the duty is below 50 %, and tracking is reversed; the RTL bench's
-  plant now has the leaf's sense and step (0 failures in 1015 checks).
+  plant now has the leaf's sense and step. With the leaf's 0.38 % a code, moving both edges a step
+  (rise = x, fall = 31 - x) left 0.42 % after the search at N = 10, over the bench's 0.4 %, so the trim
+  code now steps one edge at a time (0.34 and 0.04 % left; 0 failures in 1015 checks).
 
 ## Crossings: dither kick and DCC span
 - The net kick of a dith toggle pair reached +1.09 LSB at ss, -40 C near 600 MHz and -0.60 at ff,

@@ -222,10 +222,11 @@ runs at the first lock after each new N, one decision per 16 ref cycles (registe
 tracking at the same pace while locked; codes are held through standby. duty_q is synchronised by two
 flops.
 
-The duty rises with x, because a higher rise code moves the rising edge earlier and a lower fall
-code moves the falling edge later. A trial bit is kept while duty_q = 0 (duty below 50 %), so the
-search ends on the highest code below 50 %, within one trim step (about 0.76 % at 600 MHz) of it.
-Tracking steps x down while duty_q = 1 and up while duty_q = 0.
+The trim code is y = rise - fall + 31 (0 to 62), so each step moves one edge by one code (rise =
+(y + 1)/2, fall = 31 - y/2, rounded down). The duty rises with y, because a higher rise code moves the
+rising edge earlier and a lower fall code moves the falling edge later. A trial bit is kept while
+duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %, within one leaf step
+(about 0.38 % at 600 MHz) of it. Tracking steps y down while duty_q = 1 and up while duty_q = 0.
 
 ## 11. Timing, clock domains and size
 
