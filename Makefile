@@ -15,7 +15,8 @@ export TMPDIR := /tmp
 help:
 	@echo "make bench BLOCK=<$(BENCHES)> CORNER=<$(CORNERS)>"
 	@echo "make netlist [LEAF=..] | netlist-check | logic | model CORNER=.. | reset | test"
-	@echo "not built yet: loop noise layout lvs pex-loop pnr sweep-long"
+	@echo "make loop CORNER=..   the transistor PLL at N = 15 from standby exit, then the N-write deck"
+	@echo "not built yet: noise layout lvs pex-loop pnr sweep-long"
 
 # One bench of one block at one corner (an unknown BLOCK or CORNER lists the valid ones).
 bench:
@@ -42,7 +43,14 @@ model:
 reset:
 	@$(PYTHON) scripts/bench.py reset --corner "$(CORNER)"
 
-loop noise layout lvs pex-loop pnr sweep-long:
+# Whole transistor PLL at N = 15 from standby exit with the model's held codes, beside its behavioural
+# twin (rows loop_locked, spur, model_relock, model_code, clean_clock, power), then the second deck: an
+# N write while locked (the gate closes with no runt). About 57..68 + 28..39 CPU-min at a corner.
+loop:
+	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)"
+	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --nwrite
+
+noise layout lvs pex-loop pnr sweep-long:
 	@echo "make $@: not built yet (see signoff/pending for the rows it will carry)" >&2; exit 2
 
 # The README's test command: own tests, then the sign-off with the pending list.

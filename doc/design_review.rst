@@ -48,7 +48,8 @@ The table below covers the first plan's findings.
      - A standby exit with div_rst released asynchronously lands the first edge anywhere in a DCO period.
      - high
      - en first, then run and div_rst on one ref edge from a stopped ring; acc frozen while abs(e) >= 8.
-     - Row relock_time (model); logic bench standby cases; row model_relock (loop bench, not built).
+     - Row relock_time (model); logic bench standby cases; loop bench (transistor relock 1.26..1.91 us at 5 corners;
+       row model_relock missed at tt, ss, ff, sf, listed).
    * - F5
      - Held codes go stale when the die warms or cools in standby.
      - medium
@@ -63,7 +64,7 @@ The table below covers the first plan's findings.
      - Nothing gates clk_out, so runts reach the fabric at standby and trim steps.
      - high
      - Glitch-free clkgate leaf closed in a low phase before the ring stops; opened at lock.
-     - clkgate bench; row clean_clock (loop bench, not built).
+     - clkgate bench; row clean_clock (loop bench: 43.9 % worst, no runt, at 5 corners); N-write deck.
    * - F8
      - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
      - high
@@ -73,7 +74,8 @@ The table below covers the first plan's findings.
      - Bias noise reaches all six starvers at once (about 14 ps).
      - high
      - RC filter (pole <= 50 kHz) on the DAC's unit-source gate line, bypassed at start-up.
-     - dco bench (filter pole); row jitter (noise bench, not built).
+     - dco bench (filter pole); row jitter (noise bench, not built). The filter's leakage drop (218 uV at tt) and its
+       drift after byp's fall are found by the loop bench and listed (gate_line_drift).
    * - F10
      - The fine step window contradicted the range rows.
      - medium
@@ -103,7 +105,8 @@ The four cases of the second reading are covered as follows.
      - 2 K of cooling in standby leaves the held code about 1 % off.
      - medium
      - Recount window after an exit that stays saturated, then an aligned restart.
-     - Logic bench (1 % stale code relocks in 2.46 us, over the 2 us row); temperature-shifted model run not built.
+     - Logic bench (1 % stale code relocks in 2.46 us, over the 2 us row); ``scripts/standby_step.py`` at 5 corners, +-2 K, on the
+       behavioural loop: 5 of 10 points relock in 2.06..2.51 us, over the row (listed, review_R1_R2).
    * - R2
      - A band step while tracking moves the frequency by the band spacing's error.
      - medium
@@ -118,7 +121,8 @@ The four cases of the second reading are covered as follows.
      - An N change while running passes runts.
      - medium
      - The gate closes and its synchroniser is waited for before N, band or run change.
-     - Logic bench (N write); an N change in the clean_clock run (loop bench, not built).
+     - Logic bench (N write); N-write deck ``benches/loop_nwrite.sp`` (gate closed with no runt at 5 corners, tt and ff
+       with the earlier stimulus; doc/loop_bench.md).
 
 4. First transistor loop (G1 to G17)
 ====================================
@@ -179,7 +183,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - The model computed bandwidth from a replica of an older CAL and had no divider delay or code kick.
      - high
      - Bandwidth and peaking from the Kp that CAL set in the model's own run; the leaf's divider delay.
-     - Rows bandwidth and peaking (model); rows model_relock and model_code (loop bench, not built).
+     - Rows bandwidth and peaking (model); rows model_relock and model_code (loop bench; missed at four and one
+       corners, listed).
    * - G9
      - The fine DAC's MSB step has sigma 0.35 LSB at ff (worst 1.75).
      - medium
@@ -217,7 +222,7 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - One loop deck of exit, lock, N write and standby costs 130 CPU-min a corner.
      - medium
      - The N write in a short deck of its own; the loop deck <= 55 CPU-min.
-     - Loop bench (not built).
+     - Loop bench: 57..68 CPU-min a corner at a 20 ps step (over the 55 planned); N-write deck 28..39.
    * - G16
      - A toggle of the binary DAC's bit 0 kicks 0.61 LSB above its static mean.
      - high
@@ -226,5 +231,5 @@ The findings of the first transistor loop and the amended plan are covered as fo
    * - G17
      - Through the bypass I_ref cannot settle to 0.05 % in 0.3 us.
      - high
-     - byp stays 1 until the aligned restart after SEARCH.
-     - Logic bench (byp monitor); reset bench (I_ref error at byp's fall).
+     - byp stays 1 until the aligned restart after SEARCH, and through STANDBY and EXIT, falling with run.
+     - Logic bench (byp monitor); reset bench (I_ref error at byp's fall); dco_powerup bench; loop bench (standby exit).

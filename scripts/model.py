@@ -199,8 +199,30 @@ def plan_runs(table, probe_s):
     return runs
 
 
-def prepare_loop(folder, corner, seed, so_path, osdi):
-    """A run folder for benches/model_loop.sp, laid out as scripts/bench.py lays one out (header.spice
+def build_logic_and_models(base):
+    """The logic's d_cosim library (scripts/cosim_build.sh) in BASE/logic and model/*.va compiled by
+    OpenVAF into BASE/va; returns (library, [osdi files])."""
+    log("model: building the logic (scripts/cosim_build.sh) and compiling model/*.va")
+    done = subprocess.run(["bash", str(ROOT / "scripts" / "cosim_build.sh"), str(base / "logic")],
+                          capture_output=True, text=True)
+    if done.returncode or not (base / "logic" / "wardco_cosim.so").exists():
+        log(done.stdout + done.stderr)
+        raise SystemExit("model: scripts/cosim_build.sh failed")
+    osdi = []
+    for name in VA:
+        out = base / "va" / f"{name}.osdi"
+        out.parent.mkdir(exist_ok=True)
+        done = subprocess.run(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", str(out)],
+                              capture_output=True, text=True)
+        if done.returncode or not out.exists():
+            log(done.stdout + done.stderr)
+            raise SystemExit(f"model: OpenVAF failed on model/{name}.va")
+        osdi.append(out)
+    return base / "logic" / "wardco_cosim.so", osdi
+
+
+def prepare_loop(folder, corner, seed, so_path, osdi, deck="model_loop.sp"):
+    """A run folder for a behavioural deck (benches/DECK), laid out as scripts/bench.py lays one out
     from the corner table or $SIGNOFF_HEADER, the link root), with the logic and the models."""
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "root"
@@ -211,7 +233,7 @@ def prepare_loop(folder, corner, seed, so_path, osdi):
         (folder / "header.spice").write_text(f'.include "{os.environ["SIGNOFF_HEADER"]}"\n')
     else:
         (folder / "header.spice").write_text(bench.corner_header.header(corner, seed))
-    shutil.copy(ROOT / "benches" / "model_loop.sp", folder / "deck.sp")
+    shutil.copy(ROOT / "benches" / deck, folder / "deck.sp")
     extra = [f"osdi {path}" for path in osdi] + ["set filetype=binary"]
     (folder / ".spiceinit").write_text(spiceinit(extra))
     shutil.copy(so_path, folder / "wardco_cosim.so")
@@ -332,23 +354,8 @@ def main():
         f"first out rise on clk rise N + {extra:.0f}")
 
     # ------------------------------------------------------------------ logic and models, once
-    log("model: building the logic (scripts/cosim_build.sh) and compiling model/*.va")
     t0 = time.time()
-    done = subprocess.run(["bash", str(ROOT / "scripts" / "cosim_build.sh"), str(base / "logic")],
-                          capture_output=True, text=True)
-    if done.returncode or not (base / "logic" / "wardco_cosim.so").exists():
-        log(done.stdout + done.stderr)
-        raise SystemExit("model: scripts/cosim_build.sh failed")
-    osdi = []
-    for name in VA:
-        out = base / "va" / f"{name}.osdi"
-        out.parent.mkdir(exist_ok=True)
-        done = subprocess.run(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", str(out)],
-                              capture_output=True, text=True)
-        if done.returncode or not out.exists():
-            log(done.stdout + done.stderr)
-            raise SystemExit(f"model: OpenVAF failed on model/{name}.va")
-        osdi.append(out)
+    so_path, osdi = build_logic_and_models(base)
     cpu["build"] = (time.time() - t0) / 60
 
     # ------------------------------------------------------------------ behavioural loop
@@ -358,7 +365,7 @@ def main():
         run = queue.pop(0)
         n, i = run["n"], run["index"]
         folder = base / f"loop_n{n}_r{i}"
-        prepare_loop(folder, corner, args.seed, base / "logic" / "wardco_cosim.so", osdi)
+        prepare_loop(folder, corner, args.seed, so_path, osdi)
         run["vdd"] = corner_vdd(folder)
         write_run(folder, table, td, phis, tau, code0, tdel, extra, run)
         log(f"model: loop N = {n}, fraction {run['frac']}, f_ref {1e-6 / run['tref']:.5f} MHz, start phase "

@@ -1,0 +1,212 @@
+# ============================================================================
+# test_known_loop.py  known answers for the loop bench's measurement (scripts/loop_bench.py)
+# ============================================================================
+# Synthetic clocks with a known phase modulation, pulse train and supply current go through the same
+# functions that turn loop.raw into the rows spur, clean_clock, power, model_relock and model_code.
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+F_OUT = 600e6
+T_OUT = 1 / F_OUT
+
+
+def module():
+    spec = importlib.util.spec_from_file_location("known_loop_bench", ROOT / "scripts" / "loop_bench.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+LB = module()
+
+
+def pm_rises(amp_s, count=450, f_mod=40e6, phase=0.3):
+    """Rising-edge times of a 600 MHz clock whose edges move by amp_s sin(2 pi f_mod t)."""
+    k = np.arange(count)
+    t = k * T_OUT
+    return t + amp_s * np.sin(2 * np.pi * f_mod * t + phase)
+
+
+def square(pulses, stop, step=2e-12, edge=30e-12):
+    """(t, v): vdd inside each (rise, fall) pulse with linear edges of `edge` centred on the times."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for rise, fall in pulses:
+        up = np.clip((t - rise) / edge + 0.5, 0, 1)
+        down = np.clip((fall - t) / edge + 0.5, 0, 1)
+        v = np.maximum(v, VDD * np.minimum(up, down))
+    return t, v
+
+
+# ------------------------------------------------------------------------------------------ spur
+def test_spur_of_known_modulation():
+    # beta = 2 pi f0 A; sideband beta/2: A = 9.38 ps at 600 MHz is -35.0 dBc
+    amp = 10 ** (-35 / 20) / (np.pi * F_OUT)
+    dbc, got = LB.spur_dbc(pm_rises(amp), F_OUT)
+    assert got == pytest.approx(amp, rel=0.02)
+    assert dbc == pytest.approx(-35.0, abs=0.2)
+
+
+def test_spur_factor_two():
+    # twice the modulation is 6 dB more: a factor of 2 in the amplitude formula shows here
+    a, _ = LB.spur_dbc(pm_rises(2e-12), F_OUT)
+    b, _ = LB.spur_dbc(pm_rises(4e-12), F_OUT)
+    assert b - a == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_ignores_frequency_offset_and_other_tones():
+    # a clock 100 ppm off 600 MHz with a 7 MHz tone and no 40 MHz component: far below -60 dBc
+    k = np.arange(450)
+    t = k * T_OUT * (1 + 1e-4) + 5e-12 * np.sin(2 * np.pi * 7e6 * k * T_OUT)
+    dbc, _ = LB.spur_dbc(t, F_OUT)
+    assert dbc < -60
+
+
+def test_spur_sign_of_modulation_irrelevant():
+    a, _ = LB.spur_dbc(pm_rises(3e-12, phase=0.0), F_OUT)
+    b, _ = LB.spur_dbc(pm_rises(-3e-12, phase=0.0), F_OUT)
+    assert a == pytest.approx(b, abs=0.01)
+
+
+# ------------------------------------------------------------------------------------------ pulses
+def test_min_pulse_clean_clock_is_half():
+    pulses = [(k * T_OUT, k * T_OUT + T_OUT / 2) for k in range(1, 40)]
+    t, v = square(pulses, 41 * T_OUT)
+    share, count, runts = LB.min_pulse(t, v, VDD, 0, t[-1], T_OUT)
+    assert share == pytest.approx(0.5, abs=0.01)
+    assert runts == 0 and count == 2 * 39 - 1
+
+
+def test_min_pulse_finds_short_high_and_short_low():
+    base = [(k * T_OUT, k * T_OUT + T_OUT / 2) for k in range(1, 20)]
+    short_high = base + [(20 * T_OUT, 20 * T_OUT + 0.3 * T_OUT)]
+    t, v = square(short_high, 22 * T_OUT)
+    assert LB.min_pulse(t, v, VDD, 0, t[-1], T_OUT)[0] == pytest.approx(0.3, abs=0.01)
+    # a low pulse of 0.25 T between two highs: the worst picked whichever polarity is short
+    short_low = base + [(20 * T_OUT, 21 * T_OUT - 0.25 * T_OUT), (21 * T_OUT, 21.5 * T_OUT)]
+    t, v = square(short_low, 23 * T_OUT)
+    assert LB.min_pulse(t, v, VDD, 0, t[-1], T_OUT)[0] == pytest.approx(0.25, abs=0.01)
+
+
+def test_min_pulse_runt_is_zero():
+    # a 20 ps pulse with 30 ps edges reaches about 0.8 vdd... make one that turns back at 0.4 vdd
+    pulses = [(k * T_OUT, k * T_OUT + T_OUT / 2) for k in range(1, 20)]
+    t, v = square(pulses, 22 * T_OUT)
+    bump = (t > 20.5 * T_OUT) & (t < 20.5 * T_OUT + 40e-12)
+    v[bump] = 0.4 * VDD
+    share, _, runts = LB.min_pulse(t, v, VDD, 0, t[-1], T_OUT)
+    assert runts == 1 and share == 0.0
+
+
+# ------------------------------------------------------------------------------------------ means
+def test_time_mean_weights_by_time():
+    t = np.array([0.0, 1.0, 1.0, 3.0])
+    y = np.array([10.0, 10.0, 20.0, 20.0])
+    assert LB.time_mean(t, y, 0, 3) == pytest.approx(50 / 3)
+
+
+def test_code_of_bits_and_dith():
+    raw = {f"v(xpll.fine{i})": np.array([VDD * ((133 >> i) & 1)] * 2) for i in range(8)}
+    raw["v(xpll.dith)"] = np.array([0.0, VDD])
+    assert list(LB.code_of(raw, "xpll.", VDD)) == [133, 134]
+
+
+def test_figures_of_a_synthetic_run():
+    # locked at 2 us, standby entry 30 ref periods later; the model relocked 10 % sooner
+    t_lock, t_ent = 2.0e-6, 2.0e-6 + 30 / 40e6
+    t = np.arange(0, t_ent + 75e-9, 5e-12)
+    clk = VDD * (np.sin(2 * np.pi * F_OUT * t) > 0)
+    lock = VDD * (t >= t_lock)
+    raw = {"time": t, "v(clk_out)": clk, "v(lock)": lock, "v(lol)": 0 * t, "i(vdd)": -2e-3 + 0 * t}
+    for i in range(8):
+        raw[f"v(xpll.fine{i})"] = VDD * ((133 >> i) & 1) + 0 * t
+    raw["v(xpll.dith)"] = 0 * t
+    relock_md = (t_lock - LB.T_EXIT) / 1.1
+    md_t = np.array([0, LB.T_EXIT + relock_md, t_ent])
+    md_raw = {"time": md_t, "v(xcode)": np.array([133.5, 133.5, 133.5])}
+    out = LB.figures({"t_lock": [t_lock], "t_entry": [t_ent]}, raw,
+                     {"t_lock": [LB.T_EXIT + relock_md], "t_entry": [t_ent]}, md_raw, VDD)
+    assert out["locked"] == 1.0
+    assert out["relock_gap_pct"] == pytest.approx(10.0, abs=0.01)
+    assert out["code_gap_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert out["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert out["min_pulse_pct"] == pytest.approx(50, abs=1)
+    assert out["spur_dbc"] < -60
+
+
+def test_figures_lost_lock_is_not_locked():
+    t = np.arange(0, 3e-6, 5e-12)
+    raw = {"time": t, "v(clk_out)": VDD * (np.sin(2 * np.pi * F_OUT * t) > 0), "v(lock)": VDD * (t > 2e-6),
+           "v(lol)": VDD * (t > 2.5e-6), "i(vdd)": 0 * t, "v(xpll.dith)": 0 * t}
+    for i in range(8):
+        raw[f"v(xpll.fine{i})"] = 0 * t
+    md = {"time": np.array([0, 3e-6]), "v(xcode)": np.array([0.0, 0.0])}
+    out = LB.figures({"t_lock": [2e-6], "t_entry": [2.75e-6]}, raw, {"t_lock": [2.2e-6], "t_entry": [2.9e-6]}, md, VDD)
+    assert out["locked"] == 0.0
+
+
+def test_figures_no_lock_and_missing_twin():
+    assert LB.figures({}, {}, {"t_lock": [1e-6]}, {}, VDD) == {"locked": 0.0}
+    with pytest.raises(SystemExit):
+        LB.figures({"t_lock": [1e-6]}, {}, {}, {}, VDD)
+
+
+# ------------------------------------------------------------------------------------------ stimulus
+def decode_writes(text):
+    """The (address, data) on the port at each ref rise where reg_we is high, from held.spice."""
+    def level_at(wave, t):
+        if wave.startswith("dc"):
+            return 0
+        nums = re.findall(r"(\S+) (\{vdd\}|0)", wave[4:-1])
+        value = 0
+        for tt, lev in nums:
+            if float(tt) <= t:
+                value = 1 if lev == "{vdd}" else 0
+        return value
+    src = dict(re.findall(r"^v\w+ (reg_\w+|we1) 0 (.*)$", text, re.M))
+    words = []
+    for k in range(0, 80):                     # every ref rise of the first 2 us
+        t = 22.5e-9 + k * 25e-9
+        we = src.get("reg_we") or src.get("we1")
+        if level_at(we, t):
+            a = sum(level_at(src[f"reg_a{i}"], t) << i for i in range(4))
+            d = sum(level_at(src[f"reg_d{i}"], t) << i for i in range(8))
+            words.append((a, d))
+    return words
+
+
+def test_held_spice_writes_the_warm_start():
+    held = {"held_band": 6, "held_fine": 133, "held_kp": 65}
+    assert decode_writes(LB.held_spice(held, VDD)) == [(7, 0x86), (8, 133), (9, 65)]
+    text = LB.held_spice(held, VDD, we_node="we1", rest=(0, 14))
+    assert decode_writes(text) == [(7, 0x86), (8, 133), (9, 65)]
+    assert "vwe we1 0" in text
+
+
+def test_held_table_unknown_corner_lists_the_valid_ones():
+    with pytest.raises(SystemExit) as raised:
+        LB.held_table("nokit")
+    assert "tt" in str(raised.value) and "nokit" in str(raised.value)
+
+
+def test_every_locked_corner_has_a_table():
+    import tomllib
+    corners = [c["name"] for c in tomllib.loads((ROOT / "signoff" / "wardco.limits.toml").read_text())["corner"]]
+    for corner in corners:
+        _, held = LB.held_table(corner)
+        assert 0 <= held["held_band"] <= 15 and 0 < held["held_fine"] < 255 and 0 < held["held_kp"] < 256
+
+
+def test_crossings_interpolate():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.2, 1.2, 0.0])
+    times, dirs = LB.crossings(t, v, 0.6)
+    assert list(times) == pytest.approx([0.5, 2.5]) and list(dirs) == [1, -1]
+    assert LB.T_LIMIT - LB.T_EXIT > 2e-6          # a lock within relock_time is always seen

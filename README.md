@@ -37,7 +37,12 @@ or not built are in `signoff/pending`, with their reasons.
 | peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | same |
 | jitter | <= 15 ps | not built (noise bench) | pending |
 | duty | 48..52 % | not built (dcc bench) | pending |
-| loop_locked, spur, model_relock, model_code, clean_clock, power | | not built (loop bench) | pending |
+| loop_locked | 1 | 1 at all five corners (N = 15, standby exit with the model's held codes) | `make loop CORNER=c`, 5 corners, transistors |
+| spur | <= -35 dBc | -55.5 dBc worst (ff) | same |
+| model_relock | <= 20 % | missed: 57.8 % worst (sf); 4.2 % at fs; transistor relock 1.26..1.91 µs | same; pending |
+| model_code | <= 4 LSB | missed at ss: 4.63 LSB; 0.93..2.67 elsewhere | same; pending |
+| clean_clock | >= 40 % | 43.9 % worst (fs), no runt | same |
+| power | <= 25 mW | 1.93 mW at tt (analog part; 1.73..2.19 mW over 5 corners) | same |
 | logic_failures, logic_checks | 0, >= 100 | 0 failures, 1015 checks | `make logic` |
 | pnr_setup, pnr_hold, pnr_drc | >= 0, >= 0, 0 | not built (flow) | pending |
 
@@ -53,7 +58,7 @@ fault of the specification not built yet, with its reason.
 
 ## On a fresh machine
 
-    bash .ci/run              # installs what the project uses and passes the tests (make test), about 50 min on 8 cores
+    bash .ci/run              # installs what the project uses and passes the tests (make test), about 95 min on 8 cores
     make reset CORNER=tt      # the main job: the whole transistor loop from power-up to lock at N = 8, about 45 CPU-min
 
 `make test` runs the own tests (pytest: bad input, generated netlists, the Icarus reset test), then `signoff run`, then prints
@@ -63,7 +68,8 @@ fault of the specification not built yet, with its reason.
     make model CORNER=tt               # the behavioural loop (Verilog-A DCO, the logic through d_cosim)
     make logic                         # the self-checking RTL bench, then the reset test in Icarus
     make netlist [LEAF=dco]            # xschem leaves into spice/ (generated, committed)
-    make loop | noise | layout | lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
+    make loop CORNER=tt                # the loop bench: the transistor PLL at N = 15 from standby exit, and the N-write deck
+    make noise | layout | lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
 
 Tools the project needs on the machine: ngspice 45 with XSPICE and d_cosim, xschem, Verilator, OpenVAF,
 g++, Python 3.11, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `.ci/run` installs the Python

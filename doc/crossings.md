@@ -16,8 +16,9 @@ The crossings are listed in the table below.
 | ff_slowpass | ff | wcs | 1.26 | 27 |
 
 Every run is `python3 scripts/bench.py BLOCK --corner CROSSING --folder build/cross/BLOCK_CROSSING`, on
-the schematic netlists, seed 1, no mismatch. The dco and dith benches were run at ss_cold and
-ff_hot_lowv only, because their cost did not fit the others' run time.
+the schematic netlists, seed 1, no mismatch. The dco and dith benches were first run at ss_cold and
+ff_hot_lowv only; their runs at ss_fastpass and ff_slowpass were made later, on the same leaves (dco
+2.3 and 2.6, dith 6.8 and 6.6 CPU-min).
 
 ## 2. Results
 
@@ -42,12 +43,12 @@ the architecture, Blocks and ports (the locked rows where one applies).
 | dcc_leaf | span at 600 MHz (%) | >= -8 / +8 | -7.6 / +4.1 | -12.0 / +12.8 | -9.8 / +8.5 | -11.5 / +12.3 | not met at ss_cold |
 | dcc_leaf | span at 320 MHz (%) | >= -8 / +8 | -10.0 / +11.1 | -9.3 / +9.9 | -10.9 / +11.4 | -9.0 / +9.6 | met |
 | dcc_leaf | step_pct, 600 / 320 MHz | <= 0.5 | 0.17 / 0.31 | 0.36 / 0.28 | 0.19 / 0.33 | 0.35 / 0.27 | met |
-| dco | f_low_mhz / f_0_48_mhz | <= 320 | 162 / 176 | 193 / 212 | not run | not run | met |
-| dco | f_high_mhz / f_15_207_mhz | >= 600 | 657 / 651 | 1195 / 1185 | not run | not run | met |
-| dco | overlap_min_pct | >= 20 | 30.9 | 28.3 | not run | not run | met |
-| dco | kfine_khz_600 | 210 to 300 | 134.7 | 414.8 | not run | not run | not met |
-| dco | step_reach_ns | <= 5 | 5.15 | 7.87 | not run | not run | not met |
-| dco | filter_pole_khz | <= 50 | 24.4 | 30.5 | not run | not run | met |
+| dco | f_low_mhz / f_0_48_mhz | <= 320 | 162 / 176 | 193 / 212 | 239 / 258 | 141 / 155 | met |
+| dco | f_high_mhz / f_15_207_mhz | >= 600 | 657 / 651 | 1195 / 1185 | 854 / 848 | 925 / 914 | met |
+| dco | overlap_min_pct | >= 20 | 30.9 | 28.3 | 28.5 | 31.5 | met |
+| dco | kfine_khz_600 | 210 to 300 | 134.7 | 414.8 | 197.0 | 274.4 | not met at ss_cold, ff_hot_lowv, ss_fastpass |
+| dco | step_reach_ns | <= 5 | 5.15 | 7.87 | 7.00 | 7.18 | not met |
+| dco | filter_pole_khz | <= 50 | 24.4 | 30.5 | 30.2 | 24.9 | met |
 | tdc | tau_ps | 12 to 30 | 24.6 | 17.4 | 25.0 | 14.1 | met |
 | tdc | code_lock_loaded (unloaded) | 16 | 16 (16) | 16 (16) | 16 (16) | 16 (16) | met |
 | tdc | hold_ok | 1 | 1 | 1 | 1 | 1 | met |
@@ -57,8 +58,8 @@ the architecture, Blocks and ports (the locked rows where one applies).
 | divider | gclk_runts | 0 | 0 | 0 | 0 | 0 | met |
 | divider | f_max_ghz | >= 1.2 x DCO top | 1.20 | 2.2 | 1.35 | >= 2.5 | met (see 3) |
 | divider | power_uw_600 | <= 150 | 78.9 | 83.0 | 76.8 | 102.2 | met |
-| dith | dith_kick_64_lsb, 320 / 600 MHz | within +-0.25 | +0.61 / +1.09 | -0.60 / -0.44 | not run | not run | not met |
-| dith | dith_kick_half_lsb, 320 / 600 MHz | within +-0.25 | +0.61 / +1.11 | -0.58 / -0.40 | not run | not run | not met |
+| dith | dith_kick_64_lsb, 320 / 600 MHz | within +-0.25 | +0.61 / +1.09 | -0.60 / -0.44 | +0.25 / +0.55 | -0.76 / -0.48 | not met |
+| dith | dith_kick_half_lsb, 320 / 600 MHz | within +-0.25 | +0.61 / +1.11 | -0.58 / -0.40 | +0.26 / +0.55 | -0.74 / -0.44 | not met |
 
 The CPU-minutes of each run, as bench.py printed them (one ngspice thread), are given below.
 
@@ -71,10 +72,10 @@ The CPU-minutes of each run, as bench.py printed them (one ngspice thread), are 
 | dutydet | 0.12 | 0.19 | 0.14 | 0.12 |
 | clkgate | 0.26 | 0.26 | 0.31 | 0.24 |
 | dcc_leaf | 0.96 | 0.92 | 0.75 | 0.75 |
-| dco | 2.53 | 1.99 | not run | not run |
+| dco | 2.53 | 1.99 | 2.31 | 2.60 |
 | tdc | 5.07 | 3.17 | 3.30 | 2.74 |
 | divider | 4.82 | 4.93 | 5.18 | 5.39 |
-| dith | 6.41 | 6.39 | not run | not run |
+| dith | 6.41 | 6.39 | 6.75 | 6.63 |
 
 ## 3. Notes
 
@@ -91,6 +92,10 @@ The CPU-minutes of each run, as bench.py printed them (one ngspice thread), are 
 - The bypass's 15.0 kohm at ss_cold is above the 10 kohm that holds at ff, -40 C. I_ref still settles
   within 0.00003 % by byp's fall.
 - The divider's f_max is compared with the DCO's top frequency from the dco bench at ss_cold (657 MHz)
-  and ff_hot_lowv (1195 MHz). At ss_fastpass and ff_slowpass no DCO run was made, and the locked
-  corners' tops (811 and 1128 MHz) were used.
+  and ff_hot_lowv (1195 MHz). At ss_fastpass and ff_slowpass the locked corners' tops (811 and
+  1128 MHz) were used, as the divider was run before the DCO there; the DCO's tops at those crossings
+  are 854 and 925 MHz, below the divider's 1.35 and >= 2.5 GHz.
+- At the passive crossings the dither kick misses as well, with the sign of the transistor corner:
+  +0.55 near 600 MHz at ss_fastpass (band 7) and -0.76 at the top of band 0 at ff_slowpass. K_fine at
+  600 MHz is 197 kHz at ss_fastpass, below the 210 of the architecture.
 - At ss_cold the TDC's code_16tau is 30 instead of 32, as at ss, -40 C in doc/tdc.md.

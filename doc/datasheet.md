@@ -53,9 +53,15 @@ worst figure over the corners that each row names.
 | bandwidth | 1.4 to 2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
 | peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1015 | RTL | `make logic` |
+| loop_locked | 1 | 1 at all five corners (N = 15, standby exit with the model's held codes) | transistors | `make loop CORNER=c`, 5 corners (doc/loop_bench.md) |
+| spur | <= -35 dBc | -55.5 dBc worst (ff); -69.2 to -55.5 dBc | transistors | same |
+| model_relock | <= 20 % | missed: 57.8 % worst (sf); tt 20.3, ss 26.4, ff 46.3, fs 4.2 %; transistor relock 1.26 to 1.91 µs | transistors against the model | same |
+| model_code | <= 4 LSB | missed: 4.63 LSB at ss; 0.93 to 2.67 elsewhere | transistors against the model | same |
+| clean_clock | >= 40 % | 43.9 % worst (fs), no runt, exit to the gate's closing | transistors | same |
+| power | <= 25 mW (tt) | 1.93 mW at tt (analog part; the logic runs in d_cosim) | transistors | same |
+| power_goal (stretch) | <= 2.5 mW | 2.19 mW worst (ff); 1.73 to 2.19 mW | transistors | same |
 
-The rows fine_monotonic, fine_step, jitter, duty, loop_locked, spur, model_relock, model_code,
-clean_clock, power and the flow's rows are not built (section 7). The stretch row lock_time_stretch
+The rows fine_monotonic, fine_step, jitter, duty and the flow's rows are not built (section 7). The stretch row lock_time_stretch
 (5 µs) is missed: lock from reset takes 5.7 to 6.5 µs in the model, of which the search is 2.95 µs.
 
 ## 5. Figures by block
@@ -98,6 +104,11 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
 | reset | 43 (119,764 time points, about 760 PSP devices, to lock at 6.75 µs of simulated time) | 1 (tt) |
+| loop (transistor deck) | 57.1 to 68.3 (194,032 to 226,952 time points, 20 ps step, about 900 PSP devices) | 5 |
+| loop (behavioural twin) | 0.15 to 0.17 | 5 |
+| loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 103,662 time points, 40 ps step) | 0 |
+| model at N = 15 for the held tables (scripts/held_table.py) | 12.2 to 14.6 | 0 |
+| standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
 | model | 18.0 to 18.7 (DCO 2.7, TDC 3.6, divider 5.3, 12 loop runs of 0.3 to 1.0) | 5 |
 | dco | 2.0 to 2.9 | 15 (5 corners × 3 temperatures) |
 | logic | 0.9 (Verilator build and run) | 1 |
@@ -106,15 +117,21 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | dith | 6.7 to 7.0 | 0 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 0.06 | 0 |
 
-The whole `signoff run` took 49 minutes of wall time on 8 cores (2,918 s for the rows, in a clean-clone
-`bash .ci/run` started at 06:03 UTC, verdict SIGNOFF OPEN), set by the reset bench, which starts first.
+The last whole run measured before the loop bench was added (clean-clone `bash .ci/run` at commit
+2e70ecb) took 63 minutes of wall time on 8 cores: 2,580 s for the rows and 506 s for the faults,
+verdict SIGNOFF OPEN. The loop bench adds five runs of 57 to 68 CPU-min that signoff starts beside
+the reset bench, so the rows are estimated at about 70 minutes and the whole `.ci/run` at about 95;
+the run with the loop bench prints its own times at the end of its output.
 
 ## 7. Not met, not built and not characterised
 
 The items below stand in `signoff/pending` with their reasons.
 
-- Loop bench (loop_locked, spur, model_relock, model_code, clean_clock, power): not built, so no power
-  figure of the locked loop exists yet.
+- model_relock (tt, ss, ff, sf) and model_code (ss): the transistor loop follows the gate line's
+  drift after byp's fall at the edge of the lock window (doc/loop_bench.md section 5).
+- A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
+- The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
+  1 µs of power-up drops byp on an unsettled bias (doc/failures.md).
 - Fine bench (fine_monotonic, fine_step), noise bench (jitter), dcc bench (duty), the logic's flow
   (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
 - CAL fails in the transistor loop at tt: the open loop drifts about 0.4 TDC codes a cycle until the

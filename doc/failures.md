@@ -275,3 +275,71 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
 - The dcc leaf's span at 600 MHz at ss, -40 C was -7.6/+4.1 % around 54.2 % against 8 %
   (`--corner ss_cold`). Its bench feeds an ideal 20 uA, below the 25.2 uA of iout there, so the cause is
   not established. Fix: none yet; rerun with iout as the bias.
+
+## Relock after a 2 K temperature step in standby
+- The behavioural loop held its codes at T and left standby with the DCO measured at T ± 2 K
+  (`python3 scripts/standby_step.py --corner C`, build/step/C): relock 1.79..2.51 µs at the points that
+  moved the DCO by 0.17 to 0.27 %; five of ten points over the 2 µs of relock_time (tt +2 K 2.19 µs,
+  ss −2 K 2.26, ss +2 K 2.06, sf −2 K 2.51, fs +2 K 2.24). ff moves 0.03..0.04 % and relocks in 1.46 µs.
+- Cause (trace at tt, +2 K): after EXIT the integrator is frozen while |e| >= 8; a held code 4 LSB off
+  is not pulled in by the proportional path alone, four bad reads send the sequencer to RECOUNT
+  (19 cycles), RESTART, ACQUIRE and TRACK.
+- Fix: none yet. A candidate is to let the integrator run at the x2 gear once the slew has brought |e|
+  under the TDC's range, instead of freezing it; it changes the logic and needs the RTL bench, the model
+  and the reset bench again.
+
+## Clock gate passes edges at power-up
+- In the N-write deck at tt (build/loop/tt/nwrite), clk_out passed two full pulses (0.78..0.89 ns) at
+  about 625 ns, just after the warm start's first TRACK cycle, while gate_en was low.
+- Cause: the gate's synchroniser flops (kit sg13g2_dfrbp_1) have their reset tied off, power up in an
+  unknown state and pass the first clk edges until the first gate_en low is clocked through.
+- Fix: none yet; the flops' RESET_B would take rst_n. It is outside the clean_clock window, which starts
+  at the standby exit.
+
+## Loop bench: the held code ran slow after standby
+- Attempt 1 of the loop bench (`make loop`, five corners, stopped after 16 CPU-min each, logs kept in
+  build/diag): after the standby exit the TDC read 32 (saturated) at every corner, four bad reads sent
+  the sequencer to RECOUNT, and RECOUNT moved the fine word up by 11 (ff) to 53 (ss) LSB: the DCO ran
+  slow on its held code. The twin relocked in 1.24 µs from the same codes.
+- Cause 1 (bench): the deck released rst_n at 300 ns, so the warm start's TRACK let byp fall 0.62 µs
+  after vdd began to rise, with I_ref still 1.4 % off; the gate line's 24-kHz filter then held the error
+  (dco_powerup deck with byp falling at 0.62 µs, build/diag/pu_sb: 0.91 % at 0.64 µs, 0.86 % at 1.1 µs,
+  0.69 % at 3 µs; with byp high the error is 0.011 % at 1 µs). A chip that has run for a while does not
+  leave standby on an unsettled bias.
+- Attempt 2 held byp at 1 through STANDBY and EXIT in the logic: the loops relocked only through
+  RECOUNT (tt 2.34 µs) and locked 7 to 12 LSB above the held codes. The change was withdrawn: in TRACK the
+  gate line sits 218 µV above ib (gate leakage of the DAC's PMOS sources through R1; an .op with byp = 0
+  at tt, band 6, fine 133: I_ref -0.25 %), and a held code is taken in that state, so the gate line has
+  to keep it through standby, as byp = 0 does.
+- Cause 2 (numerics): the deck's 40 ps maximum step. The DCO alone on its bias leaf at band 6, fine 133,
+  tt (build/diag/fseq) runs at 598.35 MHz with a 40 ps step, 599.01 at 30 ps, 599.58 at 20 ps (the step
+  of benches/model_dco.sp, which measured the twin's DCO) and 599.93 at 10 ps: -0.21 % against the
+  model's table, 4.5 LSB of code gap from the step alone.
+- Fix: the loop deck releases rst_n at 1 µs (the bias settled), and runs with a 20 ps maximum step.
+  The RTL is unchanged. The N-write deck, which measures the gate and not the code, keeps 40 ps.
+- Not mended: the model's DCO is measured with byp = 1, so it lacks the -0.25 % that the leakage
+  through R1 sets once a loop has tracked for several 6-µs time constants; the loop bench's gate line
+  starts at the bypassed value and carries only part of that drop by the end of its run.
+
+## Warm start right after power-up does not lock at fs
+- The N-write deck with rst_n released at 300 ns (build/diag/nwrite_a1, 40 ps step) locked at tt, ss,
+  ff and sf, but at fs it went RECOUNT, RESTART and ACQUIRE, reached TRACK at ref cycle 84 and held the
+  TDC at 13..14 (e = -2..-3) to the end of the run (5.0 µs) without lock, the fine word falling from 222
+  to 211 as it went.
+- Cause: BIAS_WAIT at its default length (bias_cyc, 9 ref cycles) lets byp fall about 0.62 µs after vdd
+  rises, on a bias still 1.4 % off; the gate line then relaxes over microseconds, a frequency ramp that
+  the type-2 loop follows with a constant phase error just outside the +-2-code lock window.
+- Fix: none in the logic yet (a longer default bias_cyc, about 40 cycles, would put byp's fall on a
+  settled bias, at 0.75 µs more lock time from reset where SEARCH keeps byp high anyway). The N-write
+  deck now releases rst_n at 1 µs, as the loop deck does.
+
+## Transistor relock slower than the model's
+- Loop bench at five corners (build/loop/C, 20 ps step, rst_n at 1 µs): every loop locks, but relock
+  takes 20.3 % (tt), 26.4 % (ss), 46.3 % (ff) and 57.8 % (sf) longer than the twin's (row model_relock,
+  20 %); fs 4.2 %. The code gap is 4.63 LSB at ss (row model_code, 4 LSB).
+- Cause: after byp's fall the gate line drifts toward the leakage drop across R1 (218 µV above ib at
+  tt, I_ref -0.25 %) with the filter's 6-µs time constant; the DCO slows by about 0.055 % a µs at first
+  (build/diag/fseq), and the type-2 loop follows the ramp with a phase error of ramp / Ki, 1.9 codes at
+  tt and more where Kp is small (ff), at the edge of the lock detector's |e| <= 2.
+- Fix: none yet. Candidates: a smaller leakage drop (R1 lower with more capacitance, within the pole of
+  F9, or less PMOS gate area on the line), or a lock window that allows a steady offset under a ramp.

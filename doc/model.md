@@ -194,6 +194,31 @@ The lock transient at tt, N = 15 (lock from reset, then standby exits at four ph
 
 ![Lock transient, tt, N = 15](model_lock_n15.png)
 
+## 4a. The blocks shared with the loop bench, and a temperature step in standby
+
+The behavioural leaves, the duty detector's B-source, the logic's d_cosim instance with its bridges and
+the code monitors live in `model/loop_blocks.spice`, which `benches/model_loop.sp` and the loop bench's
+twin `benches/loop_model.sp` both include, so the model and the twin cannot drift apart. Model runs at
+five corners (N = 15 only) after the move gave relock 1.10..1.25 µs, the figures of section 4.
+
+`python3 scripts/standby_step.py --corner C` runs the second review's case 1: the loop holds its codes
+of T (model/held/C.spice), the DCO leaf is measured again on its bias leaf at T ± 2 K, and the twin runs
+the standby exit with that DCO and the TDC and divider of T. Results at N = 15 (relock from standby's
+fall; with no step the twin relocks in 1.14..1.24 µs; about 3 CPU-min a shifted point, build/step/C):
+
+| Corner | −2 K: f step, relock | +2 K: f step, relock |
+|---|---|---|
+| tt | −0.174 %, 1.788 µs | +0.184 %, 2.188 µs (missed) |
+| ss | −0.269 %, 2.263 µs (missed) | +0.268 %, 2.063 µs (missed) |
+| ff | −0.033 %, 1.463 µs | +0.044 %, 1.238 µs |
+| sf | −0.168 %, 2.513 µs (missed) | +0.165 %, 1.788 µs |
+| fs | −0.125 %, 1.613 µs | +0.194 %, 2.238 µs (missed) |
+
+Five of ten points miss relock_time (2 µs). At tt, +2 K the trace shows why: after EXIT the integrator
+is frozen while |e| >= 8, the proportional path alone does not pull the 4-LSB offset in, four bad reads
+send the sequencer to RECOUNT (19 cycles), then RESTART, ACQUIRE and TRACK. The logic is not changed
+yet; `signoff/pending` lists it (review_R1_R2) and doc/failures.md holds the note.
+
 ## 5. Known limits
 
 - The DAC's code-step kick (the design review, G8 and G16) is not in the DCO model. The dith bench
