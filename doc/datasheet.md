@@ -117,11 +117,10 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | dith | 6.7 to 7.0 | 0 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 0.06 | 0 |
 
-The last whole run measured before the loop bench was added (clean-clone `bash .ci/run` at commit
-2e70ecb) took 63 minutes of wall time on 8 cores: 2,580 s for the rows and 506 s for the faults,
-verdict SIGNOFF OPEN. The loop bench adds five runs of 57 to 68 CPU-min that signoff starts beside
-the reset bench, so the rows are estimated at about 70 minutes and the whole `.ci/run` at about 95;
-the run with the loop bench prints its own times at the end of its output.
+The whole clean-clone `bash .ci/run` at commit 786c235 (empty HOME, started 23:43 UTC) took 4,596 s
+(77 minutes) of wall time on 8 cores: 4,011 s for the rows (14 of 23 items met, every other on the
+pending list) and 566 s for the faults (2 of 2 caught), verdict SIGNOFF OPEN. The rows' time is set by
+the five loop runs, which signoff starts beside the reset bench.
 
 ## 7. Not met, not built and not characterised
 
