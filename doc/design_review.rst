@@ -121,8 +121,8 @@ The four cases of the second reading are covered as follows.
      - An N change while running passes runts.
      - medium
      - The gate closes and its synchroniser is waited for before N, band or run change.
-     - Logic bench (N write); N-write deck ``benches/loop_nwrite.sp`` (gate closed with no runt at 5 corners, tt and ff
-       with the earlier stimulus; doc/loop_bench.md).
+     - Logic bench (N write); N-write deck ``benches/loop_nwrite.sp`` (gate closed with no runt at 5 corners,
+       doc/loop_bench.md).
 
 4. First transistor loop (G1 to G17)
 ====================================

@@ -106,7 +106,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | reset | 43 (119,764 time points, about 760 PSP devices, to lock at 6.75 µs of simulated time) | 1 (tt) |
 | loop (transistor deck) | 57.1 to 68.3 (194,032 to 226,952 time points, 20 ps step, about 900 PSP devices) | 5 |
 | loop (behavioural twin) | 0.15 to 0.17 | 5 |
-| loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 103,662 time points, 40 ps step) | 0 |
+| loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
 | model at N = 15 for the held tables (scripts/held_table.py) | 12.2 to 14.6 | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
 | model | 18.0 to 18.7 (DCO 2.7, TDC 3.6, divider 5.3, 12 loop runs of 0.3 to 1.0) | 5 |

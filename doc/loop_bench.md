@@ -114,10 +114,11 @@ fell 0.7 µs before the exit) as much as the design's; after a lock from reset t
 byp's fall, for about 20 µs. The rows model_relock (tt, ss, ff, sf) and model_code (ss) stand in
 `signoff/pending` with these figures.
 
-The N-write deck (`--nwrite`; rst_n at 1 µs, 40 ps step) at fs, ss and sf (build/loop/C/nwrite):
-locked before the write (lock at 3.749, 2.899 and 3.599 µs), N = 14 taken, the last clk_out edge 30.8
-to 31.1 ns after the write, the gate closed with no runt, narrowest pulse 48.8, 46.9 and 44.8 %
-(179 pulses); 38.6, 28.3 and 37.4 CPU-min. At tt and ff the deck has run only with its earlier
-stimulus, rst_n at 300 ns (build/diag/nwrite_a1, 22:00 UTC): locked, N = 14 taken, last edge 30.8 and
-30.6 ns after the write, no runt, narrowest pulse 46.96 and 45.87 %; 34.4 and 31.5 CPU-min. With that
-stimulus fs did not lock (doc/failures.md, warm start right after power-up).
+The N-write deck (`--nwrite`; rst_n at 1 µs, 40 ps step) at the five corners (build/loop/C/nwrite;
+fs, ss, sf 22:50 to 23:30 UTC, tt and ff 01:05 to 01:43 UTC): each loop locked before the write (tt
+3.774, ss 2.899, ff 3.774, sf 3.599, fs 3.749 µs, at tt and ff after a RECOUNT, the ring at the 40 ps step
+being 0.21 % slower than the held code expects), N = 14 was taken, the last clk_out edge came 30.6 to
+31.1 ns after the write, and the gate closed with no runt; narrowest pulse 46.99 (tt), 46.89 (ss), 45.74
+(ff), 44.83 (sf) and 48.78 % (fs) over 179 pulses; 28.3 to 38.6 CPU-min. With the earlier stimulus
+(rst_n at 300 ns, build/diag/nwrite_a1) fs did not lock (doc/failures.md, warm start right after
+power-up).
