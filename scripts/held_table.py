@@ -41,9 +41,8 @@ def held(run_dir):
             keep = False
         if keep:
             lines.append(line)
-    values = {}
-    for name, number in bench.VALUE.findall((folder / "run.log").read_text()):
-        values.setdefault(name.lower(), []).append(float(number))
+    values = model.log_values((folder / "run.log").read_text(), False,
+                              f"held_table: {folder}/run.log holds an error or a failed measure")
     if len(values.get("probe_code", [])) != 80 or "locked_band" not in values:
         raise SystemExit(f"held_table: {folder}/run.log has no locked band or no phase probe")
     band = round(values["locked_band"][-1])

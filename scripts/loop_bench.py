@@ -119,15 +119,8 @@ def run_ngspice(folder, what):
                               stdout=out, stderr=subprocess.STDOUT)
     cpu = (time.time() - t0) / 60
     text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.split("\n") if bench.ERROR.search(line)]
-    failed = [a or b for a, b in bench.FAILED.findall(text)]
-    if done.returncode or errors or failed or not (folder / "loop.raw").exists():
-        for line in (errors + [f"measure failed: {name}" for name in failed])[:10]:
-            log(f"  {line.strip()}")
-        raise SystemExit(f"loop: the {what} deck failed (exit {done.returncode}); see {folder}/run.log")
-    values = {}
-    for name, number in bench.VALUE.findall(text):
-        values.setdefault(name.lower(), []).append(float(number))
+    values = model.log_values(text, done.returncode or not (folder / "loop.raw").exists(),
+                              f"loop: the {what} deck failed (exit {done.returncode}); see {folder}/run.log")
     log(f"  {what}: {cpu:.2f} CPU-min, {values.get('time_points', [0])[-1]:.0f} time points")
     return values, cpu
 
@@ -261,10 +254,8 @@ def run_twin(md, build, corner, seed, table, held):
 
 
 def logged(folder):
-    values = {}
-    for name, number in bench.VALUE.findall((folder / "run.log").read_text(errors="replace")):
-        values.setdefault(name.lower(), []).append(float(number))
-    return values
+    return model.log_values((folder / "run.log").read_text(errors="replace"), False,
+                            f"loop: {folder}/run.log holds an error or a failed measure")
 
 
 def post_again(base, nwrite):

@@ -79,12 +79,18 @@ def run_deck(folder, cpu_key, cpu):
     cpu[cpu_key] = (time.time() - t0) / 60
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
+    return log_values(text, done.returncode, f"model: the behavioural loop failed in {folder} (see run.log)")
+
+
+def log_values(text, bad, failure):
+    """The `name = number` lines of an ngspice log, each name's values in order. Stops with FAILURE,
+    after the first error lines, when BAD is true or the log holds an error or a failed measure."""
     errors = [line for line in text.split("\n") if bench.ERROR.search(line)]
     failed = [a or b for a, b in bench.FAILED.findall(text)]
-    if done.returncode or errors or failed:
+    if bad or errors or failed:
         for line in (errors + [f"measure failed: {name}" for name in failed])[:10]:
             log(f"  {line.strip()}")
-        raise SystemExit(f"model: the behavioural loop failed in {folder} (see run.log)")
+        raise SystemExit(failure)
     values = {}
     for name, number in bench.VALUE.findall(text):
         values.setdefault(name.lower(), []).append(float(number))
