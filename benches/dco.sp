@@ -23,8 +23,8 @@ iprobe ib 0 dc 0 ac 1n
 * ----------------------------------------------------------------------------
 * controls
 * ----------------------------------------------------------------------------
-* en = byp = 1 (byp = 0 in the filter's ac run); run rises at tr so each run starts the ring from its stopped state
-.param bp=1 tr=1n ts=1 b3=0 b2=0 b1=0 b0=0
+* en = 1, byp = 0 (the operating point the loop runs at); run rises at tr so each run starts the ring from its stopped state
+.param bp=0 tr=1n ts=1 b3=0 b2=0 b1=0 b0=0
 .param f7=0 f6=0 f5=0 f4=0 f3=0 f2=0 f1=0 f0=0
 .param g7=0 g6=0 g5=0 g4=0 g3=0 g2=0 g1=0 g0=0
 ven en 0 dc {vdd}

@@ -8,8 +8,8 @@
 * The leaf's first periods differ from the steady one, so what places the divider's first edge
 * (N >= 8) is the effective latency L = t(edge 12) - t(run) - 11 T(fine 255), printed with the first
 * edge's own latency.
-* Cost: ~80 PSP devices (dco, bias, diodes) x ~4,100 points (81 ns at 20 ps) x 45 us = ~15 s a band,
-* 16 bands: ~4 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff).
+* Cost: ~180 PSP devices (dco, bias, diodes) x ~4,100 points (81 ns at 20 ps) x 45 us = ~33 s a band,
+* 16 bands: ~9 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff on the 138-device DCO).
 .include header.spice
 .include cells.spice
 
@@ -30,7 +30,8 @@ xwout out 0 cparasitic c=20f
 
 .param b3=0 b2=0 b1=0 b0=0
 ven en 0 dc {vdd}
-vbyp byp 0 dc {vdd}
+* byp = 0, the operating point the loop runs at
+vbyp byp 0 dc 0
 vrun run 0 pwl(0 0 1n 0 1.05n {vdd})
 vb3 band3 0 dc {vdd*b3}
 vb2 band2 0 dc {vdd*b2}

@@ -336,3 +336,43 @@ def test_divider_counts_a_runt():
     d = {"time": times, "v(clk)": [level(t, clk) for t in times],
          "v(gclk)": [max(level(t, gclk), r) for t, (_, r) in zip(times, runt)]}
     assert module.gclk_runts(d, VDD) == 1
+
+
+# ------------------------------------------------------------------------------------------ dco_stop
+def stop_folder(tmp_path, pulses, stop, end):
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    for case in ("run", "en"):
+        rows = [f"{t:.6e} {level(t, pulses):.6f}" for t in samples(end)]
+        (tmp_path / f"stop_{case}.txt").write_text("\n".join(rows) + "\n")
+    values = {"period_ns": [P600 * 1e9], "stop_run_at": [stop], "stop_en_at": [stop]}
+    return tmp_path, values
+
+
+def test_dco_stop_completes_the_pulse(tmp_path):
+    # five full pulses of 0.5 T, the stop 0.1 ns after the last rise, that pulse completed, then low
+    rises = [2e-9 + k * P600 for k in range(5)]
+    pulses = [(r, r + P600 / 2) for r in rises]
+    folder, values = stop_folder(tmp_path, pulses, rises[-1] + 0.1e-9, rises[-1] + 6e-9)
+    found = post("dco_stop").figures(folder, values, "tt")
+    assert found["run_min_pulse_pct"] == pytest.approx(50.0, abs=0.5)
+    assert found["run_last_pulse_pct"] == pytest.approx(50.0, abs=0.5)
+    assert found["en_edges_after_stop"] == 1
+    assert found["run_final_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dco_stop_reports_a_runt(tmp_path):
+    # the last pulse cut to 0.1 T: the narrowest pulse reads 10 %, not 50 %
+    rises = [2e-9 + k * P600 for k in range(5)]
+    pulses = [(r, r + P600 / 2) for r in rises[:-1]] + [(rises[-1], rises[-1] + 0.1 * P600)]
+    folder, values = stop_folder(tmp_path, pulses, rises[-1] + 0.05e-9, rises[-1] + 6e-9)
+    found = post("dco_stop").figures(folder, values, "tt")
+    assert found["run_min_pulse_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_dco_stop_refuses_a_missing_waveform(tmp_path):
+    rises = [2e-9 + k * P600 for k in range(5)]
+    folder, values = stop_folder(tmp_path, [(r, r + P600 / 2) for r in rises], rises[-1] + 0.1e-9, rises[-1] + 6e-9)
+    (folder / "stop_en.txt").unlink()
+    refuses(lambda: post("dco_stop").figures(folder, values, "tt"))
+    (folder / "stop_en.txt").write_text("garbled\n")
+    refuses(lambda: post("dco_stop").figures(folder, values, "tt"))

@@ -172,6 +172,44 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
 - Power-up bench: with trap and 5 ns steps, iout drifted 1.4 % while every node voltage stood still
   (trap's undamped capacitor current). Fix: Gear integration in that bench.
 
+## DCO: reference path redesigned for noise (K1, K10, K13)
+Each attempt below was run on the DCO leaf fed by the bias leaf at byp = 0, by
+`python3 scripts/bench.py dco --corner C --temp T` (run folders build/bench/dco/C_T_<attempt>) or by `.op`
+decks of the same two leaves.
+- NMOS bit switches under a gm/Id-8 summing diode: with vs at 0.50 to 0.56 V at ss, -40 C, 1.14 V the
+  switches sat in subthreshold (body effect), and at band 15 fine 255 every fine source's drain rose to
+  1.0 to 1.1 V, out of saturation (`.op`, attempt a). Fix: PMOS switches, whose Vsg is the drain voltage
+  of the source (0.6 to 0.8 V), and no dummies on the band cells, which do not toggle while locked.
+- Dump amplifier out of range at ff, 125 C: with an NMOS pair, the output cannot fall below the pair's
+  tail (0.31 V), and a full-size copy of MND under one I_B of bleed needed less, so vd sat 80 mV below
+  vs at band 15 fine 255 (`.op`). Fix: the sink at half of MND, three I_B of bleed, pair devices
+  1/1 um.
+- Operating point lost at ss, -40 C, code 0: gmin and source stepping failed, because the stop latch
+  left a floating node at DC (attempt a, f(0, 0) not measured). Fix: weak keepers on both latch nodes.
+- Starvers at twice the mirrors' length for flicker (NMOS 36/1.5 um, PMOS 60/0.75 um): the ring ran
+  950 MHz at the 600 MHz code at tt with x1 swinging 0.33 to 0.83 V (attempt c). The starvers' channel
+  capacitance held the starved nodes sp and sn as stiff rails, so the stage delay stopped following the
+  starver current. Halving the starvers (1:2 mirror) made it 1.8 GHz. Fix: starvers and mirrors at
+  L = 1 um (NMOS) and 0.5 um (PMOS), 1:1.
+- Latch gated by x1: at 600 MHz x1 swings 0.1 to 0.9 V, so its transmission gate lost against the
+  keeper and run = 0 never reached the ring (`python3 scripts/bench.py dco_stop`, attempt c). Fix: the
+  gate driven by the buffered ob1 and ob2.
+- Ring held at its DC point: with run = 0 the operating point could still hold the latch in its run
+  state, with the ring at its metastable point (x1 = x2 = x3 = 0.52 V at tt) and out high, so the
+  latch stayed opaque and the ring never started (attempt e, f(0, 0) not measured at tt and ff). Fix:
+  the first output inverter's threshold moved below that point (N 1.5 um, P 0.5 um), so at DC the latch
+  sees x1 high and run = 0 has one solution, the stopped ring.
+- Range top at ss, -40 C with the ring sized for 200 uA: f_high 606 MHz, band 15 holding 600 MHz
+  (attempt e), too little margin for extraction. Inverters 15 % smaller (attempt f) gave 729 MHz there
+  but K_fine 314 kHz at tt (limit 300).
+- Ring settled at its DC point: at ff (125 C, band 0 fine 255) the oscillation decayed within 15 ns to
+  x1 = x2 = x3 = 0.62 V with the PMOS starver in triode, so out stopped (attempt f, with NMOS starvers
+  at L = 1 um). NMOS starvers at 0.5 um but MND's W/L carried 0.59 to 0.67 of MND's current (attempt g);
+  widened to match it, the ring decayed again at ff, -40 C, code 0 whenever the inverters carried more
+  than about 5 uA per um of width (attempts i, j: 9/22 um and 6/14.5 um inverters). Fix: NMOS starvers
+  8 x 2/0.5 um (about 0.6 I_ref), PMOS starvers 5/8 of MPD, and 7.5/18 um inverters, which kept
+  oscillating at ff -40 C and 125 C at their lowest codes in a 40 ns deck of the leaf on its bias leaf.
+
 ## TDC: keeper-regenerated samplers (G3)
 - Slow y reversed the writes: with a 0.15/8 um keeper NMOS, code 32 read 16 (tt). Its 1.2 um2 gate
   slowed y, so the keeper pulled x back after the pulse. Fix: a thick-oxide keeper NMOS with a small gate,
