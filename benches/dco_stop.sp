@@ -17,17 +17,17 @@ XCOUT out 0 cparasitic C=20f
 * ----------------------------------------------------------------------------
 * controls
 * ----------------------------------------------------------------------------
-* band 5 fine 198, 600.7 MHz at tt; byp = 0
+* band 7 fine 166, 600.5 MHz at tt (the dith bench's code); byp = 0
 * run rises at 1 ns; run falls at tr, en at te (both far away unless set)
 .param tr=1 te=1
 vbyp byp   0 0
 vb3  band3 0 0
 vb2  band2 0 {vdd}
-vb1  band1 0 0
+vb1  band1 0 {vdd}
 vb0  band0 0 {vdd}
 vf7  fine7 0 {vdd}
-vf6  fine6 0 {vdd}
-vf5  fine5 0 0
+vf6  fine6 0 0
+vf5  fine5 0 {vdd}
 vf4  fine4 0 0
 vf3  fine3 0 0
 vf2  fine2 0 {vdd}

@@ -685,19 +685,19 @@ C {lab_pin.sym} 3380 -960 0 0 {name=l488 lab=vp}
 C {lab_pin.sym} 3420 -930 0 1 {name=l489 lab=sp1}
 C {lab_pin.sym} 3420 -960 0 1 {name=l490 lab=vdd}
 T {PMOS starver, 5/8 of MPD: balances the NMOS starver} 3470 -980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -800 0 0 {name=MPI1 l=0.13u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -800 0 0 {name=MPI1 l=0.13u w=20.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -830 0 1 {name=l491 lab=sp1}
 C {lab_pin.sym} 3380 -800 0 0 {name=l492 lab=x3}
 C {lab_pin.sym} 3420 -770 0 1 {name=l493 lab=x1}
 C {lab_pin.sym} 3420 -800 0 1 {name=l494 lab=vdd}
 T {L min: range top at ss; sized so the ring never settles at its DC point at ff} 3470 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -640 0 0 {name=MNI1 l=0.13u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -640 0 0 {name=MNI1 l=0.13u w=17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -670 0 1 {name=l495 lab=x1}
 C {lab_pin.sym} 3380 -640 0 0 {name=l496 lab=x3}
 C {lab_pin.sym} 3420 -610 0 1 {name=l497 lab=sr1}
 C {lab_pin.sym} 3420 -640 0 1 {name=l498 lab=vss}
 T {NAND pair, 2x} 3470 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -480 0 0 {name=MNR l=0.13u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -480 0 0 {name=MNR l=0.13u w=17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -510 0 1 {name=l499 lab=sr1}
 C {lab_pin.sym} 3380 -480 0 0 {name=l500 lab=runl}
 C {lab_pin.sym} 3420 -450 0 1 {name=l501 lab=sn1}
@@ -723,12 +723,12 @@ C {lab_pin.sym} 3420 130 0 1 {name=l513 lab=vdd}
 C {lab_pin.sym} 3380 160 0 0 {name=l514 lab=vp}
 C {lab_pin.sym} 3420 190 0 1 {name=l515 lab=sp2}
 C {lab_pin.sym} 3420 160 0 1 {name=l516 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 320 0 0 {name=MPI2 l=0.13u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 320 0 0 {name=MPI2 l=0.13u w=20.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 290 0 1 {name=l517 lab=sp2}
 C {lab_pin.sym} 3380 320 0 0 {name=l518 lab=x1}
 C {lab_pin.sym} 3420 350 0 1 {name=l519 lab=x2}
 C {lab_pin.sym} 3420 320 0 1 {name=l520 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 480 0 0 {name=MNI2 l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 480 0 0 {name=MNI2 l=0.13u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 450 0 1 {name=l521 lab=x2}
 C {lab_pin.sym} 3380 480 0 0 {name=l522 lab=x1}
 C {lab_pin.sym} 3420 510 0 1 {name=l523 lab=sn2}
@@ -746,12 +746,12 @@ C {lab_pin.sym} 3420 930 0 1 {name=l531 lab=vdd}
 C {lab_pin.sym} 3380 960 0 0 {name=l532 lab=vp}
 C {lab_pin.sym} 3420 990 0 1 {name=l533 lab=sp3}
 C {lab_pin.sym} 3420 960 0 1 {name=l534 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1120 0 0 {name=MPI3 l=0.13u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1120 0 0 {name=MPI3 l=0.13u w=20.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 1090 0 1 {name=l535 lab=sp3}
 C {lab_pin.sym} 3380 1120 0 0 {name=l536 lab=x2}
 C {lab_pin.sym} 3420 1150 0 1 {name=l537 lab=x3}
 C {lab_pin.sym} 3420 1120 0 1 {name=l538 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1280 0 0 {name=MNI3 l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1280 0 0 {name=MNI3 l=0.13u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 1250 0 1 {name=l539 lab=x3}
 C {lab_pin.sym} 3380 1280 0 0 {name=l540 lab=x2}
 C {lab_pin.sym} 3420 1310 0 1 {name=l541 lab=sn3}

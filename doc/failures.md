@@ -206,9 +206,11 @@ decks of the same two leaves.
   x1 = x2 = x3 = 0.62 V with the PMOS starver in triode, so out stopped (attempt f, with NMOS starvers
   at L = 1 um). NMOS starvers at 0.5 um but MND's W/L carried 0.59 to 0.67 of MND's current (attempt g);
   widened to match it, the ring decayed again at ff, -40 C, code 0 whenever the inverters carried more
-  than about 5 uA per um of width (attempts i, j: 9/22 um and 6/14.5 um inverters). Fix: NMOS starvers
-  8 x 2/0.5 um (about 0.6 I_ref), PMOS starvers 5/8 of MPD, and 7.5/18 um inverters, which kept
-  oscillating at ff -40 C and 125 C at their lowest codes in a 40 ns deck of the leaf on its bias leaf.
+  than about 5 uA per um of width (attempts i, j: 9/22 um and 6/14.5 um inverters). NMOS starvers
+  8 x 2/0.5 um (about 0.6 I_ref), PMOS starvers 5/8 of MPD and 7.5/18 um inverters (attempt k) held
+  at the lowest codes but decayed at ff, 125 C above band 5 (fine 255 of band 5 ran, band 6 did not),
+  and K_fine at tt was 372 kHz. Fix: 8.5/20.5 um inverters, which kept oscillating at ff 125 C band 6
+  and band 15 in a 40 ns deck of the leaf on its bias leaf.
 
 ## TDC: keeper-regenerated samplers (G3)
 - Slow y reversed the writes: with a 0.15/8 um keeper NMOS, code 32 read 16 (tt). Its 1.2 um2 gate
