@@ -16,7 +16,8 @@ help:
 	@echo "make bench BLOCK=<$(BENCHES)> CORNER=<$(CORNERS)>"
 	@echo "make netlist [LEAF=..] | netlist-check | logic | model CORNER=.. | reset | test"
 	@echo "make loop CORNER=..   the transistor PLL at N = 15 from standby exit, then the N-write deck"
-	@echo "not built yet: noise layout lvs pex-loop pnr sweep-long"
+	@echo "make noise CORNER=..  jitter at 600 MHz by source, an estimate from sensitivities and device noise"
+	@echo "not built yet: layout lvs pex-loop pnr sweep-long"
 
 # One bench of one block at one corner (an unknown BLOCK or CORNER lists the valid ones).
 bench:
@@ -50,7 +51,11 @@ loop:
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)"
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --nwrite
 
-noise layout lvs pex-loop pnr sweep-long:
+# Jitter at 600 MHz by source (row jitter), estimated from simulated sensitivities and device noise.
+noise:
+	@$(PYTHON) scripts/noise.py --corner "$(CORNER)"
+
+layout lvs pex-loop pnr sweep-long:
 	@echo "make $@: not built yet (see signoff/pending for the rows it will carry)" >&2; exit 2
 
 # The README's test command: own tests, then the sign-off with the pending list.

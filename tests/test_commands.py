@@ -35,8 +35,14 @@ def test_reset_refuses_an_unknown_corner():
     assert "unknown CORNER 'nokit'" in done.stderr
 
 
+def test_noise_refuses_an_unknown_corner():
+    done = make("noise", "CORNER=nokit")
+    assert done.returncode != 0
+    assert "unknown CORNER 'nokit'" in done.stderr
+
+
 def test_targets_not_built_say_so():
-    for target in ("noise", "layout", "lvs", "pex-loop", "pnr", "sweep-long"):
+    for target in ("layout", "lvs", "pex-loop", "pnr", "sweep-long"):
         done = make(target)
         assert done.returncode != 0 and "not built yet" in done.stderr, target
 

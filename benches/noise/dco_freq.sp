@@ -1,0 +1,26 @@
+* ============================================================================
+* dco_freq.sp  DCO frequency and branch current at one code
+* ============================================================================
+* Cost: ~170 PSP devices x ~1,000 points (20 ns at 20 ps) x 45 us = ~8 s.
+.include header.spice
+.include cells.spice
+.include noise_run.spice
+.include root/benches/noise/dco_fixture.spice
+
+* ring started from its stopped state after the operating point
+vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
+
+.options method=trap
+.control
+op
+let iref_ua = @n.xdco.xmnd.nsg13_lv_nmos[ids] * 1e6
+echo "iref_ua = $&iref_ua"
+let vn_v = v(xdco.vn)
+let vp_v = v(xdco.vp)
+echo "vn_v = $&vn_v"
+echo "vp_v = $&vp_v"
+tran 20p $&tstop 0 20p
+set wr_singlescale
+wrdata dco_freq.dat v(out)
+.endc
+.end

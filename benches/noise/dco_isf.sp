@@ -1,0 +1,23 @@
+* ============================================================================
+* dco_isf.sp  DCO impulse sensitivity from charge kicks
+* ============================================================================
+* The kicks (1 fC triangles of 10 ps, one source a ring node) and the stop time come from
+* noise_run.spice. Each kick is followed by two free periods, so the ring's amplitude settles before
+* the next one; the kick-free periods before the first kick give the unperturbed period.
+* Cost: ~170 PSP devices x ~22,000 points (200 a period, ~110 periods) x 45 us = ~2.8 CPU-min.
+.include header.spice
+.include cells.spice
+.include noise_run.spice
+.include root/benches/noise/dco_fixture.spice
+
+vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
+
+.options method=trap
+.control
+tran $&tstep $&tstop 0 $&tstep
+set wr_singlescale
+wrdata dco_isf.dat v(xdco.x1) v(xdco.x2) v(xdco.x3)
+let points = length(time)
+echo "time_points = $&points"
+.endc
+.end

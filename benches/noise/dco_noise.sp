@@ -1,0 +1,60 @@
+* ============================================================================
+* dco_noise.sp  DCO path noise and ring operating points
+* ============================================================================
+* Ring stopped (run = 0): the branch, the gate line and the mirrors sit at the bias they hold through
+* the cycle, because vp and vn are diode nodes that the ring does not move at low frequency. The
+* probe reads the relative frequency deviation kn v(vn) - kp v(vp), with kn and kp from the measured
+* sensitivities (noise_run.spice). It drives nothing. A second run closes the ring (run = vdd) at its
+* switching point for the ring devices' operating points.
+.include header.spice
+.include cells.spice
+.include noise_run.spice
+.include root/benches/noise/dco_fixture.spice
+
+vrun run 0 dc 0
+
+* probe of the relative frequency deviation
+epn pn    0  xdco.vn 0 {kn}
+epp probe pn xdco.vp 0 {-kp}
+
+.options method=trap
+.control
+set filetype=ascii
+op
+foreach dev mnd mnx mnc mns1 mns2 mns3
+  foreach par ids gm gmb gds sid sfl
+    let val = @n.xdco.x{$dev}.nsg13_lv_nmos[{$par}]
+    echo "op_{$dev}_{$par} = $&val"
+  end
+end
+foreach dev mpd mpx mps1 mps2 mps3
+  foreach par ids gm gmb gds sid sfl
+    let val = @n.xdco.x{$dev}.nsg13_lv_pmos[{$par}]
+    echo "op_{$dev}_{$par} = $&val"
+  end
+end
+
+noise v(probe) vdd dec 20 1e4 2e7 1
+setplot noise1
+write dco_noise_probe.raw
+noise v(xdco.vs) vdd dec 20 1e4 2e7 1
+setplot noise3
+write dco_noise_vs.raw
+
+* ring closed at its switching point
+alter vrun dc = $&vdd_v
+op
+foreach dev mns1 mns2 mns3 mni1 mni2 mni3 mnr
+  foreach par ids gm gmb gds sid sfl
+    let val = @n.xdco.x{$dev}.nsg13_lv_nmos[{$par}]
+    echo "trip_{$dev}_{$par} = $&val"
+  end
+end
+foreach dev mps1 mps2 mps3 mpi1 mpi2 mpi3
+  foreach par ids gm gmb gds sid sfl
+    let val = @n.xdco.x{$dev}.nsg13_lv_pmos[{$par}]
+    echo "trip_{$dev}_{$par} = $&val"
+  end
+end
+.endc
+.end

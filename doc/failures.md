@@ -343,3 +343,34 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   tt and more where Kp is small (ff), at the edge of the lock detector's |e| <= 2.
 - Fix: none yet. Candidates: a smaller leakage drop (R1 lower with more capacitance, within the pole of
   F9, or less PMOS gate area on the line), or a lock window that allows a steady offset under a ramp.
+
+## Today's DCO misses the jitter row (noise bench)
+- Seen in `python3 scripts/noise.py --corner C` on the first DCO (spice/dco.spice at 1bd2d89), run on
+  23 December 2026, 05:57 to 06:06 UTC. jitter_ps, an estimate from simulated sensitivities and device
+  noise, at the worst gain g = 0.12 (row 15 ps, stretch 13 ps):
+
+  | Source (ps rms) | tt | ss | ff | sf | fs |
+  |---|---|---|---|---|---|
+  | jitter_ps | 82.5 | 65.7 | 95.6 | 81.5 | 85.2 |
+  | DCO path | 82.5 | 65.6 | 95.6 | 81.4 | 85.2 |
+  | branch | 45.9 | 35.4 | 55.8 | 46.8 | 44.2 |
+  | gate line | 15.0 | 11.4 | 19.0 | 14.9 | 14.9 |
+  | mirrors | 63.4 | 50.8 | 71.8 | 61.1 | 67.2 |
+  | starvers | 18.0 | 14.7 | 20.9 | 18.8 | 20.8 |
+  | ring | 11.6 | 11.2 | 8.3 | 11.8 | 11.5 |
+  | TDC | 1.75 | 2.47 | 1.27 | 1.75 | 1.76 |
+  | refrx | 0.19 | 0.28 | 0.14 | 0.20 | 0.17 |
+  | divider (bound) | 0.14 | 0.14 | 0.14 | 0.14 | 0.14 |
+  | dither (deterministic, apart) | 4.14 | 2.72 | 5.47 | 4.35 | 3.86 |
+
+- Cause: the DCO path's relative current noise, as design-review K1 and K10 predicted. The branch alone
+  is 39.7 ps at tt and g = 0.16 (K1: about 40 ps), and the mirrors add more than the branch: MPD
+  and MNC lead at 1 MHz, then MND, MPX and MNX, single 0.5-µm devices near 20 µA whose flicker the ring
+  takes at dlnf/dlnI = 0.76 to 1.16 of the starvers' current.
+- Fix: none in this DCO. The redesign the architecture asks for (about 200…250 µA in the branch, every
+  path device near gm/Id 8, fewer mirror stages, more area against flicker) is to be judged by this
+  bench; the reference side (TDC, receiver, divider) is within its budget at every corner.
+- A first version of the bench scaled the probe by dlnf/dlnI against I_ref and applied it to the
+  starvers' gate voltages, which left out the mirrors' gm/(gm + gds) losses and read the path about
+  22 % low (branch 35.7 ps at tt and g = 0.12 in the run of 05:46 UTC, 45.9 ps now). The probe is now
+  calibrated end to end on the two codes' change of ln f.
