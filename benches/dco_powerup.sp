@@ -1,7 +1,7 @@
 * ============================================================================
 * dco_powerup.sp  I_ref settling from power-up through the bypass
 * ============================================================================
-* Cost: ~140 PSP devices x ~6,000 points (adaptive, ring stopped) x 45 us = ~0.6 CPU-min; measured 0.05.
+* Cost: ~160 PSP devices x ~8,000 points (adaptive, ring stopped) x 45 us = ~1 CPU-min; measured 0.07.
 .include header.spice
 .include cells.spice
 
@@ -22,7 +22,8 @@ XCOUT out 0 cparasitic C=20f
 * ----------------------------------------------------------------------------
 * byp follows vdd from power-up and falls at 3.2 us; en rises after reset (0.3 us) and BIAS_WAIT (0.2 us)
 * code: band 0, fine 128, the middle of SEARCH's first step; the ring stays stopped (run = 0)
-vbyp byp   0 dc {vdd} pwl(0 0 100n {vdd} 3.2u {vdd} 3.2001u 0)
+* byp's dc value is 0, so the operating point is the unbypassed one the loop settles to
+vbyp byp   0 dc 0 pwl(0 0 100n {vdd} 3.2u {vdd} 3.2001u 0)
 ven  en    0 dc {vdd} pwl(0 0 0.5u 0 0.5001u {vdd})
 vrun run   0 0
 vb3  band3 0 0
@@ -41,6 +42,9 @@ vdi  dith  0 0
 
 xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
 
+* ac probe of the gate line, no dc current; it reaches the leaf's own net pg by its flattened name
+iprobe vdd xdco.pg dc 0 ac 1
+
 * Gear, not trap: with 5 ns steps trap's undamped capacitor currents read as a 1 % drift of i(viout)
 .options method=gear
 
@@ -48,25 +52,42 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * analysis
 * ----------------------------------------------------------------------------
 .control
-* settled: operating point with byp = 1, the bypass's resistance from its channel conductance
+* ----------------------------------------------------------------------------
+* settled point with byp = 0, and the bypassed one
+* ----------------------------------------------------------------------------
 op
 let ifinal = i(viout)
-let rbyp = 1/@n.xdco.xmbyp.nsg13_lv_pmos[gds]
-let rk = rbyp/1e3
 let iua = ifinal*1e6
+let offset = 1e6*(v(xdco.pg) - v(ib))
+let vsupply = v(vdd)
 echo "iref_final_ua = $&iua"
-echo "bypass_kohm = $&rk"
+echo "pg_offset_uv = $&offset"
 set ifs = "$&ifinal"
+set vsup = "$&vsupply"
+ac lin 1 1 1
+let zopen = real(v(xdco.pg) - v(ib))
+set zo = "$&zopen"
 
-* power-up: I_ref 3 us after the ramp starts, and 0.3 us after byp's fall
-tran 1n 4u 0 5n
+alter vbyp dc = $vsup
+op
+let ibyp = i(viout)
+let shift = 100*(ibyp - $ifs)/$ifs
+echo "iref_bypassed_pct = $&shift"
+ac lin 1 1 1
+let zshut = real(v(xdco.pg) - v(ib))
+* the bypass alone, with R's own conductance taken out
+let rk = 1e-3/(1/zshut - 1/$zo)
+echo "bypass_kohm = $&rk"
+alter vbyp dc = 0
+
+* ----------------------------------------------------------------------------
+* power-up, then the drift after byp's fall
+* ----------------------------------------------------------------------------
+tran 1n 8.2u 0 5n
 let ifinal = $ifs
 meas tran i3 find i(viout) at=3u
-meas tran i35 find i(viout) at=3.5u
 let err3 = 100*abs(i3 - ifinal)/ifinal
-let errbyp = 100*(i35 - ifinal)/ifinal
 echo "iref_err_pct = $&err3"
-echo "iref_byp_fall_pct = $&errbyp"
 let k = 0
 compose tprint values 1u 1.5u 2u 2.5u
 while k < 4
@@ -74,6 +95,16 @@ while k < 4
   meas tran ik find i(viout) at=$&tp
   let ek = 100*abs(ik - ifinal)/ifinal
   echo "iref_err_t_pct = $&ek"
+  let k = k + 1
+end
+* drift against the byp = 0 point, 1, 2 and 5 us after byp's fall
+let k = 0
+compose tdrift values 4.2u 5.2u 8.2u
+while k < 3
+  let tp = tdrift[k]
+  meas tran id find i(viout) at=$&tp
+  let dk = 100*(id - ifinal)/ifinal
+  echo "iref_drift_pct = $&dk"
   let k = k + 1
 end
 .endc

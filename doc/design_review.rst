@@ -5,8 +5,9 @@ Wardco design review: findings table
 1. Scope
 ========
 
-The plan was reviewed three times before and during design: the first plan (findings F1 to F11), four
-cases of a second reading (R1 to R4), and the first transistor loop with its amended plan (G1 to G17).
+The plan was reviewed four times before and during design: the first plan (findings F1 to F11), four
+cases of a second reading (R1 to R4), the first transistor loop with its amended plan (G1 to G17), and
+the loop at every corner with its amended plan (K1 to K14).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. Severity is *high* where the case stops lock or misses a binding row, *medium* where it
 costs margin on a row, and *low* where it costs simulation time or documentation only. "Logic bench" is
@@ -233,3 +234,90 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - high
      - byp stays 1 until the aligned restart after SEARCH, and through STANDBY and EXIT, falling with run.
      - Logic bench (byp monitor); reset bench (I_ref error at byp's fall); dco_powerup bench; loop bench (standby exit).
+
+5. Loop at every corner (K1 to K14)
+===================================
+
+The findings of the review of the loop at every corner are covered as follows. Rows whose fix is not
+built name the pending key that carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The DCO's reference branch alone gives about 40 ps through the loop at tt, 600 MHz.
+     - high
+     - Branch current raised towards 200 to 250 uA with path devices near gm/Id 8, fewer mirror stages.
+     - Noise bench (rows jitter and jitter_stretch, every corner, by source).
+   * - K2
+     - Gate leakage through R1 offsets the filtered gate line by 136 to 361 uV, settling over about 20 us.
+     - high
+     - Filter capacitance on cap_cmim and the leakage kept out of R (gate-line redesign).
+     - dco_powerup bench (drift against the byp = 0 point at 1, 2 and 5 us after byp's fall); noise bench
+       (gate-line path); pending key gate_line_drift until the new leaf lands.
+   * - K3
+     - CAL measures in open loop and fails on the gate line's drift; its fallback gain misses bandwidth.
+     - high
+     - CAL with the loop closed, correlated with a known probe.
+     - Not built; pending key cal_transistor (logic bench drift case and reset bench cal_ok to come).
+   * - K4
+     - The model lacks the gate line, the code step's settling and the TDC's INL.
+     - high
+     - Gate line, settling and INL in the Verilog-A blocks, measured at the corner.
+     - Not built; rows model_relock and model_code (loop bench) stay pending.
+   * - K5
+     - A reset while locked passes two pulses of the search clock to clk_out.
+     - high
+     - The clock gate's flops cleared by rst_n; the ring stops low through the DCO's stop latch.
+     - Not built; pending key clkgate_powerup (reset-while-locked deck to come).
+   * - K6
+     - A run folder with a capital letter builds the logic with the installed shim.
+     - medium
+     - ``setcs`` for the shim's path; the build fails unless the fixed shim is in the library.
+     - Not built; pending key cosim_path_case.
+   * - K7
+     - Supply noise moves the reference edge and the ring; no row covers it.
+     - medium
+     - A supply step in standby among sweep-long's relock cases; no limit is added.
+     - ``make sweep-long`` (not built; pending key sweep_long).
+   * - K8
+     - The logic is 12.5k generic cells, 60 % arithmetic run once an event.
+     - medium
+     - One shared multi-cycle multiply and divide.
+     - Not built; pending key logic_size.
+   * - K9
+     - The model-row effect of band0_weight was claimed but not run.
+     - low
+     - One recorded model run of the patched copy at tt, N = 8.
+     - Not recorded yet: the model at tt, N = 8 on the band0_weight copy, named in the fault's comment.
+   * - K10
+     - The DCO's noise share counted the branch and not its mirrors (at least 53 ps for the path).
+     - high
+     - The DCO's share (11 ps) set on the whole path: branch, mirrors, starvers and ring.
+     - Noise bench by source (reference branch, mirrors, starvers, ring); row power.
+   * - K11
+     - At gm/Id 8 the sources leak about five times more, and capacitance alone cannot outweigh it.
+     - high
+     - Leakage kept out of the filter resistor; capacitance sized for the path's noise alone.
+     - dco_powerup bench at tt, ss and ff x -40/125 C; noise bench (gate-line path).
+   * - K12
+     - At ss, -40 C the lower gate line opens the PMOS bypass again (4.3 Mohm).
+     - high
+     - A transmission-gate bypass of <= 10 kohm at ff and ss, -40 C; the dump amplifier re-biased.
+     - dco_powerup bench (bypass resistance at ff -40 C and ss -40 C 1.14 V); dith bench.
+   * - K13
+     - A gate that holds the pulse in progress still passes the ring's cut pulse.
+     - high
+     - en and run reach the ring through a latch transparent while out is low.
+     - A stop deck of the DCO leaf (stop 0.1 ns after a rising edge at 600 MHz); reset-while-locked deck.
+   * - K14
+     - Standby power cannot stay at 0.1 mW with the DAC on.
+     - low
+     - The standby budget stated at the chosen I_ref (about 0.7 mW); no limit bears on it.
+     - Loop bench (standby power reported).

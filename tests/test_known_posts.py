@@ -268,18 +268,55 @@ def test_reset_refuses_a_missing_figure(drop):
     assert raised.type is SystemExit and raised.value.code not in (0, None)
 
 
+def powerup_log(name):
+    spec = importlib.util.spec_from_file_location("known_bench", ROOT / "scripts" / "bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    values = {}
+    for key, number in module.VALUE.findall((CASES / name).read_text()):
+        values.setdefault(key.lower(), []).append(float(number))
+    return values
+
+
+POWERUP = {"iref_final_ua": [20.0], "pg_offset_uv": [200.0], "iref_bypassed_pct": [0.25], "bypass_kohm": [5.0],
+           "iref_err_pct": [0.5], "iref_err_t_pct": [4.0, 2.0, 1.0, 0.5], "iref_drift_pct": [0.4, -0.2, 0.1]}
+
+
+def test_dco_powerup_known_run_at_tt():
+    found = post("dco_powerup").figures(".", powerup_log("dco_powerup_tt.log"), "tt")
+    assert found["iref_drift_1us_pct"] == pytest.approx(0.205398, rel=1e-6)
+    assert found["iref_drift_2us_pct"] == pytest.approx(0.172961, rel=1e-6)
+    assert found["iref_drift_5us_pct"] == pytest.approx(0.103189, rel=1e-6)
+    assert found["bypass_kohm"] == pytest.approx(2.55143, rel=1e-6)
+    assert found["pg_offset_uv"] == pytest.approx(214.717, rel=1e-6)
+    assert found["iref_final_ua"] == pytest.approx(10.2046, rel=1e-6)
+
+
 def test_dco_powerup_names_each_time():
-    values = {"iref_final_ua": [20.0], "bypass_kohm": [5.0], "iref_err_pct": [0.5], "iref_byp_fall_pct": [1.5],
-              "iref_err_t_pct": [4.0, 2.0, 1.0, 0.5]}
-    found = post("dco_powerup").figures(".", values, "tt")
+    found = post("dco_powerup").figures(".", POWERUP, "tt")
     assert found["iref_err_1us_pct"] == 4.0 and found["iref_err_1p5us_pct"] == 2.0
     assert found["iref_err_2p5us_pct"] == 0.5
+    assert found["iref_drift_1us_pct"] == 0.4 and found["iref_drift_2us_pct"] == -0.2
+    assert found["iref_drift_5us_pct"] == 0.1
 
 
-def test_dco_powerup_refuses_a_short_list():
-    values = {"iref_final_ua": [20.0], "bypass_kohm": [5.0], "iref_err_pct": [0.5], "iref_byp_fall_pct": [1.5],
-              "iref_err_t_pct": [4.0, 2.0, 1.0]}
+@pytest.mark.parametrize("drop", ["iref_final_ua", "pg_offset_uv", "iref_bypassed_pct", "bypass_kohm", "iref_err_pct",
+                                  "iref_drift_pct"])
+def test_dco_powerup_refuses_a_missing_figure(drop):
+    values = {name: numbers for name, numbers in POWERUP.items() if name != drop}
     raised = refuses(lambda: post("dco_powerup").figures(".", values, "tt"))
+    assert raised.type is SystemExit and raised.value.code not in (0, None)
+
+
+@pytest.mark.parametrize("name", ["iref_err_t_pct", "iref_drift_pct"])
+def test_dco_powerup_refuses_a_short_list(name):
+    values = dict(POWERUP, **{name: POWERUP[name][:-1]})
+    raised = refuses(lambda: post("dco_powerup").figures(".", values, "tt"))
+    assert raised.type is SystemExit and raised.value.code not in (0, None)
+
+
+def test_dco_powerup_refuses_an_empty_bypass_reading():
+    raised = refuses(lambda: post("dco_powerup").figures(".", powerup_log("dco_powerup_garbled.log"), "tt"))
     assert raised.type is SystemExit and raised.value.code not in (0, None)
 
 

@@ -151,22 +151,30 @@ The power-up and dither figures below were measured on that earlier bias leaf as
 
 ### 5.2 Power-up and bypass
 
-The table lists `python3 scripts/bench.py dco_powerup --corner C [--temp T]`. The error is
-|I_ref(t) - I_ref final| / I_ref final, with t from the start of the supply ramp.
+The table lists `python3 scripts/bench.py dco_powerup --corner C --temp T`, run on this revision of the
+leaf and its bias leaf (23 Dec 2026, folders /work/scratch/main_pu/C_T, 0.06 to 0.13 CPU-min each). The
+reference point is the `.op` with byp = 0, the point the loop settles to, so every figure includes the
+offset that the DAC's gate leakage leaves across R1. The drift is (I_ref(t) - I_ref(byp = 0)) /
+I_ref(byp = 0) at 1, 2 and 5 us after byp's fall at 3.2 us. The bypass resistance is that of the
+switch alone, from a 1 Hz ac probe on `pg` with and without byp, R1's share taken out.
 
-| Corner | I_ref final, uA | MBYP, kohm | error at 1 us, % | at 1.5 us, % | at 3 us, % | step at byp's fall, % | CPU-min |
+| Corner, temperature | I_ref, uA | pg - ib, uV | bypassed against byp = 0, % | drift 1 us, % | 2 us, % | 5 us, % | bypass, kohm |
 |---|---|---|---|---|---|---|---|
-| tt 27 C | 10.28 | 2.56 | 0.0091 | 0.0004 | 0.0004 | -0.014 | 0.03 |
-| ss 125 C | 10.07 | 4.29 | 0.0535 | 0.0009 | 0.0005 | -0.012 | 0.03 |
-| ff -40 C | 11.51 | 1.39 | 0.0005 | 0.0003 | 0.0003 | -0.015 | 0.03 |
-| ss -40 C | 5.71 | 11.36 | 1.3762 | 0.0654 | 0.0000 | -0.011 | 0.04 |
-| ff 125 C | 17.39 | 1.30 | 0.0005 | 0.0003 | 0.0003 | -0.022 | 0.03 |
+| tt 27 C | 10.20 | 215 | +0.246 | +0.205 | +0.173 | +0.103 | 2.55 |
+| tt -40 C | 9.66 | 181 | +0.257 | +0.215 | +0.182 | +0.111 | 2.98 |
+| tt 125 C | 11.02 | 304 | +0.267 | +0.222 | +0.186 | +0.110 | 2.01 |
+| ss 125 C | 9.05 | 236 | +0.213 | +0.180 | +0.153 | +0.094 | 4.03 |
+| ss -40 C, 1.14 V | 7.56 | 136 | +0.200 | +0.170 | +0.145 | +0.091 | 15.0 |
+| ff -40 C | 12.04 | 177 | +0.240 | +0.197 | +0.165 | +0.096 | 1.40 |
+| ff 125 C | 13.19 | 264 | +0.224 | +0.183 | +0.151 | +0.085 | 1.22 |
 
-I_ref is within 0.001 % of its final value 3 us after the start of the ramp at every corner (limit
-0.05 %). The slowest case is ss at -40 C, where the bias leaf sinks 6.5 uA and MBYP is 11.4 kohm, and
-it is within 0.003 % by 2 us. The bypass resistance is the channel conductance of MBYP in `.op`, 1.39
-kohm at ff and -40 C (limit 10 kohm). The charge that MBYP releases when byp falls moves I_ref by -0.011
-to -0.022 % (about 0.2 LSB at this code), which then decays with the filter's time constant.
+The bypassed line settles within 0.01 % of its own point by 1.5 us after the start of the ramp at
+every corner but ss at -40 C, where it is 0.13 % off at 1.5 us and within 0.01 % at 2.5 us. It then sits 0.20 to 0.27 % above the byp = 0 point, because the
+gate leakage of the sources (about 0.35 nA at tt) flows through R1 only while byp = 0. After byp's fall
+I_ref drifts down towards that point at about 0.03 %/us between 1 and 2 us, six times the
+0.005 %/us that the architecture allows from lock on, and is still 0.09 to 0.11 % high 5 us after the
+fall (design-review K2). The PMOS bypass measures 15.0 kohm at ss, -40 C, 1.14 V, over the 10 kohm
+limit (K12). Both stand in `signoff/pending` (gate_line_drift, byp_error).
 
 ### 5.3 Dither
 
