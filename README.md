@@ -35,7 +35,7 @@ or not built are in `signoff/pending`, with their reasons.
 | relock_time | <= 2 us | 1.29 µs worst (fs); 1.10..1.29 µs over 5 corners and 2 to 4 exit phases a run | same |
 | bandwidth | 1.4..2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | same |
 | peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | same |
-| jitter | <= 15 ps | not built (noise bench) | pending |
+| jitter | <= 15 ps | missed: 82.5 ps at tt, 65.7..95.6 ps over 5 corners (estimate from simulated sensitivities and device noise; DCO mirrors and reference branch dominate) | `make noise CORNER=c`, 5 corners, schematic; pending |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked | 1 | 1 at all five corners (N = 15, standby exit with the model's held codes) | `make loop CORNER=c`, 5 corners, transistors |
 | spur | <= -35 dBc | -55.5 dBc worst (ff) | same |
@@ -69,7 +69,8 @@ fault of the specification not built yet, with its reason.
     make logic                         # the self-checking RTL bench, then the reset test in Icarus
     make netlist [LEAF=dco]            # xschem leaves into spice/ (generated, committed)
     make loop CORNER=tt                # the loop bench: the transistor PLL at N = 15 from standby exit, and the N-write deck
-    make noise | layout | lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
+    make noise CORNER=tt               # the jitter estimate at 600 MHz by source (ISF, .noise of the DCO path, TDC, receiver)
+    make layout | lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
 
 Tools the project needs on the machine: ngspice 45 with XSPICE and d_cosim, xschem, Verilator, OpenVAF,
 g++, Python 3.11, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `.ci/run` installs the Python

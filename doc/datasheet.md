@@ -60,8 +60,11 @@ worst figure over the corners that each row names.
 | clean_clock | >= 40 % | 43.9 % worst (fs), no runt, exit to the gate's closing | transistors | same |
 | power | <= 25 mW (tt) | 1.93 mW at tt (analog part; the logic runs in d_cosim) | transistors | same |
 | power_goal (stretch) | <= 2.5 mW | 2.19 mW worst (ff); 1.73 to 2.19 mW | transistors | same |
+| jitter | <= 15 ps rms | missed: 95.6 ps worst (ff), 82.5 ps at tt, at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md) | schematic | `make noise CORNER=c`, 5 corners |
 
-The rows fine_monotonic, fine_step, jitter, duty and the flow's rows are not built (section 7). The stretch row lock_time_stretch
+The rows fine_monotonic, fine_step, duty and the flow's rows are not built (section 7). The jitter row is
+missed by the first DCO, whose mirrors (51 to 72 ps) and reference branch (35 to 56 ps) dominate; the
+reference side (TDC 1.3 to 2.5 ps, receiver 0.14 to 0.28 ps, divider bound 0.14 ps) is within its budget. The stretch row lock_time_stretch
 (5 µs) is missed: lock from reset takes 5.7 to 6.5 µs in the model, of which the search is 2.95 µs.
 
 ## 5. Figures by block
@@ -115,6 +118,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | tdc | 3.5 to 3.8 | 0 (leaf bench) |
 | divider | 4.9 to 5.2 | 0 |
 | dith | 6.7 to 7.0 | 0 |
+| noise | 2.36 to 2.59 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge) | 5 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 0.06 | 0 |
 
 The whole clean-clone `bash .ci/run` at commit 786c235 (empty HOME, started 23:43 UTC) took 4,596 s
@@ -131,7 +135,8 @@ The items below stand in `signoff/pending` with their reasons.
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
 - The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
   1 µs of power-up drops byp on an unsettled bias (doc/failures.md).
-- Fine bench (fine_monotonic, fine_step), noise bench (jitter), dcc bench (duty), the logic's flow
+- The jitter row on the first DCO (noise bench, 65.7 to 95.6 ps over five corners).
+- Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
   (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
 - CAL fails in the transistor loop at tt: the open loop drifts about 0.4 TDC codes a cycle until the
   phase saturates, and the loop locks on the preset gain (reset bench trace).

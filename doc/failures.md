@@ -374,3 +374,21 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
   starvers' gate voltages, which left out the mirrors' gm/(gm + gds) losses and read the path about
   22 % low (branch 35.7 ps at tt and g = 0.12 in the run of 05:46 UTC, 45.9 ps now). The probe is now
   calibrated end to end on the two codes' change of ln f.
+
+## Gate line, first attempt on the new DAC: a plain RC still carries the leakage
+- Seen on a SPICE stand-in of the redesigned DAC (1,409 µm² of sg13_lv PMOS gate on pg at Vsg 0.665 V,
+  gm/Id 6 at tt, fed by a 3.6/2 µm diode from the bias leaf) with R1 rppd 0.5/2400 µm (1.22 MΩ), C1
+  cap_cmim 84 x 84 µm to vdd and a transmission-gate bypass, vdd ramped from 0 V, byp falling at
+  3.2 µs (scratch runs of 23 December 2026, about 2.5 CPU-min in all). The line sits 1.9 to 10.7 mV off
+  the diode (about 3.5 nA of leakage at tt) and I_ref drifts at 0.063 to 0.21 %/µs 1 µs after byp's fall
+  at tt and ff (budget 0.005 %/µs). The filter path's noise is 2.5 to 2.9 ps (limit 3) and the bypass
+  0.9 to 1.9 kΩ (limit 10), so only the drift misses.
+- Cause: moving the sources to gm/Id 6 raised their oxide voltage from about 0.41 to 0.67 V, and the
+  leakage tenfold, while the filter needs R in the megaohms for its noise. The drift rate right after
+  the fall is (gm/Id)·I_leak/C whatever R is.
+- Tried and not built: an NMOS gate on pg as a leakage sink tracks the sources' leakage only within
+  0.27 to 10 times over corners; a PMOS replica needs a current conveyor that is either too slow
+  (about 120 µs, estimated) or passes its own noise around the filter. sg13_hv sources show no gate
+  current but gave 14.6 to 15.7 ps through that filter (cause not isolated).
+- Fix: the filter must sit on a node of small gate area, with the DAC's line driven from a low
+  impedance; two such topologies are being measured.
