@@ -42,8 +42,8 @@ vdi  dith  0 0
 
 xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
 
-* ac probe of the gate line, no dc current; it reaches the leaf's own net pg by its flattened name
-iprobe vdd xdco.pg dc 0 ac 1
+* ac probe of the filtered node, no dc current; it reaches the leaf's own net ngf by its flattened name
+iprobe 0 xdco.ngf dc 0 ac 1
 
 * Gear, not trap: with 5 ns steps trap's undamped capacitor currents read as a 1 % drift of i(viout)
 .options method=gear
@@ -58,14 +58,14 @@ iprobe vdd xdco.pg dc 0 ac 1
 op
 let ifinal = i(viout)
 let iua = ifinal*1e6
-let offset = 1e6*(v(xdco.pg) - v(ib))
+let offset = 1e6*(v(xdco.ngf) - v(xdco.nb))
 let vsupply = v(vdd)
 echo "iref_final_ua = $&iua"
-echo "pg_offset_uv = $&offset"
+echo "filter_offset_uv = $&offset"
 set ifs = "$&ifinal"
 set vsup = "$&vsupply"
 ac lin 1 1 1
-let zopen = real(v(xdco.pg) - v(ib))
+let zopen = real(v(xdco.ngf) - v(xdco.nb))
 set zo = "$&zopen"
 
 alter vbyp dc = $vsup
@@ -74,7 +74,7 @@ let ibyp = i(viout)
 let shift = 100*(ibyp - $ifs)/$ifs
 echo "iref_bypassed_pct = $&shift"
 ac lin 1 1 1
-let zshut = real(v(xdco.pg) - v(ib))
+let zshut = real(v(xdco.ngf) - v(xdco.nb))
 * the bypass alone, with R's own conductance taken out
 let rk = 1e-3/(1/zshut - 1/$zo)
 echo "bypass_kohm = $&rk"

@@ -40,16 +40,17 @@ KICK_Q = 1e-15
 KICKS_PER_NODE = 12
 KICK_PERIODS = 3
 RING_NODES = ("x1", "x2", "x3")
-SOURCES = ("branch", "gate_line", "mirrors", "starvers", "ring", "other")
+SOURCES = ("branch", "gate_line", "gate_driver", "mirrors", "starvers", "ring", "other")
 
 # Device classes of the DCO path, by instance name under the test fixture. Anything unmatched is
 # counted under "other", never dropped.
 CLASSES = [
-    ("gate_line", r"^xbias\.|^xdco\.x(mpb|r1|c1|mbyp|mbypd|mbip|mbin)$"),
-    ("branch",    r"^xdco\.x(mi0|mnd|m[sdxy]?(band|fine|dith)\d*|mi[pn](band|fine|dith)\d*|msk|mbl|mot|mo\d|cc)$"),
-    ("mirrors",   r"^xdco\.x(mnc|mpd|mpx|mnx|mnio|men|mpoff)$"),
-    ("starvers",  r"^xdco\.x(mps|mns)\d$"),
-    ("ring",      r"^xdco\.x(mpi\d|mni\d|mnr|mpr|mpo\d|mno\d|cw\d)$"),
+    ("gate_line",   r"^xbias\.|^xdco\.x(mpb|mpm|mnb|r1|c1|mbyn|mbynd|mbyp|mbypd|mbip|mbin)$"),
+    ("gate_driver", r"^xdco\.x(mnf|mpg|mcg)$"),
+    ("branch",      r"^xdco\.x(mi0|mnd|m[sdxy]?(band|fine|dith)\d*|mi[pn](band|fine|dith)\d*|msk|mbl|mot|mo\d|cc)$"),
+    ("mirrors",     r"^xdco\.x(mnc|mpd|mpx|mnx|mnio|men|mpoff)$"),
+    ("starvers",    r"^xdco\.x(mps|mns)\d$"),
+    ("ring",        r"^xdco\.x(mpi\d|mni\d|mnr|mpr|mpo\d|mno\d|cw\d)$"),
 ]
 
 # Divider bound: clk->out passes four TSPC nodes; each samples at most (1 + gamma) kT/C of noise on its

@@ -2,7 +2,7 @@
 # post_dco_powerup.py  figures of the DCO power-up bench
 # ============================================================================
 
-SINGLE = ["iref_final_ua", "pg_offset_uv", "iref_bypassed_pct", "bypass_kohm", "iref_err_pct"]
+SINGLE = ["iref_final_ua", "filter_offset_uv", "iref_bypassed_pct", "bypass_kohm", "iref_err_pct"]
 RAMP = (1.0, 1.5, 2.0, 2.5)
 AFTER_FALL = (1, 2, 5)
 

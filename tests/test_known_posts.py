@@ -278,18 +278,19 @@ def powerup_log(name):
     return values
 
 
-POWERUP = {"iref_final_ua": [20.0], "pg_offset_uv": [200.0], "iref_bypassed_pct": [0.25], "bypass_kohm": [5.0],
+POWERUP = {"iref_final_ua": [20.0], "filter_offset_uv": [200.0], "iref_bypassed_pct": [0.25], "bypass_kohm": [5.0],
            "iref_err_pct": [0.5], "iref_err_t_pct": [4.0, 2.0, 1.0, 0.5], "iref_drift_pct": [0.4, -0.2, 0.1]}
 
 
 def test_dco_powerup_known_run_at_tt():
     found = post("dco_powerup").figures(".", powerup_log("dco_powerup_tt.log"), "tt")
-    assert found["iref_drift_1us_pct"] == pytest.approx(0.205398, rel=1e-6)
-    assert found["iref_drift_2us_pct"] == pytest.approx(0.172961, rel=1e-6)
-    assert found["iref_drift_5us_pct"] == pytest.approx(0.103189, rel=1e-6)
-    assert found["bypass_kohm"] == pytest.approx(2.55143, rel=1e-6)
-    assert found["pg_offset_uv"] == pytest.approx(214.717, rel=1e-6)
-    assert found["iref_final_ua"] == pytest.approx(10.2046, rel=1e-6)
+    assert found["iref_drift_1us_pct"] == pytest.approx(0.00617093, rel=1e-6)
+    assert found["iref_drift_2us_pct"] == pytest.approx(0.00532437, rel=1e-6)
+    assert found["iref_drift_5us_pct"] == pytest.approx(0.00341963, rel=1e-6)
+    assert found["iref_err_1p5us_pct"] == pytest.approx(0.514315, rel=1e-6)
+    assert found["bypass_kohm"] == pytest.approx(1.34875, rel=1e-6)
+    assert found["filter_offset_uv"] == pytest.approx(-13.1617, rel=1e-6)
+    assert found["iref_final_ua"] == pytest.approx(8.97758, rel=1e-6)
 
 
 def test_dco_powerup_names_each_time():
@@ -300,7 +301,7 @@ def test_dco_powerup_names_each_time():
     assert found["iref_drift_5us_pct"] == 0.1
 
 
-@pytest.mark.parametrize("drop", ["iref_final_ua", "pg_offset_uv", "iref_bypassed_pct", "bypass_kohm", "iref_err_pct",
+@pytest.mark.parametrize("drop", ["iref_final_ua", "filter_offset_uv", "iref_bypassed_pct", "bypass_kohm", "iref_err_pct",
                                   "iref_drift_pct"])
 def test_dco_powerup_refuses_a_missing_figure(drop):
     values = {name: numbers for name, numbers in POWERUP.items() if name != drop}
