@@ -432,3 +432,42 @@ decks of the same two leaves.
   current but gave 14.6 to 15.7 ps through that filter (cause not isolated).
 - Fix: the filter must sit on a node of small gate area, with the DAC's line driven from a low
   impedance; two such topologies are being measured.
+
+## DCO: the gate line
+The first attempt is the plain RC above. Two more were measured on the first DCO and none is kept.
+- Mirror driver in sg13_hv: MPB mirrored 2x into an NMOS diode, R1 rppd 2400 µm to a node ngf with C1 to
+  vss whose only load is one sg13_hv NMOS (12 x 20/8 µm) driving a PMOS diode on pg with about 91 pF of
+  MOS capacitor. Drift at most 0.0007 %/µs, bypass 1.24 and 1.62 kΩ, settling 2.0 to 2.85 µs and filter
+  noise 1.7 to 2.2 ps, but the NMOS and its diode added 4.7 to 5.1 ps to the path and 0.15 to 0.19 mW,
+  and the product allows sg13_lv devices only.
+- Matched NMOS source followers around R1: drift at most 0.0041 %/µs and noise at most 2.27 ps, but a
+  10 mV supply step moved I_ref 1.2 to 1.5 % for more than 300 µs (body effect), with 15 devices.
+
+### Mirror driver in sg13_lv (built, three misses open)
+The structure of the mirror driver in sg13_lv devices: MPM (2 ib) into MNB, R1 rppd 0.5/1200 µm,
+C1 cap_cmim 85 x 85 µm to vss at ngf, MNF (2 x 4/2 µm) into the pg diode MPG (48 band fingers at 2 ib)
+with MCG, 2,500 µm² of PMOS capacitor, on pg, and an NMOS-led bypass across R1. Runs in
+/work/runs/gate/c_pu_* (power-up bench) and /work/runs/gate/step_tt_* (supply step).
+
+| Corner | I_ref (µA) | ngf offset (µV) | bypassed (%) | bypass (kΩ) | error at 1.5 µs (%) | drift 1 µs (%) | drift 1 to 5 µs (%/µs) |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 8.824 | -8.3 | 0.0068 | 1.52 | 0.235 | 0.0047 | -0.0005 |
+| tt 27 C | 8.978 | -13.2 | 0.0085 | 1.35 | 0.514 | 0.0062 | -0.0007 |
+| tt 125 C | 9.141 | 66.2 | -0.0317 | 1.27 | 1.096 | -0.0297 | 0.0032 |
+| ss -40 C, 1.14 V | 7.502 | -3.6 | 0.0030 | 6.26 | 0.837 | 0.0024 | -0.0002 |
+| ss 125 C | 8.031 | 72.1 | -0.0352 | 3.17 | 2.400 | -0.0326 | 0.0031 |
+| ff -40 C | 10.235 | -16.7 | 0.0134 | 0.72 | 0.091 | 0.0072 | -0.0009 |
+
+- Met: drift, bypassed point and bypass resistance at every corner run.
+- Missed: I_ref is not within 0.5 % 1 µs after en at tt 27 C, tt 125 C and ss, because C1 (10.8 pF)
+  and the pg node slew later than the bias. A smaller C1 with a 2 ib slew, or a larger MPM during byp,
+  is the next step.
+- Missed: the 10 mV supply step at tt moves I_ref +0.72 % after 60 µs against +0.54 % for the plain RC
+  line (peak 1.29 % against 1.20 %). MPM's drain and MNF's drain both see the step; a cascode on MNF is
+  the candidate.
+- Missed: the mirror ratio follows MNF's drain at pg against MNB's at nb, so the bypassed I_ref moves
+  +1.5 % (tt), -1.0 % (ss -40 C) and +5.4 % (ff -40 C) from the plain RC line's (runs a4_pu_* and
+  base_pu_*). L 4 µm halved it at ff but tripled the gate area on R1 and the drift.
+- Not measured: ff 125 C, where the power-up transient leaves I_ref near zero with the old line as well
+  (run c2_pu_ff_125), and the noise bench, which stops on the present DCO because dco_freq.sp reads
+  v(xdco.vn), a node the NMOS starvers on the summing diode removed.
