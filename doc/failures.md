@@ -212,6 +212,11 @@ decks of the same two leaves.
   and K_fine at tt was 372 kHz. Fix: 8.5/20.5 um inverters, which kept oscillating at ff 125 C band 6
   and band 15 in a 40 ns deck of the leaf on its bias leaf.
 
+- Stop latch deadlocked at power-up: at ff, 125 C the vdd ramp left runl high, enl low and out high, so
+  both latches stayed opaque, the branch never came on and I_ref stayed at 17 nA (power-up bench,
+  `python3 scripts/bench.py dco_powerup --corner ff --temp 125`). Fix: MPF pulls gonl high while enl is
+  low, so runl = 0 holds out low and both latches take en and run; a stop still waits for out low.
+
 ## TDC: keeper-regenerated samplers (G3)
 - Slow y reversed the writes: with a 0.15/8 um keeper NMOS, code 32 read 16 (tt). Its 1.2 um2 gate
   slowed y, so the keeper pulled x back after the pulse. Fix: a thick-oxide keeper NMOS with a small gate,
