@@ -45,8 +45,8 @@ SOURCES = ("branch", "gate_line", "gate_driver", "mirrors", "starvers", "ring", 
 # Device classes of the DCO path, by instance name under the test fixture. Anything unmatched is
 # counted under "other", never dropped.
 CLASSES = [
-    ("gate_line",   r"^xbias\.|^xdco\.x(mpb|mpm|mnb|r1|c1|mbyn|mbynd|mbyp|mbypd|mbip|mbin)$"),
-    ("gate_driver", r"^xdco\.x(mnf|mpg|mcg)$"),
+    ("gate_line",   r"^xbias\.|^xdco\.x(mpb|mpm|mnb|mnbc|r1|c1|mbyn|mbynd|mbyp|mbypd|mbip|mbin|mpcb|mncb)$"),
+    ("gate_driver", r"^xdco\.x(mnf|mnfc|mpg|mcg)$"),
     ("branch",      r"^xdco\.x(mi0|mnd|m[sdxy]?(band|fine|dith)\d*|mi[pn](band|fine|dith)\d*|msk|mbl|mot|mo\d|cc)$"),
     ("mirrors",     r"^xdco\.x(mnc|mpd|mpx|mnx|mnio|men|mpoff)$"),
     ("starvers",    r"^xdco\.x(mps|mns)\d$"),

@@ -448,11 +448,12 @@ The first attempt is the plain RC above. Two more were measured on the first DCO
 - Matched NMOS source followers around R1: drift at most 0.0041 %/µs and noise at most 2.27 ps, but a
   10 mV supply step moved I_ref 1.2 to 1.5 % for more than 300 µs (body effect), with 15 devices.
 
-### Mirror driver in sg13_lv (built, three misses open)
-The structure of the mirror driver in sg13_lv devices: MPM (2 ib) into MNB, R1 rppd 0.5/1200 µm,
-C1 cap_cmim 85 x 85 µm to vss at ngf, MNF (2 x 4/2 µm) into the pg diode MPG (48 band fingers at 2 ib)
-with MCG, 2,500 µm² of PMOS capacitor, on pg, and an NMOS-led bypass across R1. Runs in
-/work/runs/gate/c_pu_* (power-up bench) and /work/runs/gate/step_tt_* (supply step).
+### Mirror driver in sg13_lv, first build
+MPM (2 ib) feeds the NMOS diode MNB, R1 rppd 0.5/1200 µm and C1 cap_cmim 85 x 85 µm to vss filter nb
+into ngf, and MNF (2 x 4/2 µm, so 4 ib) drives the pg diode MPG (48 band fingers) with MCG, 2,500 µm² of
+PMOS capacitor, on pg. An NMOS-led bypass shorts R1 while byp is high. Runs in /work/runs/gate/c_pu_*
+(power-up bench) and /work/runs/gate/step_tt_* (supply step). Its power-up figures by corner were as
+follows.
 
 | Corner | I_ref (µA) | ngf offset (µV) | bypassed (%) | bypass (kΩ) | error at 1.5 µs (%) | drift 1 µs (%) | drift 1 to 5 µs (%/µs) |
 |---|---|---|---|---|---|---|---|
@@ -462,17 +463,66 @@ with MCG, 2,500 µm² of PMOS capacitor, on pg, and an NMOS-led bypass across R1
 | ss -40 C, 1.14 V | 7.502 | -3.6 | 0.0030 | 6.26 | 0.837 | 0.0024 | -0.0002 |
 | ss 125 C | 8.031 | 72.1 | -0.0352 | 3.17 | 2.400 | -0.0326 | 0.0031 |
 | ff -40 C | 10.235 | -16.7 | 0.0134 | 0.72 | 0.091 | 0.0072 | -0.0009 |
+| ff 125 C | 10.330 | 35.2 | -0.0160 | 0.76 | 0.552 | -0.0175 | 0.0023 |
 
 - Met: drift, bypassed point and bypass resistance at every corner run.
-- Missed: I_ref is not within 0.5 % 1 µs after en at tt 27 C, tt 125 C and ss, because C1 (10.8 pF)
-  and the pg node slew later than the bias. A smaller C1 with a 2 ib slew, or a larger MPM during byp,
-  is the next step.
+- Missed: I_ref is not within 0.5 % at 1.5 µs (1 µs after en) at tt 27 C, tt 125 C, ss and ff 125 C. The
+  node voltages at ss 125 C (run /work/runs/gate2/dbg_ss125) show pg near 1.1 V at 0.3 µs, slewing 0.67
+  V on about 40 pF (MCG 29 pF, DAC gates 10.5 pF) with MNF's 40 µA. At 1.5 µs pg is still 5 mV high
+  while ngf is within 0.1 mV.
 - Missed: the 10 mV supply step at tt moves I_ref +0.72 % after 60 µs against +0.54 % for the plain RC
-  line (peak 1.29 % against 1.20 %). MPM's drain and MNF's drain both see the step; a cascode on MNF is
-  the candidate.
-- Missed: the mirror ratio follows MNF's drain at pg against MNB's at nb, so the bypassed I_ref moves
-  +1.5 % (tt), -1.0 % (ss -40 C) and +5.4 % (ff -40 C) from the plain RC line's (runs a4_pu_* and
-  base_pu_*). L 4 µm halved it at ff but tripled the gate area on R1 and the drift.
-- Not measured: ff 125 C, where the power-up transient leaves I_ref near zero with the old line as well
-  (run c2_pu_ff_125), and the noise bench, which stops on the present DCO because dco_freq.sp reads
-  v(xdco.vn), a node the NMOS starvers on the summing diode removed.
+  line (peak 1.29 % against 1.20 %). pg follows vdd and MNF's drain with it (gds 8.8 µS at 40 µA).
+- Missed: MNF's drain sits at pg while MNB's sits at nb, so the current into MPG is 1.5 to 6.3 % off 4
+  ib over corners (table below). L 4 µm halved it at ff but tripled the gate area on R1 and the drift.
+- The ff 125 C row comes from run /work/runs/gate2/base_pu_ff_125, after the stop-latch fix.
+
+### Mirror driver with cascodes and a smaller MCG (built)
+MNBC and MNFC, 4/0.5 µm per unit, cascode MNB and MNF from a common gate vc. vc is an NMOS diode of
+0.3/3.5 µm (MNCB) fed with ib/4 by MPCB, which puts MNB's drain nd and MNF's drain fd at 0.16 to 0.29 V,
+3 to 15 mV apart. MCG is cut to 1,200 µm², which leaves about 25 pF on pg and a pg pole of 1.5 MHz at tt
+and 1.2 MHz at ss 125 C (gm of MPG over C_pg). Runs in /work/runs/gate2/k_pu_* (power-up bench),
+/work/runs/gate2/k_step_tt (supply step) and /work/runs/gate2/op_Kw3.5ux_* (dc points).
+
+The power-up figures by corner are as follows (ss at 1.14 V, ff at 1.26 V).
+
+| Corner | I_ref (µA) | ngf offset (µV) | bypassed (%) | bypass (kΩ) | error at 1.5 µs (%) | drift 1 µs (%) | drift 1 to 5 µs (%/µs) |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 8.687 | -10.2 | 0.0075 | 1.66 | 0.001 | 0.0056 | -0.0006 |
+| tt 27 C | 8.876 | -15.6 | 0.0093 | 1.45 | 0.014 | 0.0071 | -0.0008 |
+| tt 125 C | 9.061 | 61.5 | -0.0273 | 1.33 | 0.107 | -0.0254 | 0.0028 |
+| ss -40 C | 7.589 | -4.2 | 0.0032 | 7.72 | 0.206 | 0.0026 | -0.0003 |
+| ss 125 C | 8.091 | 69.6 | -0.0309 | 3.44 | 0.373 | -0.0284 | 0.0027 |
+| ff -40 C | 9.856 | -22.2 | 0.0155 | 0.76 | 0.014 | 0.0101 | -0.0013 |
+| ff 125 C | 10.089 | 23.1 | -0.0104 | 0.78 | 0.036 | -0.0119 | 0.0014 |
+
+The current into MPG against 4 ib (the bias diode MPB's current) at the dc point is given below for the
+first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
+
+| Corner | first build (%) | cascoded (%) | pg - ib, cascoded (mV) |
+|---|---|---|---|
+| tt -40 C | +2.31 | +0.51 | -0.7 |
+| tt 27 C | +1.68 | +0.35 | -0.6 |
+| tt 125 C | +1.48 | +0.44 | -0.9 |
+| ss -40 C | -1.80 | -0.53 | +0.8 |
+| ss 125 C | -1.63 | -0.79 | +1.6 |
+| ff -40 C | +6.29 | +1.73 | -2.5 |
+| ff 125 C | +4.29 | +1.42 | -2.9 |
+
+- Met: settling within 0.5 % at 1.5 µs at every corner (worst 0.37 % at ss 125 C), drift, bypassed point
+  and bypass resistance. The bypass at ss -40 C rose from 6.26 to 7.72 kΩ because nb sits 12 mV higher
+  behind the cascode, which leaves 2.3 kΩ to the 10 kΩ limit.
+- Supply step at tt: +0.586 % after 60 µs and a peak of 1.28 %, against +0.54 % and 1.20 % for the plain
+  RC line. The likely remainder is MPM's drain, which moves with vdd while MPB's does not (not
+  isolated).
+- I_ref against the plain RC line (runs /work/runs/gate/base_pu_*) is +1.5 % at tt, +0.1 % at ss -40 C
+  and +2.6 % at ff -40 C. The mirror error in the table accounts for part of it. The rest, 0.7 to 1.2 %,
+  is of the size of the plain line's own leakage offset, which held pg 1.9 to 10.7 mV above the diode
+  and so I_ref low (note above).
+- Tried and not kept: MCG at 1,600 and 1,800 µm² (runs /work/runs/gate2/vA16_pu_* and vA18_pu_*) missed
+  at ss 125 C (0.56 and 0.81 %). MNF and MPG at 8 ib settled as well but doubled MNF's gate area on ngf,
+  and with it the filter offset and the drift at ff -40 C (0.021 % at 1 µs, runs
+  /work/runs/gate2/vC_pu_*). A cascode bias diode of 0.3/6 µm left MNFC 72 mV at ss 125 C, too little to
+  hold fd at nd (36 mV apart, runs /work/runs/gate2/op_Kw6u_*).
+- Not measured: the noise bench, which stops on the present DCO because dco_freq.sp reads v(xdco.vn), a
+  node the NMOS starvers on the summing diode removed. The cascodes and MNCB add their own noise through
+  vc, and the pg pole has moved from about 0.95 to 1.5 MHz at tt.
