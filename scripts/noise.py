@@ -48,7 +48,7 @@ CLASSES = [
     ("gate_line",   r"^xbias\.|^xdco\.x(mpb|mpm|mnb|r1|c1|mbyn|mbynd|mbyp|mbypd|mbip|mbin)$"),
     ("gate_driver", r"^xdco\.x(mnf|mpg|mcg)$"),
     ("branch",      r"^xdco\.x(mi0|mnd|m[sdxy]?(band|fine|dith)\d*|mi[pn](band|fine|dith)\d*|msk|mbl|mot|mo\d|cc)$"),
-    ("mirrors",     r"^xdco\.x(mnc|mpd|mpx|mnx|mnio|men|mpoff)$"),
+    ("mirrors",     r"^xdco\.x(mnc|mpd|mnio|men|mpoff)$"),
     ("starvers",    r"^xdco\.x(mps|mns)\d$"),
     ("ring",        r"^xdco\.x(mpi\d|mni\d|mnr|mpr|mpo\d|mno\d|cw\d)$"),
 ]
@@ -175,8 +175,8 @@ def crossings(t, v, level, rising=True):
 
 # ---------------------------------------------------------------------------------------------- DCO
 def dco_frequency(runner, band, fine, vdd, cache):
-    """(f, I_ref, vn, vp) of the DCO at (band, fine): the mean of out's periods after the start transient,
-    and the branch current and mirror gates at the operating point."""
+    """(f, I_ref, vs, vp) of the DCO at (band, fine): the mean of out's periods after the start transient,
+    and the branch current and the starvers' gates at the operating point."""
     if (band, fine) in cache:
         return cache[(band, fine)]
     folder, values = runner.run("dco_freq", f"freq_b{band}_f{fine}", code_params(band, fine) + ".csparam tstop=26n\n")
@@ -186,7 +186,7 @@ def dco_frequency(runner, band, fine, vdd, cache):
     if len(rises) < 5:
         raise SystemExit(f"noise: the DCO at band {band} fine {fine} made {len(rises)} periods after 8 ns")
     f = (len(rises) - 1) / (rises[-1] - rises[0])
-    cache[(band, fine)] = (f, values["iref_ua"][-1] * 1e-6, values["vn_v"][-1], values["vp_v"][-1])
+    cache[(band, fine)] = (f, values["iref_ua"][-1] * 1e-6, values["vs_v"][-1], values["vp_v"][-1])
     log(f"  band {band:2d} fine {fine:3d}: {f / 1e6:8.3f} MHz, I_ref {values['iref_ua'][-1]:.2f} uA")
     return cache[(band, fine)]
 
@@ -216,13 +216,13 @@ def find_code(runner, vdd):
             break
     centre = min(max(round(fine), 16), 239)
     lo_code, hi_code = centre - 16, centre + 16
-    f_lo, i_lo, vn_lo, vp_lo = dco_frequency(runner, band, lo_code, vdd, cache)
-    f_hi, i_hi, vn_hi, vp_hi = dco_frequency(runner, band, hi_code, vdd, cache)
+    f_lo, i_lo, vs_lo, vp_lo = dco_frequency(runner, band, lo_code, vdd, cache)
+    f_hi, i_hi, vs_hi, vp_hi = dco_frequency(runner, band, hi_code, vdd, cache)
     kfine = (f_hi - f_lo) / (hi_code - lo_code)
     fine = min(max(round(lo_code + (F_OUT - f_lo) / kfine), 0), 255)
     return dict(band=band, fine=fine, f=f_lo + kfine * (fine - lo_code), kfine=kfine,
                 dlnf_dlni=math.log(f_hi / f_lo) / math.log(i_hi / i_lo), dlnf=math.log(f_hi / f_lo),
-                dvn=vn_hi - vn_lo, dvp=vp_hi - vp_lo)
+                dvs=vs_hi - vs_lo, dvp=vp_hi - vp_lo)
 
 
 def kick_schedule(period):
@@ -386,37 +386,41 @@ def main():
                                               f"{moments[(node, 1)][0] * 1e-3:.3g}" for node in RING_NODES))
 
     # ------------------------------------------------------------------ sensitivities of the starved ring
-    # The starvers conduct only while their node moves their way. Their on-state noise is that of the
-    # mirror diode on the same gate (same L and gate voltage, both saturated) scaled by width, because
-    # with run = 0 the starvers carry no current and the ring's switching point crowbars them. The ISF
-    # times the starvers' saturated current overstates dlnf/dlnI (the inverters share the limiting),
-    # so the ISF only splits the sensitivity between NMOS and PMOS, and its size comes from two codes.
+    # With run = 0 the starvers carry no current and at the ring's switching point they crowbar, so
+    # their on-state values come from elsewhere. The PMOS starvers mirror the diode MPD (same L, gate
+    # vp, both saturated), so MPD's values scale by width. The NMOS starvers take their gate from vs
+    # but are shorter than the diode MND, so they are no width-scaled mirror of it; a copy of one
+    # starver on vs with its drain held at vs (dco_noise.sp) gives their values instead.
+    # The ISF times the starvers' saturated current overstates dlnf/dlnI (the inverters share the
+    # limiting), so the ISF only splits the sensitivity between NMOS and PMOS, and its size comes
+    # from two codes.
     w_n, l_n, m_n = dco_device(netlist_text, "XMNS1")
-    w_x, l_x, m_x = dco_device(netlist_text, "XMNX")
     w_p, l_p, m_p = dco_device(netlist_text, "XMPS1")
     w_d, l_d, m_d = dco_device(netlist_text, "XMPD")
-    if abs(l_n - l_x) > 1e-9 or abs(l_p - l_d) > 1e-9:
-        raise SystemExit("noise: the starvers and their mirror diodes differ in length; the scaling fails")
-    ratio_n, ratio_p = w_n * m_n / (w_x * m_x), w_p * m_p / (w_d * m_d)
-    probe = runner.run("dco_noise", "op_only", code_params(band, fine) + ".param kn=0 kp=0\n.csparam vdd_v=" + f"{vdd}\n")[1]
+    if abs(l_p - l_d) > 1e-9:
+        raise SystemExit("noise: the PMOS starvers and their diode MPD differ in length; the scaling fails")
+    ratio_p = w_p * m_p / (w_d * m_d)
+    copy = f".param wns={w_n:.6g} lns={l_n:.6g} mns={m_n}\n"
+    probe = runner.run("dco_noise", "op_only", code_params(band, fine) + copy + ".param kn=0 kp=0\n.csparam vdd_v=" + f"{vdd}\n")[1]
     op = {k[3:]: v[-1] for k, v in probe.items() if k.startswith("op_")}
     trip = {k[5:]: v[-1] for k, v in probe.items() if k.startswith("trip_")}
-    i_n, i_p = ratio_n * op["mnx_ids"], ratio_p * abs(op["mpd_ids"])
-    gmid_n, gmid_p = op["mnx_gm"] / op["mnx_ids"], abs(op["mpd_gm"] / op["mpd_ids"])
+    i_n, i_p = op["mrs_ids"], ratio_p * abs(op["mpd_ids"])
+    gmid_n, gmid_p = op["mrs_gm"] / op["mrs_ids"], abs(op["mpd_gm"] / op["mpd_ids"])
     c_fall = sum(moments[(node, -1)][0] for node in RING_NODES)
     c_rise = sum(moments[(node, 1)][0] for node in RING_NODES)
     a_n, a_p = c_fall * i_n, -c_rise * i_p
     if a_n <= 0 or a_p <= 0:
         raise SystemExit(f"noise: the ISF gives sensitivities of the wrong sign (a_n {a_n:.3g}, a_p {a_p:.3g})")
-    # The probe is calibrated end to end: between the two codes its DC change, kn dvn - kp dvp, equals
-    # the measured change of ln f, so the mirrors' own losses (gm / (gm + gds) a stage) are in it.
-    alpha = code["dlnf"] / (a_n * gmid_n * code["dvn"] - a_p * gmid_p * code["dvp"])
+    # The probe is calibrated end to end: between the two codes its DC change, kn dvs - kp dvp, equals
+    # the measured change of ln f, so the losses of MNC and MPD (gm / (gm + gds) a stage) are in it.
+    alpha = code["dlnf"] / (a_n * gmid_n * code["dvs"] - a_p * gmid_p * code["dvp"])
     kn, kp = alpha * a_n * gmid_n, alpha * a_p * gmid_p
     log(f"  dlnf/dlnI: {code['dlnf_dlni']:.3f} from two codes, {a_n + a_p:.3f} from the ISF (NMOS {a_n:.3f}, "
-        f"PMOS {a_p:.3f}); gm/Id {gmid_n:.2f} (MNX), {gmid_p:.2f} (MPD); starvers {i_n * 1e6:.1f} / {i_p * 1e6:.1f} uA")
+        f"PMOS {a_p:.3f}); gm/Id {gmid_n:.2f} (NMOS starver), {gmid_p:.2f} (MPD), {op['mnd_gm'] / op['mnd_ids']:.2f} (MND); "
+        f"starvers {i_n * 1e6:.1f} / {i_p * 1e6:.1f} uA")
 
     # ------------------------------------------------------------------ path noise by .noise
-    folder, values = runner.run("dco_noise", "dco_noise", code_params(band, fine)
+    folder, values = runner.run("dco_noise", "dco_noise", code_params(band, fine) + copy
                                 + f".param kn={kn:.6g} kp={kp:.6g}\n.csparam vdd_v={vdd}\n")
     names, table = read_raw(folder / "dco_noise_probe.raw")
     f_noise = table[:, names.index("frequency")]
@@ -446,7 +450,7 @@ def main():
     # switching point and see it as a degeneration, gds_s / (gds_s + gm + gmb + gds).
     ring_parts = []
     for k, node in enumerate(RING_NODES, start=1):
-        for side, direction, diode, ratio in (("n", -1, "mnx", ratio_n), ("p", 1, "mpd", ratio_p)):
+        for side, direction, diode, ratio in (("n", -1, "mrs", 1.0), ("p", 1, "mpd", ratio_p)):
             mean, square = moments[(node, direction)]
             white = ratio * op[f"{diode}_sid"]
             flicker = ratio * op[f"{diode}_sfl"]
@@ -519,6 +523,7 @@ def main():
 
     figures = [("jitter_ps", total)] + [(f"jitter_g{round(g * 100):03d}_ps", results[g][0]) for g in G_SET]
     figures += [("dco_ps", math.sqrt(sum(parts[s] ** 2 for s in SOURCES)))]
+    figures += [("dco_without_gate_line_ps", math.sqrt(sum(parts[s] ** 2 for s in SOURCES if s != "gate_line")))]
     figures += [(f"{source}_ps", parts[source]) for source in SOURCES]
     figures += [("branch_g016_ps", results[loop.G_TGT][1]["branch"])]
     figures += [("tdc_ps", parts["tdc"]), ("refrx_ps", parts["refrx"]), ("divider_bound_ps", parts["divider"])]
@@ -540,7 +545,8 @@ def main():
     np.savez(base / "spectra.npz", f=f_noise, **{f"s_y_{s}": s_y[s] for s in SOURCES}, f_band=f,
              **{f"s_t_{s}": s_t[s] for s in s_t}, worst=worst)
     if args.plot:
-        plot_by_source(base / "spectra.npz", args.plot, f"python3 scripts/noise.py --corner {corner}")
+        command = f"python3 scripts/noise.py --corner {corner}" + (f" --folder {args.folder}" if args.folder else "")
+        plot_by_source(base / "spectra.npz", args.plot, command)
 
 
 def plot_by_source(spectra, out_png, run):

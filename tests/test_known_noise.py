@@ -101,7 +101,8 @@ def test_noise_output_read():
     assert totals == {"xdco.xmnd": names.index("onoise_n.xdco.xmnd.nsg13_lv_nmos")}
     assert table[1, names.index("onoise_spectrum")] == pytest.approx(2e-8)
     assert NB.classify("xdco.xmnd") == "branch" and NB.classify("xdco.xmps2") == "starvers"
-    assert NB.classify("xbias.xmn3c") == "gate_line" and NB.classify("xdco.xmnx") == "mirrors"
+    assert NB.classify("xbias.xmn3c") == "gate_line" and NB.classify("xdco.xmnc") == "mirrors"
+    assert NB.classify("xdco.xmpd") == "mirrors" and NB.classify("xmrs") == "other"
     assert NB.classify("xdco.xr1") == "gate_line" and NB.classify("xdco.xmbynd") == "gate_line"
     assert NB.classify("xdco.xmnf") == "gate_driver" and NB.classify("xdco.xmcg") == "gate_driver"
     assert NB.classify("xdco.xmni3") == "ring" and NB.classify("xdco.xnew") == "other"

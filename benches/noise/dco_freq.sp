@@ -1,5 +1,5 @@
 * ============================================================================
-* dco_freq.sp  DCO frequency and branch current at one code
+* dco_freq.sp  DCO frequency, branch current and gates at one code
 * ============================================================================
 * Cost: ~170 PSP devices x ~1,000 points (20 ns at 20 ps) x 45 us = ~8 s.
 .include header.spice
@@ -15,9 +15,9 @@ vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
 op
 let iref_ua = @n.xdco.xmnd.nsg13_lv_nmos[ids] * 1e6
 echo "iref_ua = $&iref_ua"
-let vn_v = v(xdco.vn)
+let vs_v = v(xdco.vs)
 let vp_v = v(xdco.vp)
-echo "vn_v = $&vn_v"
+echo "vs_v = $&vs_v"
 echo "vp_v = $&vp_v"
 tran 20p $&tstop 0 20p
 set wr_singlescale

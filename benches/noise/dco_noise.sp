@@ -2,8 +2,8 @@
 * dco_noise.sp  DCO path noise and ring operating points
 * ============================================================================
 * Ring stopped (run = 0): the branch, the gate line and the mirrors sit at the bias they hold through
-* the cycle, because vp and vn are diode nodes that the ring does not move at low frequency. The
-* probe reads the relative frequency deviation kn v(vn) - kp v(vp), with kn and kp from the measured
+* the cycle, because vs and vp are diode nodes that the ring does not move at low frequency. The
+* probe reads the relative frequency deviation kn v(vs) - kp v(vp), with kn and kp from the measured
 * sensitivities (noise_run.spice). It drives nothing. A second run closes the ring (run = vdd) at its
 * switching point for the ring devices' operating points.
 .include header.spice
@@ -14,20 +14,30 @@
 vrun run 0 dc 0
 
 * probe of the relative frequency deviation
-epn pn    0  xdco.vn 0 {kn}
+epn pn    0  xdco.vs 0 {kn}
 epp probe pn xdco.vp 0 {-kp}
+
+* One NMOS starver copied on vs, its drain held at vs, for the on-state values a conducting starver has.
+* The starvers are shorter than MND, so MND's noise scaled by width would not be theirs. The copy's
+* drain current flows into an ideal source and adds nothing to the probe.
+ers  drs 0 xdco.vs 0 1
+xmrs drs xdco.vs 0 0 sg13_lv_nmos w={wns} l={lns} ng=1 m={mns}
 
 .options method=trap
 .control
 set filetype=ascii
 op
-foreach dev mnd mnx mnc mns1 mns2 mns3
+foreach dev mnd mnc mns1 mns2 mns3
   foreach par ids gm gmb gds sid sfl
     let val = @n.xdco.x{$dev}.nsg13_lv_nmos[{$par}]
     echo "op_{$dev}_{$par} = $&val"
   end
 end
-foreach dev mpd mpx mps1 mps2 mps3
+foreach par ids gm gmb gds sid sfl
+  let val = @n.xmrs.nsg13_lv_nmos[{$par}]
+  echo "op_mrs_{$par} = $&val"
+end
+foreach dev mpd mps1 mps2 mps3
   foreach par ids gm gmb gds sid sfl
     let val = @n.xdco.x{$dev}.nsg13_lv_pmos[{$par}]
     echo "op_{$dev}_{$par} = $&val"
