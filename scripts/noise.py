@@ -574,8 +574,9 @@ def plot_by_source(spectra, out_png, run):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2, loc="upper right")
     when = datetime.datetime.fromtimestamp(Path(spectra).stat().st_mtime, datetime.timezone.utc)
-    ax.set_title("DCO free-running by source, reference side before the loop: an estimate from simulated\n"
-                 f"sensitivities and device noise. Run: {run}, {when:%Y-%m-%d %H:%M} UTC", fontsize=8)
+    ax.set_title("DCO free-running by source, reference side before the loop\n"
+                 "an estimate from simulated sensitivities and device noise\n"
+                 f"run: {run}, {when:%Y-%m-%d %H:%M} UTC", fontsize=8)
     fig.tight_layout()
     fig.savefig(out_png, dpi=80)
 

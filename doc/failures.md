@@ -476,3 +476,33 @@ with MCG, 2,500 µm² of PMOS capacitor, on pg, and an NMOS-led bypass across R1
 - Not measured: ff 125 C, where the power-up transient leaves I_ref near zero with the old line as well
   (run c2_pu_ff_125), and the noise bench, which stops on the present DCO because dco_freq.sp reads
   v(xdco.vn), a node the NMOS starvers on the summing diode removed.
+
+## Noise bench stopped on the redesigned DCO
+- Seen in `python3 scripts/noise.py --corner tt` on spice/dco.spice at 19e992c. dco_freq.sp read
+  v(xdco.vn), the script read XMNX's size and `.op` values, and its scaling check required the NMOS
+  starvers to have the length of their diode, which MND (1 µm against 0.5 µm) does not.
+- Cause: the bench was written for the first DCO, whose NMOS starvers sat on the MPX/MNX mirror at vn.
+- Fix: the probe is kn·v(vs) − kp·v(vp), still calibrated on two codes' change of ln f. The NMOS
+  starvers' on-state values come from a copy of one starver on vs with its drain held at vs, and only
+  the PMOS starvers, a true mirror of MPD, are scaled by width.
+
+## The redesigned DCO misses the jitter row (noise bench)
+- Seen in `python3 scripts/noise.py --corner C --folder /work/runs/noise/C` on spice/dco.spice at
+  19e992c, run on 23 December 2026, 06:59 to 07:07 UTC. jitter_ps, an estimate from simulated
+  sensitivities and device noise, at the worst gain g = 0.12 (row 15 ps, stretch 13 ps):
+
+  | Source (ps rms) | tt | ss | ff | sf | fs |
+  |---|---|---|---|---|---|
+  | jitter_ps | 25.8 | 21.1 | 29.8 | 25.7 | 26.8 |
+  | DCO path without the gate line (budget 11) | 24.4 | 20.3 | 27.2 | 24.4 | 25.4 |
+  | gate line (budget 3) | 8.2 | 5.0 | 12.0 | 7.9 | 8.4 |
+  | gate driver | 15.5 | 12.0 | 18.0 | 15.0 | 15.8 |
+  | branch | 11.1 | 9.0 | 12.4 | 10.8 | 11.2 |
+  | starvers | 11.9 | 10.7 | 14.2 | 12.8 | 13.9 |
+
+- Cause: the gate driver. MNF and MPG carry 40 µA at tt against 230 µA in MND, and every DAC source
+  copies their relative current noise from pg. They lead the contributions at every corner (11.8 and
+  10.1 ps at tt), ahead of MND (8.5 ps). In the gate line R1's thermal noise leads (6.1 ps at tt,
+  9.4 ps at ff). The branch and the starvers are each near the whole path's budget on their own.
+- Fix: none in this DCO. The figures point at a gate driver run at a larger share of I_ref and a
+  lower-noise filter, and the branch and starvers need about a factor of two in noise power as well.
