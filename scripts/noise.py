@@ -138,6 +138,16 @@ def dco_device(netlist_text, name):
     return size[0], size[1], int(match.group(3))
 
 
+def starver_sizes(netlist_text):
+    """(PMOS starver over MPD by width, (w, l, m) of one NMOS starver). Only MPS1 and MPD form a mirror
+    (same gate vp, same length); a length apart stops the bench, because width scaling then fails."""
+    w_p, l_p, m_p = dco_device(netlist_text, "XMPS1")
+    w_d, l_d, m_d = dco_device(netlist_text, "XMPD")
+    if abs(l_p - l_d) > 1e-9:
+        raise SystemExit("noise: the PMOS starvers and their diode MPD differ in length; the scaling fails")
+    return w_p * m_p / (w_d * m_d), dco_device(netlist_text, "XMNS1")
+
+
 # ---------------------------------------------------------------------------------------------- runs
 class Runner:
     """Run folders under BASE, each a deck of benches/noise/ with its own noise_run.spice."""
@@ -394,12 +404,7 @@ def main():
     # The ISF times the starvers' saturated current overstates dlnf/dlnI (the inverters share the
     # limiting), so the ISF only splits the sensitivity between NMOS and PMOS, and its size comes
     # from two codes.
-    w_n, l_n, m_n = dco_device(netlist_text, "XMNS1")
-    w_p, l_p, m_p = dco_device(netlist_text, "XMPS1")
-    w_d, l_d, m_d = dco_device(netlist_text, "XMPD")
-    if abs(l_p - l_d) > 1e-9:
-        raise SystemExit("noise: the PMOS starvers and their diode MPD differ in length; the scaling fails")
-    ratio_p = w_p * m_p / (w_d * m_d)
+    ratio_p, (w_n, l_n, m_n) = starver_sizes(netlist_text)
     copy = f".param wns={w_n:.6g} lns={l_n:.6g} mns={m_n}\n"
     probe = runner.run("dco_noise", "op_only", code_params(band, fine) + copy + ".param kn=0 kp=0\n.csparam vdd_v=" + f"{vdd}\n")[1]
     op = {k[3:]: v[-1] for k, v in probe.items() if k.startswith("op_")}

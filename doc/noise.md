@@ -49,8 +49,9 @@ carrier's harmonics with the window's mean square less the mean's square. The PM
 length and gate, so their on-state noise is MPD's scaled by width, and the script stops when the two
 lengths differ. The NMOS starvers (0.5 µm) are shorter than MND (1 µm), so they are no width-scaled copy
 of it. Their on-state values come from one starver copied on vs with its drain held at vs by an ideal
-source, which adds nothing to the probe. The inverter devices and MNR are taken at the ring's switching point, where they sit above the starver and
-see it as a degeneration gds_s/(gds_s + gm + gmb + gds).
+source, which adds nothing to the probe. The inverter devices and MNR are taken at the ring's
+switching point, where they sit above the starver and see it as a degeneration
+gds_s/(gds_s + gm + gmb + gds).
 
 DCO noise reaches the output through |1 − H|², reference-side noise (receiver, TDC, divider) through
 |H|². The TDC's quantisation is τ²/12, one sample a reference period. The worst of the three gains is
@@ -62,7 +63,7 @@ worst over 63 fractions and the three gains.
 
 The figures below were printed by `python3 scripts/noise.py --corner C --folder /work/runs/noise/C`
 on spice/dco.spice as committed in 19e992c (the DCO with the summing-node starvers and the mirror-driven
-gate line), run on 23 December 2026 between 06:59 and 07:07 UTC, at most three corners at a time. The
+gate line) with the bench of 090876f, run on 23 December 2026 between 06:59 and 07:07 UTC, at most three corners at a time. The
 worst gain is g = 0.12 at every corner, and the sources are given there.
 
 | Figure (ps rms unless given) | tt | ss | ff | sf | fs |
@@ -94,12 +95,11 @@ The DCO misses the row (15 ps) at every corner, by 1.4 (ss) to 2.0 times (ff), a
 the lowest, as with the first DCO. The path without its gate line is 20.3 to 27.2 ps against its 11 ps
 budget, and the gate line is 5.0 to 12.0 ps against 3 ps. The gate driver is the largest source at
 every corner. MPG and MNF lead the contributions at 1 MHz (11.8 and 10.1 ps at tt and g = 0.12), then
-MND (8.5 ps) and R1 (6.1 ps), the largest of the gate line. MNF and MPG carry 40 µA at tt (the `.op` of
-run /work/runs/noise/tt_gate_op), about a sixth of the 230 µA that the DAC copies from pg into MND, and every
-DAC source takes their relative current noise undivided up to the pole of pg. The branch is within
-its own share, 10.8 ps at tt and g = 0.16 read K1's way (5.09 nV/√Hz at vs at 1 MHz, times
-gm/Id(MND) and dlnf/dlnI) against 9.4 ps through the probe. K_fine lies outside its 210…300 kHz window
-at ff and sf and on its edge at tt.
+MND (8.5 ps) and R1 (6.1 ps), the largest of the gate line. MNF and MPG carry 40 µA at tt (the `.op`
+of run /work/runs/noise/tt_gate_op) against 230 µA in MND, and every DAC source copies their relative
+current noise from pg undivided up to the pole of pg. Read K1's way (5.09 nV/√Hz at vs at 1 MHz
+at tt, times gm/Id(MND) and dlnf/dlnI) the branch gives 10.8 ps at g = 0.16, against 9.4 ps through
+the probe. K_fine lies outside its 210…300 kHz window at ff and sf and on its edge at tt.
 
 The script's own arithmetic adds a few CPU-seconds to the ngspice CPU-minutes in the table. The phase
 noise by source at tt is plotted in `doc/noise_by_source.png` (run /work/runs/noise/tt, named on the
