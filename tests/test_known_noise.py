@@ -101,7 +101,8 @@ def test_noise_output_read():
     assert totals == {"xdco.xmnd": names.index("onoise_n.xdco.xmnd.nsg13_lv_nmos")}
     assert table[1, names.index("onoise_spectrum")] == pytest.approx(2e-8)
     assert NB.classify("xdco.xmnd") == "branch" and NB.classify("xdco.xmps2") == "starvers"
-    assert NB.classify("xbias.xmn3c") == "gate_line" and NB.classify("xdco.xmnx") == "mirrors"
+    assert NB.classify("xbias.xmn3c") == "gate_line" and NB.classify("xdco.xmnc") == "mirrors"
+    assert NB.classify("xdco.xmpd") == "mirrors" and NB.classify("xmrs") == "other"
     assert NB.classify("xdco.xr1") == "gate_line" and NB.classify("xdco.xmbynd") == "gate_line"
     assert NB.classify("xdco.xmnf") == "gate_driver" and NB.classify("xdco.xmcg") == "gate_driver"
     assert NB.classify("xdco.xmni3") == "ring" and NB.classify("xdco.xnew") == "other"
@@ -117,6 +118,15 @@ def test_noise_output_without_devices_fails():
     names, _ = NB.read_raw(CASES / "noise_nodevices_output.txt")
     with pytest.raises(SystemExit):
         NB.device_totals(names)
+
+
+def test_starvers_scaled_only_where_they_mirror():
+    # MPS1 (5 x 6.5/0.5 um) mirrors MPD (8 x 6.5/0.5 um); MNS1 (8 x 2/0.5 um) is copied, not scaled
+    text = (ROOT / "spice" / "dco.spice").read_text()
+    ratio, nmos = NB.starver_sizes(text)
+    assert ratio == pytest.approx(5 / 8) and nmos == pytest.approx((2e-6, 0.5e-6, 8))
+    with pytest.raises(SystemExit):
+        NB.starver_sizes(text.replace("XMPD vp vp vdd vdd sg13_lv_pmos w=6.5u l=0.5u", "XMPD vp vp vdd vdd sg13_lv_pmos w=6.5u l=1u"))
 
 
 def test_log_with_an_error_fails():
