@@ -1,10 +1,18 @@
 # ============================================================================
 # post_reset.py  figures of the reset bench
 # ============================================================================
-"""lock_us (row reset_lock), I_ref's error at byp's fall, the locked codes and the run's size."""
+"""lock_us (row reset_lock), I_ref's error at byp's fall, CAL's outcome, the locked codes and the run's size.
+
+CAL's outcome comes from the logic's trace in run.log: the first state line with lock 1 carries cal_ok,
+cal_fail and the Kp in use.
+"""
+import re
+from pathlib import Path
 
 REQUIRED = ("lock_us", "byp_fall_us", "byp_pg_offset_uv", "byp_iref_err_pct")
 REPORTED = ("locked_band", "locked_fine", "time_points")
+LOCKED = re.compile(r"^wardco-state ref_cycle \d+ st \d+ band \d+ fine \d+ n \d+ lock 1 lol \d+ "
+                    r"cal_ok (\d+) cal_fail (\d+) kp (\d+)\s*$", re.M)
 
 
 def figures(folder, values, corner):
@@ -15,4 +23,14 @@ def figures(folder, values, corner):
         raise SystemExit(f"reset bench at {corner}: {', '.join(missing)} not printed; see {folder}/run.log")
     found = {name: values[name][-1] for name in REQUIRED}
     found.update({name: values[name][-1] for name in REPORTED if name in values})
+
+    log = Path(folder) / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    locked = LOCKED.search(text)
+    if not locked:
+        raise SystemExit(f"reset bench at {corner}: the logic's trace has no lock line with CAL's outcome; see {log}")
+    cal_ok, cal_fail, kp = (int(group) for group in locked.groups())
+    if cal_ok and cal_fail:
+        raise SystemExit(f"reset bench at {corner}: at lock cal_ok and cal_fail are both set; see {log}")
+    found.update(cal_ok=cal_ok, cal_fail=cal_fail, kp_lock=kp)
     return found
