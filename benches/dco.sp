@@ -208,13 +208,13 @@ while i < 4
   let i = i + 1
 end
 
-* ---- 3: the gate-line filter with byp = 0: pole of v(pg)/v(ib)
+* ---- 3: the gate-line filter with byp = 0: pole of v(ngf)/v(nb), R1 into C1
 destroy all
 setplot const
 alterparam bp = 0
 reset
 ac dec 20 1k 10meg
-let hpg = db(v(xdco.pg)/v(ib))
+let hpg = db(v(xdco.ngf)/v(xdco.nb))
 meas ac fpole when hpg=-3 fall=1
 let fpk = fpole/1e3
 echo "filter_pole_khz = $&fpk"

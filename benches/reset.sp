@@ -50,16 +50,17 @@ meas tran t_lock when v(lock)=0.6 rise=1
 let lock_us = (t_lock - 300.05e-9) * 1e6
 echo "lock_us = $&lock_us"
 
-* I_ref's error at byp's fall: the filter then holds the gate line's offset from the bias diode.
-* Converted with gm/Id = 12 /V of the DAC's unit sources (the DCO leaf's operating point).
+* I_ref's error at byp's fall: the filtered node ngf against the diode node nb that the bypass held it
+* to; the filter then holds this offset. Converted with gm/Id = 7.3 /V of MNF, the NMOS that drives the
+* pg diode from ngf (its .op at tt on the DCO leaf, band 7 fine 132).
 meas tran t_byp when v(xpll.byp)=0.6 fall=1
-meas tran pg_at find v(xpll.xcore.xdco.pg) at=$&t_byp
-meas tran ib_at find v(xpll.xcore.ib_dco) at=$&t_byp
+meas tran ngf_at find v(xpll.xcore.xdco.ngf) at=$&t_byp
+meas tran nb_at find v(xpll.xcore.xdco.nb) at=$&t_byp
 let byp_us = (t_byp - 300.05e-9) * 1e6
-let pg_offset_uv = (pg_at - ib_at) * 1e6
-let iref_err_pct = abs(pg_at - ib_at) * 12 * 100
+let filter_offset_uv = (ngf_at - nb_at) * 1e6
+let iref_err_pct = abs(ngf_at - nb_at) * 7.3 * 100
 echo "byp_fall_us = $&byp_us"
-echo "byp_pg_offset_uv = $&pg_offset_uv"
+echo "byp_filter_offset_uv = $&filter_offset_uv"
 echo "byp_iref_err_pct = $&iref_err_pct"
 
 * codes at lock

@@ -9,7 +9,7 @@ cal_fail and the Kp in use.
 import re
 from pathlib import Path
 
-REQUIRED = ("lock_us", "byp_fall_us", "byp_pg_offset_uv", "byp_iref_err_pct")
+REQUIRED = ("lock_us", "byp_fall_us", "byp_filter_offset_uv", "byp_iref_err_pct")
 REPORTED = ("locked_band", "locked_fine", "time_points")
 LOCKED = re.compile(r"^wardco-state ref_cycle \d+ st \d+ band \d+ fine \d+ n \d+ lock 1 lol \d+ "
                     r"cal_ok (\d+) cal_fail (\d+) kp (\d+)\s*$", re.M)

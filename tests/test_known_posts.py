@@ -265,14 +265,14 @@ def reset_folder(tmp_path, ok=1, fail=0, trace=None):
 
 
 def test_reset_passes_the_last_values(tmp_path):
-    values = {"lock_us": [9.0, 6.4], "byp_fall_us": [2.0], "byp_pg_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
+    values = {"lock_us": [9.0, 6.4], "byp_fall_us": [2.0], "byp_filter_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
     found = post("reset").figures(reset_folder(tmp_path), values, "tt")
-    assert found["lock_us"] == 6.4 and found["byp_pg_offset_uv"] == -300.0 and "locked_band" not in found
+    assert found["lock_us"] == 6.4 and found["byp_filter_offset_uv"] == -300.0 and "locked_band" not in found
     assert found["cal_ok"] == 1 and found["cal_fail"] == 0 and found["kp_lock"] == 52
 
 
 def test_reset_reports_a_failed_cal(tmp_path):
-    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_pg_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
+    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_filter_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
     found = post("reset").figures(reset_folder(tmp_path, ok=0, fail=1), values, "tt")
     assert found["cal_ok"] == 0 and found["cal_fail"] == 1
 
@@ -280,14 +280,14 @@ def test_reset_reports_a_failed_cal(tmp_path):
 @pytest.mark.parametrize("trace", ["", RESET_TRACE.format(ok=1, fail=0).replace("lock 1", "lock 0"),
                                    RESET_TRACE.format(ok=1, fail=1), "wardco-state ref_cycle 170 st 6 lock 1\n"])
 def test_reset_refuses_a_trace_without_cal_outcome(tmp_path, trace):
-    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_pg_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
+    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_filter_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
     raised = refuses(lambda: post("reset").figures(reset_folder(tmp_path, trace=trace), values, "tt"))
     assert raised.type is SystemExit and raised.value.code not in (0, None)
 
 
 @pytest.mark.parametrize("drop", ["lock_us", "byp_iref_err_pct"])
 def test_reset_refuses_a_missing_figure(tmp_path, drop):
-    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_pg_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
+    values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_filter_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
     del values[drop]
     raised = refuses(lambda: post("reset").figures(reset_folder(tmp_path), values, "tt"))
     assert raised.type is SystemExit and raised.value.code not in (0, None)
