@@ -43,6 +43,8 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
+* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+.options reltol=1e-4
 .control
 * fine 0, 127, 128 and 255
 compose codes values 0 127 128 255

@@ -39,7 +39,8 @@ xpll vdd 0 ref_in rst_n standby reg_we reg_lo reg_lo reg_lo reg_lo
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
-.options method=trap reltol=1e-3
+* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+.options method=trap reltol=1e-4
 .tran 20p 8.5u 0 60p
 .control
 * ngspice lowers trtol to 1 whenever XSPICE devices are present; that took more points than the cap

@@ -10,7 +10,8 @@
 * ring started from its stopped state after the operating point
 vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
 
-.options method=trap
+* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+.options method=trap reltol=1e-4
 .control
 op
 let iref_ua = @n.xdco.xmnd.nsg13_lv_nmos[ids] * 1e6

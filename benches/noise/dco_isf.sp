@@ -12,7 +12,8 @@
 
 vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
 
-.options method=trap
+* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+.options method=trap reltol=1e-4
 .control
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale

@@ -556,3 +556,41 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   9.4 ps at ff). The branch and the starvers are each near the whole path's budget on their own.
 - Fix: none in this DCO. The figures point at a gate driver run at a larger share of I_ref and a
   lower-noise filter, and the branch and starvers need about a factor of two in noise power as well.
+
+## The cascoded gate line adds its bias noise to pg
+- Seen in `python3 scripts/noise.py --corner tt --folder /work/runs/noise/base_tt` on spice/dco.spice at
+  96d361b (the mirror driver with the cascodes MNBC and MNFC). jitter_ps 32.8 ps against 25.8 ps without
+  the cascodes, and the gate line 20.3 ps against 8.2 ps. MPCB, the bias leaf's devices and MNCB led the
+  gate line.
+- Cause: the cascodes left MNF in triode. Its drain fd sat at 0.21 V with MNF's gm/Id at 7.3, so MNF's
+  current followed vc, and vc is the unfiltered diode MNCB fed from ib through MPCB. Neither the bias
+  leaf's noise on ib nor MPCB's own reaches MNF through R1 and C1 on that path. A PMOS capacitor of 300 µm²
+  on vc (run u0_tt) left 16.3 ps, and with rppd 0.5/200 µm before it (104 kΩ, a pole near 640 kHz, run
+  w0_tt) 13.3 ps, because a pole below the loop's bandwidth needs a resistance that rppd cannot give.
+- Fix: the cascodes are removed. MNF's drain sits on pg again and the mirror error they corrected (1.5 to
+  6.3 % of I_ref over corners, table above) is taken as an offset of I_ref, which SEARCH and the band
+  overlap absorb.
+
+## DCO sized for the jitter row
+- Seen in `python3 scripts/noise.py --corner C` on copies of spice/dco.spice with the sizes below, run on
+  23 December 2026 between 07:20 and 07:39 UTC (run folders /work/runs/noise/NAME_C). Every variant keeps
+  the mirror-driven gate line without cascodes. "core" multiplies m of the DAC, its switches, the dump's
+  sink and bleed, MND, MNC, MPD, MEN, the starvers and the ring's devices; "driver" multiplies MNF and
+  MPG. jitter_ps is at g = 0.12, the worst gain, at tt unless named.
+
+  | Run | core | driver | MCG (µm²) | R1, C1 | Finger of band, I0, MPG | jitter_ps (ps) | starvers, driver, branch, gate line (ps) |
+  |---|---|---|---|---|---|---|---|
+  | 19e992c as built | 1 | 1 | 2,500 | 0.6 MΩ, 10.8 pF | 0.3/2 µm | 25.8 | 11.9, 15.5, 11.1, 8.2 |
+  | x1 | 2 | 4 | 10,000 | 1.2 MΩ, 21.6 pF | 0.3/2 µm | 17.6 | 11.3, 8.2, 8.2, 2.7 |
+  | x2 | 3 | 6 | 15,000 | 1.2 MΩ, 21.6 pF | 0.3/2 µm | 13.9 (ff 14.6) | 7.9, 6.7, 6.8, 2.7 |
+  | y1 | 4 | 8 | 4,800 | 1.2 MΩ, 21.6 pF | 0.3/2 µm | 13.3 (ff 14.2) | 7.9, 7.0, 6.0, 2.8 |
+  | z1 | 4 | 8 | 4,800 | 1.9 MΩ, 21.6 pF | 0.6/4 µm | 12.5 (ff 13.1, ss 10.7) | 7.7, 6.1, 5.6, 2.2 |
+
+- Cause: flicker noise leads every source from 10 kHz to about 600 kHz, and white noise near the loop's
+  bandwidth (about 0.8 MHz at g = 0.12). The gate driver's and the band sources' noise fell with their
+  area (z1 against y1) and the starvers', branch's and ring's with their current. NMOS starvers of
+  4/1 µm (the summing diode's own finger, runs x3_tt and x4_tt) moved the 600 MHz code to band 4 with
+  dlnf/dlnI 0.82 and raised the ring to 10.1 ps, so they were not kept.
+- Fix: z1 is built (commit ea516a9), with MRLP and MRLN, which drive the four times larger MNR, also at
+  m = 4. The DCO then draws about 0.8 mA of I_ref at 600 MHz, and its power rises from about 1.2 to about
+  4 mW (power row 25 mW). The architecture's 1.5 mW share for the DCO is not met.
