@@ -46,7 +46,7 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 iprobe 0 xdco.ngf dc 0 ac 1
 
 * Gear, not trap: with 5 ns steps trap's undamped capacitor currents read as a 1 % drift of i(viout)
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------

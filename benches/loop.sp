@@ -51,7 +51,7 @@ cspine clk_out 0 1p
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .control
 * ngspice lowers trtol to 1 whenever XSPICE devices are present; reset.sp found 7 holds the step

@@ -35,7 +35,7 @@ cspine clk_out 0 1p
 + v(xpll.fine7) v(xpll.fine6) v(xpll.fine5) v(xpll.fine4) v(xpll.fine3) v(xpll.fine2) v(xpll.fine1)
 + v(xpll.fine0) v(xpll.dith)
 
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .control
 set xtrtol=7

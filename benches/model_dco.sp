@@ -50,7 +50,7 @@ vdith dith 0 dc 0
 
 xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
 
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .control
 let vh = @vdd[dc]/2

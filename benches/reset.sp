@@ -39,7 +39,7 @@ xpll vdd 0 ref_in rst_n standby reg_we reg_lo reg_lo reg_lo reg_lo
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .tran 20p 8.5u 0 60p
 .control

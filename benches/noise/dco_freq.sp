@@ -10,7 +10,7 @@
 * ring started from its stopped state after the operating point
 vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
 
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .control
 op

@@ -23,7 +23,7 @@ epp probe pn xdco.vp 0 {-kp}
 ers  drs 0 xdco.vs 0 1
 xmrs drs xdco.vs 0 0 sg13_lv_nmos w={wns} l={lns} ng=1 m={mns}
 
-* reltol 1e-4: at 1e-3 the DC point of the DCO's filtered gate node (1.9 MOhm of rppd) can stop 6 mV short, 4 % of I_ref
+* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .control
 set filetype=ascii

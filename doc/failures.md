@@ -594,3 +594,18 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: z1 is built (commit ea516a9), with MRLP and MRLN, which drive the four times larger MNR, also at
   m = 4. The DCO then draws about 0.8 mA of I_ref at 600 MHz, and its power rises from about 1.2 to about
   4 mW (power row 25 mW). The architecture's 1.5 mW share for the DCO is not met.
+
+## The gate line on the larger driver: drift and settling
+- Seen in `python3 scripts/bench.py dco_powerup --corner C --temp T` on the DCO of ea516a9 (R1 1.9 MΩ,
+  C1 21.6 pF, MPM at 2 ib, run folders /work/runs/v1/old, and copies in /work/runs/g2 to g4). MNF, now
+  128 µm² of gate, holds ngf 0.17 to 0.35 mV below nb, so I_ref drifts by 0.17 to 0.22 % towards the
+  byp = 0 point after byp's fall, at 0.0039 to 0.0049 %/µs from 1 to 5 µs (budget about 0.005 %/µs).
+- Cause: the drift right after the fall goes as MNF's gate leakage over C1, whatever R1 is.
+  - C1 at 43 pF with R1 0.93 MΩ and MPM at 8 ib (copy g2) left 0.0055 %/µs at ff, -40 °C.
+  - C1 at 86 pF with MPM at 16 ib (copy g3) met the drift (0.0029 %/µs at ff, -40 °C), but at ss, 125 °C
+    I_ref was 5.1 % off 1 µs after en, because the 2/0.13 µm NMOS bypass (3.2 kΩ) left ngf 20 mV behind nb
+    while C1 charged.
+- Fix: C1 is 86 pF (cap_cmim 240 × 240 µm), R1 0.93 MΩ, MPM 16 ib into MNB (8 units of MNF), and the
+  NMOS bypass 8/0.13 µm with a 4/0.13 µm dummy (copy g4, built). The power-up bench then gives a drift of
+  at most 0.0026 %/µs from 1 to 5 µs and I_ref within 0.18 % of the byp = 0 point 1 µs after en, at tt,
+  ss and ff (tables in doc/dco.md).
