@@ -56,6 +56,10 @@ xdco vdco 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 
 .options method=trap reltol=1e-4
 
 .control
+* when Newton, gmin and source stepping all fail, the DC point comes from a pseudo-transient; it runs
+* 1 ms in 1-us steps (default 10 us in 100 ns), since R1 C1 of the gate line is about 80 us and a 10-us
+* run left ngf at 0.05 V in place of 0.50 V (band 3 and 4 at ss, -40 C)
+optran 1 1 1 1u 1m 0
 let vh = @vdd[dc]/2
 * ---- 1: fine 0 and 255 of every band, then the design-target codes (15, 207) and (0, 48)
 compose bandv values 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15 15 0

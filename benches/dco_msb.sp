@@ -46,6 +46,9 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options reltol=1e-4
 .control
+* a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
+* enough for the gate line's R1 C1 of about 80 us
+optran 1 1 1 1u 1m 0
 * fine 0, 127, 128 and 255
 compose codes values 0 127 128 255
 let iv = vector(4)

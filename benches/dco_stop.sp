@@ -52,6 +52,9 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * analysis
 * ----------------------------------------------------------------------------
 .control
+* a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
+* enough for the gate line's R1 C1 of about 80 us
+optran 1 1 1 1u 1m 0
 let vh = @vdd[dc]/2
 
 * free-running: the 8th rise of out sets the stop time

@@ -45,6 +45,9 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * analysis
 * ----------------------------------------------------------------------------
 .control
+* a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
+* enough for the gate line's R1 C1 of about 80 us
+optran 1 1 1 1u 1m 0
 tran 2n 70u 0 20n
 meas tran ibefore find i(viout) at=9.9u
 meas tran imax max i(viout) from=10u to=70u

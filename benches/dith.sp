@@ -2,7 +2,8 @@
 * dith.sp  dither toggle kick against its static step
 * ============================================================================
 * Cost: ~140 PSP devices x 2 x 34,000 points (670 ns at 20 ps) x 45 us = ~7.2 CPU-min a code, two
-* codes, plus ~10 short runs that find the codes (~1.5 CPU-min): ~16 CPU-min a corner; measured 5.8-7.0.
+* codes, plus ~10 short runs of 130 ns that find the codes (~2.8 CPU-min; 130 ns holds eight periods
+* at 100 MHz, band 0 at ss, -40 C): ~17 CPU-min a corner; measured 5.8-7.0 with 70-ns short runs.
 .include header.spice
 .include cells.spice
 
@@ -59,6 +60,9 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * analysis
 * ----------------------------------------------------------------------------
 .control
+* a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
+* enough for the gate line's R1 C1 of about 80 us
+optran 1 1 1 1u 1m 0
 let vh = @vdd[dc]/2
 * targets: near 320 MHz in band 0, near 600 MHz in the band found for it
 * every vector is made here, in the const plot, so that destroy all keeps it
@@ -107,7 +111,7 @@ while t < 2
       alterparam pd = 0
       alterparam pf = 0
       reset
-      tran 20p 70n 0 20p
+      tran 20p 130n 0 20p
       meas tran ta when v(out)=$&vh rise=3
       meas tran tb when v(out)=$&vh rise=7
       let fmid = 4/(tb - ta)/1e6
@@ -143,7 +147,7 @@ while t < 2
       let k = k + 1
     end
     reset
-    tran 20p 70n 0 20p
+    tran 20p 130n 0 20p
     meas tran ta when v(out)=$&vh rise=3
     meas tran tb when v(out)=$&vh rise=8
     let fend[e] = 5/(tb - ta)/1e6

@@ -43,6 +43,9 @@ xpll vdd 0 ref_in rst_n standby reg_we reg_lo reg_lo reg_lo reg_lo
 .options method=trap reltol=1e-4
 .tran 20p 8.5u 0 60p
 .control
+* a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
+* enough for the gate line's R1 C1 of about 80 us
+optran 1 1 1 1u 1m 0
 * ngspice lowers trtol to 1 whenever XSPICE devices are present; that took more points than the cap
 set xtrtol=7
 stop when v(lock) gt 1.0

@@ -26,6 +26,9 @@ xmrs drs xdco.vs 0 0 sg13_lv_nmos w={wns} l={lns} ng=1 m={mns}
 * reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
 .options method=trap reltol=1e-4
 .control
+* a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
+* enough for the gate line's R1 C1 of about 80 us
+optran 1 1 1 1u 1m 0
 set filetype=ascii
 op
 foreach dev mnd mnc mns1 mns2 mns3

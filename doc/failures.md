@@ -609,3 +609,26 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   NMOS bypass 8/0.13 µm with a 4/0.13 µm dummy (copy g4, built). The power-up bench then gives a drift of
   at most 0.0026 %/µs from 1 to 5 µs and I_ref within 0.18 % of the byp = 0 point 1 µs after en, at tt,
   ss and ff (tables in doc/dco.md).
+
+## The ring settles at its DC point at ff, 125 °C, 1.14 V
+- Seen in `python3 scripts/bench.py dith --corner ff_hot_lowv` on the DCO of 68724cb: the ring's swing
+  decayed to its DC point at band 4, fine 42, and the bench's frequency search failed. The same stop
+  showed in short transients of the DCO on the bias leaf at band 4 (run folders /work/runs/ring, late-
+  window frequency, scratch copies of spice/dco.spice); band 15 ran at 1,460 MHz.
+- Cause: the ring's inverters at L 0.13 µm (82 µm of PMOS, 34 to 68 µm of NMOS a stage) leak at ff and
+  125 °C as much as a low band's starving current supplies, and the stage gain at the DC point falls
+  below the loop's need for oscillation.
+- Tried (band 4 and band 15 at ff_hot_lowv):
+
+  | Inverters | band 4 (MHz) | band 15 (MHz) |
+  |---|---|---|
+  | L 0.13 µm, m = 4 (as built) | stops | 1,460 |
+  | m = 5 | 361 | 1,099 |
+  | m = 6 | 271 | 862 |
+  | L 0.15 µm, m = 4 | 480 | 1,243 |
+  | L 0.18 µm, m = 4 | 388 | 1,027 |
+
+- Fix: L 0.15 µm in the three inverters, the least loss at the top of the range. The dco bench at
+  ff_hot_lowv then gives 137 to 1,243 MHz with every band running (run /work/runs/r2/dco_ff_hot_lowv).
+  The dith bench's code search at ss_cold had also failed on this DCO, for a reason of its own: its
+  70-ns probe windows hold fewer than eight periods at band 0 (about 100 MHz); they are 130 ns now.
