@@ -35,8 +35,9 @@ cspine clk_out 0 1p
 + v(xpll.fine7) v(xpll.fine6) v(xpll.fine5) v(xpll.fine4) v(xpll.fine3) v(xpll.fine2) v(xpll.fine1)
 + v(xpll.fine0) v(xpll.dith)
 
-* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
-.options method=trap reltol=1e-4
+* default reltol: the logic holds byp = 1 at the DC point (RESET), so the gate line's filter is shorted
+* there; reltol 1e-4 is kept for the DCO benches that solve a DC point at byp = 0
+.options method=trap
 .control
 * a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
 * enough for the gate line's R1 C1 of about 80 us

@@ -3,13 +3,14 @@
 * ============================================================================
 * For scripts/model.py (model/dco.va), at the corner of the header. One transient a band: run rises
 * at 1 ns with fine = 255, fine steps to 128 at 41 ns and to 0 at 61 ns, dith = 0 throughout. Each
-* frequency is the mean over the whole cycles of the segment's last 14 ns, after the ring's start
-* transient (its first ~8 periods run up to 3 % off the steady period) and the code step.
+* frequency is the mean over the whole cycles of the segment's last 14 ns (fine 0: 20 ns, so that band 0
+* near 140 MHz holds two periods), after the ring's start transient (its first ~8 periods run up to 3 %
+* off the steady period) and the code step.
 * The leaf's first periods differ from the steady one, so what places the divider's first edge
 * (N >= 8) is the effective latency L = t(edge 12) - t(run) - 11 T(fine 255), printed with the first
 * edge's own latency.
-* Cost: ~180 PSP devices (dco, bias, diodes) x ~4,100 points (81 ns at 20 ps) x 45 us = ~33 s a band,
-* 16 bands: ~9 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff on the 138-device DCO).
+* Cost: ~190 PSP devices (dco, bias, diodes) x ~5,100 points (101 ns at 20 ps) x 45 us = ~44 s a band,
+* 16 bands: ~12 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff on the 138-device DCO at 81 ns).
 .include header.spice
 .include cells.spice
 
@@ -57,7 +58,8 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * enough for the gate line's R1 C1 of about 80 us
 optran 1 1 1 1u 1m 0
 let vh = @vdd[dc]/2
-compose ws values 27n 47n 67n
+compose ws values 27n 47n 81n
+compose wl values 13.5n 13.5n 19.5n
 let b = 0
 while b < 16
   let rest = b
@@ -69,7 +71,7 @@ while b < 16
     let k = k + 1
   end
   reset
-  tran 20p 81n 0 20p
+  tran 20p 101n 0 20p
   echo "mdco_band = $&b"
   meas tran ibias avg i(vib) from=0.2n to=0.9n
   let ibua = ibias * 1e6
@@ -82,7 +84,10 @@ while b < 16
     let w0 = ws[s]
     meas tran ta when v(out)=$&vh rise=1 td=$&w0
     meas tran ta2 when v(out)=$&vh rise=2 td=$&w0
-    let m = floor(13.5n / (ta2 - ta))
+    let m = floor(wl[s] / (ta2 - ta))
+    if m < 2
+      let m = 2
+    end
     meas tran tb when v(out)=$&vh rise=$&m td=$&w0
     let fmhz = (m - 1) / (tb - ta) / 1e6
     echo "mdco_f_mhz = $&fmhz"

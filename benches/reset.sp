@@ -39,8 +39,9 @@ xpll vdd 0 ref_in rst_n standby reg_we reg_lo reg_lo reg_lo reg_lo
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
-* reltol 1e-4: at 1e-3 the DCO's filtered gate node, fed through about a MOhm of rppd, can stop its DC point mV short (6 mV, 4 % of I_ref seen)
-.options method=trap reltol=1e-4
+* default reltol: the logic holds byp = 1 at the DC point (RESET), so the gate line's filter is shorted
+* there; reltol 1e-4 is kept for the DCO benches that solve a DC point at byp = 0
+.options method=trap
 .tran 20p 8.5u 0 60p
 .control
 * a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long

@@ -23,6 +23,8 @@ Figures (rows of signoff/wardco.limits.toml):
                   pulse that turns back before crossing vdd/2 by more than 20 % of vdd counts as 0
   power_mw        mean vdd x I(vdd) over the 30 locked cycles (the analog part; the logic runs in
                   d_cosim and draws nothing here)
+  standby_power_mw  the same mean in standby, from 200 ns after standby's rise to the exit (reported
+                  beside the rows; no limit bears on it)
 Under `signoff run` (SIGNOFF_DIR set) both run folders lie in $SIGNOFF_DIR. Any ngspice error, a
 missing table or a failed measure exits non-zero.
 """
@@ -217,6 +219,8 @@ def figures(tr_values, tr_raw, md_values, md_raw, vdd):
     pulse, npulse, runts = min_pulse(t, tr_raw["v(clk_out)"], vdd, T_EXIT, t[-1], 1 / (N * F_REF))
     out["min_pulse_pct"] = pulse * 100
     out["power_mw"] = time_mean(t, -tr_raw["i(vdd)"] * vdd, t_lock_tr, t_ent) * 1e3
+    # standby: the DAC, its gate line and the bias stay on (no limit bears on it)
+    out["standby_power_mw"] = time_mean(t, -tr_raw["i(vdd)"] * vdd, T_SB_ON + 200e-9, T_EXIT - 5e-9) * 1e3
     # reported beside the rows
     out.update(relock_us=relock_tr, model_relock_us=relock_md, mean_code=x_tr, model_mean_code=x_md,
                spur_ps=amp * 1e12, pulses=float(npulse), runts=float(runts),

@@ -124,7 +124,9 @@ def test_figures_of_a_synthetic_run():
     t = np.arange(0, t_ent + 75e-9, 5e-12)
     clk = VDD * (np.sin(2 * np.pi * F_OUT * t) > 0)
     lock = VDD * (t >= t_lock)
-    raw = {"time": t, "v(clk_out)": clk, "v(lock)": lock, "v(lol)": 0 * t, "i(vdd)": -2e-3 + 0 * t}
+    standby = (t >= LB.T_SB_ON) & (t < LB.T_EXIT)
+    supply = np.where(standby, -0.5e-3, -2e-3)
+    raw = {"time": t, "v(clk_out)": clk, "v(lock)": lock, "v(lol)": 0 * t, "i(vdd)": supply}
     for i in range(8):
         raw[f"v(xpll.fine{i})"] = VDD * ((133 >> i) & 1) + 0 * t
     raw["v(xpll.dith)"] = 0 * t
@@ -137,6 +139,7 @@ def test_figures_of_a_synthetic_run():
     assert out["relock_gap_pct"] == pytest.approx(10.0, abs=0.01)
     assert out["code_gap_lsb"] == pytest.approx(0.5, abs=1e-6)
     assert out["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert out["standby_power_mw"] == pytest.approx(0.6, rel=1e-6)
     assert out["min_pulse_pct"] == pytest.approx(50, abs=1)
     assert out["spur_dbc"] < -60
 

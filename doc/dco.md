@@ -17,10 +17,11 @@ transparent while out is low.
 
 The sizes are set by the jitter row (at most 15 ps rms, 10 kHz to 20 MHz, at 600 MHz and every corner;
 Wardco: specification, The check). White relative noise of the path goes as gm/Id over I, so the branch,
-the DAC, the starvers and the ring are four times (m = 4) the first sizing, about 0.8 mA in the branch
-at 600 MHz, with the path's devices near gm/Id 8. The band, I0 and pg-diode fingers are 0.6/4 µm and the
-fine and dith fingers 0.3/14 µm, long against flicker. The leaf contains 148 MOS, 1 rppd, 2 cap_cmim and
-3 `cparasitic` wire loads (8 fF on each ring node, until drawn).
+the DAC, the starvers and the ring are four times (m = 4) the first sizing, with the path's devices near
+gm/Id 8. I_ref at the 600 MHz code is 0.91 mA at tt and 0.87 (ss) to 1.01 mA (ff) (section 5.7). The band, I0 and pg-diode fingers are
+0.6/4 µm and the fine and dith fingers 0.3/14 µm, long against flicker. The gate line's filter capacitor
+C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 148 MOS,
+1 rppd, 2 cap_cmim and 3 `cparasitic` wire loads (8 fF on each ring node, until drawn).
 
 ## 2. Ports
 
@@ -44,33 +45,38 @@ of spice/dco.spice. The table gives each port's function.
 
 ### 3.1 Gate line and bypass
 
-`ib` is the PMOS diode MPB (12 fingers of 0.3/2 µm). MPM mirrors 2·ib into the NMOS diode MNB
-(4/2 µm, node `nb`), which slews C1 within BIAS_WAIT at power-up. R1 (rppd 0.5/3600 µm, about 1.9 MΩ)
-and C1 (cap_cmim 120 x 120 µm, 21.6 pF, to vss) filter `nb` into `ngf` with a pole near 4 kHz, which
-holds the filter's noise within the 3 ps that Wardco architecture (Budgets) gives the gate line. `ngf`
-drives only MNF (16 x 4/2 µm, so 32·ib, about 320 µA at tt), which feeds the pg diode MPG (8 x 48 fingers
-of 0.6/4 µm). MCG (48 x 10/10 µm, 4,800 µm² of PMOS capacitor to vdd) and the DAC's gates put the pole
-of `pg` near 1.4 MHz.
+`ib` is the PMOS diode MPB (12 fingers of 0.3/2 µm). MPM (192 of the same fingers) mirrors 16·ib
+into the NMOS diode MNB (8 x 4/2 µm, node `nb`), eight units of MNF at 2·ib each. The 16·ib let C1
+follow `nb` within about 1 µs of en at power-up. R1 (rppd 0.5/1800 µm, about 0.93 MΩ) and C1
+(cap_cmim 240 x 240 µm, 86 pF, to vss) filter `nb` into `ngf`, with R1·C1 about 80 µs and a pole near
+2 kHz. `ngf` drives only MNF (16 x 4/2 µm, so 32·ib, about 320 µA at tt), which feeds the pg diode MPG
+(8 x 48 fingers of 0.6/4 µm). MCG (48 x 10/10 µm, 4,800 µm² of PMOS capacitor to vdd) and the DAC's
+gates put the pole of `pg` near 1.4 MHz.
 
-Only MNF's 128 µm² of gate leaks through R1, so the settled `ngf` sits close to `nb` and the drift after
-byp's fall is small (design review K2, K11). The DAC's own leakage, about ten times larger, is supplied
-by MPG. C1 at 21.6 pF halves the drift from MNF's leakage against 10.8 pF and halves the filter's kT/C.
-MNF runs at 32·ib because the driver's relative noise on `pg` falls with its current. The gate line has
-no cascode, because one biased from a separate node put MNF in triode and added that node's noise to
-`pg`.
+Only MNF's 128 µm² of gate leaks through R1, so the settled `ngf` sits close to `nb` (design review
+K2, K11). The DAC's own leakage, about ten times larger, is supplied by MPG. Right after byp's fall
+`ngf` drifts at MNF's gate leakage over C1, whatever R1 is, so C1 is sized for that drift. At 86 pF it
+stays below the 0.005 %/µs budget at the seven points of section 5.2, where 43 pF left 0.0055 %/µs at ff and -40 °C
+(Design failures, "The gate line on the larger driver: drift and settling"). R1 at 0.93 MΩ puts the
+pole near 2 kHz with this C1, and the static offset R1·I_leak is half that of the first sizing's
+1.9 MΩ. MNF runs at 32·ib because the driver's relative noise on `pg` falls with its current. The gate
+line has no cascode, because one biased from a separate node put MNF in triode and added that node's
+noise to `pg`.
 
-The bypass is a transmission gate across R1, on while byp = 1. It is led by the NMOS MBYN (2/0.13 µm),
-because `ngf` sits near 0.46 V, where a PMOS alone opens at ss and -40 °C (K12). Its PMOS MBYP
-(1/0.13 µm) is kept small, because its well leaks into `ngf` at 125 °C. The inverter MBIP/MBIN makes
-`bypn`. The half-size dummies MBYND and MBYPD, with source and drain on `ngf` and gated opposite to
-their switches, take back the channel charge released when byp falls.
+The bypass is a transmission gate across R1, on while byp = 1. It is led by the NMOS MBYN (8/0.13 µm),
+because `ngf` sits near 0.46 V, where a PMOS alone opens at ss and -40 °C (K12). MBYN is 8 µm wide so
+that C1 follows `nb` while it charges. At 2 µm (3.2 kΩ) `ngf` lagged `nb` by 20 mV at ss and 125 °C,
+and I_ref was 5.1 % off 1 µs after en. The PMOS MBYP (1/0.13 µm) is kept small, because its well leaks
+into `ngf` at 125 °C. The inverter MBIP/MBIN makes `bypn`. The half-size dummies MBYND (4/0.13 µm) and
+MBYPD (0.5/0.13 µm), with source and drain on `ngf` and gated opposite to their switches, take back the
+channel charge released when byp falls.
 
 ### 3.2 DAC and steering
 
 Every source is a PMOS on `pg` built from unit fingers, m = 4. I0 is 4 x 70 fingers of 0.6/4 µm and
 is always on the sum. The band sources are 4 x 27 (band0) to 4 x 216 (band3) fingers of 0.6/4 µm. The
 fine sources are 4 x 1 (fine0) to 4 x 128 (fine7) fingers of 0.3/14 µm, and the dith source is one
-fine0 unit. From the branch currents of the noise run at tt (section 5.6), I_B is about 90 µA, I_F
+fine0 unit. From the branch currents of the noise run at tt (section 5.7), I_B is about 90 µA, I_F
 about 0.52 µA and I0 about 235 µA, so I_B is about 68 % of the fine span.
 
 Each fine and dith bit has its own cell of seven devices (for bit fine0: MFINE0, MSFINE0, ..., on nets
@@ -124,10 +130,13 @@ left out high held both latches opaque with the branch off (seen at ff and 125 �
 
 ### 3.5 Ring and output
 
-The inverters are 4 x 8.5/0.13 µm (NMOS) and 4 x 20.5/0.13 µm (PMOS). Minimum length is needed for the
-range top at ss, and these widths keep the ring from settling at its DC point at ff. Stage 1 is a NAND
-with `runl`: MNI1 and MNR (4 x 17/0.13 µm each) in series over the NMOS starver, and MPR, which holds x1
-high while `runl` = 0. The ring then stops with x2 = 0 and x3 = 1, and out is 0. The output buffer is
+The inverters are 4 x 8.5/0.15 µm (NMOS) and 4 x 20.5/0.15 µm (PMOS). At L 0.13 µm their off-state
+leakage at ff, 125 °C and 1.14 V took as much current as a low band's starvers supply, and the ring
+settled at its DC point in band 4. Of the fixes tried (m = 5 or 6, L 0.15 or 0.18 µm), L 0.15 µm loses
+the least at the top of the range (Design failures, "The ring settles at its DC point at ff, 125 °C,
+1.14 V"), and the range still reaches 600 MHz at ss and -40 °C (section 5.1). Stage 1 is a NAND with
+`runl`: MNI1 (4 x 17/0.15 µm) and MNR (4 x 17/0.13 µm) in series over the NMOS starver, and MPR
+(4 x 0.5/0.13 µm), which holds x1 high while `runl` = 0. The ring then stops with x2 = 0 and x3 = 1, and out is 0. The output buffer is
 three inverters from x1 (ob1, ob2, out). The first (N 1.5 µm, P 0.5 µm) has its threshold below the
 ring's DC point, so at DC the latch sees x1 high and run = 0 has one solution, the stopped ring.
 
@@ -144,12 +153,21 @@ benches are listed below.
 | benches/dco.sp | fine 0 and 255 of every band, (15, 207) and (0, 48); in the band holding 600 MHz, f, iout and power at the 600 MHz code, K_fine from ±16 LSB and a 64-LSB step at 25 ns; the pole of v(ngf)/v(nb) by ac; figures by scripts/post_dco.py |
 | benches/dco_powerup.sp | vdd from 0 V in 100 ns, byp = 1 until 3.2 µs, en at 0.5 µs, band 0 fine 128, ring stopped; `.op` at byp = 0 and 1, the offset ngf - nb, the bypass by a 1 Hz probe on `ngf`, I_ref at 1 to 3 µs and its drift 1, 2 and 5 µs after byp's fall (Gear) |
 | benches/dco_stop.sp | band 7 fine 166; run, then en, falls 0.1 ns after the 8th rise of out; narrowest pulse in % of the period, pulses after the stop, final level |
-| benches/dco_supply_step.sp | locked state at band 0 fine 128, ring stopped; vdd steps up 10 mV in 1 ns at 10 µs; I_ref's peak moves and its move 0.1 to 59.9 µs after the step |
-| benches/dith.sp | band 0 near 320 MHz and the band holding 600 MHz; dith and fine0 from kit buffers; kick of a toggle pair against its static step |
+| benches/dco_supply_step.sp | locked state at band 0 fine 128, ring stopped; vdd steps up 10 mV in 1 ns at 10 µs; I_ref's peak moves (printed) and its move 0.1, 1, 10, 30 and 59.9 µs after the step (in run.log) |
+| benches/dith.sp | band 0 at the even fine code nearest 320 MHz, and near 600 MHz in the last band whose fine 0 lies below it; dith and fine0 from kit buffers; kick of a toggle pair against its static step; figures by scripts/post_dith.py |
 | benches/dco_msb.sp | `.op` of fine 0, 127, 128 and 255 in band 7 at one mismatch seed; the LSB current and the 127 -> 128 step in mean LSBs; scripts/msb_sigma.py runs it over 40 seeds (design review G9) |
 | benches/noise/*, scripts/noise.py | jitter at 600 MHz by source (below) |
 
-benches/dith.sp runs each code twice, once with dith = fine0 = 0 and once with the pattern, and takes
+Every bench that holds the leaf at byp = 0 solves at reltol 1e-4, because at 1e-3 the DC point of
+`ngf`, fed through R1, stopped up to 6 mV short (4 % of I_ref). When Newton, gmin and source stepping
+all fail, the DC point comes from a pseudo-transient (`optran 1 1 1 1u 1m 0`) of 1 ms in 1-µs steps.
+The default of 10 µs is far shorter than R1·C1 and left `ngf` at 0.05 V in place of 0.50 V (bands 3
+and 4 at ss, -40 °C). Every deck of the table carries this line except benches/dco_powerup.sp, whose
+`.op` with byp = 0 has no such fallback.
+
+benches/dith.sp finds its codes with short runs of 130 ns, which hold eight periods of band 0 at ss and
+-40 °C (about 110 MHz). Band 0 now ends below 320 MHz at every point run, so its lower code runs at
+fine 254, the top of band 0. The bench runs each code twice, once with dith = fine0 = 0 and once with the pattern, and takes
 the phase of the second run ahead of the first from the rising edges of out. The pattern is an isolated
 pair (dith high for one reference period, 40 to 65 ns), four pairs at 1/2 (120 to 320 ns), dith held 1
 (370 to 520 ns, the static step) and fine0 held 1 (520 to 670 ns). The isolated pair stands for one
@@ -167,15 +185,163 @@ Every noise figure is an estimate from simulated sensitivities and device noise.
 
 ## 5. Measured
 
-Every figure below is from the schematic with wire loads, not extracted, on the bias leaf, commit
-ea516a9, run on 23 December 2026 from 07:40 UTC into the run folders named, one ngspice thread a run.
+Every figure below is from the schematic with wire loads, not extracted, on the bias leaf, at the sizing
+of commit 47f770f, run on 23 December 2026 with one ngspice thread a run. The folders in /work/runs/f
+ran on 47f770f from 08:51 UTC. The folders in /work/runs/r2 (08:31) and /work/runs/r3 (08:42) ran on
+the same netlists just before that commit, r2 with a dco deck that lacked the optran line.
 
-RESULTS
+### 5.1 Range and fine step
+
+The `signoff run` of the dco bench at the 15 signoff points (tt, ss, ff, sf, fs at -40, 27 and 125 °C)
+was not in when this revision was written (no build/signoff/wardco at 10:30 UTC), so none of those
+points is shown here. The table lists `python3 scripts/bench.py dco --corner C [--temp T]` at the six
+points that were run.
+
+| Figure | ss -40 °C, 1.14 V | ss_fastpass 27 °C | ff 125 °C, 1.26 V | ff_hot_lowv 125 °C, 1.14 V | ff_slowpass 27 °C | Limit |
+|---|---|---|---|---|---|---|
+| run folder | r3/dco_ss_m40 | f/dco_ss_fastpass | r2/dco_ff_125 | r2/dco_ff_hot_lowv | f/dco_ff_slowpass | |
+| f_low_mhz | 109.3 | 159.1 | 122.8 | 137.3 | 110.0 | <= 320 |
+| f_high_mhz | 663.8 | 876.6 | 1329.0 | 1243.1 | 1010.7 | >= 600 |
+| overlap_min_pct | 30.7 | 30.2 | 30.6 | 30.8 | 33.5 | >= 20 |
+| f_15_207_mhz | 656.2 | 868.4 | 1315.4 | 1232.3 | 996.4 | >= 600 |
+| f_0_48_mhz | 120.2 | 175.5 | 137.2 | 154.4 | 120.7 | <= 320 |
+| kfine_khz_600 | 167.8 | 236.3 | 577.0 | 522.0 | 374.9 | 210 to 300 |
+| band_600 | 14 | 8 | 5 | 5 | 8 | |
+| iout_ua_600 | 32.8 | 27.7 | 24.2 | 21.1 | 25.8 | |
+| power_mw_600 | 4.83 | 5.17 | 5.96 | 4.89 | 5.24 | <= 1.5 |
+| step_reach_ns | 2.63 | 2.75 | 3.08 | 3.08 | 2.77 | <= 5 |
+| filter_pole_khz | 1.66 | 2.44 | 2.37 | 2.37 | 1.63 | |
+| run_latency_ps_max | 5396 | 3569 | 2287 | 2328 | 3158 | |
+
+r3/dco_ss_cold (ss_cold, the same ss, -40 °C, 1.14 V point) gave the same figures to every printed
+digit. The range rows and the design targets hold at these points, and the 64-LSB step reaches 90 % in
+the first cycles. K_fine is outside its window at four of the six points. The noise runs of section 5.7
+give K_fine at 600 MHz of 326 kHz at tt, 240 kHz at ss (125 °C), 405 kHz at ff (-40 °C), 336 kHz at sf
+and 315 kHz at fs.
+
+### 5.2 Power-up and bypass
+
+The table lists `python3 scripts/bench.py dco_powerup --corner C [--temp T]` (folders
+/work/runs/f/pu_C_T). Every figure is taken against the `.op` with byp = 0, the point the loop settles
+to. The drift rate is (drift at 1 µs - drift at 5 µs) / 4 µs.
+
+| Point | I_ref / 37.6 (µA) | ngf - nb (µV) | bypassed against byp = 0 (%) | error at 1.5 µs (%) | drift 1 µs (%) | drift 5 µs (%) | drift rate (%/µs) | bypass (kΩ) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 °C | 9.064 | -161.5 | +0.106 | 0.104 | +0.104 | +0.099 | 0.0013 | 0.27 |
+| tt -40 °C | 8.926 | -102.4 | +0.084 | 0.084 | +0.082 | +0.078 | 0.0010 | 0.29 |
+| tt 125 °C | 9.210 | -170.6 | +0.082 | 0.070 | +0.080 | +0.077 | 0.0010 | 0.27 |
+| ss 125 °C, 1.14 V | 8.066 | +9.2 | -0.005 | 0.183 | -0.005 | -0.005 | 0.0000 | 0.59 |
+| ss -40 °C, 1.14 V | 7.549 | -42.9 | +0.037 | 0.099 | +0.036 | +0.035 | 0.0004 | 0.96 |
+| ff -40 °C, 1.26 V | 10.426 | -220.8 | +0.175 | 0.175 | +0.170 | +0.160 | 0.0026 | 0.15 |
+| ff 125 °C, 1.26 V | 10.445 | -673.7 | +0.315 | 0.314 | +0.309 | +0.291 | 0.0046 | 0.17 |
+
+The drift stays below 0.005 %/µs at every point, closest at ff and 125 °C. The bypass is at most
+0.96 kΩ (ss, -40 °C, 1.14 V) against 10 kΩ. The bypassed line sits up to 0.315 % above the byp = 0
+point, because MNF's gate leakage flows through R1 only while byp = 0, so the 0.05 % asked at byp's
+fall holds only at ss. At ss the error 1 µs after the start of the ramp (0.5 µs after en) is 3.7 to
+4.6 %, and it is within 0.2 % at 1.5 µs.
+
+### 5.3 Stop
+
+The table lists `python3 scripts/bench.py dco_stop --corner C` (folders /work/runs/f/stop_C), at
+band 7 fine 166. Edges after the stop count rising and falling edges of out.
+
+| Corner | f (MHz) | narrowest pulse, run (% of period) | edges after run's fall | stopped after (ns) | narrowest pulse, en (%) | edges after en's fall | final level (V) |
+|---|---|---|---|---|---|---|---|
+| tt 27 °C | 629.6 | 37.7 | 1 | 0.50 | 37.7 | 1 | 6e-8 |
+| ss 125 °C | 601.8 | 27.5 | 3 | 1.99 | 27.6 | 3 | 8e-7 |
+| ff -40 °C | 623.9 | 38.7 | 1 | 0.52 | 38.7 | 1 | 4e-8 |
+
+The narrowest pulse equals the ring's own high time at every corner, so no cut pulse reaches out, and
+out ends low. At ss the stop passes one more whole pulse after the one in progress. The ring's own duty
+at out is 27.5 to 38.7 %, which the DCC trims.
+
+### 5.4 Supply step
+
+`python3 scripts/bench.py dco_supply_step --corner tt` (folder /work/runs/f/step_tt) gave a peak move
+of I_ref of +1.33 % (no move down). I_ref then sits 0.50 % above its value before the step 0.1 µs after
+it, 0.55 % at 1 µs, 0.57 % at 10 µs, 0.60 % at 30 µs and 0.64 % at 59.9 µs (move_pct in run.log).
+
+### 5.5 Dither
+
+The table lists `python3 scripts/bench.py dith --corner C` (folders /work/runs/f/dith_C). The limit on
+either kick is 0.25.
+
+| Corner | code (band, fine) | f (MHz) | dith step (kHz) | dith / fine0 step | kick, 1/64 | kick, 1/2 |
+|---|---|---|---|---|---|---|
+| tt 27 °C | 0, 254 | 225.7 | 359.1 | 1.0003 | +0.091 | +0.098 |
+| tt 27 °C | 7, 78 | 600.8 | 326.6 | 0.9998 | +0.116 | +0.097 |
+| ss 125 °C | 0, 254 | 239.1 | 370.9 | 1.0000 | +0.110 | +0.104 |
+| ss 125 °C | 7, 164 | 600.9 | 241.3 | 1.0010 | +0.116 | +0.097 |
+| ff -40 °C | 0, 254 | 218.7 | 325.4 | 1.0005 | +0.143 | +0.107 |
+| ff -40 °C | 7, 108 | 600.1 | 406.4 | 0.9997 | +0.096 | +0.083 |
+
+Every kick is within 0.25. The shift of `pg` after a pair is at most 0.23 µV. The crossings ss_cold,
+ff_hot_lowv, ss_fastpass and ff_slowpass were not run on this revision.
+
+### 5.6 Fine MSB step over mismatch
+
+`python3 scripts/msb_sigma.py --corner ff --seeds 40 --jobs 1` (folder /work/runs/f/msb_ff) gave a
+127 -> 128 step of 0.975 LSB mean, σ 0.072 LSB, 0.830 to 1.103 LSB over the 40 seeds (limits 0 and 2,
+design review G9).
+
+### 5.7 Noise
+
+The table lists jitter_ps and the DCO path from `python3 scripts/noise.py --corner C --folder
+/work/runs/f/noise_C`. Both are estimates from simulated sensitivities and device noise. The worst gain
+is g = 0.12 at every corner. The figures by source are in Noise bench, section 2.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| jitter_ps (ps rms, row 15) | 11.49 | 9.94 | 12.27 | 11.38 | 12.27 |
+| DCO path, every source (ps rms) | 11.35 | 9.62 | 12.20 | 11.24 | 12.14 |
+| code (band, fine) | 7, 76 | 7, 160 | 7, 108 | 7, 37 | 7, 116 |
+| I_ref at the code (µA) | 906 | 865 | 1009 | 932 | 878 |
+
+I_ref at the code is interpolated from the two `.op` points 16 LSB either side of it. The tt run
+printed its figures and then exited with status 1, because matplotlib was missing for its `--plot`.
+
+### 5.8 CPU time
+
+The table gives the CPU-minutes of each bench, from the `# cpu_user` line of the run's .out file and
+the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspice run.
+
+| Bench | Runs | cpu_user (min a run) | bench's own (min a run) |
+|---|---|---|---|
+| dco | 6 | 5.77 to 9.52 (r3 not timed) | 5.79 to 9.59 |
+| dco_powerup | 7 | 0.17 to 0.28 | 0.17 to 0.28 |
+| dco_stop | 3 | 1.28 to 1.34 | 1.29 to 1.34 |
+| dco_supply_step | 1 | 0.28 | 0.28 |
+| dith | 3 | 20.5 to 23.5 | 20.9 to 24.0 |
+| dco_msb, 40 seeds | 1 | 4.84 in all | |
+| noise | 5 | 4.36 to 5.10 | 4.33 to 5.07 (ngspice only) |
 
 ## 6. Not met or not yet shown
 
-NOTMET
+- K_fine at 600 MHz lies outside 210 to 300 kHz at tt (326 kHz), ff (405), sf (336), fs (315),
+  ss -40 °C (168), ff 125 °C (577), ff_hot_lowv (522) and ff_slowpass (375). It is inside at ss
+  125 °C (240) and ss_fastpass (236).
+- DCO power at the 600 MHz code is 4.83 to 5.96 mW against the architecture's 1.5 mW share. The jitter
+  row needed about 0.9 mA in the branch.
+- The DCO path is 11.35 ps at tt, 12.20 ps at ff, 11.24 ps at sf and 12.14 ps at fs against its 11 ps
+  budget (9.62 ps at ss). jitter_ps meets the 15 ps row at every corner.
+- byp_error: the bypassed line sits +0.08 to +0.32 % off the byp = 0 point at tt and ff, against
+  0.05 % at byp's fall. It is within 0.05 % at ss only.
+- At ss the stop passes one whole pulse more than at tt and ff (3 edges after run's fall against 1).
+- The 15 signoff points of the dco bench (range_low, range_high, band_overlap) are not shown in this
+  revision, because the `signoff run` was not in. Neither are sf and fs in any DCO bench other than
+  noise.
+- The dith bench was not run at the crossings, and its lower code runs at 218 to 239 MHz, the top of
+  band 0, not near 320 MHz.
+- The power-up, stop, supply step and MSB benches were run at the points named only. Extraction was not
+  run.
 
 ## 7. Changes in this revision
 
-CHANGES
+Against the first DCO, the branch, DAC, starvers and ring are four times the first sizing (m = 4), with
+the band, I0 and pg-diode fingers at 0.6/4 µm, for the jitter row. The gate line carries the 32·ib
+driver without a cascode, with R1 0.93 MΩ, C1 86 pF, MPM at 16·ib into eight MNB units and an NMOS
+bypass of 8/0.13 µm, so the drift after byp's fall stays below 0.005 %/µs and C1 follows `nb` at
+power-up. The ring's inverters are at L 0.15 µm, because at 0.13 µm the ring settled at its DC point at
+ff, 125 °C, 1.14 V. The benches that hold the leaf at byp = 0 solve at reltol 1e-4 and fall back to a
+1-ms pseudo-transient for their DC point, and the dith bench finds its codes with 130-ns runs.

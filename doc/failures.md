@@ -632,3 +632,11 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   ff_hot_lowv then gives 137 to 1,243 MHz with every band running (run /work/runs/r2/dco_ff_hot_lowv).
   The dith bench's code search at ss_cold had also failed on this DCO, for a reason of its own: its
   70-ns probe windows hold fewer than eight periods at band 0 (about 100 MHz); they are 130 ns now.
+
+## The model's DCO bench ran out of periods at band 0
+- Seen in `python3 scripts/model.py --corner C --n 15` on 47f770f at tt, ff and fs (runs
+  /work/runs/f/old/model_C): benches/model_dco.sp stopped with a division by zero at band 0, fine 0.
+- Cause: the inverters at L 0.15 µm moved band 0, fine 0 to about 140 MHz at tt, a period of 7.1 ns, so
+  the deck's 13.5-ns window held one period and its count of whole periods came out as one.
+- Fix: the fine-0 segment runs to 101 ns with a 20-ns window, and every window counts at least two
+  rising edges.

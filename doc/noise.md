@@ -61,49 +61,55 @@ worst over 63 fractions and the three gains.
 
 ## 2. Results
 
-The figures below were printed by `python3 scripts/noise.py --corner C --folder /work/runs/noise/C`
-on spice/dco.spice as committed in 19e992c (the DCO with the summing-node starvers and the mirror-driven
-gate line) with the bench of 090876f, run on 23 December 2026 between 06:59 and 07:07 UTC, at most three corners at a time. The
-worst gain is g = 0.12 at every corner, and the sources are given there.
+The figures below were printed by `python3 scripts/noise.py --corner C --folder /work/runs/f/noise_C`
+on the DCO of commit 47f770f (branch, DAC, starvers and ring at m = 4, the mirror-driven gate line with
+C1 86 pF, ring inverters at L 0.15 µm), run on 23 December 2026 between 08:51 and 09:03 UTC beside
+other runs, one ngspice thread each. The worst gain is g = 0.12 at every corner, and the sources are
+given there.
 
 | Figure (ps rms unless given) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| jitter_ps (g = 0.12) | 25.8 | 21.1 | 29.8 | 25.7 | 26.8 |
-| jitter at g = 0.16 | 21.2 | 17.7 | 24.3 | 21.3 | 22.2 |
-| jitter at g = 0.20 | 18.5 | 15.6 | 21.0 | 18.6 | 19.4 |
-| DCO path, every source | 25.7 | 21.0 | 29.7 | 25.6 | 26.7 |
-| DCO path without the gate line | 24.4 | 20.3 | 27.2 | 24.4 | 25.4 |
-| branch | 11.1 | 9.0 | 12.4 | 10.8 | 11.2 |
-| gate_line | 8.2 | 5.0 | 12.0 | 7.9 | 8.4 |
-| gate_driver | 15.5 | 12.0 | 18.0 | 15.0 | 15.8 |
-| mirrors | 4.1 | 3.3 | 4.9 | 5.0 | 1.7 |
-| starvers | 11.9 | 10.7 | 14.2 | 12.8 | 13.9 |
-| ring | 8.6 | 8.0 | 6.1 | 8.1 | 8.5 |
-| other | 0.03 | 0.03 | 0.02 | 0.03 | 0.01 |
+| jitter_ps (g = 0.12) | 11.5 | 9.94 | 12.3 | 11.4 | 12.3 |
+| jitter at g = 0.16 | 9.89 | 8.71 | 10.5 | 9.80 | 10.6 |
+| jitter at g = 0.20 | 8.92 | 8.03 | 9.39 | 8.85 | 9.55 |
+| DCO path, every source | 11.3 | 9.62 | 12.2 | 11.2 | 12.1 |
+| DCO path without the gate line | 11.3 | 9.61 | 12.1 | 11.2 | 12.1 |
+| branch | 5.34 | 4.41 | 5.87 | 5.21 | 5.44 |
+| gate_line | 0.88 | 0.53 | 1.29 | 0.84 | 0.91 |
+| gate_driver | 6.11 | 4.86 | 6.89 | 5.87 | 6.31 |
+| mirrors | 1.54 | 1.46 | 2.02 | 2.20 | 0.44 |
+| starvers | 6.57 | 5.54 | 7.34 | 6.63 | 7.65 |
+| ring | 4.09 | 4.05 | 2.72 | 3.90 | 4.29 |
+| other | 0.02 | 0.03 | 0.02 | 0.03 | 0.005 |
 | TDC | 1.75 | 2.47 | 1.27 | 1.75 | 1.76 |
 | refrx | 0.19 | 0.28 | 0.14 | 0.20 | 0.17 |
 | divider (bound) | 0.14 | 0.14 | 0.14 | 0.14 | 0.14 |
-| dither, deterministic, apart | 4.64 | 3.44 | 5.63 | 4.69 | 4.53 |
-| code (band, fine) | 7, 108 | 8, 85 | 7, 88 | 7, 65 | 7, 151 |
-| K_fine (kHz) | 300 | 222 | 364 | 303 | 293 |
+| dither, deterministic, apart | 5.04 | 3.71 | 6.26 | 5.19 | 4.87 |
+| code (band, fine) | 7, 76 | 7, 160 | 7, 108 | 7, 37 | 7, 116 |
+| K_fine (kHz) | 326 | 240 | 405 | 336 | 315 |
 | τ (ps) | 17.9 | 25.2 | 12.9 | 17.8 | 18.0 |
-| dlnf/dlnI, to I_ref / to the starvers | 0.93 / 0.89 | 0.76 / 0.73 | 1.11 / 1.07 | 0.92 / 0.88 | 0.93 / 0.86 |
-| L(1 MHz), whole path (dBc/Hz) | -88.2 | -89.9 | -87.1 | -88.2 | -87.8 |
-| CPU-minutes of ngspice | 3.13 | 3.20 | 3.35 | 3.04 | 3.07 |
+| dlnf/dlnI, to I_ref / to the starvers | 0.94 / 0.88 | 0.76 / 0.73 | 1.12 / 1.06 | 0.93 / 0.88 | 0.95 / 0.87 |
+| L(1 MHz), whole path (dBc/Hz) | -94.6 | -96.1 | -94.0 | -94.7 | -94.1 |
+| CPU-minutes of ngspice | 4.65 | 4.33 | 4.53 | 4.97 | 5.07 |
 
-The DCO misses the row (15 ps) at every corner, by 1.4 (ss) to 2.0 times (ff), and the worst gain is
-the lowest, as with the first DCO. The path without its gate line is 20.3 to 27.2 ps against its 11 ps
-budget, and the gate line is 5.0 to 12.0 ps against 3 ps. The gate driver is the largest source at
-every corner. MPG and MNF lead the contributions at 1 MHz (11.8 and 10.1 ps at tt and g = 0.12), then
-MND (8.5 ps) and R1 (6.1 ps), the largest of the gate line. MNF and MPG carry 40 µA at tt (the `.op`
-of run /work/runs/noise/tt_gate_op) against 230 µA in MND, and every DAC source copies their relative
-current noise from pg undivided up to the pole of pg. Read K1's way (5.09 nV/√Hz at vs at 1 MHz
-at tt, times gm/Id(MND) and dlnf/dlnI) the branch gives 10.8 ps at g = 0.16, against 9.4 ps through
-the probe. K_fine lies outside its 210…300 kHz window at ff and sf and on its edge at tt.
+The row (15 ps) and the stretch row (13 ps) are met at every corner, with 12.3 ps at ff and fs the
+worst. The DCO path without its gate line is 9.6 to 12.1 ps against the 11 ps share of Wardco
+architecture (Budgets), over it at tt, ff, sf and fs by up to 1.1 ps, and the gate line is 0.53 to
+1.29 ps against its 3 ps. The starvers and the gate driver lead. At 1 MHz and tt the largest
+contributions are MPG, MNF and MND (relative frequency noise 17.7, 17.1 and 15.9 × 10⁻⁹/√Hz), then the
+band sources and I0. Read K1's way (2.31 nV/√Hz at vs at 1 MHz at tt, times gm/Id(MND) and dlnf/dlnI)
+the branch gives 4.45 ps at g = 0.16, against 4.57 ps through the probe. K_fine lies above its 210…300 kHz window at tt, ff, sf and fs (doc/dco.md).
 
 The script's own arithmetic adds a few CPU-seconds to the ngspice CPU-minutes in the table. The phase
-noise by source at tt is plotted in `doc/noise_by_source.png` (run /work/runs/noise/tt, named on the
+noise by source at tt is plotted in `doc/noise_by_source.png` (run /work/runs/f/noise_tt, named on the
 plot).
+
+### 2.1 Earlier DCOs
+
+The first DCO gave 65.7 to 95.6 ps, and the redesign of 19e992c 21.1 to 29.8 ps (doc/failures.md,
+"Today's DCO misses the jitter row" and "The redesigned DCO misses the jitter row"). The sizing of
+ea516a9 gave 10.7 to 14.7 ps with the gate line at 2.2 ps; the larger filter capacitor and the longer
+ring inverters of 47f770f brought it to the figures above.
 
 ## 3. Approximations
 
