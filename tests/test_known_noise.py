@@ -121,10 +121,10 @@ def test_noise_output_without_devices_fails():
 
 
 def test_starvers_scaled_only_where_they_mirror():
-    # MPS1 (5 x 6.5/0.5 um) mirrors MPD (8 x 6.5/0.5 um); MNS1 (8 x 2/0.5 um) is copied, not scaled
+    # MPS1 (20 x 6.5/0.5 um) mirrors MPD (32 x 6.5/0.5 um); MNS1 (32 x 2/0.5 um) is copied, not scaled
     text = (ROOT / "spice" / "dco.spice").read_text()
     ratio, nmos = NB.starver_sizes(text)
-    assert ratio == pytest.approx(5 / 8) and nmos == pytest.approx((2e-6, 0.5e-6, 8))
+    assert ratio == pytest.approx(5 / 8) and nmos == pytest.approx((2e-6, 0.5e-6, 32))
     with pytest.raises(SystemExit):
         NB.starver_sizes(text.replace("XMPD vp vp vdd vdd sg13_lv_pmos w=6.5u l=0.5u", "XMPD vp vp vdd vdd sg13_lv_pmos w=6.5u l=1u"))
 
