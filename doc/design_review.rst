@@ -189,8 +189,9 @@ The findings of the first transistor loop and the amended plan are covered as fo
    * - G9
      - The fine DAC's MSB step has sigma 0.35 LSB at ff (worst 1.75).
      - medium
-     - To be mended in the drawn DCO (thermometer top bits or larger units).
-     - Rows fine_monotonic and fine_step (fine bench, not built); 40-seed sigma in sweep-long (not built).
+     - Fine units of 0.3/14 um at m = 4, four times the first sizing's area against mismatch.
+     - benches/dco_msb.sp over 40 seeds at ff (scripts/msb_sigma.py, run /work/runs/f/msb_ff, 47f770f):
+       mean 0.975 LSB, sigma 0.072 LSB; rows fine_monotonic and fine_step (fine bench, not built).
    * - G10
      - No planted fault exists, so a pass could stand with none.
      - medium
@@ -254,13 +255,15 @@ built name the pending key that carries them.
      - The DCO's reference branch alone gives about 40 ps through the loop at tt, 600 MHz.
      - high
      - Branch current raised towards 200 to 250 uA with path devices near gm/Id 8, fewer mirror stages.
-     - Noise bench (rows jitter and jitter_stretch, every corner, by source).
+     - Noise bench, five corners (runs /work/runs/f/noise_C, commit 47f770f): jitter 9.9 to 12.3 ps,
+       branch 4.4 to 5.9 ps at g = 0.12; rows jitter and jitter_stretch (doc/noise.md section 2).
    * - K2
      - Gate leakage through R1 offsets the filtered gate line by 136 to 361 uV, settling over about 20 us.
      - high
      - Filter capacitance on cap_cmim and the leakage kept out of R (gate-line redesign).
-     - dco_powerup bench (drift against the byp = 0 point at 1, 2 and 5 us after byp's fall); noise bench
-       (gate-line path); pending key gate_line_drift until the new leaf lands.
+     - dco_powerup bench at tt, ss and ff x -40/125 C (runs /work/runs/f/pu_*, 47f770f): drift 1 to 5 us
+       after byp's fall at most 0.0046 %/us (ff, 125 C); the bypassed point +0.08..+0.32 % off the byp = 0
+       point stays open (pending key byp_error); reset bench reads ngf - nb at byp's fall.
    * - K3
      - CAL measures in open loop and fails on the gate line's drift; its fallback gain misses bandwidth.
      - high
@@ -300,24 +303,29 @@ built name the pending key that carries them.
      - The DCO's noise share counted the branch and not its mirrors (at least 53 ps for the path).
      - high
      - The DCO's share (11 ps) set on the whole path: branch, mirrors, starvers and ring.
-     - Noise bench by source (reference branch, mirrors, starvers, ring); row power.
+     - Noise bench by source (runs /work/runs/f/noise_C): DCO path without the gate line 9.6 to 12.1 ps
+       against its 11 ps share (pending key dco_noise_share); row power (loop bench).
    * - K11
      - At gm/Id 8 the sources leak about five times more, and capacitance alone cannot outweigh it.
      - high
      - Leakage kept out of the filter resistor; capacitance sized for the path's noise alone.
-     - dco_powerup bench at tt, ss and ff x -40/125 C; noise bench (gate-line path).
+     - dco_powerup bench at tt, ss and ff x -40/125 C (runs /work/runs/f/pu_*); noise bench gate-line path
+       0.53 to 1.29 ps (runs /work/runs/f/noise_C); C1 86 pF on cap_cmim.
    * - K12
      - At ss, -40 C the lower gate line opens the PMOS bypass again (4.3 Mohm).
      - high
      - A transmission-gate bypass of <= 10 kohm at ff and ss, -40 C; the dump amplifier re-biased.
-     - dco_powerup bench (bypass resistance at ff -40 C and ss -40 C 1.14 V); dith bench.
+     - dco_powerup bench: bypass 0.15 kohm at ff -40 C and 0.96 kohm at ss -40 C 1.14 V (runs
+       /work/runs/f/pu_ff_m40, pu_ss_m40); dith bench kick 0.09 to 0.14 at tt, ss and ff (runs
+       /work/runs/f/dith_C); not rerun at the crossings (pending key crossings).
    * - K13
      - A gate that holds the pulse in progress still passes the ring's cut pulse.
      - high
      - en and run reach the ring through a latch transparent while out is low.
-     - A stop deck of the DCO leaf (stop 0.1 ns after a rising edge at 600 MHz); reset-while-locked deck.
+     - dco_stop bench at tt, ss and ff (runs /work/runs/f/stop_C): out ends low with no runt; at ss three
+       edges pass after run's fall (pending key dco_stop_ss); the reset-while-locked deck is not built.
    * - K14
      - Standby power cannot stay at 0.1 mW with the DAC on.
      - low
      - The standby budget stated at the chosen I_ref (about 0.7 mW); no limit bears on it.
-     - Loop bench (standby power reported).
+     - Loop bench figure standby_power_mw at five corners (signoff run; no limit).

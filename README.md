@@ -35,7 +35,7 @@ or not built are in `signoff/pending`, with their reasons.
 | relock_time | <= 2 us | 1.29 µs worst (fs); 1.10..1.29 µs over 5 corners and 2 to 4 exit phases a run | same |
 | bandwidth | 1.4..2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | same |
 | peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | same |
-| jitter | <= 15 ps | missed: 82.5 ps at tt, 65.7..95.6 ps over 5 corners (estimate from simulated sensitivities and device noise; DCO mirrors and reference branch dominate) | `make noise CORNER=c`, 5 corners, schematic; pending |
+| jitter | <= 15 ps | 11.5 ps at tt, 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise; runs /work/runs/f/noise_C on 47f770f) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked | 1 | 1 at all five corners (N = 15, standby exit with the model's held codes) | `make loop CORNER=c`, 5 corners, transistors |
 | spur | <= -35 dBc | -55.5 dBc worst (ff) | same |
@@ -45,6 +45,10 @@ or not built are in `signoff/pending`, with their reasons.
 | power | <= 25 mW | 1.93 mW at tt (analog part; 1.73..2.19 mW over 5 corners) | same |
 | logic_failures, logic_checks | 0, >= 100 | 0 failures, 1015 checks | `make logic` |
 | pnr_setup, pnr_hold, pnr_drc | >= 0, >= 0, 0 | not built (flow) | pending |
+
+The rows from the reset, dco, model and loop benches above (all but jitter) were measured on the DCO
+before the jitter redesign; the DCO of 47f770f (branch at m = 4, gate line on 86 pF, ring inverters at
+L 0.15 µm) is judged by the CI run of `signoff run`, whose table is the current one.
 
 `signoff run` writes its own table of every row and corner to build/signoff/wardco/spec/table.md.
 

@@ -60,11 +60,13 @@ worst figure over the corners that each row names.
 | clean_clock | >= 40 % | 43.9 % worst (fs), no runt, exit to the gate's closing | transistors | same |
 | power | <= 25 mW (tt) | 1.93 mW at tt (analog part; the logic runs in d_cosim) | transistors | same |
 | power_goal (stretch) | <= 2.5 mW | 2.19 mW worst (ff); 1.73 to 2.19 mW | transistors | same |
-| jitter | <= 15 ps rms | missed: 95.6 ps worst (ff), 82.5 ps at tt, at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md) | schematic | `make noise CORNER=c`, 5 corners |
+| jitter | <= 15 ps rms | 12.3 ps worst (ff, fs), 11.5 ps at tt, 9.9 to 12.3 ps over 5 corners at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md, runs /work/runs/f/noise_C, 47f770f) | schematic | `make noise CORNER=c`, 5 corners |
+| jitter_stretch (stretch) | <= 13 ps rms | 12.3 ps worst (ff, fs), same runs | schematic | same |
 
 The rows fine_monotonic, fine_step, duty and the flow's rows are not built (section 7). The jitter row is
-missed by the first DCO, whose mirrors (51 to 72 ps) and reference branch (35 to 56 ps) dominate; the
-reference side (TDC 1.3 to 2.5 ps, receiver 0.14 to 0.28 ps, divider bound 0.14 ps) is within its budget. The stretch row lock_time_stretch
+met by the DCO of 47f770f at every corner; the starvers (5.5 to 7.7 ps) and the gate driver (4.9 to
+6.9 ps) lead, and the reference side (TDC 1.3 to 2.5 ps, receiver 0.14 to 0.28 ps, divider bound 0.14 ps)
+is within its budget. The stretch row lock_time_stretch
 (5 µs) is missed: lock from reset takes 5.7 to 6.5 µs in the model, of which the search is 2.95 µs.
 
 ## 5. Figures by block
@@ -77,13 +79,15 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | bias | ib_dco, ib_det | 10.00, 5.00 µA; ib_dco 9.39 to 10.64 µA over 5 corners × -40, 27, 125 °C |
 | bias | shift into the DCO's diode against an ideal load | <= 0.78 % |
 | bias | start-up from a 0 V ramp, power | <= 0.192 µs, 39.3 µW (<= 43.7 µW) |
-| dco | range, band 0 fine 0 to band 15 fine 255 | 199.6 to 965.1 MHz |
-| dco | f(15, 207), f(0, 48) (design targets >= 600, <= 320) | 651.3 MHz worst (ss, -40 °C), 226.4 MHz worst (ss, 125 °C) |
-| dco | K_fine at 600 MHz | 274 kHz; 135 (ss, -40 °C) to 410 kHz (ff, 125 °C) |
-| dco | gate-line filter pole, bypass resistance | 24 to 29 kHz; 1.39 kΩ at ff, -40 °C |
-| dco | I_ref error 3 µs after power-up (limit 0.05 %) | <= 0.0005 % at tt, ss, ff * |
-| dco | dith kick of a toggle pair (limit 0.25 of a step) | -0.38 (ff, band 0, missed) to +0.20 (ss, band 6) * |
-| dco | 64-LSB code step to 90 % (target 5 ns) | 7.3 ns; 5.2 to 9.5 ns over 5 corners × -40, 27, 125 °C |
+| dco | range, band 0 fine 0 to band 15 fine 255 (47f770f, runs /work/runs/r2, r3) | 109.3 (ss, -40 °C) to 1,329 MHz (ff, 125 °C) |
+| dco | f(15, 207), f(0, 48) (design targets >= 600, <= 320) | 656.2 MHz at ss, -40 °C; f(0, 48) at most 175.5 MHz at the six points run |
+| dco | K_fine at 600 MHz (window 210 to 300) | 326 kHz at tt (noise bench); 168 (ss, -40 °C) to 577 kHz (ff, 125 °C), missed |
+| dco | gate-line filter pole, bypass resistance | 1.6 to 2.4 kHz; 0.15 kΩ at ff, -40 °C, 0.96 kΩ at ss, -40 °C |
+| dco | drift after byp's fall, 1 to 5 µs (budget about 0.005 %/µs); bypassed point against byp = 0 (0.05 %) | at most 0.0046 %/µs (ff, 125 °C); +0.08 to +0.32 % at tt and ff, missed (runs /work/runs/f/pu_*) |
+| dco | dith kick of a toggle pair (limit 0.25 of a step) | 0.09 to 0.14 at tt, ss, ff (runs /work/runs/f/dith_C) |
+| dco | 64-LSB code step to 90 % (target 5 ns) | 2.6 to 3.1 ns at the six points run |
+| dco | power at 600 MHz (architecture share 1.5 mW) | 4.8 to 6.0 mW, missed |
+| dco | MSB step over 40 seeds at ff (G9) | mean 0.975 LSB, sigma 0.072 LSB (run /work/runs/f/msb_ff) |
 | tdc | tau, code at zero delay | 18.05 ps, 16.65; tau 13.35 (ff) to 25.49 ps (ss) |
 | tdc | lock code under a kit flop and 15 fF on every q, held code | no shift, no change at any corner or crossing |
 | tdc | DNL | 0.05 LSB; 0.77 LSB at sf |
@@ -112,14 +116,15 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
 | model at N = 15 for the held tables (scripts/held_table.py) | 12.2 to 14.6 | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
-| model | 18.0 to 18.7 (DCO 2.7, TDC 3.6, divider 5.3, 12 loop runs of 0.3 to 1.0) | 5 |
-| dco | 2.0 to 2.9 | 15 (5 corners × 3 temperatures) |
+| model | 18.0 to 18.7 on the earlier DCO; at N = 15 alone on 47f770f 32 to 39 (DCO 11.3, TDC 6.6, divider 9.2 at tt on a loaded machine; runs /work/runs/f/model_C) | 5 |
+| dco | 5.8 to 8.3 at reltol 1e-4 (runs /work/runs/r2, r3, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
 | logic | 0.9 (Verilator build and run) | 1 |
 | tdc | 3.5 to 3.8 | 0 (leaf bench) |
 | divider | 4.9 to 5.2 | 0 |
-| dith | 6.7 to 7.0 | 0 |
-| noise | 2.36 to 2.59 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge) | 5 |
-| dco_powerup, bias, refrx, outdrv | 0.02 to 0.06 | 0 |
+| dith | 20.5 to 23 (runs /work/runs/f/dith_C, 130-ns code search, reltol 1e-4) | 0 |
+| noise | 4.33 to 5.07 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge; runs /work/runs/f/noise_C beside other runs) | 5 |
+| dco_powerup, bias, refrx, outdrv | 0.02 to 1.5 | 0 |
+| dco_stop, dco_supply_step, dco_msb (40 seeds) | about 1 each; dco_msb a few CPU-seconds a seed | 0 |
 
 The whole clean-clone `bash .ci/run` at commit 786c235 (empty HOME, started 23:43 UTC) took 4,596 s
 (77 minutes) of wall time on 8 cores: 4,011 s for the rows (14 of 23 items met, every other on the
@@ -135,7 +140,8 @@ The items below stand in `signoff/pending` with their reasons.
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
 - The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
   1 µs of power-up drops byp on an unsettled bias (doc/failures.md).
-- The jitter row on the first DCO (noise bench, 65.7 to 95.6 ps over five corners).
+- The DCO's budgets of Wardco architecture that are not rows: K_fine 168 to 577 kHz against 210 to 300,
+  4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
   (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
 - CAL fails in the transistor loop at tt: the open loop drifts about 0.4 TDC codes a cycle until the
