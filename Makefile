@@ -1,4 +1,4 @@
-# Wardco: the specification's commands (specification.md, "Commands") and the project's own.
+# Wardco: the specification's commands (Wardco: specification, The requirement, as given: Commands) and the project's own.
 # Every target runs from the project's root. A target not built yet exits non-zero and says so.
 
 SHELL      := bash

@@ -88,7 +88,7 @@ def kp_from_probe(codes, xs, lag=1, code_lock=16):
 
 
 if __name__ == "__main__":
-    # the check of architecture.md: g = 0.16 gives about 1.9 MHz and 2.2 dB; 0.12..0.21 gives 1.4..2.7 MHz
+    # the check of Wardco architecture (Logic): g = 0.16 gives about 1.9 MHz and 2.2 dB; 0.12..0.21 gives 1.4..2.7 MHz
     for g in (0.12, 0.16, 0.21, 0.35):
         bw, pk = bw_peaking(g)
         print(f"g = {g:.2f}: bw = {bw:.2f} MHz, peaking = {pk:.2f} dB, stable = {stable(g)}")

@@ -5,7 +5,7 @@
 // The TDC samples its line on div's rise, a few hundred ps after ref's rise; half a
 // reference period later (ref's fall) the word is static and is registered here. The
 // loop filter uses it on the next rise of ref, and the fine code it computes reaches
-// the DCO on that rise: loop latency d = 2 exactly (architecture.md, loop_filter; F1).
+// the DCO on that rise: loop latency d = 2 exactly (Wardco architecture, Logic: loop_filter; F1).
 // A ones count is bubble tolerant by construction: a bubble moves the code by one.
 module wardco_tdc_decode (
   input  logic        ref_clk,

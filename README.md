@@ -66,7 +66,7 @@ fault of the specification not built yet, with its reason.
     make reset CORNER=tt      # the main job: the whole transistor loop from power-up to lock at N = 8, about 45 CPU-min
 
 `make test` runs the own tests (pytest: bad input, generated netlists, the Icarus reset test), then `signoff run`, then prints
-`signoff/pending`. Other commands (specification.md, "Commands"):
+`signoff/pending`. Other commands (Wardco: specification, The requirement, as given: Commands):
 
     make bench BLOCK=dco CORNER=ss     # one block's bench at one corner (an unknown BLOCK or CORNER lists the valid ones)
     make model CORNER=tt               # the behavioural loop (Verilog-A DCO, the logic through d_cosim)

@@ -1,6 +1,6 @@
 # Duty-cycle corrector (dcc) and duty detector (dutydet)
 
-Two leaves of the output path (architecture.md, Blocks and ports: dcc, dutydet; design-review.md F8).
+Two leaves of the output path (Wardco architecture, Blocks and ports: dcc, dutydet; Design review of the first plan, F8).
 Schematics `xschem/dcc.sch`, `xschem/dutydet.sch`; benches `benches/dcc_leaf.sp`, `benches/dutydet.sp`
 (`make bench BLOCK=dcc_leaf CORNER=tt`). All figures below come from those two benches, run as listed;
 the run folders are `build/bench/<bench>/<corner>[_s<seed>]/`.
@@ -51,7 +51,7 @@ against (16,0). Power includes ib.
 | tt seed 4 | 51.9 | 39.1 / 66.1 | -12.8 / +14.2 | 0.40 | 0.84 | 50.8 | 40.8 / 61.1 | -10.0 / +10.4 | 0.32 | 0.73 | 126 / 67 |
 | tt seed 5 | 48.8 | 35.8 / 61.8 | -13.0 / +13.0 | 0.40 | 0.92 | 50.8 | 40.5 / 61.7 | -10.3 / +10.9 | 0.31 | 0.81 | 126 / 67 |
 
-Budget (architecture.md, Blocks and ports): range >= +-8 % and step <= 0.5 % at 320 and 600 MHz: met at
+Budget (Wardco architecture, Blocks and ports): range >= +-8 % and step <= 0.5 % at 320 and 600 MHz: met at
 every corner and seed run (narrowest span: ff, 320 MHz, -8.9 %; largest mid step 0.43 %). The step is
 not uniform: delay goes as 1/I, so near code 0 of one edge a step is up to 0.92 %. The mid-code duty of
 the DCC alone spreads 48.8 ... 52.5 % over the five tt seeds, which the trim range absorbs.

@@ -1,6 +1,6 @@
 # Wardco: interfaces between the blocks
 
-This page fixes what `architecture.md` (Blocks and ports) leaves to the designers: the direction and size
+This page fixes what Wardco architecture (Blocks and ports) leaves to the designers: the direction and size
 of each bias current, the meaning of each control level, and the logic's d_cosim vectors. Every leaf's
 first two ports are `vdd vss`; buses are one port a bit, MSB first (`band3 band2 band1 band0`).
 Control inputs of analog leaves are CMOS levels, 0 or vdd.
@@ -30,7 +30,7 @@ Control inputs of analog leaves are CMOS levels, 0 or vdd.
 ## Logic through d_cosim (Verilator)
 
 `rtl/wardco_cosim.sv`, module `wardco_cosim`, one input vector and one output vector. ngspice connects the
-node list MSB first (known.md), so the instance's node lists are written in exactly this order:
+node list MSB first (Known on these machines, ngspice 45), so the instance's node lists are written in exactly this order:
 
     din[53:0]  = {ref, rst_n, standby, div, duty_q, state[3:0], q[31:0], reg_we, reg_addr[3:0], reg_wdata[7:0]}
     dout[39:0] = {en, run, byp, div_rst, div_en, gate_en, lock, ready, lol, n[3:0], band[3:0], fine[7:0],

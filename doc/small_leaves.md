@@ -1,6 +1,6 @@
 # Small leaves: bias, refrx, outdrv, clkgate
 
-Four leaves of the transistor loop (architecture.md, Blocks and ports). Each is an xschem schematic in
+Four leaves of the transistor loop (Wardco architecture, Blocks and ports). Each is an xschem schematic in
 `xschem/`, netlisted by `scripts/netlist.sh` into `spice/`, with a bench in `benches/` run by
 `python3 scripts/bench.py LEAF --corner C`. Every figure below was printed by that command on the
 schematics as committed; CPU time is ngspice's, one thread. Nothing here is extracted, and no mismatch
