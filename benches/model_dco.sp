@@ -89,6 +89,9 @@ while b < 16
       let m = 2
     end
     meas tran tb when v(out)=$&vh rise=$&m td=$&w0
+    if tb > w0 + wl[s] + 0.5n
+      echo "Error: band $&b, window $&s holds fewer than two periods of its segment"
+    end
     let fmhz = (m - 1) / (tb - ta) / 1e6
     echo "mdco_f_mhz = $&fmhz"
     if s = 0
