@@ -8,18 +8,20 @@ Wardco loop bench: the whole transistor PLL at N = 15 from standby exit with hel
 * (DCC, clock gate, driver into the 1 pF spine, duty detector), the logic through d_cosim.
 *
 * Stimulus (held.spice, written by scripts/loop_bench.py from model/held/CORNER.spice):
-*   vdd ramped from 0 V in 100 ns; 40 MHz reference with 5 ns edges through 50 ohm (rises 20 + 25k ns);
-*   rst_n released at trst (1 us, the bias settled); during BIAS_WAIT three writes load the model's held codes as a warm start
+*   vdd at its corner value from the DC point, where the logic holds RESET (byp = 1, the ring stopped) and
+*   the bias leaf is solved settled (start-up from 0 V is the reset bench's); 40 MHz reference with 5 ns
+*   edges through 50 ohm (rises 20 + 25k ns); rst_n released at trst (200 ns); during BIAS_WAIT three writes load the model's held codes as a warm start
 *   (address 7: warm_en and band, 8: fine, 9: CAL's Kp), N stays at its reset value 15;
-*   standby rises at tsbon (1.12 us), so the logic goes RESTART (codes loaded, filter bypassed), TRACK for a
+*   standby rises at tsbon (320 ns), so the logic goes RESTART (codes loaded, filter bypassed), TRACK for a
 *   cycle, then SB_GATE and STANDBY with the codes held; standby falls at texit (a fixed phase of ref).
 *   After lock: 30 locked ref cycles (the spur and power window), then standby rises again and the run
 *   ends three ref cycles later, after the clock gate has closed.
 * Time step at most 20 ps (83 points a 600 MHz cycle), trap, SPICE truncation tolerance: the step of
 * benches/model_dco.sp, which measured the DCO the twin runs. At 40 ps the ring ran 0.21 % slower at tt
 * (598.35 against 599.58 MHz at band 6, fine 133; 599.93 at 10 ps), 4.5 fine LSB of code gap by itself.
-* Cost: about 900 PSP devices x ~130,000 time points x 45 us = about 90 CPU-min estimated; measured in
-* doc/datasheet.md. Power-up, BIAS_WAIT and standby are cheap (the ring is stopped).
+* Cost: about 900 PSP devices x ~140,000 time points x 45 us = about 95 CPU-min estimated; measured in
+* doc/datasheet.md. The 20-ps cap binds over the whole run, BIAS_WAIT and standby included (the ring
+* stopped), so each quiet microsecond costs 50,000 points: hence the DC start.
 .include header.spice
 .include cells.spice
 .include root/spice/wardco_analog.spice
@@ -30,7 +32,7 @@ Wardco loop bench: the whole transistor PLL at N = 15 from standby exit with hel
 * ----------------------------------------------------------------------------
 * supply and stimulus
 * ----------------------------------------------------------------------------
-vdd  vdd     0 pwl(0 0 100n {vdd})
+vdd  vdd     0 {vdd}
 vref ref_src 0 pulse(0 {vdd} 20n 5n 5n 7.5n 25n)
 rref ref_src ref_in 50
 vrst rst_n   0 pwl(0 0 {trst} 0 {trst + 0.1n} {vdd})
@@ -64,7 +66,9 @@ set filetype=binary
 * --- standby exit to lock (or the time limit)
 stop when v(lock) gt 0.6
 stop when time gt $&tlimit
-tran 20p $&tlimit 0 20p
+* the transient runs to trun (tlimit + 34 ref cycles) so that a lock near tlimit still gets the cycles
+* after it; the stop at tlimit ends a run that has not locked
+tran 20p $&trun 0 20p
 let now = time[length(time) - 1]
 if now ge $&tlimit - 1n
   echo "locked = 0"

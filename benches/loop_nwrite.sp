@@ -3,15 +3,16 @@ Wardco loop bench, second deck: an N write while locked at N = 15
 * loop_nwrite.sp  warm start, lock at 600 MHz, then N = 14 written: the clock gate closes with no runt
 * ============================================================================
 * The second review's case 4 (scripts/loop_bench.py --nwrite). The whole PLL as in benches/loop.sp.
-* Stimulus (held.spice, written by scripts/loop_bench.py): vdd ramped from 0 V in 100 ns; 40 MHz ref
-* with 5 ns edges through 50 ohm; rst_n released at trst (1 us, the bias settled); the warm-start writes of loop.sp during
+* Stimulus (held.spice, written by scripts/loop_bench.py): vdd at its corner value from the DC point
+* (as benches/loop.sp); 40 MHz ref with 5 ns edges through 50 ohm; rst_n released at trst (200 ns); the warm-start writes of loop.sp during
 * BIAS_WAIT, after which the register port's address and data rest at address 0, data 14. No standby:
 * the logic goes RESTART, TRACK and locks. Five ref cycles after lock reg_we is high over one ref rise
 * (a write of N = 14 while locked); the logic closes the gate (N_GATE) and searches. The run ends four
 * ref cycles after the write; clk_out's pulses from the gate's opening to the end are measured.
 * Time step at most 40 ps: this deck measures the gate's closing and clk_out's pulses, not the code, so it
 * keeps the step at which the ring runs 0.21 % slow (benches/loop.sp uses 20 ps to compare codes).
-* Cost: about 900 PSP devices x ~85,000 time points x 45 us = about 57 CPU-min estimated; 27..33 measured.
+* Cost: about 900 PSP devices x ~85,000 time points x 45 us = about 57 CPU-min estimated; 27..33 measured with the
+* earlier ramp from 0 V and rst_n at 1 us (20,000 points more).
 .include header.spice
 .include cells.spice
 .include root/spice/wardco_analog.spice
@@ -19,7 +20,7 @@ Wardco loop bench, second deck: an N write while locked at N = 15
 .include held.spice
 .model wardco_logic d_cosim simulation="./wardco_cosim.so" delay=10p
 
-vdd  vdd     0 pwl(0 0 100n {vdd})
+vdd  vdd     0 {vdd}
 vref ref_src 0 pulse(0 {vdd} 20n 5n 5n 7.5n 25n)
 rref ref_src ref_in 50
 vrst rst_n   0 pwl(0 0 {trst} 0 {trst + 0.1n} {vdd})
@@ -46,7 +47,9 @@ set xtrtol=7
 set filetype=binary
 stop when v(lock) gt 0.6
 stop when time gt $&tlimit
-tran 20p $&tlimit 0 40p
+* the transient runs to trun (tlimit + 34 ref cycles) so that a lock near tlimit still gets the cycles
+* after it; the stop at tlimit ends a run that has not locked
+tran 20p $&trun 0 40p
 let now = time[length(time) - 1]
 if now ge $&tlimit - 1n
   echo "locked = 0"

@@ -197,8 +197,9 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - medium
      - Four faults, each with the part it tests.
      - ``[[fault]]`` integrator_sign in signoff/wardco.toml (the logic bench reports 217 failed checks on
-       it); ``[[fault]]`` band0_weight (band0's source at band1's size: band_overlap -35.7 % at tt 27 C and
-       -38.6 % at ss 125 C on the patched copy, and the model at tt, N = 8 no longer locks); the fault
+       it); ``[[fault]]`` band0_weight (band0's source at band1's size: band_overlap -34.5 % at tt 27 C on
+       the patched copy of the DCO of 47f770f, run /work/runs/h/b0_dco_tt; -35.7 % on the first DCO; no
+       model run of the patched copy is recorded, K9); the fault
        caught by the fine or dcc bench and the layout fault are not built (listed).
    * - G11
      - The reset run stood near the end of CI and would end past 120 minutes.
@@ -328,4 +329,5 @@ built name the pending key that carries them.
      - Standby power cannot stay at 0.1 mW with the DAC on.
      - low
      - The standby budget stated at the chosen I_ref (about 0.7 mW); no limit bears on it.
-     - Loop bench figure standby_power_mw at five corners (signoff run; no limit).
+     - Loop bench figure standby_power_mw at tt, the corner that runs the whole deck (signoff run; no
+       limit); the two-run form at ss, ff, sf and fs has no standby and reports track_power_mw.

@@ -11,6 +11,10 @@ written by scripts/held_table.py), wait in standby, leave it at texit, relock, r
 cycles and enter standby again:
   benches/loop.sp        the whole PLL in transistors (output path into the 1 pF spine), in DIR/tr;
   benches/loop_model.sp  the behavioural loop (model/loop_blocks.spice) with the same stimulus, in DIR/model.
+That whole form runs at tt. At the other corners the specification's two-run form stands in (the whole
+transistor deck takes about an hour of CPU a corner, over its 30 minutes): the settling run is the same
+behavioural twin, fitted at the corner, and benches/loop_lock10.sp runs ten reference cycles on
+transistors started in lock (DIR/tr10, figures below under "two-run form").
 Figures (rows of signoff/wardco.limits.toml):
   locked          1 when the transistor loop asserts lock and holds it, lol low, to the standby entry
   spur_dbc        worse 40 MHz sideband of clk_out over the 30 locked cycles: the 40 MHz component of
@@ -25,6 +29,22 @@ Figures (rows of signoff/wardco.limits.toml):
                   d_cosim and draws nothing here)
   standby_power_mw  the same mean in standby, from 200 ns after standby's rise to the exit (reported
                   beside the rows; no limit bears on it)
+Two-run form (corners other than WHOLE_FORM), each figure from the run named:
+  locked          1 when the twin locks and holds lock, lol low, to its standby entry (settling run), and the
+                  transistor cycles show the right count and a correction of the right sign (tr10)
+  count_ok        tr10: every TRACK cycle holds N = 15 rising edges of the DCO between two rises of div
+  sign_ok         tr10: the logic's TDC reads in TRACK (its per-cycle lines): the restart's first div
+                  edge lands late (doc/logic.md section 2), so the first reads carry a phase error e =
+                  q - 16; 1 when the fine code's first move after the largest error of the first three
+                  reads has that error's sign and the error at the end (mean of the last two TRACK
+                  reads) is smaller; a start with no error is undecided, 0
+  spur_dbc        tr10: as above, from the DCO's rising edges (the clock gate opens only at lock, after
+                  32 good cycles, so clk_out is quiet in this run) over the TRACK cycles
+  code_gap_lsb    |x_tr - twin's mean locked code|, x_tr = mean code + (N f_ref - mean f) / K_lsb over the
+                  TRACK cycles (tr10), K_lsb the twin's table slope at the held band and fine code
+  clk_out_edges   tr10: clk_out edges (the gate stays shut before lock; reported)
+  model_relock, clean_clock and power have no figure in this form: the transistor loop neither relocks
+  nor opens its gate in 24 cycles
 Under `signoff run` (SIGNOFF_DIR set) both run folders lie in $SIGNOFF_DIR. Any ngspice error, a
 missing table or a failed measure exits non-zero.
 """
@@ -47,15 +67,25 @@ import model  # noqa: E402
 N = 15
 F_REF = 40e6
 T_REF = 1 / F_REF
-# rst_n is released 1 us after vdd starts to rise: the bias leaf has settled (I_ref within 0.011 % at
-# 1 us, dco_powerup bench) before the warm start's TRACK lets byp fall. Released at 300 ns, byp fell on
-# a 1.4 % error that the gate line's filter still held at the exit (doc/failures.md).
-T_RST = 1000e-9
-T_SB_ON = 1120e-9                # standby rises before the warm start's first TRACK cycle ends
-T_EXIT = 1735e-9                 # standby falls half a period after the ref rise at 1722.5 ns
+# The transistor decks start from the DC point at the corner's vdd, where the logic holds RESET (byp = 1,
+# the ring stopped) and the bias leaf is solved settled; start-up from 0 V is the reset bench's subject.
+# A ramp from 0 V needed rst_n at 1 us for the bias to settle (I_ref within 0.011 %, dco_powerup bench;
+# released at 300 ns after a ramp, byp fell on a 1.4 % error, doc/failures.md), and that microsecond
+# cost about 50,000 points of the 20-ps step. Every time below is a fixed phase of ref (rises at
+# 22.5 + 25k ns), 32 ref cycles earlier than the ramped start's.
+T_RST = 200e-9
+T_SB_ON = 320e-9                 # standby rises before the warm start's first TRACK cycle ends
+T_EXIT = 935e-9                  # standby falls half a period after the ref rise at 922.5 ns
 T_LIMIT = T_EXIT + 2.5e-6        # relock_time is 2 us; a run not locked 2.5 us after the exit ends there
-WRITE_AT = (1035e-9, 1060e-9, 1085e-9)   # each write's bits change here, 12.5 ns before the ref rise
-WE = (1035e-9, 1110e-9)                  # reg_we high over the ref rises at 1047.5, 1072.5, 1097.5 ns
+T_RUN = T_LIMIT + 34 * T_REF     # the transient's end: a lock at T_LIMIT still gets its 30 + 3 cycles
+WHOLE_FORM = ("tt",)             # corners that run the whole transistor deck; the others the two-run form
+# two-run form: TRACK starts at ref cycle 20 (rise at 497.5 ns) at every corner; the short deck runs 24
+# cycles after it: the restart's first div edge lands 1.6 to 2.3 ns late (two-run runs at ss and ff), and
+# the saturated slew takes about ten cycles to bring it into the TDC's range
+T_STOP10 = 497.5e-9 + 24.4 * T_REF
+FINE_STEP = 0                    # the short deck starts at the held fine code (in lock in frequency)
+WRITE_AT = (235e-9, 260e-9, 285e-9)   # each write's bits change here, 12.5 ns before the ref rise
+WE = (235e-9, 310e-9)                 # reg_we high over the ref rises at 247.5, 272.5, 297.5 ns
 
 
 def log(text):
@@ -85,16 +115,21 @@ def table_from_text(text):
     return [(get[f"flo{b}"], get[f"fmid{b}"], get[f"fhi{b}"]) for b in range(16)]
 
 
-def held_spice(held, vdd, we_node="reg_we", rest=None):
+def held_spice(held, vdd, we_node="reg_we", rest=None, fine_step=0):
     """held.spice: the three warm-start writes as pwl sources (reg_we's on WE_NODE), texit, and the
-    control script's values. REST = (address, data): the port's word after the writes (at T_SB_ON)."""
-    writes = [(7, 0x80 | held["held_band"]), (8, held["held_fine"]), (9, held["held_kp"])]
+    control script's values. REST = (address, data): the port's word after the writes (at T_SB_ON).
+    FINE_STEP: LSB taken off the held fine code (the short deck's frequency step)."""
+    fine = held["held_fine"] - fine_step
+    if not 0 <= fine <= 255:
+        raise SystemExit(f"loop: held fine {held['held_fine']} minus {fine_step} leaves 0..255")
+    writes = [(7, 0x80 | held["held_band"]), (8, fine), (9, held["held_kp"])]
     times = WRITE_AT + ((T_SB_ON,) if rest else ())
     words = writes + ([rest] if rest else [])
-    lines = [f"* Written by scripts/loop_bench.py: warm start band {held['held_band']}, fine {held['held_fine']}, "
+    lines = [f"* Written by scripts/loop_bench.py: warm start band {held['held_band']}, fine {fine}, "
              f"Kp {held['held_kp']}/256; standby exit at {T_EXIT * 1e9:.1f} ns",
              f".param texit={T_EXIT:.6g} trst={T_RST:.6g} tsbon={T_SB_ON:.6g}",
-             f".csparam texit={T_EXIT:.6g} tlimit={T_LIMIT:.6g} tref={T_REF:.6g} vddv={vdd:.6g}",
+             f".csparam texit={T_EXIT:.6g} tlimit={T_LIMIT:.6g} trun={T_RUN:.6g} tref={T_REF:.6g} "
+             f"vddv={vdd:.6g} tstop={T_STOP10:.6g}",
              f"vwe {we_node} 0 pwl(0 0 {WE[0]:.6g} 0 {WE[0] + 0.1e-9:.6g} {{vdd}} {WE[1]:.6g} {{vdd}} "
              f"{WE[1] + 0.1e-9:.6g} 0)"]
     level_text = ("0", "{vdd}")
@@ -228,6 +263,115 @@ def figures(tr_values, tr_raw, md_values, md_raw, vdd):
     return out
 
 
+def k_lsb(table, band, fine):
+    """The table's fine slope (Hz a LSB) at BAND and FINE: (fmid - flo)/128 below 128, (fhi - fmid)/127 above."""
+    flo, fmid, fhi = table_from_text(table)[band]
+    return (fmid - flo) / 128 if fine < 128 else (fhi - fmid) / 127
+
+
+def track_cycles(raw, vdd, n=N):
+    """Per cycle of div (rise to rise) in the short deck: (start, DCO rises inside, frequency N/period,
+    time-mean code). div_rst holds the divider until the warm start's TRACK begins; short_figures keeps
+    the cycles of the first TRACK span."""
+    t = raw["time"]
+    d_t, d_dir = crossings(t, raw["v(xpll.div)"], vdd / 2)
+    divs = d_t[d_dir > 0]
+    o_t, o_dir = crossings(t, raw["v(xpll.xana.dco_out)"], vdd / 2)
+    dco = o_t[o_dir > 0]
+    code = code_of(raw, "xpll.", vdd)
+    out = []
+    for a, b in zip(divs[:-1], divs[1:]):
+        inside = int(np.sum((dco > a) & (dco <= b)))
+        out.append((a, inside, n / (b - a), time_mean(t, code, a, b)))
+    return out, dco
+
+
+TRACK = 6                        # the logic's state code of TRACK (rtl/wardco_seq.sv)
+CODE_LINE = re.compile(r"wardco-code ref_cycle (\d+) st (\d+) tdc (\d+) band (\d+) fine (\d+) dith (\d+)")
+
+
+def track_reads(text):
+    """(reads, end) from the logic's per-cycle lines of a run log: (ref cycle, TDC code, fine) of each
+    read of the first TRACK span, and the ref cycle at which the logic left it (None if it stayed). A
+    line's ref cycle is the count of ref_clk's rises before it (rtl/wardco_cosim.sv)."""
+    reads, end = [], None
+    for m in CODE_LINE.finditer(text):
+        c, st, q, _, fine, _ = (int(g) for g in m.groups())
+        if st == TRACK and end is None:
+            reads.append((c, q, fine))
+        elif reads and end is None:
+            end = c
+    return reads, end
+
+
+def correction_sign(reads):
+    """(start error, end error, code moved, decided, right sign) of TRACK reads (cycle, q, fine), the
+    errors e = q - 16 in TDC codes (doc/logic.md section 6: a late div reads above 16 and raises the
+    code). The start error is the largest |e| of the first three reads (the restart's first edge lands
+    there); the end error the mean e of the last two; the move is the fine code's first change after
+    the start read (the loop's answer to it; later codes also carry the held code's offset from the
+    transistors' own). Decided when the start error is one code or more; right when the move has the
+    start error's sign and the end error is smaller in size than the start error."""
+    if len(reads) < 5:
+        raise SystemExit(f"loop: the short deck's log holds {len(reads)} TRACK reads, not the ten it runs for")
+    e = [q - 16 for _, q, _ in reads]
+    i0 = max(range(3), key=lambda i: abs(e[i]))
+    e0, e_end = e[i0], sum(e[-2:]) / 2
+    moved = next((x - reads[i0][2] for _, _, x in reads[i0:] if x != reads[i0][2]), 0)
+    decided = e0 != 0
+    return e0, e_end, moved, decided, bool(decided and moved * e0 > 0 and abs(e_end) < abs(e0))
+
+
+def short_figures(raw, log_text, vdd, table, held, md_values, md_raw, n=N, f_ref=F_REF):
+    """The two-run form's transistor figures from the short deck's loop.raw and run log (see the
+    module's doc)."""
+    reads, end = track_reads(log_text)
+    e0, e_end, moved, decided, sign_ok = correction_sign(reads)
+    # the div cycles inside the first TRACK span (a RECOUNT restarts the divider): ref_clk's k-th rise
+    # is the logic's ref cycle k
+    t = raw["time"]
+    r_t, r_d = crossings(t, raw["v(xpll.ref)"], vdd / 2)
+    ref = r_t[r_d > 0]
+    t0 = ref[reads[0][0]]
+    t1 = ref[end] if end is not None and end < len(ref) else t[-1]
+    every, dco = track_cycles(raw, vdd, n)
+    cyc = [c for c in every if c[0] >= t0 and c[0] + n / c[2] <= t1]
+    if len(cyc) < 10:
+        raise SystemExit(f"loop: the short deck holds {len(cyc)} whole div cycles in TRACK, not the ten it needs")
+    counts = [c[1] for c in cyc]
+    f = np.array([c[2] for c in cyc])
+    k = k_lsb(table, held["held_band"], held["held_fine"])
+    count_ok = all(c == n for c in counts)
+    a, b = cyc[0][0], cyc[-1][0] + 1 / f[-1] * n
+    rises = dco[(dco >= a) & (dco <= b)]
+    spur, amp = spur_dbc(rises, n * f_ref)
+    # the code the transistor loop would hold: the window's mean code plus its mean frequency error
+    f_mean = (len(rises) - 1) / (rises[-1] - rises[0])
+    x_mean = time_mean(t, code_of(raw, "xpll.", vdd), rises[0], rises[-1])
+    x_tr = x_mean + (n * f_ref - f_mean) / k
+    t_lock_md = md_values["t_lock"][-1]
+    t_ent_md = md_values["t_entry"][-1]
+    x_md = time_mean(md_raw["time"], md_raw["v(xcode)"], t_lock_md, t_ent_md)
+    mt = md_raw["time"]
+    mwin = (mt >= t_lock_md) & (mt <= t_ent_md)
+    twin_held = (md_raw["v(lock)"][mwin].min() > vdd / 2) and (md_raw["v(lol)"][mwin].max() < vdd / 2)
+    ct, _ = crossings(t, raw["v(clk_out)"], vdd / 2)
+    out = {"locked": 1.0 if (twin_held and count_ok and sign_ok) else 0.0,
+           "count_ok": float(count_ok), "sign_ok": float(sign_ok), "spur_dbc": spur,
+           "code_gap_lsb": abs(x_tr - x_md)}
+    if not decided:
+        log("loop: the short deck started with no phase error, so the correction's sign is undecided")
+    f_err = (n * f_ref - f) / k             # each cycle's frequency error in LSB (positive: slow)
+    out.update(twin_locked=float(twin_held), model_relock_us=(t_lock_md - T_EXIT) * 1e6,
+               left_track_cycle=float(end if end is not None else -1),
+               start_error_codes=e0, end_error_codes=e_end, code_moved_lsb=moved,
+               freq_error_first_lsb=f_err[0], freq_error_last_lsb=f_err[-1], cycles=float(len(cyc)),
+               count_min=float(min(counts)), count_max=float(max(counts)), mean_code=x_mean,
+               code_tr_lsb=x_tr, model_mean_code=x_md, spur_ps=amp * 1e12, clk_out_edges=float(len(ct)),
+               k_lsb_khz=k / 1e3, track_power_mw=time_mean(t, -raw["i(vdd)"] * vdd, a, b) * 1e3)
+    return out
+
+
 def nwrite_figures(values, raw, vdd):
     """The second deck: locked before the write, N taken, the gate closed and clk_out's narrowest pulse
     from the gate's opening to the end."""
@@ -262,17 +406,37 @@ def logged(folder):
                             f"loop: {folder}/run.log holds an error or a failed measure")
 
 
-def post_again(base, nwrite):
+def post_again(base, nwrite, table, held):
     """Print the figures of finished runs in BASE again (after a change to this file's measurement)."""
     if nwrite:
         nw = base / "nwrite"
         out = nwrite_figures(logged(nw), read_raw(nw / "loop.raw"), model.corner_vdd(nw))
+    elif (base / "tr10").exists() and not (base / "tr").exists():
+        vdd = model.corner_vdd(base / "model")
+        out = short_figures(read_raw(base / "tr10" / "loop.raw"), (base / "tr10" / "run.log").read_text(errors="replace"),
+                            vdd, table, held, logged(base / "model"), read_raw(base / "model" / "loop.raw"))
     else:
         vdd = model.corner_vdd(base / "model")
         out = figures(logged(base / "tr"), read_raw(base / "tr" / "loop.raw"), logged(base / "model"),
                       read_raw(base / "model" / "loop.raw"), vdd)
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+
+
+def two_run_form(base, corner, seed, table, held, md_values, md_raw, vdd, md_cpu):
+    """The short transistor deck beside the twin's settling run; prints the two-run form's figures."""
+    tr = base / "tr10"
+    bench.prepare("loop_lock10", corner, seed, None, tr)
+    if os.environ.get("SIGNOFF_DIR"):
+        (tr / ".spiceinit").write_text(model.spiceinit())
+    (tr / "held.spice").write_text(held_spice(held, vdd, fine_step=FINE_STEP))
+    log(f"loop at {corner}: two-run form, 24 TRACK cycles on transistors in {tr}")
+    _, tr_cpu = run_ngspice(tr, "short transistor deck")
+    out = short_figures(read_raw(tr / "loop.raw"), (tr / "run.log").read_text(errors="replace"), vdd, table,
+                        held, md_values, md_raw)
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    log(f"loop at {corner}: CPU-minutes short transistor deck {tr_cpu:.2f}, twin {md_cpu:.2f}")
 
 
 # ------------------------------------------------------------------------------------------ main
@@ -297,7 +461,7 @@ def main():
     base.mkdir(parents=True, exist_ok=True)
 
     if args.post and not os.environ.get("SIGNOFF_DIR"):
-        return post_again(base, args.nwrite)
+        return post_again(base, args.nwrite, table, held)
     if args.nwrite:
         nw = base / "nwrite"
         bench.prepare("loop_nwrite", corner, args.seed, None, nw)
@@ -316,6 +480,9 @@ def main():
     if args.model_only:
         log(f"  model relock {(md_values['t_lock'][-1] - T_EXIT) * 1e6:.3f} us")
         return
+
+    if corner not in WHOLE_FORM:
+        return two_run_form(base, corner, args.seed, table, held, md_values, md_raw, vdd, md_cpu)
 
     tr = base / "tr"
     bench.prepare("loop", corner, args.seed, None, tr)

@@ -3,16 +3,18 @@
 # ============================================================================
 """lock_us (row reset_lock), I_ref's error at byp's fall, CAL's outcome, the locked codes and the run's size.
 
-CAL's outcome comes from the logic's trace in run.log: the first state line with lock 1 carries cal_ok,
-cal_fail and the Kp in use.
+CAL's outcome comes from the logic's trace in run.log: the last state line carries cal_ok, cal_fail and
+the Kp in use. The run stops as lock rises, before the ref edge whose line would show lock 1, so that
+last line is TRACK's entry (st 6), after CAL; a run whose last line is any other state fails.
 """
 import re
 from pathlib import Path
 
 REQUIRED = ("lock_us", "byp_fall_us", "byp_filter_offset_uv", "byp_iref_err_pct")
 REPORTED = ("locked_band", "locked_fine", "time_points")
-LOCKED = re.compile(r"^wardco-state ref_cycle \d+ st \d+ band \d+ fine \d+ n \d+ lock 1 lol \d+ "
-                    r"cal_ok (\d+) cal_fail (\d+) kp (\d+)\s*$", re.M)
+STATE = re.compile(r"^wardco-state ref_cycle \d+ st (\d+) band \d+ fine \d+ n \d+ lock \d lol \d+ "
+                   r"cal_ok (\d+) cal_fail (\d+) kp (\d+)\s*$", re.M)
+TRACK = 6
 
 
 def figures(folder, values, corner):
@@ -26,10 +28,12 @@ def figures(folder, values, corner):
 
     log = Path(folder) / "run.log"
     text = log.read_text(errors="replace") if log.exists() else ""
-    locked = LOCKED.search(text)
-    if not locked:
-        raise SystemExit(f"reset bench at {corner}: the logic's trace has no lock line with CAL's outcome; see {log}")
-    cal_ok, cal_fail, kp = (int(group) for group in locked.groups())
+    states = STATE.findall(text)
+    if not states:
+        raise SystemExit(f"reset bench at {corner}: the logic's trace has no state line; see {log}")
+    st, cal_ok, cal_fail, kp = (int(group) for group in states[-1])
+    if st != TRACK:
+        raise SystemExit(f"reset bench at {corner}: the last state line before lock is state {st}, not TRACK; see {log}")
     if cal_ok and cal_fail:
         raise SystemExit(f"reset bench at {corner}: at lock cal_ok and cal_fail are both set; see {log}")
     found.update(cal_ok=cal_ok, cal_fail=cal_fail, kp_lock=kp)

@@ -213,3 +213,95 @@ def test_crossings_interpolate():
     times, dirs = LB.crossings(t, v, 0.6)
     assert list(times) == pytest.approx([0.5, 2.5]) and list(dirs) == [1, -1]
     assert LB.T_LIMIT - LB.T_EXIT > 2e-6          # a lock within relock_time is always seen
+
+
+# ------------------------------------------------------------------------------------------ two-run form
+K = 326e3          # Hz a LSB, about the fine slope at 600 MHz
+
+
+def reads(qs, fines):
+    return [(20 + i, q, x) for i, (q, x) in enumerate(zip(qs, fines))]
+
+
+def test_sign_of_a_correction_towards_lock():
+    # a late div (q above 16) raises the code, and the phase comes in
+    e0, e_end, moved, decided, ok = LB.correction_sign(
+        reads([16, 32, 32, 30, 27, 24, 21, 19, 18, 17], [156, 156, 187, 187, 186, 184, 182, 180, 178, 177]))
+    assert decided and ok
+    assert (e0, e_end, moved) == (16, 1.5, 31)
+
+
+def test_sign_swapped_is_caught():
+    # the same late div, the code lowered: a swapped sign in the loop
+    assert not LB.correction_sign(
+        reads([16, 32, 32, 30, 27, 24, 21, 19, 18, 17], [156, 156, 125, 125, 126, 127, 128, 129, 130, 131]))[4]
+
+
+def test_sign_caught_when_the_error_does_not_fall():
+    # the code moves the right way but the phase error stays: no correction shown
+    assert not LB.correction_sign(reads([16, 32] + [32] * 8, [156, 156] + [187] * 8))[4]
+
+
+def test_sign_is_the_first_move_not_the_last_code():
+    # the slew raises the code, then the loop settles below the start (a held code above the
+    # transistors' own): the answer to the late edge had the right sign
+    e0, e_end, moved, _, ok = LB.correction_sign(
+        reads([16, 32, 32, 32, 25, 12, 6, 4, 4, 4], [107, 107, 116, 116, 116, 116, 109, 105, 104, 104]))
+    assert ok and moved == 9 and e_end == -12
+
+
+def test_sign_undecided_with_no_error():
+    # reads at 16 throughout give no sign to judge, and that is not a pass
+    _, _, _, decided, ok = LB.correction_sign(reads([16] * 10, [156] * 10))
+    assert not decided and not ok
+
+
+def test_track_reads_parse_the_logic_lines():
+    text = ("wardco-code ref_cycle 20 st 3 tdc 16 band 7 fine 156 dith 0\n"
+            "wardco-code ref_cycle 21 st 6 tdc 16 band 7 fine 156 dith 0\n"
+            "wardco-code ref_cycle 22 st 6 tdc 32 band 7 fine 156 dith 1\n"
+            "wardco-code ref_cycle 23 st 10 tdc 4 band 7 fine 156 dith 0\n"
+            "wardco-code ref_cycle 30 st 6 tdc 16 band 7 fine 150 dith 0\n")
+    # the first TRACK span only, and the cycle that left it (a RECOUNT restarts the divider)
+    assert LB.track_reads(text) == ([(21, 16, 156), (22, 32, 156)], 23)
+
+
+def test_sign_refuses_a_short_log():
+    with pytest.raises(SystemExit):
+        LB.correction_sign(reads([32, 30, 28], [156, 170, 180]))
+
+
+def short_raw(counts, f_dco=600e6, step=5e-12, vdd=VDD):
+    """A raw dict for track_cycles: dco_out at f_dco, div rising after counts[k] DCO rises, code 100."""
+    period = 1 / f_dco
+    total = sum(counts) + 2
+    t = np.arange(0, (total + 1) * period, step)
+    dco = np.where(((t / period) % 1.0) < 0.5, vdd, 0.0)
+    rises_at = np.cumsum([0] + list(counts)) + 0.25            # div rises a quarter period after a DCO rise
+    div = np.zeros_like(t)
+    for a in rises_at:
+        div[(t / period >= a) & (t / period < a + 3)] = vdd
+    raw = {"time": t, "v(xpll.div)": div, "v(xpll.xana.dco_out)": dco}
+    for i in range(8):
+        raw[f"v(xpll.fine{i})"] = np.full_like(t, vdd if (100 >> i) & 1 else 0.0)
+    raw["v(xpll.dith)"] = np.zeros_like(t)
+    return raw
+
+
+def test_track_cycles_counts_n():
+    cyc, _ = LB.track_cycles(short_raw([15] * 11), VDD)
+    assert [c[1] for c in cyc] == [15] * 11
+    assert cyc[0][2] == pytest.approx(600e6, rel=1e-3)
+    assert cyc[0][3] == pytest.approx(100, abs=1e-6)
+
+
+def test_track_cycles_catches_a_wrong_count():
+    # one cycle of 14: a divider that drops an edge shows in count_ok
+    cyc, _ = LB.track_cycles(short_raw([15] * 5 + [14] + [15] * 5), VDD)
+    assert sorted({c[1] for c in cyc}) == [14, 15]
+
+
+def test_k_lsb_from_table():
+    line = " ".join(f"flo{b}=1e8 fmid{b}=1.128e8 fhi{b}=1.2e8" for b in range(16))
+    assert LB.k_lsb(f".model dcom dco {line}", 7, 75) == pytest.approx(0.128e8 / 128)
+    assert LB.k_lsb(f".model dcom dco {line}", 7, 200) == pytest.approx(0.072e8 / 127)

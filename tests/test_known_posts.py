@@ -277,7 +277,7 @@ def test_reset_reports_a_failed_cal(tmp_path):
     assert found["cal_ok"] == 0 and found["cal_fail"] == 1
 
 
-@pytest.mark.parametrize("trace", ["", RESET_TRACE.format(ok=1, fail=0).replace("lock 1", "lock 0"),
+@pytest.mark.parametrize("trace", ["", RESET_TRACE.format(ok=1, fail=0).replace("170 st 6", "170 st 10"),
                                    RESET_TRACE.format(ok=1, fail=1), "wardco-state ref_cycle 170 st 6 lock 1\n"])
 def test_reset_refuses_a_trace_without_cal_outcome(tmp_path, trace):
     values = {"lock_us": [6.4], "byp_fall_us": [2.0], "byp_filter_offset_uv": [-300.0], "byp_iref_err_pct": [0.8]}
@@ -439,3 +439,26 @@ def test_dco_stop_refuses_a_missing_waveform(tmp_path):
     refuses(lambda: post("dco_stop").figures(folder, values, "tt"))
     (folder / "stop_en.txt").write_text("garbled\n")
     refuses(lambda: post("dco_stop").figures(folder, values, "tt"))
+
+
+# the run stops as lock rises, so the trace of a real run ends at TRACK's entry with lock 0
+RESET_VALUES = {"lock_us": [6.35], "byp_fall_us": [3.27], "byp_filter_offset_uv": [9682.1],
+                "byp_iref_err_pct": [7.07], "locked_band": [2], "locked_fine": [162], "time_points": [118025]}
+STATE_LINE = "wardco-state ref_cycle {c} st {st} band 2 fine 162 n 8 lock 0 lol 0 cal_ok {ok} cal_fail {fail} kp {kp}\n"
+
+
+def reset_log(tmp_path, lines):
+    (tmp_path / "run.log").write_text("".join(lines) + "wardco-code ref_cycle 264 st 6 tdc 16 band 2 fine 162 dith 0\n")
+    return tmp_path
+
+
+def test_reset_reads_cal_from_the_line_before_lock(tmp_path):
+    folder = reset_log(tmp_path, [STATE_LINE.format(c=196, st=5, ok=0, fail=0, kp=0),
+                                  STATE_LINE.format(c=232, st=6, ok=1, fail=0, kp=29)])
+    found = post("reset").figures(folder, RESET_VALUES, "tt")
+    assert (found["cal_ok"], found["cal_fail"], found["kp_lock"]) == (1, 0, 29)
+
+
+def test_reset_refuses_a_last_state_other_than_track(tmp_path):
+    folder = reset_log(tmp_path, [STATE_LINE.format(c=196, st=5, ok=0, fail=0, kp=0)])
+    refuses(lambda: post("reset").figures(folder, RESET_VALUES, "tt"))

@@ -26,7 +26,7 @@ or not built are in `signoff/pending`, with their reasons.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| reset_lock | <= 8 us | 6.45 µs (tt, N = 8, from power-up); CAL failed on open-loop drift and TRACK ran on the preset gain (cal_fail) | `make reset CORNER=tt` (reset bench, transistors) |
+| reset_lock | <= 8 us | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256); DCO of 47f770f | `make reset CORNER=tt` (reset bench, transistors) |
 | range_low | <= 320 MHz | 207.5 MHz worst (ss, 125 C); schematic | `make bench BLOCK=dco CORNER=c` at 5 corners x -40, 27, 125 C |
 | range_high | >= 600 MHz | 657.3 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.9 % worst (ss, 125 C); schematic | same |

@@ -44,7 +44,7 @@ worst figure over the corners that each row names.
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
-| reset_lock | <= 8 µs | 6.45 µs (tt, N = 8, from power-up); CAL failed on open-loop drift and TRACK ran on the preset gain (cal_fail) | transistors | `make reset CORNER=tt` |
+| reset_lock | <= 8 µs | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256), run /work/runs/h/reset_tt on the DCO of 47f770f | transistors | `make reset CORNER=tt` |
 | range_low | <= 320 MHz | 207.5 MHz (ss, 125 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 657.3 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.9 % (ss, 125 °C) | schematic | same |
@@ -110,9 +110,10 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
-| reset | 43 (119,764 time points, about 760 PSP devices, to lock at 6.75 µs of simulated time) | 1 (tt) |
+| reset | about 40 (2,455 s of wall time with the logic's build; 118,025 time points, about 760 PSP devices, to lock at 6.65 µs of simulated time; run /work/runs/h/reset_tt beside six other runs, commit edc9d4c's deck) | 1 (tt) |
 | loop (transistor deck) | 57.1 to 68.3 (194,032 to 226,952 time points, 20 ps step, about 900 PSP devices) | 5 |
-| loop (behavioural twin) | 0.15 to 0.17 | 5 |
+| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 15.9 to 18.0 (56,014 to 56,047 time points; runs /work/runs/h/loop_C at ss, ff, sf, fs); 12.3 to 13.1 for 12.4 cycles after a ramp from 0 V (runs /work/runs/h/a1) | 4 (ss, ff, sf, fs) |
+| loop (behavioural twin) | 0.17 to 0.24 (runs /work/runs/h/loop_C) | 5 |
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
 | model at N = 15 for the held tables (scripts/held_table.py) | 12.2 to 14.6 | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
@@ -144,7 +145,7 @@ The items below stand in `signoff/pending` with their reasons.
   4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
   (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
-- CAL fails in the transistor loop at tt: the open loop drifts about 0.4 TDC codes a cycle until the
-  phase saturates, and the loop locks on the preset gain (reset bench trace).
+- CAL with the loop closed (K3) is not built; the open-loop CAL succeeds in the reset bench at tt on
+  the DCO of 47f770f and is not run in transistors at other corners.
 - The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).
 - Area is not reported: no block is drawn.

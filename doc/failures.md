@@ -640,3 +640,41 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   the deck's 13.5-ns window held one period and its count of whole periods came out as one.
 - Fix: the fine-0 segment runs to 101 ns with a 20-ns window, and every window counts at least two
   rising edges.
+
+## CI ran past its 7,200 s
+- Seen in the clean-clone `.ci/run` on edc9d4c (its log): after 83 minutes of the sign-off the reset
+  bench was at ref cycle 253 (6.3 µs, not yet locked) and the loop bench at tt at ref cycle 111 of
+  about 155; the run was stopped at 7,200 s.
+- Cause: five whole transistor loop decks (about 195,000 time points each) ran beside the reset bench
+  and the 15 dco, 5 model and 5 noise runs, about 650 CPU-minutes on 8 cores, and every run slowed
+  under that load. In the loop deck the 20-ps cap binds in the quiet start as well (ramp, BIAS_WAIT
+  and standby, the ring stopped): its 1.7 µs cost about 87,000 of the points.
+- Fix: at ss, ff, sf and fs the loop rows take the specification's two-run form (the twin's settling
+  run and twelve TRACK cycles on transistors, benches/loop_lock10.sp); tt keeps the whole deck. The
+  loop decks start from the DC point at the corner's vdd with rst_n at 200 ns, 32 ref cycles earlier
+  than after the ramp from 0 V, which the reset bench keeps.
+
+## Two-run form, first short deck: the phase still saturated after ten cycles
+- Seen in `python3 scripts/loop_bench.py --corner C` at ss, ff, sf and fs (runs /work/runs/h/a1/loop_C,
+  short deck started 4 LSB below the held fine code, 12.4 ref cycles after TRACK began, 12.3 to 13.1
+  CPU-min): every TRACK cycle held 15 DCO edges, but the TDC read 32 (saturated) in every cycle at ff,
+  sf and fs, and 24 only in the last at ss, so no correction could be shown; first judged on the
+  frequency, the sign came out wrong at ss (the loop drove the DCO 27 LSB fast to pull the phase in).
+- Cause: the restart's first div edge lands 1.65 ns (ff) and 2.29 ns (ss) after ref, about three times
+  the 0.58 to 0.81 ns that the divider bench gives for F4, and the saturated slew (Kp x 40) moves the
+  phase 0.1 to 0.2 ns a cycle; the 4-LSB step cancelled a third to four fifths of that slew. A type-2
+  loop pulling in a phase error runs its frequency away from N f_ref, so the frequency cannot judge the
+  sign.
+- Fix: the short deck starts at the held codes and runs 24 TRACK cycles; the sign is judged from the
+  logic's TDC reads (the code moves with e's sign and |e| falls), with known-answer cases of a swapped
+  sign and of an error that does not fall.
+
+## Loop bench: a late lock cut the locked window short
+- Seen in `python3 scripts/loop_bench.py --corner tt` on the DCO of 47f770f (run
+  /work/runs/h/a1/loop_tt, 54.1 CPU-min, 173,921 points): the loop locked 2.31 µs after the exit, and
+  the bench stopped with "only 109 clk_out rises in the locked window".
+- Cause: the deck's transient ended at tlimit (the exit + 2.5 µs), the no-lock limit, so a lock later
+  than tlimit less 33 ref cycles could not run its 30 locked cycles and the standby entry.
+- Fix: the transient runs to tlimit + 34 ref cycles, and a stop at tlimit ends a run that has not
+  locked (benches/loop.sp and benches/loop_nwrite.sp). The relock itself misses the row model_relock
+  (signoff/pending).

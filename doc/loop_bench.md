@@ -12,6 +12,7 @@ the loop is locked (the second review's case 4).
 |---|---|---|
 | `benches/loop.sp` | `wardco` of spice/wardco.spice: every analog leaf in transistors, the output path (DCC, clock gate, driver) into the 1 pF spine, the duty detector, the logic through d_cosim | build/loop/C/tr |
 | `benches/loop_model.sp` | the behavioural loop of `model/loop_blocks.spice` (the blocks that `make model` measured at C) with the logic through d_cosim | build/loop/C/model |
+| `benches/loop_lock10.sp` | as loop.sp, with no standby: a warm start at the held band and fine code, ended 24 reference cycles after TRACK begins (the two-run form, below) | build/loop/C/tr10 |
 | `benches/loop_nwrite.sp` | as loop.sp, with no standby and an N write after lock | build/loop/C/nwrite |
 
 `scripts/loop_bench.py` writes each folder's `held.spice` (the register writes, the exit time and the
@@ -29,27 +30,32 @@ probe. The same file carries the .model lines of the run's DCO, TDC and divider 
 
 | Corner | Band | Fine (model's 600 MHz code) | Kp (LSB/code, register) |
 |---|---|---|---|
-| tt | 6 | 133 (133.143) | 0.2543 (65) |
-| ss | 8 | 93 (93.329) | 0.5410 (139) |
-| ff | 6 | 57 (57.262) | 0.1405 (36) |
-| sf | 6 | 95 (95.865) | 0.2512 (64) |
-| fs | 6 | 186 (186.561) | 0.2739 (70) |
+| tt | 7 | 75 (75.614) | 0.2258 (58) |
+| ss | 7 | 160 (160.151) | 0.3912 (100) |
+| ff | 7 | 107 (107.650) | 0.1219 (31) |
+| sf | 7 | 37 (37.333) | 0.2106 (54) |
+| fs | 7 | 115 (115.598) | 0.2037 (52) |
 
 The tables were generated from `python3 scripts/model.py --corner C --n 15 --folder build/model/C`
-(12.2 to 14.6 CPU-min a corner), on the leaves and logic of this revision.
+on the DCO of 47f770f (commit 714c604; 32 to 39 CPU-min a corner, doc/datasheet.md section 6).
 
 ## 3. Stimulus
 
-vdd rises from 0 V in 100 ns. The 40 MHz reference has 5 ns edges through 50 ohm into the receiver.
-rst_n is released at 1 µs, when the bias leaf has settled (I_ref within 0.011 % at 1 µs in the
-dco_powerup bench); released at 300 ns, the warm start let byp fall on a bias still 1.4 % off, and the
-gate line's filter held that error through standby (doc/failures.md). During BIAS_WAIT three writes
-load the held codes (address 7: warm_en and band, 8: fine, 9: Kp); N keeps its reset value 15.
-Standby rises at 1.12 µs, so after BIAS_WAIT the logic loads the codes with the filter bypassed
-(RESTART), runs one TRACK cycle and enters SB_GATE and STANDBY with the codes held. Standby falls at
-1.735 µs, half a reference period after a ref rise. After lock the run goes on for 30 reference
+vdd stands at its corner value from the DC point, where the logic holds RESET (byp = 1, the ring
+stopped) and the bias leaf is solved settled; start-up from 0 V is the reset bench's subject. The
+40 MHz reference has 5 ns edges through 50 ohm into the receiver. rst_n is released at 200 ns. During
+BIAS_WAIT three writes load the held codes (address 7: warm_en and band, 8: fine, 9: Kp); N keeps its
+reset value 15. Standby rises at 320 ns, so after BIAS_WAIT the logic loads the codes with the filter
+bypassed (RESTART), runs one TRACK cycle and enters SB_GATE and STANDBY with the codes held. Standby
+falls at 935 ns, half a reference period after a ref rise. After lock the run goes on for 30 reference
 cycles, then standby rises again and the run ends three reference cycles later, after the clock gate
 has closed.
+
+Until this revision vdd rose from 0 V in 100 ns and rst_n was released at 1 µs, when the bias leaf had
+settled (I_ref within 0.011 % in the dco_powerup bench; released at 300 ns, the warm start let byp fall
+on a bias still 1.4 % off, doc/failures.md). Every time is now 32 reference cycles earlier: the 20-ps
+cap below binds in the quiet start too, where that microsecond cost about 50,000 time points (a third
+of the deck).
 
 The transistor deck runs trap with a 20 ps maximum step, the step of `benches/model_dco.sp` that
 measured the twin's DCO. At 40 ps the ring alone runs 0.21 % slow at tt (598.35 against 599.58 MHz at
@@ -76,6 +82,34 @@ same mid-edge times.
   without reaching the other level counts as a runt, and a runt makes the figure 0.
 - power_mw: mean vdd x I(vdd) over the 30 locked cycles. The logic runs in d_cosim, so its own power is
   not in the figure.
+
+The two-run form (Wardco: specification, The requirement, as given: CI) stands in at ss, ff, sf and fs,
+where the whole transistor deck (about an hour of CPU a corner) would not fit CI's time; tt keeps the
+whole deck. Its settling run is the twin above, fitted at the corner; its transistor run is
+`benches/loop_lock10.sp`, which starts at the held band and fine code and runs the first 24 TRACK
+cycles. Its start is in lock in frequency but not in phase: the restart's first div edge lands 1.6 to
+2.3 ns late (pending key first_edge), so the TDC reads saturate for the first cycles and the loop slews
+the phase in. From it:
+
+- count_ok: every TRACK cycle (div rise to div rise) holds N = 15 rising edges of the DCO.
+- sign_ok: from the logic's per-cycle lines (the transistor TDC's reads in TRACK): the restart's first
+  div edge lands late (doc/logic.md section 2), so the first reads carry a phase error e = q - 16. The
+  start error is the largest |e| of the first three reads, the end error the mean e of the last two
+  TRACK reads, the move the fine code's first change after the start read (the loop's answer to it;
+  later codes also carry the held code's offset from the transistors' own). 1 when the move has the
+  start error's sign (a late div raises the code, doc/logic.md section 6) and the end error is smaller
+  in size; a start with no error is undecided and gives 0.
+- locked: 1 when the twin locks and holds lock to its standby entry and count_ok and sign_ok are 1.
+- spur_dbc: as above, from the DCO's rising edges over the TRACK cycles (the gate opens only at lock).
+- code_gap_lsb: |x_tr - the twin's mean locked code|, x_tr the mean code over the TRACK cycles plus
+  (N f_ref - mean f) / K_lsb, the code at which the transistor DCO would make 600 MHz.
+- reported beside them: model_relock_us (the twin's), start_error_codes, end_error_codes,
+  code_moved_lsb, freq_error_first_lsb and freq_error_last_lsb (N f_ref less the cycle's frequency, in
+  LSB; positive is slow), cycles,
+  count_min and count_max, clk_out_edges, k_lsb_khz, track_power_mw.
+
+model_relock, clean_clock and power have no figure in this form at those corners: the transistor loop
+neither relocks from standby nor opens its gate in 24 cycles. They stand in `signoff/pending`.
 
 Known-answer tests of these measures: tests/test_known_loop.py (a known phase modulation, factor 2,
 pulse trains with a short pulse and a runt, the register encoding, every corner's table).
