@@ -49,8 +49,9 @@ The table below covers the first plan's findings.
      - A standby exit with div_rst released asynchronously lands the first edge anywhere in a DCO period.
      - high
      - en first, then run and div_rst on one ref edge from a stopped ring; acc frozen while abs(e) >= 8.
-     - Row relock_time (model); logic bench standby cases; loop bench (transistor relock 1.26..1.91 us at 5 corners;
-       row model_relock missed at tt, ss, ff, sf, listed).
+     - Row relock_time (model; missed at N = 8 on the DCO of 47f770f, 2.29..2.55 us, listed); logic bench
+       standby cases; loop bench (transistor relock 2.31 us at tt through RECOUNT, CI run of 60cddd0; row
+       model_relock missed, listed; two-run form at ss, ff, sf, fs).
    * - F5
      - Held codes go stale when the die warms or cools in standby.
      - medium
@@ -65,7 +66,8 @@ The table below covers the first plan's findings.
      - Nothing gates clk_out, so runts reach the fabric at standby and trim steps.
      - high
      - Glitch-free clkgate leaf closed in a low phase before the ring stops; opened at lock.
-     - clkgate bench; row clean_clock (loop bench: 43.9 % worst, no runt, at 5 corners); N-write deck.
+     - clkgate bench; row clean_clock (loop bench at tt, CI run of 60cddd0: no runt in 983 pulses, narrowest
+       35.9 % from the untrimmed duty, missed and listed); N-write deck.
    * - F8
      - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
      - high
@@ -184,8 +186,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - The model computed bandwidth from a replica of an older CAL and had no divider delay or code kick.
      - high
      - Bandwidth and peaking from the Kp that CAL set in the model's own run; the leaf's divider delay.
-     - Rows bandwidth and peaking (model); rows model_relock and model_code (loop bench; missed at four and one
-       corners, listed).
+     - Rows bandwidth and peaking (model); rows model_relock (missed at tt, listed) and model_code (met, 3.37
+       LSB worst) in the loop bench, CI run of 60cddd0.
    * - G9
      - The fine DAC's MSB step has sigma 0.35 LSB at ff (worst 1.75).
      - medium
@@ -274,7 +276,7 @@ built name the pending key that carries them.
      - The model lacks the gate line, the code step's settling and the TDC's INL.
      - high
      - Gate line, settling and INL in the Verilog-A blocks, measured at the corner.
-     - Not built; rows model_relock and model_code (loop bench) stay pending.
+     - Not built; row model_relock (loop bench) stays pending; model_code is met (CI run of 60cddd0).
    * - K5
      - A reset while locked passes two pulses of the search clock to clk_out.
      - high

@@ -49,17 +49,17 @@ worst figure over the corners that each row names.
 | range_high | >= 600 MHz | 657.3 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.9 % (ss, 125 °C) | schematic | same |
 | lock_time | <= 8 µs | 6.51 µs worst (ss); 5.71..6.51 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | model | `make model CORNER=c`, 5 corners |
-| relock_time | <= 2 µs | 1.29 µs worst (fs); 1.10..1.29 µs over 5 corners and 2 to 4 exit phases a run | model | same |
+| relock_time | <= 2 µs | missed at N = 8: 2.29..2.55 µs at every corner (worst tt 2.547 µs, through RECOUNT); N = 15 1.23..1.42 µs (DCO of 47f770f, CI run of 60cddd0); 1.10..1.29 µs on the earlier DCO | model | same |
 | bandwidth | 1.4 to 2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
 | peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1015 | RTL | `make logic` |
-| loop_locked | 1 | 1 at all five corners (N = 15, standby exit with the model's held codes) | transistors | `make loop CORNER=c`, 5 corners (doc/loop_bench.md) |
-| spur | <= -35 dBc | -55.5 dBc worst (ff); -69.2 to -55.5 dBc | transistors | same |
-| model_relock | <= 20 % | missed: 57.8 % worst (sf); tt 20.3, ss 26.4, ff 46.3, fs 4.2 %; transistor relock 1.26 to 1.91 µs | transistors against the model | same |
-| model_code | <= 4 LSB | missed: 4.63 LSB at ss; 0.93 to 2.67 elsewhere | transistors against the model | same |
-| clean_clock | >= 40 % | 43.9 % worst (fs), no runt, exit to the gate's closing | transistors | same |
-| power | <= 25 mW (tt) | 1.93 mW at tt (analog part; the logic runs in d_cosim) | transistors | same |
-| power_goal (stretch) | <= 2.5 mW | 2.19 mW worst (ff); 1.73 to 2.19 mW | transistors | same |
+| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (CI run of 60cddd0; doc/loop_bench.md section 5) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
+| spur | <= -35 dBc | -51.1 dBc worst (ss, two-run form, from the DCO's edges); -53.2 dBc at tt | transistors | same |
+| model_relock | <= 20 % | missed at tt: 2.31 against 1.41 µs (64 %); no transistor relock in the two-run form | transistors against the model | same |
+| model_code | <= 4 LSB | 3.37 LSB worst (fs); 0.43 to 3.37 in the two-run form, 2.17 at tt | transistors against the model | same |
+| clean_clock | >= 40 % | missed at tt: 35.9 %, no runt in 983 pulses (duty 36.3 % high before the DCC trim, 41.9 % after); not measured in the two-run form | transistors | same |
+| power | <= 25 mW (tt) | 6.68 mW at tt (analog part; the logic runs in d_cosim); standby 3.51 mW | transistors | same |
+| power_goal (stretch) | <= 2.5 mW | 6.68 mW at tt; not measured at the other corners (two-run form) | transistors | same |
 | jitter | <= 15 ps rms | 12.3 ps worst (ff, fs), 11.5 ps at tt, 9.9 to 12.3 ps over 5 corners at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md, runs /work/runs/f/noise_C, 47f770f) | schematic | `make noise CORNER=c`, 5 corners |
 | jitter_stretch (stretch) | <= 13 ps rms | 12.3 ps worst (ff, fs), same runs | schematic | same |
 
@@ -110,9 +110,9 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
-| reset | about 40 (2,455 s of wall time with the logic's build; 118,025 time points, about 760 PSP devices, to lock at 6.65 µs of simulated time; run /work/runs/h/reset_tt beside six other runs, commit edc9d4c's deck) | 1 (tt) |
-| loop (transistor deck) | 57.1 to 68.3 (194,032 to 226,952 time points, 20 ps step, about 900 PSP devices) | 5 |
-| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 15.9 to 18.0 (56,014 to 56,047 time points; runs /work/runs/h/loop_C at ss, ff, sf, fs); 12.3 to 13.1 for 12.4 cycles after a ramp from 0 V (runs /work/runs/h/a1) | 4 (ss, ff, sf, fs) |
+| reset | about 40 (2,455 s of wall time with the logic's build; 118,025 time points, about 760 PSP devices, to lock at 6.65 µs of simulated time; run /work/runs/h/reset_tt beside six other runs); 59.5 in the CI run of 60cddd0, beside seven others | 1 (tt) |
+| loop (transistor deck, whole form) | 90.2 in the CI run of 60cddd0 (206,765 time points, 20 ps step, about 900 PSP devices, DC start, relock through RECOUNT; beside seven other runs); 54.1 to the no-lock limit for run /work/runs/h/a1/loop_tt (173,921 points); 57.1 to 68.3 on the earlier DCO | 1 (tt) |
+| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 15.9 to 18.0 (56,014 to 56,047 time points; runs /work/runs/h/loop_C at ss, ff, sf, fs beside three to six other runs); 26.0 to 27.8 in the CI run of 60cddd0; 12.3 to 13.1 for 12.4 cycles after a ramp from 0 V (runs /work/runs/h/a1) | 4 (ss, ff, sf, fs) |
 | loop (behavioural twin) | 0.17 to 0.24 (runs /work/runs/h/loop_C) | 5 |
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
 | model at N = 15 for the held tables (scripts/held_table.py) | 12.2 to 14.6 | 0 |
@@ -123,7 +123,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | tdc | 3.5 to 3.8 | 0 (leaf bench) |
 | divider | 4.9 to 5.2 | 0 |
 | dith | 20.5 to 23 (runs /work/runs/f/dith_C, 130-ns code search, reltol 1e-4) | 0 |
-| noise | 4.33 to 5.07 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge; runs /work/runs/f/noise_C beside other runs) | 5 |
+| noise | 3.10 to 3.93 in the CI run of 60cddd0 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge); 4.33 to 5.07 in runs /work/runs/f/noise_C | 5 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 1.5 | 0 |
 | dco_stop, dco_supply_step, dco_msb (40 seeds) | about 1 each; dco_msb a few CPU-seconds a seed | 0 |
 
@@ -136,8 +136,9 @@ the five loop runs, which signoff starts beside the reset bench.
 
 The items below stand in `signoff/pending` with their reasons.
 
-- model_relock (tt, ss, ff, sf) and model_code (ss): the transistor loop follows the gate line's
-  drift after byp's fall at the edge of the lock window (doc/loop_bench.md section 5).
+- relock_time at N = 8 (every corner, model) and model_relock at tt: after a standby exit the logic
+  goes through RECOUNT (doc/loop_bench.md section 5, signoff/pending).
+- clean_clock at tt: the clock gate opens at lock on an untrimmed duty of 36.3 %.
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
 - The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
   1 µs of power-up drops byp on an unsettled bias (doc/failures.md).

@@ -678,3 +678,23 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: the transient runs to tlimit + 34 ref cycles, and a stop at tlimit ends a run that has not
   locked (benches/loop.sp and benches/loop_nwrite.sp). The relock itself misses the row model_relock
   (signoff/pending).
+
+## clean_clock missed at tt on the DCO of 47f770f
+- Seen in the CI run of `signoff run` at 60cddd0 (loop bench at tt, whole deck): narrowest clk_out
+  pulse 35.9 % of the period, no runt in 983 pulses; the row asks 40 %.
+- Cause: the clock gate opens at lock with clk_out high for 36.3 % of the period (the earlier DCO gave
+  about 47 %, 43.9 % narrowest); the DCC trim that starts at the first lock moves it to 41.9 % about
+  0.4 µs later, still short of 48 %. The ring at L 0.15 µm and m = 4 changed the DCO's output duty,
+  and the DCC leaf was not re-centred for it.
+- Not mended: the dcc bench (duty row) is not built; signoff/pending holds the row with these figures.
+
+## relock_time missed at N = 8 on the DCO of 47f770f
+- Seen in the same CI run (model bench, five corners): relock 2.29 to 2.55 µs at N = 8 (worst tt),
+  1.23 to 1.42 µs at N = 15; on the earlier DCO 1.10 to 1.29 µs.
+- Cause, as far as read from the trace at tt, N = 8 (model run loop_n8_r1): after each exit the TDC
+  reads 32 for 12 reads while the slew raises the code 7 LSB, the 13th read is 26 (e = +10), and with
+  the allowance of 12 reads spent and |e| >= 8 the logic goes RECOUNT, RESTART, ACQUIRE and TRACK. The
+  allowance was sized for a first-edge offset of at most 96 codes and a slew of 9.6 codes a read; this
+  DCO's offset at band 2 was not measured. The transistor loop at tt, N = 15 takes the same RECOUNT
+  path for another reason (the held code 2 LSB above its own with the integrator frozen), 2.31 µs.
+- Not mended: signoff/pending holds relock_time and model_relock with these figures.

@@ -114,7 +114,41 @@ neither relocks from standby nor opens its gate in 24 cycles. They stand in `sig
 Known-answer tests of these measures: tests/test_known_loop.py (a known phase modulation, factor 2,
 pulse trains with a short pulse and a runt, the register encoding, every corner's table).
 
-## 5. Results
+## 5. Results on the DCO of 47f770f
+
+Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/h/loop_C` (23 Dec, 16:45 to 17:05
+UTC for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures are those of
+`--post` with the measures of commit 60cddd0). The two-run form at ss, ff, sf and fs:
+
+| Corner | locked | TRACK cycles, DCO edges a div cycle | e: start, end (codes); first move (LSB) | spur_dbc (<= -35) | Code: transistors' 600 MHz code / twin (gap, row <= 4 LSB) | Twin relock | Short deck |
+|---|---|---|---|---|---|---|---|
+| ss | 1 | 22, 15 each | +16, +1; +31 | -51.1 | 159.74 / 160.17 (0.43) | 1.313 µs | 15.9 CPU-min, 56,047 points |
+| ff | 1 | 15, 15 each (RECOUNT at ref cycle 37) | +16, -12; +9 | -53.4 | 104.58 / 107.63 (3.05) | 1.538 µs | 17.1 CPU-min, 56,039 points |
+| sf | 1 | 22, 15 each | +16, -1; +16 | -53.3 | 36.04 / 37.33 (1.29) | 1.313 µs | 18.0 CPU-min, 56,014 points |
+| fs | 1 | 15, 15 each (RECOUNT at ref cycle 37) | +16, -8; +16 | -51.3 | 112.24 / 115.60 (3.37) | 1.388 µs | 17.5 CPU-min, 56,021 points |
+
+Every TRACK cycle holds 15 DCO edges between two div rises, and the loop answers the restart's late
+edge (TDC saturated at 32) by raising the code. At ff and fs the held code lies about 3 LSB above the
+transistors' own 600 MHz code: after the slew the phase settles at e = -12 and -8 with the integrator
+frozen (|e| >= 8 after a restart), and the logic leaves TRACK for RECOUNT at ref cycle 37, its answer to
+a stale code; the figures are taken over the first TRACK span. The short deck's DCO and output path draw
+4.70 (ss) to 6.36 mW (ff) in TRACK (track_power_mw; the gate is shut).
+
+The whole deck at tt (run /work/runs/h/a1/loop_tt, 54.1 CPU-min, 173,921 points to the run's end):
+the transistor loop relocked 2.31 µs after the exit against the twin's 1.41 µs (model_relock 64 %,
+missed). After the exit the saturated slew overshot to e = -12 (TDC 4), the integrator stayed frozen
+while |e| >= 8, and with the held code 75 above the transistors' own (about 73) the phase could not
+land: the logic went RECOUNT at ref cycle 59, RESTART and ACQUIRE, and locked at ref cycle 130. That
+run ended at the no-lock limit (the exit + 2.5 µs), 7 ref cycles after lock, so its locked window was
+cut short (doc/failures.md); the deck now runs 34 ref cycles past the limit. Its figures, from the CI
+run of `signoff run` at 60cddd0 (the same deck and stimulus, so the same trajectory to that point):
+locked 1 (lock held to the standby entry), spur -53.2 dBc, relock 2.31 µs against 1.41 µs (64 %,
+missed), code 73.47 against the twin's 75.63 (2.17 LSB), narrowest pulse 35.9 % with no runt in 983
+pulses (missed: the gate opens at lock on clk_out high 36.3 % of the period; the DCC trim takes it to
+41.9 % 0.4 µs later), power 6.68 mW locked and 3.51 mW in standby, 600.023 MHz locked. In that CI run
+the deck took 90.2 minutes of wall time (206,765 points) beside seven other runs (the whole `signoff run`'s longest).
+
+## 6. Results on the earlier DCO
 
 Runs: `python3 scripts/loop_bench.py --corner C` at the five corners (build/loop/C, 22:16 to 23:35 UTC,
 five runs side by side on 8 cores). Relock is from standby's fall to lock; code is the mean of
