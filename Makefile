@@ -46,7 +46,8 @@ reset:
 
 # Whole transistor PLL at N = 15 from standby exit with the model's held codes, beside its behavioural
 # twin (rows loop_locked, spur, model_relock, model_code, clean_clock, power), then the second deck: an
-# N write while locked (the gate closes with no runt). About 57..68 + 28..39 CPU-min at a corner.
+# N write while locked (the gate closes with no runt). At tt the whole deck (54 to 90 CPU-min); at ss, ff,
+# sf and fs the two-run form (16 to 28); the N-write deck 28 to 39 (measured with its earlier start).
 loop:
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)"
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --nwrite

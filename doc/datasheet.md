@@ -127,10 +127,12 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | dco_powerup, bias, refrx, outdrv | 0.02 to 1.5 | 0 |
 | dco_stop, dco_supply_step, dco_msb (40 seeds) | about 1 each; dco_msb a few CPU-seconds a seed | 0 |
 
-The whole clean-clone `bash .ci/run` at commit 786c235 (empty HOME, started 23:43 UTC) took 4,596 s
-(77 minutes) of wall time on 8 cores: 4,011 s for the rows (14 of 23 items met, every other on the
-pending list) and 566 s for the faults (2 of 2 caught), verdict SIGNOFF OPEN. The rows' time is set by
-the five loop runs, which signoff starts beside the reset bench.
+The whole clean-clone `bash .ci/run` at commit 60cddd0 (empty HOME, started 17:37 UTC, 23 Dec) took
+6,412 s (107 minutes) of wall time on 8 cores: 5,449 s for the rows (14 of 23 items met) and 948 s for
+the faults (2 of 2 caught). Its verdict was SIGNOFF FAIL because relock_time, missed at N = 8 on this
+DCO, was not yet on the pending list; the next commit lists it. The rows' time is set by the loop
+bench's whole deck at tt (90.2 minutes beside seven other runs); the reset bench took 59.5. At 786c235,
+with the earlier DCO and the whole deck at five corners, the run took 4,596 s (77 minutes).
 
 ## 7. Not met, not built and not characterised
 
