@@ -27,15 +27,15 @@ or not built are in `signoff/pending`, with their reasons.
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | reset_lock | <= 8 us | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256); DCO of 47f770f | `make reset CORNER=tt` (reset bench, transistors) |
-| range_low | <= 320 MHz | 207.5 MHz worst (ss, 125 C); schematic | `make bench BLOCK=dco CORNER=c` at 5 corners x -40, 27, 125 C |
-| range_high | >= 600 MHz | 657.3 MHz worst (ss, -40 C); schematic | same |
-| band_overlap | >= 20 % | 27.9 % worst (ss, 125 C); schematic | same |
+| range_low | <= 320 MHz | 156.1 MHz worst (sf, 27 C); schematic | `make bench BLOCK=dco CORNER=c` at 5 corners x -40, 27, 125 C |
+| range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
+| band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |
 | fine_monotonic, fine_step | >= 0, <= 2 | not built (fine bench) | pending |
-| lock_time | <= 8 us | 6.51 µs worst (ss); 5.71..6.51 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | `make model CORNER=c`, 5 corners, model |
+| lock_time | <= 8 us | 6.60 µs worst (ss); 5.85..6.60 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | `make model CORNER=c`, 5 corners, model |
 | relock_time | <= 2 us | missed at N = 8: 2.29..2.55 µs at every corner (worst tt 2.547 µs); N = 15 1.23..1.42 µs; DCO of 47f770f, CI run of 60cddd0 | `make model CORNER=c`, 5 corners, model; pending |
-| bandwidth | 1.4..2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | same |
-| peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | same |
-| jitter | <= 15 ps | 11.5 ps at tt, 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise; runs /work/runs/f/noise_C on 47f770f) | `make noise CORNER=c`, 5 corners, schematic |
+| bandwidth | 1.4..2.8 MHz | 1.56..1.99 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | same |
+| peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | same |
+| jitter | <= 15 ps | 12.3 ps worst (fs), 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); CI run of 60cddd0 | `make loop CORNER=c`, 5 corners, transistors |
 | spur | <= -35 dBc | -51.1 dBc worst (ss, two-run form); -53.2 at tt | same |
@@ -46,12 +46,8 @@ or not built are in `signoff/pending`, with their reasons.
 | logic_failures, logic_checks | 0, >= 100 | 0 failures, 1015 checks | `make logic` |
 | pnr_setup, pnr_hold, pnr_drc | >= 0, >= 0, 0 | not built (flow) | pending |
 
-The reset and loop rows and relock_time above are from the DCO of 47f770f (branch at m = 4, gate line on
-86 pF, ring inverters at L 0.15 µm) in the CI run of `signoff run` at 60cddd0. The range, lock_time,
-bandwidth and peaking figures above were measured on the DCO before the jitter redesign; that CI run's
-table (build/signoff/wardco/spec/table.md) is the current one: range_low 156.1 MHz (sf), range_high
-663.8 MHz (ss, -40 °C), band_overlap 27.8 % (fs, 125 °C), lock_time 6.60 µs (ss), bandwidth 1.56..1.99
-MHz, peaking 2.44 dB (ff), jitter 9.9..12.3 ps.
+Every figure above is from the DCO of 47f770f (branch at m = 4, gate line on 86 pF, ring inverters at
+L 0.15 µm), in the clean-clone CI run of `signoff run` at 60cddd0.
 
 `signoff run` writes its own table of every row and corner to build/signoff/wardco/spec/table.md.
 

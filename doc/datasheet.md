@@ -40,18 +40,19 @@ in doc/logic.md, section 4. A write of N outside 8 to 15 is refused and sets the
 ## 4. Results against the specification
 
 The rows of the specification are judged by `signoff run signoff/wardco.toml`. The table gives the
-worst figure over the corners that each row names.
+worst figure over the corners that each row names, from the clean-clone CI run at 60cddd0 (DCO of
+47f770f).
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
 | reset_lock | <= 8 µs | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256), run /work/runs/h/reset_tt on the DCO of 47f770f | transistors | `make reset CORNER=tt` |
-| range_low | <= 320 MHz | 207.5 MHz (ss, 125 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
-| range_high | >= 600 MHz | 657.3 MHz (ss, -40 °C) | schematic | same |
-| band_overlap | >= 20 % | 27.9 % (ss, 125 °C) | schematic | same |
-| lock_time | <= 8 µs | 6.51 µs worst (ss); 5.71..6.51 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | model | `make model CORNER=c`, 5 corners |
+| range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
+| range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
+| band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
+| lock_time | <= 8 µs | 6.60 µs worst (ss); 5.85..6.60 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | model | `make model CORNER=c`, 5 corners |
 | relock_time | <= 2 µs | missed at N = 8: 2.29..2.55 µs at every corner (worst tt 2.547 µs, through RECOUNT); N = 15 1.23..1.42 µs (DCO of 47f770f, CI run of 60cddd0); 1.10..1.29 µs on the earlier DCO | model | same |
-| bandwidth | 1.4 to 2.8 MHz | 1.51..2.06 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
-| peaking | <= 3 dB | 2.49 dB worst (ff); 2.12..2.49 dB | model | same |
+| bandwidth | 1.4 to 2.8 MHz | 1.56..1.99 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
+| peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1015 | RTL | `make logic` |
 | loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (CI run of 60cddd0; doc/loop_bench.md section 5) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.1 dBc worst (ss, two-run form, from the DCO's edges); -53.2 dBc at tt | transistors | same |
@@ -60,14 +61,14 @@ worst figure over the corners that each row names.
 | clean_clock | >= 40 % | missed at tt: 35.9 %, no runt in 983 pulses (duty 36.3 % high before the DCC trim, 41.9 % after); not measured in the two-run form | transistors | same |
 | power | <= 25 mW (tt) | 6.68 mW at tt (analog part; the logic runs in d_cosim); standby 3.51 mW | transistors | same |
 | power_goal (stretch) | <= 2.5 mW | 6.68 mW at tt; not measured at the other corners (two-run form) | transistors | same |
-| jitter | <= 15 ps rms | 12.3 ps worst (ff, fs), 11.5 ps at tt, 9.9 to 12.3 ps over 5 corners at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md, runs /work/runs/f/noise_C, 47f770f) | schematic | `make noise CORNER=c`, 5 corners |
-| jitter_stretch (stretch) | <= 13 ps rms | 12.3 ps worst (ff, fs), same runs | schematic | same |
+| jitter | <= 15 ps rms | 12.3 ps worst (fs), 9.9 to 12.3 ps over 5 corners at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md) | schematic | `make noise CORNER=c`, 5 corners |
+| jitter_stretch (stretch) | <= 13 ps rms | 12.3 ps worst (fs), same run | schematic | same |
 
 The rows fine_monotonic, fine_step, duty and the flow's rows are not built (section 7). The jitter row is
 met by the DCO of 47f770f at every corner; the starvers (5.5 to 7.7 ps) and the gate driver (4.9 to
 6.9 ps) lead, and the reference side (TDC 1.3 to 2.5 ps, receiver 0.14 to 0.28 ps, divider bound 0.14 ps)
 is within its budget. The stretch row lock_time_stretch
-(5 µs) is missed: lock from reset takes 5.7 to 6.5 µs in the model, of which the search is 2.95 µs.
+(5 µs) is missed: lock from reset takes 5.85 to 6.60 µs in the model, of which the search is 2.95 µs.
 
 ## 5. Figures by block
 
