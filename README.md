@@ -61,7 +61,7 @@ fault of the specification not built yet, with its reason.
 
 ## On a fresh machine
 
-    bash .ci/run              # installs what the project uses and passes the tests (make test), about 107 min on 8 cores
+    bash .ci/run              # installs what the project uses and passes the tests (make test), about 95 min on 8 cores
     make reset CORNER=tt      # the main job: the whole transistor loop from power-up to lock at N = 8, about 40 CPU-min
 
 `make test` runs the own tests (pytest: bad input, generated netlists, the Icarus reset test), then `signoff run`, then prints

@@ -131,7 +131,11 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 The whole clean-clone `bash .ci/run` at commit 60cddd0 (empty HOME, started 17:37 UTC, 23 Dec) took
 6,412 s (107 minutes) of wall time on 8 cores: 5,449 s for the rows (14 of 23 items met) and 948 s for
 the faults (2 of 2 caught). Its verdict was SIGNOFF FAIL because relock_time, missed at N = 8 on this
-DCO, was not yet on the pending list; the next commit lists it. The rows' time is set by the loop
+DCO, was not yet on the pending list. The next clean-clone run, at ce87c2b (started 19:24 UTC, its
+first five minutes beside the end of the run before), took 5,672 s (94.5 minutes): 4,608 s for the
+rows (14 of 23 met, every other on the pending list) and 1,045 s for the faults (2 of 2 caught),
+verdict SIGNOFF OPEN. In it the loop's whole deck at tt took 76.2 minutes, the reset bench 44.1, the
+short loop decks 20.4 to 22.4, the noise bench 3.1 to 3.3 a corner. The rows' time is set by the loop
 bench's whole deck at tt (90.2 minutes beside seven other runs); the reset bench took 59.5. At 786c235,
 with the earlier DCO and the whole deck at five corners, the run took 4,596 s (77 minutes).
 
