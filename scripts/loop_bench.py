@@ -270,19 +270,17 @@ def k_lsb(table, band, fine):
 
 
 def track_cycles(raw, vdd, n=N):
-    """Per cycle of div (rise to rise) in the short deck: (start, DCO rises inside, frequency N/period,
-    time-mean code). div_rst holds the divider until the warm start's TRACK begins; short_figures keeps
+    """Per cycle of div (rise to rise) in the short deck: (start, DCO rises inside, frequency N/period),
+    and the DCO's rising edges. div_rst holds the divider until the warm start's TRACK begins; short_figures keeps
     the cycles of the first TRACK span."""
     t = raw["time"]
     d_t, d_dir = crossings(t, raw["v(xpll.div)"], vdd / 2)
     divs = d_t[d_dir > 0]
     o_t, o_dir = crossings(t, raw["v(xpll.xana.dco_out)"], vdd / 2)
     dco = o_t[o_dir > 0]
-    code = code_of(raw, "xpll.", vdd)
     out = []
     for a, b in zip(divs[:-1], divs[1:]):
-        inside = int(np.sum((dco > a) & (dco <= b)))
-        out.append((a, inside, n / (b - a), time_mean(t, code, a, b)))
+        out.append((a, int(np.sum((dco > a) & (dco <= b))), n / (b - a)))
     return out, dco
 
 
@@ -313,7 +311,7 @@ def correction_sign(reads):
     transistors' own). Decided when the start error is one code or more; right when the move has the
     start error's sign and the end error is smaller in size than the start error."""
     if len(reads) < 5:
-        raise SystemExit(f"loop: the short deck's log holds {len(reads)} TRACK reads, not the ten it runs for")
+        raise SystemExit(f"loop: the short deck's log holds {len(reads)} TRACK reads, fewer than five")
     e = [q - 16 for _, q, _ in reads]
     i0 = max(range(3), key=lambda i: abs(e[i]))
     e0, e_end = e[i0], sum(e[-2:]) / 2

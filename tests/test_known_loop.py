@@ -292,7 +292,6 @@ def test_track_cycles_counts_n():
     cyc, _ = LB.track_cycles(short_raw([15] * 11), VDD)
     assert [c[1] for c in cyc] == [15] * 11
     assert cyc[0][2] == pytest.approx(600e6, rel=1e-3)
-    assert cyc[0][3] == pytest.approx(100, abs=1e-6)
 
 
 def test_track_cycles_catches_a_wrong_count():
