@@ -53,9 +53,10 @@ module wardco_ctrl (
   wardco_tdc_decode u_tdc (.ref_clk, .rst_n, .q, .ones, .code);
   assign e = $signed({1'b0, code}) - 7'sd16;
 
-  logic       ld_active, e_small, e_large;
+  logic       ld_active, lol_arm, e_small, e_large;
   logic [5:0] good; logic [2:0] bad;
-  wardco_lock_detect u_ld (.ref_clk, .rst_n, .active(ld_active), .e, .good, .bad, .e_small, .e_large);
+  wardco_lock_detect u_ld (.ref_clk, .rst_n, .active(ld_active), .arm(lol_arm), .e, .good, .bad,
+                           .e_small, .e_large);
 
   // ---------------------------------------------------------------- search
   logic [9:0]  rises;
@@ -98,7 +99,7 @@ module wardco_ctrl (
     .s_busy, .s_done, .s_band, .s_fine, .s_div_en, .rc_done, .rc_dc, .dc64, .spacing_meas,
     .spacing_ok, .inv_dc, .c_done, .c_ok, .c_kp, .c_inv,
     .en, .run, .byp, .div_rst, .div_en, .gate_en, .n_act(n), .band(band_q), .searching,
-    .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .s_start, .s_recount,
+    .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .lol_arm, .s_start, .s_recount,
     .s_abort, .c_start, .c_slope, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,
     .cal_ok, .cal_fail, .after_step);
 

@@ -69,6 +69,7 @@ module wardco_seq (
   output logic [3:0]        lf_load_fr,
   output logic signed [9:0] lf_shift,
   output logic              ld_active,
+  output logic              lol_arm,        // loss of lock counts |e| >= 8 from here
   output logic              s_start,
   output logic              s_recount,
   output logic              s_abort,
@@ -103,18 +104,43 @@ module wardco_seq (
   logic [3:0] band_n;
 
   // ------------------------------------------------------------------ exit allowance
-  // The first div edge after an aligned restart lands L + t_div late: 39..47 codes at the
-  // leaves' shortest start latency, up to 91 at the longest (ff, 0.93 + 0.23 ns). TRACK takes
-  // an exit in the x2 gear (g >= 0.24) and the slew moves the phase g*E_SAT codes a read, two
-  // reads after it starts, so loss of lock and the saturated-start rule wait
-  // ALLOW = 2 + ceil((OFS_MAX - 8)/(g_min*E_SAT)) reads.
+  // The first div edge after an aligned restart lands L + t_div late: 39..91 codes on the
+  // first leaves. TRACK takes an exit in the x2 gear (g >= 0.24) and the slew moves the phase
+  // g*E_SAT codes a read, two reads after it starts, so loss of lock and the saturated-start
+  // rule wait ALLOW = 2 + ceil((OFS_MAX - 8)/(g_min*E_SAT)) reads.
+  // The present ring starts later, and its start latency is a share of the DCO period: the
+  // model puts the first edge at N = 8 136 codes late at tt and about 215 at ff. After an exit
+  // the allowance therefore holds at HOLD_AT reads while the TDC stays saturated, so it ends
+  // HOLD_AT reads after the first unsaturated read, for at most ext_reads(N) reads: enough for
+  // OFS_EXIT codes at N = 8, scaled by 8/N. A short offset sees the allowance unchanged.
   localparam int OFS_MAX  = 96;
+  localparam int OFS_EXIT = 256;
   localparam int G_MIN_Q8 = 61;                                  // 0.24
   localparam int E_SAT    = 40;
   localparam int ALLOW    = 2 + ((OFS_MAX - 8) * 256 + G_MIN_Q8 * E_SAT - 1) / (G_MIN_Q8 * E_SAT);
+  localparam int HOLD_AT  = 4;
+  function automatic int ext_reads(input int n);
+    int ofs;
+    ofs = (OFS_EXIT * 8 + n - 1) / n - OFS_MAX;
+    return (ofs * 256 + G_MIN_Q8 * E_SAT - 1) / (G_MIN_Q8 * E_SAT);
+  endfunction
+  function automatic logic [4:0] ext_for(input logic [3:0] n);
+    case (n)
+      4'd8:    ext_for = 5'(ext_reads(8));
+      4'd9:    ext_for = 5'(ext_reads(9));
+      4'd10:   ext_for = 5'(ext_reads(10));
+      4'd11:   ext_for = 5'(ext_reads(11));
+      4'd12:   ext_for = 5'(ext_reads(12));
+      4'd13:   ext_for = 5'(ext_reads(13));
+      4'd14:   ext_for = 5'(ext_reads(14));
+      default: ext_for = 5'(ext_reads(15));
+    endcase
+  endfunction
   logic [3:0] allow;
+  logic [4:0] ext;                      // reads the exit allowance may still hold
+  assign lol_arm = allow == 4'd0;
   localparam int LAND_EXTRA = 4;
-  logic [4:0] land_t;                  // reads left to land after an exit
+  logic [2:0] land_t;                  // reads left to land once the allowance is over
   logic       landed;
 
   // ------------------------------------------------------------------ ACQUIRE helpers
@@ -334,7 +360,7 @@ module wardco_seq (
   // ------------------------------------------------------------------ registers
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      s <= RESET; timer <= '0; after_rs <= ACQUIRE; skip <= '0; allow <= '0; dc_ok <= 1'b0;
+      s <= RESET; timer <= '0; after_rs <= ACQUIRE; skip <= '0; allow <= '0; ext <= '0; dc_ok <= 1'b0;
       land_t <= '0; landed <= 1'b0;
       en <= 1'b0; run <= 1'b0; byp <= 1'b1; div_rst <= 1'b1; gate_en <= 1'b0;
       n_act <= 4'd15; band <= 4'd8; searching <= 1'b0;
@@ -435,10 +461,15 @@ module wardco_seq (
 
       // restarts: e is valid two edges after run rises
       if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) skip <= 2'd1;
-      if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) allow <= 4'(ALLOW);
-      else if (ld_active && allow != 0)                           allow <= allow - 4'd1;
-      if (nx == EXIT) begin land_t <= 5'(ALLOW + LAND_EXTRA); landed <= 1'b0; end
-      else if (ld_active && land_t != 0) land_t <= land_t - 5'd1;
+      if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) begin
+        allow <= 4'(ALLOW);
+        ext   <= (s == EXIT) ? ext_for(n_act) : 5'd0;
+      end else if (ld_active && allow != 0) begin
+        if (allow == 4'(HOLD_AT) && mag >= 7'd16 && ext != 0) ext <= ext - 5'd1;   // slewing in
+        else                                                  allow <= allow - 4'd1;
+      end
+      if (nx == EXIT) begin land_t <= 3'(LAND_EXTRA); landed <= 1'b0; end
+      else if (ld_active && allow == 0 && land_t != 0) land_t <= land_t - 3'd1;
       if (s == TRACK && ld_active && mag <= 7'd2) landed <= 1'b1;
 
       // registered outputs, decoded from the next state

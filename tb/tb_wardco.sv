@@ -572,6 +572,17 @@ module tb_wardco;
     standby_cycle("standby late", 1100.0, t_rel);
     T_START = T_ST0;
     standby_cycle("standby N=8", T_ST0, t_rel);
+    // first edges far past the restart's shortest latency: the model's DCO at N = 8 lands 136
+    // codes late at tt (tau 18 ps) and about 215 at ff (tau 12.7 ps), still slewing in after
+    // twelve saturated reads
+    tname = "standby N=8 long start";
+    reg_write(4'd0, 8'd8);
+    cycles(4);
+    wait_lock(12.0, $realtime, t_us);
+    check(t_us > 0.0 && int'(n) == 8, $sformatf("locks at N = 8 (%.2f us)", t_us));
+    standby_cycle("standby N=8 long start", 2400.0, t_rel);
+    standby_cycle("standby N=8 longest start", 4000.0, t_rel);
+    T_START = T_ST0;
     tname = "standby";
     monitors_check();
   endtask

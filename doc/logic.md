@@ -194,7 +194,15 @@ late first edge (section 2). Loss of lock and the saturated-start rule are armed
 ALLOW = 2 + ⌈(OFS_MAX - 8)/(g_min·E_SAT)⌉ = 12 reads, with OFS_MAX = 96 codes (the longest latency at
 ff is 91), g_min = 0.24 (the ×2 gear of the lowest calibrated g) and E_SAT = 40. In ACQUIRE the
 integrator is also held on saturated reads during the allowance: the offset is the restart's own, not
-a frequency error, and integrating it overshot the phase to -14 codes at G = 0.6.
+a frequency error, and integrating it overshot the phase to -14 codes at G = 0.6. The run of
+|e| >= 8 that loss of lock counts starts only when the allowance ends.
+
+**Exit extension.** The present ring's start latency is a share of the DCO period, and the model
+puts the first edge after an exit at N = 8 136 codes late at tt and about 215 at ff (16 saturated
+reads). After an exit the allowance therefore holds at 4 reads left while the TDC stays saturated,
+for at most ext(N) = ⌈(⌈256·8/N⌉ - 96)/(g_min·E_SAT)⌉ reads (17 at N = 8, 5 at N = 15), and
+ends 4 reads after the first unsaturated read. An offset within OFS_MAX sees the allowance
+unchanged. A stale code that keeps the TDC saturated pays the whole extension before RECOUNT.
 
 **Standby.** The gate closes, then after one cycle en = run = 0; codes, dith, the sigma-delta residue
 and the trim are held. Exit: en = 1, after 4 cycles run = 1 and div_rst = 0 on one edge, TRACK at ×2.
