@@ -8,7 +8,8 @@ vdd) and `cells.spice` (the leaf netlists) from its run folder, and reaches othe
 the link `root` in that folder (for example `.include root/spice/wardco_analog.spice`).
 Under `signoff run` (SIGNOFF_DIR set) those two files include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so
 the leaves simulated are the ones signoff hands over; by hand they are written from the corner table
-and spice/*.spice. An optional scripts/post_BLOCK.py, with figures(folder, values, corner) -> dict,
+and spice/*.spice. An optional scripts/pre_BLOCK.py, with write(folder, corner), writes files that the deck
+includes and that depend on the corner (for example DCO codes). An optional scripts/post_BLOCK.py, with figures(folder, values, corner) -> dict,
 turns the deck's measures into the bench's figures. A deck that uses d_cosim gets the logic built into its run folder first (scripts/cosim_build.sh),
 as wardco_cosim.so. The full ngspice log stays in the run folder
 (run.log); only the figures are printed. Any ngspice error, a failed measure, or a missing figure
@@ -47,6 +48,13 @@ def spiceinit():
                       *(f"osdi {path}" for path in osdi)]) + "\n"
 
 
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def prepare(block, corner, seed, temp, folder):
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "root"
@@ -66,6 +74,10 @@ def prepare(block, corner, seed, temp, folder):
         (folder / "cells.spice").write_text("".join(f'.include "{path}"\n' for path in [*leaves, kit]))
         (folder / ".spiceinit").write_text(spiceinit())
     shutil.copy(ROOT / "benches" / f"{block}.sp", folder / "deck.sp")
+    pre = ROOT / "scripts" / f"pre_{block}.py"
+    if pre.exists():
+        module = load(pre, f"pre_{block}")
+        module.write(folder, corner)
     if "d_cosim" in (folder / "deck.sp").read_text():
         # The logic runs inside ngspice through d_cosim: build its Verilator library into this folder.
         # It builds in a folder of its own (vlnggen writes a .spiceinit there), linked as ./wardco_cosim.so.
@@ -104,9 +116,7 @@ def run(block, corner, seed=None, temp=None, folder=None):
         values.setdefault(name.lower(), []).append(float(number))
     post = ROOT / "scripts" / f"post_{block}.py"
     if post.exists():
-        spec = importlib.util.spec_from_file_location(f"post_{block}", post)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
+        module = load(post, f"post_{block}")
         figures = module.figures(folder, values, corner)
     else:
         figures = {name: numbers[-1] for name, numbers in values.items() if name.startswith("fig_")}

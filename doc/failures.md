@@ -698,3 +698,19 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   DCO's offset at band 2 was not measured. The transistor loop at tt, N = 15 takes the same RECOUNT
   path for another reason (the held code 2 LSB above its own with the integrator frozen), 2.31 µs.
 - Not mended: signoff/pending holds relock_time and model_relock with these figures.
+
+## Output path: the DCO's out is high for 38 % of the period
+- Seen in the output-path bench at tt (`benches/duty_path.sp`, run /work/runs/duty/check_tt: bias, DCO at
+  band 7 fine 75 and band 2 fine 162, DCC, clock gate, outdrv into 1 pF, the detector and the divider's
+  clock input). At DCC code y = 31 the duty is 37.7 % at dco_out, 37.6 % at dcc_out and 36.0 % at clk_out
+  at 600 MHz, and 38.8, 38.5 and 37.6 % at 320 MHz. Over y = 0 to 62 clk_out spans 25.1 to 47.9 % at
+  600 MHz and 30.3 to 46.2 % at 320 MHz, so no code reaches 48 %.
+- Cause: the redesigned ring's out stage leaves dco_out high for 38 % of the period, a nearly fixed
+  fraction at both frequencies. The DCC at mid code passes it on (-0.1 to -0.3 %), and the clock gate
+  and outdrv take off another 0.9 to 1.6 %. The DCC's span at clk_out (-10.9/+11.9 % at 600 MHz, -7.3/+8.6 %
+  at 320 MHz in this bench) is centred on no offset, so it cannot reach 48 %.
+- Not mended. The DCC must add about +13 % at its mid code. A rise/fall base-current ratio alone gives
+  that only with fall steps near the 0.5 % limit, by the leaf's first-order delay model (t = K/I fitted
+  to the run above). A first try with a starved pull-up on y (24 DAC units from ib, run
+  /work/runs/duty/m24_tt) stopped dcc_out, since y never rose above 0.16 V within x's short low phase,
+  and it was taken out.
