@@ -709,8 +709,29 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   fraction at both frequencies. The DCC at mid code passes it on (-0.1 to -0.3 %), and the clock gate
   and outdrv take off another 0.9 to 1.6 %. The DCC's span at clk_out (-10.9/+11.9 % at 600 MHz, -7.3/+8.6 %
   at 320 MHz in this bench) is centred on no offset, so it cannot reach 48 %.
-- Not mended. The DCC must add about +13 % at its mid code. A rise/fall base-current ratio alone gives
-  that only with fall steps near the 0.5 % limit, by the leaf's first-order delay model (t = K/I fitted
-  to the run above). A first try with a starved pull-up on y (24 DAC units from ib, run
-  /work/runs/duty/m24_tt) stopped dcc_out, since y never rose above 0.16 V within x's short low phase,
-  and it was taken out.
+- Tried first in the DCC: unequal base currents give +13 % only with steps near the 0.5 % limit (the
+  leaf's delay fitted as K/I), and a starved pull-up on y (24 DAC units, run /work/runs/duty/m24_tt)
+  stopped dcc_out, since y never rose above 0.16 V within x's short low phase.
+- Fix: in the DCO's output buffer. ob1 rises slowly through MPO1 (0.5 µm, kept so that x1's load and
+  the DC rule of the stop latch stay as they were), so the second inverter's threshold sets when out
+  rises. MPO2/MNO2 went from 3.5/1.5 to 0.6/4.4 µm (runs /work/runs/dv/rA..rF at tt tried 2.5/2.5,
+  1.5/3.5, 1/4 and two with a stronger MPO3). At y = 31 clk_out is high for 51.6 % at 600 MHz and
+  46.6 % at 320 MHz at tt (run /work/runs/dv/rD), 49.4 to 55.6 % and 46.0 to 48.4 % over the five
+  corners (runs /work/runs/dv/rD_C). At every corner y = 0 gives at most 46.7 % and y = 62 at least
+  59.3 % at 600 MHz (40.9 and 53.7 % at 320 MHz), so 48 to 52 % lies inside the trim at both. The DCO's
+  frequency at tt moved from 599.947 to 599.907 MHz at the held code (0.12 LSB).
+
+## relock_time at N = 8: loss of lock counted the allowance's own reads
+- Seen in the model runs of the note above, and reproduced in the RTL bench (case "standby N=8 long
+  start": a ring start 2.4 ns late at N = 8 relocked in 2.39 µs through RECOUNT).
+- Cause: the lock detector counted |e| >= 8 through the allowance, so its count stood at 7 when the
+  allowance ended, and the first read after it (e = +10, still slewing in) was taken as loss of lock.
+  The allowance itself was sized for first edges up to 96 codes late. At ff, N = 8 the model's first
+  edge lands about 215 codes late, and the TDC stays saturated for 16 reads (model run
+  /work/runs/i/model_ff8/loop_n8_r1, relock 2.60 and 3.24 µs with the first fix alone).
+- Fix: the count of |e| >= 8 reads is armed when the allowance ends, and after an exit the allowance
+  holds at 4 reads left while the TDC stays saturated, for at most ext(N) reads (17 at N = 8, 5 at
+  N = 15; doc/logic.md section 9). RTL bench: 0 failures of 1030 checks (run /work/runs/i/logic_fix4;
+  a 4.0 ns start at N = 8 relocks in 1.64 µs, a 1 % stale code in 2.71 µs against 2.56 before). Model
+  at N = 8 and 15 on the leaves of the CI run of ce87c2b (runs /work/runs/i/m2_C): relock 1.35 to
+  1.55 µs at N = 8 (worst ff) and 1.23 to 1.40 µs at N = 15, every corner.
