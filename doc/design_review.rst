@@ -49,9 +49,10 @@ The table below covers the first plan's findings.
      - A standby exit with div_rst released asynchronously lands the first edge anywhere in a DCO period.
      - high
      - en first, then run and div_rst on one ref edge from a stopped ring; acc frozen while abs(e) >= 8.
-     - Row relock_time (model; missed at N = 8 on the DCO of 47f770f, 2.29..2.55 us, listed); logic bench
-       standby cases; loop bench (transistor relock 2.31 us at tt through RECOUNT, CI run of 60cddd0; row
-       model_relock missed, listed; two-run form at ss, ff, sf, fs).
+     - Row relock_time (model: 1.28..1.52 us at N = 8 and 1.23..1.39 us at N = 15, every corner, runs
+       /work/runs/j/m8_C and model_C on the DCO of c4e3b81, after the exit allowance was held while the
+       TDC stays saturated); logic bench standby cases, with first edges 2.4 and 4.0 ns late at N = 8;
+       loop bench (row model_relock at tt; two-run form at ss, ff, sf, fs).
    * - F5
      - Held codes go stale when the die warms or cools in standby.
      - medium
@@ -72,7 +73,10 @@ The table below covers the first plan's findings.
      - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
      - high
      - DCC DACs fed from iout, so range and step scale with the period; re-trim at each new N.
-     - dcc_leaf bench; the RTL bench's duty plant with the leaf's sense; row duty (dcc bench, not built).
+     - dcc_leaf bench; output-path bench duty_path (bias, DCO, DCC, gate, driver into 1 pF: untrimmed
+       duty 48.4..53.8 % at 600 MHz and 45.0..47.3 % at 320 MHz, 48..52 % inside the trim's ends at
+       five corners, runs /work/runs/j/duty_C and /work/runs/dv/rG_duty_path at tt); the RTL bench's
+       duty plant with the leaf's sense; row duty (dcc bench with the search in the deck, not built).
    * - F9
      - Bias noise reaches all six starvers at once (about 14 ps).
      - high
@@ -325,8 +329,9 @@ built name the pending key that carries them.
      - A gate that holds the pulse in progress still passes the ring's cut pulse.
      - high
      - en and run reach the ring through a latch transparent while out is low.
-     - dco_stop bench at tt, ss and ff (runs /work/runs/f/stop_C): out ends low with no runt; at ss three
-       edges pass after run's fall (pending key dco_stop_ss); the reset-while-locked deck is not built.
+     - dco_stop bench at tt, ss and ff on the DCO of c4e3b81 (runs /work/runs/j/stopG_C,
+       /work/runs/dv/rG_dco_stop): out ends low with no runt, one edge after run's fall at tt and ff,
+       three at ss (pending key dco_stop_ss); the reset-while-locked deck is not built.
    * - K14
      - Standby power cannot stay at 0.1 mW with the DAC on.
      - low

@@ -50,10 +50,10 @@ worst figure over the corners that each row names, from the clean-clone CI run a
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
 | lock_time | <= 8 µs | 6.60 µs worst (ss); 5.85..6.60 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | model | `make model CORNER=c`, 5 corners |
-| relock_time | <= 2 µs | missed at N = 8: 2.29..2.55 µs at every corner (worst tt 2.547 µs, through RECOUNT); N = 15 1.23..1.42 µs (DCO of 47f770f, CI run of 60cddd0); 1.10..1.29 µs on the earlier DCO | model | same |
+| relock_time | <= 2 µs | 1.52 µs worst (ff, N = 8); N = 8 1.28..1.52 µs, N = 15 1.23..1.39 µs at every corner (model runs /work/runs/j/m8_C and model_C on the DCO of c4e3b81, by hand); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
 | bandwidth | 1.4 to 2.8 MHz | 1.56..1.99 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
 | peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | model | same |
-| logic_failures, logic_checks | 0, >= 100 | 0, 1015 | RTL | `make logic` |
+| logic_failures, logic_checks | 0, >= 100 | 0, 1030 (base seed) | RTL | `make logic` |
 | loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (CI run of 60cddd0; doc/loop_bench.md section 5) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.1 dBc worst (ss, two-run form, from the DCO's edges); -53.2 dBc at tt | transistors | same |
 | model_relock | <= 20 % | missed at tt: 2.31 against 1.41 µs (64 %); no transistor relock in the two-run form | transistors against the model | same |
@@ -116,7 +116,8 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 15.9 to 18.0 (56,014 to 56,047 time points; runs /work/runs/h/loop_C at ss, ff, sf, fs beside three to six other runs); 26.0 to 27.8 in the CI run of 60cddd0; 12.3 to 13.1 for 12.4 cycles after a ramp from 0 V (runs /work/runs/h/a1) | 4 (ss, ff, sf, fs) |
 | loop (behavioural twin) | 0.17 to 0.24 (runs /work/runs/h/loop_C) | 5 |
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
-| model at N = 15 for the held tables (scripts/held_table.py) | 12.2 to 14.6 | 0 |
+| model at N = 15 for the held tables (scripts/held_table.py) | 18.0 to 22.2 with the leaves measured (runs /work/runs/j/model_C on the DCO of c4e3b81, beside eight other runs); 12.2 to 14.6 before | 0 |
+| model at N = 8 on measured leaves (--leaves-from, by hand) | 1.9 to 2.1 (runs /work/runs/j/m8_C) | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
 | model | 18.0 to 18.7 on the earlier DCO; at N = 15 alone on 47f770f 32 to 39 (DCO 11.3, TDC 6.6, divider 9.2 at tt on a loaded machine; runs /work/runs/f/model_C) | 5 |
 | dco | 5.8 to 8.3 at reltol 1e-4 (runs /work/runs/r2, r3, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
@@ -127,6 +128,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | noise | 3.10 to 3.93 in the CI run of 60cddd0 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge); 4.33 to 5.07 in runs /work/runs/f/noise_C | 5 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 1.5 | 0 |
 | dco_stop, dco_supply_step, dco_msb (40 seeds) | about 1 each; dco_msb a few CPU-seconds a seed | 0 |
+| duty_path (by hand: 600 and 320 MHz, eight DCC codes) | 3.3 at tt alone; 4.2 to 5.6 at ss, ff, sf, fs beside eight other runs (runs /work/runs/j/duty_C) | 0 |
 
 The whole clean-clone `bash .ci/run` at commit 60cddd0 (empty HOME, started 17:37 UTC, 23 Dec) took
 6,412 s (107 minutes) of wall time on 8 cores: 5,449 s for the rows (14 of 23 items met) and 948 s for

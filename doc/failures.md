@@ -715,11 +715,15 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: in the DCO's output buffer. ob1 rises slowly through MPO1 (0.5 µm, kept so that x1's load and
   the DC rule of the stop latch stay as they were), so the second inverter's threshold sets when out
   rises. MPO2/MNO2 went from 3.5/1.5 to 0.6/4.4 µm (runs /work/runs/dv/rA..rF at tt tried 2.5/2.5,
-  1.5/3.5, 1/4 and two with a stronger MPO3). At y = 31 clk_out is high for 51.6 % at 600 MHz and
-  46.6 % at 320 MHz at tt (run /work/runs/dv/rD), 49.4 to 55.6 % and 46.0 to 48.4 % over the five
-  corners (runs /work/runs/dv/rD_C). At every corner y = 0 gives at most 46.7 % and y = 62 at least
-  59.3 % at 600 MHz (40.9 and 53.7 % at 320 MHz), so 48 to 52 % lies inside the trim at both. The DCO's
-  frequency at tt moved from 599.947 to 599.907 MHz at the held code (0.12 LSB).
+  1.5/3.5, 1/4 and two with a stronger MPO3). ob2 then rose so slowly that the stop latch, whose
+  NMOS gates it drove, passed three edges after run's fall at tt instead of one (dco_stop, run
+  /work/runs/j/stop_tt); a copy of ob2 at the usual threshold (ob2t, 1/0.5 µm) now drives them, and
+  one edge passes (run /work/runs/dv/rG_dco_stop). At y = 31 clk_out is high for 50.2 % at 600 MHz
+  and 45.7 % at 320 MHz at tt (run /work/runs/dv/rG_duty_path), 48.4 to 53.8 % and 45.0 to 47.3 %
+  over the five corners (runs /work/runs/j/duty_C). At every corner y = 0 gives at most 44.9 % and
+  y = 62 at least 58.3 % at 600 MHz (40.2 and 53.0 % at 320 MHz), so 48 to 52 % lies inside the
+  trim at both. The DCO's frequency at tt moved from 599.947 to 600.078 MHz at the held code
+  (0.4 LSB).
 
 ## relock_time at N = 8: loss of lock counted the allowance's own reads
 - Seen in the model runs of the note above, and reproduced in the RTL bench (case "standby N=8 long

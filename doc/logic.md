@@ -301,24 +301,32 @@ locked, acc in 8..247, byp 1 through SEARCH and falling only with run at a resta
 changing only on ref's rise, every window count equal to the DCO cycles counted and within 1.5 of
 f·W·T_ref.
 
-Results of `bash scripts/logic.sh` (build/logic, base seed; 53 s wall, 49 s user, nearly all of it the
-Verilator build) and of `build/logic/obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each):
+Results of `bash scripts/logic.sh` (run /work/runs/k/logic, base seed; about 50 s wall, nearly all of
+it the Verilator build) and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each):
 
 | Figure | Base seed | Seeds 1..20 |
 |---|---|---|
-| failures / checks | 0 / 1015 | 0 in every run |
+| failures / checks | 0 / 1030 | 0 in 12 runs; 1 or 2 in 8 (below) |
 | lock from reset, tt, N = 8 / 15, µs | 6.19 / 6.11 | 6.09..6.44 / 5.99..6.21 |
 | lock from reset, ss, N = 8 / 15, µs | 6.64 / 6.39 | 6.36..6.76 / 6.16..6.61 |
 | lock from reset, ff, N = 8 / 15, µs | 6.76 / 5.84 | 6.19..7.79 / 5.81..7.46 |
-| relock after standby, tt / ss / ff, µs | 1.36 / 1.34 / 1.39 | ≤ 1.49 / ≤ 1.36 / ≤ 1.76 |
-| relock with a 2.9-LSB (0.12 %) stale code, µs | 1.71 | 1.54..1.84 |
-| relock with a 1 % stale code (recount), µs | 2.46 | |
+| relock after standby, tt / ss / ff, µs | 1.36 / 1.34 / 1.36 | ≤ 1.39 / ≤ 1.34 / ≤ 2.04 |
+| relock with a 2.9-LSB (0.12 %) stale code, µs | 1.74 | 1.54..1.81 |
+| relock with a 1 % stale code (recount), µs | 2.71 | 2.41..2.84 |
+| relock at N = 8, first edge 2.4 / 4.0 ns late, µs | 1.46 / 1.64 | |
 | CAL g over every corner case | 0.137..0.179 | 0.137..0.179 |
 | ×2 gear, highest g | 0.337 | 0.337 |
 | locked \|e\| over 64 cycles | ≤ 1 (≤ 2 at ff, N = 8) | |
 | lock from reset, nine plants, µs | 5.74..6.39 | ≤ 7.46 |
 | cal_fail cases: lock after TRACK, µs | 0.82 (G = 0.14), 1.07 (ramp) | |
 | warm start / relock after lol, µs | 1.39 / 1.82 | |
+
+Eight of the twenty seeds miss one or two checks, nine misses in all: CAL's g of 0.126 to 0.130 at ff
+(cal_ok 0) seven times, a relock after standby of 2.04 µs at ff, N = 8, L 370 ps, and a CAL g of 0.145
+with a ×2 gear of 0.290 in one sweep plant. The logic before the exit extension (0632d07) misses the
+same nine checks at the same seeds (run /work/runs/k/old/b), so they do not come from it; the CAL
+misses are CAL's open-loop measurement (K3). They are listed in `signoff/pending` (logic_seeds); CI
+runs the base seed.
 
 The lock times printed as lock_us_n8_C and lock_us_n15_C are the worst of the three fractions at
 corner C, relock_us_C the worst exit. From reset at tt, N = 8: bias 0.23, search 2.95, restart 0.08,
