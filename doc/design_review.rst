@@ -67,8 +67,8 @@ The table below covers the first plan's findings.
      - Nothing gates clk_out, so runts reach the fabric at standby and trim steps.
      - high
      - Glitch-free clkgate leaf closed in a low phase before the ring stops; opened at lock.
-     - clkgate bench; row clean_clock (loop bench at tt, CI run of 60cddd0: no runt in 983 pulses, narrowest
-       35.9 % from the untrimmed duty, missed and listed); N-write deck.
+     - clkgate bench; row clean_clock (loop bench at tt, run /work/runs/j/loop_tt on the DCO of c4e3b81:
+       no runt in 983 pulses, narrowest 45.1 %; not measured in the two-run form, listed); N-write deck.
    * - F8
      - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
      - high

@@ -37,17 +37,19 @@ or not built are in `signoff/pending`, with their reasons.
 | peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | same |
 | jitter | <= 15 ps | 12.3 ps worst (fs), 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
-| loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); CI run of 60cddd0 | `make loop CORNER=c`, 5 corners, transistors |
-| spur | <= -35 dBc | -51.1 dBc worst (ss, two-run form); -53.2 at tt | same |
-| model_relock | <= 20 % | missed at tt: transistor relock 2.31 µs against the twin's 1.41 µs (64 %, through RECOUNT); no transistor relock in the two-run form at ss, ff, sf, fs | same; pending |
-| model_code | <= 4 LSB | 3.37 LSB worst (fs, two-run form); 2.17 at tt | same |
-| clean_clock | >= 40 % | missed at tt: 35.9 %, no runt (the gate opens at lock with clk_out high 36.3 % of the period before the DCC trim); not measured in the two-run form | same; pending |
-| power | <= 25 mW | 6.68 mW at tt (analog part; standby 3.51 mW) | same |
+| loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand | `make loop CORNER=c`, 5 corners, transistors |
+| spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form); -58.0 at tt | same |
+| model_relock | <= 20 % | missed at tt: transistor relock 1.66 µs against the twin's 1.34 µs (24.4 %, no RECOUNT; the held code lies 1.9 LSB above the transistors' own); no transistor relock in the two-run form at ss, ff, sf, fs | same; pending |
+| model_code | <= 4 LSB | 3.39 LSB worst (fs, two-run form); 1.90 at tt | same |
+| clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form (the gate opens only at lock) | same; pending |
+| power | <= 25 mW | 6.69 mW at tt (analog part; standby 3.51 mW) | same |
 | logic_failures, logic_checks | 0, >= 100 | 0 failures, 1030 checks (base seed; seeds 1..20: listed misses, doc/logic.md) | `make logic` |
 | pnr_setup, pnr_hold, pnr_drc | >= 0, >= 0, 0 | not built (flow) | pending |
 
-Every figure above is from the DCO of 47f770f (branch at m = 4, gate line on 86 pF, ring inverters at
-L 0.15 µm), in the clean-clone CI run of `signoff run` at 60cddd0.
+The figures above are from the DCO of c4e3b81 (branch at m = 4, gate line on 86 pF, ring inverters at
+L 0.15 µm, output buffer re-centred for duty) in runs by hand named in each row, and for the range,
+lock, bandwidth, peaking and jitter rows from the clean-clone CI run of `signoff run` at 60cddd0 on the
+DCO of 47f770f (the same ring; the buffer change moved the frequency at tt's held code by 0.02 %).
 
 `signoff run` writes its own table of every row and corner to build/signoff/wardco/spec/table.md.
 

@@ -40,8 +40,10 @@ in doc/logic.md, section 4. A write of N outside 8 to 15 is refused and sets the
 ## 4. Results against the specification
 
 The rows of the specification are judged by `signoff run signoff/wardco.toml`. The table gives the
-worst figure over the corners that each row names, from the clean-clone CI run at 60cddd0 (DCO of
-47f770f).
+worst figure over the corners that each row names. The relock_time, loop and logic rows are from runs
+by hand on the DCO of c4e3b81 (output buffer re-centred for duty, logic with the exit allowance held
+while the TDC stays saturated), named in each row; the others from the clean-clone CI run at 60cddd0
+(DCO of 47f770f, the same ring).
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
@@ -54,13 +56,13 @@ worst figure over the corners that each row names, from the clean-clone CI run a
 | bandwidth | 1.4 to 2.8 MHz | 1.56..1.99 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
 | peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1030 (base seed) | RTL | `make logic` |
-| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (CI run of 60cddd0; doc/loop_bench.md section 5) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
-| spur | <= -35 dBc | -51.1 dBc worst (ss, two-run form, from the DCO's edges); -53.2 dBc at tt | transistors | same |
-| model_relock | <= 20 % | missed at tt: 2.31 against 1.41 µs (64 %); no transistor relock in the two-run form | transistors against the model | same |
-| model_code | <= 4 LSB | 3.37 LSB worst (fs); 0.43 to 3.37 in the two-run form, 2.17 at tt | transistors against the model | same |
-| clean_clock | >= 40 % | missed at tt: 35.9 %, no runt in 983 pulses (duty 36.3 % high before the DCC trim, 41.9 % after); not measured in the two-run form | transistors | same |
-| power | <= 25 mW (tt) | 6.68 mW at tt (analog part; the logic runs in d_cosim); standby 3.51 mW | transistors | same |
-| power_goal (stretch) | <= 2.5 mW | 6.68 mW at tt; not measured at the other corners (two-run form) | transistors | same |
+| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand; doc/loop_bench.md section 5) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
+| spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form, from the DCO's edges); -58.0 dBc at tt | transistors | same |
+| model_relock | <= 20 % | missed at tt: 1.66 against 1.34 µs (24.4 %, no RECOUNT); no transistor relock in the two-run form | transistors against the model | same |
+| model_code | <= 4 LSB | 3.39 LSB worst (fs); 0.23 to 3.39 in the two-run form, 1.90 at tt | transistors against the model | same |
+| clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form | transistors | same |
+| power | <= 25 mW (tt) | 6.69 mW at tt (analog part; the logic runs in d_cosim); standby 3.51 mW | transistors | same |
+| power_goal (stretch) | <= 2.5 mW | 6.69 mW at tt; not measured at the other corners (two-run form) | transistors | same |
 | jitter | <= 15 ps rms | 12.3 ps worst (fs), 9.9 to 12.3 ps over 5 corners at g = 0.12; an estimate from simulated sensitivities and device noise (doc/noise.md) | schematic | `make noise CORNER=c`, 5 corners |
 | jitter_stretch (stretch) | <= 13 ps rms | 12.3 ps worst (fs), same run | schematic | same |
 
@@ -112,8 +114,8 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
 | reset | about 40 (2,455 s of wall time with the logic's build; 118,025 time points, about 760 PSP devices, to lock at 6.65 µs of simulated time; run /work/runs/h/reset_tt beside six other runs); 59.5 in the CI run of 60cddd0, beside seven others | 1 (tt) |
-| loop (transistor deck, whole form) | 90.2 in the CI run of 60cddd0 (206,765 time points, 20 ps step, about 900 PSP devices, DC start, relock through RECOUNT; beside seven other runs); 54.1 to the no-lock limit for run /work/runs/h/a1/loop_tt (173,921 points); 57.1 to 68.3 on the earlier DCO | 1 (tt) |
-| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 15.9 to 18.0 (56,014 to 56,047 time points; runs /work/runs/h/loop_C at ss, ff, sf, fs beside three to six other runs); 26.0 to 27.8 in the CI run of 60cddd0; 12.3 to 13.1 for 12.4 cycles after a ramp from 0 V (runs /work/runs/h/a1) | 4 (ss, ff, sf, fs) |
+| loop (transistor deck, whole form) | 61.2 alone for run /work/runs/j/loop_tt (173,802 time points, 20 ps step, about 900 PSP devices, DC start, relock without RECOUNT; four short decks beside it for 19 minutes); 90.2 in the CI run of 60cddd0 (206,765 points, relock through RECOUNT, beside seven other runs); 57.1 to 68.3 on the earlier DCO | 1 (tt) |
+| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 18.5 to 18.7 (56,019 to 56,042 time points; runs /work/runs/j/loop_C beside four to eight other runs); 15.9 to 18.0 in runs /work/runs/h/loop_C; 26.0 to 27.8 in the CI run of 60cddd0 | 4 (ss, ff, sf, fs) |
 | loop (behavioural twin) | 0.17 to 0.24 (runs /work/runs/h/loop_C) | 5 |
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
 | model at N = 15 for the held tables (scripts/held_table.py) | 18.0 to 22.2 with the leaves measured (runs /work/runs/j/model_C on the DCO of c4e3b81, beside eight other runs); 12.2 to 14.6 before | 0 |
@@ -145,9 +147,9 @@ with the earlier DCO and the whole deck at five corners, the run took 4,596 s (7
 
 The items below stand in `signoff/pending` with their reasons.
 
-- relock_time at N = 8 (every corner, model) and model_relock at tt: after a standby exit the logic
-  goes through RECOUNT (doc/loop_bench.md section 5, signoff/pending).
-- clean_clock at tt: the clock gate opens at lock on an untrimmed duty of 36.3 %.
+- model_relock at tt: the transistor loop relocks 24 % later than its twin, because the held code lies
+  1.9 LSB above the transistors' own (doc/loop_bench.md section 5, signoff/pending). model_relock and
+  clean_clock have no figure at ss, ff, sf and fs in the two-run form.
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
 - The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
   1 µs of power-up drops byp on an unsettled bias (doc/failures.md).

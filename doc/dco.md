@@ -120,11 +120,12 @@ MNIO (3.4/1 µm) on `vs` sinks iout = I_ref / 37.6.
 ### 3.4 Stop latch
 
 gon = NAND(en, run) (MGP1, MGP2, MGN1, MGN2) and enn = NOT(en) (MEP, MENN) pass through the transmission
-gates MTRN/MTRP and MTEN/MTEP into `gonl` and `ennl`. The gates are driven by ob2 and ob1 of the output
-buffer and conduct while out is low. The inverters MRLP/MRLN and MELP/MELN make `runl` and `enl`, and
+gates MTRN/MTRP and MTEN/MTEP into `gonl` and `ennl`. The gates are driven by ob2t and ob1 of the output
+buffer and conduct while out is low. ob2t is a copy of ob2 at the usual threshold (MPT/MNT, 1/0.5 µm),
+because ob2 itself rises slowly (section 3.5) and let two more edges pass after a stop at tt. The inverters MRLP/MRLN and MELP/MELN make `runl` and `enl`, and
 the weak keepers MKRP/MKRN and MKEP/MKEN (0.3/1 µm) close each latch, so no node floats at DC. A fall
 of run or en while out is high waits for out to fall, so the pulse in progress completes and the ring
-stops with out low (K13). The buffered ob1 and ob2 drive the gates because x1 swings only 0.1 to 0.9 V
+stops with out low (K13). The buffered ob1 and ob2t drive the gates because x1 swings only 0.1 to 0.9 V
 at 600 MHz. MPF pulls `gonl` high while `enl` is 0, which forces `runl` low. Without it a power-up that
 left out high held both latches opaque with the branch off (seen at ff and 125 °C).
 
@@ -138,7 +139,11 @@ the least at the top of the range (Design failures, "The ring settles at its DC 
 `runl`: MNI1 (4 x 17/0.15 µm) and MNR (4 x 17/0.13 µm) in series over the NMOS starver, and MPR
 (4 x 0.5/0.13 µm), which holds x1 high while `runl` = 0. The ring then stops with x2 = 0 and x3 = 1, and out is 0. The output buffer is
 three inverters from x1 (ob1, ob2, out). The first (N 1.5 µm, P 0.5 µm) has its threshold below the
-ring's DC point, so at DC the latch sees x1 high and run = 0 has one solution, the stopped ring.
+ring's DC point, so at DC the latch sees x1 high and run = 0 has one solution, the stopped ring. ob1
+therefore rises slowly, and the second inverter's threshold sets when out rises: at N 4.4 µm, P 0.6 µm
+it is low, and out is high for 50.2 % of the period at 600 MHz at tt (48.4 to 53.8 % over the five
+corners at the DCC's mid code, output-path bench `benches/duty_path.sp`, runs /work/runs/dv/rG_duty_path
+and /work/runs/j/duty_C). With the earlier 1.5/3.5 µm it was 37.7 %, out of the DCC's reach.
 
 ## 4. Benches
 
@@ -243,18 +248,19 @@ fall holds only at ss. At ss the error 1 µs after the start of the ramp (0.5 µ
 
 ### 5.3 Stop
 
-The table lists `python3 scripts/bench.py dco_stop --corner C` (folders /work/runs/f/stop_C), at
-band 7 fine 166. Edges after the stop count rising and falling edges of out.
+The table lists `python3 scripts/bench.py dco_stop --corner C` on the DCO of c4e3b81 (folders
+/work/runs/dv/rG_dco_stop at tt, /work/runs/j/stopG_ss and stopG_ff), at band 7 fine 166. Edges after
+the stop count rising and falling edges of out.
 
 | Corner | f (MHz) | narrowest pulse, run (% of period) | edges after run's fall | stopped after (ns) | narrowest pulse, en (%) | edges after en's fall | final level (V) |
 |---|---|---|---|---|---|---|---|
-| tt 27 °C | 629.6 | 37.7 | 1 | 0.50 | 37.7 | 1 | 6e-8 |
-| ss 125 °C | 601.8 | 27.5 | 3 | 1.99 | 27.6 | 3 | 8e-7 |
-| ff -40 °C | 623.9 | 38.7 | 1 | 0.52 | 38.7 | 1 | 4e-8 |
+| tt 27 °C | 629.8 | 50.4 | 1 | 0.70 | 50.4 | 1 | 6e-8 |
+| ss 125 °C | 602.0 | 42.9 | 3 | 2.24 | 42.8 | 3 | 8e-7 |
+| ff -40 °C | 624.1 | 48.2 | 1 | 0.67 | 48.2 | 1 | 5e-8 |
 
 The narrowest pulse equals the ring's own high time at every corner, so no cut pulse reaches out, and
-out ends low. At ss the stop passes one more whole pulse after the one in progress. The ring's own duty
-at out is 27.5 to 38.7 %, which the DCC trims.
+out ends low. At ss the stop passes one more whole pulse after the one in progress. The narrowest
+pulse at out is 42.9 to 50.4 % of the period.
 
 ### 5.4 Supply step
 

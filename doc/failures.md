@@ -686,7 +686,9 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   about 47 %, 43.9 % narrowest); the DCC trim that starts at the first lock moves it to 41.9 % about
   0.4 µs later, still short of 48 %. The ring at L 0.15 µm and m = 4 changed the DCO's output duty,
   and the DCC leaf was not re-centred for it.
-- Not mended: the dcc bench (duty row) is not built; signoff/pending holds the row with these figures.
+- Not mended then: the dcc bench (duty row) is not built; signoff/pending held the row with these figures.
+  Mended by the output buffer (note "Output path: the DCO's out is high for 38 % of the period"): 45.1 %
+  with no runt in 983 pulses at tt (run /work/runs/j/loop_tt).
 
 ## relock_time missed at N = 8 on the DCO of 47f770f
 - Seen in the same CI run (model bench, five corners): relock 2.29 to 2.55 µs at N = 8 (worst tt),
@@ -697,7 +699,8 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   allowance was sized for a first-edge offset of at most 96 codes and a slew of 9.6 codes a read; this
   DCO's offset at band 2 was not measured. The transistor loop at tt, N = 15 takes the same RECOUNT
   path for another reason (the held code 2 LSB above its own with the integrator frozen), 2.31 µs.
-- Not mended: signoff/pending holds relock_time and model_relock with these figures.
+- Not mended then: signoff/pending held relock_time and model_relock with these figures. Mended in the
+  logic (note "relock_time at N = 8: loss of lock counted the allowance's own reads").
 
 ## Output path: the DCO's out is high for 38 % of the period
 - Seen in the output-path bench at tt (`benches/duty_path.sp`, run /work/runs/duty/check_tt: bias, DCO at

@@ -30,14 +30,14 @@ probe. The same file carries the .model lines of the run's DCO, TDC and divider 
 
 | Corner | Band | Fine (model's 600 MHz code) | Kp (LSB/code, register) |
 |---|---|---|---|
-| tt | 7 | 75 (75.614) | 0.2258 (58) |
-| ss | 7 | 160 (160.151) | 0.3912 (100) |
-| ff | 7 | 107 (107.650) | 0.1219 (31) |
-| sf | 7 | 37 (37.333) | 0.2106 (54) |
-| fs | 7 | 115 (115.598) | 0.2037 (52) |
+| tt | 7 | 74 (74.908) | 0.2141 (55) |
+| ss | 7 | 159 (159.215) | 0.4165 (107) |
+| ff | 7 | 107 (107.187) | 0.1350 (35) |
+| sf | 7 | 36 (36.670) | 0.2116 (54) |
+| fs | 7 | 114 (114.795) | 0.2208 (57) |
 
-The tables were generated from `python3 scripts/model.py --corner C --n 15 --folder build/model/C`
-on the DCO of 47f770f (commit 714c604; 32 to 39 CPU-min a corner, doc/datasheet.md section 6).
+The tables were generated from `python3 scripts/model.py --corner C --n 15 --folder /work/runs/j/model_C`
+on the DCO of c4e3b81 (18.0 to 22.2 CPU-min a corner, doc/datasheet.md section 6).
 
 ## 3. Stimulus
 
@@ -114,7 +114,34 @@ neither relocks from standby nor opens its gate in 24 cycles. They stand in `sig
 Known-answer tests of these measures: tests/test_known_loop.py (a known phase modulation, factor 2,
 pulse trains with a short pulse and a runt, the register encoding, every corner's table).
 
-## 5. Results on the DCO of 47f770f
+## 5. Results on the DCO of c4e3b81
+
+Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/j/loop_C` (23 Dec, 23:46 to 00:50
+UTC, all five side by side for their first 19 minutes), on the DCO with its output buffer re-centred
+for duty, the logic whose exit allowance holds while the TDC stays saturated, and the held tables
+regenerated from the model runs /work/runs/j/model_C. The two-run form at ss, ff, sf and fs:
+
+| Corner | locked | TRACK cycles, DCO edges a div cycle | e: start, end (codes); first move (LSB) | spur_dbc (<= -35) | Code: transistors' 600 MHz code / twin (gap, row <= 4 LSB) | Twin relock | Short deck |
+|---|---|---|---|---|---|---|---|
+| ss | 1 | 22, 15 each | +16, +0.5; +32 | -51.8 | 158.97 / 159.20 (0.23) | 1.313 µs | 18.5 CPU-min, 56,042 points |
+| ff | 1 | 17, 15 each (RECOUNT at ref cycle 39) | +16, -10; +10 | -51.3 | 104.07 / 107.20 (3.13) | 1.363 µs | 18.5 CPU-min, 56,023 points |
+| sf | 1 | 22, 15 each | +16, +0.5; +16 | -53.1 | 35.51 / 36.63 (1.12) | 1.513 µs | 18.7 CPU-min, 56,019 points |
+| fs | 1 | 22, 15 each | +16, -4; +17 | -52.0 | 111.38 / 114.77 (3.39) | 1.463 µs | 18.5 CPU-min, 56,028 points |
+
+At ff the held code lies 3.1 LSB above the transistors' own: after the slew the phase settles at
+e = -10 with the integrator frozen (|e| >= 8 after a restart), and the logic leaves TRACK for RECOUNT
+at ref cycle 39; the figures are taken over the first TRACK span.
+
+The whole deck at tt (run /work/runs/j/loop_tt, 61.2 CPU-min, 173,802 points): locked 1 (lock held to
+the standby entry), spur -58.0 dBc, code 72.97 against the twin's 74.87 (1.90 LSB), narrowest pulse
+45.1 % of the period with no runt in 983 pulses, power 6.69 mW locked and 3.51 mW in standby, 599.977
+MHz locked. The transistor loop relocked 1.664 µs after the exit against the twin's 1.338 µs
+(model_relock 24.4 %, missed). After eight saturated reads the phase came in at ref cycle 53, passed
+e = -8 once and landed; with the held code 1.9 LSB above the transistors' own it then sat at e = -2 to
+-3 for ten reads (ref cycles 61 to 70) while the integrator took the offset in, and the lock count
+started again after ref cycle 70. The twin, held at its own code, locked 13 ref cycles earlier.
+
+## 6. Results on the DCO of 47f770f
 
 Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/h/loop_C` (23 Dec, 16:45 to 17:05
 UTC for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures are those of
@@ -148,7 +175,7 @@ pulses (missed: the gate opens at lock on clk_out high 36.3 % of the period; the
 41.9 % 0.4 µs later), power 6.68 mW locked and 3.51 mW in standby, 600.023 MHz locked. In that CI run
 the deck took 90.2 minutes of wall time (206,765 points) beside seven other runs (the whole `signoff run`'s longest).
 
-## 6. Results on the earlier DCO
+## 7. Results on the earlier DCO
 
 Runs: `python3 scripts/loop_bench.py --corner C` at the five corners (build/loop/C, 22:16 to 23:35 UTC,
 five runs side by side on 8 cores). Relock is from standby's fall to lock; code is the mean of
