@@ -48,6 +48,10 @@ vf0 fine0 0 pwl(0 {vdd*f0} {ts} {vdd*f0} {ts+50p} {vdd*g0})
 vdco  vdco vdd 0
 vdith dith 0 0
 xdco vdco 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith out iout dco
+* the stopped ring (run = 0 at DC) as the DC solve's first guess: from the default guess the gmin
+* stepping passed a singular matrix at sf, 27 C, band 2 (same solution either way)
+.nodeset v(xdco.x1)={vdd} v(xdco.x2)=0 v(xdco.x3)={vdd} v(xdco.ob1)=0 v(xdco.ob2)={vdd} v(xdco.ob2t)={vdd}
++ v(out)=0 v(xdco.runl)=0 v(xdco.gonl)={vdd}
 
 * ----------------------------------------------------------------------------
 * analysis

@@ -742,3 +742,14 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   a 4.0 ns start at N = 8 relocks in 1.64 µs, a 1 % stale code in 2.71 µs against 2.56 before). Model
   at N = 8 and 15 on the leaves of the CI run of ce87c2b (runs /work/runs/i/m2_C): relock 1.35 to
   1.55 µs at N = 8 (worst ff) and 1.23 to 1.40 µs at N = 15, every corner.
+
+## dco bench: a singular matrix in the DC solve at sf, 27 °C
+- Seen in the clean-clone CI run at 4473eb1: the dco bench at sf, 27 °C stopped on "Warning: singular
+  matrix: check nodes n.xdco.xmnr.nsg13_lv_nmos#GP and vdco#branch" during the dynamic gmin stepping
+  of band 2, fine 0. The stepping completed, but the bench takes the line as an error, so range_low,
+  range_high and band_overlap had no value there, and band0_weight could not be judged.
+- Cause: the DC solve starts from the default guess, fails Newton and steps gmin at every code; with
+  the output buffer of c4e3b81 one step at that point passed a singular matrix.
+- Fix: a .nodeset of the stopped ring (run = 0 at DC) in benches/dco.sp. The five first codes at sf,
+  27 °C then solve with no singular matrix and give the same latency and period to the printed digit
+  (run /work/runs/k/sf27).
