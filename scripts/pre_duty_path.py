@@ -8,10 +8,12 @@ Both come from the held table model/held/CORNER.spice. 600 MHz is the held code 
 0, 128 and 255): the band whose fmid lies nearest 320 MHz among those that reach it, then the nearest
 fine code. The deck measures the frequency it gets.
 """
-import re
+import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_bench  # noqa: E402
+
 TARGET = 320e6
 
 
@@ -20,21 +22,15 @@ def curve(low, middle, high, x):
 
 
 def codes(corner):
-    path = ROOT / "model" / "held" / f"{corner}.spice"
-    if not path.exists():
-        raise SystemExit(f"duty_path: no held table {path.relative_to(ROOT)} for corner '{corner}'")
-    text = path.read_text()
-    held = {name: int(value) for name, value in re.findall(r"\b(held_band|held_fine)=(\d+)", text)}
-    table = {key: float(value) for key, value in re.findall(r"\b(f(?:lo|mid|hi)\d+)=([-+0-9.eE]+)", text)}
+    text, held = loop_bench.held_table(corner)
 
     choices = []
-    for band in range(16):
-        low, middle, high = (table[f"{name}{band}"] for name in ("flo", "fmid", "fhi"))
+    for band, (low, middle, high) in enumerate(loop_bench.table_from_text(text)):
         if low <= TARGET <= high:
             fine = min(range(256), key=lambda x: abs(curve(low, middle, high, x) - TARGET))
             choices.append((abs(middle - TARGET), band, fine))
     if not choices:
-        raise SystemExit(f"duty_path: no band of {path.relative_to(ROOT)} reaches 320 MHz")
+        raise SystemExit(f"duty_path: no band of model/held/{corner}.spice reaches 320 MHz")
     _, band, fine = min(choices)
     return held["held_band"], held["held_fine"], band, fine
 
