@@ -290,7 +290,8 @@ built name the pending key that carries them.
      - A run folder with a capital letter builds the logic with the installed shim.
      - medium
      - ``setcs`` for the shim's path; the build fails unless the fixed shim is in the library.
-     - Not built; pending key cosim_path_case.
+     - pytest case test_logic_builds_from_the_fixed_shim_in_a_folder_with_capitals (tests/test_commands.py):
+       the build in a folder with capitals compiles the copy; with ``set`` in place of ``setcs`` the build stops.
    * - K7
      - Supply noise moves the reference edge and the ring; no row covers it.
      - medium

@@ -63,3 +63,12 @@ def test_logic_has_no_unknown_output_after_reset(tmp_path):
     done = subprocess.run(["bash", "scripts/icarus_reset.sh", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     assert re.search(r"^[1-9][0-9]* passed, 0 failed$", done.stdout, re.M), done.stdout
+
+
+def test_logic_builds_from_the_fixed_shim_in_a_folder_with_capitals(tmp_path):
+    out = tmp_path / "RunFolder" / "Logic"
+    done = subprocess.run(["bash", "scripts/cosim_build.sh", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    assert (out / "wardco_cosim.so").exists()
+    depend = (out / "_obj_dir" / "verilator_shim.d").read_text().replace("\\\n", " ").split()
+    assert depend[:2] == ["verilator_shim.o:", f"{out}/shim/verilator_shim.cpp"], depend[:2]

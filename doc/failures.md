@@ -14,6 +14,14 @@ Each note: what failed, its cause, its fix, and the run that showed it. Newest l
 - Fix: scripts/cosim_build.sh compiles a copy of the shim with `1ULL << i` in the build folder; the
   installed ngspice is untouched. vlnggen also names the object `.so` for a .sv source; the script renames it.
 
+## d_cosim: a run folder with a capital letter compiles the installed shim (tool)
+- Seen: in a run folder whose path held a capital letter the logic never left RESET and the run
+  reported no lock; the build had passed.
+- Cause: ngspice's `set` lowercases `sourcepath`, so vlnggen missed the copy and compiled the installed
+  shim (bits >= 32 alias); the script checked only its own copy.
+- Fix: `setcs sourcepath`, and the build stops unless `_obj_dir/verilator_shim.d` names the copy
+  (pytest case in tests/test_commands.py builds in such a folder).
+
 ## Logic (all seen in `bash scripts/logic.sh`, the RTL bench with its behavioural plant)
 - Search sign: unsigned/signed mixing in the search's division gave fine 231 against a target of 161.
   Fix: `$signed`.

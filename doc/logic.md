@@ -255,7 +255,9 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
 given folder and leaves `wardco_cosim.so` there. ngspice-45's `verilator_shim.cpp` moves port bits with
 an int `1 << i`, so bits ≥ 32 of a wider vector alias onto bit i - 32 (din[53] also set din[21]); the
 script compiles a copy with `1ULL << i` (found first through `sourcepath` in the folder's
-`.spiceinit`) and checks that the vectors are din[53:0] and dout[39:0]. A deck:
+`.spiceinit`) and checks that the vectors are din[53:0] and dout[39:0]. The path is set with `setcs`,
+because `set` lowercases it and a folder with a capital letter then falls back to the installed shim.
+The script stops unless the compiler's dependency file names the copy as the shim's source. A deck:
 
     .model wardco_logic d_cosim simulation="build/cosim/wardco_cosim.so" delay=10p
     alogic [ref rst_n standby div duty_q st3 st2 st1 st0 q31 ... q0 reg_we a3 a2 a1 a0 d7 ... d0]
