@@ -64,14 +64,14 @@ module wardco_ctrl (
 
   logic [3:0]  s_band; logic [7:0] s_fine; logic s_div_en, s_busy, s_done, rc_done;
   logic signed [11:0] rc_dc; logic [7:0] dc64; logic [8:0] spacing_meas; logic spacing_ok;
-  logic [15:0] inv_dc;
+  logic [15:0] inv_dc; logic [9:0] kp_pre;
   logic        s_start, s_recount, s_abort, s_rd; logic [11:0] s_rd_count, s_rd_target;
   logic [3:0]  band_q; logic [7:0] fine_lf, acc_int; logic dith_lf;
   wardco_search u_search (
     .ref_clk, .rst_n, .start(s_start), .recount(s_recount), .abort(s_abort), .n,
     .wshift, .settle, .band_fine, .cur_band(band_q), .cur_fine(acc_int), .rises, .state,
     .band_s(s_band), .fine_s(s_fine), .div_en(s_div_en), .busy(s_busy), .done(s_done),
-    .rc_done, .rc_dc, .dc64, .inv_dc, .spacing_meas, .spacing_ok, .rd(s_rd), .rd_count(s_rd_count),
+    .rc_done, .rc_dc, .dc64, .inv_dc, .kp_pre, .spacing_meas, .spacing_ok, .rd(s_rd), .rd_count(s_rd_count),
     .rd_target(s_rd_target));
 
   // ---------------------------------------------------------------- loop filter and cal
@@ -97,7 +97,7 @@ module wardco_ctrl (
     .exit_wait, .spacing_reg(spacing), .warm_en, .warm_band, .warm_fine, .warm_kp,
     .e, .good, .bad, .e_large, .at_lo, .at_hi, .acc_int, .fine_now(fine_lf), .dith_now(dith_lf),
     .s_busy, .s_done, .s_band, .s_fine, .s_div_en, .rc_done, .rc_dc, .dc64, .spacing_meas,
-    .spacing_ok, .inv_dc, .c_done, .c_ok, .c_kp, .c_inv,
+    .spacing_ok, .inv_dc, .kp_pre, .c_done, .c_ok, .c_kp, .c_inv,
     .en, .run, .byp, .div_rst, .div_en, .gate_en, .n_act(n), .band(band_q), .searching,
     .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .lol_arm, .s_start, .s_recount,
     .s_abort, .c_start, .c_slope, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,

@@ -50,18 +50,24 @@ module wardco_loop_filter (
   endfunction
 
   // ---------------------------------------------------------------- products on ref's fall
+  // The integrator's product is the proportional one except on a slewing saturated code,
+  // where it is Kp*(+-16), a shift. The ones count is at most 32, so a saturated e is
+  // exactly -16 or +16.
   logic signed [6:0]  e_f, e_p;
   logic               sat;
+  logic signed [17:0] kp_e, kp_16;
   logic signed [17:0] m_new, m_old, m_i;
-  assign e_f = $signed({1'b0, ones}) - 7'sd16;
-  assign sat = ones == 6'd0 || ones >= 6'd32;
-  assign e_p = (slew && sat) ? (e_f[6] ? -E_SAT : E_SAT) : e_f;
+  assign e_f   = $signed({1'b0, ones}) - 7'sd16;
+  assign sat   = ones == 6'd0 || ones >= 6'd32;
+  assign e_p   = (slew && sat) ? (e_f[6] ? -E_SAT : E_SAT) : e_f;
+  assign kp_e  = $signed({1'b0, kp}) * e_p;
+  assign kp_16 = $signed({4'd0, kp, 4'd0});
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin m_new <= '0; m_old <= '0; m_i <= '0; end
     else begin
-      m_new <= $signed({1'b0, kp}) * e_p;
+      m_new <= kp_e;
       m_old <= $signed({1'b0, kp_now}) * e_p;
-      m_i   <= $signed({1'b0, kp}) * e_f;
+      m_i   <= !(slew && sat) ? kp_e : e_f[6] ? -kp_16 : kp_16;
     end
 
   // ---------------------------------------------------------------- integrator

@@ -52,6 +52,7 @@ module wardco_search (
   output logic signed [11:0] rc_dc, // T - C of the recount window
   output logic [7:0]  dc64,         // count step per 64 fine LSB at W = 16
   output logic [15:0] inv_dc,       // 64/dC64 (fine LSB per count at W = 16), Q.8
+  output logic [9:0]  kp_pre,       // ACQUIRE Kp from inv_dc, Q2.8
   output logic [8:0]  spacing_meas, // band spacing in LSB (valid when spacing_ok)
   output logic        spacing_ok,
   output logic        rd,           // pulse: a window was read (benches)
@@ -72,32 +73,39 @@ module wardco_search (
   logic signed [14:0] c1;           // count at fine 128 (W = 16)
   logic [7:0]  fe;                  // fine_e, the code of the last trial
 
-  // window length of the present trial
+  // window length of the present trial, 2^w_log
+  logic [3:0] w_log;
   logic [8:0] w;
   always_comb begin
     case (kind)
-      K_BAND:  w = 9'd8;
-      K_FINE:  w = (idx == 3'd0) ? 9'd32 : 9'd16;
-      default: w = 9'd16;
+      K_BAND:  w_log = 4'd3;
+      K_FINE:  w_log = (idx == 3'd0) ? 4'd5 : 4'd4;
+      default: w_log = 4'd4;
     endcase
-    w = w << wshift;
+    w_log = w_log + 4'(wshift);
+    w     = 9'd1 << w_log;
   end
 
   logic [9:0]         dr;
   logic signed [14:0] cnt, tgt;
   assign dr  = rises - r0;
   assign cnt = 15'(n) * 15'(dr) + 15'(state) - 15'(s0);
-  assign tgt = 15'(n) * 15'(w);
+  assign tgt = 15'(n) << w_log;
   logic keep;
   assign keep = cnt <= tgt;          // not above the target: this bit stays
 
   // One divider, shared: by dC64 for fine_e after trial 2 (the nearer count's error x 64)
-  // and for the final code after trial 3 (the error x 32, as W = 32); and 16384/dC64 in the
-  // settle cycles of trial 3. Errors beyond +-127 counts are clipped (the clamps below
-  // bound the result anyway).
+  // and for the final code after trial 3 (the error x 32, as W = 32). Errors beyond +-127
+  // counts are clipped. Both results are clamped further on (fine_e to 0..255 from a base
+  // of 0..255, the last step to +-24), so a quotient is kept to 9 bits and saturates at
+  // 511 with the clamps' results unchanged.
+  localparam int QB = 9;
   logic signed [14:0] dcu, e1, e2, en;
   logic signed [15:0] num, quo;
   logic [5:0]         den;
+  logic [12:0]        num_mag;
+  logic [QB-1:0]      q_mag;
+  logic [6:0]         rem;
   logic signed [14:0] dn, fe_n, ff, dcode;
   logic               use2;
   function automatic logic signed [14:0] clip127(input logic signed [14:0] x);
@@ -110,10 +118,20 @@ module wardco_search (
     e2   = clip127(tgt - cnt);                          // from the present code
     use2 = ((e2 < 0) ? -e2 : e2) < ((e1 < 0) ? -e1 : e1);
     en   = use2 ? e2 : e1;
-    if (ph == SETTLE && kind == K_FINE && idx == 3'd0) num = 16'sd16384;     // inv_dc
-    else if (kind == K_FINE && idx == 3'd1)            num = 16'(en) * 16'sd64;
-    else                                               num = 16'(e2) * 16'sd32;
-    quo  = num / $signed({10'd0, den});
+    num  = (kind == K_FINE && idx == 3'd1) ? 16'(en) <<< 6 : 16'(e2) <<< 5;
+    num_mag = num[15] ? 13'(-num) : 13'(num);
+
+    // restoring division, truncated toward zero as the signed quotient
+    rem = 7'(num_mag >> QB);
+    if (rem >= 7'(den)) q_mag = '1;
+    else begin
+      for (int i = QB - 1; i >= 0; i--) begin
+        rem = {rem[5:0], num_mag[i]};
+        q_mag[i] = rem >= 7'(den);
+        if (q_mag[i]) rem = rem - 7'(den);
+      end
+    end
+    quo  = num[15] ? -16'(q_mag) : 16'(q_mag);
     // fine_e after trial 2
     dn   = (use2 ? $signed({7'd0, fine_s}) : 15'sd128) + 15'(quo);
     fe_n = (dn < 0) ? 15'sd0 : (dn > 15'sd255) ? 15'sd255 : dn;
@@ -128,11 +146,45 @@ module wardco_search (
   logic signed [14:0] fest;
   assign fest = ff;
 
+  // ------------------------------------------------------------------ slope and ACQUIRE preset
+  // After trial 2 the shared serial unit forms inv_dc = 16384/dC64, then the ACQUIRE preset
+  // from it, while trial 3 counts (at least 34 cycles for the 33 the two take). The preset:
+  // inv_dc gives K_fine/f_out, so only tau is assumed, at its fastest corner (12.7 ps), and
+  // Kp = ACQ_K*N*inv_dc/2^16 makes g = 0.28 there, so a 20 % slope error stays under
+  // g = 0.35, and g = 0.14 at tau = 25 ps. A fixed N-scaled preset, which must hold
+  // g <= 0.35 at G = 2.7, gave g = 0.04..0.08 at G = 0.3 (ss) and ACQUIRE missed CAL's entry.
+  localparam logic [7:0] ACQ_K = 8'd149;
+  logic        ar_start, ar_div, ar_busy, ar_done, ar_kp;
+  logic [15:0] ar_x, ar_y, ar_q;
+  logic [31:0] ar_p;
+  assign ar_y = ar_kp ? inv_dc : 16'(dc64);
+  wardco_arith #(.W(16)) u_arith (
+    .ref_clk, .rst_n, .start(ar_start), .divide(ar_div), .x(ar_x), .y(ar_y),
+    .busy(ar_busy), .done(ar_done), .product(ar_p), .quotient(ar_q));
+  always_comb begin
+    ar_start = 1'b0; ar_div = 1'b1; ar_x = 16'd16384;
+    if (!abort && !start && !recount && ph == READ && kind == K_FINE && idx == 3'd1)
+      ar_start = 1'b1;
+    else if (ar_done && !ar_kp) begin
+      ar_start = 1'b1; ar_div = 1'b0; ar_x = 16'(n) * 16'(ACQ_K);
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      ar_kp <= 1'b0; inv_dc <= 16'd2731; kp_pre <= '0;
+    end else begin
+      if (ar_start) ar_kp <= !ar_div;
+      if (ar_done && !ar_kp) inv_dc <= (ar_q > 16'd16383) ? 16'd16383 : ar_q;
+      if (ar_done && ar_kp)
+        kp_pre <= (ar_p[31:16] > 16'd1023) ? 10'd1023 : (ar_p[31:16] < 16'd4) ? 10'd4 : ar_p[25:16];
+    end
+
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       ph <= IDLE; kind <= K_BAND; idx <= '0; timer <= '0; s0 <= '0; r0 <= '0;
       band_s <= '0; fine_s <= 8'd128; div_en <= 1'b0; busy <= 1'b0; done <= 1'b0; fe <= 8'd128;
-      rc_done <= 1'b0; rc_dc <= '0; dc64 <= 8'd6; inv_dc <= 16'd2731; rerun <= 1'b0; fine_first <= '0;
+      rc_done <= 1'b0; rc_dc <= '0; dc64 <= 8'd6; rerun <= 1'b0; fine_first <= '0;
       band_first <= '0; c1 <= '0; spacing_meas <= '0; spacing_ok <= 1'b0;
       rd <= 1'b0; rd_count <= '0; rd_target <= '0;
     end else begin
@@ -147,7 +199,6 @@ module wardco_search (
         kind <= K_RC; idx <= '0; band_s <= cur_band; fine_s <= cur_fine;
       end else case (ph)
         SETTLE: begin
-                if (kind == K_FINE && idx == 3'd0) inv_dc <= (quo > 16'sd16383) ? 16'd16383 : 16'(quo);
                 if (timer <= 9'd1) begin
                   ph <= OPEN; div_en <= 1'b1; s0 <= state; r0 <= rises; timer <= w;
                 end else timer <= timer - 9'd1;

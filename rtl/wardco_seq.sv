@@ -42,6 +42,7 @@ module wardco_seq (
   input  logic signed [11:0] rc_dc,
   input  logic [7:0]        dc64,
   input  logic [15:0]       inv_dc,         // fine LSB per count at W = 16, Q.8 (64/dC64)
+  input  logic [9:0]        kp_pre,         // ACQUIRE preset from inv_dc (search)
   input  logic [8:0]        spacing_meas,
   input  logic              spacing_ok,
   // cal
@@ -188,28 +189,22 @@ module wardco_seq (
                    e_sum <= 10'sd16 && e_sum >= -10'sd16 && e_win <= 10'sd16 && e_win >= -10'sd16 &&
                    e_diff <= 10'sd16 && e_diff >= -10'sd16;
 
-  // ACQUIRE preset. Once a search has run, its slope inv_dc gives K_fine/f_out, and only tau
-  // is assumed, at its fastest corner (12.7 ps): Kp = ACQ_K*N*inv_dc/2^16 makes g = 0.28
-  // there, so a 20 % slope error stays under g = 0.35, and g = 0.14 at tau = 25 ps. A fixed
-  // N-scaled preset, which must hold g <= 0.35 at G = 2.7, gave g = 0.04..0.08 at G = 0.3
-  // (ss) and ACQUIRE missed CAL's entry. Before any search (warm start) the register is used.
-  localparam logic [7:0] ACQ_K = 8'd149;
+  // ACQUIRE preset: the search's own once one has run (from its slope inv_dc), the register
+  // before (warm start)
   logic        dc_ok;
-  logic [27:0] kp_dc;
-  assign kp_dc    = (28'(n_act) * 28'(inv_dc) * 28'(ACQ_K)) >> 16;
-  assign kp_acq_n = !dc_ok ? 10'((14'(kp_acq) * 14'(n_act)) >> 4)
-                  : (kp_dc > 28'd1023) ? 10'd1023 : (kp_dc < 28'd4) ? 10'd4 : kp_dc[9:0];
+  assign kp_acq_n = !dc_ok ? 10'((14'(kp_acq) * 14'(n_act)) >> 4) : kp_pre;
   // without CAL's figures: Kp = preset*15/32 (g = 0.13 where the preset gives 0.28), and
-  // 1/G = Kp/g with g = 0.16 (256/41 = 6.25 = 25/4)
-  logic [9:0] kp_fb;
-  assign kp_fb = 10'((14'(kp_acq_n) * 14'd15) >> 5);
+  // 1/G = Kp/g with g = 0.16 (256/41 = 6.25 = 25/4). One 1/G serves the fallback and the
+  // warm start, which never fall on the same edge.
+  logic [9:0]  kp_fb, kp_wfb;
+  logic [13:0] inv_wfb;
+  logic [11:0] inv_fb;
+  assign kp_fb   = 10'(((14'(kp_acq_n) << 4) - 14'(kp_acq_n)) >> 5);
+  assign kp_wfb  = (s == BIAS_WAIT && warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb;
+  assign inv_wfb = ((14'(kp_wfb) << 4) + (14'(kp_wfb) << 3) + 14'(kp_wfb)) >> 2;
+  assign inv_fb  = (inv_wfb > 14'd4095) ? 12'd4095 : inv_wfb[11:0];
   logic       g_in;                    // CAL's G inside 0.2..4 (1/G in Q.8: 64..1280)
   assign g_in  = c_inv >= 12'd64 && c_inv <= 12'd1280;
-  function automatic logic [11:0] inv_fb(input logic [9:0] k);
-    logic [13:0] x;
-    x = (14'(k) * 14'd25) >> 2;
-    return (x > 14'd4095) ? 12'd4095 : x[11:0];
-  endfunction
   assign st       = s;
 
   logic [11:0] inv_g;                  // 1/G (Q.8): CAL's, or from the fallback Kp for g = 0.16
@@ -218,7 +213,7 @@ module wardco_seq (
   // read to a few per cent
   logic [19:0] kp_cap;
   logic [10:0] kp_x2;
-  assign kp_cap   = (20'(inv_g) * 20'd77) >> 8;
+  assign kp_cap   = ((20'(inv_g) << 6) + (20'(inv_g) << 3) + (20'(inv_g) << 2) + 20'(inv_g)) >> 8;
   assign kp_x2    = {kp_c, 1'b0};
   assign kp_hi    = (cal_ok && 20'(kp_x2) > kp_cap) ? 10'(kp_cap) : (kp_x2 > 11'd1023) ? 10'd1023 : kp_x2[9:0];
   logic [8:0]  spc, spc_l;             // spacing: from registers / search, and as measured at steps
@@ -233,10 +228,24 @@ module wardco_seq (
   logic signed [7:0]  dph;
   logic signed [7:0]  e_code;
   logic               stp_ok;
+
+  // one multiplier for the band step and the recount: a step's cycles (stp != 0) and the
+  // recount's window never overlap, and both use their product on the edge it is formed
+  logic signed [7:0]  mul_a;
+  logic [13:0]        mul_b;
+  logic signed [21:0] mul_p;
+  logic signed [7:0]  rc_n;                // T - C, clipped to +-127 counts (+-1300 LSB)
   always_comb begin
-    dph    = 8'(e) - 8'(e_ref);
+    dph   = 8'(e) - 8'(e_ref);
     if (dph == 8'sd1 || dph == -8'sd1) dph = '0;                    // one code is quantisation
-    ed     = 21'(dph) * $signed({1'b0, inv_g});                    // E = dphi/G, Q.8
+    rc_n  = (rc_dc > 12'sd127) ? 8'sd127 : (rc_dc < -12'sd127) ? -8'sd127 : 8'(rc_dc);
+    mul_a = (stp != 2'd0) ? dph : rc_n;
+    mul_b = (stp != 2'd0) ? {2'd0, inv_g} : inv_dc[13:0];
+    mul_p = 22'(mul_a) * $signed({1'b0, mul_b});
+  end
+
+  always_comb begin
+    ed     = 21'(mul_p);                                          // E = dphi/G, Q.8
     ed     = (ed + 21'sd128) >>> 8;
     if (ed > 21'sd60)  ed = 21'sd60;
     if (ed < -21'sd60) ed = -21'sd60;
@@ -246,12 +255,9 @@ module wardco_seq (
 
   // count correction after a standby exit: d_acc = (T - C)*64/dC64 LSB (W = 16 window)
   logic signed [21:0] rc_prod;
-  logic signed [7:0]  rc_n;                // T - C, clipped to +-127 counts (+-1300 LSB)
   logic signed [15:0] rc_corr, rc_acc;
   always_comb begin
-    rc_n    = (rc_dc > 12'sd127) ? 8'sd127 : (rc_dc < -12'sd127) ? -8'sd127 : 8'(rc_dc);
-    rc_prod = 22'(rc_n) * $signed({8'd0, inv_dc[13:0]});
-    rc_prod = (rc_prod + 22'sd128) >>> 8;
+    rc_prod = (mul_p + 22'sd128) >>> 8;
     rc_corr = (rc_prod > 22'sd511) ? 16'sd511 : (rc_prod < -22'sd511) ? -16'sd511 : 16'(rc_prod);
     rc_acc  = $signed({8'd0, acc_int}) + rc_corr;
   end
@@ -418,13 +424,13 @@ module wardco_seq (
         if (s == CAL && c_ok && g_in) begin
           cal_ok <= 1'b1; cal_fail <= 1'b0; kp_c <= c_kp; inv_g <= c_inv;
         end else begin
-          cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_fb; inv_g <= inv_fb(kp_fb);
+          cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_fb; inv_g <= inv_fb;
         end
       end
       if (s == BIAS_WAIT && timer == 0 && warm_en) begin
         cal_valid <= 1'b1; cal_ok <= 1'b0; gear_hi <= 1'b1; frz <= 1'b1;
         kp_c      <= (warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb;
-        inv_g     <= inv_fb((warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb);
+        inv_g     <= inv_fb;
       end
 
       // TRACK: gear shift, lock, loss of lock, band steps
