@@ -299,8 +299,12 @@ built name the pending key that carries them.
    * - K8
      - The logic is 12.5k generic cells, 60 % arithmetic run once an event.
      - medium
-     - One shared multi-cycle multiply and divide.
-     - Not built; pending key logic_size.
+     - A serial multiply and divide (wardco_arith) forms the search's slope and the ACQUIRE preset;
+       the band step and the recount share one multiplier; the integrator takes the proportional product or a shift of Kp. CAL's
+       dividers are left to its closed-loop rewrite.
+     - yosys read_slang per module (doc/logic.md section 11): 12,518 to 11,107 cells, runs
+       /work/runs/l/size_runs/count0 and count1; logic bench unchanged line for line at the base seed
+       and seeds 1..20; about 5k not reached (pending key logic_size).
    * - K9
      - The model-row effect of band0_weight was claimed but not run.
      - low

@@ -19,6 +19,7 @@ The modules are listed below.
 | wardco_regs | register port and map |
 | wardco_seq | state machine, gears, CAL entry, exit allowance, band steps, standby, N writes, recount |
 | wardco_search | count windows, band and fine search, recount window |
+| wardco_arith | serial multiply and divide (slope and ACQUIRE preset of the search) |
 | wardco_divcount | div-rise counter, clocked by `div` (the only second-domain logic) |
 | wardco_tdc_decode | ones count of q, registered on ref's fall |
 | wardco_loop_filter | PI filter, sigma-delta fine word, d = 2, gear shift, limits |
@@ -116,6 +117,15 @@ to one cycle; the target is T = N·W. A trial is settle + W + 1 cycles.
 4. Aligned restart.
 
 The search takes 118 ref cycles (2.95 µs) without the rerun, at every N in the bench.
+
+The slope inv_dc = 16384/dC64 and the ACQUIRE preset (section 7) are formed by wardco_arith, a serial
+unit of one bit a cycle, while trial 3 counts. It starts on the read of trial 2 and takes 16 cycles
+for the quotient and 16 for the product, so both are registered 34 cycles after that read. Trial 3
+ends no earlier than 35 cycles after it (settle 0 or 1, W = 32), and ACQUIRE reads the preset 4 cycles
+later still. The divisions of trials 2 and 3 are combinational, because their results set the next
+trial's code and the final code on the edge of the read. Their quotients are kept to 9 bits and
+saturate at 511, which leaves both clamped results (fine_e within 0..255, the last step within ±24)
+unchanged.
 
 ## 6. Loop filter
 
@@ -245,9 +255,47 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
   `duty_q` and `standby` are asynchronous inputs (q and state are static when read).
 - fine and dith come from one flop bank on ref's rise; nothing of the fine word crosses a clock domain.
 - The RTL elaborates in Verilator, Icarus (`iverilog -g2012 -s wardco_ctrl rtl/wardco_*.sv`) and yosys
-  `read_slang`. yosys `synth -flatten` (generic cells, no liberty) gives 12,425 cells; the
-  dividers and multipliers of the search, CAL and the sequencer are most of it, and the shared serial
-  multiply and divide of the architecture is not yet built.
+  `read_slang`.
+
+**Size.** The generic cells of each module M are counted with
+
+    yosys -p "read_slang rtl/wardco_*.sv --top M; synth -flatten -top M; stat"
+
+(yosys 0.69, no liberty), with M = wardco_ctrl for the whole logic. Each module is synthesised on its
+own, so the modules do not add up exactly to the whole. The counts at af6b256 and with the shared
+arithmetic are listed below (runs /work/runs/l/size_runs/count0 and count1).
+
+| Module | Before | After | Change |
+|---|---:|---:|---:|
+| wardco_ctrl (whole logic) | 12,518 | 11,107 | -1,411 |
+| wardco_seq | 4,647 | 3,205 | -1,442 |
+| wardco_cal | 2,745 | 2,745 | 0 |
+| wardco_loop_filter | 2,456 | 2,132 | -324 |
+| wardco_search (with wardco_arith) | 2,158 | 2,412 | +254 |
+| wardco_arith (alone) | | 377 | |
+| regs, dcc_trim, lock_detect, tdc_decode, divcount | 591 | 591 | 0 |
+
+The changes are these:
+
+- The search's slope and the ACQUIRE preset 149·N·inv_dc/2^16 come from wardco_arith (section 5)
+  and are registered, so the sequencer's two multipliers for the preset are gone.
+- The band step's E = Δφ/G and the recount's (T - C)·64/dC64 share one multiplier. A step's cycles
+  (stp ≠ 0) and a recount never overlap, and each product is used on the edge it is formed.
+- Ki·e is the proportional product Kp·e, except on a slewing saturated read, where it is Kp·(±16), a
+  shift (the ones count is at most 32).
+- The preset fallback and the warm start share one 1/G product, and the products by 15, 25 and 77 are
+  written as shifts and adds.
+
+No result arrives later where it is used, so the search (118 cycles), the relock and the exit
+allowance are unchanged. The logic bench prints the same lines, lock and relock times included, at
+the base seed and at seeds 1..20 as the logic of af6b256 (runs /work/runs/l/size_runs/base and new1).
+
+About 5k cells is not reached. CAL keeps its five dividers, which its closed-loop rewrite replaces by
+a serial one. The search's trial divisions (about 570 cells), the step and recount multiplier (about
+1,000) and the loop filter's Kp_old·e for the gear shift (about 390) stay combinational because their
+results are used on the edge they are formed. Made serial at one bit a cycle, the trial divisions
+would add about 15 cycles to the search (133 cycles, 3.33 µs against 3.1 µs), and the step and
+recount products would delay the band step's kick and the recount's restart by 8 cycles.
 
 ## 12. The d_cosim object
 
