@@ -300,8 +300,8 @@ built name the pending key that carries them.
      - The logic is 12.5k generic cells, 60 % arithmetic run once an event.
      - medium
      - A serial multiply and divide (wardco_arith) forms the search's slope and the ACQUIRE preset;
-       the band step and the recount share one multiplier; the integrator takes the proportional product or a shift of Kp. CAL's
-       dividers are left to its closed-loop rewrite.
+       the band step and the recount share one multiplier; the integrator takes the proportional
+       product or a shift of Kp. CAL's dividers are left to its closed-loop rewrite.
      - yosys read_slang per module (doc/logic.md section 11): 12,518 to 11,107 cells, runs
        /work/runs/l/size_runs/count0 and count1; logic bench unchanged line for line at the base seed
        and seeds 1..20; about 5k not reached (pending key logic_size).
