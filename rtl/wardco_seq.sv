@@ -194,17 +194,16 @@ module wardco_seq (
   logic        dc_ok;
   assign kp_acq_n = !dc_ok ? 10'((14'(kp_acq) * 14'(n_act)) >> 4) : kp_pre;
   // without CAL's figures: Kp = preset*15/32 (g = 0.13 where the preset gives 0.28), and
-  // 1/G = Kp/g with g = 0.16 (256/41 = 6.25 = 25/4). One 1/G serves the fallback and the
-  // warm start, which never fall on the same edge.
-  logic [9:0]  kp_fb, kp_wfb;
-  logic [13:0] inv_wfb;
-  logic [11:0] inv_fb;
-  assign kp_fb   = 10'(((14'(kp_acq_n) << 4) - 14'(kp_acq_n)) >> 5);
-  assign kp_wfb  = (s == BIAS_WAIT && warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb;
-  assign inv_wfb = ((14'(kp_wfb) << 4) + (14'(kp_wfb) << 3) + 14'(kp_wfb)) >> 2;
-  assign inv_fb  = (inv_wfb > 14'd4095) ? 12'd4095 : inv_wfb[11:0];
+  // 1/G = Kp/g with g = 0.16 (256/41 = 6.25 = 25/4)
+  logic [9:0] kp_fb;
+  assign kp_fb = 10'(((14'(kp_acq_n) << 4) - 14'(kp_acq_n)) >> 5);
   logic       g_in;                    // CAL's G inside 0.2..4 (1/G in Q.8: 64..1280)
   assign g_in  = c_inv >= 12'd64 && c_inv <= 12'd1280;
+  function automatic logic [11:0] inv_fb(input logic [9:0] k);
+    logic [13:0] x;
+    x = ((14'(k) << 4) + (14'(k) << 3) + 14'(k)) >> 2;
+    return (x > 14'd4095) ? 12'd4095 : x[11:0];
+  endfunction
   assign st       = s;
 
   logic [11:0] inv_g;                  // 1/G (Q.8): CAL's, or from the fallback Kp for g = 0.16
@@ -424,13 +423,13 @@ module wardco_seq (
         if (s == CAL && c_ok && g_in) begin
           cal_ok <= 1'b1; cal_fail <= 1'b0; kp_c <= c_kp; inv_g <= c_inv;
         end else begin
-          cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_fb; inv_g <= inv_fb;
+          cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_fb; inv_g <= inv_fb(kp_fb);
         end
       end
       if (s == BIAS_WAIT && timer == 0 && warm_en) begin
         cal_valid <= 1'b1; cal_ok <= 1'b0; gear_hi <= 1'b1; frz <= 1'b1;
         kp_c      <= (warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb;
-        inv_g     <= inv_fb;
+        inv_g     <= inv_fb((warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb);
       end
 
       // TRACK: gear shift, lock, loss of lock, band steps
