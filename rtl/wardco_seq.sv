@@ -235,12 +235,12 @@ module wardco_seq (
   logic signed [21:0] mul_p;
   logic signed [7:0]  rc_n;                // T - C, clipped to +-127 counts (+-1300 LSB)
   always_comb begin
-    dph   = 8'(e) - 8'(e_ref);
+    dph    = 8'(e) - 8'(e_ref);
     if (dph == 8'sd1 || dph == -8'sd1) dph = '0;                    // one code is quantisation
-    rc_n  = (rc_dc > 12'sd127) ? 8'sd127 : (rc_dc < -12'sd127) ? -8'sd127 : 8'(rc_dc);
-    mul_a = (stp != 2'd0) ? dph : rc_n;
-    mul_b = (stp != 2'd0) ? {2'd0, inv_g} : inv_dc[13:0];
-    mul_p = 22'(mul_a) * $signed({1'b0, mul_b});
+    rc_n   = (rc_dc > 12'sd127) ? 8'sd127 : (rc_dc < -12'sd127) ? -8'sd127 : 8'(rc_dc);
+    mul_a  = (stp != 2'd0) ? dph : rc_n;
+    mul_b  = (stp != 2'd0) ? {2'd0, inv_g} : inv_dc[13:0];
+    mul_p  = 22'(mul_a) * $signed({1'b0, mul_b});
   end
 
   always_comb begin
