@@ -147,8 +147,9 @@ module wardco_search (
   assign fest = ff;
 
   // ------------------------------------------------------------------ slope and ACQUIRE preset
-  // After trial 2 the shared serial unit forms inv_dc = 16384/dC64, then the ACQUIRE preset
-  // from it, while trial 3 counts (at least 34 cycles for the 33 the two take). The preset:
+  // After trial 2 the serial unit forms inv_dc = 16384/dC64, then the ACQUIRE preset from
+  // it, while trial 3 counts: both are registered 34 cycles after the read of trial 2, and
+  // done follows that read by at least 34 cycles (settle 0 or 1, W = 32). The preset:
   // inv_dc gives K_fine/f_out, so only tau is assumed, at its fastest corner (12.7 ps), and
   // Kp = ACQ_K*N*inv_dc/2^16 makes g = 0.28 there, so a 20 % slope error stays under
   // g = 0.35, and g = 0.14 at tau = 25 ps. A fixed N-scaled preset, which must hold

@@ -97,7 +97,7 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | divider | first out rise after rst | clk rise N + 1 at every corner and crossing |
 | divider | clk to out, top frequency, power at 600 MHz | 364 ps, 1.9 GHz (1.35 GHz at ss), 88 µW |
 | logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
-| logic | size | 11.1k generic cells (yosys read_slang, doc/logic.md section 11) |
+| logic | size | 11.2k generic cells (yosys read_slang, doc/logic.md section 11) |
 
 The DCO's tuning curves at tt are in doc/dco_tuning.png (`make bench BLOCK=dco CORNER=tt`, on the bias
 leaf before its temperature compensation), and the model's lock transient at tt, N = 15 in

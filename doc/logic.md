@@ -120,12 +120,12 @@ The search takes 118 ref cycles (2.95 µs) without the rerun, at every N in the 
 
 The slope inv_dc = 16384/dC64 and the ACQUIRE preset (section 7) are formed by wardco_arith, a serial
 unit of one bit a cycle, while trial 3 counts. It starts on the read of trial 2 and takes 16 cycles
-for the quotient and 16 for the product, so both are registered 34 cycles after that read. Trial 3
-ends no earlier than 35 cycles after it (settle 0 or 1, W = 32), and ACQUIRE reads the preset 4 cycles
-later still. The divisions of trials 2 and 3 are combinational, because their results set the next
-trial's code and the final code on the edge of the read. Their quotients are kept to 9 bits and
-saturate at 511, which leaves both clamped results (fine_e within 0..255, the last step within ±24)
-unchanged.
+for the quotient and 16 for the product, so both are registered 34 cycles after that read. The
+search's done is registered no earlier than that (settle 0 or 1, W = 32), and ACQUIRE reads the
+preset 4 cycles after done. The divisions of trials 2 and 3 are combinational, because their
+results set the next trial's code and the final code on the edge of the read. Their quotients are
+kept to 9 bits and saturate at 511, which leaves both clamped results (fine_e within 0..255, the
+last step within ±24) unchanged.
 
 ## 6. Loop filter
 
@@ -263,12 +263,12 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
 
 (yosys 0.69, no liberty), with M = wardco_ctrl for the whole logic. Each module is synthesised on its
 own, so the modules do not add up exactly to the whole. The counts at af6b256 and with the shared
-arithmetic are listed below (runs /work/runs/l/size_runs/count0 and count1).
+arithmetic are listed below (runs /work/runs/l/size_runs/count0 and count2).
 
 | Module | Before | After | Change |
 |---|---:|---:|---:|
-| wardco_ctrl (whole logic) | 12,518 | 11,107 | -1,411 |
-| wardco_seq | 4,647 | 3,205 | -1,442 |
+| wardco_ctrl (whole logic) | 12,518 | 11,194 | -1,324 |
+| wardco_seq | 4,647 | 3,305 | -1,342 |
 | wardco_cal | 2,745 | 2,745 | 0 |
 | wardco_loop_filter | 2,456 | 2,132 | -324 |
 | wardco_search (with wardco_arith) | 2,158 | 2,412 | +254 |
@@ -283,12 +283,11 @@ The changes are these:
   (stp ≠ 0) and a recount never overlap, and each product is used on the edge it is formed.
 - Ki·e is the proportional product Kp·e, except on a slewing saturated read, where it is Kp·(±16), a
   shift (the ones count is at most 32).
-- The preset fallback and the warm start share one 1/G product, and the products by 15, 25 and 77 are
-  written as shifts and adds.
+- The products by 15, 25 and 77 are written as shifts and adds.
 
 No result arrives later where it is used, so the search (118 cycles), the relock and the exit
 allowance are unchanged. The logic bench prints the same lines, lock and relock times included, at
-the base seed and at seeds 1..20 as the logic of af6b256 (runs /work/runs/l/size_runs/base and new1).
+the base seed and at seeds 1..20 as the logic of af6b256 (runs /work/runs/l/size_runs/base and new2).
 
 About 5k cells is not reached. CAL keeps its five dividers, which its closed-loop rewrite replaces by
 a serial one. The search's trial divisions (about 570 cells), the step and recount multiplier (about
