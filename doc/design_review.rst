@@ -303,7 +303,7 @@ built name the pending key that carries them.
        the band step and the recount share one multiplier; the integrator takes the proportional
        product or a shift of Kp. CAL's dividers are left to its closed-loop rewrite.
      - yosys read_slang per module (doc/logic.md section 11): 12,518 to 11,194 cells, runs
-       /work/runs/l/size_runs/count0 and count2; logic bench unchanged line for line at the base seed
+       /work/runs/l/size_runs/count0 and count3; logic bench unchanged line for line at the base seed
        and seeds 1..20; about 5k not reached (pending key logic_size).
    * - K9
      - The model-row effect of band0_weight was claimed but not run.

@@ -263,7 +263,7 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
 
 (yosys 0.69, no liberty), with M = wardco_ctrl for the whole logic. Each module is synthesised on its
 own, so the modules do not add up exactly to the whole. The counts at af6b256 and with the shared
-arithmetic are listed below (runs /work/runs/l/size_runs/count0 and count2).
+arithmetic are listed below (runs /work/runs/l/size_runs/count0 and count3).
 
 | Module | Before | After | Change |
 |---|---:|---:|---:|
@@ -287,7 +287,7 @@ The changes are these:
 
 No result arrives later where it is used, so the search (118 cycles), the relock and the exit
 allowance are unchanged. The logic bench prints the same lines, lock and relock times included, at
-the base seed and at seeds 1..20 as the logic of af6b256 (runs /work/runs/l/size_runs/base and new2).
+the base seed and at seeds 1..20 as the logic of af6b256 (runs /work/runs/l/size_runs/base and new3).
 
 About 5k cells is not reached. CAL keeps its five dividers, which its closed-loop rewrite replaces by
 a serial one. The search's trial divisions (about 570 cells), the step and recount multiplier (about
