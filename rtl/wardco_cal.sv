@@ -1,205 +1,261 @@
 `timescale 1ns/1ps
 // ============================================================================
-// wardco_cal.sv  loop-gain measurement, Kp for g_tgt
+// wardco_cal.sv  closed-loop loop-gain measurement, Kp for g_tgt
 // ============================================================================
-// What is measured: G = K_fine*T_ref/(f_out*tau), the TDC codes of phase that one fine
-// LSB moves in one reference cycle. Since g = Kp*G, Kp = g_tgt/G; K_fine, tau and f_out
-// need not be known one by one, and nothing about them is assumed.
-// How: the loop is open (acc held; on entry acc took the proportional term, so fine
-// stays at the code the loop was making and the phase barely drifts; fine follows acc's
-// fraction through a sigma-delta), and a probe is added to fine. The phase at ref rise j
-// is captured on ref's fall and seen at rise j+1; probe(cnt) reaches fine at the rise
-// where cnt is read. Each segment is followed by one cycle of zero probe before its
-// phase is read: a code reaches the ring a few ns after ref's rise, after the TDC has
-// read that rise, so a read at the segment's last edge would miss that tail (a bias of
-// several per cent, seen in the bench with a 3 ns DAC); after the gap all of it is in.
-//   Step 1 (sizing): +2 for 2 cycles, gap, -2 for 2, gap: phases p0, p1, p2 at its start,
-//     middle and end; D1 = p0 - 2 p1 + p2 = 8 G (a linear drift cancels). acc is then nudged
-//     by the drift measured at entry, slope/64 codes a cycle over two 8-read windows, which
-//     is slope/(8 D1) LSB. (The drift over step 1 alone, (p2 - p0)/6, is read to one code
-//     in six cycles: up to 0.3 code a cycle went unseen and saturated step 2.) On the same
-//     edge a one-cycle probe of 8 p2/D1 LSB returns the phase to code 16: step 1's own drift
-//     left step 2 starting up to 4 codes off, with a swing of 8..10 codes and +-16 to spend.
-//   Step 2: P = m*D from D1, so that the swing a = G*P is about 10 codes (the TDC reads
-//     +-16; the rest is room for drift during step 2), with m <= 2, D = P/2 <= 15 and D
-//     inside 0..255 around acc (a short m costs no precision: the swing sets it, and a
-//     code reaches the ring within 5 ns). Segments +D for m cycles, -D for 2m, +D for 2m,
-//     -D for 2m, +D for m, each with its gap: the phase swings to -a, +a, -a, +a and
-//     back, and from the phases p0..p5 at the turns
-//         A = p0 - 2 p1 + 2 p2 - 2 p3 + 2 p4 - p5 = 8 G P   (gaps leave one cycle of drift)
-//     1/G = 8P/A and Kp = g_tgt/G. A is about 80 codes: the quantisation of six reads
-//     leaves a few per cent (two swings, not one: one left the x2 gear of some bench
-//     corners just above g = 0.35). A read at |e| >= 15 (saturated) ends CAL with ok = 0:
-//     the sequencer then runs TRACK on the preset gain and sets cal_fail. (A second CAL
-//     after one more ACQUIRE cost 1.5 to 1.9 us in the transistor loop at tt and failed
-//     on the same open-loop drift; retrying step 2 in place at half P failed 0.4 us later.)
-// Phases are registered as read; the arithmetic runs on the next edge from registers
-// only (no path from the TDC's fall-edge flop through a divider).
-// Length: (2*2 + 6) + (8m + 9) cycles, 35 at most (0.88 us).
+// G is the TDC codes one fine LSB moves the phase in one reference cycle, so g = Kp*G and
+// Kp = g_tgt/G. The loop keeps running; a probe of +-P is added to the word in segments of
+// L words, signed by the Thue-Morse sequence a = + - - + - + + -. With W_i the sum of the
+// words applied in segment i (fine + dith, the loop's own correction included) and phi_i the
+// phase at the segment's start,
+//     sum a_i (phi_i+1 - phi_i) = -G sum a_i W_i + G sum a_i C_i
+// where C_i is the drift's share. Thue-Morse of length 2^k is orthogonal to polynomials of
+// degree below k, so a constant, a ramp and (in step 2) a parabola of drift drop out, and
+//     G = -num/den,  num = sum b_i phi_i,  b_i = a_i-1 - a_i,  den = sum a_i W_i.
+// The last word of every segment is held (no probe, no proportional term): a code reaches
+// the ring several ns after ref's rise, and the part of it that lands in the next cycle is
+// then the plain acc on both sides of a boundary, which the sums cancel.
+//   step 1: 4 segments of 2 words, P = Kp/16 (1..15), a swing of 16 g codes by the preset's
+//           g (sizing, and the estimate kept if step 2 fails)
+//   step 2: 8 segments of 2 words, P = 7 den1/|num1| (1..31), a swing of about 7 codes
+// A read at |e| >= 15 marks the step upset (a step in frequency, not a gain); the sequencer
+// then measures again after ACQUIRE. Divisions and the product are serial.
 module wardco_cal (
   input  logic              ref_clk,
   input  logic              rst_n,
-  input  logic              start,        // pulse: begin (the loop filter is in HOLD from now)
-  input  logic signed [9:0] slope,        // at start: 64 x the entry's phase slope, codes a cycle
+  input  logic              start,        // pulse: begin (the loop filter runs from now)
+  input  logic              abort,
   input  logic signed [6:0] e,
+  input  logic [7:0]        fine_now,     // the word applied this cycle
+  input  logic              dith_now,
   input  logic [7:0]        g_tgt,        // target loop gain, Q.8 (40 = 0.156)
-  input  logic [7:0]        acc_int,      // the held code: the probe stays inside 0..255
-  output logic signed [17:0] nudge,       // Q.12, to acc (one cycle)
+  input  logic [7:0]        acc_int,
+  input  logic [9:0]        kp_acq,       // the loop's Kp, g = 0.14..0.35 by the preset
   output logic signed [7:0] probe,
+  output logic              hold,         // this word without the proportional term
   output logic              busy,
-  output logic              done,         // pulse, with ok, kp_cal and inv_g valid
-  output logic              ok,
+  output logic              done,         // pulse, with ok, est, upset, kp_cal and inv_g valid
+  output logic              ok,           // step 2's G, inside 0.2..4
+  output logic              est,          // ok = 0, kp_cal and inv_g from step 1's G
+  output logic              upset,        // a saturated read during a step
   output logic [9:0]        kp_cal,       // Q2.8
-  output logic [11:0]       inv_g,        // 1/G, fine LSB per TDC code and cycle, Q.8
-  output logic [7:0]        a_meas        // last A (step 2) or D1 (step 1), for benches
+  output logic [11:0]       inv_g         // 1/G, fine LSB per TDC code and cycle, Q.8
 );
-  logic [5:0]        cnt;
-  logic [1:0]        step;                // 0: sizing, 1: step 2
-  logic              calc;                // the cycle after the last read of a step
-  logic [3:0]        dlt;                 // probe size D
-  logic [2:0]        m;                   // cycles a segment
-  logic signed [6:0] p0, p1, p2, p3, p4, p5;
-  logic              bad;
+  localparam int L  = 2;                  // words a segment, the last held
 
-  function automatic logic satd(input logic signed [6:0] x);
-    return (x >= 7'sd15) || (x <= -7'sd15);
+  typedef enum logic [2:0] {IDLE, MEAS, CHK, SIZE, DIV, MUL, FIN} ph_t;
+  ph_t ph;
+
+  // ---------------------------------------------------------------- probe pattern
+  logic              second, pre, meas_on;
+  logic [3:0]        seg, nseg;
+  logic [1:0]        pos;
+  logic [4:0]        p_sz, p1;
+  assign p1 = (kp_acq[9:4] == 6'd0) ? 5'd1 : (kp_acq[9:4] > 6'd15) ? 5'd15 : 5'(kp_acq[7:4]);
+  logic              upset_q;
+  assign nseg = second ? 4'd8 : 4'd4;
+
+  function automatic logic tm_neg(input logic [3:0] i);   // Thue-Morse sign, i < 8
+    return ^i[2:0];
   endfunction
 
-  // segments (probe sign, cycles), each followed by one gap cycle; a phase is read two
-  // edges after its gap (the phase at the rise that ends the gap):
-  //   step 1: +D 1..m | gap m+1 | -D m+2..2m+1 | gap 2m+2;          reads 2, m+3, 2m+4
-  //   step 2: +D 1..m | gap m+1 | -D m+2..3m+1 | gap 3m+2 | +D 3m+3..5m+2 | gap 5m+3 |
-  //           -D 5m+4..7m+3 | gap 7m+4 | +D 7m+5..8m+4 | gap 8m+5;
-  //           reads 2, m+3, 3m+4, 5m+5, 7m+6, 8m+7
-  logic [5:0] mm, g1, g2, g3, g4, g5, rlast;
-  assign mm = 6'(m);
-  assign g1 = mm + 6'd1;
-  assign g2 = (step == 2'd0) ? 6'd2 * mm + 6'd2 : 6'd3 * mm + 6'd2;
-  assign g3 = 6'd5 * mm + 6'd3;
-  assign g4 = 6'd7 * mm + 6'd4;
-  assign g5 = 6'd8 * mm + 6'd5;
-  assign rlast = (step == 2'd0) ? g2 + 6'd2 : g5 + 6'd2;
-  logic signed [7:0] ctr;                  // one-cycle probe that returns the phase to 0
   always_comb begin
     probe = '0;
-    if (busy && calc && step == 2'd0 && !bad) probe = ctr;
-    if (busy && !calc && cnt >= 6'd1) begin
-      if (cnt < g1)                                   probe = 8'(dlt);
-      else if (cnt > g1 && cnt < g2)                  probe = -8'(dlt);
-      else if (step != 2'd0 && cnt > g2 && cnt < g3)  probe = 8'(dlt);
-      else if (step != 2'd0 && cnt > g3 && cnt < g4)  probe = -8'(dlt);
-      else if (step != 2'd0 && cnt > g4 && cnt < g5)  probe = 8'(dlt);
+    hold  = 1'b0;
+    if (ph == MEAS && meas_on) begin
+      if (pre) hold = 1'b1;
+      else if (seg < nseg) begin
+        if (pos == 2'(L - 1)) hold = 1'b1;
+        else probe = tm_neg(seg) ? -8'({3'd0, p_sz}) : 8'({3'd0, p_sz});
+      end
     end
   end
-  logic last;
-  assign last = !calc && cnt == rlast;
 
-  // ---- arithmetic of the calc cycle, from registers
-  logic signed [8:0] d1, a4;               // a4: the 8GP sum of step 2
-  assign d1 = 9'(p0) - 9'(p1) - 9'(p1) + 9'(p2);
-  assign a4 = 9'(p0) - 9'(p1) - 9'(p1) + 9'(p2) + 9'(p2) - 9'(p3) - 9'(p3) + 9'(p4) + 9'(p4) - 9'(p5);
-  logic signed [6:0] d1n;                  // D1 as a narrow divisor (1..63)
-  assign d1n = (d1 > 9'sd63) ? 7'sd63 : (d1 < 9'sd1) ? 7'sd1 : 7'(d1);
-
-  // step 2 sizing: P = 80/(D1 + 2) (a swing of 10 codes at the largest G the reading
-  // allows, at most 30), D = P/2 (at least 1) limited to 15 and to the room around acc,
-  // m = min(2, P/D)
-  logic [7:0] room;
-  assign room = (acc_int < 8'd128) ? acc_int : 8'd255 - acc_int;
-  logic [6:0] p_in, p_sz, d_sz7, m_q;
-  logic [3:0] d_sz;
-  logic [2:0] m_sz;
+  // ---------------------------------------------------------------- sums
+  // tag: the word registered into fine at the last edge, seen now at fine_now; e now is
+  // the phase before that word
+  logic              t_valid;
+  logic [3:0]        t_seg;
+  logic [1:0]        t_pos;
+  logic [7:0]        ref_w;
+  logic signed [13:0] den, den1;
+  logic signed [9:0]  num, num1;
+  logic signed [9:0]  dev;
+  logic signed [9:0]  e2;
+  logic               a_neg, a_in, b_in;
+  logic signed [2:0]  b;
+  assign dev   = $signed({1'b0, fine_now}) + $signed({9'd0, dith_now}) - $signed({2'b0, ref_w});
+  assign a_in  = t_seg < nseg;
+  assign a_neg = tm_neg(t_seg);
+  // b_i = a_i-1 - a_i, with a = 0 outside the pattern
   always_comb begin
-    p_in = (d1 <= 0) ? 7'd45 : 7'(7'd80 / (7'(d1n) + 7'd2));
-    p_sz = (p_in > 7'd30) ? 7'd30 : (p_in < 7'd2) ? 7'd2 : p_in;
-    d_sz7 = p_sz >> 1;
-    if (d_sz7 > 7'd15) d_sz7 = 7'd15;
-    if ({1'b0, d_sz7} > room) d_sz7 = (room == 8'd0) ? 7'd1 : room[6:0];
-    if (d_sz7 < 7'd1) d_sz7 = 7'd1;
-    d_sz = d_sz7[3:0];
-    m_q  = p_sz / d_sz7;
-    m_sz = (m_q > 7'd2) ? 3'd2 : (m_q < 7'd1) ? 3'd1 : m_q[2:0];
+    logic signed [2:0] ap, ac;
+    ap = (t_seg == 4'd0) ? 3'sd0 : (tm_neg(t_seg - 4'd1) ? -3'sd1 : 3'sd1);
+    ac = !a_in ? 3'sd0 : (a_neg ? -3'sd1 : 3'sd1);
+    b  = ap - ac;
+  end
+  assign b_in = t_valid && t_pos == 2'd0;
+  assign e2   = 10'(e) <<< 1;
+
+  // ---------------------------------------------------------------- serial divide, product
+  // q = x/d to qb bits (saturated), one bit a cycle; then g_tgt*q, two bits of g_tgt a cycle
+  logic [21:0] xs;
+  logic [9:0]  rem, dv;
+  logic [10:0] rem_sh;
+  logic [3:0]  dcnt;
+  logic [11:0] qv;
+  logic [19:0] prod, mcand;
+  logic [7:0]  gsh;
+  logic        for_p;                     // this division sizes step 2
+  logic        use2;                      // this result is step 2's
+  logic        q_bit;
+  assign rem_sh = {rem, xs[21]};
+  assign q_bit  = rem_sh >= {1'b0, dv};
+
+  logic [9:0]  an, an1;
+  assign an  = num[9]  ? 10'(-num)  : 10'(num);
+  assign an1 = num1[9] ? 10'(-num1) : 10'(num1);
+
+  // 1/G in Q.8 from a step's sums, rounded
+  function automatic logic [21:0] inv_x(input logic signed [13:0] d, input logic [9:0] a);
+    return (22'(d) << 8) + 22'(a >> 1);
+  endfunction
+
+  // one loader: step 2's size (x = 7 den + |num|/2 by |num|, 5 bits), or 1/G from step 2's sums
+  // or step 1's (x = 256 den + |num|/2 by |num|, 11 bits); x >> qb >= d saturates
+  logic        ld_p, ld_s2;
+  logic [13:0] ld_den;
+  logic [9:0]  ld_d;
+  logic [21:0] ld_x, ld_hi;
+  logic [11:0] ld_sat;
+  assign ld_p  = ph == CHK && !second;
+  assign ld_s2 = ph == CHK && second && !upset_q && num < 0 && den > 0;
+  always_comb begin
+    ld_den = ld_s2 ? 14'(den) : 14'(den1);
+    ld_d   = (ld_p || ld_s2) ? an : an1;
+    ld_x   = ld_p ? 22'(den) * 22'd7 + 22'(an >> 1) : inv_x(ld_den, ld_d);
+    ld_hi  = ld_p ? ld_x >> 5 : ld_x >> 11;
+    ld_sat = ld_p ? 12'd31 : 12'd2047;
   end
 
-  // centring: p2/G = 8 p2/D1 LSB for one cycle, so step 2 swings about code 16
-  logic signed [9:0] cnum, cq;
-  always_comb begin
-    cnum = 10'(p2) * 10'sd8;                           // a positive probe makes div earlier
-    /* verilator lint_off WIDTHEXPAND */
-    cq   = (d1 > 0) ? cnum / 10'(d1n) : 10'sd0;
-    /* verilator lint_on WIDTHEXPAND */
-    ctr  = (cq > 10'sd15) ? 8'sd15 : (cq < -10'sd15) ? -8'sd15 : 8'(cq);
-  end
+  task automatic div_load();
+    for_p <= ld_p;
+    if (ld_hi >= 22'(ld_d)) begin
+      qv <= ld_sat;
+      if (ld_p) ph <= SIZE; else ph <= MUL;
+      prod <= '0; mcand <= 20'(ld_sat); gsh <= g_tgt;
+    end else begin
+      rem  <= 10'(ld_hi);
+      xs   <= ld_p ? ld_x << 17 : ld_x << 11;
+      dv   <= ld_d;
+      dcnt <= ld_p ? 4'd5 : 4'd11;
+      qv   <= '0;
+      ph   <= DIV;
+    end
+  endtask
 
-  // entry drift: slope/(8 D1) LSB, Q.12 via Q.6, held to +-1 LSB because D1 is read to a
-  // code: at G = 0.3 (D1 about 2) a drift of 0.9 LSB came out as 2
-  logic signed [13:0] nd6, nnum;
-  logic signed [9:0]  slope_q;
-  logic signed [17:0] nd;
-  always_comb begin
-    nnum = 14'(slope_q) * 14'sd8;
-    /* verilator lint_off WIDTHEXPAND */        // a narrow divisor on purpose (divider area)
-    nd6  = (d1 > 0) ? nnum / d1n : 14'sd0;
-    /* verilator lint_on WIDTHEXPAND */
-    nd  = 18'(nd6) <<< 6;
-    if (nd > 18'sd4096)  nd = 18'sd4096;
-    if (nd < -18'sd4096) nd = -18'sd4096;
-  end
+  task automatic finish(input logic k, input logic s1);
+    busy <= 1'b0; done <= 1'b1; ok <= k; est <= s1; ph <= IDLE;
+  endtask
 
-  // 1/G = 8P/A (Q.8), Kp = g_tgt/G
-  logic [16:0] ig, inum;
-  logic [7:0]  a4n;                        // A as a narrow divisor (1..255)
   logic [19:0] kq;
-  always_comb begin
-    a4n  = (a4 > 9'sd255) ? 8'd255 : (a4 < 9'sd1) ? 8'd1 : 8'(a4);
-    inum = 17'(6'(m) * 6'(dlt)) * 17'd2048 + 17'(a4n >> 1);
-    /* verilator lint_off WIDTHEXPAND */
-    ig   = (a4 > 0) ? inum / a4n : 17'd0;
-    /* verilator lint_on WIDTHEXPAND */
-    if (ig > 17'd4095) ig = 17'd4095;
-    kq = (20'(g_tgt) * 20'(ig) + 20'd128) >> 8;
-  end
+  logic        g_in;                      // 1/G inside 64..1280: G inside 0.2..4
+  assign kq   = (prod + 20'd128) >> 8;
+  assign g_in = qv >= 12'd64 && qv <= 12'd1280;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      busy <= 1'b0; done <= 1'b0; ok <= 1'b0; kp_cal <= '0; inv_g <= '0; a_meas <= '0;
-      cnt <= '0; step <= '0; calc <= 1'b0; dlt <= 4'd2; m <= 3'd2;
-      p0 <= '0; p1 <= '0; p2 <= '0; p3 <= '0; p4 <= '0; p5 <= '0; bad <= 1'b0; nudge <= '0;
-      slope_q <= '0;
+      ph <= IDLE; busy <= 1'b0; done <= 1'b0; ok <= 1'b0; est <= 1'b0; upset <= 1'b0;
+      kp_cal <= '0; inv_g <= '0; second <= 1'b0; pre <= 1'b0; meas_on <= 1'b0;
+      seg <= '0; pos <= '0; p_sz <= 5'd1; upset_q <= 1'b0; t_valid <= 1'b0; t_seg <= '0; t_pos <= '0;
+      ref_w <= '0; den <= '0; num <= '0; den1 <= '0; num1 <= '0;
+      xs <= '0; rem <= '0; dv <= '0; dcnt <= '0; prod <= '0; mcand <= '0; gsh <= '0; for_p <= 1'b0;
+      use2 <= 1'b0; qv <= '0;
     end else begin
-      done  <= 1'b0;
-      nudge <= '0;
-      if (start) begin
-        slope_q <= slope;
-        busy <= 1'b1; cnt <= '0; step <= '0; calc <= 1'b0; dlt <= 4'd2; m <= 3'd2;
-        bad <= 1'b0; ok <= 1'b0;
-      end else if (busy && !calc) begin
-        cnt <= cnt + 6'd1;
-        if (cnt == 6'd2)      begin p0 <= e; bad <= satd(e); end
-        if (cnt == g1 + 6'd2) begin p1 <= e; bad <= bad | satd(e); end
-        if (cnt == g2 + 6'd2) begin p2 <= e; bad <= bad | satd(e); end
-        if (step != 2'd0) begin
-          if (cnt == g3 + 6'd2) begin p3 <= e; bad <= bad | satd(e); end
-          if (cnt == g4 + 6'd2) begin p4 <= e; bad <= bad | satd(e); end
-          if (cnt == g5 + 6'd2) begin p5 <= e; bad <= bad | satd(e); end
+      done    <= 1'b0;
+      t_valid <= 1'b0;
+      if (abort) begin
+        ph <= IDLE; busy <= 1'b0; meas_on <= 1'b0;
+      end else if (start) begin
+        ph <= MEAS; busy <= 1'b1; ok <= 1'b0; est <= 1'b0; upset <= 1'b0;
+        second <= 1'b0; pre <= 1'b1; meas_on <= 1'b1; seg <= '0; pos <= '0; p_sz <= p1;
+        upset_q <= 1'b0; den <= '0; num <= '0; ref_w <= acc_int;
+      end else case (ph)
+        // ---- a step: words out, sums in
+        MEAS: begin
+          if (meas_on) begin
+            t_valid <= !pre;
+            t_seg   <= seg;
+            t_pos   <= pos;
+            if (pre) pre <= 1'b0;
+            else if (seg == nseg) meas_on <= 1'b0;
+            else if (pos == 2'(L - 1)) begin pos <= '0; seg <= seg + 4'd1; end
+            else pos <= pos + 2'd1;
+          end
+          if (t_valid) begin
+            if (e >= 7'sd15 || e <= -7'sd15) upset_q <= 1'b1;
+            if (a_in) den <= a_neg ? den - 14'(dev) : den + 14'(dev);
+            if (b_in) case (b)
+              3'sd2:   num <= num + e2;
+              -3'sd2:  num <= num - e2;
+              3'sd1:   num <= num + 10'(e);
+              -3'sd1:  num <= num - 10'(e);
+              default: ;
+            endcase
+            if (t_seg == nseg) ph <= CHK;
+          end
         end
-        if (last) calc <= 1'b1;
-      end else if (busy) begin                     // calc
-        calc <= 1'b0;
-        cnt  <= '0;
-        bad  <= 1'b0;
-        if (step == 2'd0) begin
-          a_meas <= 8'(d1);
-          if (bad) begin busy <= 1'b0; done <= 1'b1; ok <= 1'b0; end
-          else begin step <= 2'd1; dlt <= d_sz; m <= m_sz; nudge <= nd; end
-        end else if (!bad && a4 > 0) begin
-          a_meas <= 8'(a4);
-          busy   <= 1'b0; done <= 1'b1; ok <= 1'b1;
-          inv_g  <= ig[11:0];
+
+        // ---- a step's sums complete
+        CHK: begin
+          upset <= upset_q;
+          if (!second) begin
+            if (upset_q || num >= 0 || den <= 0) finish(1'b0, 1'b0);
+            else begin
+              num1 <= num; den1 <= den;
+              div_load();
+            end
+          end else begin
+            use2 <= ld_s2;
+            div_load();
+          end
+        end
+
+        DIV: begin
+          rem  <= q_bit ? 10'(rem_sh - {1'b0, dv}) : rem_sh[9:0];
+          xs   <= xs << 1;
+          qv   <= {qv[10:0], q_bit};
+          dcnt <= dcnt - 4'd1;
+          if (dcnt == 4'd1) begin
+            if (for_p) ph <= SIZE; else ph <= MUL;
+            prod <= '0; mcand <= 20'({qv[10:0], q_bit}); gsh <= g_tgt;
+          end
+        end
+
+        // ---- step 2 sized: start it
+        SIZE: begin
+          p_sz <= (qv == 12'd0) ? 5'd1 : qv[4:0];
+          ph <= MEAS; second <= 1'b1; pre <= 1'b1; meas_on <= 1'b1; seg <= '0; pos <= '0;
+          upset_q <= 1'b0; den <= '0; num <= '0; ref_w <= acc_int;
+        end
+
+        MUL: begin
+          prod  <= prod + (gsh[0] ? mcand : 20'd0) + (gsh[1] ? mcand << 1 : 20'd0);
+          mcand <= mcand << 2;
+          gsh   <= gsh >> 2;
+          if (gsh[7:2] == 6'd0) ph <= FIN;
+        end
+
+        // ---- result: step 2's inside 0.2..4, else step 1's as an estimate
+        FIN: begin
+          inv_g  <= qv;
           kp_cal <= (kq > 20'd511) ? 10'd511 : (kq < 20'd4) ? 10'd4 : kq[9:0];
-        end else begin
-          busy <= 1'b0; done <= 1'b1; ok <= 1'b0;
+          if (use2 && g_in) finish(1'b1, 1'b0);
+          else if (use2) begin
+            use2 <= 1'b0;
+            div_load();
+          end else finish(1'b0, g_in);
         end
-      end
+        default: ;
+      endcase
     end
 endmodule

@@ -21,7 +21,7 @@ module wardco_cosim (
                  dith, rise, fall, st};
 
   // Progress trace into the ngspice log (this wrapper is simulation-only, never synthesised): one
-  // line at each sequencer state change and at lock (with CAL's outcome and Kp), with the count of ref cycles since power-up
+  // line at each sequencer state change and at lock (with CAL's outcome, Kp and 1/G in Q.8), with the count of ref cycles since power-up
   // (d_cosim does not pass ngspice's time to Verilator), each search window's count and target, and
   // once the search is done the TDC code, fine and dith every ref cycle (the lock transient). No '='
   // in a line, so none reads as a bench figure.
@@ -33,8 +33,8 @@ module wardco_cosim (
     st_seen <= st; lock_seen <= lock;
     if (st != st_seen || lock != lock_seen)
       begin
-        $display("wardco-state ref_cycle %0d st %0d band %0d fine %0d n %0d lock %0d lol %0d cal_ok %0d cal_fail %0d kp %0d",
-                 ref_cycles, st, band, fine, n, lock, lol, status[7], status[8], u_ctrl.kp_c);
+        $display("wardco-state ref_cycle %0d st %0d band %0d fine %0d n %0d lock %0d lol %0d cal_ok %0d cal_fail %0d kp %0d inv_g %0d",
+                 ref_cycles, st, band, fine, n, lock, lol, status[7], status[8], u_ctrl.kp_c, u_ctrl.u_seq.inv_g);
       end
     if (u_ctrl.u_search.rd)
       begin

@@ -75,19 +75,17 @@ module wardco_ctrl (
     .rd_target(s_rd_target));
 
   // ---------------------------------------------------------------- loop filter and cal
-  logic c_start, c_busy, c_done, c_ok; logic [9:0] c_kp; logic [7:0] c_a; logic [11:0] c_inv;
-  logic signed [17:0] nudge;
+  logic c_start, c_abort, c_busy, c_done, c_ok, c_est, c_upset, c_hold; logic [9:0] c_kp, lf_kp; logic [11:0] c_inv;
   logic signed [7:0]  probe, c_probe, s_probe;
   assign probe = c_probe + s_probe;            // CAL's probe, or the band step's dead-beat kick
-  logic signed [9:0] c_slope;
-  wardco_cal u_cal (.ref_clk, .rst_n, .start(c_start), .slope(c_slope), .e, .g_tgt, .acc_int, .nudge, .probe(c_probe),
-                    .busy(c_busy), .done(c_done), .ok(c_ok), .kp_cal(c_kp), .inv_g(c_inv),
-                    .a_meas(c_a));
-  logic [1:0]  lf_mode; logic lf_freeze, lf_absorb; logic [3:0] lf_load_fr; logic [9:0] lf_kp, kp_now; logic [7:0] lf_load;
+  wardco_cal u_cal (.ref_clk, .rst_n, .start(c_start), .abort(c_abort), .e, .fine_now(fine_lf), .dith_now(dith_lf),
+                    .g_tgt, .acc_int, .kp_acq(lf_kp), .probe(c_probe), .hold(c_hold), .busy(c_busy), .done(c_done), .ok(c_ok),
+                    .est(c_est), .upset(c_upset), .kp_cal(c_kp), .inv_g(c_inv));
+  logic [1:0]  lf_mode; logic lf_freeze, lf_absorb; logic [3:0] lf_load_fr; logic [9:0] kp_now; logic [7:0] lf_load;
   logic signed [9:0] lf_shift; logic at_lo, at_hi;
   wardco_loop_filter u_lf (
     .ref_clk, .rst_n, .ones, .mode(lf_mode), .freeze(lf_freeze), .slew(1'b1), .kp(lf_kp), .load_val(lf_load), .load_fr(lf_load_fr),
-    .shift(lf_shift), .probe, .absorb(lf_absorb), .nudge, .fine(fine_lf), .dith(dith_lf), .acc_int, .at_lo, .at_hi, .kp_now);
+    .shift(lf_shift), .probe, .absorb(lf_absorb), .nudge('0), .fine(fine_lf), .dith(dith_lf), .acc_int, .at_lo, .at_hi, .kp_now);
 
 
   // ---------------------------------------------------------------- sequencer
@@ -97,10 +95,10 @@ module wardco_ctrl (
     .exit_wait, .spacing_reg(spacing), .warm_en, .warm_band, .warm_fine, .warm_kp,
     .e, .good, .bad, .e_large, .at_lo, .at_hi, .acc_int, .fine_now(fine_lf), .dith_now(dith_lf),
     .s_busy, .s_done, .s_band, .s_fine, .s_div_en, .rc_done, .rc_dc, .dc64, .spacing_meas,
-    .spacing_ok, .inv_dc, .c_done, .c_ok, .c_kp, .c_inv,
+    .spacing_ok, .inv_dc, .c_done, .c_ok, .c_est, .c_upset, .c_hold, .c_kp, .c_inv,
     .en, .run, .byp, .div_rst, .div_en, .gate_en, .n_act(n), .band(band_q), .searching,
     .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .lol_arm, .s_start, .s_recount,
-    .s_abort, .c_start, .c_slope, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,
+    .s_abort, .c_start, .c_abort, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,
     .cal_ok, .cal_fail, .after_step);
 
   // ---------------------------------------------------------------- duty-cycle trim

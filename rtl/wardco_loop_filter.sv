@@ -21,7 +21,7 @@ module wardco_loop_filter (
   input  logic [7:0]        load_val,
   input  logic [3:0]        load_fr,     // LOAD: sixteenths added to load_val
   input  logic signed [9:0] shift,       // whole LSB added to acc
-  input  logic signed [7:0] probe,       // HOLD: open-loop offset on x
+  input  logic signed [7:0] probe,       // offset on x (HOLD and RUN)
   input  logic              absorb,      // acc += clamp(Kp*e)/2
   input  logic signed [17:0] nudge,      // Q.12 added to acc
   output logic [7:0]        fine,
@@ -98,7 +98,7 @@ module wardco_loop_filter (
   logic [FB-1:0]      sd_n;
   always_comb begin
     case (mode)
-      RUN:     x = 24'(acc_n) + (24'(p_new) <<< 4);
+      RUN:     x = 24'(acc_n) + (24'(p_new) <<< 4) + (24'(probe) <<< FB);
       LOAD:    x = 24'(acc_ld);
       default: x = 24'(acc_n) + (24'(probe) <<< FB);
     endcase

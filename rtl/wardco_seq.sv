@@ -47,6 +47,9 @@ module wardco_seq (
   // cal
   input  logic              c_done,
   input  logic              c_ok,
+  input  logic              c_est,          // c_kp and c_inv from CAL's first step only
+  input  logic              c_upset,        // a saturated read: measure again
+  input  logic              c_hold,         // the word without its proportional term
   input  logic [9:0]        c_kp,
   input  logic [11:0]       c_inv,          // 1/G from CAL, Q.8
   // outputs to the analog leaves
@@ -74,7 +77,7 @@ module wardco_seq (
   output logic              s_recount,
   output logic              s_abort,
   output logic              c_start,
-  output logic signed [9:0] c_slope,        // e_diff at CAL's entry
+  output logic              c_abort,
   output logic              trim_start,
   output logic              trim_run,
   // status
@@ -162,13 +165,12 @@ module wardco_seq (
 
   // CAL entry on a settled frequency: two successive 8-read sums of fine + dith within 8
   // (1 LSB of mean) and |mean e| <= 2 in both windows. A quantised loop never holds a still
-  // phase, so none is asked for. CAL holds acc at the mean of both windows and takes their
-  // phase slope, e_diff/64 codes a cycle, as the drift left in that mean. The slope is
-  // bounded only loosely (|e_diff| <= 16), because a bound tight enough for G = 0.3 refused
-  // the sigma-delta's slow phase wander near an integer code at G = 2.7. An absorb starts
-  // the windows again: its step in acc is in the mean but not yet in the phase (d = 2).
-  // Without entry for 64 reads after the allowance, TRACK runs on the preset gain and
-  // cal_fail is set.
+  // phase, so none is asked for. CAL starts from acc at the mean of both windows. The phase
+  // slope between the windows is bounded only loosely (|e_diff| <= 16), because a bound
+  // tight enough for G = 0.3 refused the sigma-delta's slow phase wander near an integer
+  // code at G = 2.7. An absorb starts the windows again: its step in acc is in the mean but
+  // not yet in the phase (d = 2). Without entry for 64 reads after the allowance, TRACK runs
+  // on the best estimate and cal_fail is set.
   logic [2:0]         w_cnt;
   logic               w_valid;
   logic [11:0]        f_acc, f_win, f_sum;
@@ -182,7 +184,6 @@ module wardco_seq (
   assign f_diff  = $signed({1'b0, f_sum}) - $signed({1'b0, f_win});
   assign e_diff  = e_sum - e_win;
   assign f_two   = 13'(f_sum) + 13'(f_win);
-  assign c_slope = e_diff;
   assign w_end   = w_cnt == 3'd7;
   assign settled = w_end && w_valid && f_diff <= 13'sd8 && f_diff >= -13'sd8 &&
                    e_sum <= 10'sd16 && e_sum >= -10'sd16 && e_win <= 10'sd16 && e_win >= -10'sd16 &&
@@ -199,12 +200,26 @@ module wardco_seq (
   assign kp_dc    = (28'(n_act) * 28'(inv_dc) * 28'(ACQ_K)) >> 16;
   assign kp_acq_n = !dc_ok ? 10'((14'(kp_acq) * 14'(n_act)) >> 4)
                   : (kp_dc > 28'd1023) ? 10'd1023 : (kp_dc < 28'd4) ? 10'd4 : kp_dc[9:0];
-  // without CAL's figures: Kp = preset*15/32 (g = 0.13 where the preset gives 0.28), and
+  // warm start without a Kp: preset*15/32 (g = 0.13 where the preset gives 0.28), and
   // 1/G = Kp/g with g = 0.16 (256/41 = 6.25 = 25/4)
   logic [9:0] kp_fb;
   assign kp_fb = 10'((14'(kp_acq_n) * 14'd15) >> 5);
-  logic       g_in;                    // CAL's G inside 0.2..4 (1/G in Q.8: 64..1280)
-  assign g_in  = c_inv >= 12'd64 && c_inv <= 12'd1280;
+
+  // CAL's outcome. A failed CAL leaves TRACK on the best estimate it has: its first step's G
+  // (Kp for g_tgt, never below g = 0.12 by that G), else the preset itself, whose g is
+  // 0.14..0.28 and which has no x2 gear. A saturated read (a step in frequency) sends CAL
+  // back to ACQUIRE and in again, twice at most; a failed CAL runs once more after a loss
+  // of lock.
+  localparam logic [1:0] UPSETS = 2'd2;
+  logic        est_v, est_now, no_x2, retried;
+  logic [9:0]  kp_est, kp_est_now, kp_floor;
+  logic [11:0] inv_est, inv_est_now;
+  logic [1:0]  upsets;
+  assign est_now     = (s == CAL && c_done && c_est) || est_v;
+  assign kp_est_now  = (s == CAL && c_done && c_est) ? c_kp : kp_est;
+  assign inv_est_now = (s == CAL && c_done && c_est) ? c_inv : inv_est;
+  assign kp_floor    = 10'(((17'(inv_est_now) << 5) - 17'(inv_est_now)) >> 8);   // g = 0.121
+  assign c_abort     = s == CAL && nx != CAL;
   function automatic logic [11:0] inv_fb(input logic [9:0] k);
     logic [13:0] x;
     x = (14'(k) * 14'd25) >> 2;
@@ -220,7 +235,8 @@ module wardco_seq (
   logic [10:0] kp_x2;
   assign kp_cap   = (20'(inv_g) * 20'd77) >> 8;
   assign kp_x2    = {kp_c, 1'b0};
-  assign kp_hi    = (cal_ok && 20'(kp_x2) > kp_cap) ? 10'(kp_cap) : (kp_x2 > 11'd1023) ? 10'd1023 : kp_x2[9:0];
+  assign kp_hi    = no_x2 ? kp_c
+                  : (cal_ok && 20'(kp_x2) > kp_cap) ? 10'(kp_cap) : (kp_x2 > 11'd1023) ? 10'd1023 : kp_x2[9:0];
   logic [8:0]  spc, spc_l;             // spacing: from registers / search, and as measured at steps
   logic        spc_lv;                 // spc_l holds a measured value
   assign spc = spc_lv ? spc_l : (spacing_ok ? spacing_meas : {1'b0, spacing_reg});
@@ -307,7 +323,10 @@ module wardco_seq (
         end else if (acq_n >= 7'd64) nx = TRACK;                             // preset gain
       end
       CAL: begin
+        lf_mode = c_hold ? HOLD : RUN;
+        lf_kp   = kp_acq_n;
         if (n_wr) begin nx = N_GATE; timer_n = 8'd1; end
+        else if (c_done && c_upset && upsets != UPSETS) nx = ACQUIRE;
         else if (c_done) nx = TRACK;
       end
       TRACK: begin
@@ -327,7 +346,7 @@ module wardco_seq (
         else if (allow == 0 && bad >= 3'd4) begin
           if (frz) begin nx = RECOUNT; s_recount = 1'b1; end        // case 1
           else if (after_step) begin nx = SEARCH; s_start = 1'b1; end // case 2
-          else nx = ACQUIRE;                                          // lol: x2 calibrated
+          else nx = ACQUIRE;                                          // lol: x2 calibrated, or CAL again
         end else if (lim_cnt >= 4'd8 && stp == 2'd0) begin
           if (at_hi && band != 4'd15) begin                           // case 2: band step
             band_n = band + 4'd1; lf_shift = -$signed({1'b0, spc});
@@ -365,6 +384,7 @@ module wardco_seq (
       en <= 1'b0; run <= 1'b0; byp <= 1'b1; div_rst <= 1'b1; gate_en <= 1'b0;
       n_act <= 4'd15; band <= 4'd8; searching <= 1'b0;
       lock <= 1'b0; lol <= 1'b0; kp_c <= '0; cal_valid <= 1'b0; cal_ok <= 1'b0; cal_fail <= 1'b0;
+      est_v <= 1'b0; kp_est <= '0; inv_est <= '0; no_x2 <= 1'b0; retried <= 1'b0; upsets <= '0;
       gear_hi <= 1'b1; frz <= 1'b0; n_pend <= 1'b0; trim_pend <= 1'b1; after_step <= 1'b0;
       lim_cnt <= '0; acq_t <= '0; div_q <= 1'b0;
       e1 <= '0; e2 <= '0; hist <= '0; hold_off <= '0; absorbed <= 1'b0;
@@ -391,6 +411,7 @@ module wardco_seq (
       if (s == STANDBY && !standby && n_pend) begin
         n_act <= n_cfg; n_pend <= 1'b0; cal_valid <= 1'b0; trim_pend <= 1'b1;
       end
+      if (nx == SEARCH && s != SEARCH) begin est_v <= 1'b0; retried <= 1'b0; upsets <= '0; end
 
       // acc at a limit: consecutive cycles while the loop runs
       lim_cnt <= (lf_mode == RUN && (at_lo || at_hi)) ? ((lim_cnt == 4'd15) ? lim_cnt : lim_cnt + 4'd1) : 4'd0;
@@ -412,17 +433,25 @@ module wardco_seq (
         end
       end
 
-      // CAL result, or the preset gain
-      if ((s == CAL && c_done) || (s == ACQUIRE && nx == TRACK && !cal_valid)) begin
-        cal_valid <= 1'b1; gear_hi <= 1'b1;
-        if (s == CAL && c_ok && g_in) begin
-          cal_ok <= 1'b1; cal_fail <= 1'b0; kp_c <= c_kp; inv_g <= c_inv;
+      // CAL result, or the best estimate
+      if (s == CAL && c_done && c_est) begin est_v <= 1'b1; kp_est <= c_kp; inv_est <= c_inv; end
+      if (s == CAL && nx == ACQUIRE) upsets <= upsets + 2'd1;
+      if ((s == CAL && c_done && nx == TRACK) || (s == ACQUIRE && nx == TRACK && !cal_valid)) begin
+        cal_valid <= 1'b1; gear_hi <= 1'b1; upsets <= '0;
+        if (s == CAL && c_ok) begin
+          cal_ok <= 1'b1; cal_fail <= 1'b0; kp_c <= c_kp; inv_g <= c_inv; no_x2 <= 1'b0;
+        end else if (est_now) begin
+          cal_ok <= 1'b0; cal_fail <= 1'b1; inv_g <= inv_est_now; no_x2 <= 1'b0;
+          kp_c <= (kp_est_now < kp_floor) ? kp_floor : kp_est_now;
         end else begin
-          cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_fb; inv_g <= inv_fb(kp_fb);
+          cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_acq_n; inv_g <= inv_fb(kp_acq_n); no_x2 <= 1'b1;
         end
       end
+      if (s == TRACK && nx == ACQUIRE && cal_fail && !retried) begin
+        cal_valid <= 1'b0; retried <= 1'b1;
+      end
       if (s == BIAS_WAIT && timer == 0 && warm_en) begin
-        cal_valid <= 1'b1; cal_ok <= 1'b0; gear_hi <= 1'b1; frz <= 1'b1;
+        cal_valid <= 1'b1; cal_ok <= 1'b0; gear_hi <= 1'b1; frz <= 1'b1; no_x2 <= 1'b0;
         kp_c      <= (warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb;
         inv_g     <= inv_fb((warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb);
       end

@@ -50,6 +50,10 @@ module tb_wardco;
   int  seed = 12345;
 
   real WOBBLE = 0.0;                              // LSB of a 32-cycle frequency wobble (CAL entry case)
+  // gate-line drift of the first DCO: +GATE_AMP of frequency while byp = 1, decaying with
+  // GATE_TAU from byp's fall (DRIFT follows it every ref cycle)
+  real GATE_AMP = 0.0, GATE_TAU = 5.7e6;          // ps
+  real t_gate_fall = -1.0;
   function automatic real fdco(input int b, input int c);
     return (F0 + K * (b * S + c + ((b > GAP_B) ? GAP : 0.0))) * (1.0 + DRIFT) + K * wob_now();
   endfunction
@@ -153,6 +157,12 @@ module tb_wardco;
     return duty_at(rise_d, fall_d);
   endfunction
   always @(posedge div) duty_q <= (duty_now() > 0.5);
+
+  always @(posedge ref_clk) if (GATE_AMP != 0.0) begin
+    if (byp) t_gate_fall = -1.0;
+    else if (t_gate_fall < 0.0) t_gate_fall = $realtime;
+    DRIFT = (t_gate_fall < 0.0) ? GATE_AMP : GATE_AMP * $exp(-($realtime - t_gate_fall) / GATE_TAU);
+  end
 
   // ------------------------------------------------------------------ bookkeeping
   int checks = 0, failures = 0;
@@ -905,6 +915,73 @@ module tb_wardco;
     end
   endtask
 
+  // ------------------------------------------------------------------ test: CAL under drift (K3)
+  // On the leaves' plants: the first DCO's gate-line drift (kind 0), or a 0.3 % frequency
+  // step `at` cycles into CAL (kind 1, the sign alternating with N). CAL's G against the
+  // plant's, and lock.
+  task automatic cal_disturbed(input int c, input int nn, input int kind, input int at);
+    real t_us, t0, g_cal, g_acq, g_hi, g_true, g_meas;
+    bit  ok;
+    tname = $sformatf("%s N=%0d %s", cname[c], nn, kind == 0 ? "gate drift" : $sformatf("step in CAL +%0d", at));
+    corner_set(c, nn, 1'b0, 0.5);
+    T_START = lat(c, 1);
+    clear_seen();
+    if (kind == 0) GATE_AMP = 0.0025;
+    do_reset();
+    if (nn != 15) reg_write(4'd0, 8'(nn));
+    if (kind == 1) begin
+      wait_st(S_CAL, 600, ok);
+      cycles(at);
+      DRIFT = (nn == 8) ? 0.003 : -0.003;
+      t0 = $realtime;
+      wait_lock(12.0, t0, t_us);
+      check(ok && t_us > 0.0, $sformatf("the step %0d cycles into CAL: lock %.2f us after it", at, t_us));
+    end else begin
+      wait_lock(12.0, t_rst, t_us);
+      check(t_us > 0.0 && t_us <= 8.0, $sformatf("lock from reset in %.2f us (<= 8), drift at lock %.3f %%", t_us, 100 * DRIFT));
+    end
+    g_true = g_of(256) * (1.0 + DRIFT);
+    g_meas = (dut.u_seq.inv_g == 0) ? 0.0 : 256.0 / dut.u_seq.inv_g;
+    check(dut.cal_ok && g_meas >= 0.9 * g_true && g_meas <= 1.1 * g_true,
+          $sformatf("CAL: G %.3f against the plant's %.3f (%.1f %%, cal_ok %0d, CAL entered %0d)",
+                    g_meas, g_true, 100 * (g_meas / g_true - 1.0), dut.cal_ok, seen[S_CAL]));
+    g_cal = g_of(dut.kp_c);
+    g_acq = g_of(int'(dut.u_seq.kp_acq_n)); g_hi = g_of(int'(dut.u_seq.kp_hi));
+    check(g_cal >= 0.12 && g_cal <= 0.20 && g_acq <= 0.35 && g_hi <= 0.35,
+          $sformatf("g = %.3f, no gear above g = 0.35 (acquire %.3f, x2 %.3f)", g_cal, g_acq, g_hi));
+    check(searches == 1 && fabs(ferr_lsb()) < 1.0, $sformatf("one search, frequency within 1 LSB (%.2f)", ferr_lsb()));
+    cycles(100);
+    check(lock && !lol, "still locked 100 cycles later, no lol");
+    GATE_AMP = 0.0; DRIFT = 0.0;
+    monitors_check();
+  endtask
+  task automatic cal_drift_tests();
+    real t_us, t0;
+    bit  ok;
+    for (int c = 0; c < 3; c++)
+      for (int ni = 0; ni < 2; ni++) begin
+        cal_disturbed(c, ni ? 15 : 8, 0, 0);
+        cal_disturbed(c, ni ? 15 : 8, 1, ni ? 22 : 6);
+      end
+    // an N write during CAL ends it: a new search at the new N, and CAL again
+    tname = "N write during CAL";
+    corner_set(0, 15, 1'b0, 0.5);
+    T_START = lat(0, 1);
+    clear_seen();
+    do_reset();
+    wait_st(S_CAL, 600, ok);
+    cycles(10);
+    clear_seen();
+    reg_write(4'd0, 8'd12);
+    cycles(2);
+    check(ok && int'(st) != S_CAL && !dut.u_cal.busy && dut.probe == 0, $sformatf("CAL ended by the write (st %0d)", st));
+    t0 = $realtime;
+    wait_lock(12.0, t0, t_us);
+    check(t_us > 0.0 && int'(n) == 12 && searches == 1 && seen[S_CAL] && dut.cal_ok,
+          $sformatf("lock at N = 12 after a new search and CAL in %.2f us (cal_ok %0d)", t_us, dut.cal_ok));
+    monitors_check();
+  endtask
+
   // ------------------------------------------------------------------ test: CAL cannot succeed (G5)
   task automatic cal_fail_tests();
     real t_us, t0;
@@ -936,6 +1013,22 @@ module tb_wardco;
     t0 = $realtime;
     wait_lock(12.0, t0, t_us);
     check(t_us > 0.0, $sformatf("locks on the preset gain (g = %.3f) in %.2f us after the ramp stops", g_of(dut.kp_c), t_us));
+    // a failed CAL runs once more after a loss of lock
+    tname = "cal fail no entry, lol";
+    clear_seen();
+    DRIFT = DRIFT + 0.004;
+    wait_st(S_ACQ, 100, ok);
+    check(ok && lol, "a frequency step: lol, ACQUIRE");
+    t0 = $realtime;
+    wait_lock(12.0, t0, t_us);
+    check(t_us > 0.0 && seen[S_CAL] && dut.cal_ok && !status[8] && !seen[S_SEARCH],
+          $sformatf("CAL again after the loss of lock: cal_ok %0d, g = %.3f, lock in %.2f us", dut.cal_ok, g_of(dut.kp_c), t_us));
+    clear_seen();
+    DRIFT = DRIFT - 0.004;
+    wait_st(S_ACQ, 100, ok);
+    t0 = $realtime;
+    wait_lock(12.0, t0, t_us);
+    check(ok && t_us > 0.0 && !seen[S_CAL], $sformatf("a second loss of lock after a good CAL: relock without CAL in %.2f us", t_us));
     DRIFT = 0.0;
     monitors_check();
   endtask
@@ -1021,6 +1114,7 @@ module tb_wardco;
     if (sel < 0 || sel == 35) seed_sweep(4);
     if (sel < 0 || sel == 36) corner_tests();
     if (sel < 0 || sel == 37) cal_fail_tests();
+    if (sel < 0 || sel == 38) cal_drift_tests();
 
     $display("lock_us_max = %.3f", lock_max_us);
     $display("lock_us_n8 = %.3f", lock_us_n8);

@@ -254,9 +254,9 @@ def test_model_dco_refuses_incomplete_lists(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------- reset, power-up
-RESET_TRACE = ("wardco-state ref_cycle 96 st 5 band 7 fine 140 n 8 lock 0 lol 0 cal_ok 0 cal_fail 0 kp 40\n"
-               "wardco-state ref_cycle 131 st 6 band 7 fine 141 n 8 lock 0 lol 0 cal_ok {ok} cal_fail {fail} kp 52\n"
-               "wardco-state ref_cycle 170 st 6 band 7 fine 139 n 8 lock 1 lol 0 cal_ok {ok} cal_fail {fail} kp 52\n")
+RESET_TRACE = ("wardco-state ref_cycle 96 st 5 band 7 fine 140 n 8 lock 0 lol 0 cal_ok 0 cal_fail 0 kp 40 inv_g 0\n"
+               "wardco-state ref_cycle 131 st 6 band 7 fine 141 n 8 lock 0 lol 0 cal_ok {ok} cal_fail {fail} kp 52 inv_g 320\n"
+               "wardco-state ref_cycle 170 st 6 band 7 fine 139 n 8 lock 1 lol 0 cal_ok {ok} cal_fail {fail} kp 52 inv_g 320\n")
 
 
 def reset_folder(tmp_path, ok=1, fail=0, trace=None):
@@ -269,6 +269,7 @@ def test_reset_passes_the_last_values(tmp_path):
     found = post("reset").figures(reset_folder(tmp_path), values, "tt")
     assert found["lock_us"] == 6.4 and found["byp_filter_offset_uv"] == -300.0 and "locked_band" not in found
     assert found["cal_ok"] == 1 and found["cal_fail"] == 0 and found["kp_lock"] == 52
+    assert found["cal_G"] == 0.8 and found["cal_g"] == 0.1625
 
 
 def test_reset_reports_a_failed_cal(tmp_path):
@@ -444,7 +445,8 @@ def test_dco_stop_refuses_a_missing_waveform(tmp_path):
 # the run stops as lock rises, so the trace of a real run ends at TRACK's entry with lock 0
 RESET_VALUES = {"lock_us": [6.35], "byp_fall_us": [3.27], "byp_filter_offset_uv": [9682.1],
                 "byp_iref_err_pct": [7.07], "locked_band": [2], "locked_fine": [162], "time_points": [118025]}
-STATE_LINE = "wardco-state ref_cycle {c} st {st} band 2 fine 162 n 8 lock 0 lol 0 cal_ok {ok} cal_fail {fail} kp {kp}\n"
+STATE_LINE = ("wardco-state ref_cycle {c} st {st} band 2 fine 162 n 8 lock 0 lol 0 cal_ok {ok} cal_fail {fail} kp {kp} "
+              "inv_g {inv}\n")
 
 
 def reset_log(tmp_path, lines):
@@ -453,12 +455,13 @@ def reset_log(tmp_path, lines):
 
 
 def test_reset_reads_cal_from_the_line_before_lock(tmp_path):
-    folder = reset_log(tmp_path, [STATE_LINE.format(c=196, st=5, ok=0, fail=0, kp=0),
-                                  STATE_LINE.format(c=232, st=6, ok=1, fail=0, kp=29)])
+    folder = reset_log(tmp_path, [STATE_LINE.format(c=196, st=5, ok=0, fail=0, kp=0, inv=0),
+                                  STATE_LINE.format(c=232, st=6, ok=1, fail=0, kp=29, inv=181)])
     found = post("reset").figures(folder, RESET_VALUES, "tt")
     assert (found["cal_ok"], found["cal_fail"], found["kp_lock"]) == (1, 0, 29)
+    assert abs(found["cal_g"] - 29 / 181) < 1e-3
 
 
 def test_reset_refuses_a_last_state_other_than_track(tmp_path):
-    folder = reset_log(tmp_path, [STATE_LINE.format(c=196, st=5, ok=0, fail=0, kp=0)])
+    folder = reset_log(tmp_path, [STATE_LINE.format(c=196, st=5, ok=0, fail=0, kp=0, inv=0)])
     refuses(lambda: post("reset").figures(folder, RESET_VALUES, "tt"))
