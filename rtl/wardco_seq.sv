@@ -207,9 +207,9 @@ module wardco_seq (
 
   // CAL's outcome. A failed CAL leaves TRACK on the best estimate it has: its first step's G
   // (Kp for g_tgt, never below g = 0.12 by that G), else the preset itself, whose g is
-  // 0.14..0.28 and which has no x2 gear. A saturated read (a step in frequency) sends CAL
-  // back to ACQUIRE and in again, twice at most; a failed CAL runs once more after a loss
-  // of lock.
+  // 0.14..0.28. Neither has an x2 gear: step 1 reads G to about 20 %, and x2 of it could pass
+  // g = 0.35. A saturated read (a step in frequency) sends CAL back to ACQUIRE and in again,
+  // twice at most; a failed CAL runs once more after a loss of lock.
   localparam logic [1:0] UPSETS = 2'd2;
   logic        est_v, est_now, no_x2, retried;
   logic [9:0]  kp_est, kp_est_now, kp_floor;
@@ -441,7 +441,7 @@ module wardco_seq (
         if (s == CAL && c_ok) begin
           cal_ok <= 1'b1; cal_fail <= 1'b0; kp_c <= c_kp; inv_g <= c_inv; no_x2 <= 1'b0;
         end else if (est_now) begin
-          cal_ok <= 1'b0; cal_fail <= 1'b1; inv_g <= inv_est_now; no_x2 <= 1'b0;
+          cal_ok <= 1'b0; cal_fail <= 1'b1; inv_g <= inv_est_now; no_x2 <= 1'b1;
           kp_c <= (kp_est_now < kp_floor) ? kp_floor : kp_est_now;
         end else begin
           cal_ok <= 1'b0; cal_fail <= 1'b1; kp_c <= kp_acq_n; inv_g <= inv_fb(kp_acq_n); no_x2 <= 1'b1;
