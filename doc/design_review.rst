@@ -275,7 +275,11 @@ built name the pending key that carries them.
      - CAL measures in open loop and fails on the gate line's drift; its fallback gain misses bandwidth.
      - high
      - CAL with the loop closed, correlated with a known probe.
-     - Not built; pending key cal_transistor (logic bench drift case and reset bench cal_ok to come).
+     - Built (be5eb60, doc/logic.md section 8). RTL bench case 38 (gate-line drift of 0.25 %, τ 5.7 µs,
+       and a 0.3 % step during CAL, tt/ss/ff, N = 8 and 15): cal_ok in every case, G within -6.8..+6.5 %
+       of the plant's over seeds 0..20 (run /work/runs/l/cal-logic-6). Reset bench at tt: cal_ok 1,
+       g 0.155, lock 6.80 µs (run /work/runs/l/cal/build/bench/reset/tt). Other corners in transistors
+       pending (cal_transistor).
    * - K4
      - The model lacks the gate line, the code step's settling and the TDC's INL.
      - high

@@ -320,7 +320,7 @@ module wardco_seq (
           nx = CAL; c_start = 1'b1;
           lf_mode = LOAD; lf_load = f_two[11:4]; lf_load_fr = f_two[3:0];   // the locked code
           lf_absorb = 1'b0; lf_freeze = 1'b0;
-        end else if (acq_n >= 7'd64) nx = TRACK;                             // preset gain
+        end else if (acq_n >= 7'd64) nx = TRACK;                             // best estimate
       end
       CAL: begin
         lf_mode = c_hold ? HOLD : RUN;

@@ -26,7 +26,7 @@ or not built are in `signoff/pending`, with their reasons.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| reset_lock | <= 8 us | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256); DCO of 47f770f | `make reset CORNER=tt` (reset bench, transistors) |
+| reset_lock | <= 8 us | 6.80 µs (tt, N = 8, from power-up), closed-loop CAL succeeded (cal_ok 1, Kp 33/256, g 0.155); be5eb60 | `make reset CORNER=tt` (reset bench, transistors) |
 | range_low | <= 320 MHz | 156.1 MHz worst (sf, 27 C); schematic | `make bench BLOCK=dco CORNER=c` at 5 corners x -40, 27, 125 C |
 | range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |

@@ -47,7 +47,7 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
-| reset_lock | <= 8 µs | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256), run /work/runs/h/reset_tt on the DCO of 47f770f | transistors | `make reset CORNER=tt` |
+| reset_lock | <= 8 µs | 6.80 µs (tt, N = 8, from power-up), closed-loop CAL succeeded (cal_ok 1, Kp 33/256, g 0.155), run /work/runs/l/cal/build/bench/reset/tt on be5eb60 | transistors | `make reset CORNER=tt` |
 | range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
@@ -157,7 +157,7 @@ The items below stand in `signoff/pending` with their reasons.
   4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
   (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
-- CAL with the loop closed (K3) is not built; the open-loop CAL succeeds in the reset bench at tt on
-  the DCO of 47f770f and is not run in transistors at other corners.
+- CAL with the loop closed (K3) is run in transistors at tt only (reset bench); the other corners
+  rest on the RTL bench's behavioural plant.
 - The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).
 - Area is not reported: no block is drawn.

@@ -753,3 +753,17 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: a .nodeset of the stopped ring (run = 0 at DC) in benches/dco.sp. The five first codes at sf,
   27 °C then solve with no singular matrix and give the same latency and period to the printed digit
   (run /work/runs/k/sf27).
+
+## Closed-loop CAL: the first step's probe saturated the TDC at ff, N = 8
+- Seen in the RTL bench's new drift cases (`bash scripts/logic.sh OUT +case=38`): at ff, N = 8
+  (G = 2.7) CAL's first step read |e| = 16 twice, CAL failed and TRACK ran on its fallback (CAL's G
+  1.41 against the plant's 2.70). With the probe sized from the preset instead, at Kp/8, a sweep plant
+  at seed 2 still swung to 13.5 codes in step 1, and step 2, sized from that noisy first reading, hit
+  |e| = 15 and CAL ran twice (lock 9.29 µs).
+- Cause: a fixed first probe of 2 LSB for 2 cycles swings the phase by 4G codes, 10.8 at G = 2.7,
+  and with the entry's own offset and the loop's correction in the returning segments that reached the
+  TDC's end. At Kp/8 the swing is 32·g_acq codes, up to 9.8 at ff.
+- Fix: the first step's probe is Kp_acq/16 (a swing of at most 16·g_acq, 5.6 codes at g = 0.35) and
+  one probe word with one held word a segment, and step 2 is sized for a swing of 7 codes. RTL bench
+  0 failures of 1186 at the base seed (run /work/runs/l/cal-logic-6), CAL's G within -6.8..+3.7 % of
+  the plant's in the drift and step cases.

@@ -22,7 +22,7 @@ The modules are listed below.
 | wardco_divcount | div-rise counter, clocked by `div` (the only second-domain logic) |
 | wardco_tdc_decode | ones count of q, registered on ref's fall |
 | wardco_loop_filter | PI filter, sigma-delta fine word, d = 2, gear shift, limits |
-| wardco_cal | loop-gain measurement, Kp for g_tgt |
+| wardco_cal | closed-loop loop-gain measurement, Kp for g_tgt |
 | wardco_lock_detect | run lengths of \|e\| <= 2 and \|e\| >= 8 |
 | wardco_dcc_trim | duty-cycle trim |
 
@@ -53,8 +53,8 @@ state number on the d_cosim vector).
 | 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles; warm start -> RESTART |
 | 2 | SEARCH | 1 1 1 0 (windows) 0 | search done -> RESTART |
 | 3 | RESTART | 1 0 held 1 1 0 | 2 cycles, then run = 1 and div_rst = 0 on one edge |
-| 4 | ACQUIRE | 1 1 0 0 1 0 | settled frequency -> CAL; 64 reads without it -> TRACK on the preset (cal_fail) |
-| 5 | CAL | 1 1 0 0 1 0 | done -> TRACK (a failed CAL: TRACK on the preset, cal_fail) |
+| 4 | ACQUIRE | 1 1 0 0 1 0 | settled frequency -> CAL; 64 reads without it -> TRACK on the best estimate (cal_fail) |
+| 5 | CAL | 1 1 0 0 1 0 | done -> TRACK (a failed CAL: TRACK on the best estimate, cal_fail); upset -> ACQUIRE, twice at most |
 | 6 | TRACK | 1 1 0 0 1 at lock | standby, N write, loss of lock, band at its end |
 | 7 | SB_GATE | 1 1 0 0 1 0 | 1 cycle (the gate's 2-flop synchroniser) |
 | 8 | STANDBY | 0 0 0 1 1 0 | standby = 0 |
@@ -99,8 +99,8 @@ The status word is an output of wardco_ctrl (the d_cosim vector has no room for 
 |---|---|---|---|---|---|---|---|---|---|
 | status | cal_fail | cal_ok | spacing_ok | trimmed | ready | lock | after_step | n_err | lol |
 
-cal_fail is set when TRACK runs on the preset gain because CAL found no settled frequency or failed
-twice or measured G outside 0.2..4; it clears at the next successful CAL.
+cal_fail is set when TRACK runs on a fallback gain because CAL found no settled frequency, measured G
+outside 0.2..4 or was upset three times; it clears at the next successful CAL.
 
 ## 5. Search
 
@@ -130,8 +130,8 @@ units); for x < 0 it is 0 with dith = 0; in both the residue is held. Modes:
 
 | Mode | acc | x |
 |---|---|---|
-| RUN | integrates (unless frozen) | acc + p |
-| HOLD (CAL, restarts, band-step cycles) | shift, nudge and absorb only | acc + probe |
+| RUN | integrates (unless frozen) | acc + p + probe |
+| HOLD (CAL's held words, restarts, band-step cycles) | shift and absorb only | acc + probe |
 | LOAD | load_val + load_fr/16 | acc |
 | STILL (STANDBY, EXIT) | held | fine, dith and the residue held |
 
@@ -153,39 +153,66 @@ late first edge in: there is no restart kick.
 - **TRACK**: ×2 the calibrated Kp, held to g = 0.30 by CAL's own G (at G = 2.7 one Kp LSB is 7 % of
   g), shifted code-continuously to ×1 after 16 reads of |e| <= 2; also ×2 after an exit, a band step,
   and on ACQUIRE re-entry after loss of lock.
-- **Preset fallback**: Kp = preset·15/32 (g = 0.13 where the preset gives 0.28), 1/G = Kp/0.16.
+- **Fallback** (a failed CAL): Kp for g_tgt from CAL's first step, at least g = 0.121 by that G;
+  without a first step, the ACQUIRE preset itself (g = 0.14..0.28), with 1/G = Kp/0.16. Neither has
+  the ×2 gear, because step 1 reads G to about 20 % and twice its Kp could pass g = 0.35. A warm
+  start without a Kp register uses preset·15/32.
 
 ## 8. CAL
 
 CAL measures G = K_fine·T_ref/(f_out·τ), the TDC codes one fine LSB moves the phase in one ref cycle,
-with the loop open, and sets Kp = g_tgt/G. Nothing about K_fine, τ or f_out is assumed separately.
+and sets Kp = g_tgt/G. Nothing about K_fine, τ or f_out is assumed separately. The loop stays closed
+at the ACQUIRE preset: a probe of ±P is added to the word, and G comes from the phase the probe
+moves, correlated with it. The logic knows the word it applies exactly (fine + dith, the loop's own
+correction included), so with W_i the sum of the words of segment i, φ_i the phase at its start and
+a_i its sign,
+
+    Σ a_i (φ_i+1 - φ_i) = -G Σ a_i W_i + G Σ a_i C_i
+
+where C_i is the share of a drift or offset that the probe does not cause. The signs a_i follow the
+Thue-Morse sequence (+ - - + - + + -), which is orthogonal to a constant and a ramp over four
+segments and to a parabola over eight, so the drift term drops out and G = -num/den with num = Σ b_i φ_i
+(b_i = a_i-1 - a_i, the phase read only where the sign turns) and den = Σ a_i W_i.
+
+**Segments.** A segment is two words: the probe word (RUN, acc + p ± P) and a held word (HOLD, acc
+alone, no proportional term). A code reaches the ring several ns after ref's rise, so part of each
+word falls into the next cycle; with the held word on each side of every boundary that part is plain
+acc, which the sums cancel. The word before a step is held too.
+
+**Steps.** The step sizes and their results are listed below.
+
+| Step | Segments | P | Phase swing | Gives |
+|---|---|---|---|---|
+| 1 | 4 (+ - - +) | Kp_acq/16 (1..15) | 16·g_acq codes at most | G1, sizing; the estimate kept if step 2 fails |
+| 2 | 8 (+ - - + - + + -) | 7·den1/\|num1\| (1..31) | about 7 codes | G, 1/G = den/\|num\| |
+
+1/G is divided to Q.8 (11 bits, one bit a cycle) and Kp = g_tgt/G formed two bits of g_tgt a cycle.
+A result inside G = 0.2..4 sets Kp and cal_ok; outside it, 1/G from step 1 is taken if it is inside
+the range. CAL takes 54 cycles (1.35 µs) at every corner of the bench.
 
 **Entry.** In ACQUIRE, after the allowance (section 9), the reads are summed in windows of 8. CAL
 starts when two successive sums of fine + dith agree within 8 (1 LSB of mean) and |mean e| <= 2 in both
 windows (sum of e within ±16; the two e sums within 16 of each other). A quantised loop never holds a
-still phase, so none is asked for. acc is loaded with the mean of the 16 words (to 1/16 LSB), and the
-phase slope between the windows, e_diff/64 codes a cycle, is passed to CAL as the drift left in that
-mean. An absorb (ACQUIRE's step of acc by half of p when the phase stands still) restarts the windows,
-because its step is in the mean but not yet in the phase. Without entry for 64 reads, TRACK runs on the
-preset gain and cal_fail is set.
+still phase, so none is asked for. acc is loaded with the mean of the 16 words (to 1/16 LSB). An
+absorb (ACQUIRE's step of acc by half of p when the phase stands still) restarts the windows, because
+its step is in the mean but not yet in the phase. Without entry for 64 reads, TRACK runs on the best
+estimate and cal_fail is set.
 
-**Step 1.** +2 LSB for 2 cycles, -2 for 2, each segment followed by a zero cycle: D1 = p0 - 2p1 + p2 =
-8G sizes step 2. On the next edge acc is nudged by the entry drift, e_diff/(8·D1) LSB, held to ±1 LSB
-because D1 is read to a code (at G = 0.3 a drift of 0.9 LSB came out as 2). On the same edge a
-one-cycle probe of 8·p2/D1 LSB returns the phase to code 16, since step 2 swings 8..10 codes and has
-±16 to spend.
+**Upsets and failure.** A read at |e| >= 15 during a step marks it upset: a step in frequency, not a
+gain. The sequencer then returns to ACQUIRE and enters CAL again when the frequency has settled, twice
+at most; a third upset, a G outside 0.2..4 or no entry within 64 reads puts TRACK on the best
+estimate (section 7) with cal_fail. A failed CAL runs once more after the next loss of lock. An N write
+ends CAL (N_GATE, SEARCH and CAL at the new N). Loss of lock is not counted during CAL, where the
+probe swings the phase (|e| <= 12 in every undisturbed case of the bench, base seed). 1/G is kept for band steps.
 
-**Step 2.** +D, -D, +D, -D, +D for m, 2m, 2m, 2m, m cycles (m ≤ 2, D ≤ 15), sized for a ±10-code
-swing: A = p0 - 2p1 + 2p2 - 2p3 + 2p4 - p5 = 8·G·m·D, so 1/G = 8mD/A, and a linear drift cancels.
-CAL takes at most 35 cycles (0.88 µs).
+In the whole transistor loop at tt, N = 8 (reset bench, run /work/runs/l/cal/build/bench/reset/tt on
+be5eb60, 55 CPU-min) CAL entered at ref cycle 196, ended at cycle 250 with G = 1.20 and Kp = 33/256
+(g = 0.155, cal_ok 1), and the loop locked 6.80 µs after reset. CAL is not run in transistors at the
+other corners.
 
-**Failure.** A read at |e| >= 15 ends CAL with ok = 0, and a failure or a result outside G = 0.2..4
-puts TRACK on the preset gain with cal_fail set. A second CAL after one more ACQUIRE was tried and
-dropped: in the transistor loop at tt it failed on the same open-loop drift and cost 1.5 to 1.9 µs
-(reset bench, build/main/reset_a2). Retrying step 2 in place at half size kept the drift that had
-saturated it and failed again 0.4 µs later. 1/G is kept for band steps.
-
-CAL assumes that the phase is linear in the code over ±15 LSB and that the drift over a step is linear.
+CAL assumes that the phase is linear in the code over ±16 LSB around acc and that a drift is smooth
+over 8 or 16 cycles. A step in frequency inside a step is caught only when it saturates a read; every
+0.3 % step of the bench does.
 
 ## 9. Restarts, standby and relock
 
@@ -245,9 +272,11 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
   `duty_q` and `standby` are asynchronous inputs (q and state are static when read).
 - fine and dith come from one flop bank on ref's rise; nothing of the fine word crosses a clock domain.
 - The RTL elaborates in Verilator, Icarus (`iverilog -g2012 -s wardco_ctrl rtl/wardco_*.sv`) and yosys
-  `read_slang`. yosys `synth -flatten` (generic cells, no liberty) gives 12,425 cells; the
-  dividers and multipliers of the search, CAL and the sequencer are most of it, and the shared serial
-  multiply and divide of the architecture is not yet built.
+  `read_slang`. yosys `synth -flatten` (generic cells, no liberty) gives 11,604 cells, of which
+  wardco_cal is 1,697 (its division and product are serial); the same yosys gave 12,518 and 2,745
+  for the logic before the closed-loop CAL. The dividers and multipliers of the search and the
+  sequencer are most of the rest, and the shared serial multiply and divide of the architecture is not
+  yet built.
 
 ## 12. The d_cosim object
 
@@ -296,42 +325,53 @@ read), case 3 (every band boundary at S = 150 and 205), loss of lock, d = 2, war
 DCC override and a unit test of the loop filter (clamp, limits, Ki = Kp/16, gear shift, sigma-delta mean
 and saturation at 256 units, STILL, saturation slew). Two cases cannot calibrate: a plant with G = 0.14
 (CAL's result refused) and a frequency ramp of 0.15 LSB a cycle through ACQUIRE (no entry); each checks
-cal_fail and lock on the preset gain. Monitors in every case: run only with en, gate open only while
+cal_fail and lock on the preset gain, and the second then loses lock on a 0.4 % step and checks that
+CAL runs again and succeeds.
+
+CAL under drift runs on the leaves' plants at tt, ss and ff, N = 8 and 15, with the middle fraction
+and start latency. The first DCO's gate-line drift is added to the plant: the frequency stands
+0.25 % high while byp = 1 and decays with τ = 5.7 µs from byp's fall, which is harder than the present
+budget. A frequency step of 0.3 % is also applied 6 cycles into CAL at N = 8 (in step 1, upwards) and
+22 cycles into it at N = 15 (in step 2, downwards). Each case checks cal_ok with CAL's G within ±10 % of
+the plant's, g in 0.12..0.20, no gear above g = 0.35, one search, lock (within 8 µs of reset under the
+drift) and lock 100 cycles later. An N write 10 cycles into CAL checks that CAL ends and that the loop
+locks at the new N after a new search and CAL. Monitors in every case: run only with en, gate open only while
 locked, acc in 8..247, byp 1 through SEARCH and falling only with run at a restart, fine and dith
 changing only on ref's rise, every window count equal to the DCO cycles counted and within 1.5 of
 f·W·T_ref.
 
-Results of `bash scripts/logic.sh` (run /work/runs/k/logic, base seed; about 50 s wall, nearly all of
-it the Verilator build) and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each):
+Results of `bash scripts/logic.sh` (run /work/runs/l/cal-logic-6, base seed; about 55 s wall, nearly
+all of it the Verilator build) and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each, run
+/work/runs/l/cal-logic-6/seed_k.log):
 
 | Figure | Base seed | Seeds 1..20 |
 |---|---|---|
-| failures / checks | 0 / 1030 | 0 in 12 runs; 1 or 2 in 8 (below) |
-| lock from reset, tt, N = 8 / 15, µs | 6.19 / 6.11 | 6.09..6.44 / 5.99..6.21 |
-| lock from reset, ss, N = 8 / 15, µs | 6.64 / 6.39 | 6.36..6.76 / 6.16..6.61 |
-| lock from reset, ff, N = 8 / 15, µs | 6.76 / 5.84 | 6.19..7.79 / 5.81..7.46 |
-| relock after standby, tt / ss / ff, µs | 1.36 / 1.34 / 1.36 | ≤ 1.39 / ≤ 1.34 / ≤ 2.04 |
-| relock with a 2.9-LSB (0.12 %) stale code, µs | 1.74 | 1.54..1.81 |
-| relock with a 1 % stale code (recount), µs | 2.71 | 2.41..2.84 |
-| relock at N = 8, first edge 2.4 / 4.0 ns late, µs | 1.46 / 1.64 | |
-| CAL g over every corner case | 0.137..0.179 | 0.137..0.179 |
-| ×2 gear, highest g | 0.337 | 0.337 |
-| locked \|e\| over 64 cycles | ≤ 1 (≤ 2 at ff, N = 8) | |
-| lock from reset, nine plants, µs | 5.74..6.39 | ≤ 7.46 |
-| cal_fail cases: lock after TRACK, µs | 0.82 (G = 0.14), 1.07 (ramp) | |
-| warm start / relock after lol, µs | 1.39 / 1.82 | |
+| failures / checks | 0 / 1186 | 0 in 19 runs; 1 in seed 4 (below) |
+| lock from reset, tt, N = 8 / 15, µs | 6.54 / 6.56 | 6.54..6.89 / 6.41..6.61 |
+| lock from reset, ss, N = 8 / 15, µs | 7.04 / 6.84 | 6.81..7.21 / 6.59..7.06 |
+| lock from reset, ff, N = 8 / 15, µs | 6.89 / 6.21 | 6.64..7.56 / 6.21..6.41 |
+| relock after standby, tt / ss / ff, µs | 1.36 / 1.34 / 1.36 | ≤ 1.49 / ≤ 1.34 / ≤ 2.04 |
+| relock with a 2.9-LSB (0.12 %) stale code, µs | 1.69 | |
+| relock with a 1 % stale code (recount), µs | 2.74 | |
+| relock at N = 8, first edge 2.4 / 4.0 ns late, µs | 1.49 / 1.61 | |
+| CAL g over every corner and plant case | 0.147..0.168 | 0.143..0.171 |
+| ×2 gear, highest g | 0.320 | 0.326 |
+| CAL's G against the plant's, drift and step cases | -6.8..+3.7 % | -6.8..+6.5 %, cal_ok in 240 of 240 |
+| lock from reset under the gate-line drift, µs | 6.19..7.11 | 6.19..7.86 |
+| lock after a 0.3 % step during CAL, µs | 3.27..3.77 | 3.10..4.02 |
+| lock from reset, nine plants, µs | 6.19..6.84 | ≤ 7.34 |
+| cal_fail cases: lock after TRACK, µs | 0.82 (G = 0.14), 1.12 (ramp) | |
+| CAL again after a loss of lock: lock, µs | 3.15 | |
+| warm start / relock after lol, µs | 1.41 / 1.77 | |
 
-Eight of the twenty seeds miss one or two checks, nine misses in all: CAL's g of 0.126 to 0.130 at ff
-(cal_ok 0) seven times, a relock after standby of 2.04 µs at ff, N = 8, L 370 ps, and a CAL g of 0.145
-with a ×2 gear of 0.290 in one sweep plant. The logic before the exit extension (0632d07) misses the
-same nine checks at the same seeds (run /work/runs/k/old/b), so they do not come from it; the CAL
-misses are CAL's open-loop measurement (K3). They are listed in `signoff/pending` (logic_seeds); CI
-runs the base seed.
+Seed 4 misses one check, a relock after standby of 2.04 µs at ff, N = 8, L 370 ps; the logic
+before the closed-loop CAL missed the same exit at other seeds (run /work/runs/k/logic). It is listed in
+`signoff/pending` (logic_seeds). The open-loop CAL's misses at these seeds (a g of 0.126 to 0.130 with
+cal_ok 0 at ff seven times, and a g of 0.145 in one sweep plant) do not recur. CI runs the base seed.
 
 The lock times printed as lock_us_n8_C and lock_us_n15_C are the worst of the three fractions at
-corner C, relock_us_C the worst exit. From reset at tt, N = 8: bias 0.23, search 2.95, restart 0.08,
-ACQUIRE 1.08, CAL 0.90, lock count 0.90 µs. The slowest resets (ff, 7.5..7.8 µs) are those in which
-CAL failed once and ran again after ACQUIRE. At G = 2.7 the sigma-delta and the TDC's quantisation span
+corner C, relock_us_C the worst exit. From reset at N = 8 on the mid plant: bias 0.23, search 2.95,
+restart 0.08, ACQUIRE 1.38, CAL 1.35, lock count 0.80 µs. At G = 2.7 the sigma-delta and the TDC's quantisation span
 four of the five codes of the lock window, so one read of |e| = 3 while the integrator still centres
 the phase restarts the 32-read count; that is what the hold of acc after an exit is for.
 
@@ -342,8 +382,12 @@ rtl/ in Icarus, where every variable starts unknown, asserts rst_n, and checks e
 wardco_ctrl for an unknown bit 1 ns into reset, 51 ns into it and on each of the 40 reference cycles
 after its release, with every input driven. It fails on any unknown bit. Result: 42 passed, 0 failed.
 
-A planted fault, tests/cases/faults/integrator_sign.patch (the integrator's error with the wrong sign),
-is applied by signoff to a copy of the project; on it the logic bench reported 217 failed checks of 985.
+Two planted faults are applied by signoff to a copy of the project. On
+tests/cases/faults/integrator_sign.patch (the integrator's error with the wrong sign) the logic bench
+reported 217 failed checks of 985. On tests/cases/faults/cal_probe_sign.patch (CAL's word sum with each
+segment's sign the wrong way round, so G comes out negative and every CAL fails) it reported 89 of
+1186, 17 of them in the drift and step cases (applied with `git apply` to a clone of be5eb60, run
+/work/runs/l/cal-fault).
 
 ## 15. Repairs, where
 
@@ -353,6 +397,7 @@ The findings of the design reviews and where the logic answers them:
 |---|---|
 | F1 | d = 2 by construction for fine and dith; ACQUIRE preset g ≤ 0.35; ×2 gear held to g = 0.30, shifted code-continuously; lol re-enters at ×2 |
 | F2 | CAL measures G with the TDC and sets Kp for g_tgt = 0.156 |
+| K3 | CAL with the loop closed, a Thue-Morse probe correlated with the phase it moves; the best estimate kept on failure; retried after a loss of lock |
 | F3 | DCO-cycle counts with the divider's state, read while stopped; aligned restart |
 | F4 | run and div_rst on one ref edge at every restart and exit; en 4 cycles earlier; the late first edge taken by the slew; acc frozen after an exit |
 | F5 | case 1: a stale code after exit is recounted, or searched |
@@ -361,7 +406,7 @@ The findings of the design reviews and where the logic answers them:
 | F8 | trim after the first lock at each N, then ±1 tracking; held in standby |
 | G1, G13 | fine = ⌊x⌋ and a first-order sigma-delta on dith, registered together on ref's rise |
 | G4, G14 | no restart kick; first edge (N+1)-th clk rise in the bench plant; 12-read allowance; residue held in standby |
-| G5 | CAL entry on a settled frequency; 64-read fallback; G outside 0.2..4 refused; cal_fail |
+| G5 | CAL entry on a settled frequency; 64-read fallback; G outside 0.2..4 refused; upsets measured again; cal_fail |
 | G17 | byp 1 until the aligned restart after SEARCH |
 | case 2 | band step with the spacing measured at the step; SEARCH if lock is lost |
 | case 3 | acc 8..247; band chosen so the target sits in 8..247 |
