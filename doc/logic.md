@@ -272,7 +272,7 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
   `duty_q` and `standby` are asynchronous inputs (q and state are static when read).
 - fine and dith come from one flop bank on ref's rise; nothing of the fine word crosses a clock domain.
 - The RTL elaborates in Verilator, Icarus (`iverilog -g2012 -s wardco_ctrl rtl/wardco_*.sv`) and yosys
-  `read_slang`. yosys `synth -flatten` (generic cells, no liberty) gives 11,604 cells, of which
+  `read_slang`. yosys `synth -flatten` (generic cells, no liberty) gives 11,622 cells, of which
   wardco_cal is 1,697 (its division and product are serial); the same yosys gave 12,518 and 2,745
   for the logic before the closed-loop CAL. The dividers and multipliers of the search and the
   sequencer are most of the rest, and the shared serial multiply and divide of the architecture is not
