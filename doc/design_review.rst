@@ -183,7 +183,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - The RTL does not elaborate outside Verilator, and is about 11.5k generic cells.
      - medium
      - Declaration order fixed: the RTL elaborates in Verilator, Icarus and yosys read_slang.
-       The shared serial multiply and divide is not built (12.4k generic cells).
+       A shared serial multiply and divide serves the search's slope and the ACQUIRE preset (10,337
+       generic cells with the closed-loop CAL, K8).
      - Logic bench; the Icarus reset test (tb/tb_reset_icarus.sv, no unknown output after reset, in
        ``make logic`` and pytest); rows pnr_* (not built).
    * - G8
@@ -275,7 +276,11 @@ built name the pending key that carries them.
      - CAL measures in open loop and fails on the gate line's drift; its fallback gain misses bandwidth.
      - high
      - CAL with the loop closed, correlated with a known probe.
-     - Not built; pending key cal_transistor (logic bench drift case and reset bench cal_ok to come).
+     - Built (be5eb60, doc/logic.md section 8). RTL bench case 38 (gate-line drift of 0.25 %, τ 5.7 µs,
+       and a 0.3 % step during CAL, tt/ss/ff, N = 8 and 15): cal_ok in every case, G within -6.8..+6.5 %
+       of the plant's over seeds 0..20 (run /work/runs/l/cal-logic-6). Reset bench at tt: cal_ok 1,
+       g 0.155, lock 6.80 µs (run /work/runs/l/cal/build/bench/reset/tt). Other corners in transistors
+       pending (cal_transistor).
    * - K4
      - The model lacks the gate line, the code step's settling and the TDC's INL.
      - high
@@ -302,10 +307,11 @@ built name the pending key that carries them.
      - medium
      - A serial multiply and divide (wardco_arith) forms the search's slope and the ACQUIRE preset;
        the band step and the recount share one multiplier; the integrator takes the proportional
-       product or a shift of Kp. CAL's dividers are left to its closed-loop rewrite.
-     - yosys read_slang per module (doc/logic.md section 11): 12,518 to 11,194 cells, runs
-       /work/runs/l/size_runs/count0 and count3; logic bench unchanged line for line at the base seed
-       and seeds 1..20; about 5k not reached (pending key logic_size).
+       product or a shift of Kp. The closed-loop CAL divides and multiplies serially in its own module.
+     - yosys read_slang per module (doc/logic.md section 11): 12,518 to 11,194 cells with the shared
+       arithmetic (runs /work/runs/l/size_runs/count0 and count3; logic bench unchanged line for line at
+       the base seed and seeds 1..20), 10,337 with the closed-loop CAL as well (run
+       /work/runs/l/merge); about 5k not reached (pending key logic_size).
    * - K9
      - The model-row effect of band0_weight was claimed but not run.
      - low

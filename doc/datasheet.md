@@ -47,7 +47,7 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
-| reset_lock | <= 8 µs | 6.35 µs (tt, N = 8, from power-up), CAL succeeded (cal_ok 1, Kp 29/256), run /work/runs/h/reset_tt on the DCO of 47f770f | transistors | `make reset CORNER=tt` |
+| reset_lock | <= 8 µs | 6.80 µs (tt, N = 8, from power-up), closed-loop CAL succeeded (cal_ok 1, Kp 33/256, g 0.155), run /work/runs/l/cal/build/bench/reset/tt on be5eb60 | transistors | `make reset CORNER=tt` |
 | range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
@@ -97,7 +97,7 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | divider | first out rise after rst | clk rise N + 1 at every corner and crossing |
 | divider | clk to out, top frequency, power at 600 MHz | 364 ps, 1.9 GHz (1.35 GHz at ss), 88 µW |
 | logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
-| logic | size | 11.2k generic cells (yosys read_slang, doc/logic.md section 11) |
+| logic | size | 10.3k generic cells (yosys read_slang, doc/logic.md section 11, run /work/runs/l/merge) |
 
 The DCO's tuning curves at tt are in doc/dco_tuning.png (`make bench BLOCK=dco CORNER=tt`, on the bias
 leaf before its temperature compensation), and the model's lock transient at tt, N = 15 in
@@ -157,7 +157,7 @@ The items below stand in `signoff/pending` with their reasons.
   4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
   (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
-- CAL with the loop closed (K3) is not built; the open-loop CAL succeeds in the reset bench at tt on
-  the DCO of 47f770f and is not run in transistors at other corners.
+- CAL with the loop closed (K3) is run in transistors at tt only (reset bench); the other corners
+  rest on the RTL bench's behavioural plant.
 - The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).
 - Area is not reported: no block is drawn.
