@@ -74,7 +74,7 @@ vfall2 fall2 0 pwl(0 0 35n 0 35.05n {vdd} 55n {vdd} 55.05n 0 75n 0 75.05n {vdd} 
 vfall1 fall1 0 pwl(0 0 35n 0 35.05n {vdd} 55n {vdd} 55.05n 0 75n 0 75.05n {vdd} 95n {vdd} 95.05n 0 115n 0 115.05n {vdd} 135n {vdd} 135.05n 0 180n 0)
 vfall0 fall0 0 pwl(0 0 35n 0 35.05n {vdd} 55n {vdd} 55.05n 0 75n 0 75.05n {vdd} 95n {vdd} 95.05n 0 115n 0 115.05n {vdd} 135n {vdd} 135.05n 0 180n 0)
 xdcc  vdd 0 iout dco_out rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0 dcc_out dcc
-xgate vdd 0 dcc_out vdd gclk clkgate
+xgate vdd 0 dcc_out vdd vdd gclk clkgate
 xout  vdd 0 gclk clk_out outdrv
 xw_dcc dcc_out 0 cparasitic c=10f
 xw_gck gclk    0 cparasitic c=10f

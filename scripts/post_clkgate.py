@@ -1,4 +1,4 @@
-"""Figures of the clkgate bench: narrowest pulse at out while it runs, and the gate's latency."""
+"""Figures of the clkgate bench: narrowest pulse at out while it runs, the gate's latency and its reset."""
 from pathlib import Path
 
 PERIOD = 1 / 600e6
@@ -40,9 +40,34 @@ def figures(folder, values, corner):
         else:
             # pulses still passed after en fell, up to the last; none may follow a gap
             lat_off.append(len(passed))
+    # reset: from each fall of rst_n to its rise, out may only finish the pulse in progress
+    rst = edges(t, [r[4] for r in rows], half) if len(rows[0]) > 4 else []
+    falls = [tr for tr, s in rst if s == -1 and tr > t[0] + 0.5 * PERIOD]
+    if not falls:
+        raise SystemExit("clkgate: rst_n never falls while out runs; the reset case is missing")
+    reset_edges, reset_widths, reset_lags = [], [], []
+    clk_falls = [tc for tc, s in clk if s == -1]
+    for tf in falls:
+        t_release = next((tr for tr, s in rst if s == 1 and tr > tf), t[-1])
+        t_clk = max(tc for tc in clk_rises if tc <= tf)
+        t_clk_fall = next((tc for tc in clk_falls if tc > t_clk), t[-1])
+        # the pulse in progress: out's rise on the clk rise before the fall (it may follow the fall)
+        rise = next((to for to in reversed(out_rises) if t_clk <= to < t_clk_fall), None)
+        inside = [(to, s) for to, s in out if tf < to < t_release]
+        if rise is not None:
+            done = next(to for to, s in out if s == -1 and to > rise)
+            reset_widths.append(done - rise)
+            inside = [(to, s) for to, s in inside if to not in (rise, done)]
+        reset_edges.append(len(inside))
+        reset_lags.append(tf - t_clk)
+    powerup = [to for to in out_rises if to < en[0][0]]
     return {
         "min_pulse_pct": 100 * min(widths) / PERIOD,
         "latency_on_cycles": max(lat_on),
         "latency_off_cycles": max(lat_off),
         "out_pulses": len(out_rises),
+        "powerup_pulses": len(powerup),
+        "reset_edges": max(reset_edges),
+        "reset_min_pulse_pct": 100 * min(reset_widths) / PERIOD if reset_widths else float("nan"),
+        "reset_lag_ps": 1e12 * min(reset_lags),
     }

@@ -103,7 +103,7 @@ aout [d_en d_run d_byp d_div_rst d_div_en d_gate_en d_lock d_ready d_lol d_n3 d_
 .subckt wardco vdd vss ref_in clk_out rst_n standby reg_we reg_a3 reg_a2 reg_a1 reg_a0
 + reg_d7 reg_d6 reg_d5 reg_d4 reg_d3 reg_d2 reg_d1 reg_d0
 + lock ready lol st3 st2 st1 st0
-xana vdd vss ref_in ref clk_out
+xana vdd vss ref_in ref clk_out rst_n
 + en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith
 + div_rst div_en n3 n2 n1 n0 gate_en rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0
 + div state3 state2 state1 state0 duty_q

@@ -42,10 +42,11 @@ xw_div div     vss cparasitic c=20f    $ 200 um: divider to the TDC, logic and d
 * ----------------------------------------------------------------------------
 * wardco_outpath  duty corrector, clock gate, driver, duty detector
 * ----------------------------------------------------------------------------
-.subckt wardco_outpath vdd vss dco_out iout ib_det div gate_en
+.subckt wardco_outpath vdd vss dco_out iout ib_det div gate_en rst_n
 + rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0 clk_out duty_q
 xdcc  vdd vss iout dco_out rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0 dcc_out dcc
-xgate vdd vss dcc_out gate_en gclk clkgate
+* rst_n clears the gate's flops, so the gate is shut from reset to the next lock
+xgate vdd vss dcc_out gate_en rst_n gclk clkgate
 xout  vdd vss gclk clk_out outdrv
 
 * detector clocked by div, locked to clk_out, so its ripple is sampled at one phase
@@ -71,7 +72,7 @@ XMPB ib_det ib_det vdd vdd sg13_lv_pmos w=4u l=0.5u  ng=1 m=1
 * ----------------------------------------------------------------------------
 * wardco_analog  every analog leaf
 * ----------------------------------------------------------------------------
-.subckt wardco_analog vdd vss ref_in ref clk_out
+.subckt wardco_analog vdd vss ref_in ref clk_out rst_n
 + en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dith
 + div_rst div_en n3 n2 n1 n0 gate_en rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0
 + div state3 state2 state1 state0 duty_q
@@ -83,6 +84,6 @@ xcore vdd vss ref_in ref
 + q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + dco_out iout ib_det wardco_core
-xout vdd vss dco_out iout ib_det div gate_en
+xout vdd vss dco_out iout ib_det div gate_en rst_n
 + rise4 rise3 rise2 rise1 rise0 fall4 fall3 fall2 fall1 fall0 clk_out duty_q wardco_outpath
 .ends wardco_analog
