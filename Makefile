@@ -9,13 +9,14 @@ CORNERS    := tt ss ff sf fs
 BENCHES    := $(sort $(basename $(notdir $(wildcard benches/*.sp))))
 export TMPDIR := /tmp
 
-.PHONY: help bench loop model noise layout lvs pex-loop logic pnr sweep-long netlist netlist-check \
+.PHONY: help bench loop loop-reset model noise layout lvs pex-loop logic pnr sweep-long netlist netlist-check \
         reset test clean
 
 help:
 	@echo "make bench BLOCK=<$(BENCHES)> CORNER=<$(CORNERS)>"
 	@echo "make netlist [LEAF=..] | netlist-check | logic | model CORNER=.. | reset | test"
 	@echo "make loop CORNER=..   the transistor PLL at N = 15 from standby exit, then the N-write deck"
+	@echo "make loop-reset CORNER=..  a reset while locked at N = 15, then the next lock (by hand)"
 	@echo "make noise CORNER=..  jitter at 600 MHz by source, an estimate from sensitivities and device noise"
 	@echo "not built yet: layout lvs pex-loop pnr sweep-long"
 
@@ -51,6 +52,11 @@ reset:
 loop:
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)"
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --nwrite
+
+# A reset while locked at N = 15: rst_n low 100 ns from 0.1 ns after a clk_out rise, then the cold
+# start to the next lock; no clk_out edge may pass between. Run by hand, not in CI.
+loop-reset:
+	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --reset
 
 # Jitter at 600 MHz by source (row jitter), estimated from simulated sensitivities and device noise.
 noise:

@@ -1,13 +1,15 @@
 clkgate bench: 600 MHz clk, en toggled asynchronously, rst_n while running
-* Cost: 88 PSP devices (kit cells) x ~11,500 time points (10 ps max step, 112 ns) x 45 us = ~46 s CPU.
+* Cost: 88 PSP devices (kit cells) x ~17,000 time points (10 ps max step, 166 ns) x 45 us = ~70 s CPU.
 * en toggles six times at phases spread over the clk cycle (one 10 ps before a clk rise). The post
 * script finds out's pulses: min_pulse_pct is the narrowest high or low pulse while out runs (a low
 * gap longer than 1.5 periods is out stopped), in % of the period; latency_on_cycles counts clk rises
 * from en's rise to out's first pulse (inclusive), latency_off_cycles the pulses still passed after
 * en falls; both the largest over the toggles.
-* rst_n is low from the DC point to 1 ns (power-up), then falls twice with en high and out running:
-* at 80.15 ns, about 0.1 ns after a clk rise at the gate (the pulse in progress must complete), and at
-* 101.2 ns in a low phase. The post script counts out's edges from each fall to rst_n's rise.
+* rst_n is low from the DC point to 1 ns (power-up), then falls seven times with en high and out
+* running: 0.1 ns after a clk rise at the gate (80.15 ns), in a low phase (101.25 ns), and 0.1 ns
+* before to 0.1 ns after the source's rises at 120, 130, 140, 150 and 160 ns, where the clear reaches
+* the latch close to clk's rise. The post script counts out's edges from each fall to rst_n's rise,
+* past the pulse that clk started before the clear reached the latch (node xg.s2).
 .include header.spice
 .include cells.spice
 vdd vdd 0 {vdd}
@@ -21,18 +23,20 @@ xw_clk clk 0 cparasitic c=10f
 ven en 0 pwl(0 0 2.13n 0 2.23n {vdd} 13.71n {vdd} 13.81n 0 24.37n 0 24.47n {vdd} 36.05n {vdd} 36.15n 0
 + 47.42n 0 47.52n {vdd} 58.27n {vdd} 58.37n 0 69.10n 0 69.20n {vdd})
 vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd} 80.10n {vdd} 80.20n 0 90.10n 0 90.20n {vdd}
-+ 101.2n {vdd} 101.3n 0 106.2n 0 106.3n {vdd})
++ 101.2n {vdd} 101.3n 0 106.2n 0 106.3n {vdd} 119.85n {vdd} 119.95n 0 122.85n 0 122.95n {vdd}
++ 129.90n {vdd} 130.00n 0 132.90n 0 133.00n {vdd} 139.95n {vdd} 140.05n 0 142.95n 0 143.05n {vdd}
++ 150.00n {vdd} 150.10n 0 153.00n 0 153.10n {vdd} 160.05n {vdd} 160.15n 0 163.05n 0 163.15n {vdd})
 xg vdd 0 clk en rst_n out clkgate
 * load: the output driver's first stage, about 5 fF
 cout out 0 5f
 
 .options method=trap
-.tran 10p 112n 0 10p
+.tran 10p 166n 0 10p
 .meas tran vdd_v avg v(vdd) from=1n to=60n
 
 .control
 set wr_singlescale
 run
-wrdata clkgate_wave.dat v(clk) v(en) v(out) v(rst_n)
+wrdata clkgate_wave.dat v(clk) v(en) v(out) v(rst_n) v(xg.s2)
 .endc
 .end

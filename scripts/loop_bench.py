@@ -386,6 +386,70 @@ def nwrite_figures(values, raw, vdd):
             "nwrite_min_pulse_pct": pulse * 100, "nwrite_pulses": float(npulse), "nwrite_runts": float(runts)}
 
 
+T_RESET_END = 8.5e-6               # the reset deck's transient end: first lock, reset, release, 4 us
+
+
+def reset_held_spice(held, vdd):
+    """held.spice of the reset deck: the warm start of held_spice (reg_we's pwl on we1), each bus line
+    driven through a series source vxLINE that the deck steps to rewrite the three words after the
+    reset, and per write j the step w{j}_LINE from the bus's last word (9, Kp) to the write's word."""
+    text = held_spice(held, vdd, we_node="we1")
+    writes = [(7, 0x80 | held["held_band"]), (8, held["held_fine"]), (9, held["held_kp"])]
+    last = writes[-1]
+    lines, steps = [], []
+    for name, width, pick in (("a", 4, 0), ("d", 8, 1)):
+        for bit in reversed(range(width)):
+            line = f"{name}{bit}"
+            text = text.replace(f"v{line} reg_{line} 0 ", f"v{line} reg_{line}_w 0 ")
+            lines.append(f"vx{line} reg_{line} reg_{line}_w dc 0")
+            for j, word in enumerate(writes, 1):
+                step = ((word[pick] >> bit) & 1) - ((last[pick] >> bit) & 1)
+                steps.append(f"w{j}_{line}={step * vdd:.6g}")
+    return (text + "\n".join(lines) + "\n" + f".csparam tend={T_RESET_END:.6g}\n"
+            + "".join(f".csparam {x}\n" for x in steps))
+
+
+def reset_figures(values, raw, vdd):
+    """The third deck: clk_out around rst_n's fall while locked and from the fall to the next lock."""
+    if "t_reset" not in values:
+        return {"reset_locked": 0.0}
+    t, clk = raw["time"], raw["v(clk_out)"]
+    period = 1 / (N * F_REF)
+    t_fall = values["t_reset"][-1]
+    t_rise = values["t_clk_rise"][-1]
+    t_next = values.get("t_relock", [None])[-1]
+    t_stop = t_next if t_next is not None else t[-1]
+    times, dirs = crossings(t, clk, vdd / 2)
+    rst_t, rst_d = crossings(t, raw["v(rst_n)"], vdd / 2)
+    fall_mid = rst_t[(rst_d < 0) & (rst_t > t_fall - 1e-9)][0]
+    # the pulse in progress at the fall completes: its falling edge is allowed, none after it
+    after = times[(times > fall_mid) & (times < t_stop)]
+    first = dirs[(times > fall_mid) & (times < t_stop)]
+    high_at_fall = np.interp(fall_mid, t, clk) > vdd / 2
+    extra = after[1:] if high_at_fall and len(after) and first[0] < 0 else after
+    pulse, npulse, runts = min_pulse(t, clk, vdd, fall_mid - 10 * period, fall_mid + 100e-9, period)
+    # the ring: its last rise before the fall, and its edges after it
+    d_t, d_dir = crossings(t, raw["v(xpll.xana.dco_out)"], vdd / 2)
+    d_rise = d_t[(d_dir > 0) & (d_t <= fall_mid)][-1]
+    d_after = d_t[(d_t > fall_mid) & (d_t < fall_mid + 100e-9)]
+    # power-up: clk_out edges from the DC point to the first lock (the gate is shut through them)
+    t_lock = values["t_lock"][-1]
+    powerup = times[times < t_lock]
+    out = {"reset_locked": 1.0, "relocked": float(t_next is not None),
+           "reset_lag_clk_out_ns": (fall_mid - t_rise) * 1e9,
+           "reset_lag_dco_ns": (fall_mid - d_rise) * 1e9,
+           "reset_min_pulse_pct": pulse * 100, "reset_pulses": float(npulse), "reset_runts": float(runts),
+           "reset_edges_to_lock": float(len(extra)),
+           "reset_dco_edges": float(len(d_after)),
+           "reset_dco_level_v": float(np.interp(fall_mid + 90e-9, t, raw["v(xpll.xana.dco_out)"])),
+           "powerup_edges": float(len(powerup)), "t_lock_us": t_lock * 1e6}
+    if t_next is not None:
+        opened = times[times > t_next]
+        out.update(relock_us=(t_next - values["t_release"][-1]) * 1e6,
+                   reopen_ns=(opened[0] - t_next) * 1e9 if len(opened) else float("nan"))
+    return out
+
+
 def run_twin(md, build, corner, seed, table, held):
     """benches/loop_model.sp in MD with the model table TABLE (text) and the held codes; returns
     (values, raw, CPU-min, vdd)."""
@@ -404,9 +468,12 @@ def logged(folder):
                             f"loop: {folder}/run.log holds an error or a failed measure")
 
 
-def post_again(base, nwrite, table, held):
+def post_again(base, nwrite, table, held, reset=False):
     """Print the figures of finished runs in BASE again (after a change to this file's measurement)."""
-    if nwrite:
+    if reset:
+        rs = base / "reset"
+        out = reset_figures(logged(rs), read_raw(rs / "loop.raw"), model.corner_vdd(rs))
+    elif nwrite:
         nw = base / "nwrite"
         out = nwrite_figures(logged(nw), read_raw(nw / "loop.raw"), model.corner_vdd(nw))
     elif (base / "tr10").exists() and not (base / "tr").exists():
@@ -448,6 +515,8 @@ def main():
                         "loop.raw, without running (by hand; never under signoff)")
     parser.add_argument("--nwrite", action="store_true", help="run the second deck alone: an N write while "
                         "locked (benches/loop_nwrite.sp, the second review's case 4)")
+    parser.add_argument("--reset", action="store_true", help="run the third deck alone: rst_n low 100 ns "
+                        "while locked, then the next lock (benches/loop_reset.sp; by hand, not in CI)")
     args = parser.parse_args()
     corner = args.corner
     bench.corner_header.header(corner)            # an unknown corner stops here, listing the valid ones
@@ -459,7 +528,18 @@ def main():
     base.mkdir(parents=True, exist_ok=True)
 
     if args.post and not os.environ.get("SIGNOFF_DIR"):
-        return post_again(base, args.nwrite, table, held)
+        return post_again(base, args.nwrite, table, held, args.reset)
+    if args.reset:
+        rs = base / "reset"
+        bench.prepare("loop_reset", corner, args.seed, None, rs)
+        vdd = model.corner_vdd(rs)
+        (rs / "held.spice").write_text(reset_held_spice(held, vdd))
+        log(f"loop at {corner}: reset while locked, in {rs}")
+        values, cpu = run_ngspice(rs, "reset deck")
+        for name, value in reset_figures(values, read_raw(rs / "loop.raw"), vdd).items():
+            print(f"{name} = {value:.6g}")
+        log(f"loop at {corner}: CPU-minutes reset deck {cpu:.2f}")
+        return
     if args.nwrite:
         nw = base / "nwrite"
         bench.prepare("loop_nwrite", corner, args.seed, None, nw)

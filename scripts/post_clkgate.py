@@ -40,26 +40,36 @@ def figures(folder, values, corner):
         else:
             # pulses still passed after en fell, up to the last; none may follow a gap
             lat_off.append(len(passed))
-    # reset: from each fall of rst_n to its rise, out may only finish the pulse in progress
+    # reset: from each fall of rst_n to its rise, out may only finish the pulse that clk started before
+    # the clear reached the gate's latch (s2's fall, when the wave holds it)
     rst = edges(t, [r[4] for r in rows], half) if len(rows[0]) > 4 else []
+    s2 = edges(t, [r[5] for r in rows], half) if len(rows[0]) > 5 else []
     falls = [tr for tr, s in rst if s == -1 and tr > t[0] + 0.5 * PERIOD]
     if not falls:
         raise SystemExit("clkgate: rst_n never falls while out runs; the reset case is missing")
-    reset_edges, reset_widths, reset_lags = [], [], []
+    reset_edges, reset_widths, reset_lags, clears, runts = [], [], [], [], 0
     clk_falls = [tc for tc, s in clk if s == -1]
     for tf in falls:
         t_release = next((tr for tr, s in rst if s == 1 and tr > tf), t[-1])
-        t_clk = max(tc for tc in clk_rises if tc <= tf)
+        t_clear = next((ts for ts, s in s2 if s == -1 and tf <= ts < t_release), tf)
+        clears.append(t_clear - tf)
+        t_clk = max(tc for tc in clk_rises if tc <= t_clear)
         t_clk_fall = next((tc for tc in clk_falls if tc > t_clk), t[-1])
-        # the pulse in progress: out's rise on the clk rise before the fall (it may follow the fall)
+        # the pulse in progress: out's rise on that clk rise (it may follow the fall)
         rise = next((to for to in reversed(out_rises) if t_clk <= to < t_clk_fall), None)
         inside = [(to, s) for to, s in out if tf < to < t_release]
+        end = tf
         if rise is not None:
             done = next(to for to, s in out if s == -1 and to > rise)
             reset_widths.append(done - rise)
             inside = [(to, s) for to, s in inside if to not in (rise, done)]
+            end = max(end, done)
         reset_edges.append(len(inside))
-        reset_lags.append(tf - t_clk)
+        reset_lags.append(tf - max(tc for tc in clk_rises if tc <= tf))
+        # a swing of out above 20 % of vdd that never reaches vdd/2 after the pulse in progress is a runt
+        quiet = [r[3] for r in rows if end + 0.1 * PERIOD < r[0] < t_release]
+        if quiet and max(quiet) > 0.2 * 2 * half and not inside:
+            runts += 1
     powerup = [to for to in out_rises if to < en[0][0]]
     return {
         "min_pulse_pct": 100 * min(widths) / PERIOD,
@@ -69,5 +79,7 @@ def figures(folder, values, corner):
         "powerup_pulses": len(powerup),
         "reset_edges": max(reset_edges),
         "reset_min_pulse_pct": 100 * min(reset_widths) / PERIOD if reset_widths else float("nan"),
+        "reset_runts": runts,
         "reset_lag_ps": 1e12 * min(reset_lags),
+        "reset_clear_ps": 1e12 * max(clears),
     }

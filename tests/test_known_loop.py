@@ -304,3 +304,44 @@ def test_k_lsb_from_table():
     line = " ".join(f"flo{b}=1e8 fmid{b}=1.128e8 fhi{b}=1.2e8" for b in range(16))
     assert LB.k_lsb(f".model dcom dco {line}", 7, 75) == pytest.approx(0.128e8 / 128)
     assert LB.k_lsb(f".model dcom dco {line}", 7, 200) == pytest.approx(0.072e8 / 127)
+
+
+# ------------------------------------------------------------------------------------------ reset deck
+def reset_run(leak):
+    """Locked at 1.2 us with clk_out running; rst_n falls 0.1 ns after the clk_out rise at 1.25 us and
+    is released 100 ns later; the next lock at 2.5 us, clk_out again from 2.51 us. LEAK adds two whole
+    pulses at 1.8 us, in the cold start."""
+    t_lock, t_rise, t_relock = 1.2e-6, 1.25e-6, 2.5e-6
+    pulses = [(t_lock + k * T_OUT, t_lock + (k + 0.5) * T_OUT) for k in range(31)]
+    pulses += [(2.51e-6 + k * T_OUT, 2.51e-6 + (k + 0.5) * T_OUT) for k in range(20)]
+    if leak:
+        pulses += [(1.8e-6 + k * T_OUT, 1.8e-6 + (k + 0.5) * T_OUT) for k in range(2)]
+    ring = [(1.0e-6 + k * T_OUT - 0.3e-9, 1.0e-6 + (k + 0.5) * T_OUT - 0.3e-9) for k in range(151)]
+    t, clk = square(pulses, 2.6e-6, step=5e-12)
+    _, dco = square(ring, 2.6e-6, step=5e-12)
+    _, rst = square([(0.2e-6, t_rise + 0.1e-9), (t_rise + 100.1e-9, 3e-6)], 2.6e-6, step=5e-12)
+    raw = {"time": t, "v(clk_out)": clk, "v(rst_n)": rst, "v(xpll.xana.dco_out)": dco}
+    values = {"t_lock": [t_lock], "t_clk_rise": [t_rise], "t_reset": [t_rise + 0.1e-9],
+              "t_release": [t_rise + 100.1e-9], "t_relock": [t_relock]}
+    return LB.reset_figures(values, raw, VDD)
+
+
+def test_reset_deck_clean():
+    out = reset_run(leak=False)
+    assert out["reset_locked"] == 1.0 and out["relocked"] == 1.0
+    assert out["reset_lag_clk_out_ns"] == pytest.approx(0.1, abs=0.005)
+    assert out["reset_lag_dco_ns"] == pytest.approx(0.4, abs=0.005)
+    assert out["reset_min_pulse_pct"] == pytest.approx(50, abs=0.5)
+    assert out["reset_edges_to_lock"] == 0
+    assert out["reset_dco_edges"] == 1
+    assert out["powerup_edges"] == 0
+    assert out["relock_us"] == pytest.approx(1.1499, abs=1e-3)
+    assert out["reopen_ns"] == pytest.approx(10, abs=0.05)
+
+
+def test_reset_deck_counts_a_leak():
+    assert reset_run(leak=True)["reset_edges_to_lock"] == 4
+
+
+def test_reset_deck_not_locked():
+    assert LB.reset_figures({"locked": [0.0]}, {}, VDD) == {"reset_locked": 0.0}

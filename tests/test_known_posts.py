@@ -85,10 +85,11 @@ def test_bias_refuses_an_empty_wave(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------- clkgate
-def clkgate_folder(tmp_path, short_first, late_pulse=False):
+def clkgate_folder(tmp_path, short_first, late_pulse=False, runt=False):
     """clk at 600 MHz; en high from 2.1 to 8.1 periods; out passes clk rises 4..9, 50 ps late, one of
     them (the first or the last) only 0.3 of a period wide. rst_n is low to 0.3 periods, and falls again
-    at 9.06 periods, inside out's last pulse, until 11.5; LATE_PULSE adds a pulse at clk rise 10."""
+    at 9.06 periods, inside out's last pulse, until 11.5; LATE_PULSE adds a pulse at clk rise 10, RUNT a
+    swing to 0.4 V at clk rise 10."""
     clk = [(k * P600, (k + 0.5) * P600) for k in range(12)]
     out = [(k * P600 + 50e-12, (k + 0.5) * P600 + 50e-12) for k in range(4, 10)]
     short = 0 if short_first else -1
@@ -97,7 +98,8 @@ def clkgate_folder(tmp_path, short_first, late_pulse=False):
         out.append((10 * P600 + 50e-12, 10.5 * P600 + 50e-12))
     en = [(2.1 * P600, 8.1 * P600)]
     rst = [(0.3 * P600, 9.06 * P600), (11.5 * P600, 13 * P600)]
-    rows = [f"{t:.6e} {level(t, clk):.6f} {level(t, en):.6f} {level(t, out):.6f} {level(t, rst):.6f}"
+    bump = (lambda t: 0.4 * max(0.0, 1 - abs(t - 10.1 * P600) / 50e-12)) if runt else (lambda t: 0.0)
+    rows = [f"{t:.6e} {level(t, clk):.6f} {level(t, en):.6f} {level(t, out) + bump(t):.6f} {level(t, rst):.6f}"
             for t in samples(12 * P600)]
     (tmp_path / "clkgate_wave.dat").write_text("\n".join(rows) + "\n")
     return tmp_path
@@ -115,12 +117,19 @@ def test_clkgate_narrowest_pulse_in_either_order(tmp_path, short_first):
     assert found["powerup_pulses"] == 0
     assert found["reset_edges"] == 0
     assert found["reset_min_pulse_pct"] == pytest.approx(50.0 if short_first else 30.0, abs=0.01)
+    assert found["reset_runts"] == 0
     assert found["reset_lag_ps"] == pytest.approx(0.06 * P600 * 1e12, abs=0.5)
 
 
 def test_clkgate_counts_a_pulse_after_reset(tmp_path):
     found = post("clkgate").figures(clkgate_folder(tmp_path, True, late_pulse=True), {"vdd_v": [VDD]}, "tt")
     assert found["reset_edges"] == 2
+
+
+def test_clkgate_counts_a_runt_after_reset(tmp_path):
+    found = post("clkgate").figures(clkgate_folder(tmp_path, True, runt=True), {"vdd_v": [VDD]}, "tt")
+    assert found["reset_edges"] == 0
+    assert found["reset_runts"] == 1
 
 
 def test_clkgate_refuses_a_wave_without_reset(tmp_path):
