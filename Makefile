@@ -53,8 +53,8 @@ loop:
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)"
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --nwrite
 
-# A reset while locked at N = 15: rst_n low 100 ns from 0.1 ns after a clk_out rise, then the cold
-# start to the next lock; no clk_out edge may pass between. Run by hand, not in CI.
+# A reset while locked at N = 15: rst_n low 100 ns from 0.1 ns after a clk_out rise, then the warm
+# restart to the next lock; no clk_out edge may pass between. Run by hand, not in CI (54 to 57 CPU-min).
 loop-reset:
 	@$(PYTHON) scripts/loop_bench.py --corner "$(CORNER)" --reset
 

@@ -13,7 +13,7 @@ Wardco loop bench, third deck: rst_n low for 100 ns while locked at N = 15, then
 * A cold restart (SEARCH from band 8) would add about 4 us to the run.
 * Time step at most 40 ps, as benches/loop_nwrite.sp: this deck counts clk_out's edges, not the code.
 * Cost: about 900 PSP devices x ~130,000 time points (about 5 us at the 40-ps cap) x 45 us = about
-* 90 CPU-min estimated; the first form of this deck ran 1.8 us in 24 CPU-min on a loaded machine.
+* 90 CPU-min estimated; 53.6 to 57.1 measured at tt, ss and ff (102,126 to 116,284 points).
 .include header.spice
 .include cells.spice
 .include root/spice/wardco_analog.spice

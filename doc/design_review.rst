@@ -285,7 +285,11 @@ built name the pending key that carries them.
      - A reset while locked passes two pulses of the search clock to clk_out.
      - high
      - The clock gate's flops cleared by rst_n; the ring stops low through the DCO's stop latch.
-     - Not built; pending key clkgate_powerup (reset-while-locked deck to come).
+     - Reset-while-locked deck (``make loop-reset``) at tt, ss and ff (runs /work/runs/l/gate_reset_C):
+       no clk_out edge from rst_n's fall to the next lock past the pulse in progress, no runt, none
+       from the DC point to the first lock; the restart after the reset is warm, and the cold restart
+       through SEARCH was not run to lock (pending key loop_reset). clkgate bench at five corners
+       (runs /work/runs/l/gate_clkgate_C): power-up and seven resets, no edge and no runt.
    * - K6
      - A run folder with a capital letter builds the logic with the installed shim.
      - medium
@@ -331,7 +335,11 @@ built name the pending key that carries them.
      - en and run reach the ring through a latch transparent while out is low.
      - dco_stop bench at tt, ss and ff on the DCO of c4e3b81 (runs /work/runs/j/stopG_C,
        /work/runs/dv/rG_dco_stop): out ends low with no runt, one edge after run's fall at tt and ff,
-       three at ss (pending key dco_stop_ss); the reset-while-locked deck is not built.
+       three at ss (pending key dco_stop_ss). Reset-while-locked deck at tt, ss and ff (runs
+       /work/runs/l/gate_reset_C), rst_n 0.13 ns after a clk_out rise: the pulse in progress reaches
+       clk_out whole (44.0 to 54.0 % of the period), and the ring's one extra pulse after run's fall at
+       tt (34 % high) and ss is held back by the cleared gate; the fall 0.1 ns after a rise of the
+       DCO's out was not run in the loop (pending key loop_reset).
    * - K14
      - Standby power cannot stay at 0.1 mW with the DAC on.
      - low

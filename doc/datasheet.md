@@ -151,8 +151,9 @@ The items below stand in `signoff/pending` with their reasons.
   1.9 LSB above the transistors' own (doc/loop_bench.md section 5, signoff/pending). model_relock and
   clean_clock have no figure at ss, ff, sf and fs in the two-run form.
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
-- The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
-  1 µs of power-up drops byp on an unsettled bias (doc/failures.md).
+- A warm start within 1 µs of power-up drops byp on an unsettled bias (doc/failures.md). The
+  reset-while-locked deck restarts warm; its cold restart and the ring-phase case were not run
+  (doc/loop_bench.md section 8).
 - The DCO's budgets of Wardco architecture that are not rows: K_fine 168 to 577 kHz against 210 to 300,
   4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow

@@ -333,13 +333,20 @@ decks of the same two leaves.
   under the TDC's range, instead of freezing it; it changes the logic and needs the RTL bench, the model
   and the reset bench again.
 
-## Clock gate passes edges at power-up
+## Clock gate passes edges at power-up and after a reset while locked
 - In the N-write deck at tt (build/loop/tt/nwrite), clk_out passed two full pulses (0.78..0.89 ns) at
-  about 625 ns, just after the warm start's first TRACK cycle, while gate_en was low.
-- Cause: the gate's synchroniser flops (kit sg13g2_dfrbp_1) have their reset tied off, power up in an
-  unknown state and pass the first clk edges until the first gate_en low is clocked through.
-- Fix: none yet; the flops' RESET_B would take rst_n. It is outside the clean_clock window, which starts
-  at the standby exit.
+  about 625 ns, just after the warm start's first TRACK cycle, while gate_en was low. In the review's
+  behavioural run at tt, N = 15 (rst_n low 100 ns while locked), and in the loop deck at tt with the
+  same reset, two whole pulses of the restarted search clock reached clk_out about 351 ns after the
+  release, while gate_en was low.
+- Cause: the gate's synchroniser flops (kit sg13g2_dfrbp_1) had their reset tied off. They power up in
+  an unknown state, and a reset stops the ring inside its cycle, so the flops keep the enable of the
+  locked loop and never clock in gate_en = 0 until the ring runs again.
+- Fix: RESET_B of both flops on rst_n (xschem/clkgate.sch, rst_n on the gate's ports and through
+  wardco_analog). The clkgate bench (power-up from the DC point and resets at seven phases, runs
+  /work/runs/l/gate_clkgate_C) and the reset-while-locked deck at tt, ss and ff (runs
+  /work/runs/l/gate_reset_C, doc/loop_bench.md section 8) show the gate shut from rst_n's fall to
+  the next lock, with no runt.
 
 ## Loop bench: the held code ran slow after standby
 - Attempt 1 of the loop bench (`make loop`, five corners, stopped after 16 CPU-min each, logs kept in

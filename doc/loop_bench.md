@@ -4,7 +4,8 @@ The loop bench runs the whole PLL in transistors at N = 15 (600 MHz) through a s
 the behavioural loop through the same stimulus beside it. It carries the rows loop_locked, spur,
 model_relock, model_code, clean_clock, power and power_goal, at every locked corner
 (`signoff/wardco.toml`, bench `loop`). A second deck, run by hand through `make loop`, writes N while
-the loop is locked (the second review's case 4).
+the loop is locked (the second review's case 4). A third, run by hand through `make loop-reset`, pulls
+rst_n low while the loop is locked and runs to the next lock (review cases K5 and K13).
 
 ## 1. Decks
 
@@ -14,6 +15,7 @@ the loop is locked (the second review's case 4).
 | `benches/loop_model.sp` | the behavioural loop of `model/loop_blocks.spice` (the blocks that `make model` measured at C) with the logic through d_cosim | build/loop/C/model |
 | `benches/loop_lock10.sp` | as loop.sp, with no standby: a warm start at the held band and fine code, ended 24 reference cycles after TRACK begins (the two-run form, below) | build/loop/C/tr10 |
 | `benches/loop_nwrite.sp` | as loop.sp, with no standby and an N write after lock | build/loop/C/nwrite |
+| `benches/loop_reset.sp` | as loop.sp, with no standby: rst_n low 100 ns while locked, the held codes written again, the next lock | build/loop/C/reset |
 
 `scripts/loop_bench.py` writes each folder's `held.spice` (the register writes, the exit time and the
 control script's values), runs the decks, and computes the figures from their `loop.raw`.
@@ -217,3 +219,52 @@ being 0.21 % slower than the held code expects), N = 14 was taken, the last clk_
 (ff), 44.83 (sf) and 48.78 % (fs) over 179 pulses; 28.3 to 38.6 CPU-min. With the earlier stimulus
 (rst_n at 300 ns, build/diag/nwrite_a1) fs did not lock (doc/failures.md, warm start right after
 power-up).
+
+## 8. Reset while locked
+
+`benches/loop_reset.sp` (`make loop-reset CORNER=C`, or `python3 scripts/loop_bench.py --corner C
+--reset --folder DIR`) starts as the N-write deck: vdd at its corner value from the DC point, where rst_n
+is low, the release at 200 ns, the three warm-start writes in BIAS_WAIT, RESTART, TRACK and lock. Ten
+reference cycles after lock the control script waits for a rise of clk_out and steps a series source
+in the rst_n line 0.1 ns after it. rst_n reaches the chip through 1 kohm and 20 fF of wire, so it falls
+in about 50 ps, and it stays low for 100 ns. The reset clears the register file, so the three
+warm-start writes are made again in BIAS_WAIT after the release (series sources on the register port
+step the bus), at the same reference phase as after power-up. The logic then goes RESTART and TRACK at
+the held codes, and the run ends two reference cycles after the next lock. It also writes
+`loop_fall.raw` at the release. The deck is run by hand and not in CI. The scripts print the figures
+below from `loop.raw`.
+
+| Figure | Meaning |
+|---|---|
+| reset_lag_clk_out_ns, reset_lag_dco_ns | from the last rise of clk_out (of the DCO's out) to rst_n's fall at vdd/2 |
+| reset_min_pulse_pct | narrowest high or low pulse of clk_out from ten periods before the fall to 100 ns after it, % of 1/(600 MHz); 0 when there is a runt |
+| reset_edges_to_lock | clk_out edges from the fall to the next lock, the fall of the pulse in progress excepted |
+| reset_dco_edges | edges of the DCO's out in the 100 ns after the fall |
+| powerup_edges | clk_out edges from the DC point to the first lock |
+| relock_us | rst_n's release to the next lock |
+| reopen_ns | the next lock to clk_out's first edge |
+
+The deck was run at tt, ss and ff (runs /work/runs/l/gate_reset_C, 24 Dec, 05:20 to 06:18 UTC, the
+three side by side), on the DCO of c4e3b81 and the clock gate with its flops cleared by rst_n.
+
+| Corner | First lock (µs) | Lag after clk_out's rise / the DCO's rise (ns) | Pulse in progress at clk_out (% of period) | reset_min_pulse_pct | reset_edges_to_lock | reset_dco_edges | Relock (µs) | reopen_ns | powerup_edges | CPU-min, points |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.124 | 0.128 / 0.959 | 49.8 | 49.0 | 0 | 2 | 1.950 | 5.38 | 0 | 57.1, 116,284 |
+| ss | 2.074 | 0.129 / 1.252 | 54.0 | 45.7 | 0 | 2 | 1.874 | 5.49 | 0 | 54.1, 112,033 |
+| ff | 1.924 | 0.126 / 0.753 | 44.0 | 44.0 | 0 | 1 | 1.550 | 5.27 | 0 | 53.6, 102,126 |
+
+At every corner the pulse in progress at rst_n's fall reaches clk_out whole, no runt and no other edge
+follows it until the next lock, and clk_out starts again about 5.3 ns after that lock (the gate's
+three clk rises). No edge reaches clk_out from the DC point to the first lock. run falls about 35 ps
+after rst_n, and at tt and ss the DCO's out makes one more pulse after that: at tt it
+is 0.57 ns high (34 % of the period), at ss 1.02 ns. The gate, already cleared, holds both back. At ff
+the pulse in progress comes out 44.0 % of the period against 48.3 % for the one before it, while the
+DCO's own pulse is whole; the cause (the DCC's edge after en's fall) was not examined.
+
+The fall lands 0.13 ns after a rise of clk_out, as K13 asks, but the output path delays clk_out by
+0.6 (ff) to 1.1 ns (ss), so at the ring the fall lands 0.75 to 1.25 ns after its rise. The ring's own cut
+pulse, with rst_n 0.1 ns after a rise of the DCO's out, was not run in the loop. The restart after the
+reset is warm (the codes written again); a cold restart through SEARCH at band 8 was started at the
+same three corners with the first form of this deck and stopped at ref cycle 68 to 75, before the
+reset: the whole run, about 9.5 µs of circuit time, would have taken over 100 CPU-min a corner at the
+rate seen (folders /work/runs/l/gate_reset_cold_C).

@@ -11,7 +11,7 @@ seed was run.
 | bias | 25 PSP + 2 rppd | 0.05-0.06 min |
 | refrx | 8 PSP | 0.06 min |
 | outdrv | 8 PSP (wide devices as `m=`) | 0.02 min |
-| clkgate | 88 PSP (kit cells: 2 x sg13g2_dfrbp_1, sg13g2_lgcp_1) | 0.5-0.6 min |
+| clkgate | 88 PSP (kit cells: 2 x sg13g2_dfrbp_1, sg13g2_lgcp_1) | 0.6 min |
 
 ## bias (vdd vss ib_dco ib_det)
 
@@ -145,33 +145,70 @@ Budget: edge <= 150 ps at ss (met, 118 ps). Power: the architecture's 0.86 mW li
 C V^2 f alone; the driver's own gate and drain capacitance and crowbar current add about 0.4 mW at tt
 (1.27 mW measured).
 
-## clkgate (vdd vss clk en out)
+## clkgate (vdd vss clk en rst_n out)
 
-en (ref domain, asynchronous) -> sg13g2_dfrbp_1 -> sg13g2_dfrbp_1, both on clk's rise, RESET_B tied
-high -> sg13g2_lgcp_1 (latch transparent while clk is low, AND with clk). The synchronised enable
-changes just after a clk rise, while the latch is closed, so the gate opens and closes only in a low
-phase: every pulse at out is whole (F7). Kit cells (static), so a stopped clk holds their state.
-The smallest kit flop with a symbol is dfrbp_1 (dfrbpq_1 has no xschem symbol in this kit).
+en (ref domain, asynchronous) -> sg13g2_dfrbp_1 -> sg13g2_dfrbp_1, both on clk's rise and both cleared
+by rst_n on RESET_B -> sg13g2_lgcp_1 (latch transparent while clk is low, AND with clk). The
+synchronised enable changes just after a clk rise, while the latch is closed, so the gate opens and
+closes only in a low phase: every pulse at out is whole (F7). Kit cells (static), so a stopped clk
+holds their state. The smallest kit flop with a symbol is dfrbp_1 (dfrbpq_1 has no xschem symbol in
+this kit).
 
-Bench `benches/clkgate.sp`: 600 MHz clk (50 ps edges), en toggled six times at phases spread over
-the cycle, one of them 10 ps before a clk rise; 5 fF on out. scripts/post_clkgate.py finds out's
-pulses: min_pulse_pct is the narrowest high or low pulse while out runs (a low gap over 1.5 periods is
-out stopped); latency_on_cycles counts clk rises from en's rise to out's first pulse, inclusive;
-latency_off_cycles counts the pulses that still pass after en falls; both the largest over the toggles.
+The gate is shut from rst_n's fall to the next lock, power-up included (K5). A fall of rst_n clears
+both flops at once, with clk running or stopped. The ring stops inside its cycle at a reset, so flops
+without a reset would never clock in the logic's gate_en = 0 and would pass the restarted search clock.
+A clear that arrives while clk is high waits in the latch for clk's fall, so the pulse in progress
+completes. A clear that arrives in a low phase closes the latch before the next rise. In the loop the
+logic also stops the ring at rst_n's fall, and the DCO's stop latch leaves it low.
 
-| Corner | min_pulse_pct | latency_on_cycles | latency_off_cycles | out_pulses |
-|---|---|---|---|---|
-| tt | 49.2 | 3 | 3 | 21 |
-| ss | 48.8 | 3 | 3 | 21 |
-| ff | 49.3 | 3 | 3 | 23 |
-| sf | 49.1 | 3 | 3 | 21 |
-| fs | 49.4 | 3 | 3 | 21 |
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | clock from the DCC |
+| en | in | gate_en from the logic, asynchronous to clk |
+| rst_n | in | asynchronous clear of both flops, low from power-up to the logic's release |
+| out | out | gated clock to outdrv |
 
-Latency off is 2 pulses, 3 when en falls inside the flop's setup window (the 10 ps case). At ff the
-flops' power-up state (from the operating point) let 2 whole pulses through in the first 2 cycles,
-before the en = 0 had been clocked in: after power-up, up to two whole pulses can pass when the ring
-first runs, in SEARCH, long before ready. An asynchronous clear from en would remove them but would let
-the latch's input change just before a clk rise, which is a runt; it was not done.
+Bench `benches/clkgate.sp`: 600 MHz clk (50 ps edges from the source) through 2 kohm and 10 fF of
+wire, about the DCC's output stage and the net of wardco_outpath; en toggled six times at phases spread
+over the cycle, one of them 10 ps before a clk rise; 5 fF on out. rst_n is low from the DC point to
+1 ns, then falls seven times for 3 to 10 ns while en is high: 0.1 ns after a clk rise at the gate, in a
+low phase, and at five phases from 0.4 to 0.2 ns before the source's rise, so that the clear reaches
+the latch near clk's rise. scripts/post_clkgate.py finds out's pulses.
+
+| Figure | Meaning |
+|---|---|
+| min_pulse_pct | narrowest high or low pulse while out runs (a low gap over 1.5 periods is out stopped), % of the period |
+| latency_on_cycles | clk rises from en's rise to out's first pulse, inclusive, largest over the toggles |
+| latency_off_cycles | pulses that still pass after en falls, largest over the toggles |
+| powerup_pulses | pulses at out before en first rises |
+| reset_edges | edges at out from rst_n's fall to its rise, past the pulse that clk started before the clear reached the latch (node s2), largest over the resets |
+| reset_runts | resets after which out swings above 20 % of vdd without an edge |
+| reset_min_pulse_pct | narrowest pulse in progress at a fall, % of the period |
+| reset_lag_ps | shortest time from a clk rise at the gate to rst_n's fall |
+| reset_clear_ps | longest time from rst_n's fall to s2's fall |
+
+The table lists `python3 scripts/bench.py clkgate --corner C --folder /work/runs/l/gate_clkgate_C`
+on the schematic of this revision (0.58 to 0.65 CPU-min a corner).
+
+| Corner | min_pulse_pct | latency_on_cycles | latency_off_cycles | out_pulses | powerup_pulses | reset_edges | reset_runts | reset_min_pulse_pct | reset_clear_ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 49.7 | 3 | 3 | 45 | 0 | 0 | 0 | 49.7 | 262 |
+| ss | 49.3 | 3 | 3 | 47 | 0 | 0 | 0 | 49.3 | 368 |
+| ff | 49.7 | 3 | 2 | 43 | 0 | 0 | 0 | 49.7 | 197 |
+| sf | 49.2 | 3 | 2 | 44 | 0 | 0 | 0 | 49.2 | 266 |
+| fs | 49.9 | 3 | 3 | 45 | 0 | 0 | 0 | 50.1 | 260 |
+
+In the five resets near a rise, s2 fell from 193 ps before to 6 ps after clk's rise at the gate at tt
+(about 190 ps before to 4 and 10 ps after at fs and sf, 92 ps before to 113 ps after at ss, 258 to
+58 ps before at ff). A clear
+before the rise stopped that pulse, and one after it let the pulse pass whole. No phase gave a runt,
+but the latch's own setup window, a few tens of picoseconds wide, was not resolved finer. The power-up
+case starts from the DC point with rst_n low, which clears the flops; a supply ramp was not run on
+the gate.
+
+Latency off is 2 pulses, 3 when en falls inside the flop's setup window (the 10 ps case). Before the
+clear, the flops took their state from the operating point, and at ff 2 whole pulses passed in the
+first 2 cycles before en = 0 had been clocked in.
 
 Benches that instance clkgate must include the kit cells once:
 `.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (ngspice expands
