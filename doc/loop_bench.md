@@ -231,8 +231,8 @@ in about 50 ps, and it stays low for 100 ns. The reset clears the register file,
 warm-start writes are made again in BIAS_WAIT after the release (series sources on the register port
 step the bus), at the same reference phase as after power-up. The logic then goes RESTART and TRACK at
 the held codes, and the run ends two reference cycles after the next lock. It also writes
-`loop_fall.raw` at the release. The deck is run by hand and not in CI. The scripts print the figures
-below from `loop.raw`.
+`loop_fall.raw` at the release. The deck is run by hand and not in CI. scripts/loop_bench.py prints
+the figures below from `loop.raw`.
 
 | Figure | Meaning |
 |---|---|
@@ -255,13 +255,14 @@ three side by side), on the DCO of c4e3b81 and the clock gate with its flops cle
 
 At every corner the pulse in progress at rst_n's fall reaches clk_out whole, no runt and no other edge
 follows it until the next lock, and clk_out starts again about 5.3 ns after that lock (the gate's
-three clk rises). No edge reaches clk_out from the DC point to the first lock. run falls about 35 ps
-after rst_n, and at tt and ss the DCO's out makes one more pulse after that: at tt it
-is 0.57 ns high (34 % of the period), at ss 1.02 ns. The gate, already cleared, holds both back. At ff
+three clk rises). No edge reaches clk_out from the DC point to the first lock. The logic's run falls
+about 35 ps after rst_n, and at tt and ss the DCO's out makes one more pulse after that: at tt it is
+0.57 ns high (34 % of the period), at ss 1.02 ns. The gate, already cleared, holds both back. At ff
 the pulse in progress comes out 44.0 % of the period against 48.3 % for the one before it, while the
-DCO's own pulse is whole; the cause (the DCC's edge after en's fall) was not examined.
+DCO's own pulse is whole. The cause was not examined (the DCC runs on the DCO's iout, which en's
+fall turns off).
 
-The fall lands 0.13 ns after a rise of clk_out, as K13 asks, but the output path delays clk_out by
+The fall lands 0.13 ns after a rise of clk_out, but the output path delays clk_out by
 0.6 (ff) to 1.1 ns (ss), so at the ring the fall lands 0.75 to 1.25 ns after its rise. The ring's own cut
 pulse, with rst_n 0.1 ns after a rise of the DCO's out, was not run in the loop. The restart after the
 reset is warm (the codes written again); a cold restart through SEARCH at band 8 was started at the
