@@ -5,12 +5,15 @@
 * at 1 ns with fine = 255, fine steps to 128 at 41 ns and to 0 at 61 ns, dith = 0 throughout. Each
 * frequency is the mean over the whole cycles of the segment's last 14 ns (fine 0: 20 ns, so that band 0
 * near 140 MHz holds two periods), after the ring's start transient (its first ~8 periods run up to 3 %
-* off the steady period) and the code step.
+* off the steady period) and the code step. The rising edges after the step to 128 give the code
+* step's settling: its time constant is the phase it lags a sudden step by, over the step's size.
+* A 17th run repeats band 7 with byp = 1 (the bypassed point), and two ac runs give the pole of
+* v(ngf)/v(nb) with byp = 0 and 1, the gate line's filtered and bypassed time constants.
 * The leaf's first periods differ from the steady one, so what places the divider's first edge
 * (N >= 8) is the effective latency L = t(edge 12) - t(run) - 11 T(fine 255), printed with the first
 * edge's own latency.
 * Cost: ~190 PSP devices (dco, bias, diodes) x ~5,100 points (101 ns at 20 ps) x 45 us = ~44 s a band,
-* 16 bands: ~12 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff on the 138-device DCO at 81 ns).
+* 17 runs: ~12 CPU-min (measured 2.8 tt, 2.9 ss, 3.3 ff on the 138-device DCO at 81 ns).
 .include header.spice
 .include cells.spice
 
@@ -21,6 +24,8 @@ vdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 xbias vdd 0 ibs ibdet bias
 vib ib ibs 0
+* ac probe for the gate-line poles
+iprobe ib 0 dc 0 ac 1n
 xpdet ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 
 * ----------------------------------------------------------------------------
@@ -29,10 +34,10 @@ xpdet ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 xpiout iout iout vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=52
 xwout out 0 cparasitic c=20f
 
-.param b3=0 b2=0 b1=0 b0=0
+.param b3=0 b2=0 b1=0 b0=0 pbyp=0
 ven en 0 dc {vdd}
-* byp = 0, the operating point the loop runs at
-vbyp byp 0 dc 0
+* byp = 0, the operating point the loop runs at (1 in the bypassed run)
+vbyp byp 0 dc {vdd*pbyp}
 vrun run 0 pwl(0 0 1n 0 1.05n {vdd})
 vb3 band3 0 dc {vdd*b3}
 vb2 band2 0 dc {vdd*b2}
@@ -61,8 +66,13 @@ let vh = @vdd[dc]/2
 compose ws values 27n 47n 81n
 compose wl values 13.5n 13.5n 19.5n
 let b = 0
-while b < 16
-  let rest = b
+while b < 17
+  let band = b
+  if b = 16
+    let band = 7
+    alterparam pbyp = 1
+  end
+  let rest = band
   let k = 0
   while k < 4
     let bit = rest - 2*floor(rest/2)
@@ -72,7 +82,9 @@ while b < 16
   end
   reset
   tran 20p 101n 0 20p
-  echo "mdco_band = $&b"
+  echo "mdco_band = $&band"
+  let dngf = (v(xdco.ngf)[0] - v(xdco.nb)[0]) * 1e6
+  echo "mdco_ngf_uv = $&dngf"
   meas tran ibias avg i(vib) from=0.2n to=0.9n
   let ibua = ibias * 1e6
   echo "mdco_ib_ua = $&ibua"
@@ -94,7 +106,11 @@ while b < 16
     end
     let fmhz = (m - 1) / (tb - ta) / 1e6
     echo "mdco_f_mhz = $&fmhz"
+    if s = 1
+      let f128 = fmhz
+    end
     if s = 0
+      let tpre = ta + floor((41.025n - ta) * (m - 1) / (tb - ta)) * (tb - ta) / (m - 1)
       let leff = (t12 - trun - 11 * (tb - ta) / (m - 1)) * 1e12
       let first = (t1 - trun) * 1e12
       echo "mdco_latency_ps = $&leff"
@@ -102,7 +118,35 @@ while b < 16
     end
     let s = s + 1
   end
+
+  * rising edges after the step to 128 (mid-edge 41.025 ns), up to 60 ns, and the last one before it
+  * from the steady period at 255
+  let m = floor(18.9e-3 * f128)
+  let tpre = (tpre - 41.025n) * 1e12
+  echo "mdco_step_pre_ps = $&tpre"
+  echo "mdco_step_edges = $&m"
+  let k = 1
+  while k <= m
+    meas tran te when v(out)=$&vh rise=$&k td=41.05n
+    let tps = (te - 41.025n) * 1e12
+    echo "mdco_step_edge_ps = $&tps"
+    let k = k + 1
+  end
   let b = b + 1
 end
+
+* gate line: pole of v(ngf)/v(nb), bypassed (byp = 1 from the 17th run) and filtered
+ac dec 20 10k 1g
+let hpg = db(v(xdco.ngf)/v(xdco.nb))
+meas ac fpole when hpg=-3 fall=1
+let fpk = fpole / 1e3
+echo "mdco_pole_byp1_khz = $&fpk"
+alterparam pbyp = 0
+reset
+ac dec 20 10 1meg
+let hpg = db(v(xdco.ngf)/v(xdco.nb))
+meas ac fpole when hpg=-3 fall=1
+let fpk = fpole / 1e3
+echo "mdco_pole_byp0_khz = $&fpk"
 .endc
 .end

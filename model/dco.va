@@ -1,27 +1,34 @@
 // ============================================================================
 // dco.va  behavioural DCO, a phase integrator
 // ============================================================================
-// Per band b, the parabola through the leaf's frequencies at fine 0, 128 and 255:
-//   f    = flo*(x-128)(x-255)/32640 - fmid*x(x-255)/16256 + fhi*x(x-128)/32385,   x = fine + dith
-//   dphi/dt = f*g + f*(1 - g)*tanh(dl/0.02),   g = en * run_d,   run_d = run through a lag td
+// Per band b, the parabola through the leaf's frequencies at fine 0, 128 and 255 (byp = 0):
+//   fp   = flo*(x-128)(x-255)/32640 - fmid*x(x-255)/16256 + fhi*x(x-128)/32385,   x = fine + dith
+//   fs   : ts*dfs/dt = fp*(1 + y) - fs                        DAC settling
+//   y    : tf*dy/dt  = -(y - eps*bp)*(1 + (tf/tb - 1)*bp)     gate line, bp = byp
+//   k    = kick*kd*25 ns/2 * |dd - ds|/ts,   ts*dds/dt = dd - ds,   dd = dith bit
+//   dphi/dt = fs*g + fs*(1 - g)*tanh(dl/0.02) + k*g,   g = en * run_d,   run_d = run through a lag td
 //   out  = vdd/2 * (1 + tanh(a*sin(2*pi*phi))),   fmon = dphi/dt in GHz
 // dl is the phase still to go to the stopped phase phis_b (out low), so edges come at
 // td*ln2 + (1 - phis_b + k)/f after run. scripts/model.py sets td and phis_b so that the 12th edge
-// on falls where the leaf's does. dith adds the local fine step; the DAC's code-step kick is not
-// modelled.
+// on falls where the leaf's does. dith adds the local fine step kd.
+// y is the frequency's offset from the byp = 0 point: eps while bypassed (MNF's gate leakage then
+// skips R1), reached with tb, and back to 0 with R1*C1 (tf) once byp falls. Each dith edge adds
+// kick/2 of the phase of one dith step held 25 ns, so an isolated pair gains kick times its static
+// phase, as the dith bench defines it.
 // OpenVAF is continuous-time only (cross, timer, transition and absdelay compile and are wrong), so
 // every state is a charge. One td serves every band because a charge whose coefficient follows the
 // band slowed the simulator tenfold.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module wardco_dco(vdd, vss, en, run, band3, band2, band1, band0,
+module wardco_dco(vdd, vss, en, run, byp, band3, band2, band1, band0,
                   fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0, dith, out, phi, fmon);
-  inout vdd, vss, en, run, band3, band2, band1, band0, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+  inout vdd, vss, en, run, byp, band3, band2, band1, band0, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
   inout dith, out, phi, fmon;
-  electrical vdd, vss, en, run, band3, band2, band1, band0, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+  electrical vdd, vss, en, run, byp, band3, band2, band1, band0, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
   electrical dith, out, phi, fmon;
   electrical rund;                            // run through the start-latency lag
+  electrical fs, gl, ds;                      // settled frequency (GHz), gate-line offset, dith lag
 
   // frequency (Hz) of band b at fine = 0, 128, 255: measured on the leaf at the corner
   parameter real flo0 = 3e+08, fmid0 = 3.1e+08, fhi0 = 3.2e+08;
@@ -58,10 +65,16 @@ module wardco_dco(vdd, vss, en, run, band3, band2, band1, band0,
   parameter real phis13 = 0.85 from [0.55:0.95];
   parameter real phis14 = 0.85 from [0.55:0.95];
   parameter real phis15 = 0.85 from [0.55:0.95];
+  // gate line, DAC settling and kick, measured on the leaf at the corner
+  parameter real eps = 0.0;                      // bypassed point against byp = 0 (relative)
+  parameter real tb = 25e-9 from (0:inf);        // bypassed time constant (s)
+  parameter real tf = 80e-6 from (0:inf);        // filtered time constant R1*C1 (s)
+  parameter real ts = 1e-9 from (0:inf);         // code step's settling time constant (s)
+  parameter real kick = 0.0;                     // phase of an isolated dith pair less its static phase
   parameter real vs = 0.01 from (0:inf);         // width of the logic threshold on control inputs (V)
   parameter real a = 6.0 from (0:inf);           // sharpness of out's edges
 
-  real vh, bnd, x, fl, fm, fh, ps, f, g, h, dl, rate;
+  real vh, bnd, x, fl, fm, fh, ps, f, kd, bp, dd, g, h, dl, rate;
   integer bi;
 
   analog function real sig;                   // smooth step, 0 below 0, 1 above
@@ -103,6 +116,17 @@ module wardco_dco(vdd, vss, en, run, band3, band2, band1, band0,
     endcase
     f = fl * (x - 128.0) * (x - 255.0) / 32640.0 - fm * x * (x - 255.0) / 16256.0
       + fh * x * (x - 128.0) / 32385.0;
+    kd = fl * (2.0 * x - 383.0) / 32640.0 - fm * (2.0 * x - 255.0) / 16256.0 + fh * (2.0 * x - 128.0) / 32385.0;
+
+    // gate line: a constant charge and a conductance that byp scales (a charge coefficient that
+    // follows a node slows the simulator)
+    bp = sig((V(byp, vss) - vh) / vs);
+    I(gl) <+ tf * ddt(V(gl)) + (V(gl) - eps * bp) * (1.0 + (tf / tb - 1.0) * bp);
+
+    // DAC settling of the frequency, and of the dith bit for the kick
+    I(fs) <+ ts * ddt(V(fs)) + V(fs) - 1e-9 * f * (1.0 + V(gl));
+    dd = sig((V(dith, vss) - vh) / vs);
+    I(ds) <+ ts * ddt(V(ds)) + V(ds) - dd;
 
     // start latency: rund follows run with time constant td
     I(rund) <+ V(rund, vss) - V(run, vss) + td * ddt(V(rund, vss));
@@ -116,7 +140,8 @@ module wardco_dco(vdd, vss, en, run, band3, band2, band1, band0,
 
     // phase integrator (phi in cycles); an .op puts it at the stop (the loop deck starts with uic: phi
     // = 0 goes to the stop within a ns)
-    rate = f * (g + (1.0 - g) * h);
+    rate = 1e9 * V(fs) * (g + (1.0 - g) * h)
+         + g * 0.5 * kick * kd * 25e-9 * (sqrt((dd - V(ds)) * (dd - V(ds)) + 1e-6) - 1e-3) / ts;
     if (analysis("static"))
       I(phi) <+ V(phi) - ps;
     else

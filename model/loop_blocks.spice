@@ -7,7 +7,7 @@
 * Monitors: fcode (fine), xcode (fine + dith), bcode (band), stcode (state), tcode (TDC code).
 
 * ---------------------------------------------------------------- behavioural leaves
-ndco vdd 0 en run band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+ndco vdd 0 en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + dith dco_out phi fmon dcom
 ndiv vdd 0 phi fmon div_rst div_en n3 n2 n1 n0 div state3 state2 state1 state0 ts divm
 ntdc vdd 0 ref div ts q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16

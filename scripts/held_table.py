@@ -7,13 +7,16 @@ The loop bench (scripts/loop_bench.py) starts the transistor loop from standby e
 run held at the corner, and runs the same stimulus on the model. This table carries both:
   - the .model lines of dcom, tdcm and divm that scripts/model.py wrote for its run loop_n15_r1 (the
     blocks measured at the corner in transistors);
-  - the held codes at N = 15 and 40 MHz: the band that run locked in, the fine word's integer part where
-    the model's DCO makes 600 MHz in that band (the dither holds the fraction; a warm start loads the
-    integer part), and the Kp that CAL set in that run, read from its phase probe (Q.8 of the register).
+  - the held codes at N = 15 and 40 MHz: the band that run locked in, the integer part of the code it
+    held there (the mean of fine + dith over its last 30 locked cycles, moved to a 40 MHz reference by
+    the model's fine step; the dither holds the fraction, a warm start loads the integer part), and the
+    Kp that CAL set in that run, read from its phase probe (Q.8 of the register). The locked code carries
+    the gate line's state at that time, as the transistors' does.
 Run `python3 scripts/model.py --corner C --n 15 --folder build/model/C` first.
 """
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -32,7 +35,8 @@ F_OUT = N * model.F_REF
 def held(run_dir):
     """(model lines, band, fine, kp_q8, notes) from the model's run folder loop_n15_r1."""
     folder = run_dir / "loop_n15_r1"
-    spice = (folder / "model_run.spice").read_text().split("\n")
+    text = (folder / "model_run.spice").read_text()
+    spice = text.split("\n")
     lines, keep = [], False
     for line in spice:
         if line.startswith(".model"):
@@ -47,12 +51,15 @@ def held(run_dir):
         raise SystemExit(f"held_table: {folder}/run.log has no locked band or no phase probe")
     band = round(values["locked_band"][-1])
     table = loop_bench.table_from_text("\n".join(lines))
-    x40 = model.locked_fine(table, band, F_OUT)
+    tref = float(re.search(r"\btref=([-+0-9.eE]+)", text).group(1))
+    x_run = values["locked_x"][-1]
+    x40 = x_run + (F_OUT - N / tref) / model.kfine_model(table, band, x_run)
     kp, resid = loop.kp_from_probe([round(c) for c in values["probe_code"]], values["probe_x"])
     kp_q8 = round(kp * 256)
     if not (1 <= kp_q8 <= 255) or not (0 < x40 < 255):
         raise SystemExit(f"held_table: Kp {kp:.4f} or the code {x40:.2f} is outside the warm-start registers")
-    note = (f"band {band}, fine {math.floor(x40)} (the model's DCO makes {F_OUT / 1e6:.0f} MHz at {x40:.3f}), "
+    note = (f"band {band}, fine {math.floor(x40)} (locked at {x_run:.3f} on {1e-6 / tref:.5f} MHz, so "
+            f"{F_OUT / 1e6:.0f} MHz at {x40:.3f}; the byp = 0 table gives {model.locked_fine(table, band, F_OUT):.3f}), "
             f"Kp {kp:.4f} LSB/code from the probe (residue {resid:.2f} LSB) = {kp_q8}/256")
     return lines, band, math.floor(x40), kp_q8, note
 

@@ -6,9 +6,11 @@
 
 usage: model.py [--corner C] [--folder DIR] [--plot DIR]
 
-The DCO leaf on its bias (benches/model_dco.sp), the TDC leaf (benches/tdc.sp) and the divider leaf
-(benches/divider.sp, its clk->out delay) are measured at the corner through scripts/bench.py. The
-Verilog-A DCO takes per band the parabola through fine 0, 128 and 255 and the start latency; the loop
+The DCO leaf on its bias (benches/model_dco.sp), the TDC leaf (benches/tdc.sp), the divider leaf
+(benches/divider.sp, its clk->out delay) and the dither (benches/dith.sp, its kick) are measured at the
+corner through scripts/bench.py. The Verilog-A DCO takes per band the parabola through fine 0, 128 and
+255 at byp = 0, the start latency, the gate line (bypassed offset, both time constants), the code
+step's settling and the kick; the TDC takes its per-flop INL from the leaf's thresholds; the loop
 (benches/model_loop.sp, the logic of rtl/ through d_cosim) runs from reset to lock, over standby exits,
 and through a phase probe that reads the Kp the logic set. N = 8 and 15 run at three fractional
 positions of the locked code (0.06, 0.5, 0.94 of an LSB, by the reference period), N = 9..14 at 0.5.
@@ -166,19 +168,74 @@ def locked_fine(table, band, f_target):
     return (lo + hi) / 2
 
 
+# ---------------------------------------------------------------------------------------------- TDC
+def tdc_thresholds(values):
+    """The 32 flops' thresholds (ps) from the TDC bench's tap crossings and the two sampling apertures
+    (scripts/post_tdc.py: flop k samples tap k when even, tap k - 2 when odd, start for k = 1)."""
+    taps = values["tap_ps"]
+    if len(taps) != 32 or "thr15_ps" not in values or "thr16_ps" not in values:
+        raise SystemExit("model: the TDC bench printed no 32 tap crossings or no sampling thresholds")
+    source = [taps[k] if k % 2 == 0 else (taps[k - 2] if k > 1 else 0.0) for k in range(32)]
+    odd = source[15] - values["thr15_ps"][-1]
+    even = source[16] - values["thr16_ps"][-1]
+    return [t - (even if k % 2 == 0 else odd) for k, t in enumerate(source)]
+
+
+def inl_table(thresholds):
+    """Each threshold against the least-squares line through all of them, in LSB of that line."""
+    n = len(thresholds)
+    mk = (n - 1) / 2
+    mt = sum(thresholds) / n
+    slope = sum((k - mk) * (t - mt) for k, t in enumerate(thresholds)) / sum((k - mk) ** 2 for k in range(n))
+    return [(t - (mt + slope * (k - mk))) / slope for k, t in enumerate(thresholds)]
+
+
+def dco_model_lines(table, td, phis, gate):
+    """The .model dcom lines: latency, gate line, settling and kick, then the bands."""
+    lines = [f".model dcom wardco_dco td={td:.6g} eps={gate['eps']:.6g} tb={gate['tb']:.6g} "
+             f"tf={gate['tf']:.6g} ts={gate['ts']:.6g} kick={gate['kick']:.6g}"]
+    lines += [f"+ flo{b}={lo:.9g} fmid{b}={mid:.9g} fhi{b}={hi:.9g} phis{b}={phis[b]:.6g}"
+              for b, (lo, mid, hi) in enumerate(table)]
+    return lines
+
+
+def tdc_model_lines(tau, code0, inl):
+    lines = [f".model tdcm wardco_tdc tau={tau:.6g} code0={code0:.6g}"]
+    lines += ["+ " + " ".join(f"inl{k}={inl[k]:.4f}" for k in range(i, i + 8)) for i in range(0, 32, 8)]
+    return lines
+
+
+def gate_figures(dco, dith):
+    """model/dco.va's gate-line, settling and kick parameters from the model_dco and dith figures."""
+    return dict(eps=dco["byp_offset_pct"] / 100, tb=dco["tau_bypassed_ns"] * 1e-9,
+                tf=dco["tau_filtered_us"] * 1e-6, ts=dco["settle_tau_ps"] * 1e-12,
+                kick=dith["dith_kick_64_lsb_600"])
+
+
+def model_blocks(text):
+    """{name: lines} of the .model statements in TEXT, each with its continuation lines."""
+    blocks, name = {}, None
+    for line in text.split("\n"):
+        if line.startswith(".model"):
+            name = line.split()[1]
+            blocks[name] = [line]
+        elif line.startswith("+") and name:
+            blocks[name].append(line)
+        else:
+            name = None
+    return blocks
+
+
 # ---------------------------------------------------------------------------------------------- loop
-def write_run(folder, table, td, phis, tau, code0, tdel, extra, run):
+def write_run(folder, table, td, phis, gate, tau, code0, inl, tdel, extra, run):
     """model_run.spice: the measured blocks and this run's settings (N, reference period, phases)."""
     n, tref = run["n"], run["tref"]
     tmax = 1 / (50 * n / tref)
     trst = 100e-9 + run["start"] * tref
     tstop = 12e-6 + run["exits"] * 4.5e-6 + 3e-6
     lines = ["* Written by scripts/model.py: the blocks measured at this corner, and this run's settings.",
-             f".model dcom wardco_dco td={td:.6g}"]
-    for b, (lo, mid, hi) in enumerate(table):
-        lines.append(f"+ flo{b}={lo:.9g} fmid{b}={mid:.9g} fhi{b}={hi:.9g} phis{b}={phis[b]:.6g}")
-    lines += [f".model tdcm wardco_tdc tau={tau:.6g} code0={code0:.6g}",
-              f".model divm wardco_divider extra={extra:.0f} tdel={tdel:.6g}",
+             *dco_model_lines(table, td, phis, gate), *tdc_model_lines(tau, code0, inl),
+             f".model divm wardco_divider extra={extra:.0f} tdel={tdel:.6g}",
               ".param " + " ".join(f"nb{i}={(n >> i) & 1}" for i in range(4)),
               f".param trst={trst:.6g} tref={tref:.9g} tprobe={run['probe_s']:.6g}",
               f".csparam trst={trst:.6g} tref={tref:.9g}",
@@ -332,23 +389,30 @@ def main():
         raise SystemExit("model: the DCO netlist has no port dith (benches/model_dco.sp drives it)")
 
     # ------------------------------------------------------------------ leaves at this corner
-    log(f"model at {corner}: measuring the DCO, TDC and divider leaves in {base}")
+    log(f"model at {corner}: measuring the DCO, TDC, divider and dither leaves in {base}")
     if args.leaves_from and not os.environ.get("SIGNOFF_DIR"):
         given = Path(args.leaves_from).resolve()
         log(f"  leaf figures reused from {given}")
-        dco, tdc, div = ({name: float(value) for name, value in re.findall(
+        dco, tdc, div, dith = ({name: float(value) for name, value in re.findall(
             r"^(\w+) = (\S+)$", (given / block / "figures.txt").read_text(), re.M)}
-            for block in ("dco", "tdc", "divider"))
-        csv_path = given / "dco" / "model_dco.csv"
+            for block in ("dco", "tdc", "divider", "dith"))
+        leaves = given
+        for block in ("dco", "tdc", "divider", "dith"):
+            log(f"  {block}: {(given / block).resolve()}")
     else:
         dco = run_leaf_bench("model_dco", corner, base / "dco", cpu)
         tdc = run_leaf_bench("tdc", corner, base / "tdc", cpu)
         div = run_leaf_bench("divider", corner, base / "divider", cpu)
-        csv_path = base / "dco" / "model_dco.csv"
-    table, meas, lat = dco_table(csv_path)
+        dith = run_leaf_bench("dith", corner, base / "dith", cpu)
+        leaves = base
+    table, meas, lat = dco_table(leaves / "dco" / "model_dco.csv")
     td, phis = latency_fit(table, lat)
+    gate = gate_figures(dco, dith)
     tau = tdc["tau_ps"] * 1e-12
     code0 = tdc["code_at_zero_delay"] + 0.5     # the fit runs through floored codes: half a code low
+    tdc_log = log_values((leaves / "tdc" / "run.log").read_text(), False,
+                         f"model: {leaves}/tdc/run.log holds an error or a failed measure")
+    inl = inl_table(tdc_thresholds(tdc_log))
     tdel = div["t_div_ps"] * 1e-12
     extra = div["first_rise_count_n15"] - 15
     if extra != div["first_rise_count_n8"] - 8 or extra not in (0, 1, 2):
@@ -358,6 +422,10 @@ def main():
         f"latency {min(t for _, t in lat) * 1e12:.0f}..{max(t for _, t in lat) * 1e12:.0f} ps; TDC tau "
         f"{tau * 1e12:.2f} ps, code0 {code0:.2f}; divider clk->out {tdel * 1e12:.0f} ps, "
         f"first out rise on clk rise N + {extra:.0f}")
+    log(f"  gate line: bypassed {100 * gate['eps']:+.3f} % against byp = 0, time constants {gate['tb'] * 1e9:.1f} ns "
+        f"bypassed and {gate['tf'] * 1e6:.1f} us filtered; code step settles with {gate['ts'] * 1e12:.0f} ps "
+        f"(bands {dco['settle_tau_min_ps']:.0f}..{dco['settle_tau_max_ps']:.0f} ps); kick {gate['kick']:+.3f}; "
+        f"TDC INL {min(inl):+.2f}..{max(inl):+.2f} LSB (parity offset {tdc['parity_offset_lsb']:+.2f})")
 
     # ------------------------------------------------------------------ logic and models, once
     t0 = time.time()
@@ -373,7 +441,7 @@ def main():
         folder = base / f"loop_n{n}_r{i}"
         prepare_loop(folder, corner, args.seed, so_path, osdi)
         run["vdd"] = corner_vdd(folder)
-        write_run(folder, table, td, phis, tau, code0, tdel, extra, run)
+        write_run(folder, table, td, phis, gate, tau, code0, inl, tdel, extra, run)
         log(f"model: loop N = {n}, fraction {run['frac']}, f_ref {1e-6 / run['tref']:.5f} MHz, start phase "
             f"{run['start']}, {run['exits']} exits ({folder})")
         key = folder.name

@@ -37,14 +37,15 @@ def corner_temp(corner):
     return float(match.group(1))
 
 
-def dco_lines(csv_path):
-    """.model dcom lines of a model_dco bench's table (as scripts/model.py writes them)."""
-    table, _, lat = model.dco_table(csv_path)
+def dco_lines(folder, kick):
+    """.model dcom lines of a model_dco bench's run folder (as scripts/model.py writes them), with the
+    kick of the held table (the dith bench is not run again)."""
+    table, _, lat = model.dco_table(folder / "model_dco.csv")
     td, phis = model.latency_fit(table, lat)
-    lines = [f".model dcom wardco_dco td={td:.6g}"]
-    lines += [f"+ flo{b}={lo:.9g} fmid{b}={mid:.9g} fhi{b}={hi:.9g} phis{b}={phis[b]:.6g}"
-              for b, (lo, mid, hi) in enumerate(table)]
-    return table, lines
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$",
+                                                                 (folder / "figures.txt").read_text(), re.M)}
+    gate = model.gate_figures(figures, {"dith_kick_64_lsb_600": kick})
+    return table, model.dco_model_lines(table, td, phis, gate)
 
 
 def main():
@@ -56,7 +57,9 @@ def main():
     corner = args.corner
     temp = corner_temp(corner)
     table_text, held = loop_bench.held_table(corner)
-    others = [line for line in table_text.split("\n") if line.startswith(".model tdcm") or line.startswith(".model divm")]
+    blocks = model.model_blocks(table_text)
+    others = blocks["tdcm"] + blocks["divm"]
+    kick = float(re.search(r"\bkick=([-+0-9.eE]+)", blocks["dcom"][0]).group(1))
     base = Path(args.folder).resolve() if args.folder else ROOT / "build" / "step" / corner
     base.mkdir(parents=True, exist_ok=True)
     at_t = loop_bench.table_from_text(table_text)
@@ -64,20 +67,21 @@ def main():
     for shift in [0.0] + list(args.shift):
         folder = base / f"{shift:+g}K"
         if shift == 0:
-            lines = [line for line in table_text.split("\n") if line.startswith((".model dcom", "+ f"))]
+            lines = blocks["dcom"]
             table, cpu_dco = at_t, 0.0
         else:
             dco = folder / "dco"
             t0 = time.time()
-            if not (dco / "model_dco.csv").exists():
+            if not (dco / "figures.txt").exists():
                 done = subprocess.run([sys.executable, str(ROOT / "scripts" / "bench.py"), "model_dco", "--corner",
                                        corner, "--temp", f"{temp + shift:g}", "--folder", str(dco)],
                                       capture_output=True, text=True)
                 if done.returncode:
                     log(done.stdout + done.stderr)
                     raise SystemExit(f"standby_step: the model_dco bench failed at {corner}, {temp + shift:g} C")
+                (dco / "figures.txt").write_text(done.stdout)
             cpu_dco = (time.time() - t0) / 60
-            table, lines = dco_lines(dco / "model_dco.csv")
+            table, lines = dco_lines(dco, kick)
         text = "\n".join([f"* standby_step: DCO at {temp + shift:g} C, TDC and divider at {temp:g} C", *lines, *others]) + "\n"
         values, _, cpu, _ = loop_bench.run_twin(folder / "model", base / "mbuild", corner, None, text, held)
         if "t_lock" not in values:

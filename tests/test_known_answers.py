@@ -304,3 +304,58 @@ def test_stability_refuses_a_swapped_gain():
     # d = 0: the sum of the coefficients is g rho, negative for g < 0
     assert loop.stable(0.1, d=0)
     assert not loop.stable(-0.1, d=0)
+
+
+# ---------------------------------------------------------------------------------------------- TDC INL
+def test_inl_table_of_a_straight_line_is_zero():
+    assert model.inl_table([-300.0 + 18.0 * k for k in range(32)]) == pytest.approx([0.0] * 32, abs=1e-12)
+
+
+def test_inl_table_of_a_parity_offset():
+    # odd flops 9 ps late on an 18-ps line: +-0.25 LSB about a line shifted and tilted by the pattern
+    thresholds = [18.0 * k + (9.0 if k % 2 else 0.0) for k in range(32)]
+    slope, intercept = np.polyfit(range(32), thresholds, 1)
+    expected = [(t - intercept - slope * k) / slope for k, t in enumerate(thresholds)]
+    found = model.inl_table(thresholds)
+    assert found == pytest.approx(expected, abs=1e-9)
+    assert found[15] - 0.5 * (found[14] + found[16]) == pytest.approx(9.0 / slope, abs=1e-9)
+
+
+def test_tdc_thresholds_take_each_flops_tap_and_aperture():
+    taps = [20.0 * (k + 1) for k in range(32)]
+    found = model.tdc_thresholds({"tap_ps": taps, "thr15_ps": [250.0], "thr16_ps": [330.0]})
+    # odd aperture: tap 13 (280) - 250 = 30; even aperture: tap 16 (340) - 330 = 10
+    assert found[0] == pytest.approx(20.0 - 10.0)
+    assert found[1] == pytest.approx(0.0 - 30.0)
+    assert found[15] == pytest.approx(280.0 - 30.0)
+    assert found[16] == pytest.approx(340.0 - 10.0)
+
+
+def test_tdc_thresholds_refuse_a_short_line():
+    with pytest.raises(SystemExit):
+        model.tdc_thresholds({"tap_ps": [1.0] * 31, "thr15_ps": [0.0], "thr16_ps": [0.0]})
+
+
+# ---------------------------------------------------------------------------------------------- model lines
+GATE = dict(eps=1.2e-3, tb=25e-9, tf=80e-6, ts=1.4e-9, kick=0.1)
+
+
+def test_gate_figures_take_the_bench_units():
+    dco = {"byp_offset_pct": 0.12, "tau_bypassed_ns": 25.0, "tau_filtered_us": 80.0, "settle_tau_ps": 1400.0}
+    found = model.gate_figures(dco, {"dith_kick_64_lsb_600": 0.1})
+    assert found == pytest.approx(GATE)
+
+
+def test_model_lines_read_back_as_blocks():
+    table = linear_table()
+    text = "\n".join(["* head", *model.dco_model_lines(table, 1e-9, [0.6] * 16, GATE),
+                      *model.tdc_model_lines(18e-12, 17.1, [0.01 * k for k in range(32)]),
+                      ".model divm wardco_divider extra=1 tdel=3.6e-10", ".param held_band=7"])
+    blocks = model.model_blocks(text)
+    assert sorted(blocks) == ["dcom", "divm", "tdcm"]
+    assert len(blocks["dcom"]) == 17 and len(blocks["tdcm"]) == 5 and len(blocks["divm"]) == 1
+    assert "eps=0.0012 tb=2.5e-08 tf=8e-05 ts=1.4e-09 kick=0.1" in blocks["dcom"][0]
+    assert "inl31=0.3100" in blocks["tdcm"][-1]
+    lb = load("wardco_loop_bench", ROOT / "scripts" / "loop_bench.py")
+    found = lb.table_from_text("\n".join(blocks["dcom"]))
+    assert [f for row in found for f in row] == pytest.approx([f for row in table for f in row])

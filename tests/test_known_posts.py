@@ -5,6 +5,7 @@ import importlib.util
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,11 +233,44 @@ def test_dco_refuses_unequal_lists(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------- model_dco
+# Steady f = 400 + 20 b + 0.12 c - 0.0001 c^2 MHz; after the step from 255 to 128 the frequency
+# approaches its new value as exp(-t / 1.5 ns); band 7 runs 0.1 % faster bypassed; poles 2 kHz and 6 MHz.
+SETTLE = 1.5e-9
+
+
+def steady_mhz(band, fine):
+    return 400 + 20 * band + 0.12 * fine - 0.0001 * fine * fine
+
+
+PRE = 0.3
+
+
+def step_edges_ps(f_from, f_to, tau=SETTLE, until=19e-9):
+    """Rising edges (ps after the step) of a ring whose frequency settles first-order from F_FROM to
+    F_TO, its phase PRE cycle past an edge at the step."""
+    phase = lambda t: PRE + f_to * t + (f_from - f_to) * tau * (1 - np.exp(-t / tau))
+    edges, k = [], 1
+    while True:
+        lo, hi = 0.0, until
+        if phase(hi) < k:
+            return edges
+        for _ in range(80):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if phase(mid) < k else (lo, mid)
+        edges.append(lo * 1e12)
+        k += 1
+
+
 def model_dco_values():
-    bands = list(range(16))
-    freq = [400 + 20 * b + 0.12 * c - 0.0001 * c * c for b in bands for c in (255, 128, 0)]
+    bands = list(range(16)) + [7]
+    freq = [steady_mhz(b, c) * (1.001 if i == 16 else 1) for i, b in enumerate(bands) for c in (255, 128, 0)]
+    edges = [step_edges_ps(steady_mhz(b, 255) * 1e6, steady_mhz(b, 128) * 1e6) for b in bands]
     return {"mdco_band": bands, "mdco_f_mhz": freq, "mdco_latency_ps": [300.0 + 10 * b for b in bands],
-            "mdco_first_edge_ps": [250.0 + 10 * b for b in bands], "mdco_ib_ua": [20.0] * 8 + [22.0] * 8}
+            "mdco_first_edge_ps": [250.0 + 10 * b for b in bands], "mdco_ib_ua": [20.0] * 8 + [22.0] * 8 + [21.0],
+            "mdco_ngf_uv": [-150.0] * 16 + [0.0], "mdco_step_edges": [len(e) for e in edges],
+            "mdco_step_pre_ps": [-PRE / steady_mhz(b, 255) * 1e6 for b in bands],
+            "mdco_step_edge_ps": [t for e in edges for t in e],
+            "mdco_pole_byp0_khz": [2.0], "mdco_pole_byp1_khz": [6000.0]}
 
 
 def test_model_dco_writes_the_csv_the_model_reads(tmp_path):
@@ -247,9 +281,53 @@ def test_model_dco_writes_the_csv_the_model_reads(tmp_path):
     assert (tmp_path / "model_dco.csv").read_text().splitlines() == (CASES / "model_dco.csv").read_text().splitlines()
 
 
+def test_model_dco_fits_the_settling_and_the_gate_line(tmp_path):
+    found = post("model_dco").figures(tmp_path, model_dco_values(), "tt")
+    assert found["settle_tau_ps"] == pytest.approx(1500, rel=2e-3)
+    assert found["settle_tau_min_ps"] == pytest.approx(1500, rel=2e-3)
+    assert found["settle_tau_max_ps"] == pytest.approx(1500, rel=2e-3)
+    assert abs(found["settle_ns_max"] - 1.5 * np.log(200)) < 1 / 0.4
+    assert found["byp_offset_pct"] == pytest.approx(0.1)
+    assert found["ngf_offset_uv"] == -150.0
+    assert found["tau_filtered_us"] == pytest.approx(1e6 / (2 * np.pi * 2e3))
+    assert found["tau_bypassed_ns"] == pytest.approx(1e9 / (2 * np.pi * 6e6))
+
+
+# from 8 ns on, exp(-8 ns / tau) of the step is still left, so 1.5 ns reads 0.1 % short
+@pytest.mark.parametrize("tau", [0.3e-9, 1.2e-9])
+def test_settling_tau_recovers_the_time_constant(tau):
+    edges = step_edges_ps(620e6, 600e6, tau=tau, until=40e-9)
+    pre = -PRE / 620e6 * 1e12
+    assert post("model_dco").settling_tau(pre, edges, 620e6, 600e6) == pytest.approx(tau, rel=1e-4)
+
+
+def test_settling_tau_needs_an_edge_past_the_settling():
+    assert post("model_dco").settling_tau(-500.0, [1000.0, 2600.0], 620e6, 600e6) is None
+
+
+def test_settle_time_ends_with_the_last_period_outside():
+    # 0.5 % of the step is left at 1.5 ns ln(200), 7.9 ns; a period's mean stands at its midpoint
+    edges = step_edges_ps(620e6, 600e6, tau=1.5e-9, until=19e-9)
+    found = post("model_dco").settle_time(edges, 620e6, 600e6)
+    assert abs(found - 1.5e-9 * np.log(200)) < 1 / 600e6
+
+
 def test_model_dco_refuses_incomplete_lists(tmp_path):
     values = model_dco_values()
-    values["mdco_f_mhz"] = values["mdco_f_mhz"][:47]
+    values["mdco_f_mhz"] = values["mdco_f_mhz"][:50]
+    refuses(lambda: post("model_dco").figures(tmp_path, values, "tt"))
+
+
+@pytest.mark.parametrize("drop", ["mdco_pole_byp0_khz", "mdco_pole_byp1_khz", "mdco_ngf_uv", "mdco_step_pre_ps"])
+def test_model_dco_refuses_a_missing_gate_line_figure(tmp_path, drop):
+    values = model_dco_values()
+    del values[drop]
+    refuses(lambda: post("model_dco").figures(tmp_path, values, "tt"))
+
+
+def test_model_dco_refuses_a_bypassed_run_in_another_band(tmp_path):
+    values = model_dco_values()
+    values["mdco_band"][16] = 6
     refuses(lambda: post("model_dco").figures(tmp_path, values, "tt"))
 
 
