@@ -753,3 +753,33 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: a .nodeset of the stopped ring (run = 0 at DC) in benches/dco.sp. The five first codes at sf,
   27 °C then solve with no singular matrix and give the same latency and period to the printed digit
   (run /work/runs/k/sf27).
+
+## The model's held code sat 1.9 LSB above the transistors' own
+- Seen in the loop bench at tt (run /work/runs/j/loop_tt): the transistor loop relocked 1.664 µs after
+  the exit against the twin's 1.338 µs (model_relock 24.4 %). The held code 74 lay 1.9 LSB above the
+  transistors' mean locked code of 72.97, so the phase sat at e = -2 to -3 while the integrator took
+  the offset in.
+- Cause: the model's DCO was measured at byp = 0 and had no gate line, while a loop runs near the
+  bypassed point for tens of µs after byp falls. MNF's gate leakage crosses R1 only while byp = 0, so
+  the bypassed line makes the ring 0.112 % faster at tt (about 2 LSB at 600 MHz), and it returns to the
+  byp = 0 point with R1·C1 (80 µs). The held table took the code at which the byp = 0 table makes
+  600 MHz (74.908).
+- Fix: model/dco.va carries byp and the gate line, with the offset and both time constants measured
+  by the model's DCO bench at the corner, and scripts/held_table.py takes the code the model's own run
+  locked at, moved to a 40 MHz reference by the model's fine step. At tt the model now makes 600 MHz at
+  73.007 and holds fine 73 (run /work/runs/l/model_tt/loop_n15_r1).
+
+## Model's DCO bench: the bypassed run repeated byp = 0
+- Seen in the first run of the bench with the bypassed band (tt, /work/runs/l/leaves_tt/dco, 7.0
+  CPU-min): ngf - nb read -161.5 µV in the bypassed run as in the others, and the ac run found no
+  bypassed pole.
+- Cause: byp was set with `alter`, and the `reset` before each transient restores the deck's values.
+- Fix: byp comes from a parameter set with `alterparam`, which `reset` applies.
+
+## Model's DCO bench: the settling fit found no period to fit
+- Seen in the same run: a log-slope fit over the periods lying between 3 and 70 % of the step from
+  fine 255 to 128 held in no band.
+- Cause: the leaf's frequency is within 3 % of the step after its first period. It then undershoots by
+  1 to 1.6 % and recovers over 3 to 18 ns, so no two periods lie on the first-order slope.
+- Fix: the time constant is the phase the edges after 8 ns lag a sudden step by, over the step's size,
+  which is what the TDC sees of it. The time to settle within 0.5 % is reported beside it.

@@ -15,12 +15,25 @@ The script runs the steps below, in this order, in one run folder a step.
 
 | Step | Deck | What it gives the model |
 |---|---|---|
-| 1 | `benches/model_dco.sp` with `scripts/post_model_dco.py`: the DCO leaf fed by the bias leaf (`xbias vdd 0 ib ibdet bias`, ib_det into a PMOS diode), dith = 0, iout into the DCC's input diode, one run a band, fine 255, 128, 0 | steady f at fine 0, 128, 255 of every band, effective start latency, I_ref |
-| 2 | `benches/tdc.sp` (the TDC leaf's bench) | `tau_ps`, `code_at_zero_delay` |
+| 1 | `benches/model_dco.sp` with `scripts/post_model_dco.py`: the DCO leaf fed by the bias leaf (`xbias vdd 0 ib ibdet bias`, ib_det into a PMOS diode), dith = 0, iout into the DCC's input diode, byp = 0, one run a band, fine 255, 128, 0; band 7 again with byp = 1; two ac runs | steady f at fine 0, 128, 255 of every band, effective start latency, I_ref, the code step's settling, the gate line's bypassed offset and both time constants |
+| 2 | `benches/tdc.sp` (the TDC leaf's bench) | `tau_ps`, `code_at_zero_delay`, the 32 flops' thresholds (INL) |
 | 3 | `benches/divider.sp` (the divider leaf's bench) | `t_div_ps` (clk to out), `first_rise_count_n8`, `first_rise_count_n15` |
+| 3a | `benches/dith.sp` (the dither bench) | the kick of an isolated dith pair at the 600 MHz code (`dith_kick_64_lsb_600`) |
 | 4 | `scripts/cosim_build.sh`, `openvaf model/*.va` | the logic's `.so` and the three OSDI models |
 | 5 | `benches/model_loop.sp`, one run folder a run (table below) | lock and relock times, locked codes, the probe's codes |
 | 6 | `model/loop.py` | Kp from the probe, g, bandwidth and peaking |
+
+The DCO bench's 17th run repeats band 7 with byp = 1, and the gate line's offset ε is the mean of
+f(byp = 1)/f(byp = 0) − 1 over its three codes. Two ac runs with a 1 nA probe on `ib` give the pole of
+v(ngf)/v(nb) with byp = 1 and with byp = 0, and each time constant is 1/(2π f_pole). Note that byp is
+a parameter set with `alterparam`, because the `reset` before each transient undoes an `alter`. The
+code step's settling t_s comes from the rising edges after the step from fine 255 to 128: the phase
+they lag a sudden step by, taken over the edges later than 8 ns and divided by the step, is t_s for a
+first-order approach. The leaf's frequency is within 3 % of the step after one period and then
+undershoots by 1 to 1.6 %, so a fit of the slope finds nothing to fit, while the phase lag is what
+the TDC sees. The time to settle within 0.5 % of the step is printed beside it (`settle_ns_max`). The
+TDC's INL is read from the TDC bench's log (its 32 tap crossings and two sampling thresholds), and the
+kick is the dith bench's figure at the 600 MHz code.
 
 Each loop run releases rst_n after 100 ns plus a start phase, waits for lock, enters standby after
 30 + 3k locked cycles for 0.3 µs plus an exit phase, relocks, holds 30 locked cycles, and ends with the
@@ -42,12 +55,16 @@ fine + dith over 30 locked cycles.
 
 ## 2. Models
 
-- `model/dco.va` is a phase integrator (phi in cycles). Per band b it uses the parabola through the
-  measured f(b, 0), f(b, 128) and f(b, 255), at x = fine + dith, so dith adds the local fine step.
-  `dphi/dt = f g + f (1 − g) tanh(dl/0.02)`, with g = en·run_d, run_d the run input through a lag td
-  and dl the phase still to go to the stopped phase phis_b (out low). Edges come at
-  `td ln2 + (1 − phis_b + k)/f` after run, and td and phis_b are set so that the 12th edge on falls
-  where the leaf's does. The DAC's code-step kick is not modelled.
+- `model/dco.va` is a phase integrator (phi in cycles). Per band b it uses the parabola f_p through the
+  measured f(b, 0), f(b, 128) and f(b, 255) at byp = 0, at x = fine + dith, so dith adds the local fine
+  step k_d. The frequency f follows f_p (1 + y) through a first-order lag t_s, the code step's
+  settling. y is the gate line's offset from the byp = 0 point: it goes to ε while byp = 1 with the
+  bypassed time constant t_b, and back to 0 with the filtered one t_f (R1·C1) once byp falls, because
+  MNF's gate leakage crosses R1 only while byp = 0. `dphi/dt = f g + f (1 − g) tanh(dl/0.02) + k g`,
+  with g = en·run_d, run_d the run input through a lag td and dl the phase still to go to the stopped
+  phase phis_b (out low). Edges come at `td ln2 + (1 − phis_b + k)/f` after run, and td and phis_b are
+  set so that the 12th edge on falls where the leaf's does. k is the kick: each dith edge adds half the
+  dith bench's kick times the phase of one dith step held 25 ns, k_d · 25 ns, spread over t_s.
 - `model/divider.va` counts `dc/dt = e·fmon`, the same rate and integration rule as phi, so c stays in
   step with phi exactly. While rst is high, c follows frac(phi) − 1, so the first out rise is the
   (N+1)-th clk rise, as the leaf's retimed reset makes it (the script takes the count from the divider
@@ -61,12 +78,15 @@ fine + dith over 30 locked cycles.
 - `model/tdc.va` ramps r = (t − t_ref)/tau from ref's rise and holds
   `z = A (r − ts/tau) − (1 − A) 100`, which is flat and equal to (t_div − t_ref)/tau once the ramp
   runs. A master follows z for 500 ps after div's rise, a slave copies it later in div's high phase,
-  and q[i] = [s + code0 > i + 1].
+  and q[i] = [s + code0 > i + 1 + inl_i]. inl_i is flop i's threshold against the least-squares line
+  through all 32, in LSB, from the TDC bench's tap crossings and its two sampling apertures (flop k
+  samples tap k when even, tap k − 2 when odd), so the odd and even flops' parity offset is in it.
 - Logic: `rtl/` as it stands when the run builds it (wardco_cosim, din[53:0], dout[39:0] with dith
   after fine0).
-- Not modelled: noise of any kind, the DAC's code-step kick, the DCO's first ~8 periods (up to 3 % off
-  the steady period, absorbed in the effective latency), TDC DNL, the DCC (a behavioural duty detector,
-  `duty = 51.5 % + 0.4 % (fall − rise)`, lets the trim converge), and temperature drift of held codes.
+- Not modelled: noise of any kind, the DCO's first ~8 periods (up to 3 % off the steady period,
+  absorbed in the effective latency), the bias leaf's own settling at power-up (the model's bias is
+  settled from the start), the DCC (a behavioural duty detector, `duty = 51.5 % + 0.4 % (fall − rise)`,
+  lets the trim converge), and temperature drift of held codes.
 
 ## 3. Loop gain read from the run
 
@@ -89,107 +109,124 @@ bandwidth is the run's value nearest a limit, and the printed peaking is the lar
 
 ## 4. Results
 
-Runs (UTC, 22 December, 05:22 to 05:45): `python3 scripts/model.py --corner C --folder build/main/model_C`
-at every corner, on the leaves and the logic as committed in "Model: the divider's closed gate latch
-regenerates and its count runs ungated after reset" (the bias leaf with its temperature compensation, the
-keeper-regenerated TDC, the retimed divider, the DCO with dith, and the logic whose failed CAL goes to
-TRACK). Run times are wall minutes of one thread on a machine running eight jobs.
+Runs (UTC, 24 December, 05:13 to 06:12): `python3 scripts/model.py --corner C --n 15 --folder
+/work/runs/l/model_C --leaves-from /work/runs/l/leaves_C`, then the same with `--n 8 9 10 11 12 13 14`,
+at every corner, on the DCO of c4e3b81 and the logic of af6b256. The leaf folders hold the model's DCO
+bench run at each corner for this revision (/work/runs/l/leaves_C/dco), the TDC and divider runs of
+`scripts/model.py` on 23 December (/work/runs/j/model_C/tdc and divider; the TDC, divider and bias
+netlists have not changed since), and the dith bench at tt (/work/runs/l/leaves_tt/dith, section 5).
+Run times are wall minutes of one thread on a machine running six to eight jobs.
 
-Leaves measured at each corner (model_dco, tdc and divider benches):
+The leaves measured at each corner are listed below. The offset is f(byp = 1)/f(byp = 0) − 1 in band 7,
+t_s is the median over the bands (range in brackets), the settle time is the longest to 0.5 % of the
+step, and the INL is the range over the 32 flops (the TDC bench's parity offset in brackets).
 
-| Corner | DCO range (MHz) | I_ref (µA) | effective start latency (ps) | tau (ps) | code at zero delay | t_div (ps) | CPU-min (model_dco, tdc, divider) | CPU-min of the run |
-|---|---|---|---|---|---|---|---|---|
-| tt | 202.7..950.3 | 10.00 | 335..407 | 18.05 | 17.15 | 364 | 2.61, 3.53, 5.06 | 18.32 |
-| ss | 212.6..802.5 | 9.58 | 448..676 | 25.49 | 17.22 | 512 | 2.43, 3.95, 5.01 | 18.62 |
-| ff | 191.5..1102.8 | 10.40 | 93..224 | 13.35 | 17.28 | 261 | 2.82, 3.36, 5.26 | 18.70 |
-| sf | 202.6..973.0 | 10.54 | 317..373 | 18.72 | 17.28 | 364 | 2.62, 6.48, 5.55 | 21.43 |
-| fs | 204.1..921.4 | 9.48 | 355..489 | 18.13 | 17.12 | 366 | 2.55, 3.55, 4.97 | 18.04 |
+| Corner | DCO range (MHz) | bypassed offset (%) | ngf − nb at byp = 0 (µV) | t_b (ns) | t_f (µs) | t_s (ps) | settle to 0.5 % (ns) | INL (LSB) | CPU-min (model_dco) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 141.5..1008.3 | +0.112 | −161.5 | 23.4 | 80.4 | 622 (421..1348) | 8.2 | −0.03..+0.03 (+0.04) | 7.00 |
+| ss | 148.2..884.4 | −0.003 | +9.1 | 57.1 | 99.1 | 741 (665..1733) | 18.3 | −0.10..+0.10 (−0.18) | 6.33 |
+| ff | 144.2..1111.3 | +0.225 | −220.8 | 11.9 | 64.7 | 620 (379..1045) | 6.6 | −0.21..+0.21 (+0.38) | 7.30 |
+| sf | 156.2..1022.3 | +0.070 | −105.9 | 31.6 | 80.4 | 616 (462..1253) | 17.3 | −0.42..+0.41 (+0.73) | 7.17 |
+| fs | 131.4..991.7 | +0.177 | −244.9 | 18.2 | 80.5 | 546 (384..1427) | 17.0 | −0.26..+0.26 (−0.49) | 6.61 |
 
-Lock and relock at N = 8 and 15 (the fraction is the mean of fine + dith over 30 locked cycles):
+The kick at tt is +0.114 of a dith step held 25 ns (dith bench, band 7 fine 78, 601.0 MHz, 13.0
+CPU-min). The bypassed offset at tt, ss and ff agrees with the power-up bench's I_ref figures
+(+0.106, −0.005 and +0.175..+0.315 %, doc/dco.md section 5.2). In the loop's code it is about 2 LSB at
+tt, 3.3 at ff, 1.2 at sf and 3.4 at fs, which is the gap the loop bench found between the held codes
+and the transistors' own (doc/loop_bench.md).
+
+Lock and relock at N = 8 and 15 are listed in the next table (the fraction is the mean of fine + dith
+over 30 locked cycles).
 
 | Corner | N | fraction, aimed / locked | band, code | f_ref (MHz) | lock_us | relock_us (exit phases) | CPU-min |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 0.06 / 0.07 | 1, 129.07 | 39.98433 | 5.90 | 1.151, 1.169, 1.163, 1.157 | 0.60 |
-| tt | 8 | 0.5 / 0.50 | 1, 129.50 | 40.00428 | 5.98 | 1.272, 1.234 | 0.51 |
-| tt | 8 | 0.94 / 0.93 | 1, 129.93 | 40.02424 | 6.03 | 1.215, 1.202 | 0.46 |
-| tt | 15 | 0.06 / 0.03 | 6, 133.03 | 39.99854 | 5.72 | 1.225, 1.219, 1.213, 1.206 | 1.05 |
-| tt | 15 | 0.5 / 0.50 | 6, 133.50 | 40.00634 | 5.71 | 1.247, 1.234 | 0.90 |
-| tt | 15 | 0.94 / 0.93 | 6, 133.93 | 40.01414 | 5.91 | 1.240, 1.228 | 0.74 |
-| ss | 8 | 0.06 / 0.07 | 1, 132.07 | 39.98846 | 5.77 | 1.250, 1.269, 1.263, 1.257 | 0.63 |
-| ss | 8 | 0.5 / 0.50 | 1, 132.50 | 40.00531 | 5.73 | 1.172, 1.159 | 0.54 |
-| ss | 8 | 0.94 / 0.90 | 1, 132.90 | 40.02215 | 6.41 | 1.165, 1.152 | 0.47 |
-| ss | 15 | 0.06 / 0.03 | 8, 93.03 | 39.99685 | 6.24 | 1.175, 1.169, 1.163, 1.156 | 1.06 |
-| ss | 15 | 0.5 / 0.53 | 8, 93.53 | 40.00199 | 6.21 | 1.172, 1.159 | 0.94 |
-| ss | 15 | 0.94 / 0.97 | 8, 93.97 | 40.00713 | 6.51 | 1.165, 1.153 | 0.80 |
-| ff | 8 | 0.06 / 0.07 | 1, 163.07 | 39.98285 | 5.82 | 1.176, 1.219, 1.213, 1.182 | 0.65 |
-| ff | 8 | 0.5 / 0.50 | 1, 163.50 | 40.00429 | 5.96 | 1.222, 1.234 | 0.45 |
-| ff | 8 | 0.94 / 0.93 | 1, 163.93 | 40.02572 | 5.71 | 1.165, 1.252 | 0.47 |
-| ff | 15 | 0.06 / 0.10 | 6, 57.10 | 39.99526 | 5.77 | 1.125, 1.144, 1.138, 1.131 | 1.08 |
-| ff | 15 | 0.5 / 0.50 | 6, 57.50 | 40.00560 | 5.80 | 1.122, 1.184 | 0.78 |
-| ff | 15 | 0.94 / 0.93 | 6, 57.93 | 40.01594 | 5.76 | 1.115, 1.103 | 0.84 |
-| sf | 8 | 0.06 / 0.07 | 1, 124.07 | 40.00100 | 6.34 | 1.250, 1.244, 1.238, 1.231 | 0.66 |
-| sf | 8 | 0.5 / 0.50 | 1, 124.50 | 40.02138 | 5.90 | 1.246, 1.234 | 0.44 |
-| sf | 8 | 0.94 / 0.93 | 1, 124.93 | 40.04175 | 5.91 | 1.239, 1.227 | 0.42 |
-| sf | 15 | 0.06 / 0.07 | 6, 95.07 | 39.98493 | 5.72 | 1.226, 1.244, 1.238, 1.232 | 1.05 |
-| sf | 15 | 0.5 / 0.50 | 6, 95.50 | 39.99317 | 5.71 | 1.247, 1.235 | 0.69 |
-| sf | 15 | 0.94 / 0.93 | 6, 95.93 | 40.00141 | 5.76 | 1.241, 1.228 | 0.78 |
-| fs | 8 | 0.06 / 0.07 | 1, 134.07 | 39.98469 | 6.30 | 1.226, 1.244, 1.163, 1.207 | 0.63 |
-| fs | 8 | 0.5 / 0.53 | 1, 134.53 | 40.00404 | 5.78 | 1.247, 1.234 | 0.54 |
-| fs | 8 | 0.94 / 0.97 | 1, 134.97 | 40.02338 | 5.71 | 1.290, 1.227 | 0.48 |
-| fs | 15 | 0.06 / 0.07 | 6, 186.07 | 39.99172 | 5.77 | 1.200, 1.244, 1.213, 1.207 | 1.00 |
-| fs | 15 | 0.5 / 0.50 | 6, 186.50 | 39.99899 | 5.71 | 1.247, 1.209 | 0.79 |
-| fs | 15 | 0.94 / 0.97 | 6, 186.97 | 40.00626 | 5.71 | 1.215, 1.228 | 0.75 |
+| tt | 8 | 0.06 / 0.23 | 2, 161.233 | 39.99239 | 6.54 | 1.450, 1.419, 1.438, 1.406 | 0.69 |
+| tt | 8 | 0.5 / 0.60 | 2, 161.600 | 40.01324 | 6.28 | 1.421, 1.409 | 0.54 |
+| tt | 8 | 0.94 / 0.10 | 2, 162.100 | 40.03410 | 6.31 | 1.464, 1.477 | 0.50 |
+| tt | 15 | 0.06 / 0.27 | 7, 72.267 | 39.98159 | 5.92 | 1.351, 1.370, 1.363, 1.357 | 1.33 |
+| tt | 15 | 0.5 / 0.60 | 7, 72.600 | 39.99115 | 6.08 | 1.372, 1.360 | 0.97 |
+| tt | 15 | 0.94 / 0.07 | 7, 73.067 | 40.00071 | 6.09 | 1.366, 1.353 | 0.83 |
+| ss | 8 | 0.06 / 0.03 | 2, 114.033 | 39.99044 | 6.57 | 1.375, 1.419, 1.413, 1.382 | 0.70 |
+| ss | 8 | 0.5 / 0.47 | 2, 114.467 | 40.00996 | 6.48 | 1.396, 1.384 | 0.56 |
+| ss | 8 | 0.94 / 0.97 | 2, 114.967 | 40.02949 | 6.66 | 1.389, 1.377 | 0.54 |
+| ss | 15 | 0.06 / 0.13 | 7, 159.133 | 39.99752 | 6.29 | 1.300, 1.294, 1.288, 1.281 | 1.00 |
+| ss | 15 | 0.5 / 0.53 | 7, 159.533 | 40.00457 | 6.28 | 1.322, 1.309 | 0.76 |
+| ss | 15 | 0.94 / 0.00 | 7, 160.000 | 40.01163 | 5.91 | 1.315, 1.303 | 0.75 |
+| ff | 8 | 0.06 / 0.47 | 3, 53.467 | 39.97379 | 5.97 | 1.451, 1.470, 1.464, 1.457 | 0.73 |
+| ff | 8 | 0.5 / 0.83 | 3, 53.833 | 39.99452 | 6.23 | 1.547, 1.435 | 0.54 |
+| ff | 8 | 0.94 / 0.27 | 3, 54.267 | 40.01526 | 6.31 | 1.490, 1.477 | 0.49 |
+| ff | 15 | 0.06 / 0.30 | 7, 104.300 | 39.99657 | 5.92 | 1.375, 1.294, 1.363, 1.306 | 1.07 |
+| ff | 15 | 0.5 / 0.50 | 7, 104.500 | 40.00844 | 6.11 | 1.397, 1.384 | 0.81 |
+| ff | 15 | 0.94 / 0.97 | 7, 104.967 | 40.02031 | 5.98 | 1.390, 1.377 | 0.76 |
+| sf | 8 | 0.06 / 0.50 | 2, 121.500 | 39.95924 | 6.33 | 1.452, 1.470, 1.439, 1.458 | 0.82 |
+| sf | 8 | 0.5 / 0.97 | 2, 121.967 | 39.98035 | 6.23 | 1.423, 1.410 | 0.48 |
+| sf | 8 | 0.94 / 0.37 | 2, 122.367 | 40.00145 | 6.26 | 1.441, 1.428 | 0.51 |
+| sf | 15 | 0.06 / 0.00 | 7, 35.000 | 39.98636 | 6.10 | 1.351, 1.394, 1.363, 1.357 | 1.22 |
+| sf | 15 | 0.5 / 0.33 | 7, 35.333 | 39.99620 | 5.93 | 1.272, 1.260 | 0.81 |
+| sf | 15 | 0.94 / 0.77 | 7, 35.767 | 40.00604 | 5.84 | 1.315, 1.303 | 0.84 |
+| fs | 8 | 0.06 / 0.73 | 2, 195.733 | 39.99700 | 6.49 | 1.450, 1.444, 1.438, 1.431 | 0.73 |
+| fs | 8 | 0.5 / 0.13 | 2, 196.133 | 40.01757 | 6.33 | 1.496, 1.459 | 0.52 |
+| fs | 8 | 0.94 / 0.53 | 2, 196.533 | 40.03815 | 6.38 | 1.439, 1.402 | 0.56 |
+| fs | 15 | 0.06 / 0.17 | 7, 111.167 | 39.98454 | 5.95 | 1.351, 1.344, 1.338, 1.357 | 1.30 |
+| fs | 15 | 0.5 / 0.43 | 7, 111.433 | 39.99380 | 6.01 | 1.272, 1.260 | 0.88 |
+| fs | 15 | 0.94 / 0.90 | 7, 111.900 | 40.00305 | 6.11 | 1.341, 1.328 | 0.88 |
 
-Gain read from each run and the resulting bandwidth and peaking (N = 8 and 15: the range over the three runs; lock_us of every run in the last row):
+The fraction is aimed with the byp = 0 table, while the loop locks with the gate line's offset still
+in, so the locked fraction lands up to 0.45 off the aim (ff, N = 8). The runs therefore do not all sit
+at the edges of the dither's range as planned.
+
+The gain read from each run and the resulting bandwidth and peaking are listed per corner below (N = 8
+and 15: the range over the three runs; lock_us of every run in the last row).
 
 | tt | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.093..0.102 | 0.116 | 0.129 | 0.152 | 0.175 | 0.217 | 0.212 | 0.237..0.254 |
-| g | 0.146..0.160 | 0.157 | 0.152 | 0.157 | 0.159 | 0.171 | 0.147 | 0.145..0.156 |
-| bw_mhz | 1.72..1.90 | 1.86 | 1.79 | 1.86 | 1.89 | 2.06 | 1.73 | 1.71..1.85 |
-| peaking_db | 2.20..2.32 | 2.23 | 2.27 | 2.23 | 2.21 | 2.12 | 2.31 | 2.23..2.33 |
-| lock_us | 5.90, 5.98, 6.03 | 5.97 | 5.72 | 5.97 | 5.92 | 5.72 | 5.97 | 5.72, 5.71, 5.91 |
+| Kp (LSB/code) | 0.092..0.103 | 0.111 | 0.123 | 0.142 | 0.153 | 0.163 | 0.182 | 0.202..0.203 |
+| g | 0.151..0.169 | 0.162 | 0.161 | 0.165 | 0.159 | 0.152 | 0.152 | 0.152..0.153 |
+| bw_mhz | 1.79..2.03 | 1.93 | 1.92 | 1.98 | 1.89 | 1.80 | 1.80 | 1.80..1.81 |
+| peaking_db | 2.13..2.27 | 2.19 | 2.19 | 2.16 | 2.21 | 2.26 | 2.26 | 2.26 |
+| lock_us | 6.54, 6.28, 6.31 | 6.19 | 6.04 | 6.19 | 6.04 | 6.12 | 5.92 | 5.92, 6.08, 6.09 |
 
 | ss | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.154..0.165 | 0.207 | 0.233 | 0.270 | 0.356 | 0.392 | 0.449 | 0.534..0.543 |
-| g | 0.145..0.155 | 0.159 | 0.151 | 0.146 | 0.159 | 0.154 | 0.149 | 0.153..0.156 |
-| bw_mhz | 1.70..1.83 | 1.89 | 1.78 | 1.72 | 1.89 | 1.83 | 1.76 | 1.81..1.84 |
-| peaking_db | 2.24..2.33 | 2.21 | 2.28 | 2.32 | 2.21 | 2.25 | 2.29 | 2.24..2.26 |
-| lock_us | 5.77, 5.73, 6.41 | 5.97 | 6.14 | 6.02 | 6.19 | 6.22 | 6.02 | 6.24, 6.21, 6.51 |
+| Kp (LSB/code) | 0.143..0.152 | 0.168 | 0.194 | 0.219 | 0.245 | 0.315 | 0.328 | 0.390..0.468 |
+| g | 0.156..0.166 | 0.156 | 0.156 | 0.151 | 0.145 | 0.163 | 0.148 | 0.153..0.184 |
+| bw_mhz | 1.85..1.98 | 1.85 | 1.84 | 1.78 | 1.71 | 1.94 | 1.74 | 1.82..2.26 |
+| peaking_db | 2.16..2.23 | 2.23 | 2.24 | 2.28 | 2.33 | 2.18 | 2.30 | 2.03..2.25 |
+| lock_us | 6.57, 6.48, 6.66 | 6.45 | 6.47 | 6.12 | 6.37 | 6.12 | 6.29 | 6.29, 6.28, 5.91 |
 
 | ff | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.057..0.075 | 0.081 | 0.082..0.093 | 0.102 | 0.102 | 0.117 | 0.139 | 0.138..0.141 |
-| g | 0.130..0.171 | 0.163 | 0.146..0.165 | 0.165 | 0.149 | 0.155 | 0.168 | 0.152..0.155 |
-| bw_mhz | 1.51..2.05 | 1.94 | 1.71..1.97 | 1.97 | 1.76 | 1.83 | 2.01 | 1.79..1.83 |
-| peaking_db | 2.12..2.49 | 2.18 | 2.16..2.32 | 2.16 | 2.29 | 2.24 | 2.14 | 2.24..2.27 |
-| lock_us | 5.82, 5.96, 5.71 | 5.79 | 5.72, 5.72 | 5.77 | 5.72 | 5.74 | 5.72 | 5.77, 5.80, 5.76 |
+| Kp (LSB/code) | 0.058..0.075 | 0.075 | 0.080 | 0.100 | 0.095 | 0.101 | 0.117 | 0.117..0.123 |
+| g | 0.128..0.167 | 0.152 | 0.148 | 0.172 | 0.150 | 0.149 | 0.159 | 0.148..0.156 |
+| bw_mhz | 1.49..2.00 | 1.80 | 1.75 | 2.07 | 1.77 | 1.76 | 1.89 | 1.74..1.84 |
+| peaking_db | 2.15..2.51 | 2.26 | 2.30 | 2.11 | 2.28 | 2.29 | 2.21 | 2.24..2.31 |
+| lock_us | 5.97, 6.23, 6.31 | 6.09 | 6.00 | 6.02 | 5.92 | 5.94 | 6.02 | 5.92, 6.11, 5.98 |
 
 | sf | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.103..0.104 | 0.117 | 0.125 | 0.139 | 0.168 | 0.189 | 0.225 | 0.238..0.251 |
-| g | 0.160..0.161 | 0.162 | 0.147 | 0.145 | 0.153 | 0.149 | 0.158 | 0.149..0.157 |
-| bw_mhz | 1.90..1.92 | 1.93 | 1.74 | 1.70 | 1.81 | 1.76 | 1.88 | 1.76..1.86 |
-| peaking_db | 2.19..2.20 | 2.19 | 2.31 | 2.33 | 2.26 | 2.29 | 2.21 | 2.22..2.29 |
-| lock_us | 6.34, 5.90, 5.91 | 6.12 | 5.82 | 5.87 | 5.94 | 5.79 | 5.72 | 5.72, 5.71, 5.76 |
+| Kp (LSB/code) | 0.096..0.105 | 0.109 | 0.115 | 0.133 | 0.145 | 0.166 | 0.199 | 0.191..0.204 |
+| g | 0.153..0.168 | 0.156 | 0.147 | 0.152 | 0.149 | 0.154 | 0.165 | 0.143..0.152 |
+| bw_mhz | 1.81..2.01 | 1.85 | 1.73 | 1.79 | 1.75 | 1.82 | 1.97 | 1.68..1.80 |
+| peaking_db | 2.14..2.26 | 2.23 | 2.31 | 2.27 | 2.29 | 2.25 | 2.16 | 2.26..2.35 |
+| lock_us | 6.33, 6.23, 6.26 | 6.12 | 6.12 | 5.92 | 6.39 | 6.02 | 5.92 | 6.10, 5.93, 5.84 |
 
 | fs | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Kp (LSB/code) | 0.108..0.118 | 0.130 | 0.138 | 0.160 | 0.181 | 0.211 | 0.234 | 0.274..0.279 |
-| g | 0.163..0.180 | 0.169 | 0.156 | 0.156 | 0.154 | 0.157 | 0.149 | 0.156..0.159 |
-| bw_mhz | 1.95..2.19 | 2.03 | 1.85 | 1.85 | 1.82 | 1.86 | 1.76 | 1.85..1.89 |
-| peaking_db | 2.06..2.17 | 2.13 | 2.23 | 2.23 | 2.25 | 2.23 | 2.29 | 2.21..2.23 |
-| lock_us | 6.30, 5.78, 5.71 | 5.74 | 6.29 | 5.72 | 6.00 | 5.97 | 5.72 | 5.77, 5.71, 5.71 |
+| Kp (LSB/code) | 0.096..0.102 | 0.116 | 0.125 | 0.147 | 0.151 | 0.164 | 0.196 | 0.206..0.212 |
+| g | 0.154..0.165 | 0.166 | 0.159 | 0.166 | 0.153 | 0.148 | 0.159 | 0.150..0.154 |
+| bw_mhz | 1.83..1.97 | 1.99 | 1.89 | 1.99 | 1.81 | 1.75 | 1.89 | 1.77..1.82 |
+| peaking_db | 2.16..2.25 | 2.15 | 2.21 | 2.15 | 2.26 | 2.30 | 2.21 | 2.25..2.28 |
+| lock_us | 6.49, 6.33, 6.38 | 6.29 | 6.27 | 6.20 | 6.17 | 5.92 | 6.07 | 5.95, 6.01, 6.11 |
 
 Every lock, relock, bandwidth and peaking figure meets its row (lock <= 8 µs, relock <= 2 µs,
-bandwidth 1.4..2.8 MHz, peaking <= 3 dB): lock 5.71..6.51 µs (worst ss), relock 1.10..1.29 µs (worst
-fs), bandwidth 1.51..2.06 MHz, peaking 2.12..2.49 dB (worst ff). CAL succeeded in every model run. A full
-`make model` takes 18..21 CPU-minutes a corner against the 9 of the budget, because the divider bench
-(about 5) and the runs at N = 9..14 (0.3..0.4 each) were added.
+bandwidth 1.4..2.8 MHz, peaking <= 3 dB): lock 5.84..6.66 µs (worst ss), relock 1.26..1.55 µs (worst
+ff, N = 8), bandwidth 1.49..2.26 MHz, peaking 2.03..2.51 dB (worst ff, N = 8). The INL moves the Kp
+that CAL sets: at sf, N = 15 it is 0.191..0.204 and at ss, N = 15 0.390..0.468 over the three runs,
+against a spread of about 0.01 at tt. The loop runs took 7.5 to 8.2 CPU-min a corner (2.7..3.4 at
+N = 15, 4.5..4.8 at N = 8..14), the model's DCO bench 6.3 to 7.3.
 
 The lock transient at tt, N = 15 (lock from reset, then standby exits at four phases) is
-`doc/model_lock_n15.png`, drawn by `python3 scripts/model.py --corner tt --folder build/main/model_tt_plot
+`doc/model_lock_n15.png`, from the model of 22 December, before the gate line, drawn by `python3 scripts/model.py --corner tt --folder build/main/model_tt_plot
 --plot build/main/plots` (06:13 UTC, same leaves and logic).
 
 ![Lock transient, tt, N = 15](model_lock_n15.png)
@@ -221,8 +258,17 @@ yet; `signoff/pending` lists it (review_R1_R2) and doc/failures.md holds the not
 
 ## 5. Known limits
 
-- The DAC's code-step kick (the design review, G8 and G16) is not in the DCO model. The dith bench
-  measures it on the leaf.
+- The kick is measured by the dith bench at tt only (13.0 CPU-min, run /work/runs/l/leaves_tt/dith),
+  and the runs at ss, ff, sf and fs take that figure (+0.114), because the bench at every corner would
+  have cost about 50 CPU-minutes more. A kick of +0.114 moves the phase by 4·10⁻⁴ cycle a dith edge at
+  600 MHz. `signoff/pending` lists it (model_kick).
+- `model/loop.py` gives the bandwidth and peaking of the loop without the DCO's settling lag. With the
+  lag as a factor `1 − (t_s/T)(1 − a)(1 − z⁻¹)/(1 − a z⁻¹)`, a = exp(−T/t_s), on L(z), the peaking at
+  g = 0.35 is 1.68 dB with no lag, 1.72..1.85 dB at the measured t_s of 0.38..1.73 ns and 3.03 dB at
+  9.5 ns; at g = 0.16 it is 2.20, 2.21..2.23 and 2.40 dB. The leaf's settle time to 0.5 % (up to
+  18 ns) is not the lag the loop sees, because the leaf covers 97 % of a step within its first period.
+- The bias leaf is settled from the start. The reset bench at tt found ngf 9.68 mV above nb at byp's
+  fall (signoff/pending, byp_error), which the model cannot show.
 - The divider model must hold its state at 0 through reset. When it read N − 1 there, the search's
   first window counted N − 1 cycles too few, the first band trial at N = 15 fell below the target,
   the search ended in band 7 at fine 8, and the sequencer searched again, so lock took 10.9..11.7 µs
