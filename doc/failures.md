@@ -777,9 +777,10 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: byp comes from a parameter set with `alterparam`, which `reset` applies.
 
 ## Model's DCO bench: the settling fit found no period to fit
-- Seen in the same run: a log-slope fit over the periods lying between 3 and 70 % of the step from
-  fine 255 to 128 held in no band.
+- Seen in a first run of the bench at tt, stopped after band 10 (/work/runs/l/mdco_tt): a log-slope
+  fit over the periods lying between 3 and 70 % of the step from fine 255 to 128 held in no band.
 - Cause: the leaf's frequency is within 3 % of the step after its first period. It then undershoots by
-  1 to 1.6 % and recovers over 3 to 18 ns, so no two periods lie on the first-order slope.
+  1 to 1.6 % and is within 0.5 % after 6.6 to 18.3 ns (worst band of each corner), so no two
+  periods lie on the first-order slope.
 - Fix: the time constant is the phase the edges after 8 ns lag a sudden step by, over the step's size,
   which is what the TDC sees of it. The time to settle within 0.5 % is reported beside it.
