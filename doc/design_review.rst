@@ -204,8 +204,8 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - Four faults, each with the part it tests.
      - ``[[fault]]`` integrator_sign in signoff/wardco.toml (the logic bench reports 217 failed checks on
        it); ``[[fault]]`` band0_weight (band0's source at band1's size: band_overlap -34.5 % at tt 27 C on
-       the patched copy of the DCO of 47f770f, run /work/runs/h/b0_dco_tt; -35.7 % on the first DCO; no
-       model run of the patched copy is recorded, K9); the fault
+       the patched copy of the DCO of 47f770f, run /work/runs/h/b0_dco_tt; -35.7 % on the first DCO; its
+       model run at tt, N = 8 is in K9); the fault
        caught by the fine or dcc bench and the layout fault are not built (listed).
    * - G11
      - The reset run stood near the end of CI and would end past 120 minutes.
@@ -279,8 +279,14 @@ built name the pending key that carries them.
    * - K4
      - The model lacks the gate line, the code step's settling and the TDC's INL.
      - high
-     - Gate line, settling and INL in the Verilog-A blocks, measured at the corner.
-     - Not built; row model_relock (loop bench) stays pending; model_code is met (CI run of 60cddd0).
+     - Gate line (byp, bypassed offset, both time constants), the code step's settling, the kick and
+       the per-flop INL in the Verilog-A blocks, measured by scripts/model.py at the corner; held
+       tables from the code the model's run locked at.
+     - Model at five corners (runs /work/runs/l/model_C): offset -0.003..+0.225 %, t_f 65..99 us,
+       t_s 0.38..1.73 ns, INL up to 0.42 LSB (sf); every model row met. The model's 600 MHz code lies
+       within 0.35 LSB of the transistors' at every corner (2.5..3.4 LSB at ff and fs before). Loop bench
+       at tt (run /work/runs/l/loop_tt): model_relock 3.8 % (24.4 % before), model_code 0.07 LSB;
+       ss, ff, sf, fs not rerun (pending model_relock); kick at tt only (pending model_kick).
    * - K5
      - A reset while locked passes two pulses of the search clock to clk_out.
      - high
@@ -305,7 +311,9 @@ built name the pending key that carries them.
      - The model-row effect of band0_weight was claimed but not run.
      - low
      - One recorded model run of the patched copy at tt, N = 8.
-     - Not recorded yet: the model at tt, N = 8 on the band0_weight copy, named in the fault's comment.
+     - Model at tt, N = 8 on the band0_weight copy (run /work/runs/l/model_b0_tt8, named in the fault's
+       comment): it locks, since 320 MHz lies in band 2, which the patch leaves alone; the gaps lie at
+       226..258, 355..389 and 484..515 MHz, and at N = 9 (run /work/runs/l/model_b0_tt9) it does not lock.
    * - K10
      - The DCO's noise share counted the branch and not its mirrors (at least 53 ps for the path).
      - high
