@@ -51,15 +51,15 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 | range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
-| lock_time | <= 8 µs | 6.60 µs worst (ss); 5.85..6.60 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | model | `make model CORNER=c`, 5 corners |
-| relock_time | <= 2 µs | 1.52 µs worst (ff, N = 8); N = 8 1.28..1.52 µs, N = 15 1.23..1.39 µs at every corner (model runs /work/runs/j/m8_C and model_C on the DCO of c4e3b81, by hand); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
-| bandwidth | 1.4 to 2.8 MHz | 1.56..1.99 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
-| peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | model | same |
+| lock_time | <= 8 µs | 6.66 µs worst (ss); 5.84..6.66 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line, runs /work/runs/l/model_C, by hand) | model | `make model CORNER=c`, 5 corners |
+| relock_time | <= 2 µs | 1.55 µs worst (ff, N = 8); N = 8 1.38..1.55 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line, runs /work/runs/l/model_C on the DCO of c4e3b81, by hand); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
+| bandwidth | 1.4 to 2.8 MHz | 1.49..2.26 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
+| peaking | <= 3 dB | 2.51 dB worst (ff, N = 8); 2.03..2.51 dB | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1030 (base seed) | RTL | `make logic` |
-| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand; doc/loop_bench.md section 5) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
+| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand; doc/loop_bench.md sections 5 and 6) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form, from the DCO's edges); -58.0 dBc at tt | transistors | same |
-| model_relock | <= 20 % | missed at tt: 1.66 against 1.34 µs (24.4 %, no RECOUNT); no transistor relock in the two-run form | transistors against the model | same |
-| model_code | <= 4 LSB | 3.39 LSB worst (fs); 0.23 to 3.39 in the two-run form, 1.90 at tt | transistors against the model | same |
+| model_relock | <= 20 % | 3.8 % at tt: 1.389 against 1.338 µs (run /work/runs/l/loop_tt, held code 73 from the model with the gate line; 24.4 % before it); no transistor relock in the two-run form | transistors against the model | same |
+| model_code | <= 4 LSB | 0.07 LSB at tt (run /work/runs/l/loop_tt); 0.23 to 3.39 in the two-run form on the held tables before the gate line (not rerun) | transistors against the model | same |
 | clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form | transistors | same |
 | power | <= 25 mW (tt) | 6.69 mW at tt (analog part; the logic runs in d_cosim); standby 3.51 mW | transistors | same |
 | power_goal (stretch) | <= 2.5 mW | 6.69 mW at tt; not measured at the other corners (two-run form) | transistors | same |
@@ -120,6 +120,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
 | model at N = 15 for the held tables (scripts/held_table.py) | 18.0 to 22.2 with the leaves measured (runs /work/runs/j/model_C on the DCO of c4e3b81, beside eight other runs); 12.2 to 14.6 before | 0 |
 | model at N = 8 on measured leaves (--leaves-from, by hand) | 1.9 to 2.1 (runs /work/runs/j/m8_C) | 0 |
+| model with the gate line, by hand (--leaves-from) | model_dco bench 6.3 to 7.3, dith bench 13.0 (tt), loop runs 7.5 to 8.2 a corner (runs /work/runs/l/leaves_C, model_C) | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
 | model | 18.0 to 18.7 on the earlier DCO; at N = 15 alone on 47f770f 32 to 39 (DCO 11.3, TDC 6.6, divider 9.2 at tt on a loaded machine; runs /work/runs/f/model_C) | 5 |
 | dco | 5.8 to 8.3 at reltol 1e-4 (runs /work/runs/r2, r3, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
@@ -147,9 +148,9 @@ with the earlier DCO and the whole deck at five corners, the run took 4,596 s (7
 
 The items below stand in `signoff/pending` with their reasons.
 
-- model_relock at tt: the transistor loop relocks 24 % later than its twin, because the held code lies
-  1.9 LSB above the transistors' own (doc/loop_bench.md section 5, signoff/pending). model_relock and
-  clean_clock have no figure at ss, ff, sf and fs in the two-run form.
+- model_relock and clean_clock have no figure at ss, ff, sf and fs in the two-run form, which was not
+  rerun on the held tables of the model with the gate line (doc/loop_bench.md section 5). At tt
+  model_relock is 3.8 %.
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
 - The clock gate's synchroniser flops have no reset and pass edges at power-up; a warm start within
   1 µs of power-up drops byp on an unsettled bias (doc/failures.md).

@@ -31,7 +31,7 @@ carries the model's gate line as it stood then, about 8 µs after byp's fall, as
 does. The same file carries the .model lines of the run's DCO, TDC and divider for the twin.
 
 The held codes are listed below with the code at which the byp = 0 table alone makes 600 MHz, which
-the tables held until this revision, and the transistors' own code from the runs of section 5.
+the tables held until this revision, and the transistors' own code from the runs of section 6.
 
 | Corner | Band | Fine (model's 600 MHz code) | byp = 0 table | Transistors' code | Kp (LSB/code, register) |
 |---|---|---|---|---|---|
@@ -121,7 +121,22 @@ neither relocks from standby nor opens its gate in 24 cycles. They stand in `sig
 Known-answer tests of these measures: tests/test_known_loop.py (a known phase modulation, factor 2,
 pulse trains with a short pulse and a runt, the register encoding, every corner's table).
 
-## 5. Results on the DCO of c4e3b81
+## 5. Results on the model with the gate line
+
+Run: `python3 scripts/loop_bench.py --corner tt --folder /work/runs/l/loop_tt` (24 Dec, 05:17 to 06:21
+UTC), on the DCO of c4e3b81 and the held table of tt from the model with the gate line (band 7, fine
+73, Kp 52/256). The transistor deck took 63.2 CPU-min for 159,808 points, the twin 0.17 CPU-min.
+
+The whole deck at tt gave: locked 1 (lock held to the standby entry), spur -58.3 dBc, code 72.93
+against the twin's 72.87 (model_code 0.07 LSB), narrowest pulse 45.1 % of the period with no runt in
+983 pulses (clean_clock), power 6.69 mW locked and 3.51 mW in standby, 599.962 MHz locked. The
+transistor loop relocked 1.389 µs after the exit against the twin's 1.338 µs (model_relock 3.8 %,
+met). After eight saturated reads the slew raised the code to 89, the phase came in at ref cycle 55,
+sat at e = -6 to -1 for seven reads and at e = 0 from ref cycle 64, and lock was declared at ref cycle
+93, three cycles after the twin's. The two-run form at ss, ff, sf and fs was not rerun on these held
+tables.
+
+## 6. Results on the DCO of c4e3b81
 
 Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/j/loop_C` (23 Dec, 23:46 to 00:50
 UTC, all five side by side for their first 19 minutes), on the DCO with its output buffer re-centred
@@ -148,7 +163,7 @@ e = -8 once and landed; with the held code 1.9 LSB above the transistors' own it
 -3 for ten reads (ref cycles 61 to 70) while the integrator took the offset in, and the lock count
 started again after ref cycle 70. The twin, held at its own code, locked 13 ref cycles earlier.
 
-## 6. Results on the DCO of 47f770f
+## 7. Results on the DCO of 47f770f
 
 Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/h/loop_C` (23 Dec, 16:45 to 17:05
 UTC for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures are those of
@@ -182,7 +197,7 @@ pulses (missed: the gate opens at lock on clk_out high 36.3 % of the period; the
 41.9 % 0.4 µs later), power 6.68 mW locked and 3.51 mW in standby, 600.023 MHz locked. In that CI run
 the deck took 90.2 minutes of wall time (206,765 points) beside seven other runs (the whole `signoff run`'s longest).
 
-## 7. Results on the earlier DCO
+## 8. Results on the earlier DCO
 
 Runs: `python3 scripts/loop_bench.py --corner C` at the five corners (build/loop/C, 22:16 to 23:35 UTC,
 five runs side by side on 8 cores). Relock is from standby's fall to lock; code is the mean of
