@@ -31,16 +31,16 @@ or not built are in `signoff/pending`, with their reasons.
 | range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |
 | fine_monotonic, fine_step | >= 0, <= 2 | not built (fine bench) | pending |
-| lock_time | <= 8 us | 6.60 µs worst (ss); 5.85..6.60 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | `make model CORNER=c`, 5 corners, model |
-| relock_time | <= 2 us | 1.52 µs worst (ff, N = 8); N = 8 1.28..1.52 µs, N = 15 1.23..1.39 µs at every corner (model runs /work/runs/j/m8_C and model_C on the DCO of c4e3b81, by hand) | `make model CORNER=c`, 5 corners, model |
-| bandwidth | 1.4..2.8 MHz | 1.56..1.99 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | same |
-| peaking | <= 3 dB | 2.44 dB worst (ff); 2.16..2.44 dB | same |
+| lock_time | <= 8 us | 6.66 µs worst (ss); 5.84..6.66 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | `make model CORNER=c`, 5 corners, model |
+| relock_time | <= 2 us | 1.55 µs worst (ff, N = 8); N = 8 1.38..1.55 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line, runs /work/runs/l/model_C on the DCO of c4e3b81, by hand) | `make model CORNER=c`, 5 corners, model |
+| bandwidth | 1.4..2.8 MHz | 1.49..2.26 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (model with the gate line) | same |
+| peaking | <= 3 dB | 2.51 dB worst (ff, N = 8); 2.03..2.51 dB | same |
 | jitter | <= 15 ps | 12.3 ps worst (fs), 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand | `make loop CORNER=c`, 5 corners, transistors |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form); -58.0 at tt | same |
-| model_relock | <= 20 % | missed at tt: transistor relock 1.66 µs against the twin's 1.34 µs (24.4 %, no RECOUNT; the held code lies 1.9 LSB above the transistors' own); no transistor relock in the two-run form at ss, ff, sf, fs | same; pending |
-| model_code | <= 4 LSB | 3.39 LSB worst (fs, two-run form); 1.90 at tt | same |
+| model_relock | <= 20 % | 3.8 % at tt: transistor relock 1.389 µs against the twin's 1.338 µs (run /work/runs/l/loop_tt, held code from the model with the gate line; 24.4 % before it); no transistor relock in the two-run form at ss, ff, sf, fs | same; pending |
+| model_code | <= 4 LSB | 0.07 LSB at tt; 3.39 LSB worst (fs) in the two-run form on the held tables before the gate line | same |
 | clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form (the gate opens only at lock) | same; pending |
 | power | <= 25 mW | 6.69 mW at tt (analog part; standby 3.51 mW) | same |
 | logic_failures, logic_checks | 0, >= 100 | 0 failures, 1030 checks (base seed; seeds 1..20: listed misses, doc/logic.md) | `make logic` |
