@@ -5,8 +5,8 @@
 //   fp   = flo*(x-128)(x-255)/32640 - fmid*x(x-255)/16256 + fhi*x(x-128)/32385,   x = fine + dith
 //   fs   : ts*dfs/dt = fp*(1 + y) - fs                        DAC settling
 //   y    : tf*dy/dt  = -(y - eps*bp)*(1 + (tf/tb - 1)*bp)     gate line, bp = byp
-//   k    = kick*kd*25 ns/2 * |dd - ds|/ts,   ts*dds/dt = dd - ds,   dd = dith bit
-//   dphi/dt = fs*g + fs*(1 - g)*tanh(dl/0.02) + k*g,   g = en * run_d,   run_d = run through a lag td
+//   kr   = kick*kd*25 ns/2 * |dd - ds|/ts,   ts*dds/dt = dd - ds,   dd = dith bit
+//   dphi/dt = fs*g + fs*(1 - g)*tanh(dl/0.02) + kr*g,   g = en * run_d,   run_d = run through a lag td
 //   out  = vdd/2 * (1 + tanh(a*sin(2*pi*phi))),   fmon = dphi/dt in GHz
 // dl is the phase still to go to the stopped phase phis_b (out low), so edges come at
 // td*ln2 + (1 - phis_b + k)/f after run. scripts/model.py sets td and phis_b so that the 12th edge
