@@ -113,7 +113,9 @@ The four cases of the second reading are covered as follows.
      - medium
      - Recount window after an exit that stays saturated, then an aligned restart.
      - Logic bench (1 % stale code relocks in 2.46 us, over the 2 us row); ``scripts/standby_step.py`` at 5 corners, +-2 K, on the
-       behavioural loop: 5 of 10 points relock in 2.06..2.51 us, over the row (listed, review_R1_R2).
+       behavioural loop: 5 of 10 points relock in 2.06..2.51 us, over the row; on the model with the gate
+       line at tt and ss (runs /work/runs/l/step_tt, step_ss) every point misses, through RECOUNT
+       (listed, review_R1_R2).
    * - R2
      - A band step while tracking moves the frequency by the band spacing's error.
      - medium

@@ -329,6 +329,9 @@ decks of the same two leaves.
 - Cause (trace at tt, +2 K): after EXIT the integrator is frozen while |e| >= 8; a held code 4 LSB off
   is not pulled in by the proportional path alone, four bad reads send the sequencer to RECOUNT
   (19 cycles), RESTART, ACQUIRE and TRACK.
+- Rerun on the model with the gate line at tt and ss (runs /work/runs/l/step_tt, step_ss): the DCO
+  now moves 0.36 to 0.41 % for 2 K at the held code, and all four points miss (tt: no relock within
+  2.5 µs either way; ss: 2.41 and 2.46 µs), each through the same RECOUNT path.
 - Fix: none yet. A candidate is to let the integrator run at the x2 gear once the slew has brought |e|
   under the TDC's range, instead of freezing it; it changes the logic and needs the RTL bench, the model
   and the reset bench again.

@@ -235,26 +235,29 @@ The lock transient at tt, N = 15 (lock from reset, then standby exits at four ph
 
 The behavioural leaves, the duty detector's B-source, the logic's d_cosim instance with its bridges and
 the code monitors live in `model/loop_blocks.spice`, which `benches/model_loop.sp` and the loop bench's
-twin `benches/loop_model.sp` both include, so the model and the twin cannot drift apart. Model runs at
-five corners (N = 15 only) after the move gave relock 1.10..1.25 µs, the figures of section 4.
+twin `benches/loop_model.sp` both include, so the model and the twin cannot drift apart. The DCO's
+byp input is wired from the logic there, so the twin carries the gate line too.
 
 `python3 scripts/standby_step.py --corner C` runs the second review's case 1: the loop holds its codes
-of T (model/held/C.spice), the DCO leaf is measured again on its bias leaf at T ± 2 K, and the twin runs
-the standby exit with that DCO and the TDC and divider of T. Results at N = 15 (relock from standby's
-fall; with no step the twin relocks in 1.14..1.24 µs; about 3 CPU-min a shifted point, build/step/C):
+of T (model/held/C.spice), the DCO leaf is measured again on its bias leaf at T ± 2 K (the model's DCO
+bench, with its own gate line and settling; the kick of T), and the twin runs the standby exit with
+that DCO and the TDC and divider of T. The script stops at the first point that does not relock
+within 2.5 µs. Results at N = 15 on the model with the gate line (relock from standby's fall; with no
+step the twin relocks in 1.338 µs at tt and 1.313 µs at ss):
 
-| Corner | −2 K: f step, relock | +2 K: f step, relock |
-|---|---|---|
-| tt | −0.174 %, 1.788 µs | +0.184 %, 2.188 µs (missed) |
-| ss | −0.269 %, 2.263 µs (missed) | +0.268 %, 2.063 µs (missed) |
-| ff | −0.033 %, 1.463 µs | +0.044 %, 1.238 µs |
-| sf | −0.168 %, 2.513 µs (missed) | +0.165 %, 1.788 µs |
-| fs | −0.125 %, 1.613 µs | +0.194 %, 2.238 µs (missed) |
+| Corner | −2 K: f step, relock | +2 K: f step, relock | Run, CPU-min |
+|---|---|---|---|
+| tt | −0.406 %, no relock within 2.5 µs | +0.403 %, no relock within 2.5 µs | /work/runs/l/step_tt, 12 and 6.8 |
+| ss | −0.356 %, 2.413 µs (missed) | +0.357 %, 2.463 µs (missed) | /work/runs/l/step_ss, 11.9 |
 
-Five of ten points miss relock_time (2 µs). At tt, +2 K the trace shows why: after EXIT the integrator
-is frozen while |e| >= 8, the proportional path alone does not pull the 4-LSB offset in, four bad reads
-send the sequencer to RECOUNT (19 cycles), then RESTART, ACQUIRE and TRACK. The logic is not changed
-yet; `signoff/pending` lists it (review_R1_R2) and doc/failures.md holds the note.
+ff, sf and fs were not rerun. Every point run misses relock_time (2 µs), and each takes the same path
+in the logic: after EXIT the TDC reads 32 while the slew raises the code, the integrator stays frozen
+while |e| >= 8, the proportional path alone does not pull the 5 to 8 LSB offset in, and the sequencer
+goes to RECOUNT (tt −2 K at ref cycle 69, +2 K at 64; ss at 65 and 62), then RESTART, ACQUIRE and TRACK
+(ref cycle 116 and 120 at tt). The DCO leaf now moves 0.36 to 0.41 % for 2 K at the held code, against
+0.17 to 0.27 % in the earlier runs of this table (build/step/C), so the offsets are larger than
+before. The cause lies in the logic, which is not changed here; `signoff/pending` lists it
+(review_R1_R2) and doc/failures.md holds the note.
 
 ## 5. Known limits
 
