@@ -261,9 +261,9 @@ before. The cause lies in the logic, which is not changed here; `signoff/pending
 
 ## 5. Known limits
 
-- The kick is measured by the dith bench at tt only (13.0 CPU-min, run /work/runs/l/leaves_tt/dith),
-  and the runs at ss, ff, sf and fs take that figure (+0.114), because the bench at every corner would
-  have cost about 50 CPU-minutes more. A kick of +0.114 moves the phase by 4·10⁻⁴ cycle a dith edge at
+- `scripts/model.py` runs the dith bench at every corner, but the runs of section 4 reuse the one at tt
+  (13.0 CPU-min, run /work/runs/l/leaves_tt/dith) at ss, ff, sf and fs (+0.114), because the bench at
+  every corner would have cost about 50 CPU-minutes more. A kick of +0.114 moves the phase by 4·10⁻⁴ cycle a dith edge at
   600 MHz. `signoff/pending` lists it (model_kick).
 - `model/loop.py` gives the bandwidth and peaking of the loop without the DCO's settling lag. With the
   lag as a factor `1 − (t_s/T)(1 − a)(1 − z⁻¹)/(1 − a z⁻¹)`, a = exp(−T/t_s), on L(z), the peaking at
