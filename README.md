@@ -31,10 +31,10 @@ or not built are in `signoff/pending`, with their reasons.
 | range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |
 | fine_monotonic, fine_step | >= 0, <= 2 | not built (fine bench) | pending |
-| lock_time | <= 8 us | 6.66 µs worst (ss); 5.84..6.66 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 | `make model CORNER=c`, 5 corners, model |
-| relock_time | <= 2 us | 1.55 µs worst (ff, N = 8); N = 8 1.38..1.55 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line, runs /work/runs/l/model_C on the DCO of c4e3b81, by hand) | `make model CORNER=c`, 5 corners, model |
-| bandwidth | 1.4..2.8 MHz | 1.49..2.26 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (model with the gate line) | same |
-| peaking | <= 3 dB | 2.51 dB worst (ff, N = 8); 2.03..2.51 dB | same |
+| lock_time | <= 8 us | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | `make model CORNER=c`, 5 corners, model |
+| relock_time | <= 2 us | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | `make model CORNER=c`, 5 corners, model |
+| bandwidth | 1.4..2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | same |
+| peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB | same |
 | jitter | <= 15 ps | 12.3 ps worst (fs), 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand | `make loop CORNER=c`, 5 corners, transistors |

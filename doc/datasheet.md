@@ -51,10 +51,10 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 | range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
-| lock_time | <= 8 µs | 6.66 µs worst (ss); 5.84..6.66 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line, runs /work/runs/l/model_C, by hand) | model | `make model CORNER=c`, 5 corners |
-| relock_time | <= 2 µs | 1.55 µs worst (ff, N = 8); N = 8 1.38..1.55 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line, runs /work/runs/l/model_C on the DCO of c4e3b81, by hand); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
-| bandwidth | 1.4 to 2.8 MHz | 1.49..2.26 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run | model | same |
-| peaking | <= 3 dB | 2.51 dB worst (ff, N = 8); 2.03..2.51 dB | model | same |
+| lock_time | <= 8 µs | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | model | `make model CORNER=c`, 5 corners |
+| relock_time | <= 2 µs | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
+| bandwidth | 1.4 to 2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | model | same |
+| peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB (runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1030 (base seed) | RTL | `make logic` |
 | loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand; doc/loop_bench.md sections 5 and 6) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form, from the DCO's edges); -58.0 dBc at tt | transistors | same |

@@ -37,15 +37,17 @@ the tables held until this revision, and the transistors' own code from the runs
 
 | Corner | Band | Fine (model's 600 MHz code) | byp = 0 table | Transistors' code | Kp (LSB/code, register) |
 |---|---|---|---|---|---|
-| tt | 7 | 73 (73.007) | 74.908 | 72.97 | 0.2024 (52) |
-| ss | 7 | 159 (159.248) | 159.215 | 158.97 | 0.4676 (120) |
-| ff | 7 | 104 (104.187) | 107.187 | 104.07 | 0.1231 (32) |
-| sf | 7 | 35 (35.503) | 36.670 | 35.51 | 0.1973 (50) |
-| fs | 7 | 111 (111.728) | 114.795 | 111.38 | 0.2065 (53) |
+| tt | 7 | 73 (73.007) | 74.908 | 72.97 | 0.2083 (53) |
+| ss | 7 | 159 (159.248) | 159.215 | 158.97 | 0.3841 (98) |
+| ff | 7 | 104 (104.221) | 107.187 | 104.07 | 0.1180 (30) |
+| sf | 7 | 35 (35.503) | 36.670 | 35.51 | 0.1933 (49) |
+| fs | 7 | 111 (111.695) | 114.795 | 111.38 | 0.2081 (53) |
 
-The tables were generated from `python3 scripts/model.py --corner C --n 15 --folder /work/runs/l/model_C
---leaves-from /work/runs/l/leaves_C` (24 December, 05:13 to 05:49 UTC), on the DCO of c4e3b81 and the
-model with the gate line (doc/model.md). The model now lies within 0.35 LSB of the transistors' code
+The tables were generated from `python3 scripts/model.py --corner C --folder /work/runs/l/fin_C
+--leaves-from /work/runs/l/leaves_C` and `python3 scripts/held_table.py C --run /work/runs/l/fin_C`
+(24 December), on the DCO of c4e3b81, the model with the gate line (doc/model.md) and the logic with
+the closed-loop CAL. The codes are those of the runs /work/runs/l/model_C on the logic before it; the
+Kp moved by up to 22 % (ss) with the new CAL. The model now lies within 0.35 LSB of the transistors' code
 at every corner, against 0.23 to 3.39 LSB before.
 
 ## 3. Stimulus
