@@ -229,6 +229,19 @@ def code_of(raw, prefix, vdd):
     return x + (raw[f"v({prefix}dith)"] > vdd / 2)
 
 
+def lock_held(t, lock, lol, t_lock, t_end, vdd):
+    """lock stays set from its rise at t_lock to t_end, and lol stays clear.
+
+    The decks stop on lock above 0.6 V, which lies below vdd/2 at ff (1.26 V), so the sample at t_lock
+    can sit on lock's rising edge; the test starts where lock has crossed vdd/2, within 1 ns of t_lock."""
+    win = (t >= t_lock) & (t <= t_end)
+    up = np.nonzero(win & (lock > vdd / 2))[0]
+    if len(up) == 0 or t[up[0]] > t_lock + 1e-9:
+        return False
+    rest = (t >= t[up[0]]) & (t <= t_end)
+    return bool(lock[rest].min() > vdd / 2 and lol[win].max() < vdd / 2)
+
+
 def figures(tr_values, tr_raw, md_values, md_raw, vdd):
     out = {}
     t_lock_tr = tr_values.get("t_lock", [None])[-1]
@@ -238,8 +251,7 @@ def figures(tr_values, tr_raw, md_values, md_raw, vdd):
     if t_lock_tr is None:
         return {"locked": 0.0}
     t, t_ent = tr_raw["time"], tr_values["t_entry"][-1]
-    win = (t >= t_lock_tr) & (t <= t_ent)
-    held = (tr_raw["v(lock)"][win].min() > vdd / 2) and (tr_raw["v(lol)"][win].max() < vdd / 2)
+    held = lock_held(t, tr_raw["v(lock)"], tr_raw["v(lol)"], t_lock_tr, t_ent, vdd)
     out["locked"] = 1.0 if held else 0.0
     times, dirs = crossings(t, tr_raw["v(clk_out)"], vdd / 2)
     rises = times[(dirs > 0) & (times >= t_lock_tr) & (times <= t_ent)]
@@ -350,9 +362,7 @@ def short_figures(raw, log_text, vdd, table, held, md_values, md_raw, n=N, f_ref
     t_lock_md = md_values["t_lock"][-1]
     t_ent_md = md_values["t_entry"][-1]
     x_md = time_mean(md_raw["time"], md_raw["v(xcode)"], t_lock_md, t_ent_md)
-    mt = md_raw["time"]
-    mwin = (mt >= t_lock_md) & (mt <= t_ent_md)
-    twin_held = (md_raw["v(lock)"][mwin].min() > vdd / 2) and (md_raw["v(lol)"][mwin].max() < vdd / 2)
+    twin_held = lock_held(md_raw["time"], md_raw["v(lock)"], md_raw["v(lol)"], t_lock_md, t_ent_md, vdd)
     ct, _ = crossings(t, raw["v(clk_out)"], vdd / 2)
     out = {"locked": 1.0 if (twin_held and count_ok and sign_ok) else 0.0,
            "count_ok": float(count_ok), "sign_ok": float(sign_ok), "spur_dbc": spur,

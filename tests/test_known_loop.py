@@ -345,3 +345,33 @@ def test_reset_deck_counts_a_leak():
 
 def test_reset_deck_not_locked():
     assert LB.reset_figures({"locked": [0.0]}, {}, VDD) == {"reset_locked": 0.0}
+
+
+# ------------------------------------------------------------------------------------------ lock held
+def lock_trace(vdd, drop_at=None, lol_at=None):
+    """lock rising with a 20 ps edge through 0.6 V at 2 us, as the decks stop on it; t_lock is that crossing."""
+    t = 2e-6 + np.arange(-20000, 240000) * 5e-12
+    lock = np.clip((t - 2e-6) / 20e-12 * vdd + 0.6, 0, vdd)
+    if drop_at is not None:
+        lock[(t > drop_at) & (t < drop_at + 1e-9)] = 0.0
+    lol = np.zeros_like(t) if lol_at is None else np.where(t > lol_at, vdd, 0.0)
+    return t, lock, lol
+
+
+def test_lock_held_through_the_stop_on_the_rising_edge_at_ff():
+    t, lock, lol = lock_trace(1.26)
+    start = np.nonzero(t >= 2e-6)[0][0]
+    assert lock[start] < 1.26 / 2                    # the window's first sample lies on the edge
+    assert LB.lock_held(t, lock, lol, 2e-6, 2.75e-6, 1.26)
+
+
+def test_lock_held_fails_on_a_drop_or_lol():
+    t, lock, lol = lock_trace(1.2, drop_at=2.5e-6)
+    assert not LB.lock_held(t, lock, lol, 2e-6, 2.75e-6, 1.2)
+    t, lock, lol = lock_trace(1.2, lol_at=2.6e-6)
+    assert not LB.lock_held(t, lock, lol, 2e-6, 2.75e-6, 1.2)
+
+
+def test_lock_held_fails_when_lock_never_rises():
+    t, lock, lol = lock_trace(1.2)
+    assert not LB.lock_held(t, lock * 0.4, lol, 2e-6, 2.75e-6, 1.2)

@@ -816,3 +816,13 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   periods lie on the first-order slope.
 - Fix: the time constant is the phase the edges after 8 ns lag a sudden step by, over the step's size,
   which is what the TDC sees of it. The time to settle within 0.5 % is reported beside it.
+
+## Loop bench: the twin's lock read on its own rising edge at ff
+- Seen in the two-run form at ff (CI run of 8b4ddeb, build/signoff/wardco/spec/loop/ff): loop_locked 0
+  with count_ok 1 and sign_ok 1, because twin_locked was 0 although the twin locked at ref cycle 94 and
+  held lock to standby entry.
+- Cause: the decks stop on lock above 0.6 V, and the window began at that stop. At ff (1.26 V) the
+  first sample sat on lock's 20 ps edge at 0.573 V, below the vdd/2 that the window demanded.
+- Fix: `lock_held` in scripts/loop_bench.py starts the test where lock has crossed vdd/2, within 1 ns of
+  the stop, for the whole deck and the twin alike; known-answer cases in tests/test_known_loop.py. The
+  same folders posted again give locked 1 at all five corners.
