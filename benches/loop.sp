@@ -23,6 +23,8 @@ Wardco loop bench: the whole transistor PLL at N = 15 from standby exit with hel
 * doc/datasheet.md. The 20-ps cap binds over the whole run, BIAS_WAIT and standby included (the ring
 * stopped), so each quiet microsecond costs 50,000 points: hence the DC start.
 .include header.spice
+* lock: the corner's vdd/2, where scripts/loop_bench.py judges it
+.csparam vhalf={vdd/2}
 .include cells.spice
 .include root/spice/wardco_analog.spice
 .include root/spice/wardco.spice
@@ -64,7 +66,7 @@ optran 1 1 1 1u 1m 0
 set xtrtol=7
 set filetype=binary
 * --- standby exit to lock (or the time limit)
-stop when v(lock) gt 0.6
+stop when v(lock) gt $&vhalf
 stop when time gt $&tlimit
 * the transient runs to trun (tlimit + 34 ref cycles) so that a lock near tlimit still gets the cycles
 * after it; the stop at tlimit ends a run that has not locked

@@ -9,6 +9,8 @@ Wardco loop bench, behavioural twin: the model loop with the loop bench's stimul
 * ref has the receiver's sharp edges (50 ps) at the loop bench's mid-edge times (22.5 + 25k ns).
 * Cost: no PSP devices; about 140 us of CPU a time point at 50 points a DCO cycle, about 1 CPU-min.
 .include header.spice
+* lock: the corner's vdd/2, where scripts/loop_bench.py judges it
+.csparam vhalf={vdd/2}
 .include model_table.spice
 .include held.spice
 
@@ -27,7 +29,7 @@ vsb2 sbm     0   dc 0
 .control
 set filetype=binary
 * uic: the models start from zero and settle in the first ns (model_loop.sp)
-stop when v(lock) gt 0.6
+stop when v(lock) gt $&vhalf
 stop when time gt $&tlimit
 tran 33p $&tlimit 0 33p uic
 let now = time[length(time) - 1]

@@ -14,6 +14,8 @@ Wardco loop bench, second deck: an N write while locked at N = 15
 * Cost: about 900 PSP devices x ~85,000 time points x 45 us = about 57 CPU-min estimated; 27..33 measured with the
 * earlier ramp from 0 V and rst_n at 1 us (20,000 points more).
 .include header.spice
+* lock: the corner's vdd/2, where scripts/loop_bench.py judges it
+.csparam vhalf={vdd/2}
 .include cells.spice
 .include root/spice/wardco_analog.spice
 .include root/spice/wardco.spice
@@ -45,7 +47,7 @@ cspine clk_out 0 1p
 optran 1 1 1 1u 1m 0
 set xtrtol=7
 set filetype=binary
-stop when v(lock) gt 0.6
+stop when v(lock) gt $&vhalf
 stop when time gt $&tlimit
 * the transient runs to trun (tlimit + 34 ref cycles) so that a lock near tlimit still gets the cycles
 * after it; the stop at tlimit ends a run that has not locked

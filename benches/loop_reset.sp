@@ -15,6 +15,8 @@ Wardco loop bench, third deck: rst_n low for 100 ns while locked at N = 15, then
 * Cost: about 900 PSP devices x ~130,000 time points (about 5 us at the 40-ps cap) x 45 us = about
 * 90 CPU-min estimated; 53.6 to 57.1 measured at tt, ss and ff (102,126 to 116,284 points).
 .include header.spice
+* lock and clk_out: the corner's vdd/2, where scripts/loop_bench.py judges them
+.csparam vhalf={vdd/2}
 .include cells.spice
 .include root/spice/wardco_analog.spice
 .include root/spice/wardco.spice
@@ -55,10 +57,9 @@ cspine clk_out 0 1p
 optran 1 1 1 1u 1m 0
 set xtrtol=7
 set filetype=binary
-let half = $&vddv / 2
 
 * first lock, from the warm start
-stop when v(lock) gt 0.6
+stop when v(lock) gt $&vhalf
 stop when time gt $&tlimit
 tran 20p $&tend 0 40p
 let now = time[length(time) - 1]
@@ -89,7 +90,7 @@ let t1 = time[k]
 let t0 = time[k - 1]
 let v1 = v(clk_out)[k]
 let v0 = v(clk_out)[k - 1]
-let trise = t0 + (t1 - t0) * (half - v0) / (v1 - v0)
+let trise = t0 + (t1 - t0) * (vhalf - v0) / (v1 - v0)
 echo "t_clk_rise = $&trise"
 
 * rst_n low 0.1 ns after that rise, for 100 ns
@@ -170,7 +171,7 @@ echo "t_rewrite = $&tb"
 * the next lock; the run ends 4 us after the release without one
 let tlim2 = trel + 4u
 delete all
-stop when v(lock) gt 0.6
+stop when v(lock) gt $&vhalf
 stop when time gt $&tlim2
 resume
 let now = time[length(time) - 1]

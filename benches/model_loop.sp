@@ -7,6 +7,8 @@
 * at 50 points a DCO cycle. Measured at tt: 0.45..0.6 CPU-min for lock and the probe,
 * 1.2..1.5 CPU-min with four exits.
 .include header.spice
+* lock: the corner's vdd/2, the threshold of the bridges into the logic
+.csparam vhalf={vdd/2}
 .include model_run.spice
 
 vdd vdd 0 {vdd}
@@ -48,7 +50,7 @@ va0 reg_a0 0 0
 .control
 * --- lock from reset: run until lock rises (or tstop). uic: the models start from zero and settle in
 * the first ns (the DCO to its stopped phase); their integrators have no DC operating point
-stop when v(lock) > 0.6
+stop when v(lock) > $&vhalf
 tran $&tmax $&tstop 0 $&tmax uic
 let now = time[length(time)-1]
 if now >= $&tstop - 1e-9
@@ -85,7 +87,7 @@ while k < $&nexit
   let texit = now
   let tmaxr = now + $&trelock_max
   delete all
-  stop when v(lock) > 0.6
+  stop when v(lock) > $&vhalf
   stop when time > $&tmaxr
   resume
   let now = time[length(time)-1]

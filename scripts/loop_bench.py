@@ -229,14 +229,19 @@ def code_of(raw, prefix, vdd):
     return x + (raw[f"v({prefix}dith)"] > vdd / 2)
 
 
-def lock_held(t, lock, lol, t_lock, t_end, vdd):
-    """lock stays set from its rise at t_lock to t_end, and lol stays clear.
+PRINTED = 5e-6                   # ngspice's echo of a time: six digits
 
-    The decks stop on lock above 0.6 V, which lies below vdd/2 at ff (1.26 V), so the sample at t_lock
-    can sit on lock's rising edge; the test starts where lock has crossed vdd/2, within 1 ns of t_lock."""
-    win = (t >= t_lock) & (t <= t_end)
+
+def lock_held(t, lock, lol, t_lock, t_end, vdd):
+    """lock stays set from its rise at t_lock to t_end, and lol stays clear, both judged at vdd/2.
+
+    The decks stop at the first time point where lock is above the corner's vdd/2, and print that time
+    to six digits, so the test starts at the first sample above vdd/2 that lies within the print's
+    rounding (PRINTED, relative) of t_lock."""
+    tol = PRINTED * abs(t_lock)
+    win = (t >= t_lock - tol) & (t <= t_end)
     up = np.nonzero(win & (lock > vdd / 2))[0]
-    if len(up) == 0 or t[up[0]] > t_lock + 1e-9:
+    if len(up) == 0 or abs(t[up[0]] - t_lock) > tol:
         return False
     rest = (t >= t[up[0]]) & (t <= t_end)
     return bool(lock[rest].min() > vdd / 2 and lol[win].max() < vdd / 2)

@@ -348,30 +348,42 @@ def test_reset_deck_not_locked():
 
 
 # ------------------------------------------------------------------------------------------ lock held
-def lock_trace(vdd, drop_at=None, lol_at=None):
-    """lock rising with a 20 ps edge through 0.6 V at 2 us, as the decks stop on it; t_lock is that crossing."""
+def lock_trace(vdd, late=0.0, drop_at=None, lol_at=None):
+    """lock rising with a 20 ps edge through vdd/2 LATE after 2 us, sampled every 5 ps; t_lock is 2 us
+    printed to six digits, as the decks stop on it."""
     t = 2e-6 + np.arange(-20000, 240000) * 5e-12
-    lock = np.clip((t - 2e-6) / 20e-12 * vdd + 0.6, 0, vdd)
+    lock = np.clip((t - 2e-6 - late) / 20e-12 * vdd + vdd / 2, 0, vdd)
     if drop_at is not None:
         lock[(t > drop_at) & (t < drop_at + 1e-9)] = 0.0
     lol = np.zeros_like(t) if lol_at is None else np.where(t > lol_at, vdd, 0.0)
-    return t, lock, lol
+    return t, lock, lol, float(f"{2e-6 + 2.5e-12:.5e}")
 
 
-def test_lock_held_through_the_stop_on_the_rising_edge_at_ff():
-    t, lock, lol = lock_trace(1.26)
-    start = np.nonzero(t >= 2e-6)[0][0]
-    assert lock[start] < 1.26 / 2                    # the window's first sample lies on the edge
-    assert LB.lock_held(t, lock, lol, 2e-6, 2.75e-6, 1.26)
+@pytest.mark.parametrize("vdd", [1.14, 1.2, 1.26])
+def test_lock_held_from_the_stop_at_vdd_half(vdd):
+    t, lock, lol, t_lock = lock_trace(vdd, late=-3e-12)
+    assert LB.lock_held(t, lock, lol, t_lock, 2.75e-6, vdd)
+
+
+def test_lock_held_refuses_a_lock_above_vdd_half_only_later():
+    # a deck stopped at a fixed 0.6 V on a slow edge at ff: lock crosses vdd/2 (0.63 V) 0.1 ns after the stop
+    t, lock, lol, t_lock = lock_trace(1.26, late=0.1e-9)
+    assert not LB.lock_held(t, lock, lol, t_lock, 2.75e-6, 1.26)
+
+
+def test_lock_held_judges_at_vdd_half_not_at_0v6():
+    # lock settling at 0.617 V at ff lies above 0.6 V and below vdd/2
+    t, lock, lol, t_lock = lock_trace(1.26, late=-20e-12)
+    assert not LB.lock_held(t, lock * 0.49, lol, t_lock, 2.75e-6, 1.26)
 
 
 def test_lock_held_fails_on_a_drop_or_lol():
-    t, lock, lol = lock_trace(1.2, drop_at=2.5e-6)
-    assert not LB.lock_held(t, lock, lol, 2e-6, 2.75e-6, 1.2)
-    t, lock, lol = lock_trace(1.2, lol_at=2.6e-6)
-    assert not LB.lock_held(t, lock, lol, 2e-6, 2.75e-6, 1.2)
+    t, lock, lol, t_lock = lock_trace(1.2, drop_at=2.5e-6)
+    assert not LB.lock_held(t, lock, lol, t_lock, 2.75e-6, 1.2)
+    t, lock, lol, t_lock = lock_trace(1.2, lol_at=2.6e-6)
+    assert not LB.lock_held(t, lock, lol, t_lock, 2.75e-6, 1.2)
 
 
 def test_lock_held_fails_when_lock_never_rises():
-    t, lock, lol = lock_trace(1.2)
-    assert not LB.lock_held(t, lock * 0.4, lol, 2e-6, 2.75e-6, 1.2)
+    t, lock, lol, t_lock = lock_trace(1.2)
+    assert not LB.lock_held(t, lock * 0.4, lol, t_lock, 2.75e-6, 1.2)
