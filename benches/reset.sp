@@ -15,6 +15,8 @@ Wardco reset bench: the whole transistor loop from power-up to lock, N = 8 (row 
 * Cost: about 560 PSP devices x 18,000 time points a simulated us x 45 us = 7.6 CPU-min a us; lock near
 * 6 us is about 50 CPU-min.
 .include header.spice
+* lock and the logic's outputs: the corner's vdd/2, the threshold of the bridges into the logic
+.csparam vhalf={vdd/2}
 .include cells.spice
 .include root/spice/wardco_analog.spice
 .include root/spice/wardco.spice
@@ -49,29 +51,34 @@ xpll vdd 0 ref_in rst_n standby reg_we reg_lo reg_lo reg_lo reg_lo
 optran 1 1 1 1u 1m 0
 * ngspice lowers trtol to 1 whenever XSPICE devices are present; that took more points than the cap
 set xtrtol=7
-stop when v(lock) gt 1.0
+stop when v(lock) gt $&vhalf
 run
-meas tran t_lock when v(lock)=0.6 rise=1
+meas tran t_lock when v(lock)=vhalf rise=1
 let lock_us = (t_lock - 300.05e-9) * 1e6
 echo "lock_us = $&lock_us"
 
 * I_ref's error at byp's fall: the filtered node ngf against the diode node nb that the bypass held it
 * to; the filter then holds this offset. Converted with gm/Id = 7.3 /V of MNF, the NMOS that drives the
 * pg diode from ngf (its .op at tt on the DCO leaf, band 7 fine 132).
-meas tran t_byp when v(xpll.byp)=0.6 fall=1
-meas tran ngf_at find v(xpll.xcore.xdco.ngf) at=$&t_byp
-meas tran nb_at find v(xpll.xcore.xdco.nb) at=$&t_byp
+* The offset is averaged over 20 to 45 ns after byp's vdd/2 crossing (a ref cycle), after the edge has
+* settled. At the crossing nb carries the switch's charge: 7.0 to 9.3 mV on the DCO leaf with a 30 ps
+* fall (tt, ss, ff at -40, 27 and 125 C), decaying to under 4 uV in 5 ns and under 3 uV in 10 ns.
+meas tran t_byp when v(xpll.byp)=vhalf fall=1
+let t_from = t_byp + 20n
+let t_to = t_byp + 45n
+let filter_gap = v(xpll.xcore.xdco.ngf) - v(xpll.xcore.xdco.nb)
+meas tran gap_at avg filter_gap from=$&t_from to=$&t_to
 let byp_us = (t_byp - 300.05e-9) * 1e6
-let filter_offset_uv = (ngf_at - nb_at) * 1e6
-let iref_err_pct = abs(ngf_at - nb_at) * 7.3 * 100
+let filter_offset_uv = gap_at * 1e6
+let iref_err_pct = abs(gap_at) * 7.3 * 100
 echo "byp_fall_us = $&byp_us"
 echo "byp_filter_offset_uv = $&filter_offset_uv"
 echo "byp_iref_err_pct = $&iref_err_pct"
 
 * codes at lock
 let last = length(time) - 1
-let fine_code = (v(xpll.fine7)[last] gt 0.6)*128 + (v(xpll.fine6)[last] gt 0.6)*64 + (v(xpll.fine5)[last] gt 0.6)*32 + (v(xpll.fine4)[last] gt 0.6)*16 + (v(xpll.fine3)[last] gt 0.6)*8 + (v(xpll.fine2)[last] gt 0.6)*4 + (v(xpll.fine1)[last] gt 0.6)*2 + (v(xpll.fine0)[last] gt 0.6)
-let band_code = (v(xpll.band3)[last] gt 0.6)*8 + (v(xpll.band2)[last] gt 0.6)*4 + (v(xpll.band1)[last] gt 0.6)*2 + (v(xpll.band0)[last] gt 0.6)
+let fine_code = (v(xpll.fine7)[last] gt vhalf)*128 + (v(xpll.fine6)[last] gt vhalf)*64 + (v(xpll.fine5)[last] gt vhalf)*32 + (v(xpll.fine4)[last] gt vhalf)*16 + (v(xpll.fine3)[last] gt vhalf)*8 + (v(xpll.fine2)[last] gt vhalf)*4 + (v(xpll.fine1)[last] gt vhalf)*2 + (v(xpll.fine0)[last] gt vhalf)
+let band_code = (v(xpll.band3)[last] gt vhalf)*8 + (v(xpll.band2)[last] gt vhalf)*4 + (v(xpll.band1)[last] gt vhalf)*2 + (v(xpll.band0)[last] gt vhalf)
 let npts = length(time)
 echo "locked_fine = $&fine_code"
 echo "locked_band = $&band_code"

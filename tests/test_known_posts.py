@@ -3,6 +3,7 @@
 # ============================================================================
 import importlib.util
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -403,6 +404,72 @@ def test_reset_refuses_a_missing_figure(tmp_path, drop):
     del values[drop]
     raised = refuses(lambda: post("reset").figures(reset_folder(tmp_path), values, "tt"))
     assert raised.type is SystemExit and raised.value.code not in (0, None)
+
+
+# the reset deck's own read of ngf - nb, run on a fixture whose nodes carry the deck's hierarchical names:
+# byp falls at 1 us in 30 ps, and ngf - nb is a held offset plus the switch's charge, 10 mV at the fall
+# decaying with 0.3 ns
+READ_FIXTURE = """reset deck's byp read on known waves
+.param vdd=1.26
+.csparam vhalf={{vdd/2}}
+.subckt dco g
+vnb nb g 0.5
+bngf ngf g v = 0.5 + {offset} + (time > 1.000015u) * {spike} * exp(-(time - 1.000015u) / 0.3n)
+.ends
+.subckt core g
+xdco g dco
+.ends
+.subckt pll g
+vbyp byp g pwl(0 {{vdd}} {fall} {{vdd}} {fall_end} 0)
+xcore g core
+.ends
+xpll 0 pll
+rload 1 0 1k
+vone 1 0 1
+.control
+tran 10p 1.2u 0 20p
+{read}
+.endc
+.end
+"""
+
+
+def reset_read(tmp_path, offset, spike=10e-3, fall=1e-6):
+    lines = (ROOT / "benches" / "reset.sp").read_text().split("\n")
+    first = next(i for i, line in enumerate(lines) if line.startswith("meas tran t_byp"))
+    last = next(i for i, line in enumerate(lines) if line.startswith('echo "byp_iref_err_pct'))
+    deck = READ_FIXTURE.format(offset=offset, spike=spike, fall=f"{fall:.9g}", fall_end=f"{fall + 30e-12:.9g}",
+                               read="\n".join(lines[first:last + 1]))
+    (tmp_path / "read.sp").write_text(deck)
+    assert shutil.which("ngspice"), "ngspice is needed for the reset deck's read"
+    done = subprocess.run(["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True, text=True)
+    spec = importlib.util.spec_from_file_location("known_bench_read", ROOT / "scripts" / "bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = done.stdout + done.stderr
+    values = {key.lower(): float(number) for key, number in module.VALUE.findall(text)}
+    failed = [a or b for a, b in module.FAILED.findall(text)] + [x for x in text.split("\n") if module.ERROR.search(x)]
+    return values, failed
+
+
+@pytest.mark.parametrize("offset", [500e-6, -120e-6])
+def test_reset_deck_reads_the_offset_after_the_edge(tmp_path, offset):
+    values, failed = reset_read(tmp_path, offset)
+    assert not failed
+    assert values["byp_filter_offset_uv"] == pytest.approx(offset * 1e6, abs=2.0)
+    assert values["byp_iref_err_pct"] == pytest.approx(abs(offset) * 730, rel=0.01)
+    assert values["byp_fall_us"] == pytest.approx((1e-6 + 15e-12 - 300.05e-9) * 1e6, abs=1e-4)
+
+
+def test_reset_deck_read_misses_the_switch_charge(tmp_path):
+    # the charge at the fall alone reads as no offset, not as the 10 mV at the crossing
+    values, failed = reset_read(tmp_path, 0.0, spike=10e-3)
+    assert not failed and abs(values["byp_filter_offset_uv"]) < 1.0
+
+
+def test_reset_deck_read_fails_without_a_fall(tmp_path):
+    _, failed = reset_read(tmp_path, 500e-6, fall=2e-6)
+    assert failed
 
 
 def powerup_log(name):

@@ -296,8 +296,9 @@ These facts were checked in this deck and hold for the transistor loop as well.
 - Every model output that feeds an adc_bridge is smooth (the divider's state bits are blended across
   the count's edge, the duty detector is a tanh), because a jump makes the simulator halve its step down
   to the minimum.
-- Stimulus after an event: `.control` with `stop when v(lock) > 0.6`, then `alter vstb dc = ...` and
-  `resume` continue the same run without a restart. The phase probe switches between two pulse
+- Stimulus after an event: `.control` with `stop when v(lock) > $&vhalf` (the corner's vdd/2, from
+  `.csparam vhalf={vdd/2}`), then `alter vstb dc = ...` and `resume` continue the same run without a
+  restart. The phase probe switches between two pulse
   sources (`vsel`) the same way, while both are low.
 - Save only the monitors and `write` a binary raw. A 20 µs run at 600 MHz has about 700k points.
 - OSDI and OpenVAF traps: an algebraic `ddt(V(node))` inside an expression rings under trap (4..10 ps
