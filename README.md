@@ -31,15 +31,15 @@ or not built are in `signoff/pending`, with their reasons.
 | range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |
 | fine_monotonic, fine_step | >= 0, <= 2 | not built (fine bench) | pending |
-| lock_time | <= 8 us | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | `make model CORNER=c`, 5 corners, model |
-| relock_time | <= 2 us | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | `make model CORNER=c`, 5 corners, model |
-| bandwidth | 1.4..2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | same |
+| lock_time | <= 8 us | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | `make model CORNER=c`, 5 corners, model |
+| relock_time | <= 2 us | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | `make model CORNER=c`, 5 corners, model |
+| bandwidth | 1.4..2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | same |
 | peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB | same |
 | jitter | <= 15 ps | 12.3 ps worst (fs), 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
-| loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand | `make loop CORNER=c`, 5 corners, transistors |
+| loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); `make loop CORNER=c` by hand on the DCO of c4e3b81, recorded in 4473eb1, 24 Dec 2026 | `make loop CORNER=c`, 5 corners, transistors |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form); -58.0 at tt | same |
-| model_relock | <= 20 % | 3.8 % at tt: transistor relock 1.389 µs against the twin's 1.338 µs (run /work/runs/l/loop_tt, held code from the model with the gate line; 24.4 % before it); no transistor relock in the two-run form at ss, ff, sf, fs | same; pending |
+| model_relock | <= 20 % | 1.96 % at tt: transistor relock 1.364 µs against the twin's 1.338 µs (CI run 8 of 00415db on a clean clone, 24 Dec 2026; held code from the model with the gate line; a hand run of `make loop CORNER=tt` recorded in 7bbf4e4 gave 1.389 µs, 3.8 %, and 24.4 % before the gate line); no transistor relock in the two-run form at ss, ff, sf, fs | same; pending |
 | model_code | <= 4 LSB | 0.07 LSB at tt; 3.39 LSB worst (fs) in the two-run form on the held tables before the gate line | same |
 | clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form (the gate opens only at lock) | same; pending |
 | power | <= 25 mW | 6.69 mW at tt (analog part; standby 3.51 mW) | same |
