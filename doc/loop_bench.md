@@ -43,10 +43,10 @@ the tables held until this revision, and the transistors' own code from the runs
 | sf | 7 | 35 (35.503) | 36.670 | 35.51 | 0.1933 (49) |
 | fs | 7 | 111 (111.695) | 114.795 | 111.38 | 0.2081 (53) |
 
-The tables were generated from `python3 scripts/model.py --corner C --folder /work/runs/l/fin_C
---leaves-from /work/runs/l/leaves_C` and `python3 scripts/held_table.py C --run /work/runs/l/fin_C`
-(24 December), on the DCO of c4e3b81, the model with the gate line (doc/model.md) and the logic with
-the closed-loop CAL. The codes are those of the runs /work/runs/l/model_C on the logic before it; the
+The tables were generated from `python3 scripts/model.py --corner C --folder DIR --leaves-from LEAVES`
+and `python3 scripts/held_table.py C --run DIR` (recorded in 8b4ddeb, 24 Dec 2026; LEAVES the leaf
+runs of the model with the gate line, recorded in 2bc7e3b), on the DCO of c4e3b81, the model with the gate line (doc/model.md) and the logic with
+the closed-loop CAL. The codes are those of the model runs recorded in 2bc7e3b (24 Dec 2026) on the logic before it; the
 Kp moved by up to 22 % (ss) with the new CAL. The model now lies within 0.35 LSB of the transistors' code
 at every corner, against 0.23 to 3.39 LSB before.
 
@@ -127,8 +127,8 @@ pulse trains with a short pulse and a runt, the register encoding, every corner'
 
 ## 5. Results on the model with the gate line
 
-Run: `python3 scripts/loop_bench.py --corner tt --folder /work/runs/l/loop_tt` (24 Dec, 05:17 to 06:21
-UTC), on the DCO of c4e3b81 and the held table of tt from the model with the gate line (band 7, fine
+Run: `python3 scripts/loop_bench.py --corner tt --folder DIR` by hand (24 Dec 2026, 05:17 to 06:21
+UTC, recorded in 7bbf4e4), on the DCO of c4e3b81 and the held table of tt from the model with the gate line (band 7, fine
 73, Kp 52/256). The transistor deck took 63.2 CPU-min for 159,808 points, the twin 0.17 CPU-min.
 
 The whole deck at tt gave: locked 1 (lock held to the standby entry), spur -58.3 dBc, code 72.93
@@ -137,15 +137,16 @@ against the twin's 72.87 (model_code 0.07 LSB), narrowest pulse 45.1 % of the pe
 transistor loop relocked 1.389 µs after the exit against the twin's 1.338 µs (model_relock 3.8 %,
 met). After eight saturated reads the slew raised the code to 89, the phase came in at ref cycle 55,
 sat at e = -6 to -1 for seven reads and at e = 0 from ref cycle 64, and lock was declared at ref cycle
-93, three cycles after the twin's. The two-run form at ss, ff, sf and fs was not rerun on these held
+93, three cycles after the twin's. CI run 8 of 00415db on a clean clone (24 Dec 2026) measured the
+transistor relock at 1.364 µs against the twin's 1.338 µs (model_relock 1.96 %). The two-run form at ss, ff, sf and fs was not rerun on these held
 tables.
 
 ## 6. Results on the DCO of c4e3b81
 
-Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/j/loop_C` (23 Dec, 23:46 to 00:50
-UTC, all five side by side for their first 19 minutes), on the DCO with its output buffer re-centred
+Runs: `python3 scripts/loop_bench.py --corner C --folder DIR` by hand (23 Dec 2026, 23:46 to 00:50
+UTC, recorded in 4473eb1, all five side by side for their first 19 minutes), on the DCO with its output buffer re-centred
 for duty, the logic whose exit allowance holds while the TDC stays saturated, and the held tables
-regenerated from the model runs /work/runs/j/model_C. The two-run form at ss, ff, sf and fs:
+regenerated from the model runs recorded in a902cc0 (23 Dec 2026). The two-run form at ss, ff, sf and fs:
 
 | Corner | locked | TRACK cycles, DCO edges a div cycle | e: start, end (codes); first move (LSB) | spur_dbc (<= -35) | Code: transistors' 600 MHz code / twin (gap, row <= 4 LSB) | Twin relock | Short deck |
 |---|---|---|---|---|---|---|---|
@@ -158,7 +159,7 @@ At ff the held code lies 3.1 LSB above the transistors' own: after the slew the 
 e = -10 with the integrator frozen (|e| >= 8 after a restart), and the logic leaves TRACK for RECOUNT
 at ref cycle 39; the figures are taken over the first TRACK span.
 
-The whole deck at tt (run /work/runs/j/loop_tt, 61.2 CPU-min, 173,802 points): locked 1 (lock held to
+The whole deck at tt (`make loop CORNER=tt`, recorded in 4473eb1, 61.2 CPU-min, 173,802 points): locked 1 (lock held to
 the standby entry), spur -58.0 dBc, code 72.97 against the twin's 74.87 (1.90 LSB), narrowest pulse
 45.1 % of the period with no runt in 983 pulses, power 6.69 mW locked and 3.51 mW in standby, 599.977
 MHz locked. The transistor loop relocked 1.664 µs after the exit against the twin's 1.338 µs
@@ -169,8 +170,8 @@ started again after ref cycle 70. The twin, held at its own code, locked 13 ref 
 
 ## 7. Results on the DCO of 47f770f
 
-Runs: `python3 scripts/loop_bench.py --corner C --folder /work/runs/h/loop_C` (23 Dec, 16:45 to 17:05
-UTC for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures are those of
+Runs: `python3 scripts/loop_bench.py --corner C --folder DIR` by hand (23 Dec 2026, 16:45 to 17:05
+UTC, recorded in 60cddd0 for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures are those of
 `--post` with the measures of commit 60cddd0). The two-run form at ss, ff, sf and fs:
 
 | Corner | locked | TRACK cycles, DCO edges a div cycle | e: start, end (codes); first move (LSB) | spur_dbc (<= -35) | Code: transistors' 600 MHz code / twin (gap, row <= 4 LSB) | Twin relock | Short deck |
@@ -187,7 +188,7 @@ frozen (|e| >= 8 after a restart), and the logic leaves TRACK for RECOUNT at ref
 a stale code; the figures are taken over the first TRACK span. The short deck's DCO and output path draw
 4.70 (ss) to 6.36 mW (ff) in TRACK (track_power_mw; the gate is shut).
 
-The whole deck at tt (run /work/runs/h/a1/loop_tt, 54.1 CPU-min, 173,921 points to the run's end):
+The whole deck at tt (`make loop CORNER=tt`, recorded in 60cddd0, 23 Dec 2026, 54.1 CPU-min, 173,921 points to the run's end):
 the transistor loop relocked 2.31 µs after the exit against the twin's 1.41 µs (model_relock 64 %,
 missed). After the exit the saturated slew overshot to e = -12 (TDC 4), the integrator stayed frozen
 while |e| >= 8, and with the held code 75 above the transistors' own (about 73) the phase could not
@@ -268,8 +269,8 @@ the figures below from `loop.raw`.
 | relock_us | rst_n's release to the next lock |
 | reopen_ns | the next lock to clk_out's first edge |
 
-The deck was run at tt, ss and ff (runs /work/runs/l/gate_reset_C, 24 Dec, 05:20 to 06:18 UTC, the
-three side by side), on the DCO of c4e3b81 and the clock gate with its flops cleared by rst_n.
+The deck was run at tt, ss and ff (`make loop-reset CORNER=c` by hand, 24 Dec 2026, 05:20 to 06:18
+UTC, the three side by side, recorded in 8b0e546), on the DCO of c4e3b81 and the clock gate with its flops cleared by rst_n.
 
 | Corner | First lock (µs) | Lag after clk_out's rise / the DCO's rise (ns) | Pulse in progress at clk_out (% of period) | reset_min_pulse_pct | reset_edges_to_lock | reset_dco_edges | Relock (µs) | reopen_ns | powerup_edges | CPU-min, points |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -292,4 +293,4 @@ pulse, with rst_n 0.1 ns after a rise of the DCO's out, was not run in the loop.
 reset is warm (the codes written again); a cold restart through SEARCH at band 8 was started at the
 same three corners with the first form of this deck and stopped at ref cycle 68 to 75, before the
 reset: the whole run, about 9.5 µs of circuit time, would have taken over 100 CPU-min a corner at the
-rate seen (folders /work/runs/l/gate_reset_cold_C).
+rate seen (recorded in 8b0e546).
