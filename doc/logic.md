@@ -215,8 +215,8 @@ estimate (section 7) with cal_fail. A failed CAL runs once more after the next l
 ends CAL (N_GATE, SEARCH and CAL at the new N). Loss of lock is not counted during CAL, where the
 probe swings the phase (|e| <= 12 in every undisturbed case of the bench, base seed). 1/G is kept for band steps.
 
-In the whole transistor loop at tt, N = 8 (reset bench, run /work/runs/l/cal/build/bench/reset/tt on
-be5eb60, 55 CPU-min) CAL entered at ref cycle 196, ended at cycle 250 with G = 1.20 and Kp = 33/256
+In the whole transistor loop at tt, N = 8 (reset bench, `make reset CORNER=tt` on
+be5eb60, recorded in 3ec2f5b, 24 Dec 2026, 55 CPU-min) CAL entered at ref cycle 196, ended at cycle 250 with G = 1.20 and Kp = 33/256
 (g = 0.155, cal_ok 1), and the loop locked 6.80 µs after reset. CAL is not run in transistors at the
 other corners.
 
@@ -290,8 +290,8 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
 
 (yosys 0.69, no liberty), with M = wardco_ctrl for the whole logic. Each module is synthesised on its
 own, so the modules do not add up exactly to the whole. The counts at af6b256, with the shared
-arithmetic, and with the shared arithmetic and the closed-loop CAL together are listed below (runs
-/work/runs/l/size_runs/count0 and count3, /work/runs/l/merge/count_*.log).
+arithmetic, and with the shared arithmetic and the closed-loop CAL together are listed below (the first two
+recorded in 6bb4bdc, the third in 53c25d6, both 24 Dec 2026).
 
 | Module | af6b256 | Shared arithmetic | With closed-loop CAL |
 |---|---:|---:|---:|
@@ -316,7 +316,7 @@ The changes are these:
 No result arrives later where it is used, so the search (118 cycles), the relock and the exit
 allowance are unchanged. With the shared arithmetic alone (before the closed-loop CAL) the logic bench
 printed the same lines, lock and relock times included, at the base seed and at seeds 1..20 as the
-logic of af6b256 (runs /work/runs/l/size_runs/base and new3).
+logic of af6b256 (`bash scripts/logic.sh` and the seeds, recorded in 6bb4bdc, 24 Dec 2026).
 
 About 5k cells is not reached. The closed-loop CAL divides and multiplies serially inside wardco_cal
 (1,698 cells), not yet in wardco_arith. The search's trial divisions (about 570 cells), the step and recount multiplier (about
@@ -389,9 +389,8 @@ locked, acc in 8..247, byp 1 through SEARCH and falling only with run at a resta
 changing only on ref's rise, every window count equal to the DCO cycles counted and within 1.5 of
 f·W·T_ref.
 
-Results of `bash scripts/logic.sh` (run /work/runs/l/cal-logic-6, base seed; about 55 s wall, nearly
-all of it the Verilator build) and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each, run
-/work/runs/l/cal-logic-6/seed_k.log):
+Results of `bash scripts/logic.sh` (base seed; about 55 s wall, nearly all of it the Verilator build)
+and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each), both recorded in 3ec2f5b (24 Dec 2026):
 
 | Figure | Base seed | Seeds 1..20 |
 |---|---|---|
@@ -414,7 +413,7 @@ all of it the Verilator build) and of `obj/tb_wardco +seed=k`, k = 1..20 (about 
 | warm start / relock after lol, µs | 1.41 / 1.77 | |
 
 Seed 4 misses one check, a relock after standby of 2.04 µs at ff, N = 8, L 370 ps; the logic
-before the closed-loop CAL missed the same exit at other seeds (run /work/runs/k/logic). It is listed in
+before the closed-loop CAL missed the same exit at other seeds (recorded in a902cc0, 23 Dec 2026). It is listed in
 `signoff/pending` (logic_seeds). The open-loop CAL's misses at these seeds (a g of 0.126 to 0.130 with
 cal_ok 0 at ff seven times, and a g of 0.145 in one sweep plant) do not recur. CI runs the base seed.
 
@@ -435,8 +434,8 @@ Two planted faults are applied by signoff to a copy of the project. On
 tests/cases/faults/integrator_sign.patch (the integrator's error with the wrong sign) the logic bench
 reported 217 failed checks of 985. On tests/cases/faults/cal_probe_sign.patch (CAL's word sum with each
 segment's sign the wrong way round, so G comes out negative and every CAL fails) it reported 89 of
-1186, 17 of them in the drift and step cases (applied with `git apply` to a clone of be5eb60, run
-/work/runs/l/cal-fault).
+1186, 17 of them in the drift and step cases (applied with `git apply` to a clone of be5eb60,
+recorded in 3ec2f5b, 24 Dec 2026).
 
 ## 15. Repairs, where
 
