@@ -109,12 +109,12 @@ bandwidth is the run's value nearest a limit, and the printed peaking is the lar
 
 ## 4. Results
 
-Runs (UTC, 24 December, 05:13 to 06:12): `python3 scripts/model.py --corner C --n 15 --folder
-/work/runs/l/model_C --leaves-from /work/runs/l/leaves_C`, then the same with `--n 8 9 10 11 12 13 14`,
-at every corner, on the DCO of c4e3b81 and the logic of af6b256. The leaf folders hold the model's DCO
-bench run at each corner for this revision (/work/runs/l/leaves_C/dco), the TDC and divider runs of
-`scripts/model.py` on 23 December (/work/runs/j/model_C/tdc and divider; the TDC, divider and bias
-netlists have not changed since), and the dith bench at tt (/work/runs/l/leaves_tt/dith, section 5).
+Runs (24 December 2026, 05:13 to 06:12 UTC, recorded in fcc68fa): `python3 scripts/model.py --corner C
+--n 15 --folder DIR --leaves-from LEAVES`, then the same with `--n 8 9 10 11 12 13 14`, at every corner,
+on the DCO of c4e3b81 and the logic of af6b256. LEAVES holds the model's DCO bench run at each corner
+for this revision (`python3 scripts/bench.py model_dco --corner C`), the TDC and divider runs of
+`scripts/model.py` on 23 December (recorded in a902cc0; the TDC, divider and bias netlists have not
+changed since), and the dith bench at tt (`python3 scripts/bench.py dith --corner tt`, section 5).
 Run times are wall minutes of one thread on a machine running six to eight jobs.
 
 The leaves measured at each corner are listed below. The offset is f(byp = 1)/f(byp = 0) − 1 in band 7,
@@ -243,12 +243,12 @@ of T (model/held/C.spice), the DCO leaf is measured again on its bias leaf at T 
 bench, with its own gate line and settling; the kick of T), and the twin runs the standby exit with
 that DCO and the TDC and divider of T. The script stops at the first point that does not relock
 within 2.5 µs. Results at N = 15 on the model with the gate line (relock from standby's fall; with no
-step the twin relocks in 1.338 µs at tt and 1.313 µs at ss):
+step the twin relocks in 1.338 µs at tt and 1.313 µs at ss; by hand, recorded in 8c24bbd, 24 Dec 2026):
 
 | Corner | −2 K: f step, relock | +2 K: f step, relock | Run, CPU-min |
 |---|---|---|---|
-| tt | −0.406 %, no relock within 2.5 µs | +0.403 %, no relock within 2.5 µs | /work/runs/l/step_tt, 12 and 6.8 |
-| ss | −0.356 %, 2.413 µs (missed) | +0.357 %, 2.463 µs (missed) | /work/runs/l/step_ss, 11.9 |
+| tt | −0.406 %, no relock within 2.5 µs | +0.403 %, no relock within 2.5 µs | `python3 scripts/standby_step.py --corner tt`, 12 and 6.8 |
+| ss | −0.356 %, 2.413 µs (missed) | +0.357 %, 2.463 µs (missed) | `python3 scripts/standby_step.py --corner ss`, 11.9 |
 
 ff, sf and fs were not rerun. Every point run misses relock_time (2 µs), and each takes the same path
 in the logic: after EXIT the TDC reads 32 while the slew raises the code, the integrator stays frozen
@@ -262,7 +262,7 @@ before. The cause lies in the logic, which is not changed here; `signoff/pending
 ## 5. Known limits
 
 - `scripts/model.py` runs the dith bench at every corner, but the runs of section 4 reuse the one at tt
-  (13.0 CPU-min, run /work/runs/l/leaves_tt/dith) at ss, ff, sf and fs (+0.114), because the bench at
+  (13.0 CPU-min, `python3 scripts/bench.py dith --corner tt`, recorded in fcc68fa) at ss, ff, sf and fs (+0.114), because the bench at
   every corner would have cost about 50 CPU-minutes more. A kick of +0.114 moves the phase by 4·10⁻⁴ cycle a dith edge at
   600 MHz. `signoff/pending` lists it (model_kick).
 - `model/loop.py` gives the bandwidth and peaking of the loop without the DCO's settling lag. With the
@@ -270,8 +270,10 @@ before. The cause lies in the logic, which is not changed here; `signoff/pending
   g = 0.35 is 1.68 dB with no lag, 1.72..1.85 dB at the measured t_s of 0.38..1.73 ns and 3.03 dB at
   9.5 ns; at g = 0.16 it is 2.20, 2.21..2.23 and 2.40 dB. The leaf's settle time to 0.5 % (up to
   18 ns) is not the lag the loop sees, because the leaf covers 97 % of a step within its first period.
-- The bias leaf is settled from the start. The reset bench at tt found ngf 9.68 mV above nb at byp's
-  fall (signoff/pending, byp_error), which the model cannot show.
+- The bias leaf is settled from the start, so the model cannot show a search whose first band trial
+  counts on a gate line still charging (the reset bench at ss, doc/design_review.rst K15). The reset
+  bench's 9.68 mV of ngf above nb at tt was read at byp's crossing, mid-edge, and is withdrawn
+  (signoff/pending, byp_error).
 - The divider model must hold its state at 0 through reset. When it read N − 1 there, the search's
   first window counted N − 1 cycles too few, the first band trial at N = 15 fell below the target,
   the search ended in band 7 at fine 8, and the sequencer searched again, so lock took 10.9..11.7 µs
