@@ -187,8 +187,8 @@ the latch near clk's rise. scripts/post_clkgate.py finds out's pulses.
 | reset_lag_ps | shortest time from a clk rise at the gate to rst_n's fall |
 | reset_clear_ps | longest time from rst_n's fall to s2's fall |
 
-The table lists `python3 scripts/bench.py clkgate --corner C --folder /work/runs/l/gate_clkgate_C`
-on the schematic of this revision (0.58 to 0.65 CPU-min a corner).
+The table lists `python3 scripts/bench.py clkgate --corner C --folder DIR` on the schematic of this
+revision (0.58 to 0.65 CPU-min a corner; by hand, recorded in 8b0e546, 24 Dec 2026).
 
 | Corner | min_pulse_pct | latency_on_cycles | latency_off_cycles | out_pulses | powerup_pulses | reset_edges | reset_runts | reset_min_pulse_pct | reset_clear_ps |
 |---|---|---|---|---|---|---|---|---|---|
