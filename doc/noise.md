@@ -61,8 +61,8 @@ worst over 63 fractions and the three gains.
 
 ## 2. Results
 
-The figures below were printed by `python3 scripts/noise.py --corner C --folder /work/runs/f/noise_C`
-on the DCO of commit 47f770f (branch, DAC, starvers and ring at m = 4, the mirror-driven gate line with
+The figures below were printed by `python3 scripts/noise.py --corner C --folder DIR`
+(recorded in 714c604) on the DCO of commit 47f770f (branch, DAC, starvers and ring at m = 4, the mirror-driven gate line with
 C1 86 pF, ring inverters at L 0.15 µm), run on 23 December 2026 between 08:51 and 09:03 UTC beside
 other runs, one ngspice thread each. The worst gain is g = 0.12 at every corner, and the sources are
 given there.
@@ -101,8 +101,8 @@ band sources and I0. Read K1's way (2.31 nV/√Hz at vs at 1 MHz at tt, times gm
 the branch gives 4.45 ps at g = 0.16, against 4.57 ps through the probe. K_fine lies above its 210…300 kHz window at tt, ff, sf and fs (doc/dco.md).
 
 The script's own arithmetic adds a few CPU-seconds to the ngspice CPU-minutes in the table. The phase
-noise by source at tt is plotted in `doc/noise_by_source.png` (run /work/runs/f/noise_tt, named on the
-plot).
+noise by source at tt is plotted in `doc/noise_by_source.png` (`python3 scripts/noise.py --corner tt`, recorded in
+714c604, 23 Dec 2026, named on the plot).
 
 ### 2.1 Earlier DCOs
 
