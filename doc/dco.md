@@ -142,8 +142,8 @@ three inverters from x1 (ob1, ob2, out). The first (N 1.5 µm, P 0.5 µm) has it
 ring's DC point, so at DC the latch sees x1 high and run = 0 has one solution, the stopped ring. ob1
 therefore rises slowly, and the second inverter's threshold sets when out rises: at N 4.4 µm, P 0.6 µm
 it is low, and out is high for 50.2 % of the period at 600 MHz at tt (48.4 to 53.8 % over the five
-corners at the DCC's mid code, output-path bench `benches/duty_path.sp`, runs /work/runs/dv/rG_duty_path
-and /work/runs/j/duty_C). With the earlier 1.5/3.5 µm it was 37.7 %, out of the DCC's reach.
+corners at the DCC's mid code, output-path bench `benches/duty_path.sp`, `python3 scripts/bench.py duty_path
+--corner C` recorded in a902cc0, 23 Dec 2026). With the earlier 1.5/3.5 µm it was 37.7 %, out of the DCC's reach.
 
 ## 4. Benches
 
@@ -191,9 +191,9 @@ Every noise figure is an estimate from simulated sensitivities and device noise.
 ## 5. Measured
 
 Every figure below is from the schematic with wire loads, not extracted, on the bias leaf, at the sizing
-of commit 47f770f, run on 23 December 2026 with one ngspice thread a run. The folders in /work/runs/f
-ran on 47f770f from 08:51 UTC. The folders in /work/runs/r2 (08:31) and /work/runs/r3 (08:42) ran on
-the same netlists just before that commit, r2 with a dco deck that lacked the optran line.
+of commit 47f770f, run on 23 December 2026 with one ngspice thread a run and recorded in 714c604. Most ran on 47f770f
+from 08:51 UTC. Two sets of dco bench runs (08:31 and 08:42) ran on the same netlists just before that
+commit, the first with a dco deck that lacked the optran line.
 
 ### 5.1 Range and fine step
 
@@ -226,8 +226,8 @@ and 315 kHz at fs.
 
 ### 5.2 Power-up and bypass
 
-The table lists `python3 scripts/bench.py dco_powerup --corner C [--temp T]` (folders
-/work/runs/f/pu_C_T). Every figure is taken against the `.op` with byp = 0, the point the loop settles
+The table lists `python3 scripts/bench.py dco_powerup --corner C [--temp T]` (recorded in
+714c604). Every figure is taken against the `.op` with byp = 0, the point the loop settles
 to. The drift rate is (drift at 1 µs - drift at 5 µs) / 4 µs.
 
 | Point | I_ref / 37.6 (µA) | ngf - nb (µV) | bypassed against byp = 0 (%) | error at 1.5 µs (%) | drift 1 µs (%) | drift 5 µs (%) | drift rate (%/µs) | bypass (kΩ) |
@@ -248,8 +248,8 @@ fall holds only at ss. At ss the error 1 µs after the start of the ramp (0.5 µ
 
 ### 5.3 Stop
 
-The table lists `python3 scripts/bench.py dco_stop --corner C` on the DCO of c4e3b81 (folders
-/work/runs/dv/rG_dco_stop at tt, /work/runs/j/stopG_ss and stopG_ff), at band 7 fine 166. Edges after
+The table lists `python3 scripts/bench.py dco_stop --corner C` on the DCO of c4e3b81 (tt recorded
+in a902cc0, 23 Dec 2026, ss and ff in 4473eb1, 24 Dec 2026), at band 7 fine 166. Edges after
 the stop count rising and falling edges of out.
 
 | Corner | f (MHz) | narrowest pulse, run (% of period) | edges after run's fall | stopped after (ns) | narrowest pulse, en (%) | edges after en's fall | final level (V) |
@@ -264,13 +264,13 @@ pulse at out is 42.9 to 50.4 % of the period.
 
 ### 5.4 Supply step
 
-`python3 scripts/bench.py dco_supply_step --corner tt` (folder /work/runs/f/step_tt) gave a peak move
+`python3 scripts/bench.py dco_supply_step --corner tt` (recorded in 714c604) gave a peak move
 of I_ref of +1.33 % (no move down). I_ref then sits 0.50 % above its value before the step 0.1 µs after
 it, 0.55 % at 1 µs, 0.57 % at 10 µs, 0.60 % at 30 µs and 0.64 % at 59.9 µs (move_pct in run.log).
 
 ### 5.5 Dither
 
-The table lists `python3 scripts/bench.py dith --corner C` (folders /work/runs/f/dith_C). The limit on
+The table lists `python3 scripts/bench.py dith --corner C` (recorded in 714c604). The limit on
 either kick is 0.25.
 
 | Corner | code (band, fine) | f (MHz) | dith step (kHz) | dith / fine0 step | kick, 1/64 | kick, 1/2 |
@@ -287,14 +287,14 @@ ff_hot_lowv, ss_fastpass and ff_slowpass were not run on this revision.
 
 ### 5.6 Fine MSB step over mismatch
 
-`python3 scripts/msb_sigma.py --corner ff --seeds 40 --jobs 1` (folder /work/runs/f/msb_ff) gave a
+`python3 scripts/msb_sigma.py --corner ff --seeds 40 --jobs 1` (recorded in 714c604) gave a
 127 -> 128 step of 0.975 LSB mean, σ 0.072 LSB, 0.830 to 1.103 LSB over the 40 seeds (limits 0 and 2,
 design review G9).
 
 ### 5.7 Noise
 
 The table lists jitter_ps and the DCO path from `python3 scripts/noise.py --corner C --folder
-/work/runs/f/noise_C`. Both are estimates from simulated sensitivities and device noise. The worst gain
+DIR` (recorded in 714c604). Both are estimates from simulated sensitivities and device noise. The worst gain
 is g = 0.12 at every corner. The figures by source are in Noise bench, section 2.
 
 | Figure | tt | ss | ff | sf | fs |
