@@ -47,19 +47,19 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 
 | Row | Limit | Result | Form | Run |
 |---|---|---|---|---|
-| reset_lock | <= 8 µs | 6.80 µs (tt, N = 8, from power-up), closed-loop CAL succeeded (cal_ok 1, Kp 33/256, g 0.155), run /work/runs/l/cal/build/bench/reset/tt on be5eb60 | transistors | `make reset CORNER=tt` |
+| reset_lock | <= 8 µs | 6.80 µs (tt, N = 8, from power-up), closed-loop CAL succeeded (cal_ok 1, Kp 33/256, g 0.155), `make reset CORNER=tt` on be5eb60, recorded in 3ec2f5b, 24 Dec 2026 | transistors | `make reset CORNER=tt` |
 | range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
-| lock_time | <= 8 µs | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | model | `make model CORNER=c`, 5 corners |
-| relock_time | <= 2 µs | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
-| bandwidth | 1.4 to 2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | model | same |
-| peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB (runs /work/runs/l/fin_C on main's logic with the closed-loop CAL, by hand) | model | same |
+| lock_time | <= 8 µs | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | model | `make model CORNER=c`, 5 corners |
+| relock_time | <= 2 µs | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
+| bandwidth | 1.4 to 2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | model | same |
+| peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB (runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | model | same |
 | logic_failures, logic_checks | 0, >= 100 | 0, 1030 (base seed) | RTL | `make logic` |
-| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (runs /work/runs/j/loop_C on the DCO of c4e3b81, by hand; doc/loop_bench.md sections 5 and 6) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
+| loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (`make loop CORNER=c` by hand on the DCO of c4e3b81, recorded in 4473eb1, 24 Dec 2026; doc/loop_bench.md sections 5 and 6) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form, from the DCO's edges); -58.0 dBc at tt | transistors | same |
-| model_relock | <= 20 % | 3.8 % at tt: 1.389 against 1.338 µs (run /work/runs/l/loop_tt, held code 73 from the model with the gate line; 24.4 % before it); no transistor relock in the two-run form | transistors against the model | same |
-| model_code | <= 4 LSB | 0.07 LSB at tt (run /work/runs/l/loop_tt); 0.23 to 3.39 in the two-run form on the held tables before the gate line (not rerun) | transistors against the model | same |
+| model_relock | <= 20 % | 1.96 % at tt: 1.364 against 1.338 µs (CI run 8 of 00415db on a clean clone, 24 Dec 2026; held code 73 from the model with the gate line; 3.8 % in a hand run of `make loop CORNER=tt` recorded in 7bbf4e4, and 24.4 % before the gate line); no transistor relock in the two-run form | transistors against the model | same |
+| model_code | <= 4 LSB | 0.07 LSB at tt (`make loop CORNER=tt` by hand, recorded in 7bbf4e4, 24 Dec 2026); 0.23 to 3.39 in the two-run form on the held tables before the gate line (not rerun) | transistors against the model | same |
 | clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form | transistors | same |
 | power | <= 25 mW (tt) | 6.69 mW at tt (analog part; the logic runs in d_cosim); standby 3.51 mW | transistors | same |
 | power_goal (stretch) | <= 2.5 mW | 6.69 mW at tt; not measured at the other corners (two-run form) | transistors | same |
@@ -82,22 +82,22 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | bias | ib_dco, ib_det | 10.00, 5.00 µA; ib_dco 9.39 to 10.64 µA over 5 corners × -40, 27, 125 °C |
 | bias | shift into the DCO's diode against an ideal load | <= 0.78 % |
 | bias | start-up from a 0 V ramp, power | <= 0.192 µs, 39.3 µW (<= 43.7 µW) |
-| dco | range, band 0 fine 0 to band 15 fine 255 (47f770f, runs /work/runs/r2, r3) | 109.3 (ss, -40 °C) to 1,329 MHz (ff, 125 °C) |
+| dco | range, band 0 fine 0 to band 15 fine 255 (47f770f, `make bench BLOCK=dco CORNER=c`, recorded in 47f770f and 714c604, 23 Dec 2026) | 109.3 (ss, -40 °C) to 1,329 MHz (ff, 125 °C) |
 | dco | f(15, 207), f(0, 48) (design targets >= 600, <= 320) | 656.2 MHz at ss, -40 °C; f(0, 48) at most 175.5 MHz at the six points run |
 | dco | K_fine at 600 MHz (window 210 to 300) | 326 kHz at tt (noise bench); 168 (ss, -40 °C) to 577 kHz (ff, 125 °C), missed |
 | dco | gate-line filter pole, bypass resistance | 1.6 to 2.4 kHz; 0.15 kΩ at ff, -40 °C, 0.96 kΩ at ss, -40 °C |
-| dco | drift after byp's fall, 1 to 5 µs (budget about 0.005 %/µs); bypassed point against byp = 0 (0.05 %) | at most 0.0046 %/µs (ff, 125 °C); +0.08 to +0.32 % at tt and ff, missed (runs /work/runs/f/pu_*) |
-| dco | dith kick of a toggle pair (limit 0.25 of a step) | 0.09 to 0.14 at tt, ss, ff (runs /work/runs/f/dith_C) |
+| dco | drift after byp's fall, 1 to 5 µs (budget about 0.005 %/µs); bypassed point against byp = 0 (0.05 %) | at most 0.0046 %/µs (ff, 125 °C); +0.08 to +0.32 % at tt and ff, missed (`python3 scripts/bench.py dco_powerup --corner C --temp T`, recorded in 714c604, 23 Dec 2026) |
+| dco | dith kick of a toggle pair (limit 0.25 of a step) | 0.09 to 0.14 at tt, ss, ff (`make bench BLOCK=dith CORNER=c`, recorded in 714c604, 23 Dec 2026) |
 | dco | 64-LSB code step to 90 % (target 5 ns) | 2.6 to 3.1 ns at the six points run |
 | dco | power at 600 MHz (architecture share 1.5 mW) | 4.8 to 6.0 mW, missed |
-| dco | MSB step over 40 seeds at ff (G9) | mean 0.975 LSB, sigma 0.072 LSB (run /work/runs/f/msb_ff) |
+| dco | MSB step over 40 seeds at ff (G9) | mean 0.975 LSB, sigma 0.072 LSB (`python3 scripts/msb_sigma.py --corner ff --seeds 40 --jobs 1`, recorded in 714c604, 23 Dec 2026) |
 | tdc | tau, code at zero delay | 18.05 ps, 16.65; tau 13.35 (ff) to 25.49 ps (ss) |
 | tdc | lock code under a kit flop and 15 fF on every q, held code | no shift, no change at any corner or crossing |
 | tdc | DNL | 0.05 LSB; 0.77 LSB at sf |
 | divider | first out rise after rst | clk rise N + 1 at every corner and crossing |
 | divider | clk to out, top frequency, power at 600 MHz | 364 ps, 1.9 GHz (1.35 GHz at ss), 88 µW |
 | logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
-| logic | size | 10.3k generic cells (yosys read_slang, doc/logic.md section 11, run /work/runs/l/merge) |
+| logic | size | 10.3k generic cells (yosys read_slang, doc/logic.md section 11, recorded in 53c25d6, 24 Dec 2026) |
 
 The DCO's tuning curves at tt are in doc/dco_tuning.png (`make bench BLOCK=dco CORNER=tt`, on the bias
 leaf before its temperature compensation), and the model's lock transient at tt, N = 15 in
@@ -113,25 +113,25 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
-| reset | about 40 (2,455 s of wall time with the logic's build; 118,025 time points, about 760 PSP devices, to lock at 6.65 µs of simulated time; run /work/runs/h/reset_tt beside six other runs); 59.5 in the CI run of 60cddd0, beside seven others | 1 (tt) |
-| loop (transistor deck, whole form) | 61.2 alone for run /work/runs/j/loop_tt (173,802 time points, 20 ps step, about 900 PSP devices, DC start, relock without RECOUNT; four short decks beside it for 19 minutes); 90.2 in the CI run of 60cddd0 (206,765 points, relock through RECOUNT, beside seven other runs); 57.1 to 68.3 on the earlier DCO | 1 (tt) |
-| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 18.5 to 18.7 (56,019 to 56,042 time points; runs /work/runs/j/loop_C beside four to eight other runs); 15.9 to 18.0 in runs /work/runs/h/loop_C; 26.0 to 27.8 in the CI run of 60cddd0 | 4 (ss, ff, sf, fs) |
-| loop (behavioural twin) | 0.17 to 0.24 (runs /work/runs/h/loop_C) | 5 |
+| reset | about 40 (2,455 s of wall time with the logic's build; 118,025 time points, about 760 PSP devices, to lock at 6.65 µs of simulated time; `make reset CORNER=tt` by hand beside six other runs, recorded in 60cddd0, 23 Dec 2026); 59.5 in the CI run of 60cddd0, beside seven others | 1 (tt) |
+| loop (transistor deck, whole form) | 61.2 alone for `make loop CORNER=tt` by hand (recorded in 4473eb1, 24 Dec 2026; 173,802 time points, 20 ps step, about 900 PSP devices, DC start, relock without RECOUNT; four short decks beside it for 19 minutes); 90.2 in the CI run of 60cddd0 (206,765 points, relock through RECOUNT, beside seven other runs); 57.1 to 68.3 on the earlier DCO | 1 (tt) |
+| loop short deck, two-run form (benches/loop_lock10.sp, 24 TRACK cycles from the DC point) | 18.5 to 18.7 (56,019 to 56,042 time points; `make loop CORNER=c` by hand beside four to eight other runs, recorded in 4473eb1, 24 Dec 2026); 15.9 to 18.0 in the runs recorded in 60cddd0, 23 Dec 2026; 26.0 to 27.8 in the CI run of 60cddd0 | 4 (ss, ff, sf, fs) |
+| loop (behavioural twin) | 0.17 to 0.24 (`make loop CORNER=c`, recorded in 60cddd0, 23 Dec 2026) | 5 |
 | loop N-write deck (by hand) | 28.3 to 38.6 (80,480 to 105,422 time points, 40 ps step) | 0 |
-| model at N = 15 for the held tables (scripts/held_table.py) | 18.0 to 22.2 with the leaves measured (runs /work/runs/j/model_C on the DCO of c4e3b81, beside eight other runs); 12.2 to 14.6 before | 0 |
-| model at N = 8 on measured leaves (--leaves-from, by hand) | 1.9 to 2.1 (runs /work/runs/j/m8_C) | 0 |
-| model with the gate line, by hand (--leaves-from) | model_dco bench 6.3 to 7.3, dith bench 13.0 (tt), loop runs 7.5 to 8.2 a corner (runs /work/runs/l/leaves_C, model_C) | 0 |
+| model at N = 15 for the held tables (scripts/held_table.py) | 18.0 to 22.2 with the leaves measured (`make model CORNER=c` on the DCO of c4e3b81 beside eight other runs, recorded in a902cc0, 23 Dec 2026); 12.2 to 14.6 before | 0 |
+| model at N = 8 on measured leaves (--leaves-from, by hand) | 1.9 to 2.1 (`python3 scripts/model.py --corner C --n 8 --leaves-from DIR`, recorded in a902cc0, 23 Dec 2026) | 0 |
+| model with the gate line, by hand (--leaves-from) | model_dco bench 6.3 to 7.3, dith bench 13.0 (tt), loop runs 7.5 to 8.2 a corner (`python3 scripts/model.py --corner C --leaves-from DIR` and its leaf benches, recorded in 2bc7e3b, 24 Dec 2026) | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
-| model | 18.0 to 18.7 on the earlier DCO; at N = 15 alone on 47f770f 32 to 39 (DCO 11.3, TDC 6.6, divider 9.2 at tt on a loaded machine; runs /work/runs/f/model_C) | 5 |
-| dco | 5.8 to 8.3 at reltol 1e-4 (runs /work/runs/r2, r3, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
+| model | 18.0 to 18.7 on the earlier DCO; at N = 15 alone on 47f770f 32 to 39 (DCO 11.3, TDC 6.6, divider 9.2 at tt on a loaded machine; `make model CORNER=c`, recorded in 0ee9e05, 23 Dec 2026) | 5 |
+| dco | 5.8 to 8.3 at reltol 1e-4 (`make bench BLOCK=dco CORNER=c` at three temperatures, recorded in 47f770f and 714c604, 23 Dec 2026, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
 | logic | 0.9 (Verilator build and run) | 1 |
 | tdc | 3.5 to 3.8 | 0 (leaf bench) |
 | divider | 4.9 to 5.2 | 0 |
-| dith | 20.5 to 23 (runs /work/runs/f/dith_C, 130-ns code search, reltol 1e-4) | 0 |
-| noise | 3.10 to 3.93 in the CI run of 60cddd0 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge); 4.33 to 5.07 in runs /work/runs/f/noise_C | 5 |
+| dith | 20.5 to 23 (`make bench BLOCK=dith CORNER=c`, recorded in 714c604, 23 Dec 2026, 130-ns code search, reltol 1e-4) | 0 |
+| noise | 3.10 to 3.93 in the CI run of 60cddd0 (ngspice; 7 DCO frequency runs, one ISF transient, one `.noise`, TDC line, receiver edge); 4.33 to 5.07 in the runs of `make noise CORNER=c` recorded in 714c604, 23 Dec 2026 | 5 |
 | dco_powerup, bias, refrx, outdrv | 0.02 to 1.5 | 0 |
 | dco_stop, dco_supply_step, dco_msb (40 seeds) | about 1 each; dco_msb a few CPU-seconds a seed | 0 |
-| duty_path (by hand: 600 and 320 MHz, eight DCC codes) | 3.3 at tt alone; 4.2 to 5.6 at ss, ff, sf, fs beside eight other runs (runs /work/runs/j/duty_C) | 0 |
+| duty_path (by hand: 600 and 320 MHz, eight DCC codes) | 3.3 at tt alone; 4.2 to 5.6 at ss, ff, sf, fs beside eight other runs (`make bench BLOCK=duty_path CORNER=c`, recorded in a902cc0, 23 Dec 2026) | 0 |
 
 The whole clean-clone `bash .ci/run` at commit 60cddd0 (empty HOME, started 17:37 UTC, 23 Dec) took
 6,412 s (107 minutes) of wall time on 8 cores: 5,449 s for the rows (14 of 23 items met) and 948 s for
@@ -150,9 +150,10 @@ The items below stand in `signoff/pending` with their reasons.
 
 - model_relock and clean_clock have no figure at ss, ff, sf and fs in the two-run form, which was not
   rerun on the held tables of the model with the gate line (doc/loop_bench.md section 5). At tt
-  model_relock is 3.8 %.
+  model_relock is 1.96 % (CI run 8 of 00415db, 24 Dec 2026).
 - A 2 K temperature step in standby relocks in over 2 µs at five of ten points (model; doc/model.md).
-- A warm start within 1 µs of power-up drops byp on an unsettled bias (doc/failures.md). The
+- A warm start within 1 µs of power-up drops byp on an unsettled bias: at ss I_ref is 3.7 to 4.6 %
+  off 1 µs after the ramp starts (doc/dco.md section 5.2). The
   reset-while-locked deck restarts warm; its cold restart and the ring-phase case were not run
   (doc/loop_bench.md section 8).
 - The DCO's budgets of Wardco architecture that are not rows: K_fine 168 to 577 kHz against 210 to 300,
