@@ -5,9 +5,10 @@ Wardco design review: findings table
 1. Scope
 ========
 
-The plan was reviewed four times before and during design: the first plan (findings F1 to F11), four
-cases of a second reading (R1 to R4), the first transistor loop with its amended plan (G1 to G17), and
-the loop at every corner with its amended plan (K1 to K14).
+The plan was reviewed five times before and during design: the first plan (findings F1 to F11), four
+cases of a second reading (R1 to R4), the first transistor loop with its amended plan (G1 to G17), the
+loop at every corner with its amended plan (K1 to K14), and the redesigned DCO with the closed-loop CAL
+(K15 to K22).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. Severity is *high* where the case stops lock or misses a binding row, *medium* where it
 costs margin on a row, and *low* where it costs simulation time or documentation only. "Logic bench" is
@@ -49,8 +50,8 @@ The table below covers the first plan's findings.
      - A standby exit with div_rst released asynchronously lands the first edge anywhere in a DCO period.
      - high
      - en first, then run and div_rst on one ref edge from a stopped ring; acc frozen while abs(e) >= 8.
-     - Row relock_time (model: 1.28..1.52 us at N = 8 and 1.23..1.39 us at N = 15, every corner, runs
-       /work/runs/j/m8_C and model_C on the DCO of c4e3b81, after the exit allowance was held while the
+     - Row relock_time (model: 1.28..1.52 us at N = 8 and 1.23..1.39 us at N = 15, every corner,
+       ``make model CORNER=<c>`` on the DCO of c4e3b81, recorded in a902cc0, 23 Dec 2026, after the exit allowance was held while the
        TDC stays saturated); logic bench standby cases, with first edges 2.4 and 4.0 ns late at N = 8;
        loop bench (row model_relock at tt; two-run form at ss, ff, sf, fs).
    * - F5
@@ -67,7 +68,7 @@ The table below covers the first plan's findings.
      - Nothing gates clk_out, so runts reach the fabric at standby and trim steps.
      - high
      - Glitch-free clkgate leaf closed in a low phase before the ring stops; opened at lock.
-     - clkgate bench; row clean_clock (loop bench at tt, run /work/runs/j/loop_tt on the DCO of c4e3b81:
+     - clkgate bench; row clean_clock (loop bench at tt, ``make loop CORNER=tt`` on the DCO of c4e3b81, recorded in 4473eb1, 24 Dec 2026:
        no runt in 983 pulses, narrowest 45.1 %; not measured in the two-run form, listed); N-write deck.
    * - F8
      - A DCC range fixed in picoseconds fails at 320 MHz, and one trim does not follow N.
@@ -75,7 +76,7 @@ The table below covers the first plan's findings.
      - DCC DACs fed from iout, so range and step scale with the period; re-trim at each new N.
      - dcc_leaf bench; output-path bench duty_path (bias, DCO, DCC, gate, driver into 1 pF: untrimmed
        duty 48.4..53.8 % at 600 MHz and 45.0..47.3 % at 320 MHz, 48..52 % inside the trim's ends at
-       five corners, runs /work/runs/j/duty_C and /work/runs/dv/rG_duty_path at tt); the RTL bench's
+       five corners, ``make bench BLOCK=duty_path CORNER=<c>``, recorded in a902cc0, 23 Dec 2026); the RTL bench's
        duty plant with the leaf's sense; row duty (dcc bench with the search in the deck, not built).
    * - F9
      - Bias noise reaches all six starvers at once (about 14 ps).
@@ -114,7 +115,7 @@ The four cases of the second reading are covered as follows.
      - Recount window after an exit that stays saturated, then an aligned restart.
      - Logic bench (1 % stale code relocks in 2.46 us, over the 2 us row); ``scripts/standby_step.py`` at 5 corners, +-2 K, on the
        behavioural loop: 5 of 10 points relock in 2.06..2.51 us, over the row; on the model with the gate
-       line at tt and ss (runs /work/runs/l/step_tt, step_ss) every point misses, through RECOUNT
+       line at tt and ss (recorded in 8c24bbd, 24 Dec 2026) every point misses, through RECOUNT
        (listed, review_R1_R2).
    * - R2
      - A band step while tracking moves the frequency by the band spacing's error.
@@ -199,7 +200,7 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - The fine DAC's MSB step has sigma 0.35 LSB at ff (worst 1.75).
      - medium
      - Fine units of 0.3/14 um at m = 4, four times the first sizing's area against mismatch.
-     - benches/dco_msb.sp over 40 seeds at ff (scripts/msb_sigma.py, run /work/runs/f/msb_ff, 47f770f):
+     - benches/dco_msb.sp over 40 seeds at ff (``python3 scripts/msb_sigma.py --corner ff``, 47f770f, recorded in 714c604, 23 Dec 2026):
        mean 0.975 LSB, sigma 0.072 LSB; rows fine_monotonic and fine_step (fine bench, not built).
    * - G10
      - No planted fault exists, so a pass could stand with none.
@@ -207,7 +208,7 @@ The findings of the first transistor loop and the amended plan are covered as fo
      - Four faults, each with the part it tests.
      - ``[[fault]]`` integrator_sign in signoff/wardco.toml (the logic bench reports 217 failed checks on
        it); ``[[fault]]`` band0_weight (band0's source at band1's size: band_overlap -34.5 % at tt 27 C on
-       the patched copy of the DCO of 47f770f, run /work/runs/h/b0_dco_tt; -35.7 % on the first DCO; its
+       the patched copy of the DCO of 47f770f, ``make bench BLOCK=dco CORNER=tt`` on the copy, recorded in 60cddd0, 23 Dec 2026; -35.7 % on the first DCO; its
        model run at tt, N = 8 is in K9); the fault
        caught by the fine or dcc bench and the layout fault are not built (listed).
    * - G11
@@ -265,23 +266,23 @@ built name the pending key that carries them.
      - The DCO's reference branch alone gives about 40 ps through the loop at tt, 600 MHz.
      - high
      - Branch current raised towards 200 to 250 uA with path devices near gm/Id 8, fewer mirror stages.
-     - Noise bench, five corners (runs /work/runs/f/noise_C, commit 47f770f): jitter 9.9 to 12.3 ps,
+     - Noise bench, five corners (``make noise CORNER=<c>``, commit 47f770f, recorded in 714c604, 23 Dec 2026): jitter 9.9 to 12.3 ps,
        branch 4.4 to 5.9 ps at g = 0.12; rows jitter and jitter_stretch (doc/noise.md section 2).
    * - K2
      - Gate leakage through R1 offsets the filtered gate line by 136 to 361 uV, settling over about 20 us.
      - high
      - Filter capacitance on cap_cmim and the leakage kept out of R (gate-line redesign).
-     - dco_powerup bench at tt, ss and ff x -40/125 C (runs /work/runs/f/pu_*, 47f770f): drift 1 to 5 us
+     - dco_powerup bench at tt, ss and ff x -40/125 C (``python3 scripts/bench.py dco_powerup --corner <c> --temp <t>``, 47f770f, recorded in 714c604, 23 Dec 2026): drift 1 to 5 us
        after byp's fall at most 0.0046 %/us (ff, 125 C); the bypassed point +0.08..+0.32 % off the byp = 0
-       point stays open (pending key byp_error); reset bench reads ngf - nb at byp's fall.
+       point stays open (pending key byp_error); the reset bench reads ngf - nb 20 to 45 ns after byp's fall (K22).
    * - K3
      - CAL measures in open loop and fails on the gate line's drift; its fallback gain misses bandwidth.
      - high
      - CAL with the loop closed, correlated with a known probe.
      - Built (be5eb60, doc/logic.md section 8). RTL bench case 38 (gate-line drift of 0.25 %, τ 5.7 µs,
        and a 0.3 % step during CAL, tt/ss/ff, N = 8 and 15): cal_ok in every case, G within -6.8..+6.5 %
-       of the plant's over seeds 0..20 (run /work/runs/l/cal-logic-6). Reset bench at tt: cal_ok 1,
-       g 0.155, lock 6.80 µs (run /work/runs/l/cal/build/bench/reset/tt). Other corners in transistors
+       of the plant's over seeds 0..20 (recorded in 3ec2f5b, 24 Dec 2026). Reset bench at tt: cal_ok 1,
+       g 0.155, lock 6.80 µs (``make reset CORNER=tt``, recorded in 3ec2f5b). Other corners in transistors
        pending (cal_transistor).
    * - K4
      - The model lacks the gate line, the code step's settling and the TDC's INL.
@@ -289,20 +290,22 @@ built name the pending key that carries them.
      - Gate line (byp, bypassed offset, both time constants), the code step's settling, the kick and
        the per-flop INL in the Verilog-A blocks, measured by scripts/model.py at the corner; held
        tables from the code the model's run locked at.
-     - Model at five corners (runs /work/runs/l/model_C): offset -0.003..+0.225 %, t_f 65..99 us,
+     - Model at five corners (``make model CORNER=<c>`` by hand, recorded in 2bc7e3b, 24 Dec 2026): offset -0.003..+0.225 %, t_f 65..99 us,
        t_s 0.38..1.73 ns, INL up to 0.42 LSB (sf); every model row met. The model's 600 MHz code lies
        within 0.35 LSB of the transistors' at every corner (2.5..3.4 LSB at ff and fs before). Loop bench
-       at tt (run /work/runs/l/loop_tt): model_relock 3.8 % (24.4 % before), model_code 0.07 LSB;
+       at tt (``make loop CORNER=tt`` by hand, recorded in 7bbf4e4, 24 Dec 2026): model_relock 3.8 %
+       (24.4 % before), model_code 0.07 LSB; CI run 8 of 00415db on a clean clone (24 Dec 2026):
+       model_relock 1.96 %;
        ss, ff, sf, fs not rerun (pending model_relock); kick at tt only (pending model_kick).
    * - K5
      - A reset while locked passes two pulses of the search clock to clk_out.
      - high
      - The clock gate's flops cleared by rst_n; the ring stops low through the DCO's stop latch.
-     - Reset-while-locked deck (``make loop-reset``) at tt, ss and ff (runs /work/runs/l/gate_reset_C):
+     - Reset-while-locked deck (``make loop-reset``) at tt, ss and ff (recorded in 8b0e546, 24 Dec 2026):
        no clk_out edge from rst_n's fall to the next lock past the pulse in progress, no runt, none
        from the DC point to the first lock; the restart after the reset is warm, and the cold restart
        through SEARCH was not run to lock (pending key loop_reset). clkgate bench at five corners
-       (runs /work/runs/l/gate_clkgate_C): power-up and seven resets, no edge and no runt.
+       (recorded in 8b0e546): power-up and seven resets, no edge and no runt.
    * - K6
      - A run folder with a capital letter builds the logic with the installed shim.
      - medium
@@ -321,43 +324,42 @@ built name the pending key that carries them.
        the band step and the recount share one multiplier; the integrator takes the proportional
        product or a shift of Kp. The closed-loop CAL divides and multiplies serially in its own module.
      - yosys read_slang per module (doc/logic.md section 11): 12,518 to 11,194 cells with the shared
-       arithmetic (runs /work/runs/l/size_runs/count0 and count3; logic bench unchanged line for line at
-       the base seed and seeds 1..20), 10,337 with the closed-loop CAL as well (run
-       /work/runs/l/merge); about 5k not reached (pending key logic_size).
+       arithmetic (recorded in 6bb4bdc, 24 Dec 2026; logic bench unchanged line for line at the base seed
+       and seeds 1..20), 10,337 with the closed-loop CAL as well (recorded in 53c25d6, 24 Dec 2026); about 5k not reached (pending key logic_size).
    * - K9
      - The model-row effect of band0_weight was claimed but not run.
      - low
      - One recorded model run of the patched copy at tt, N = 8.
-     - Model at tt, N = 8 on the band0_weight copy (run /work/runs/l/model_b0_tt8, named in the fault's
-       comment): it locks, since 320 MHz lies in band 2, which the patch leaves alone; the gaps lie at
-       226..258, 355..389 and 484..515 MHz, and at N = 9 (run /work/runs/l/model_b0_tt9) it does not lock.
+     - Model at tt, N = 8 on the band0_weight copy (``python3 scripts/model.py --corner tt --n 8`` on the
+       copy, recorded in 7bbf4e4, 24 Dec 2026, named in the fault's comment): it locks, since 320 MHz lies in band 2, which the patch leaves alone; the gaps lie at
+       226..258, 355..389 and 484..515 MHz, and at N = 9 (``--n 9``, the same commit) it does not lock.
    * - K10
      - The DCO's noise share counted the branch and not its mirrors (at least 53 ps for the path).
      - high
      - The DCO's share (11 ps) set on the whole path: branch, mirrors, starvers and ring.
-     - Noise bench by source (runs /work/runs/f/noise_C): DCO path without the gate line 9.6 to 12.1 ps
+     - Noise bench by source (``make noise CORNER=<c>``, recorded in 714c604): DCO path without the gate line 9.6 to 12.1 ps
        against its 11 ps share (pending key dco_noise_share); row power (loop bench).
    * - K11
      - At gm/Id 8 the sources leak about five times more, and capacitance alone cannot outweigh it.
      - high
      - Leakage kept out of the filter resistor; capacitance sized for the path's noise alone.
-     - dco_powerup bench at tt, ss and ff x -40/125 C (runs /work/runs/f/pu_*); noise bench gate-line path
-       0.53 to 1.29 ps (runs /work/runs/f/noise_C); C1 86 pF on cap_cmim.
+     - dco_powerup bench at tt, ss and ff x -40/125 C (recorded in 714c604, 23 Dec 2026); noise bench gate-line
+       path 0.53 to 1.29 ps (recorded in 714c604); C1 86 pF on cap_cmim.
    * - K12
      - At ss, -40 C the lower gate line opens the PMOS bypass again (4.3 Mohm).
      - high
      - A transmission-gate bypass of <= 10 kohm at ff and ss, -40 C; the dump amplifier re-biased.
-     - dco_powerup bench: bypass 0.15 kohm at ff -40 C and 0.96 kohm at ss -40 C 1.14 V (runs
-       /work/runs/f/pu_ff_m40, pu_ss_m40); dith bench kick 0.09 to 0.14 at tt, ss and ff (runs
-       /work/runs/f/dith_C); not rerun at the crossings (pending key crossings).
+     - dco_powerup bench: bypass 0.15 kohm at ff -40 C and 0.96 kohm at ss -40 C 1.14 V (``python3
+       scripts/bench.py dco_powerup --corner <c> --temp -40``, recorded in 714c604, 23 Dec 2026); dith bench
+       kick 0.09 to 0.14 at tt, ss and ff (``make bench BLOCK=dith CORNER=<c>``, recorded in 714c604); not rerun at the crossings (pending key crossings).
    * - K13
      - A gate that holds the pulse in progress still passes the ring's cut pulse.
      - high
      - en and run reach the ring through a latch transparent while out is low.
-     - dco_stop bench at tt, ss and ff on the DCO of c4e3b81 (runs /work/runs/j/stopG_C,
-       /work/runs/dv/rG_dco_stop): out ends low with no runt, one edge after run's fall at tt and ff,
-       three at ss (pending key dco_stop_ss). Reset-while-locked deck at tt, ss and ff (runs
-       /work/runs/l/gate_reset_C), rst_n 0.13 ns after a clk_out rise: the pulse in progress reaches
+     - dco_stop bench at tt, ss and ff on the DCO of c4e3b81 (``make bench BLOCK=dco_stop
+       CORNER=<c>``, recorded in a902cc0, 23 Dec 2026): out ends low with no runt, one edge after run's fall at tt and ff,
+       three at ss (pending key dco_stop_ss). Reset-while-locked deck at tt, ss and ff (recorded
+       in 8b0e546), rst_n 0.13 ns after a clk_out rise: the pulse in progress reaches
        clk_out whole (44.0 to 54.0 % of the period), and the ring's one extra pulse after run's fall at
        tt (34 % high) and ss is held back by the cleared gate; the fall 0.1 ns after a rise of the
        DCO's out was not run in the loop (pending key loop_reset).
@@ -367,3 +369,100 @@ built name the pending key that carries them.
      - The standby budget stated at the chosen I_ref (about 0.7 mW); no limit bears on it.
      - Loop bench figure standby_power_mw at tt, the corner that runs the whole deck (signoff run; no
        limit); the two-run form at ss, ff, sf and fs has no standby and reports track_power_mw.
+
+6. Redesigned DCO and closed-loop CAL (K15 to K22)
+==================================================
+
+The findings of the review held on 00415db are covered as follows. The fixes of K15 to K21 are those of
+the amended architecture and are not in this revision; their tests are pending (pending key
+review_K15_K21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K15
+     - At ss, N = 15 the search starts on a bias that has not settled: BIAS_WAIT ends about 0.5 us after
+       the ramp while the 86 pF gate line still charges (I_ref 3.7 to 4.6 % off 1 us after the ramp),
+       the first band trial counts 77 against a settled 122 and keeps band 8, and lock comes 8.40 us
+       after the release, over the 8 us row.
+     - high
+     - Planned: C1 charged faster while byp = 1, so I_ref is within 1 % at the first band trial and
+       0.5 % at the first fine trial at ss, -40 C, 1.14 V; BIAS_WAIT not lengthened (about 1 us of the
+       lock budget).
+     - pending: the reset bench at ss, N = 15 (``make reset CORNER=ss``), and ``make sweep-long``.
+   * - K16
+     - A long standby soon after lock returns with a stale code: the bypassed gate line sits 0.11 to
+       0.32 % above the filtered one and relaxes with R1 C1 of 65 to 99 us; relock 2.89 us at ff on the
+       model.
+     - high
+     - Planned: R1 about 50 kohm (R1 C1 about 4 to 5 us), its noise checked again; at the exit the
+       frequency error taken dead-beat from the first two reads (acc += (e1 - e0)/G), loss of lock and
+       case 1 held for those reads; run a reference cycle before div_rst with the kick in that cycle,
+       corrected at every exit.
+     - pending: the model's long-standby case and a held-code offset sweep (-2 to +2 %) at five corners,
+       N = 8 and 15.
+   * - K17
+     - Lock is detected on a noiseless model: at ff, N = 8 the DCO's jitter is about 0.8 TDC code rms
+       beside the sigma-delta's wander of about 1.1 to 1.35 codes, so relock would take about 2.5 to 3 us
+       and lock from reset near 8 us (estimated).
+     - high
+     - Planned: the model's DCO carries the noise bench's phase noise at the corner as a seeded input,
+       and the lock and relock rows run with it; K_fine into its window where ff misses.
+     - pending: the model rows with noise at five corners (not built).
+   * - K18
+     - The stop latch still captures a fall of en or run in the last ~0.4 ns before out rises, and the
+       ring then cuts a pulse of about 12 to 24 % of the period (estimated from the netlist).
+     - high
+     - Planned: en and run sampled once a cycle just after out's fall while the ring runs; their rises
+       pass at once while it is stopped.
+     - pending: dco_stop with the stop swept over a whole period in steps of 50 ps at most, tt and ss,
+       no pulse at out under 40 %.
+   * - K19
+     - An exit with a pending N write goes straight to SEARCH and skips the bias wait; the status keeps
+       the old N's cal_ok and Kp through the new search.
+     - medium
+     - Planned: every entry into SEARCH after the branch was off passes BIAS_WAIT; the status follows the
+       N write.
+     - pending: an RTL bench case and the model's N-write-in-standby case (not built).
+   * - K20
+     - The sigma-delta's in-band jitter (3.71 to 6.26 ps) is reported apart from the row's figure; in
+       rss it gives 13.8 ps at ff and 13.2 ps at fs, over the 13 ps stretch.
+     - medium
+     - Planned: jitter_ps the rss of the random and the dither's jitter, both printed apart; the dither's
+       step halved (two half-unit sources, thermometer-coded).
+     - pending: the noise bench at five corners.
+   * - K21
+     - The noise bench weights the starvers' current noise by a gate-voltage scale squared (1.2 to 1.7
+       times low in amplitude); about 13.4 ps at tt against the bench's 11.5, and 15.1 to 15.6 ps at ff
+       and fs with the dither in rss.
+     - high
+     - Planned: the starvers' current noise through the ISF's current sensitivity, their gate-referred
+       noise through the fitted scale, the ring devices at their oscillating bias, a hand-run injection
+       of each group as the bench's check; the path current raised about 1.25 times (DCO near 7.5 mW).
+     - pending: the noise bench at five corners and the injection runs at tt.
+   * - K22
+     - Pending rows and decks that the files did not bear out: byp_error's 9.68 mV (I_ref 7.07 %) was
+       read at byp's 0.6 V crossing, mid-edge; warm_start_powerup quoted the earlier gate line's 1.4 %;
+       the faults row omitted cal_probe_sign; the DCO document counts 148 MOS against 150 in
+       spice/dco.spice; the loop decks stopped on lock at 0.6 V while the scripts judge at vdd/2; runs
+       were named by a folder of the machine.
+     - low
+     - The reset deck averages ngf - nb over 20 to 45 ns after byp's vdd/2 crossing, and the 9.68 mV is
+       withdrawn; every loop deck (loop, loop_model, loop_nwrite, loop_reset, model_loop, reset) stops on
+       lock at the corner's vdd/2 (``.csparam vhalf={vdd/2}`` from the header) and lock_held judges from
+       that stop; the pending rows corrected (model_relock from CI run 8 of 00415db, 1.96 %); runs named
+       by command, commit and date. The DCO document's section 1 still counts 148 MOS; spice/dco.spice
+       of c4e3b81 holds 150 (46 NMOS, 104 PMOS).
+     - tests/test_known_posts.py runs the reset deck's read on known waves (an offset of either sign,
+       the switch's charge alone, no fall); tests/test_known_loop.py holds lock_held at 1.14, 1.2 and
+       1.26 V and refuses a lock between 0.6 V and vdd/2. On the DCO leaf (a copy of
+       benches/dco_powerup.sp started bypassed, byp falling in 30 ps, tt, ss, ff x -40/27/125 C, by hand
+       on 00415db, 24 Dec 2026) ngf - nb is 7.0 to 9.3 mV at the crossing and under 3 uV 10 ns later.
+       The twin at ff (``python3 scripts/loop_bench.py --corner ff --model-only``, decks of d07b975,
+       24 Dec 2026, 0.2 CPU-min) stopped at 0.63 V. The reset bench was not rerun (pending byp_error).
