@@ -337,7 +337,7 @@ decks of the same two leaves.
 - Cause (trace at tt, +2 K): after EXIT the integrator is frozen while |e| >= 8; a held code 4 LSB off
   is not pulled in by the proportional path alone, four bad reads send the sequencer to RECOUNT
   (19 cycles), RESTART, ACQUIRE and TRACK.
-- Rerun on the model with the gate line at tt and ss (runs /work/runs/l/step_tt, step_ss): the DCO
+- Rerun on the model with the gate line at tt and ss (`python3 scripts/standby_step.py --corner tt` and `--corner ss`, recorded in 8c24bbd, 24 Dec 2026): the DCO
   now moves 0.36 to 0.41 % for 2 K at the held code, and all four points miss (tt: no relock within
   2.5 µs either way; ss: 2.41 and 2.46 µs), each through the same RECOUNT path.
 - Fix: none yet. A candidate is to let the integrator run at the x2 gear once the slew has brought |e|
@@ -354,9 +354,9 @@ decks of the same two leaves.
   an unknown state, and a reset stops the ring inside its cycle, so the flops keep the enable of the
   locked loop and never clock in gate_en = 0 until the ring runs again.
 - Fix: RESET_B of both flops on rst_n (xschem/clkgate.sch, rst_n on the gate's ports and through
-  wardco_analog). The clkgate bench (power-up from the DC point and resets at seven phases, runs
-  /work/runs/l/gate_clkgate_C) and the reset-while-locked deck at tt, ss and ff (runs
-  /work/runs/l/gate_reset_C, doc/loop_bench.md section 8) show the gate shut from rst_n's fall to
+  wardco_analog). The clkgate bench (power-up from the DC point and resets at seven phases) and the
+  reset-while-locked deck at tt, ss and ff (`make loop-reset CORNER=c`, doc/loop_bench.md section 8;
+  both recorded in 8b0e546, 24 Dec 2026) show the gate shut from rst_n's fall to
   the next lock, with no runt.
 
 ## Loop bench: the held code ran slow after standby
@@ -469,8 +469,8 @@ The first attempt is the plain RC above. Two more were measured on the first DCO
 ### Mirror driver in sg13_lv, first build
 MPM (2 ib) feeds the NMOS diode MNB, R1 rppd 0.5/1200 µm and C1 cap_cmim 85 x 85 µm to vss filter nb
 into ngf, and MNF (2 x 4/2 µm, so 4 ib) drives the pg diode MPG (48 band fingers) with MCG, 2,500 µm² of
-PMOS capacitor, on pg. An NMOS-led bypass shorts R1 while byp is high. Runs in /work/runs/gate/c_pu_*
-(power-up bench) and /work/runs/gate/step_tt_* (supply step). Its power-up figures by corner were as
+PMOS capacitor, on pg. An NMOS-led bypass shorts R1 while byp is high. Power-up bench and supply-step bench
+runs by hand on the variant, recorded in 0190920, 23 Dec 2026. Its power-up figures by corner were as
 follows.
 
 | Corner | I_ref (µA) | ngf offset (µV) | bypassed (%) | bypass (kΩ) | error at 1.5 µs (%) | drift 1 µs (%) | drift 1 to 5 µs (%/µs) |
@@ -485,21 +485,21 @@ follows.
 
 - Met: drift, bypassed point and bypass resistance at every corner run.
 - Missed: I_ref is not within 0.5 % at 1.5 µs (1 µs after en) at tt 27 C, tt 125 C, ss and ff 125 C. The
-  node voltages at ss 125 C (run /work/runs/gate2/dbg_ss125) show pg near 1.1 V at 0.3 µs, slewing 0.67
+  node voltages at ss 125 C (power-up bench, recorded in 96d361b, 23 Dec 2026) show pg near 1.1 V at 0.3 µs, slewing 0.67
   V on about 40 pF (MCG 29 pF, DAC gates 10.5 pF) with MNF's 40 µA. At 1.5 µs pg is still 5 mV high
   while ngf is within 0.1 mV.
 - Missed: the 10 mV supply step at tt moves I_ref +0.72 % after 60 µs against +0.54 % for the plain RC
   line (peak 1.29 % against 1.20 %). pg follows vdd and MNF's drain with it (gds 8.8 µS at 40 µA).
 - Missed: MNF's drain sits at pg while MNB's sits at nb, so the current into MPG is 1.5 to 6.3 % off 4
   ib over corners (table below). L 4 µm halved it at ff but tripled the gate area on R1 and the drift.
-- The ff 125 C row comes from run /work/runs/gate2/base_pu_ff_125, after the stop-latch fix.
+- The ff 125 C row comes from a power-up bench run after the stop-latch fix (recorded in 96d361b, 23 Dec 2026).
 
 ### Mirror driver with cascodes and a smaller MCG (built)
 MNBC and MNFC, 4/0.5 µm per unit, cascode MNB and MNF from a common gate vc. vc is an NMOS diode of
 0.3/3.5 µm (MNCB) fed with ib/4 by MPCB, which puts MNB's drain nd and MNF's drain fd at 0.16 to 0.29 V,
 3 to 15 mV apart. MCG is cut to 1,200 µm², which leaves about 25 pF on pg and a pg pole of 1.5 MHz at tt
-and 1.2 MHz at ss 125 C (gm of MPG over C_pg). Runs in /work/runs/gate2/k_pu_* (power-up bench),
-/work/runs/gate2/k_step_tt (supply step) and /work/runs/gate2/op_Kw3.5ux_* (dc points).
+and 1.2 MHz at ss 125 C (gm of MPG over C_pg). Power-up bench, supply-step bench and dc
+points by hand on the variant, recorded in 96d361b, 23 Dec 2026.
 
 The power-up figures by corner are as follows (ss at 1.14 V, ff at 1.26 V).
 
@@ -514,7 +514,7 @@ The power-up figures by corner are as follows (ss at 1.14 V, ff at 1.26 V).
 | ff 125 C | 10.089 | 23.1 | -0.0104 | 0.78 | 0.036 | -0.0119 | 0.0014 |
 
 The current into MPG against 4 ib (the bias diode MPB's current) at the dc point is given below for the
-first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
+first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 2026).
 
 | Corner | first build (%) | cascoded (%) | pg - ib, cascoded (mV) |
 |---|---|---|---|
@@ -532,15 +532,15 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Supply step at tt: +0.586 % after 60 µs and a peak of 1.28 %, against +0.54 % and 1.20 % for the plain
   RC line. The likely remainder is MPM's drain, which moves with vdd while MPB's does not (not
   isolated).
-- I_ref against the plain RC line (runs /work/runs/gate/base_pu_*) is +1.5 % at tt, +0.1 % at ss -40 C
+- I_ref against the plain RC line (power-up bench, recorded in 96d361b, 23 Dec 2026) is +1.5 % at tt, +0.1 % at ss -40 C
   and +2.6 % at ff -40 C. The mirror error in the table accounts for part of it. The rest, 0.7 to 1.2 %,
   is of the size of the plain line's own leakage offset, which held pg 1.9 to 10.7 mV above the diode
   and so I_ref low (note above).
-- Tried and not kept: MCG at 1,600 and 1,800 µm² (runs /work/runs/gate2/vA16_pu_* and vA18_pu_*) missed
+- Tried and not kept: MCG at 1,600 and 1,800 µm² (power-up bench, recorded in 96d361b, 23 Dec 2026) missed
   at ss 125 C (0.56 and 0.81 %). MNF and MPG at 8 ib settled as well but doubled MNF's gate area on ngf,
-  and with it the filter offset and the drift at ff -40 C (0.021 % at 1 µs, runs
-  /work/runs/gate2/vC_pu_*). A cascode bias diode of 0.3/6 µm left MNFC 72 mV at ss 125 C, too little to
-  hold fd at nd (36 mV apart, runs /work/runs/gate2/op_Kw6u_*).
+  and with it the filter offset and the drift at ff -40 C (0.021 % at 1 µs, power-up
+  bench). A cascode bias diode of 0.3/6 µm left MNFC 72 mV at ss 125 C, too little to
+  hold fd at nd (36 mV apart, dc points; both recorded in 96d361b, 23 Dec 2026).
 - Not measured: the noise bench, which stops on the present DCO because dco_freq.sp reads v(xdco.vn), a
   node the NMOS starvers on the summing diode removed. The cascodes and MNCB add their own noise through
   vc, and the pg pole has moved from about 0.95 to 1.5 MHz at tt.
@@ -555,7 +555,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   the PMOS starvers, a true mirror of MPD, are scaled by width.
 
 ## The redesigned DCO misses the jitter row (noise bench)
-- Seen in `python3 scripts/noise.py --corner C --folder /work/runs/noise/C` on spice/dco.spice at
+- Seen in `python3 scripts/noise.py --corner C --folder DIR` (recorded in 4da4a80, 23 Dec 2026) on spice/dco.spice at
   19e992c, run on 23 December 2026, 06:59 to 07:07 UTC. jitter_ps, an estimate from simulated
   sensitivities and device noise, at the worst gain g = 0.12 (row 15 ps, stretch 13 ps):
 
@@ -576,7 +576,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   lower-noise filter, and the branch and starvers need about a factor of two in noise power as well.
 
 ## The cascoded gate line adds its bias noise to pg
-- Seen in `python3 scripts/noise.py --corner tt --folder /work/runs/noise/base_tt` on spice/dco.spice at
+- Seen in `python3 scripts/noise.py --corner tt --folder DIR` (recorded in 68724cb, 23 Dec 2026) on spice/dco.spice at
   96d361b (the mirror driver with the cascodes MNBC and MNFC). jitter_ps 32.8 ps against 25.8 ps without
   the cascodes, and the gate line 20.3 ps against 8.2 ps. MPCB, the bias leaf's devices and MNCB led the
   gate line.
@@ -591,7 +591,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 
 ## DCO sized for the jitter row
 - Seen in `python3 scripts/noise.py --corner C` on copies of spice/dco.spice with the sizes below, run on
-  23 December 2026 between 07:20 and 07:39 UTC (run folders /work/runs/noise/NAME_C). Every variant keeps
+  23 December 2026 between 07:20 and 07:39 UTC (recorded in 68724cb, 23 Dec 2026). Every variant keeps
   the mirror-driven gate line without cascodes. "core" multiplies m of the DAC, its switches, the dump's
   sink and bleed, MND, MNC, MPD, MEN, the starvers and the ring's devices; "driver" multiplies MNF and
   MPG. jitter_ps is at g = 0.12, the worst gain, at tt unless named.
@@ -615,7 +615,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 
 ## The gate line on the larger driver: drift and settling
 - Seen in `python3 scripts/bench.py dco_powerup --corner C --temp T` on the DCO of ea516a9 (R1 1.9 MΩ,
-  C1 21.6 pF, MPM at 2 ib, run folders /work/runs/v1/old, and copies in /work/runs/g2 to g4). MNF, now
+  C1 21.6 pF, MPM at 2 ib, and three copies of it, recorded in 42de7a2, 23 Dec 2026). MNF, now
   128 µm² of gate, holds ngf 0.17 to 0.35 mV below nb, so I_ref drifts by 0.17 to 0.22 % towards the
   byp = 0 point after byp's fall, at 0.0039 to 0.0049 %/µs from 1 to 5 µs (budget about 0.005 %/µs).
 - Cause: the drift right after the fall goes as MNF's gate leakage over C1, whatever R1 is.
@@ -631,8 +631,8 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 ## The ring settles at its DC point at ff, 125 °C, 1.14 V
 - Seen in `python3 scripts/bench.py dith --corner ff_hot_lowv` on the DCO of 68724cb: the ring's swing
   decayed to its DC point at band 4, fine 42, and the bench's frequency search failed. The same stop
-  showed in short transients of the DCO on the bias leaf at band 4 (run folders /work/runs/ring, late-
-  window frequency, scratch copies of spice/dco.spice); band 15 ran at 1,460 MHz.
+  showed in short transients of the DCO on the bias leaf at band 4 (late-window frequency, scratch
+  copies of spice/dco.spice, recorded in 47f770f, 23 Dec 2026); band 15 ran at 1,460 MHz.
 - Cause: the ring's inverters at L 0.13 µm (82 µm of PMOS, 34 to 68 µm of NMOS a stage) leak at ff and
   125 °C as much as a low band's starving current supplies, and the stage gain at the DC point falls
   below the loop's need for oscillation.
@@ -647,13 +647,12 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   | L 0.18 µm, m = 4 | 388 | 1,027 |
 
 - Fix: L 0.15 µm in the three inverters, the least loss at the top of the range. The dco bench at
-  ff_hot_lowv then gives 137 to 1,243 MHz with every band running (run /work/runs/r2/dco_ff_hot_lowv).
+  ff_hot_lowv then gives 137 to 1,243 MHz with every band running (`python3 scripts/bench.py dco --corner ff_hot_lowv`, recorded in 47f770f, 23 Dec 2026).
   The dith bench's code search at ss_cold had also failed on this DCO, for a reason of its own: its
   70-ns probe windows hold fewer than eight periods at band 0 (about 100 MHz); they are 130 ns now.
 
 ## The model's DCO bench ran out of periods at band 0
-- Seen in `python3 scripts/model.py --corner C --n 15` on 47f770f at tt, ff and fs (runs
-  /work/runs/f/old/model_C): benches/model_dco.sp stopped with a division by zero at band 0, fine 0.
+- Seen in `python3 scripts/model.py --corner C --n 15` on 47f770f at tt, ff and fs (recorded in 714c604, 23 Dec 2026): benches/model_dco.sp stopped with a division by zero at band 0, fine 0.
 - Cause: the inverters at L 0.15 µm moved band 0, fine 0 to about 140 MHz at tt, a period of 7.1 ns, so
   the deck's 13.5-ns window held one period and its count of whole periods came out as one.
 - Fix: the fine-0 segment runs to 101 ns with a 20-ns window, and every window counts at least two
@@ -673,7 +672,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   than after the ramp from 0 V, which the reset bench keeps.
 
 ## Two-run form, first short deck: the phase still saturated after ten cycles
-- Seen in `python3 scripts/loop_bench.py --corner C` at ss, ff, sf and fs (runs /work/runs/h/a1/loop_C,
+- Seen in `python3 scripts/loop_bench.py --corner C` at ss, ff, sf and fs (recorded in 60cddd0, 23 Dec 2026,
   short deck started 4 LSB below the held fine code, 12.4 ref cycles after TRACK began, 12.3 to 13.1
   CPU-min): every TRACK cycle held 15 DCO edges, but the TDC read 32 (saturated) in every cycle at ff,
   sf and fs, and 24 only in the last at ss, so no correction could be shown; first judged on the
@@ -688,8 +687,8 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   sign and of an error that does not fall.
 
 ## Loop bench: a late lock cut the locked window short
-- Seen in `python3 scripts/loop_bench.py --corner tt` on the DCO of 47f770f (run
-  /work/runs/h/a1/loop_tt, 54.1 CPU-min, 173,921 points): the loop locked 2.31 µs after the exit, and
+- Seen in `python3 scripts/loop_bench.py --corner tt` on the DCO of 47f770f (recorded in 60cddd0, 23 Dec 2026,
+  54.1 CPU-min, 173,921 points): the loop locked 2.31 µs after the exit, and
   the bench stopped with "only 109 clk_out rises in the locked window".
 - Cause: the deck's transient ended at tlimit (the exit + 2.5 µs), the no-lock limit, so a lock later
   than tlimit less 33 ref cycles could not run its 30 locked cycles and the standby entry.
@@ -706,7 +705,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   and the DCC leaf was not re-centred for it.
 - Not mended then: the dcc bench (duty row) is not built; signoff/pending held the row with these figures.
   Mended by the output buffer (note "Output path: the DCO's out is high for 38 % of the period"): 45.1 %
-  with no runt in 983 pulses at tt (run /work/runs/j/loop_tt).
+  with no runt in 983 pulses at tt (`make loop CORNER=tt`, recorded in 4473eb1, 24 Dec 2026).
 
 ## relock_time missed at N = 8 on the DCO of 47f770f
 - Seen in the same CI run (model bench, five corners): relock 2.29 to 2.55 µs at N = 8 (worst tt),
@@ -721,7 +720,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   logic (note "relock_time at N = 8: loss of lock counted the allowance's own reads").
 
 ## Output path: the DCO's out is high for 38 % of the period
-- Seen in the output-path bench at tt (`benches/duty_path.sp`, run /work/runs/duty/check_tt: bias, DCO at
+- Seen in the output-path bench at tt (`benches/duty_path.sp`, recorded in a4915a3, 23 Dec 2026: bias, DCO at
   band 7 fine 75 and band 2 fine 162, DCC, clock gate, outdrv into 1 pF, the detector and the divider's
   clock input). At DCC code y = 31 the duty is 37.7 % at dco_out, 37.6 % at dcc_out and 36.0 % at clk_out
   at 600 MHz, and 38.8, 38.5 and 37.6 % at 320 MHz. Over y = 0 to 62 clk_out spans 25.1 to 47.9 % at
@@ -731,17 +730,17 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   and outdrv take off another 0.9 to 1.6 %. The DCC's span at clk_out (-10.9/+11.9 % at 600 MHz, -7.3/+8.6 %
   at 320 MHz in this bench) is centred on no offset, so it cannot reach 48 %.
 - Tried first in the DCC: unequal base currents give +13 % only with steps near the 0.5 % limit (the
-  leaf's delay fitted as K/I), and a starved pull-up on y (24 DAC units, run /work/runs/duty/m24_tt)
+  leaf's delay fitted as K/I), and a starved pull-up on y (24 DAC units, recorded in a4915a3, 23 Dec 2026)
   stopped dcc_out, since y never rose above 0.16 V within x's short low phase.
 - Fix: in the DCO's output buffer. ob1 rises slowly through MPO1 (0.5 µm, kept so that x1's load and
   the DC rule of the stop latch stay as they were), so the second inverter's threshold sets when out
-  rises. MPO2/MNO2 went from 3.5/1.5 to 0.6/4.4 µm (runs /work/runs/dv/rA..rF at tt tried 2.5/2.5,
+  rises. MPO2/MNO2 went from 3.5/1.5 to 0.6/4.4 µm (output-path bench runs at tt, recorded in c4e3b81, 23 Dec 2026, tried 2.5/2.5,
   1.5/3.5, 1/4 and two with a stronger MPO3). ob2 then rose so slowly that the stop latch, whose
-  NMOS gates it drove, passed three edges after run's fall at tt instead of one (dco_stop, run
-  /work/runs/j/stop_tt); a copy of ob2 at the usual threshold (ob2t, 1/0.5 µm) now drives them, and
-  one edge passes (run /work/runs/dv/rG_dco_stop). At y = 31 clk_out is high for 50.2 % at 600 MHz
-  and 45.7 % at 320 MHz at tt (run /work/runs/dv/rG_duty_path), 48.4 to 53.8 % and 45.0 to 47.3 %
-  over the five corners (runs /work/runs/j/duty_C). At every corner y = 0 gives at most 44.9 % and
+  NMOS gates it drove, passed three edges after run's fall at tt instead of one (dco_stop,
+  recorded in a902cc0, 23 Dec 2026); a copy of ob2 at the usual threshold (ob2t, 1/0.5 µm) now drives them, and
+  one edge passes (`make bench BLOCK=dco_stop CORNER=tt`, recorded in a902cc0, 23 Dec 2026). At y = 31 clk_out is high for 50.2 % at 600 MHz
+  and 45.7 % at 320 MHz at tt (`make bench BLOCK=duty_path CORNER=tt`, recorded in a902cc0, 23 Dec 2026), 48.4 to 53.8 % and 45.0 to 47.3 %
+  over the five corners (the same bench at every corner, recorded in a902cc0, 23 Dec 2026). At every corner y = 0 gives at most 44.9 % and
   y = 62 at least 58.3 % at 600 MHz (40.2 and 53.0 % at 320 MHz), so 48 to 52 % lies inside the
   trim at both. The DCO's frequency at tt moved from 599.947 to 600.078 MHz at the held code
   (0.4 LSB).
@@ -753,12 +752,12 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   allowance ended, and the first read after it (e = +10, still slewing in) was taken as loss of lock.
   The allowance itself was sized for first edges up to 96 codes late. At ff, N = 8 the model's first
   edge lands about 215 codes late, and the TDC stays saturated for 16 reads (model run
-  /work/runs/i/model_ff8/loop_n8_r1, relock 2.60 and 3.24 µs with the first fix alone).
+  `python3 scripts/model.py --corner ff --n 8`, recorded in c4e3b81, 23 Dec 2026, relock 2.60 and 3.24 µs with the first fix alone).
 - Fix: the count of |e| >= 8 reads is armed when the allowance ends, and after an exit the allowance
   holds at 4 reads left while the TDC stays saturated, for at most ext(N) reads (17 at N = 8, 5 at
-  N = 15; doc/logic.md section 9). RTL bench: 0 failures of 1030 checks (run /work/runs/i/logic_fix4;
+  N = 15; doc/logic.md section 9). RTL bench: 0 failures of 1030 checks (`make logic`, recorded in c4e3b81, 23 Dec 2026;
   a 4.0 ns start at N = 8 relocks in 1.64 µs, a 1 % stale code in 2.71 µs against 2.56 before). Model
-  at N = 8 and 15 on the leaves of the CI run of ce87c2b (runs /work/runs/i/m2_C): relock 1.35 to
+  at N = 8 and 15 on the leaves of the CI run of ce87c2b (`python3 scripts/model.py --corner C --n 8 15 --leaves-from DIR`, recorded in c4e3b81, 23 Dec 2026): relock 1.35 to
   1.55 µs at N = 8 (worst ff) and 1.23 to 1.40 µs at N = 15, every corner.
 
 ## dco bench: a singular matrix in the DC solve at sf, 27 °C
@@ -770,7 +769,7 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   the output buffer of c4e3b81 one step at that point passed a singular matrix.
 - Fix: a .nodeset of the stopped ring (run = 0 at DC) in benches/dco.sp. The five first codes at sf,
   27 °C then solve with no singular matrix and give the same latency and period to the printed digit
-  (run /work/runs/k/sf27).
+  (`python3 scripts/bench.py dco --corner sf --temp 27`, recorded in deacc38, 24 Dec 2026).
 
 ## Closed-loop CAL: the first step's probe saturated the TDC at ff, N = 8
 - Seen in the RTL bench's new drift cases (`bash scripts/logic.sh OUT +case=38`): at ff, N = 8
@@ -783,11 +782,11 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   TDC's end. At Kp/8 the swing is 32·g_acq codes, up to 9.8 at ff.
 - Fix: the first step's probe is Kp_acq/16 (a swing of at most 16·g_acq, 5.6 codes at g = 0.35) and
   one probe word with one held word a segment, and step 2 is sized for a swing of 7 codes. RTL bench
-  0 failures of 1186 at the base seed (run /work/runs/l/cal-logic-6), CAL's G within -6.8..+3.7 % of
+  0 failures of 1186 at the base seed (`bash scripts/logic.sh`, recorded in 3ec2f5b, 24 Dec 2026), CAL's G within -6.8..+3.7 % of
   the plant's in the drift and step cases.
 
 ## The model's held code sat 1.9 LSB above the transistors' own
-- Seen in the loop bench at tt (run /work/runs/j/loop_tt): the transistor loop relocked 1.664 µs after
+- Seen in the loop bench at tt (`make loop CORNER=tt`, recorded in 4473eb1, 24 Dec 2026): the transistor loop relocked 1.664 µs after
   the exit against the twin's 1.338 µs (model_relock 24.4 %). The held code 74 lay 1.9 LSB above the
   transistors' mean locked code of 72.97, so the phase sat at e = -2 to -3 while the integrator took
   the offset in.
@@ -799,17 +798,17 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: model/dco.va carries byp and the gate line, with the offset and both time constants measured
   by the model's DCO bench at the corner, and scripts/held_table.py takes the code the model's own run
   locked at, moved to a 40 MHz reference by the model's fine step. At tt the model now makes 600 MHz at
-  73.007 and holds fine 73 (run /work/runs/l/model_tt/loop_n15_r1).
+  73.007 and holds fine 73 (`make model CORNER=tt`, recorded in fcc68fa, 24 Dec 2026).
 
 ## Model's DCO bench: the bypassed run repeated byp = 0
-- Seen in the first run of the bench with the bypassed band (tt, /work/runs/l/leaves_tt/dco, 7.0
+- Seen in the first run of the bench with the bypassed band (tt, recorded in fcc68fa, 24 Dec 2026, 7.0
   CPU-min): ngf - nb read -161.5 µV in the bypassed run as in the others, and the ac run found no
   bypassed pole.
 - Cause: byp was set with `alter`, and the `reset` before each transient restores the deck's values.
 - Fix: byp comes from a parameter set with `alterparam`, which `reset` applies.
 
 ## Model's DCO bench: the settling fit found no period to fit
-- Seen in a first run of the bench at tt, stopped after band 10 (/work/runs/l/mdco_tt): a log-slope
+- Seen in a first run of the bench at tt, stopped after band 10 (recorded in cd92aab, 24 Dec 2026): a log-slope
   fit over the periods lying between 3 and 70 % of the step from fine 255 to 128 held in no band.
 - Cause: the leaf's frequency is within 3 % of the step after its first period. It then undershoots by
   1 to 1.6 % and is within 0.5 % after 6.6 to 18.3 ns (worst band of each corner), so no two
