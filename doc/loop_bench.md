@@ -44,11 +44,12 @@ the tables held until this revision, and the transistors' own code from the runs
 | fs | 7 | 111 (111.695) | 114.795 | 111.38 | 0.2081 (53) |
 
 The tables were generated from `python3 scripts/model.py --corner C --folder DIR --leaves-from LEAVES`
-and `python3 scripts/held_table.py C --run DIR` (recorded in 8b4ddeb, 24 Dec 2026; LEAVES the leaf
-runs of the model with the gate line, recorded in 2bc7e3b), on the DCO of c4e3b81, the model with the gate line (doc/model.md) and the logic with
-the closed-loop CAL. The codes are those of the model runs recorded in 2bc7e3b (24 Dec 2026) on the logic before it; the
-Kp moved by up to 22 % (ss) with the new CAL. The model now lies within 0.35 LSB of the transistors' code
-at every corner, against 0.23 to 3.39 LSB before.
+and `python3 scripts/held_table.py C --run DIR` (recorded in 8b4ddeb, 24 Dec 2026; LEAVES the leaf runs
+of the model with the gate line, recorded in 2bc7e3b), on the DCO of c4e3b81, the model with the gate
+line (doc/model.md) and the logic with the closed-loop CAL. The codes are those of the model runs
+recorded in 2bc7e3b (24 Dec 2026) on the logic before it; the Kp moved by up to 22 % (ss) with the new
+CAL. The model now lies within 0.35 LSB of the transistors' code at every corner, against 0.23 to 3.39
+LSB before.
 
 ## 3. Stimulus
 
@@ -80,8 +81,9 @@ same mid-edge times.
 
 ## 4. Figures
 
-- locked: 1 when lock rises before 2.5 µs after the exit (the run ends there otherwise) and stays high, with lol low, to the standby
-  entry.
+- locked: 1 when lock rises above the corner's vdd/2 before 2.5 µs after the exit (the deck stops at
+  that crossing, and the run ends there otherwise) and stays above it, with lol below it, to the
+  standby entry. Every loop deck takes the level from the header's vdd (`.csparam vhalf={vdd/2}`).
 - relock_gap_pct: |relock of the transistor loop - relock of the twin| / twin's, relock being the time
   from standby's fall to lock.
 - code_gap_lsb: difference of the time-averaged fine + dith over the 30 locked cycles.
@@ -127,26 +129,28 @@ pulse trains with a short pulse and a runt, the register encoding, every corner'
 
 ## 5. Results on the model with the gate line
 
-Run: `python3 scripts/loop_bench.py --corner tt --folder DIR` by hand (24 Dec 2026, 05:17 to 06:21
-UTC, recorded in 7bbf4e4), on the DCO of c4e3b81 and the held table of tt from the model with the gate line (band 7, fine
-73, Kp 52/256). The transistor deck took 63.2 CPU-min for 159,808 points, the twin 0.17 CPU-min.
+Run: `python3 scripts/loop_bench.py --corner tt --folder DIR` by hand (24 Dec 2026, 05:17 to 06:21 UTC,
+recorded in 7bbf4e4), on the DCO of c4e3b81 and the held table of tt from the model with the gate line
+(band 7, fine 73, Kp 52/256). The transistor deck took 63.2 CPU-min for 159,808 points, the twin 0.17
+CPU-min.
 
-The whole deck at tt gave: locked 1 (lock held to the standby entry), spur -58.3 dBc, code 72.93
-against the twin's 72.87 (model_code 0.07 LSB), narrowest pulse 45.1 % of the period with no runt in
-983 pulses (clean_clock), power 6.69 mW locked and 3.51 mW in standby, 599.962 MHz locked. The
-transistor loop relocked 1.389 µs after the exit against the twin's 1.338 µs (model_relock 3.8 %,
-met). After eight saturated reads the slew raised the code to 89, the phase came in at ref cycle 55,
-sat at e = -6 to -1 for seven reads and at e = 0 from ref cycle 64, and lock was declared at ref cycle
-93, three cycles after the twin's. CI run 8 of 00415db on a clean clone (24 Dec 2026) measured the
-transistor relock at 1.364 µs against the twin's 1.338 µs (model_relock 1.96 %). The two-run form at ss, ff, sf and fs was not rerun on these held
-tables.
+The whole deck at tt gave: locked 1 (lock held to the standby entry), spur -58.3 dBc, code 72.93 against
+the twin's 72.87 (model_code 0.07 LSB), narrowest pulse 45.1 % of the period with no runt in 983 pulses
+(clean_clock), power 6.69 mW locked and 3.51 mW in standby, 599.962 MHz locked. The transistor loop
+relocked 1.389 µs after the exit against the twin's 1.338 µs (model_relock 3.8 %, met). After eight
+saturated reads the slew raised the code to 89, the phase came in at ref cycle 55, sat at e = -6 to -1
+for seven reads and at e = 0 from ref cycle 64, and lock was declared at ref cycle 93, three cycles
+after the twin's. CI run 8 of 00415db on a clean clone (24 Dec 2026) measured the transistor relock at
+1.364 µs against the twin's 1.338 µs (model_relock 1.96 %). The two-run form at ss, ff, sf and fs was
+not rerun on these held tables.
 
 ## 6. Results on the DCO of c4e3b81
 
-Runs: `python3 scripts/loop_bench.py --corner C --folder DIR` by hand (23 Dec 2026, 23:46 to 00:50
-UTC, recorded in 4473eb1, all five side by side for their first 19 minutes), on the DCO with its output buffer re-centred
-for duty, the logic whose exit allowance holds while the TDC stays saturated, and the held tables
-regenerated from the model runs recorded in a902cc0 (23 Dec 2026). The two-run form at ss, ff, sf and fs:
+Runs: `python3 scripts/loop_bench.py --corner C --folder DIR` by hand (23 Dec 2026, 23:46 to 00:50 UTC,
+recorded in 4473eb1, all five side by side for their first 19 minutes), on the DCO with its output
+buffer re-centred for duty, the logic whose exit allowance holds while the TDC stays saturated, and the
+held tables regenerated from the model runs recorded in a902cc0 (23 Dec 2026). The two-run form at ss,
+ff, sf and fs:
 
 | Corner | locked | TRACK cycles, DCO edges a div cycle | e: start, end (codes); first move (LSB) | spur_dbc (<= -35) | Code: transistors' 600 MHz code / twin (gap, row <= 4 LSB) | Twin relock | Short deck |
 |---|---|---|---|---|---|---|---|
@@ -159,20 +163,20 @@ At ff the held code lies 3.1 LSB above the transistors' own: after the slew the 
 e = -10 with the integrator frozen (|e| >= 8 after a restart), and the logic leaves TRACK for RECOUNT
 at ref cycle 39; the figures are taken over the first TRACK span.
 
-The whole deck at tt (`make loop CORNER=tt`, recorded in 4473eb1, 61.2 CPU-min, 173,802 points): locked 1 (lock held to
-the standby entry), spur -58.0 dBc, code 72.97 against the twin's 74.87 (1.90 LSB), narrowest pulse
-45.1 % of the period with no runt in 983 pulses, power 6.69 mW locked and 3.51 mW in standby, 599.977
-MHz locked. The transistor loop relocked 1.664 µs after the exit against the twin's 1.338 µs
-(model_relock 24.4 %, missed). After eight saturated reads the phase came in at ref cycle 53, passed
-e = -8 once and landed; with the held code 1.9 LSB above the transistors' own it then sat at e = -2 to
--3 for ten reads (ref cycles 61 to 70) while the integrator took the offset in, and the lock count
+The whole deck at tt (`make loop CORNER=tt`, recorded in 4473eb1, 61.2 CPU-min, 173,802 points): locked
+1 (lock held to the standby entry), spur -58.0 dBc, code 72.97 against the twin's 74.87 (1.90 LSB),
+narrowest pulse 45.1 % of the period with no runt in 983 pulses, power 6.69 mW locked and 3.51 mW in
+standby, 599.977 MHz locked. The transistor loop relocked 1.664 µs after the exit against the twin's
+1.338 µs (model_relock 24.4 %, missed). After eight saturated reads the phase came in at ref cycle 53,
+passed e = -8 once and landed; with the held code 1.9 LSB above the transistors' own it then sat at e =
+-2 to -3 for ten reads (ref cycles 61 to 70) while the integrator took the offset in, and the lock count
 started again after ref cycle 70. The twin, held at its own code, locked 13 ref cycles earlier.
 
 ## 7. Results on the DCO of 47f770f
 
-Runs: `python3 scripts/loop_bench.py --corner C --folder DIR` by hand (23 Dec 2026, 16:45 to 17:05
-UTC, recorded in 60cddd0 for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures are those of
-`--post` with the measures of commit 60cddd0). The two-run form at ss, ff, sf and fs:
+Runs: `python3 scripts/loop_bench.py --corner C --folder DIR` by hand (23 Dec 2026, 16:45 to 17:05 UTC,
+recorded in 60cddd0 for ss, ff, sf and fs, side by side with three other runs on 8 cores; the figures
+are those of `--post` with the measures of commit 60cddd0). The two-run form at ss, ff, sf and fs:
 
 | Corner | locked | TRACK cycles, DCO edges a div cycle | e: start, end (codes); first move (LSB) | spur_dbc (<= -35) | Code: transistors' 600 MHz code / twin (gap, row <= 4 LSB) | Twin relock | Short deck |
 |---|---|---|---|---|---|---|---|
@@ -188,19 +192,20 @@ frozen (|e| >= 8 after a restart), and the logic leaves TRACK for RECOUNT at ref
 a stale code; the figures are taken over the first TRACK span. The short deck's DCO and output path draw
 4.70 (ss) to 6.36 mW (ff) in TRACK (track_power_mw; the gate is shut).
 
-The whole deck at tt (`make loop CORNER=tt`, recorded in 60cddd0, 23 Dec 2026, 54.1 CPU-min, 173,921 points to the run's end):
-the transistor loop relocked 2.31 µs after the exit against the twin's 1.41 µs (model_relock 64 %,
-missed). After the exit the saturated slew overshot to e = -12 (TDC 4), the integrator stayed frozen
-while |e| >= 8, and with the held code 75 above the transistors' own (about 73) the phase could not
-land: the logic went RECOUNT at ref cycle 59, RESTART and ACQUIRE, and locked at ref cycle 130. That
-run ended at the no-lock limit (the exit + 2.5 µs), 7 ref cycles after lock, so its locked window was
-cut short (doc/failures.md); the deck now runs 34 ref cycles past the limit. Its figures, from the CI
-run of `signoff run` at 60cddd0 (the same deck and stimulus, so the same trajectory to that point):
-locked 1 (lock held to the standby entry), spur -53.2 dBc, relock 2.31 µs against 1.41 µs (64 %,
-missed), code 73.47 against the twin's 75.63 (2.17 LSB), narrowest pulse 35.9 % with no runt in 983
-pulses (missed: the gate opens at lock on clk_out high 36.3 % of the period; the DCC trim takes it to
-41.9 % 0.4 µs later), power 6.68 mW locked and 3.51 mW in standby, 600.023 MHz locked. In that CI run
-the deck took 90.2 minutes of wall time (206,765 points) beside seven other runs (the whole `signoff run`'s longest).
+The whole deck at tt (`make loop CORNER=tt`, recorded in 60cddd0, 23 Dec 2026, 54.1 CPU-min, 173,921
+points to the run's end): the transistor loop relocked 2.31 µs after the exit against the twin's 1.41 µs
+(model_relock 64 %, missed). After the exit the saturated slew overshot to e = -12 (TDC 4), the
+integrator stayed frozen while |e| >= 8, and with the held code 75 above the transistors' own (about 73)
+the phase could not land: the logic went RECOUNT at ref cycle 59, RESTART and ACQUIRE, and locked at ref
+cycle 130. That run ended at the no-lock limit (the exit + 2.5 µs), 7 ref cycles after lock, so its
+locked window was cut short (doc/failures.md); the deck now runs 34 ref cycles past the limit. Its
+figures, from the CI run of `signoff run` at 60cddd0 (the same deck and stimulus, so the same trajectory
+to that point): locked 1 (lock held to the standby entry), spur -53.2 dBc, relock 2.31 µs against 1.41
+µs (64 %, missed), code 73.47 against the twin's 75.63 (2.17 LSB), narrowest pulse 35.9 % with no runt
+in 983 pulses (missed: the gate opens at lock on clk_out high 36.3 % of the period; the DCC trim takes
+it to 41.9 % 0.4 µs later), power 6.68 mW locked and 3.51 mW in standby, 600.023 MHz locked. In that CI
+run the deck took 90.2 minutes of wall time (206,765 points) beside seven other runs (the whole `signoff
+run`'s longest).
 
 ## 8. Results on the earlier DCO
 
@@ -269,8 +274,9 @@ the figures below from `loop.raw`.
 | relock_us | rst_n's release to the next lock |
 | reopen_ns | the next lock to clk_out's first edge |
 
-The deck was run at tt, ss and ff (`make loop-reset CORNER=c` by hand, 24 Dec 2026, 05:20 to 06:18
-UTC, the three side by side, recorded in 8b0e546), on the DCO of c4e3b81 and the clock gate with its flops cleared by rst_n.
+The deck was run at tt, ss and ff (`make loop-reset CORNER=c` by hand, 24 Dec 2026, 05:20 to 06:18 UTC,
+the three side by side, recorded in 8b0e546), on the DCO of c4e3b81 and the clock gate with its flops
+cleared by rst_n.
 
 | Corner | First lock (µs) | Lag after clk_out's rise / the DCO's rise (ns) | Pulse in progress at clk_out (% of period) | reset_min_pulse_pct | reset_edges_to_lock | reset_dco_edges | Relock (µs) | reopen_ns | powerup_edges | CPU-min, points |
 |---|---|---|---|---|---|---|---|---|---|---|
