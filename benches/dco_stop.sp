@@ -1,7 +1,8 @@
 * ============================================================================
-* dco_stop.sp  run or en falling 0.1 ns after a rise of out
+* dco_stop.sp  run or en falling at every phase of one period
 * ============================================================================
-* Cost: ~160 PSP devices x 3 runs x ~5,000 points (5 ps) x 45 us = ~1.8 CPU-min.
+* Cost: ~230 PSP devices x ~2,600 points (5 ps) x 45 us = ~27 s a case, ~35 cases a sweep and two
+* sweeps; measured about 8 s a case, 9 to 10 CPU-min a corner.
 .include header.spice
 .include cells.spice
 
@@ -55,33 +56,57 @@ xdco vdd 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 f
 * a failed DC point falls back to a pseudo-transient of 1 ms in 1-us steps (default 10 us), long
 * enough for the gate line's R1 C1 of about 80 us
 optran 1 1 1 1u 1m 0
-let vh = @vdd[dc]/2
 
-* free-running: the 8th rise of out sets the stop time
-tran 5p 16n 0 5p
-meas tran tedge when v(out)=$&vh rise=8
-meas tran tper trig v(out) val=$&vh rise=6 targ v(out) val=$&vh rise=7
-let tstop = tedge + 0.1n
-let tend = tedge + 8n
-let pns = tper*1e9
+* free-running: the period, and the 3rd rise of out as the origin of the sweep
+tran 5p 9n 0 5p
+let vh = v(vdd)[0]/2
+meas tran tedge when v(out)=$&vh rise=3
+meas tran tper trig v(out) val=$&vh rise=2 targ v(out) val=$&vh rise=4
+let period = tper/2
+let pns = period*1e9
 echo "period_ns = $&pns"
-* kept as strings: the next tran starts a new plot
-set tsv = $&tstop
-set tev = $&tend
 
-* run falls 0.1 ns after the rise, en held
-alterparam tr = $tsv
-reset
-tran 5p $tev 0 5p
-wrdata stop_run.txt v(out)
-echo "stop_run_at = $tsv"
+* phases in equal steps of at most 45 ps over one period; each case runs 2.5 periods past its fall
+let cases = ceil(period/45p)
+let step = period/cases
+echo "phase_step_ps = $&step"
+set origin = $&tedge
+set stepv = $&step
+set periodv = $&period
+set casesv = $&cases
+set appendwrite
 
-* en falls 0.1 ns after the rise, run held
+* run falls, en held
+set k = 0
+repeat $casesv
+  let ts = $origin + $k*$stepv
+  let te = ts + 2.5*$periodv
+  set tsv = $&ts
+  set tev = $&te
+  alterparam tr = $tsv
+  reset
+  tran 5p $tev 0 5p
+  wrdata stop_run.txt v(out)
+  echo "stop_run_at = $tsv"
+  let kn = $k + 1
+  set k = $&kn
+end
+
+* en falls, run held
 alterparam tr = 1
-alterparam te = $tsv
-reset
-tran 5p $tev 0 5p
-wrdata stop_en.txt v(out)
-echo "stop_en_at = $tsv"
+set k = 0
+repeat $casesv
+  let ts = $origin + $k*$stepv
+  let te = ts + 2.5*$periodv
+  set tsv = $&ts
+  set tev = $&te
+  alterparam te = $tsv
+  reset
+  tran 5p $tev 0 5p
+  wrdata stop_en.txt v(out)
+  echo "stop_en_at = $tsv"
+  let kn = $k + 1
+  set k = $&kn
+end
 .endc
 .end

@@ -1,47 +1,88 @@
 # ============================================================================
-# post_dco_stop.py  pulses of out around a stop
+# post_dco_stop.py  pulses of out around a stop at every phase
 # ============================================================================
-"""Figures of benches/dco_stop.sp: the narrowest high pulse of out from the start of the ring to the end
-of the run, in percent of the free-running period, the pulses after the stop, and the final level."""
+"""Figures of benches/dco_stop.sp. Each sweep (run, en) holds one case a phase, the cases appended in one
+file in the order of their stop times. For each sweep: the narrowest high pulse of out over every case,
+in percent of the free-running period, the phase of that case, the most and fewest edges of out after the
+fall, the highest final level and the shortest quiet time before the end of a case."""
 from pathlib import Path
 
 import numpy as np
 
 
-def pulses(path, half):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 100:
+def cases(path, count):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"post_dco_stop: {path} unreadable ({error})")
+    if data.ndim != 2 or data.shape[1] < 2:
         raise SystemExit(f"post_dco_stop: {path} holds no waveform")
-    t, v = data[:, 0], data[:, 1]
+    t = data[:, 0]
+    starts = np.concatenate(([0], np.nonzero(np.diff(t) < 0)[0] + 1, [len(t)]))
+    found = [data[a:b, :2] for a, b in zip(starts, starts[1:])]
+    if len(found) != count:
+        raise SystemExit(f"post_dco_stop: {path} holds {len(found)} cases, the log {count}")
+    for case in found:
+        if len(case) < 100:
+            raise SystemExit(f"post_dco_stop: a case in {path} holds only {len(case)} points")
+    return found
+
+
+def edges(case, half):
+    t, v = case[:, 0], case[:, 1]
     high = v > half
-    edges = np.nonzero(high[1:] != high[:-1])[0]
+    index = np.nonzero(high[1:] != high[:-1])[0]
     # crossing times by linear interpolation
-    times = t[edges] + (half - v[edges]) * (t[edges + 1] - t[edges]) / (v[edges + 1] - v[edges])
-    rising = [(x, high[k + 1]) for x, k in zip(times, edges)]
-    widths = [b - a for (a, up), (b, _) in zip(rising, rising[1:]) if up]
-    return rising, widths, v[-1], t[-1]
+    times = t[index] + (half - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return times, high[index + 1]
+
+
+def sweep(folder, name, stops, period, half):
+    widths, phases, after, finals, quiet = [], [], [], [], []
+    for stop, case in zip(stops, cases(folder / f"stop_{name}.txt", len(stops))):
+        times, rising = edges(case, half)
+        pulses = [b - a for a, b, up in zip(times, times[1:], rising) if up]
+        rises = times[rising & (times <= stop)]
+        if not pulses or not len(rises):
+            raise SystemExit(f"post_dco_stop: no pulse of out before the {name} fall at {stop:.4e} s")
+        widths.append(min(pulses))
+        phases.append((stop - rises[-1]) / period)
+        after.append(int(np.sum(times > stop)))
+        finals.append(case[-1, 1])
+        quiet.append(case[-1, 0] - times[-1])
+    worst = int(np.argmin(widths))
+    return {f"{name}_cases": len(stops),
+            f"{name}_min_pulse_pct": 100 * widths[worst] / period,
+            f"{name}_min_pulse_phase": phases[worst],
+            f"{name}_edges_after_max": max(after),
+            f"{name}_edges_after_min": min(after),
+            f"{name}_final_v_max": max(finals),
+            f"{name}_quiet_ns_min": min(quiet) * 1e9,
+            f"{name}_phase_gap_ps": gap(phases, period) * 1e12}
+
+
+def gap(phases, period):
+    # widest step between neighbouring phases, around the circle
+    ordered = np.sort(np.mod(phases, 1.0))
+    steps = np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))
+    return steps.max() * period
 
 
 def figures(folder, values, corner):
     folder = Path(folder)
-    period = values["period_ns"][0] * 1e-9
     vdd = None
-    header = (folder / "header.spice").read_text()
-    for line in header.splitlines():
+    for line in (folder / "header.spice").read_text().splitlines():
         if line.startswith(".param vdd="):
             vdd = float(line.split("=")[1])
     if vdd is None:
         raise SystemExit("post_dco_stop: no vdd in header.spice")
+    if len(values.get("period_ns", [])) != 1:
+        raise SystemExit("post_dco_stop: no single period_ns in the log")
+    period = values["period_ns"][0] * 1e-9
     out = {"period_ns": period * 1e9}
-    for case in ("run", "en"):
-        stop = values[f"stop_{case}_at"][0]
-        edges, widths, final, end = pulses(folder / f"stop_{case}.txt", vdd / 2)
-        if not widths:
-            raise SystemExit(f"post_dco_stop: no pulse of out in the {case} case")
-        after = [x for x, up in edges if x > stop]
-        out[f"{case}_min_pulse_pct"] = 100 * min(widths) / period
-        out[f"{case}_last_pulse_pct"] = 100 * widths[-1] / period
-        out[f"{case}_edges_after_stop"] = len(after)
-        out[f"{case}_final_v"] = final
-        out[f"{case}_stopped_ns"] = (after[-1] - stop) * 1e9 if after else 0.0
+    for name in ("run", "en"):
+        stops = values.get(f"stop_{name}_at", [])
+        if not stops:
+            raise SystemExit(f"post_dco_stop: no stop_{name}_at in the log")
+        out.update(sweep(folder, name, stops, period, vdd / 2))
     return out
