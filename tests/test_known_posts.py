@@ -514,43 +514,96 @@ def test_divider_counts_a_runt():
 
 
 # ------------------------------------------------------------------------------------------ dco_stop
-def stop_folder(tmp_path, pulses, stop, end):
+def stop_case(phase, high=0.5, runt=None, extra=0, end_high=False):
+    """Three pulses of high x T, the stop at phase x T after the third rise. The pulse in progress
+    completes; a stop in the low phase passes one more pulse; extra adds whole pulses after that. A runt
+    cuts the third pulse to runt x T. Returns (pulses, stop, end)."""
+    rises = [2e-9 + k * P600 for k in range(6)]
+    stop = rises[2] + phase * P600
+    count = 3 + (phase > high) + extra
+    pulses = [(r, r + high * P600) for r in rises[:count]]
+    if runt is not None:
+        pulses[2] = (rises[2], rises[2] + runt * P600)
+    end = stop + 2.5 * P600
+    if end_high:
+        pulses.append((end - 0.2 * P600, end + P600))
+    return pulses, stop, end
+
+
+def stop_folder(tmp_path, run_cases, en_cases=None):
     (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
-    for case in ("run", "en"):
-        rows = [f"{t:.6e} {level(t, pulses):.6f}" for t in samples(end)]
-        (tmp_path / f"stop_{case}.txt").write_text("\n".join(rows) + "\n")
-    values = {"period_ns": [P600 * 1e9], "stop_run_at": [stop], "stop_en_at": [stop]}
+    values = {"period_ns": [P600 * 1e9]}
+    for name, spec in (("run", run_cases), ("en", en_cases or run_cases)):
+        rows = []
+        for pulses, stop, end in spec:
+            rows += [f"{t:.6e} {level(t, pulses):.6f}" for t in samples(end)]
+        (tmp_path / f"stop_{name}.txt").write_text("\n".join(rows) + "\n")
+        values[f"stop_{name}_at"] = [stop for _, stop, _ in spec]
     return tmp_path, values
 
 
-def test_dco_stop_completes_the_pulse(tmp_path):
-    # five full pulses of 0.5 T, the stop 0.1 ns after the last rise, that pulse completed, then low
-    rises = [2e-9 + k * P600 for k in range(5)]
-    pulses = [(r, r + P600 / 2) for r in rises]
-    folder, values = stop_folder(tmp_path, pulses, rises[-1] + 0.1e-9, rises[-1] + 6e-9)
+PHASES = (0.1, 0.35, 0.6, 0.85)
+
+
+def test_dco_stop_whole_pulses_at_every_phase(tmp_path):
+    # four phases a quarter period apart; a stop in the high phase leaves one edge, in the low phase two
+    folder, values = stop_folder(tmp_path, [stop_case(phase) for phase in PHASES])
     found = post("dco_stop").figures(folder, values, "tt")
+    assert found["run_cases"] == 4
     assert found["run_min_pulse_pct"] == pytest.approx(50.0, abs=0.5)
-    assert found["run_last_pulse_pct"] == pytest.approx(50.0, abs=0.5)
-    assert found["en_edges_after_stop"] == 1
-    assert found["run_final_v"] == pytest.approx(0.0, abs=1e-6)
+    assert (found["run_edges_after_max"], found["run_edges_after_min"]) == (2, 1)
+    assert found["run_final_v_max"] == pytest.approx(0.0, abs=1e-6)
+    assert found["run_phase_gap_ps"] == pytest.approx(0.25 * P600 * 1e12, rel=1e-3)
+    # quiet from the last fall to the end, shortest at phase 0.6: its next pulse falls at 1.5 T, the end at 3.1 T
+    assert found["run_quiet_ns_min"] == pytest.approx(1.6 * P600 * 1e9, rel=1e-2)
 
 
-def test_dco_stop_reports_a_runt(tmp_path):
-    # the last pulse cut to 0.1 T: the narrowest pulse reads 10 %, not 50 %
-    rises = [2e-9 + k * P600 for k in range(5)]
-    pulses = [(r, r + P600 / 2) for r in rises[:-1]] + [(rises[-1], rises[-1] + 0.1 * P600)]
-    folder, values = stop_folder(tmp_path, pulses, rises[-1] + 0.05e-9, rises[-1] + 6e-9)
+@pytest.mark.parametrize("where", [0, -1])
+def test_dco_stop_finds_the_runt_in_either_order(tmp_path, where):
+    # one case cut to 0.2 T among whole pulses, first or last: the narrowest reads 20 % at that phase
+    spec = [stop_case(phase) for phase in PHASES]
+    spec[where] = stop_case(PHASES[where], runt=0.2)
+    folder, values = stop_folder(tmp_path, spec)
     found = post("dco_stop").figures(folder, values, "tt")
-    assert found["run_min_pulse_pct"] == pytest.approx(10.0, abs=0.5)
+    assert found["run_min_pulse_pct"] == pytest.approx(20.0, abs=0.5)
+    assert found["run_min_pulse_phase"] == pytest.approx(PHASES[where], abs=0.01)
 
 
-def test_dco_stop_refuses_a_missing_waveform(tmp_path):
-    rises = [2e-9 + k * P600 for k in range(5)]
-    folder, values = stop_folder(tmp_path, [(r, r + P600 / 2) for r in rises], rises[-1] + 0.1e-9, rises[-1] + 6e-9)
+def test_dco_stop_reads_the_high_time(tmp_path):
+    # high 0.3 T, low 0.7 T: a swapped edge reads 70 %, a factor of 2 reads 15 or 60 %
+    folder, values = stop_folder(tmp_path, [stop_case(phase, high=0.3) for phase in PHASES])
+    found = post("dco_stop").figures(folder, values, "tt")
+    assert found["run_min_pulse_pct"] == pytest.approx(30.0, abs=0.5)
+    assert found["en_min_pulse_pct"] == pytest.approx(30.0, abs=0.5)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_dco_stop_worst_edges_and_level_in_either_order(tmp_path, where):
+    # one en case passes two more pulses and ends high; the others stop after one
+    spec = [stop_case(0.2) for _ in range(3)]
+    spec[where] = stop_case(0.2, extra=2, end_high=True)
+    folder, values = stop_folder(tmp_path, [stop_case(0.2) for _ in range(3)], spec)
+    found = post("dco_stop").figures(folder, values, "tt")
+    assert (found["en_edges_after_max"], found["en_edges_after_min"]) == (6, 1)
+    assert (found["run_edges_after_max"], found["run_edges_after_min"]) == (1, 1)
+    assert found["en_final_v_max"] == pytest.approx(VDD, abs=1e-6)
+    assert found["run_final_v_max"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dco_stop_refuses_a_missing_or_garbled_waveform(tmp_path):
+    folder, values = stop_folder(tmp_path, [stop_case(phase) for phase in PHASES])
     (folder / "stop_en.txt").unlink()
     refuses(lambda: post("dco_stop").figures(folder, values, "tt"))
-    (folder / "stop_en.txt").write_text("garbled\n")
+    shutil.copy(CASES / "dco_stop_garbled.txt", folder / "stop_en.txt")
     refuses(lambda: post("dco_stop").figures(folder, values, "tt"))
+
+
+def test_dco_stop_refuses_a_count_or_figure_that_does_not_match(tmp_path):
+    # the log names five stops for four cases; then no period; then no en stops
+    folder, values = stop_folder(tmp_path, [stop_case(phase) for phase in PHASES])
+    refuses(lambda: post("dco_stop").figures(folder, {**values, "stop_run_at": values["stop_run_at"] + [9e-9]}, "tt"))
+    refuses(lambda: post("dco_stop").figures(folder, {k: v for k, v in values.items() if k != "period_ns"}, "tt"))
+    refuses(lambda: post("dco_stop").figures(folder, {k: v for k, v in values.items() if k != "stop_en_at"}, "tt"))
 
 
 # the run stops as lock rises, so the trace of a real run ends at TRACK's entry with lock 0
