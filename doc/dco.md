@@ -12,15 +12,15 @@ PMOS switches either into `vs` or into a dump node `vd`, which a small amplifier
 
 The DAC's gate line `pg` is set by a mirror from the bias leaf's `ib`. Its RC filter sits on the gate of
 one NMOS (MNF), which feeds the diode on `pg`, so the sources' gate leakage flows into a low-impedance
-diode and not across the filter's resistor. en and run reach the ring through latches that are
-transparent while out is low.
+diode and not across the filter's resistor. en and run reach the ring through latches that take
+their falls once a cycle, just after x1 rises, and pass their rises at once.
 
 The sizes are set by the jitter row (at most 15 ps rms, 10 kHz to 20 MHz, at 600 MHz and every corner;
 Wardco: specification, The check). White relative noise of the path goes as gm/Id over I, so the branch,
 the DAC, the starvers and the ring are four times (m = 4) the first sizing, with the path's devices near
 gm/Id 8. I_ref at the 600 MHz code is 0.91 mA at tt and 0.87 (ss) to 1.01 mA (ff) (section 5.7). The band, I0 and pg-diode fingers are
 0.6/4 µm and the fine and dith fingers 0.3/14 µm, long against flicker. The gate line's filter capacitor
-C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 148 MOS,
+C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 174 MOS,
 1 rppd, 2 cap_cmim and 3 `cparasitic` wire loads (8 fF on each ring node, until drawn).
 
 ## 2. Ports
@@ -32,8 +32,8 @@ of spice/dco.spice. The table gives each port's function.
 |---|---|---|
 | vdd, vss | supply | 1.2 V core supply |
 | ib | in | PMOS diode MPB; the bias leaf sinks about 10 µA from it |
-| en | in | 1 powers the copy of I_ref to the ring and iout; taken while out is low |
-| run | in | 0 stops the ring after the pulse in progress with out = 0, 1 starts it; taken while out is low |
+| en | in | 1 powers the copy of I_ref to the ring and iout; a rise passes at once, a fall is taken in the sample after x1 rises |
+| run | in | 0 stops the ring after the pulse in progress with out = 0, 1 starts it at once; a fall is taken in the sample after x1 rises |
 | byp | in | 1 shorts the gate-line filter (power-up to the aligned restart after SEARCH) |
 | band3..band0 | in | band word, I_B per LSB |
 | fine7..fine0 | in | fine word, I_F per LSB |
@@ -119,15 +119,39 @@ MNIO (3.4/1 µm) on `vs` sinks iout = I_ref / 37.6.
 
 ### 3.4 Stop latch
 
-gon = NAND(en, run) (MGP1, MGP2, MGN1, MGN2) and enn = NOT(en) (MEP, MENN) pass through the transmission
-gates MTRN/MTRP and MTEN/MTEP into `gonl` and `ennl`. The gates are driven by ob2t and ob1 of the output
-buffer and conduct while out is low. ob2t is a copy of ob2 at the usual threshold (MPT/MNT, 1/0.5 µm),
-because ob2 itself rises slowly (section 3.5) and let two more edges pass after a stop at tt. The inverters MRLP/MRLN and MELP/MELN make `runl` and `enl`, and
-the weak keepers MKRP/MKRN and MKEP/MKEN (0.3/1 µm) close each latch, so no node floats at DC. A fall
-of run or en while out is high waits for out to fall, so the pulse in progress completes and the ring
-stops with out low (K13). The buffered ob1 and ob2t drive the gates because x1 swings only 0.1 to 0.9 V
-at 600 MHz. MPF pulls `gonl` high while `enl` is 0, which forces `runl` low. Without it a power-up that
-left out high held both latches opaque with the branch off (seen at ff and 125 °C).
+en and run reach the ring through two latches. Their rises pass at once, and their falls are taken
+only in a sample pulse `smpn` (active low), once a cycle, just after x1 rises. At that point the ring
+has committed out's fall, and x1 stays high for about 0.45 ns at ss (0.75 ns at tt) before it falls
+again, which is the time the latch has to bring runl down. The pin itself falls 0.35 ns (tt) to about
+0.5 ns (ss) after x1 rises, because ob2 rises slowly (section 3.5). At ss x1 starts its next fall about
+when out falls at the pin, so a sample taken after the pin's fall would cut the next pulse. A fall that
+misses the sample waits for the next one, so the ring then passes one more whole pulse.
+
+`smpn` is NAND(ob2t, d3), where d1 to d3 are three inverters of L 0.15 µm after ob2t, the latch's copy
+of ob2 at the usual threshold (MPT/MNT). The NAND's 2 µm NMOS give a sharp fall into the switches.
+
+In the run latch (node `gonl`, high when stopped), MGN1/MGN2 pull `gonl` low as soon as en and run are
+both high. MGP1/MGP2 charge `kr` when either is low, and MSRP passes `kr` to `gonl` only inside the
+sample. The switch sits on the `gonl` side, so the charge of `kr` never reaches `gonl` between samples.
+`gonl` drives three stages to runl (MRB1P/MRB1N to `fb`, MRB2P/MRB2N to `rb`, MRLP/MRLN to runl, which
+carries 0.15 pF of MNR and MPR gate), so `gonl` stays light. The keepers MKRP/MKRN (0.5/0.13 µm) close
+the loop from `fb`. MKRS turns the pull-down keeper off inside the sample, so a fall caught late in the
+sample resolves within tens of ps instead of fighting the keeper.
+
+The en latch (node `ennl`) is built the same way. MENN pulls `ennl` low when en rises, and MEP, MSEP
+charge it in the sample. MSER also opens it while `fb` is low, that is while runl holds the ring, so an
+en fall after a stop passes at once. MPF pulls `gonl` high while `efb` is low. en falls reach `efb` only
+in a sample or with the ring held, so MPF never cuts a pulse; it covers a fall of en that the en latch
+takes and the run latch misses.
+
+A stopped clock would leave a sampling latch opaque, and the DC solution with run = 0 would then also
+hold a running ring at its DC point. The idle detector prevents this. MIC (0.15/10 µm) charges `idle`
+(MIK, a 4/2 µm MOS capacitor) slowly, and MID, gated by d1, discharges it every cycle. `idlen` opens
+both latches (MSRI, MSEI) when the ring has not run for some tens of ns, and at DC, so run = 0 has one
+DC solution, the stopped ring (x1 high, x2 = 0, x3 = 1, out 0). The charge time is far beyond the
+slowest ring period, about 9 ns in band 0. A run pulse shorter than one period just after a long stop
+could still be cut, because `idle` is high while the first pulse starts. The logic holds run for many
+reference cycles.
 
 ### 3.5 Ring and output
 
@@ -157,7 +181,7 @@ benches are listed below.
 |---|---|
 | benches/dco.sp | fine 0 and 255 of every band, (15, 207) and (0, 48); in the band holding 600 MHz, f, iout and power at the 600 MHz code, K_fine from ±16 LSB and a 64-LSB step at 25 ns; the pole of v(ngf)/v(nb) by ac; figures by scripts/post_dco.py |
 | benches/dco_powerup.sp | vdd from 0 V in 100 ns, byp = 1 until 3.2 µs, en at 0.5 µs, band 0 fine 128, ring stopped; `.op` at byp = 0 and 1, the offset ngf - nb, the bypass by a 1 Hz probe on `ngf`, I_ref at 1 to 3 µs and its drift 1, 2 and 5 µs after byp's fall (Gear) |
-| benches/dco_stop.sp | band 7 fine 166; run, then en, falls 0.1 ns after the 8th rise of out; narrowest pulse in % of the period, pulses after the stop, final level |
+| benches/dco_stop.sp | band 7 fine 166; run, then en, falls at every phase of one period after the 3rd rise of out, in equal steps of at most 45 ps, one transient a phase, each to 2.5 periods past the fall; narrowest pulse of out over every case in % of the period, the most and fewest edges after the fall, the highest final level (scripts/post_dco_stop.py) |
 | benches/dco_supply_step.sp | locked state at band 0 fine 128, ring stopped; vdd steps up 10 mV in 1 ns at 10 µs; I_ref's peak moves (printed) and its move 0.1, 1, 10, 30 and 59.9 µs after the step (in run.log) |
 | benches/dith.sp | band 0 at the even fine code nearest 320 MHz, and near 600 MHz in the last band whose fine 0 lies below it; dith and fine0 from kit buffers; kick of a toggle pair against its static step; figures by scripts/post_dith.py |
 | benches/dco_msb.sp | `.op` of fine 0, 127, 128 and 255 in band 7 at one mismatch seed; the LSB current and the 127 -> 128 step in mean LSBs; scripts/msb_sigma.py runs it over 40 seeds (design review G9) |
@@ -248,19 +272,20 @@ fall holds only at ss. At ss the error 1 µs after the start of the ramp (0.5 µ
 
 ### 5.3 Stop
 
-The table lists `python3 scripts/bench.py dco_stop --corner C` on the DCO of c4e3b81 (folders
-/work/runs/dv/rG_dco_stop at tt, /work/runs/j/stopG_ss and stopG_ff), at band 7 fine 166. Edges after
-the stop count rising and falling edges of out.
+The table lists `python3 scripts/bench.py dco_stop --corner C` on commit 4354c2f (24 December 2026),
+at band 7 fine 166. Each sweep puts the fall at every phase of one period in steps of at most 50 ps,
+one transient a phase. Edges after the fall count rising and falling edges of out.
 
-| Corner | f (MHz) | narrowest pulse, run (% of period) | edges after run's fall | stopped after (ns) | narrowest pulse, en (%) | edges after en's fall | final level (V) |
+| Corner | f (MHz) | cases a sweep | narrowest pulse, run (% of period) | narrowest pulse, en (%) | edges after the fall (fewest, most) | highest final level (V) | CPU-min |
 |---|---|---|---|---|---|---|---|
-| tt 27 °C | 629.8 | 50.4 | 1 | 0.70 | 50.4 | 1 | 6e-8 |
-| ss 125 °C | 602.0 | 42.9 | 3 | 2.24 | 42.8 | 3 | 8e-7 |
-| ff -40 °C | 624.1 | 48.2 | 1 | 0.67 | 48.2 | 1 | 5e-8 |
+| tt 27 °C | 627.3 | 36 | 50.2 | 50.2 | 1, 3 | 7e-8 | 9.40 |
+| ss 125 °C | 600.5 | 38 | 53.3 | 53.3 | 1, 3 | 8e-7 | 9.91 |
 
-The narrowest pulse equals the ring's own high time at every corner, so no cut pulse reaches out, and
-out ends low. At ss the stop passes one more whole pulse after the one in progress. The narrowest
-pulse at out is 42.9 to 50.4 % of the period.
+The narrowest pulse equals the ring's own high time at every phase, so no cut pulse reaches out, and
+out ends low in every case. A fall that misses the sample passes one more whole pulse (three edges).
+The frequency is from the sweep's own early cycles. On the old single-phase deck the period at tt moved
+from 1.58784 ns to 1.58772 ns (+0.008 % in frequency) with the new latch. After a stop, `idlen` falls
+71 ns after the last edge at tt. ff and the crossings were not run.
 
 ### 5.4 Supply step
 
@@ -316,7 +341,7 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
 |---|---|---|---|
 | dco | 6 | 5.77 to 9.52 (r3 not timed) | 5.79 to 9.59 |
 | dco_powerup | 7 | 0.17 to 0.28 | 0.17 to 0.28 |
-| dco_stop | 3 | 1.28 to 1.34 | 1.29 to 1.34 |
+| dco_stop (phase sweeps) | 2 | 9.36 to 9.87 | 9.40 to 9.91 |
 | dco_supply_step | 1 | 0.28 | 0.28 |
 | dith | 3 | 20.5 to 23.5 | 20.9 to 24.0 |
 | dco_msb, 40 seeds | 1 | 4.84 in all | |
@@ -333,7 +358,7 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
   budget (9.62 ps at ss). jitter_ps meets the 15 ps row at every corner.
 - byp_error: the bypassed line sits +0.08 to +0.32 % off the byp = 0 point at tt and ff, against
   0.05 % at byp's fall. It is within 0.05 % at ss only.
-- At ss the stop passes one whole pulse more than at tt and ff (3 edges after run's fall against 1).
+- dco_stop was run at tt and ss only, not at ff or the crossings.
 - The 15 signoff points of the dco bench (range_low, range_high, band_overlap) are not shown in this
   revision, because the `signoff run` was not in. Neither are sf and fs in any DCO bench other than
   noise.

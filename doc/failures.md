@@ -826,3 +826,16 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: `lock_held` in scripts/loop_bench.py starts the test where lock has crossed vdd/2, within 1 ns of
   the stop, for the whole deck and the twin alike; known-answer cases in tests/test_known_loop.py. The
   same folders posted again give locked 1 at all five corners.
+
+## Stop latch: the sample did not flip the latch at ss
+- Seen in hand runs of the dco_stop fixture and in `python3 scripts/bench.py dco_stop --corner ss` on
+  9c67768 (24 December 2026): a run fall that reached the latch well before the sample left out's next
+  pulse at 24 % of the period (8 % for en). Earlier hand runs at tt had shown the same latch with a
+  110-ps sample pulse and its keeper on runl never taking the stop at all.
+- Cause: the sample pulse from a NAND of 0.6 µm devices into 5 µm of switch gate was too soft at ss to
+  charge `gonl` past its trip point, and the keepers (0.3/1 µm, then 0.15/0.13 µm) were too weak to
+  resolve it, so `gonl` sat near its trip point for about 0.5 ns and runl fell while x1 was falling.
+  At ss x1 stays high only about 0.45 ns after it rises.
+- Fix: three tapered stages from `gonl` to runl, keepers of 0.5/0.13 µm with the pull-down keeper off
+  inside the sample (MKRS, MKES), and the NAND's NMOS at 2 µm (4354c2f). Hand sweeps across the capture
+  boundary in 13-ps steps then showed no pulse under 50.3 % at tt and 53.2 % at ss.
