@@ -416,37 +416,48 @@ def powerup_log(name):
 
 
 POWERUP = {"iref_final_ua": [20.0], "filter_offset_uv": [200.0], "iref_bypassed_pct": [0.25], "bypass_kohm": [5.0],
-           "iref_err_pct": [0.5], "iref_err_t_pct": [4.0, 2.0, 1.0, 0.5], "iref_drift_pct": [0.4, -0.2, 0.1]}
+           "iref_err_pct": [0.5], "byp_settled_offset_uv": [-30.0], "iref_trial_pct": [1.5, 0.7, 0.3, 0.1],
+           "iref_drift_pct": [0.4, -0.2, 0.1]}
 
 
 def test_dco_powerup_known_run_at_tt():
     found = post("dco_powerup").figures(".", powerup_log("dco_powerup_tt.log"), "tt")
-    assert found["iref_drift_1us_pct"] == pytest.approx(0.00617093, rel=1e-6)
-    assert found["iref_drift_2us_pct"] == pytest.approx(0.00532437, rel=1e-6)
-    assert found["iref_drift_5us_pct"] == pytest.approx(0.00341963, rel=1e-6)
-    assert found["iref_err_1p5us_pct"] == pytest.approx(0.514315, rel=1e-6)
-    assert found["bypass_kohm"] == pytest.approx(1.34875, rel=1e-6)
-    assert found["filter_offset_uv"] == pytest.approx(-13.1617, rel=1e-6)
-    assert found["iref_final_ua"] == pytest.approx(8.97758, rel=1e-6)
+    assert found["iref_err_band_pct"] == pytest.approx(0.0564346, rel=1e-6)
+    assert found["iref_err_band_mean_pct"] == pytest.approx(0.0461858, rel=1e-6)
+    assert found["iref_err_fine_pct"] == pytest.approx(0.00506931, rel=1e-6)
+    assert found["iref_drift_1us_pct"] == pytest.approx(0.00703091, rel=1e-6)
+    assert found["iref_drift_5us_pct"] == pytest.approx(0.00279914, rel=1e-6)
+    assert found["drift_rate_pct_us"] == pytest.approx((0.00703091 - 0.00279914) / 4, rel=1e-6)
+    assert found["iref_bypassed_pct"] == pytest.approx(0.00506392, rel=1e-6)
+    assert found["byp_settled_offset_uv"] == pytest.approx(4.8, rel=1e-6)
+    assert found["bypass_kohm"] == pytest.approx(0.0746423, rel=1e-6)
+    assert found["iref_final_ua"] == pytest.approx(9.07422, rel=1e-6)
 
 
 def test_dco_powerup_names_each_time():
     found = post("dco_powerup").figures(".", POWERUP, "tt")
-    assert found["iref_err_1us_pct"] == 4.0 and found["iref_err_1p5us_pct"] == 2.0
-    assert found["iref_err_2p5us_pct"] == 0.5
+    assert found["iref_err_band_pct"] == 1.5 and found["iref_err_band_mean_pct"] == 0.7
+    assert found["iref_err_fine_pct"] == 0.3 and found["iref_err_fine_mean_pct"] == 0.1
     assert found["iref_drift_1us_pct"] == 0.4 and found["iref_drift_2us_pct"] == -0.2
     assert found["iref_drift_5us_pct"] == 0.1
+    assert found["byp_settled_offset_uv"] == -30.0
+
+
+@pytest.mark.parametrize("drifts, rate", [([0.4, -0.2, 0.1], 0.075), ([0.1, -0.2, 0.4], -0.075)])
+def test_dco_powerup_drift_rate_keeps_its_sign(drifts, rate):
+    found = post("dco_powerup").figures(".", dict(POWERUP, iref_drift_pct=drifts), "tt")
+    assert found["drift_rate_pct_us"] == pytest.approx(rate, abs=1e-12)
 
 
 @pytest.mark.parametrize("drop", ["iref_final_ua", "filter_offset_uv", "iref_bypassed_pct", "bypass_kohm", "iref_err_pct",
-                                  "iref_drift_pct"])
+                                  "byp_settled_offset_uv", "iref_trial_pct", "iref_drift_pct"])
 def test_dco_powerup_refuses_a_missing_figure(drop):
     values = {name: numbers for name, numbers in POWERUP.items() if name != drop}
     raised = refuses(lambda: post("dco_powerup").figures(".", values, "tt"))
     assert raised.type is SystemExit and raised.value.code not in (0, None)
 
 
-@pytest.mark.parametrize("name", ["iref_err_t_pct", "iref_drift_pct"])
+@pytest.mark.parametrize("name", ["iref_trial_pct", "iref_drift_pct"])
 def test_dco_powerup_refuses_a_short_list(name):
     values = dict(POWERUP, **{name: POWERUP[name][:-1]})
     raised = refuses(lambda: post("dco_powerup").figures(".", values, "tt"))
