@@ -826,3 +826,24 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: `lock_held` in scripts/loop_bench.py starts the test where lock has crossed vdd/2, within 1 ns of
   the stop, for the whole deck and the twin alike; known-answer cases in tests/test_known_loop.py. The
   same folders posted again give locked 1 at all five corners.
+
+## DCO gate line: boosters for the power-up (K15) and the smaller R1 (K16)
+- Booster mirrored from `ib`: a PMOS of 3·MPM on `ib` with its own diode on the line loaded the bias
+  leaf's 9 µA output with four times its capacitance, and `ib` settled at 0.47 µs in place of 0.25 µs
+  (power-up bench deck by hand, ss, -40 °C). Fix: the boosters copy `nb`, which follows `ib` within a
+  few ns while the bypass is open.
+- Booster's offset: MNX and MPY run with their drains about 60 mV below those of MNB and MPX, so at
+  8·MPX the boosted `ngf` sat 2 to 7 mV low and I_ref was 1.04 % short at the first band trial at ss,
+  125 °C. Fix: MPY at 8·MPX plus 2 % (0.63 % at ss, 125 °C). A gate switch of 1 µm on the shared booster
+  gate node lagged 4 pF of gate and slowed the charge. Fix: 4 µm.
+- Switch leak into `ngf`: MNBB's gate switch on `ngf`, a 4/0.13 µm NMOS at zero Vgs while off, leaked
+  19 nA at ff, 125 °C, and the bypassed point sat 0.40 % above the filtered one across 50 kΩ; with
+  `bx` floating the series switch leaked 0.2 µA (4.3 %). Fix: the gate switch sits between `bx` and
+  MNBB's gate, and `bx` is held at vdd while off, so MBXN, the only booster switch on `ngf`, is off
+  with Vgs -0.43 V (0.012 % at ff, 125 °C).
+- pg kicked at the end of boot: MPGB's gate pulled up through 1 µm lagged MNFB's turn-off, and `pg`
+  jumped 0.2 V at en's rise. Fix: MPGU 4 µm. A booster that set its equilibrium with switches carrying
+  DC current, or left nodes with only off devices on them, also failed Newton's DC point and the
+  pseudo-transient fell back to the all-zero state; every booster node now has a defined off level.
+- Charge at byp's fall: with MBYN at 24 µm the half-size dummy left -55 µV on `ngf` at ff, -40 °C
+  (drift 0.0052 %/µs). Fix: MBYND 14 µm (within ±30 µV, drift below 0.0025 %/µs).
