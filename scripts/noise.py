@@ -15,6 +15,7 @@ own deck. Prints `name = number` lines; exits non-zero when a run fails or a fig
 `signoff run` (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set) every run folder lies in $SIGNOFF_DIR.
 """
 import argparse
+import json
 import math
 import os
 import re
@@ -36,11 +37,26 @@ F_OUT = 600e6
 BAND = (1e4, 2e7)
 G_SET = (0.12, loop.G_TGT, 0.20)
 K_BOLTZMANN = 1.380649e-23
-KICK_Q = 1e-15
-KICKS_PER_NODE = 12
-KICK_PERIODS = 3
 RING_NODES = ("x1", "x2", "x3")
+RAILS = ("vdd", "vss")
 SOURCES = ("branch", "gate_line", "gate_driver", "mirrors", "starvers", "ring", "other")
+
+# ISF kicks: 10-ps triangles, one kick every KICK_PERIODS periods, every node at the same phases so that
+# a device's ISF (source less drain) is a difference of samples; twice the charge on the starvers' and
+# the run switch's nodes, which carry more capacitance
+KICKS_PER_NODE = 12
+KICK_Q_RING, KICK_Q_INNER = 1e-15, 2e-15
+KICK_PERIODS = 2
+PHASE_GRID = 400
+
+# Ring devices and their gate offsets in dco_gate.sp (V); the starvers' 5 mV moves the ring about 4 %.
+# Then a DC current into each ISF node (A), about 0.5 % on the ring nodes, for the ISF's mean
+RING_DEVICE = r"^X(M[PN]S\d|M[PN]I\d|MNR|MPR)$"
+GATE_DEVICES = ("mns1", "mns2", "mns3", "mni1", "mni2", "mni3", "mnr",
+                "mps1", "mps2", "mps3", "mpi1", "mpi2", "mpi3", "mpr")
+GATE_OFFSET_STARVER, GATE_OFFSET_OTHER = 5e-3, 20e-3
+NODE_CURRENT = 10e-6
+GATE_WARM, GATE_SEGMENT, GATE_SETTLE, GATE_RAMP = 10e-9, 7e-9, 1.5e-9, 100e-12
 
 # Device classes of the DCO path, by instance name under the test fixture. Anything unmatched is
 # counted under "other", never dropped.
@@ -127,25 +143,6 @@ def classify(instance):
         if re.search(pattern, instance):
             return source
     return "other"
-
-
-def dco_device(netlist_text, name):
-    """(w, l, m) of one device line of the DCO subcircuit."""
-    match = re.search(rf"^{name}\s.*\bw=([0-9.eE+-]+u?)\s+l=([0-9.eE+-]+u?)\b.*\bm=(\d+)", netlist_text, re.M | re.I)
-    if not match:
-        raise SystemExit(f"noise: no device {name} in the DCO netlist")
-    size = [float(x[:-1]) * 1e-6 if x.endswith("u") else float(x) for x in match.groups()[:2]]
-    return size[0], size[1], int(match.group(3))
-
-
-def starver_sizes(netlist_text):
-    """(PMOS starver over MPD by width, (w, l, m) of one NMOS starver). Only MPS1 and MPD form a mirror
-    (same gate vp, same length); a length apart stops the bench, because width scaling then fails."""
-    w_p, l_p, m_p = dco_device(netlist_text, "XMPS1")
-    w_d, l_d, m_d = dco_device(netlist_text, "XMPD")
-    if abs(l_p - l_d) > 1e-9:
-        raise SystemExit("noise: the PMOS starvers and their diode MPD differ in length; the scaling fails")
-    return w_p * m_p / (w_d * m_d), dco_device(netlist_text, "XMNS1")
 
 
 # ---------------------------------------------------------------------------------------------- runs
@@ -235,23 +232,48 @@ def find_code(runner, vdd):
                 dvs=vs_hi - vs_lo, dvp=vp_hi - vp_lo)
 
 
-def kick_schedule(period):
-    """Kick times and nodes: three periods a kick, the phases of each node spread over the period."""
+def ring_devices(dco_text):
+    """{device: (drain, gate, source, type)} of the ring's starvers, inverters and run switches, read
+    from the DCO subcircuit, lower case; a missing device of dco_gate.sp stops the bench."""
+    devices = {}
+    for line in dco_text.split("\n"):
+        parts = line.split()
+        if len(parts) > 5 and re.match(RING_DEVICE, parts[0], re.I) and parts[5].startswith("sg13_lv_"):
+            devices[parts[0][1:].lower()] = (parts[1].lower(), parts[2].lower(), parts[3].lower(), parts[5][8])
+    missing = [d for d in GATE_DEVICES if d not in devices]
+    if missing or len(devices) != len(GATE_DEVICES):
+        raise SystemExit(f"noise: the ring's devices differ from dco_gate.sp's ({sorted(devices)}, missing {missing})")
+    return devices
+
+
+def isf_nodes(devices):
+    """The nodes whose ISF the bench needs: every drain and source of a ring device but the rails."""
+    nodes = {n for d, g, s, kind in devices.values() for n in (d, s) if n not in RAILS}
+    return tuple(sorted(nodes, key=lambda n: (n not in RING_NODES, n)))
+
+
+def kick_charge(node):
+    return KICK_Q_RING if node in RING_NODES else KICK_Q_INNER
+
+
+def kick_schedule(period, nodes):
+    """Kick times and nodes, one kick every KICK_PERIODS periods: each phase of the period in turn, and
+    at each phase every node, so that the phases of one node and the next differ only by the ring's
+    drift over a few kicks."""
     start = 0.25e-9 + 22 * period
     kicks = []
     for j in range(KICKS_PER_NODE):
-        for i, node in enumerate(RING_NODES):
-            m = len(kicks)
-            phase = (j + i / len(RING_NODES)) / KICKS_PER_NODE
-            kicks.append((start + m * KICK_PERIODS * period + phase * period, node))
+        for node in nodes:
+            phase = (j + 0.5) / KICKS_PER_NODE
+            kicks.append((start + len(kicks) * KICK_PERIODS * period + phase * period, node))
     return kicks, start + (len(kicks) * KICK_PERIODS + 2) * period
 
 
-def kick_sources(kicks):
-    """One PWL current source a node; each kick a 10-ps triangle of KICK_Q into the node."""
-    peak = 2 * KICK_Q / 10e-12
+def kick_sources(kicks, nodes):
+    """One PWL current source a node; each kick a 10-ps triangle of the node's charge into the node."""
     lines = []
-    for node in RING_NODES:
+    for node in nodes:
+        peak = 2 * kick_charge(node) / 10e-12
         points = ["0 0"]
         for t, where in kicks:
             if where == node:
@@ -261,8 +283,8 @@ def kick_sources(kicks):
 
 
 def isf(data, kicks, vdd, period_guess):
-    """Per ring node, the kicks' (phase, h, slope): h in s/C (delay of the ring's phase per charge put
-    on the node), phase in periods after x1's rise, slope the sign of the node's motion at the kick."""
+    """Per node, the kicks' (phase, h): h in s/C (delay of the ring's timing per charge put on the node),
+    phase in periods after x1's rise."""
     t = data[:, 0]
     rises = crossings(t, data[:, 1], vdd / 2)
     first = kicks[0][0]
@@ -270,27 +292,130 @@ def isf(data, kicks, vdd, period_guess):
     if len(free) < 5:
         raise SystemExit(f"noise: the ISF run made {len(free)} free periods before the first kick")
     period = np.polyfit(np.arange(len(free)), free, 1)[0]
-    result = {node: [] for node in RING_NODES}
+    result = {node: [] for _, node in kicks}
     for tk, node in kicks:
         before = np.searchsorted(rises, tk) - 1
         if before < 0 or before + 2 >= len(rises):
             raise SystemExit("noise: a kick of the ISF run lies outside the measured periods")
         delay = rises[before + 2] - rises[before] - 2 * period
-        column = data[:, 1 + RING_NODES.index(node)]
-        slope = np.interp(tk, t, column) - np.interp(tk - 6e-12, t, column)
-        result[node].append(((tk + 5e-12 - rises[before]) / period, delay / KICK_Q, np.sign(slope)))
+        result[node].append(((tk + 5e-12 - rises[before]) / period, delay / kick_charge(node)))
     return period, result
 
 
-def isf_moments(samples, direction):
-    """(mean, mean square) over one period of h restricted to the node's rises (direction +1) or
-    falls (-1), by the trapezoid rule over the kicks' phases on the periodic extension."""
-    samples = sorted(samples)
-    phase = np.array([s[0] for s in samples])
-    h = np.array([s[1] if s[2] == direction else 0.0 for s in samples])
-    phase = np.concatenate([phase, phase[:1] + 1])
-    h = np.concatenate([h, h[:1]])
-    return float(np.trapezoid(h, phase)), float(np.trapezoid(h ** 2, phase))
+def phase_grid(points=PHASE_GRID):
+    return (np.arange(points) + 0.5) / points
+
+
+def periodic(samples, grid):
+    """Samples (phase, value) of a periodic function, linearly interpolated at GRID (periods)."""
+    if len(samples) < 3:
+        raise SystemExit(f"noise: {len(samples)} samples cannot describe a periodic function")
+    samples = sorted((p % 1.0, v) for p, v in samples)
+    return np.interp(np.asarray(grid) % 1.0, [p for p, _ in samples], [v for _, v in samples], period=1.0)
+
+
+def harmonic(values, n):
+    """The n-th Fourier coefficient's magnitude of a function on a uniform phase grid: the mean for
+    n = 0 (signed), the amplitude of its n-th harmonic otherwise."""
+    values = np.asarray(values, dtype=float)
+    if n == 0:
+        return float(values.mean())
+    phase = phase_grid(len(values))
+    return float(2 * abs(np.mean(values * np.exp(-2j * math.pi * n * phase))))
+
+
+def device_isf(devices, device, h_grid):
+    """The sensitivity of the ring's timing to a current from DEVICE's drain to its source: h at the
+    source less h at the drain, the rails at zero."""
+    drain, _, source, _ = devices[device]
+    zero = np.zeros(PHASE_GRID)
+    return h_grid.get(source, zero) - h_grid.get(drain, zero)
+
+
+def white_weight(h_ds, sid):
+    """S_y of a white current noise of density SID(phase) through the device ISF H_DS (both on the
+    phase grid): the cycle's mean of h^2 sid, every harmonic of the ISF included."""
+    return float(np.mean(np.asarray(h_ds) ** 2 * np.asarray(sid)))
+
+
+def gate_subckt(dco_text, fixture_text, offsets):
+    """The DCO subcircuit as dco_gate, each gate of OFFSETS {device: (start, stop, volts)} fed through
+    a PWL source from its own node, and the fixture that instantiates it, with a PWL current into each
+    node of OFFSETS {"i:node": (start, stop, amperes)}."""
+    def pwl(start, stop, amount):
+        return f"pwl(0 0 {start:.4e} 0 {start + GATE_RAMP:.4e} {amount:.4g} {stop:.4e} {amount:.4g} {stop + GATE_RAMP:.4e} 0)"
+    lines = []
+    for line in dco_text.split("\n"):
+        parts = line.split()
+        if parts and parts[0].lower().startswith(".subckt"):
+            parts[1] = "dco_gate"
+            line = " ".join(parts)
+        elif parts and parts[0][1:].lower() in offsets:
+            device = parts[0][1:].lower()
+            gate = parts[2]
+            parts[2] = f"g_{device}"
+            line = " ".join(parts) + f"\nvgo_{device} g_{device} {gate} " + pwl(*offsets[device])
+        lines.append(line)
+    fixture, count = re.subn(r"^(xdco\s.*\s)dco\s*$", r"\1dco_gate", fixture_text, flags=re.M | re.I)
+    if count != 1:
+        raise SystemExit("noise: the fixture holds no single instance xdco of dco")
+    currents = [f"ig_{key[2:]} 0 xdco.{key[2:]} " + pwl(*value) for key, value in offsets.items() if key.startswith("i:")]
+    return "\n".join(lines) + "\n" + fixture + "\n* currents into the ISF nodes\n" + "\n".join(currents) + "\n"
+
+
+def gate_schedule(nodes):
+    """{device: (start, stop, volts)} and {"i:node": (start, stop, amperes)}: one segment each after a
+    free one, then a free one again."""
+    keys = list(GATE_DEVICES) + [f"i:{node}" for node in nodes]
+    offsets = {}
+    for j, key in enumerate(keys):
+        start = GATE_WARM + (j + 1) * GATE_SEGMENT
+        amount = NODE_CURRENT if key.startswith("i:") else GATE_OFFSET_STARVER if re.match(r"^m[pn]s\d$", key) else GATE_OFFSET_OTHER
+        offsets[key] = (start, start + GATE_SEGMENT - GATE_RAMP, amount)
+    return offsets, GATE_WARM + (len(keys) + 2) * GATE_SEGMENT
+
+
+def segment_frequency(t, v, level, start, stop):
+    """The mean frequency of v's rises and falls through LEVEL between START and STOP."""
+    found = []
+    for rising in (True, False):
+        edges = crossings(t, v, level, rising)
+        edges = edges[(edges > start) & (edges < stop)]
+        if len(edges) < 3:
+            raise SystemExit(f"noise: {len(edges)} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        found.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    return float(np.mean(found))
+
+
+def gate_sensitivities(data, offsets, tstop, vdd):
+    """{key: dln f / d amount} for each segment of OFFSETS (per volt at a gate, per ampere into a node),
+    each from its segment's frequency against the free segments before and after, interpolated in time."""
+    t, out = data[:, 0], data[:, 1]
+    first = min(start for start, _, _ in offsets.values())
+    last = max(stop for _, stop, _ in offsets.values()) + GATE_RAMP
+    before = segment_frequency(t, out, vdd / 2, first - GATE_SEGMENT + GATE_SETTLE, first)
+    after = segment_frequency(t, out, vdd / 2, last + GATE_SETTLE, tstop)
+    result = {}
+    for key, (start, stop, amount) in offsets.items():
+        f = segment_frequency(t, out, vdd / 2, start + GATE_SETTLE, stop)
+        free = before + (after - before) * ((start + stop) / 2 - first) / (last - first)
+        result[key] = (f / free - 1) / amount
+    return result, before, after
+
+
+def cycle_bias(t, x1, values, vdd, stop, periods=3):
+    """A quantity across the free cycle: VALUES interpolated on the phase grid in each of the last
+    PERIODS periods of x1 before STOP, then averaged."""
+    rises = crossings(t, x1, vdd / 2)
+    rises = rises[rises < stop]
+    if len(rises) < periods + 1:
+        raise SystemExit(f"noise: {len(rises)} free periods in the gate run, {periods + 1} needed")
+    grid = phase_grid()
+    rows = []
+    for k in range(len(rises) - periods - 1, len(rises) - 1):
+        at = rises[k] + grid * (rises[k + 1] - rises[k])
+        rows.append(np.interp(at, t, values))
+    return np.mean(rows, axis=0)
 
 
 # ---------------------------------------------------------------------------------------------- loop
@@ -328,6 +453,18 @@ def loglog(f, f_known, density):
     """A positive density given at f_known, interpolated log-log at f."""
     density = np.maximum(np.asarray(density), 1e-300)
     return np.exp(np.interp(np.log(f), np.log(f_known), np.log(density)))
+
+
+def rss(*parts):
+    return math.sqrt(sum(x ** 2 for x in parts))
+
+
+def worst_gain(results):
+    """The loop gain whose total jitter is the largest; a figure that is not a finite number stops."""
+    for g, result in results.items():
+        if not math.isfinite(result["total"]):
+            raise SystemExit(f"noise: the total jitter at g = {g} is {result['total']}")
+    return max(results, key=lambda g: results[g]["total"])
 
 
 def dither_jitter(kfine, g, periods=8192):
@@ -385,48 +522,63 @@ def main():
         f"dlnf/dlnI {code['dlnf_dlni']:.3f}")
 
     # ------------------------------------------------------------------ impulse sensitivity
+    devices = ring_devices(netlist_text)
+    nodes = isf_nodes(devices)
     period_guess = 1 / code["f"]
-    kicks, stop = kick_schedule(period_guess)
-    settings = code_params(band, fine) + kick_sources(kicks) + f".csparam tstep={period_guess / 200:.4e} tstop={stop:.4e}\n"
+    kicks, stop = kick_schedule(period_guess, nodes)
+    settings = code_params(band, fine) + kick_sources(kicks, nodes) + f".csparam tstep={period_guess / 200:.4e} tstop={stop:.4e}\n"
     folder, values = runner.run("dco_isf", "isf", settings)
-    period, samples = isf(read_columns(folder / "dco_isf.dat", 3), kicks, vdd, period_guess)
-    moments = {(node, d): isf_moments(samples[node], d) for node in RING_NODES for d in (1, -1)}
-    log(f"  ISF run: {period * 1e12:.2f} ps free period, {int(values['time_points'][-1])} points; mean h over "
-        "falls / rises (ps/fC): " + ", ".join(f"{node} {moments[(node, -1)][0] * 1e-3:.3g} / "
-                                              f"{moments[(node, 1)][0] * 1e-3:.3g}" for node in RING_NODES))
+    period, samples = isf(read_columns(folder / "dco_isf.dat", 1), kicks, vdd, period_guess)
+    grid = phase_grid()
+    h_grid = {node: periodic(samples[node], grid) for node in nodes}
+    log(f"  ISF run: {period * 1e12:.2f} ps free period, {int(values['time_points'][-1])} points; mean h (ps/fC): "
+        + ", ".join(f"{node} {harmonic(h_grid[node], 0) * 1e-3:.3g}" for node in nodes))
 
-    # ------------------------------------------------------------------ sensitivities of the starved ring
-    # With run = 0 the starvers carry no current and at the ring's switching point they crowbar, so
-    # their on-state values come from elsewhere. The PMOS starvers mirror the diode MPD (same L, gate
-    # vp, both saturated), so MPD's values scale by width. The NMOS starvers take their gate from vs
-    # but are shorter than the diode MND, so they are no width-scaled mirror of it; a copy of one
-    # starver on vs with its drain held at vs (dco_noise.sp) gives their values instead.
-    # The ISF times the starvers' saturated current overstates dlnf/dlnI (the inverters share the
-    # limiting), so the ISF only splits the sensitivity between NMOS and PMOS, and its size comes
-    # from two codes.
-    ratio_p, (w_n, l_n, m_n) = starver_sizes(netlist_text)
-    copy = f".param wns={w_n:.6g} lns={l_n:.6g} mns={m_n}\n"
-    probe = runner.run("dco_noise", "op_only", code_params(band, fine) + copy + ".param kn=0 kp=0\n.csparam vdd_v=" + f"{vdd}\n")[1]
-    op = {k[3:]: v[-1] for k, v in probe.items() if k.startswith("op_")}
-    trip = {k[5:]: v[-1] for k, v in probe.items() if k.startswith("trip_")}
-    i_n, i_p = op["mrs_ids"], ratio_p * abs(op["mpd_ids"])
-    gmid_n, gmid_p = op["mrs_gm"] / op["mrs_ids"], abs(op["mpd_gm"] / op["mpd_ids"])
-    c_fall = sum(moments[(node, -1)][0] for node in RING_NODES)
-    c_rise = sum(moments[(node, 1)][0] for node in RING_NODES)
-    a_n, a_p = c_fall * i_n, -c_rise * i_p
-    if a_n <= 0 or a_p <= 0:
-        raise SystemExit(f"noise: the ISF gives sensitivities of the wrong sign (a_n {a_n:.3g}, a_p {a_p:.3g})")
-    # The probe is calibrated end to end: between the two codes its DC change, kn dvs - kp dvp, equals
-    # the measured change of ln f, so the losses of MNC and MPD (gm / (gm + gds) a stage) are in it.
-    alpha = code["dlnf"] / (a_n * gmid_n * code["dvs"] - a_p * gmid_p * code["dvp"])
-    kn, kp = alpha * a_n * gmid_n, alpha * a_p * gmid_p
-    log(f"  dlnf/dlnI: {code['dlnf_dlni']:.3f} from two codes, {a_n + a_p:.3f} from the ISF (NMOS {a_n:.3f}, "
-        f"PMOS {a_p:.3f}); gm/Id {gmid_n:.2f} (NMOS starver), {gmid_p:.2f} (MPD), {op['mnd_gm'] / op['mnd_ids']:.2f} (MND); "
-        f"starvers {i_n * 1e6:.1f} / {i_p * 1e6:.1f} uA")
+    # ------------------------------------------------------------------ gate sensitivities, bias across the cycle
+    # Every ring gate is stepped by a small offset in a segment of its own; the free segments give each
+    # device's noise and gm across the cycle of the running ring.
+    offsets, gate_stop = gate_schedule(nodes)
+    fixture_text = (ROOT / "benches" / "noise" / "dco_fixture.spice").read_text()
+    folder = base / "gate"
+    folder.mkdir(exist_ok=True)
+    (folder / "dco_gate.spice").write_text(gate_subckt(dco_text.group(0), fixture_text, offsets))
+    folder, values = runner.run("dco_gate", "gate", code_params(band, fine) + f".csparam tstop={gate_stop:.4e}\n")
+    data = read_columns(folder / "dco_gate_out.dat", 2)
+    sensitivity, f_before, f_after = gate_sensitivities(data, offsets, gate_stop, vdd)
+    free_stop = min(start for start, _, _ in offsets.values())
+    bias = {}
+    for device in GATE_DEVICES:
+        columns = read_columns(folder / f"dco_gate_{device}.dat", 3)
+        sid, sfl, gm = (cycle_bias(data[:, 0], data[:, 2], np.interp(data[:, 0], columns[:, 0], columns[:, k]), vdd, free_stop)
+                        for k in (1, 2, 3))
+        bias[device] = dict(sid=sid, sfl=sfl, gm=np.abs(gm))
+    log(f"  gate run: free {f_before / 1e6:.3f} / {f_after / 1e6:.3f} MHz; dln f/dV (1/V): "
+        + ", ".join(f"{d} {sensitivity[d]:.3g}" for d in GATE_DEVICES))
+
+    # A node's ISF mean is its slow current sensitivity. Twelve kicks a period resolve its shape but
+    # miss its mean by up to about 10 % where the ISF is sharp, and a device's ISF is a difference of
+    # two means. Each node's samples are therefore shifted so that their mean is the measured one.
+    kick_mean = {node: harmonic(h_grid[node], 0) for node in nodes}
+    measured_mean = {node: -sensitivity[f"i:{node}"] for node in nodes}
+    samples = {node: [(p, h - kick_mean[node] + measured_mean[node]) for p, h in samples[node]] for node in nodes}
+    h_grid = {node: periodic(samples[node], grid) for node in nodes}
+    log("  ISF mean (ps/fC), kicks / DC current: "
+        + ", ".join(f"{node} {kick_mean[node] * 1e-3:.3g} / {measured_mean[node] * 1e-3:.3g}" for node in nodes))
+
+    # The probe of the path's noise reads the starvers' gates: kn v(vs) - kp v(vp), kn and kp the sums
+    # of the measured gate sensitivities. Its change between the two codes against the measured change
+    # of ln f checks it.
+    kn = sum(sensitivity[d] for d in devices if re.match(r"^mns\d$", d))
+    kp = -sum(sensitivity[d] for d in devices if re.match(r"^mps\d$", d))
+    if kn <= 0 or kp <= 0:
+        raise SystemExit(f"noise: the starvers' gate sensitivities have the wrong sign (kn {kn:.3g}, kp {kp:.3g})")
+    closure = (kn * code["dvs"] - kp * code["dvp"]) / code["dlnf"]
+    log(f"  probe kn {kn:.4g} /V, kp {kp:.4g} /V; its change between the codes {closure:.4f} of the measured ln f")
 
     # ------------------------------------------------------------------ path noise by .noise
-    folder, values = runner.run("dco_noise", "dco_noise", code_params(band, fine) + copy
-                                + f".param kn={kn:.6g} kp={kp:.6g}\n.csparam vdd_v={vdd}\n")
+    folder, values = runner.run("dco_noise", "dco_noise", code_params(band, fine)
+                                + f".param kn={kn:.6g} kp={kp:.6g}\n")
+    op = {k[3:]: v[-1] for k, v in values.items() if k.startswith("op_")}
     names, table = read_raw(folder / "dco_noise_probe.raw")
     f_noise = table[:, names.index("frequency")]
     totals = device_totals(names)
@@ -448,25 +600,23 @@ def main():
     vs_branch_density = sum(table_vs[:, c] ** 2 for i, c in totals_vs.items() if classify(i) in ("branch", "gate_line"))
     s_y_vs = (code["dlnf_dlni"] * op["mnd_gm"] / op["mnd_ids"]) ** 2 * vs_branch_density
 
-    # The ring's own devices (cyclostationary): a noise current i on node k while the device conducts
-    # moves the ring's timing at the rate h(t) a(t) i(t), with a the conduction window. Slow noise
-    # passes with the window's mean of h, white noise near the carrier's harmonics with its mean
-    # square less the mean's square. Devices in series above a starver are taken at the ring's
-    # switching point and see it as a degeneration, gds_s / (gds_s + gm + gmb + gds).
-    ring_parts = []
-    for k, node in enumerate(RING_NODES, start=1):
-        for side, direction, diode, ratio in (("n", -1, "mrs", 1.0), ("p", 1, "mpd", ratio_p)):
-            mean, square = moments[(node, direction)]
-            white = ratio * op[f"{diode}_sid"]
-            flicker = ratio * op[f"{diode}_sfl"]
-            ring_parts.append(("starvers", mean, square, white, flicker, alpha ** 2))
-            starver = trip[f"m{side}s{k}_gds"]
-            series = [f"m{side}i{k}"] + (["mnr"] if side == "n" and k == 1 else [])
-            for device in series:
-                loss = starver / (starver + abs(trip[f"{device}_gm"]) + abs(trip[f"{device}_gmb"]) + trip[f"{device}_gds"])
-                ring_parts.append(("ring", mean, square, trip[f"{device}_sid"], trip[f"{device}_sfl"], loss ** 2))
-    for source, mean, square, white, flicker, gain in ring_parts:
-        s_y[source] += gain * (mean ** 2 * (white + flicker / f_noise) + max(square - mean ** 2, 0.0) * white)
+    # The ring's own devices, cyclostationary. White drain noise of density sid(t) moves the timing
+    # through the device's ISF (h at its source less h at its drain): S_y = mean(h^2 sid). Flicker is
+    # gate-referred, sfl / gm^2 weighted by gm^2 over the cycle, and moves the ring through the gate's
+    # measured sensitivity.
+    ring_white, ring_flicker = {}, {}
+    for device in GATE_DEVICES:
+        source = "starvers" if re.match(r"^m[pn]s\d$", device) else "ring"
+        ring_white[device] = white_weight(device_isf(devices, device, h_grid), bias[device]["sid"])
+        vg_flicker = float(np.mean(bias[device]["sfl"]) / np.mean(bias[device]["gm"] ** 2))
+        ring_flicker[device] = sensitivity[device] ** 2 * vg_flicker
+        s_y[source] += ring_white[device] + ring_flicker[device] / f_noise
+    log("  ring devices at 1 MHz (relative frequency noise, 1e-9/rtHz, white / flicker): "
+        + ", ".join(f"{d} {math.sqrt(ring_white[d]) * 1e9:.3g} / {math.sqrt(ring_flicker[d] / 1e6) * 1e9:.3g}" for d in GATE_DEVICES))
+    (base / "isf.json").write_text(json.dumps(dict(
+        corner=corner, band=band, fine=fine, f=code["f"], period=period, kn=kn, kp=kp,
+        samples={node: samples[node] for node in nodes}, kick_mean=kick_mean, measured_mean=measured_mean,
+        devices={d: list(v) for d, v in devices.items()}), indent=1))
 
     # ------------------------------------------------------------------ TDC tau from its delay line
     folder, _ = runner.run("tdc_line", "tdc_line")
@@ -516,31 +666,33 @@ def main():
         to_dco, to_ref = weights(f, g)
         parts = {source: math.sqrt(integrate(f, s_t[source] * (to_dco if source in SOURCES else to_ref)))
                  for source in s_t}
-        results[g] = (math.sqrt(sum(x ** 2 for x in parts.values())), parts)
-    worst = max(results, key=lambda g: results[g][0])
-    total, parts = results[worst]
-    dither = max(dither_jitter(code["kfine"], g) for g in G_SET)
+        random = math.sqrt(sum(x ** 2 for x in parts.values()))
+        dither = dither_jitter(code["kfine"], g)
+        results[g] = dict(total=rss(random, dither), random=random, dither=dither, parts=parts)
+    worst = worst_gain(results)
+    total, random, dither, parts = (results[worst][k] for k in ("total", "random", "dither", "parts"))
     branch_at_vs = math.sqrt(integrate(f, loglog(f, table_vs[:, 0], s_y_vs) / (2 * math.pi * f) ** 2 * weights(f, loop.G_TGT)[0]))
 
     s_y_dco = sum(s_y.values())
     l_1m = 10 * math.log10((F_OUT / f_noise[at_1m]) ** 2 * s_y_dco[at_1m] / 2)
     l_1m_k1 = 10 * math.log10((F_OUT / 1e6) ** 2 * (code["dlnf_dlni"] * op["mnd_gm"] / op["mnd_ids"] * vs_branch) ** 2 / 2)
 
-    figures = [("jitter_ps", total)] + [(f"jitter_g{round(g * 100):03d}_ps", results[g][0]) for g in G_SET]
+    figures = [("jitter_ps", total), ("random_ps", random), ("dither_ps", dither)]
+    figures += [(f"jitter_g{round(g * 100):03d}_ps", results[g]["total"]) for g in G_SET]
+    figures += [(f"random_g{round(g * 100):03d}_ps", results[g]["random"]) for g in G_SET]
     figures += [("dco_ps", math.sqrt(sum(parts[s] ** 2 for s in SOURCES)))]
     figures += [("dco_without_gate_line_ps", math.sqrt(sum(parts[s] ** 2 for s in SOURCES if s != "gate_line")))]
     figures += [(f"{source}_ps", parts[source]) for source in SOURCES]
-    figures += [("branch_g016_ps", results[loop.G_TGT][1]["branch"])]
+    figures += [("branch_g016_ps", results[loop.G_TGT]["parts"]["branch"])]
     figures += [("tdc_ps", parts["tdc"]), ("refrx_ps", parts["refrx"]), ("divider_bound_ps", parts["divider"])]
-    figures += [("dither_deterministic_ps", dither)]
     figures += [("worst_g", worst), ("f_mhz", code["f"] / 1e6), ("band", band), ("fine", fine),
                 ("kfine_khz", code["kfine"] / 1e3), ("tau_ps", tau), ("dlnf_dlni", code["dlnf_dlni"]),
-                ("dlnf_dlni_isf", a_n + a_p), ("dlnf_dlni_starvers", alpha * (a_n + a_p)), ("l_1mhz_dbc", l_1m), ("vs_branch_nv_1mhz", vs_branch * 1e9),
+                ("kn_per_v", kn), ("kp_per_v", kp), ("probe_closure", closure), ("l_1mhz_dbc", l_1m), ("vs_branch_nv_1mhz", vs_branch * 1e9),
                 ("vs_total_nv_1mhz", vs_all * 1e9), ("l_1mhz_branch_at_vs_dbc", l_1m_k1), ("branch_at_vs_g016_ps", branch_at_vs),
-                ("refrx_edge_ps", sigma_rx * 1e12), ("refrx_slew_v_ns", slew_in * 1e-9), ("isf_scale", alpha),
+                ("refrx_edge_ps", sigma_rx * 1e12), ("refrx_slew_v_ns", slew_in * 1e-9),
                 ("cpu_min", sum(runner.cpu.values()))]
     print(f"# noise at {corner}: jitter_ps and every figure below are estimates from simulated sensitivities "
-          "and device noise (ngspice has no periodic noise analysis); the dither's jitter is deterministic and apart")
+          "and device noise (ngspice has no periodic noise analysis); jitter_ps is the rss of the random part and the dither's")
     for name, value in figures:
         scale_ps = 1e12 if name.endswith("_ps") and name not in ("refrx_edge_ps",) else 1
         print(f"{name} = {value * scale_ps:.6g}")

@@ -1,10 +1,11 @@
 * ============================================================================
 * dco_isf.sp  DCO impulse sensitivity from charge kicks
 * ============================================================================
-* The kicks (1 fC triangles of 10 ps, one source a ring node) and the stop time come from
-* noise_run.spice. Each kick is followed by two free periods, so the ring's amplitude settles before
-* the next one; the kick-free periods before the first kick give the unperturbed period.
-* Cost: ~170 PSP devices x ~22,000 points (200 a period, ~110 periods) x 45 us = ~2.8 CPU-min.
+* The kicks (10-ps triangles, one source a node: the ring nodes x1..x3 and the starvers' and the run
+* switch's nodes sn, sp and sr1) and the stop time come from noise_run.spice. A kick's delay is read two
+* rises of x1 after the rise before it, and the next kick follows; the kick-free periods before the first
+* kick give the unperturbed period.
+* Cost: ~170 PSP devices x ~53,000 points (200 a period, ~265 periods) x 3.5 ms measured = ~3.1 CPU-min.
 .include header.spice
 .include cells.spice
 .include noise_run.spice
@@ -20,7 +21,7 @@ vrun run 0 pwl(0 0 0.2n 0 0.25n {vdd})
 optran 1 1 1 1u 1m 0
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
-wrdata dco_isf.dat v(xdco.x1) v(xdco.x2) v(xdco.x3)
+wrdata dco_isf.dat v(xdco.x1)
 let points = length(time)
 echo "time_points = $&points"
 .endc
