@@ -702,8 +702,10 @@ def main():
     np.savez(base / "spectra.npz", f=f_noise, **{f"s_y_{s}": s_y[s] for s in SOURCES}, f_band=f,
              **{f"s_t_{s}": s_t[s] for s in s_t}, worst=worst)
     if args.plot:
-        command = f"python3 scripts/noise.py --corner {corner}" + (f" --folder {args.folder}" if args.folder else "")
-        plot_by_source(base / "spectra.npz", args.plot, command)
+        # the plot names its run by command and commit, never by a folder of the machine that made it
+        done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        commit = f" at {done.stdout.strip()}" if done.returncode == 0 else ""
+        plot_by_source(base / "spectra.npz", args.plot, f"python3 scripts/noise.py --corner {corner}{commit}")
 
 
 def plot_by_source(spectra, out_png, run):
