@@ -375,6 +375,15 @@ def gate_schedule(nodes):
     return offsets, GATE_WARM + (len(keys) + 2) * GATE_SEGMENT
 
 
+def probe_closure(kn, kp, dvs, dvp, dlnf, tolerance=0.05):
+    """The probe's change between two codes, kn dvs - kp dvp, over the measured change of ln f; a
+    probe more than TOLERANCE off, or an NMOS side that does not speed the ring, stops the bench."""
+    closure = (kn * dvs - kp * dvp) / dlnf
+    if kn <= 0 or not abs(closure - 1) <= tolerance:
+        raise SystemExit(f"noise: the probe (kn {kn:.4g} /V, kp {kp:.4g} /V) gives {closure:.4f} of the code change")
+    return closure
+
+
 def segment_frequency(t, v, level, start, stop):
     """The mean frequency of v's rises and falls through LEVEL between START and STOP."""
     found = []
@@ -566,13 +575,11 @@ def main():
         + ", ".join(f"{node} {kick_mean[node] * 1e-3:.3g} / {measured_mean[node] * 1e-3:.3g}" for node in nodes))
 
     # The probe of the path's noise reads the starvers' gates: kn v(vs) - kp v(vp), kn and kp the sums
-    # of the measured gate sensitivities. Its change between the two codes against the measured change
-    # of ln f checks it.
+    # of the measured gate sensitivities. kp may take either sign: at fs more PMOS current slows the
+    # ring. The probe's change between the two codes against the measured change of ln f checks it.
     kn = sum(sensitivity[d] for d in devices if re.match(r"^mns\d$", d))
     kp = -sum(sensitivity[d] for d in devices if re.match(r"^mps\d$", d))
-    if kn <= 0 or kp <= 0:
-        raise SystemExit(f"noise: the starvers' gate sensitivities have the wrong sign (kn {kn:.3g}, kp {kp:.3g})")
-    closure = (kn * code["dvs"] - kp * code["dvp"]) / code["dlnf"]
+    closure = probe_closure(kn, kp, code["dvs"], code["dvp"], code["dlnf"])
     log(f"  probe kn {kn:.4g} /V, kp {kp:.4g} /V; its change between the codes {closure:.4f} of the measured ln f")
 
     # ------------------------------------------------------------------ path noise by .noise

@@ -6,7 +6,7 @@
 beside one device (or into vs) of the bench's DCO fixture, the frequency modulation read from out's
 crossings, against the bench's prediction for the same current. Run by hand, not in CI.
 
-usage: noise_inject.py --bench DIR [--folder DIR] [--jobs N] [--only NAME ...]
+usage: noise_inject.py --bench DIR [--folder DIR] [--jobs N] [--only NAME ...] [--analyse]
 
 DIR is the folder of a finished `scripts/noise.py --corner C --folder DIR` run; its isf.json gives
 the code, the ISF samples of every node and the probe's kn and kp. Prints one line a group and tone:
@@ -71,6 +71,15 @@ def fm_fit(times, tones):
     return result
 
 
+def bessel_j0(x):
+    """J0(x) from its power series; for |x| < 3, the range the runner meets, the sum converges fast."""
+    term, total = 1.0, 1.0
+    for k in range(1, 30):
+        term *= -(x / 2) ** 2 / k ** 2
+        total += term
+    return total
+
+
 def predictions(isf, group, ac):
     """(slow, near-carrier) predicted deviation per ampere for GROUP: the slow one signed and complex,
     the near-carrier one an amplitude (half the first harmonic of the injection point's ISF)."""
@@ -114,6 +123,8 @@ def main():
     parser.add_argument("--folder", help="run folder (default build/noise_inject/CORNER)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", choices=sorted(GROUPS), default=sorted(GROUPS))
+    parser.add_argument("--analyse", action="store_true",
+                        help="read the transients already in --folder again, without running them")
     args = parser.parse_args()
     source = Path(args.bench) / "isf.json"
     if not source.exists():
@@ -131,7 +142,7 @@ def main():
     bench.prepare("noise/inject_ac", corner, None, None, folder)
     (folder / ".spiceinit").write_text(model.spiceinit())
     (folder / "noise_run.spice").write_text("* written by scripts/noise_inject.py\n" + code)
-    cpu = run_decks(1, [folder])
+    cpu = {} if args.analyse else run_decks(1, [folder])
     ac = {k: v[-1] for k, v in model.log_values((folder / "run.log").read_text(), 0, "noise_inject: ac failed").items()}
 
     tone = f0 + BEAT
@@ -145,10 +156,15 @@ def main():
         lines = [f"iinj1 {source_node} {sink_node} dc 0 sin(0 {amplitude_slow:.6g} {SLOW:.6g})",
                  f"iinj2 {source_node} {sink_node} dc 0 sin(0 {amplitude_near:.6g} {tone:.9g})"]
         folder = base / group
+        settings = ("* written by scripts/noise_inject.py\n" + code + "\n".join(lines)
+                    + f"\n.csparam tstep={1 / f0 / STEPS:.4e} tstop={TSTOP:.4e}\n")
+        if args.analyse:
+            if not (folder / "noise_run.spice").exists() or (folder / "noise_run.spice").read_text() != settings:
+                raise SystemExit(f"noise_inject: {folder.name} was not run with this bench's injection")
+            continue
         bench.prepare("noise/inject", corner, None, None, folder)
         (folder / ".spiceinit").write_text(model.spiceinit())
-        (folder / "noise_run.spice").write_text("* written by scripts/noise_inject.py\n" + code + "\n".join(lines)
-                                                + f"\n.csparam tstep={1 / f0 / STEPS:.4e} tstop={TSTOP:.4e}\n")
+        (folder / "noise_run.spice").write_text(settings)
         decks.append(folder)
     cpu.update(run_decks(args.jobs, decks))
 
@@ -163,20 +179,25 @@ def main():
         f_mean = (len(rises) - 1) / (rises[-1] - rises[0])
         (slow_sin, slow_cos), (near_sin, near_cos) = fm_fit(rises, (SLOW, tone - f_mean))
         measured_slow = complex(slow_sin, slow_cos) / amplitude_slow
-        measured_near = abs(complex(near_sin, near_cos)) / amplitude_near
+        # The slow tone modulates the ring's phase by beta, so the near-carrier beat loses J0(beta) of
+        # its main line to sidebands 1 MHz away (about 9 % at a deviation of 1e-3).
+        beta = abs(complex(slow_sin, slow_cos)) * f_mean / SLOW
+        measured_near = abs(complex(near_sin, near_cos)) / amplitude_near / bessel_j0(beta)
         ratio_slow = (measured_slow / slow).real
         phase_slow = math.degrees(np.angle(measured_slow / slow))
         print(f"{group}_slow_measured_per_ua = {measured_slow.real * 1e-6:.6g}")
         print(f"{group}_slow_predicted_per_ua = {slow.real * 1e-6:.6g}")
         print(f"{group}_slow_ratio = {ratio_slow:.4f}")
         print(f"{group}_slow_phase_deg = {phase_slow:.2f}")
+        print(f"{group}_near_beta_rad = {beta:.4f}")
         print(f"{group}_near_measured_per_ua = {measured_near * 1e-6:.6g}")
         print(f"{group}_near_predicted_per_ua = {near * 1e-6:.6g}")
         print(f"{group}_near_ratio = {measured_near / near if near > 0 else float('nan'):.4f}")
         print(f"{group}_f_mhz = {f_mean / 1e6:.4f}")
-    print(f"cpu_min = {sum(cpu.values()):.3f}")
-    for name, minutes in cpu.items():
-        print(f"cpu_min_{name} = {minutes:.3f}")
+    if not args.analyse:
+        print(f"cpu_min = {sum(cpu.values()):.3f}")
+        for name, minutes in cpu.items():
+            print(f"cpu_min_{name} = {minutes:.3f}")
 
 
 if __name__ == "__main__":

@@ -329,3 +329,31 @@ def test_injection_check_stops_on_a_missing_or_garbled_bench_file(tmp_path, monk
     monkeypatch.setattr("sys.argv", ["noise_inject.py", "--bench", str(tmp_path), "--folder", str(tmp_path / "runs")])
     with pytest.raises(SystemExit):
         NI.main()
+
+
+def test_bessel_j0_known_values():
+    assert NI.bessel_j0(0.0) == 1.0
+    assert NI.bessel_j0(0.6) == pytest.approx(0.9120049, rel=1e-6)
+    assert NI.bessel_j0(2.404825557695773) == pytest.approx(0.0, abs=1e-9)
+    assert NI.bessel_j0(-0.6) == NI.bessel_j0(0.6)
+
+
+def test_near_carrier_line_loses_j0_of_the_slow_tones_index():
+    # a beat at 5 MHz whose phase carries beta sin(2 pi 1 MHz t): its 5 MHz line has J0(beta) of the amplitude
+    t = np.arange(0, 4e-6, 1 / 600e6)
+    beta = 0.6
+    y = 1e-3 * np.sin(2 * math.pi * 5e6 * t - beta * np.sin(2 * math.pi * 1e6 * t))
+    line = 2 * abs(np.mean(y * np.exp(-2j * math.pi * 5e6 * t)))
+    assert line / 1e-3 == pytest.approx(NI.bessel_j0(beta), rel=1e-3)
+
+
+def test_probe_closure_against_the_code_change():
+    # kn 8.5 /V over 10 mV of vs and kp 0.13 /V over -20 mV of vp give 0.0876 against ln f's 0.0876
+    assert NB.probe_closure(8.5, 0.13, 10e-3, -20e-3, 0.0876) == pytest.approx(1.0, abs=1e-3)
+    assert NB.probe_closure(8.5, -1.2, 10e-3, -20e-3, 0.061) == pytest.approx(1.0, abs=2e-3)
+    with pytest.raises(SystemExit):
+        NB.probe_closure(8.5, 0.13, 10e-3, -20e-3, 2 * 0.0876)
+    with pytest.raises(SystemExit):
+        NB.probe_closure(8.5, -0.13, 10e-3, -20e-3, 0.0876)
+    with pytest.raises(SystemExit):
+        NB.probe_closure(-8.5, 0.13, -10e-3, -20e-3, 0.0876)
