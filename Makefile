@@ -9,7 +9,7 @@ CORNERS    := tt ss ff sf fs
 BENCHES    := $(sort $(basename $(notdir $(wildcard benches/*.sp))))
 export TMPDIR := /tmp
 
-.PHONY: help bench loop loop-reset model noise layout lvs pex-loop logic pnr sweep-long netlist netlist-check \
+.PHONY: help bench loop loop-reset model noise noise-inject layout lvs pex-loop logic pnr sweep-long netlist netlist-check \
         reset test clean
 
 help:
@@ -18,6 +18,7 @@ help:
 	@echo "make loop CORNER=..   the transistor PLL at N = 15 from standby exit, then the N-write deck"
 	@echo "make loop-reset CORNER=..  a reset while locked at N = 15, then the next lock (by hand)"
 	@echo "make noise CORNER=..  jitter at 600 MHz by source, an estimate from sensitivities and device noise"
+	@echo "make noise-inject CORNER=..  the noise bench's conversion checked by injected currents (by hand)"
 	@echo "not built yet: layout lvs pex-loop pnr sweep-long"
 
 # One bench of one block at one corner (an unknown BLOCK or CORNER lists the valid ones).
@@ -61,6 +62,11 @@ loop-reset:
 # Jitter at 600 MHz by source (row jitter), estimated from simulated sensitivities and device noise.
 noise:
 	@$(PYTHON) scripts/noise.py --corner "$(CORNER)"
+
+# The noise bench's conversion checked by a known current beside one device of each group, after
+# make noise at the same corner. Run by hand, not in CI (about 26 CPU-min on two cores at tt).
+noise-inject:
+	@$(PYTHON) scripts/noise_inject.py --bench "build/noise/$(CORNER)" --folder "build/noise_inject/$(CORNER)"
 
 layout lvs pex-loop pnr sweep-long:
 	@echo "make $@: not built yet (see signoff/pending for the rows it will carry)" >&2; exit 2

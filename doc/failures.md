@@ -826,3 +826,27 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: `lock_held` in scripts/loop_bench.py starts the test where lock has crossed vdd/2, within 1 ns of
   the stop, for the whole deck and the twin alike; known-answer cases in tests/test_known_loop.py. The
   same folders posted again give locked 1 at all five corners.
+
+## The noise bench converted the starvers' current noise by a gate-voltage scale
+- Seen in the review's injection transients of the bench's fixture at tt on 00415db: a current beside an
+  NMOS starver moved the ring 1.20 to 1.27 times the bench's prediction, beside a PMOS starver 0.73,
+  near the carrier 1.66 to 1.74; a slow sine on an inverter's gate 0.008. The bench gave 11.5 ps of
+  random jitter at tt and kept the dither (5.04 ps) out of jitter_ps.
+- Cause: one scale, fitted to code changes (gate voltages, so it holds the starvers' in-circuit gm loss),
+  was applied squared to the starvers' drain-current noise, which counts that loss twice. The inverter
+  devices were read at the DC switching point, where the starvers crowbar, and degenerated there.
+- Fix: each ring device's white drain noise goes through the ISF of its own drain and source nodes at
+  its bias across the running cycle, its flicker through its gate's measured sensitivity, and the ISF
+  means come from DC currents (commit a269c75). The injection check now gives 0.94 to 1.13 (Noise bench,
+  section 2). jitter_ps is the rss of random and dither: 13.4 ps at tt and 14.3 ps at ff,
+  over the 13 ps stretch row at four corners.
+
+## Noise bench: the PMOS starvers' gates assumed to slow the ring when raised
+- Seen in `python3 scripts/noise.py --corner fs` on 6369c93: the bench stopped with kp −1.23 /V, the
+  sum of the PMOS starvers' measured gate sensitivities being positive (MPS1 +0.41, MPS2 +0.004, MPS3
+  +0.82 /V), against kn 10.1 /V.
+- Cause: the bench required kp > 0, carried over from the ISF split it replaced. At fs, with fast PMOS
+  and slow NMOS, more pull-up current slows this ring (the ISF means of sp1 and sp3 are positive too),
+  so kp is negative there, and it is small beside kn at every corner.
+- Fix: the probe is checked by its closure on the code change (within 5 %, kn > 0) instead of kp's sign
+  (commit 201a1d0), with known-answer cases.
