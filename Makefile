@@ -3,6 +3,7 @@
 
 SHELL      := bash
 PYTHON     ?= python3
+PYEXE      ?= $(or $(PYTHON_EXE),python3)
 BLOCK      ?= dco
 CORNER     ?= tt
 CORNERS    := tt ss ff sf fs
@@ -18,7 +19,8 @@ help:
 	@echo "make loop CORNER=..   the transistor PLL at N = 15 from standby exit, then the N-write deck"
 	@echo "make loop-reset CORNER=..  a reset while locked at N = 15, then the next lock (by hand)"
 	@echo "make noise CORNER=..  jitter at 600 MHz by source, an estimate from sensitivities and device noise"
-	@echo "not built yet: layout lvs pex-loop pnr sweep-long"
+	@echo "make layout           the DCO's layout (build/layout/dco.gds) and doc/dco_layout.png"
+	@echo "not built yet: lvs pex-loop pnr sweep-long"
 
 # One bench of one block at one corner (an unknown BLOCK or CORNER lists the valid ones).
 bench:
@@ -62,7 +64,11 @@ loop-reset:
 noise:
 	@$(PYTHON) scripts/noise.py --corner "$(CORNER)"
 
-layout lvs pex-loop pnr sweep-long:
+# The DCO's layout from spice/dco.spice with the kit's PCells (KLayout Python); DRC and LVS by signoff.
+layout:
+	@$(PYEXE) layout/dco.py
+
+lvs pex-loop pnr sweep-long:
 	@echo "make $@: not built yet (see signoff/pending for the rows it will carry)" >&2; exit 2
 
 # The README's test command: own tests, then the sign-off with the pending list.
