@@ -15,6 +15,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
 NETLIST = "spice/dco.spice"
 GDS     = "build/layout/dco.gds"
+DRAWN   = "build/layout/dco.spice"   # the schematic less its wire loads, for LVS
 PNG     = "doc/dco_layout.png"
 TOP     = "dco"
 
@@ -376,7 +377,12 @@ def draw_resistor(canvas, device, x0, y0):
             canvas.box(canvas.top, "Metal1", xa + 0.02, y0 - 0.43, xb + w - 0.02, y0 - 0.13)
     first = (x0 + w / 2, y0 - 0.28)
     last_x = x0 + (segments - 1) * RES_PITCH + w / 2
-    last = (last_x, y0 + length + 0.28) if segments % 2 == 1 else (last_x, y0 - 0.28)
+    if segments % 2 == 1:
+        last = (last_x, y0 + length + 0.28)
+    else:
+        # both ends at the bottom: the far end drops below, so the two Metal4 leads stay apart
+        last = (last_x, y0 - 2.5)
+        canvas.box(canvas.top, "Metal1", last_x - 0.23, y0 - 2.75, last_x + 0.23, y0 - 0.13)
     pins = []
     for (x, y), net in ((first, device["nets"][0]), (last, device["nets"][1])):
         canvas.stack(canvas.top, x, y, 1, 4)
@@ -601,10 +607,20 @@ def picture(canvas):
     view.save_image(PNG, 1000, 700)
 
 
+def write_drawn_netlist():
+    # the drawn wires replace the schematic's estimated loads (cparasitic)
+    kept = [line for line in open(NETLIST)
+            if not (line.split() and line.split()[0].upper().startswith("X") and "cparasitic" in line.split())]
+    with open(DRAWN, "w") as out:
+        out.write("* spice/dco.spice less its cparasitic wire loads, written by layout/dco.py\n")
+        out.writelines(kept)
+
+
 def main():
     canvas, rows = build()
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     canvas.layout.write(GDS)
+    write_drawn_netlist()
     box = canvas.top.dbbox()
     print(f"dco.py: {len(rows)} rows, {box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2 -> {GDS}")
     if "--no-picture" not in sys.argv:
