@@ -47,7 +47,7 @@ POWER_SPINE = 2.00
 SPINE_SPACE = 0.30
 CHANNEL_MIN = 1.60     # keeps NWell of one row clear of the next row's n+ Activ
 ROW_WIDTH   = 400.0    # rows of the matched arrays
-MISC_WIDTH  = 120.0    # rows of the other devices
+MISC_WIDTH  = 400.0    # rows of the other devices
 RES_SEGMENT = 100.0    # longest rppd segment, the rest in series
 RES_PITCH   = 1.60
 MIM_SIDE    = 75.0     # MIM.g
@@ -233,6 +233,8 @@ def tap_unit(canvas, kind):
 # placement
 # ----------------------------------------------------------------------------
 MATCHED = [
+    ("ring_n", r"M(NI\d+|NR|NO1)", "unit"),         # ring inverters, run gate and the buffer's first stage
+    ("ring_p", r"M(PI\d+|PR|PO1)", "unit"),
     ("band", r"M(BAND\d+|I0|BL|PG)", "row"),       # DAC coarse sources, I0, dump load and the pg diode
     ("fine", r"M(FINE\d+|DITH)", "row"),           # fine and dith sources, one 0.3/14 finger each
     ("starve_n", r"M(NS\d+|ND|NC)", "unit"),       # ring's NMOS starvers and the summing diode
@@ -306,12 +308,12 @@ def matched_rows(canvas, devices, pattern, mode):
     half = fold(sequence, width, ROW_WIDTH)
     rows = []
     for row in reversed(half):
-        rows.append({"kind": kind, "items": [unit_of(i) for i in row], "mirror": True, "span": ROW_WIDTH})
+        rows.append({"kind": kind, "items": [unit_of(i) for i in row], "mirror": True, "group": pattern})
     centre = [(n, c) for n, c in spare.items() if c]
     if centre:
-        rows.append({"kind": kind, "items": [unit_of(i) for i in centre], "mirror": False, "span": ROW_WIDTH})
+        rows.append({"kind": kind, "items": [unit_of(i) for i in centre], "mirror": False, "group": pattern})
     for row in half:
-        rows.append({"kind": kind, "items": [unit_of(i) for i in row], "mirror": False, "span": ROW_WIDTH})
+        rows.append({"kind": kind, "items": [unit_of(i) for i in row], "mirror": False, "group": pattern})
     return rows
 
 
@@ -330,7 +332,7 @@ def misc_rows(canvas, devices, kind):
                 left -= take
     units.sort(key=lambda item: -(item[0]["y_max"] - item[0]["y_min"]))
     width = lambda item: item[0]["x_max"] - item[0]["x_min"] + ROW_SPACE
-    return [{"kind": kind, "items": row, "mirror": False, "span": MISC_WIDTH}
+    return [{"kind": kind, "items": row, "mirror": False, "group": kind}
             for row in fold(units, width, MISC_WIDTH)]
 
 
@@ -390,14 +392,23 @@ def draw_resistor(canvas, device, x0, y0):
     return pins, (x0 - 0.5, x0 + segments * RES_PITCH)
 
 
-def draw_capacitor(canvas, device, x0, y0, tab_y):
-    # MIM.g: at most 5625 um2 a device, so a large capacitor is an array of equal units in parallel
-    columns, rows = math.ceil(device["w"] / MIM_SIDE), math.ceil(device["l"] / MIM_SIDE)
-    w, l = snap(device["w"] / columns), snap(device["l"] / rows)
+def mim_grid(device, height):
+    # MIM.g: at most 5625 um2 a device, so a large capacitor is an array of equal units in parallel,
+    # stacked as high as `height` allows
+    across, down = math.ceil(device["w"] / MIM_SIDE), math.ceil(device["l"] / MIM_SIDE)
+    w, l = snap(device["w"] / across), snap(device["l"] / down)
+    units = across * down
+    rows = max(1, min(units, int((height + 1.2) // (l + 1.2))))
+    columns = math.ceil(units / rows)
+    rows = math.ceil(units / columns)
+    return w, l, units, columns, rows
+
+
+def draw_capacitor(canvas, device, x0, y0, tab_y, height):
+    w, l, units, columns, rows = mim_grid(device, height)
     cell = canvas.pcell("cmim", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
-    for i in range(columns):
-        for j in range(rows):
-            canvas.place(cell, x0 + i * (w + 1.2), y0 + j * (l + 1.2))
+    for n in range(units):
+        canvas.place(cell, x0 + (n // rows) * (w + 1.2), y0 + (n % rows) * (l + 1.2))
     w, l = columns * (w + 1.2) - 1.2, rows * (l + 1.2) - 1.2
     canvas.box(canvas.top, "TopMetal1", x0 - 0.04, y0 - 0.04, x0 + w + 0.04, y0 + l + 0.04)
     top_net, bottom_net = device["nets"]
@@ -441,26 +452,32 @@ def build():
     misc_n = misc_rows(canvas, [d for d in devices if not any(re.fullmatch(p, d["name"]) for _, p, _ in MATCHED)], "nmos")
     misc_p = misc_rows(canvas, [d for d in devices if not any(re.fullmatch(p, d["name"]) for _, p, _ in MATCHED)], "pmos")
     groups = {name: matched_rows(canvas, devices, pattern, mode) for name, pattern, mode in MATCHED}
-    for part in (misc_n, groups["starve_n"], groups["starve_p"], misc_p, groups["mirror_p"],
-                 groups["band"], groups["fine"], groups["mirror_n"]):
+    for part in (groups["ring_n"], groups["ring_p"], groups["starve_n"], groups["starve_p"], misc_n, misc_p,
+                 groups["mirror_p"], groups["band"], groups["fine"], groups["mirror_n"]):
         rows.extend(with_taps(canvas, row) for row in part)
     drawn = {d["name"] for row in rows for _, d in row["items"] if d}
     for d in devices:
         if d["kind"] in ("nmos", "pmos") and d["name"] not in drawn:
             raise SystemExit(f"dco.py: {d['name']} not placed")
 
-    # x of every unit in its row
+    # x of every unit in its row; a mirrored row is the point reflection of its twin about the
+    # centre of its group's longest row
     for row in rows:
         x, placed = 0.0, []
         for unit, device in row["items"]:
             x -= unit["x_min"]
             placed.append((x, unit, device))
             x += unit["x_max"] + ROW_SPACE
-        length = x - ROW_SPACE
-        if row["mirror"]:
-            span = max(length, row["span"])
-            placed = [(span - (px + unit["x_max"] + unit["x_min"]), unit, device) for px, unit, device in placed]
+        row["length"] = x - ROW_SPACE
         row["placed"] = placed
+    span = {}
+    for row in rows:
+        span[row["group"]] = max(span.get(row["group"], 0.0), row["length"])
+    for row in rows:
+        if row["mirror"]:
+            row["placed"] = [(span[row["group"]] - (px + unit["x_max"] + unit["x_min"]), unit, device)
+                             for px, unit, device in row["placed"]]
+        placed = row["placed"]
         row["y_min"] = min(u["y_min"] for _, u, _ in placed)
         row["y_max"] = max(u["y_max"] for _, u, _ in placed)
 
@@ -509,8 +526,10 @@ def build():
     ress = [d for d in devices if d["kind"] == "rppd"]
     pins = []
     x_cap, y_cap, cap_right = 0.0, 0.0, 0.0
+    caps.sort(key=lambda d: -d["w"] * d["l"])
     for n, d in enumerate(caps):
-        got, right, height = draw_capacitor(canvas, d, x_cap + 0.6, y_cap + 0.6, (6.0, 14.0))
+        room = array_height - sum(mim_grid(c, 1e9)[4] * (mim_grid(c, 1e9)[1] + 1.2) + 4.0 for c in caps[n + 1:])
+        got, right, height = draw_capacitor(canvas, d, x_cap + 0.6, y_cap + 0.6, (6.0, 14.0), room - y_cap)
         pins.extend(got)
         cap_right = max(cap_right, right)
         y_cap += height + 4.0
