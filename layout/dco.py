@@ -44,7 +44,8 @@ POWER_W     = 0.80     # vdd and vss tracks
 STUB_W      = 0.29     # M1 stubs from the bars into the channel
 SPINE_W     = 0.30     # M3 spines, one a net, left of the rows
 POWER_SPINE = 2.00
-SPINE_SPACE = 0.30
+SPINE_SPACE = 0.60     # wider than the rule, against coupling between spines
+RING_SPACE  = 0.70     # tracks beside the ring and its output buffer, against coupling
 CHANNEL_MIN = 1.60     # keeps NWell of one row clear of the next row's n+ Activ
 ROW_WIDTH   = 400.0    # rows of the matched arrays
 MISC_WIDTH  = 400.0    # rows of the other devices
@@ -233,8 +234,10 @@ def tap_unit(canvas, kind):
 # placement
 # ----------------------------------------------------------------------------
 MATCHED = [
-    ("ring_n", r"M(NI\d+|NR|NO1)", "unit"),         # ring inverters, run gate and the buffer's first stage
-    ("ring_p", r"M(PI\d+|PR|PO1)", "unit"),
+    # ring, run gate, output buffer with its latch taps and the runl driver, kept short: the buffer's
+    # first stage (0.5 and 1.5 um) cannot drive a wire across the array
+    ("ring_n", r"M(NI\d+|NR|NO\d|NT|TRN|TEN|RLN)", "unit"),
+    ("ring_p", r"M(PI\d+|PR|PO\d|PT|TRP|TEP|RLP)", "unit"),
     ("band", r"M(BAND\d+|I0|BL|PG)", "row"),       # DAC coarse sources, I0, dump load and the pg diode
     ("fine", r"M(FINE\d+|DITH)", "row"),           # fine and dith sources, one 0.3/14 finger each
     ("starve_n", r"M(NS\d+|ND|NC)", "unit"),       # ring's NMOS starvers and the summing diode
@@ -242,6 +245,9 @@ MATCHED = [
     ("mirror_p", r"M(PB|PM)", "row"),              # ib diode and its 16x copy
     ("mirror_n", r"M(NB|NF)", "unit"),             # nb diode and the gate-line driver
 ]
+
+
+RING_GROUPS = [pattern for name, pattern, _ in MATCHED if name.startswith("ring")]
 
 
 def spread(counts, chunk):
@@ -272,7 +278,7 @@ def fold(sequence, widths, limit):
     return rows
 
 
-def matched_rows(canvas, devices, pattern, mode):
+def matched_rows(canvas, devices, pattern, mode, odd="centre"):
     group = [d for d in devices if re.fullmatch(pattern, d["name"])]
     if not group:
         return []
@@ -309,11 +315,14 @@ def matched_rows(canvas, devices, pattern, mode):
     rows = []
     for row in reversed(half):
         rows.append({"kind": kind, "items": [unit_of(i) for i in row], "mirror": True, "group": pattern})
-    centre = [(n, c) for n, c in spare.items() if c]
-    if centre:
-        rows.append({"kind": kind, "items": [unit_of(i) for i in centre], "mirror": False, "group": pattern})
     for row in half:
         rows.append({"kind": kind, "items": [unit_of(i) for i in row], "mirror": False, "group": pattern})
+
+    # odd copies (single devices) in the middle, or at the edge that faces the other ring group
+    single = [(n, c) for n, c in spare.items() if c]
+    if single:
+        where = {"centre": len(half), "last": len(rows), "first": 0}[odd]
+        rows.insert(where, {"kind": kind, "items": [unit_of(i) for i in single], "mirror": False, "group": pattern})
     return rows
 
 
@@ -451,7 +460,10 @@ def build():
     rows = []
     misc_n = misc_rows(canvas, [d for d in devices if not any(re.fullmatch(p, d["name"]) for _, p, _ in MATCHED)], "nmos")
     misc_p = misc_rows(canvas, [d for d in devices if not any(re.fullmatch(p, d["name"]) for _, p, _ in MATCHED)], "pmos")
-    groups = {name: matched_rows(canvas, devices, pattern, mode) for name, pattern, mode in MATCHED}
+    # the buffer's single devices of both ring groups face each other, so ob1 and ob2 stay short
+    odd = {"ring_n": "last", "ring_p": "first"}
+    groups = {name: matched_rows(canvas, devices, pattern, mode, odd.get(name, "centre"))
+              for name, pattern, mode in MATCHED}
     for part in (groups["ring_n"], groups["ring_p"], groups["starve_n"], groups["starve_p"], misc_n, misc_p,
                  groups["mirror_p"], groups["band"], groups["fine"], groups["mirror_n"]):
         rows.extend(with_taps(canvas, row) for row in part)
@@ -491,13 +503,15 @@ def build():
 
     y = 0.0
     for k, channel in enumerate(channels):
+        near = [rows[j]["group"] for j in (k - 1, k) if 0 <= j < len(rows)]
+        space = RING_SPACE if any(g in RING_GROUPS for g in near) else TRACK_PITCH - TRACK_W
         tracks, cursor = {}, y + 0.45
         for section in ("lower", "upper"):
             for net in channel[section]:
                 width = POWER_W if net in POWER else TRACK_W
                 cursor += width / 2
                 tracks[(section, net)] = cursor
-                cursor += width / 2 + TRACK_PITCH - TRACK_W
+                cursor += width / 2 + space
             cursor += 0.2
         channel["tracks"] = tracks
         top = max(cursor + 0.25, y + CHANNEL_MIN)
