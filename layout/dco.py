@@ -36,7 +36,7 @@ LAYERS = {
 GRID        = 0.005
 ROW_SPACE   = 0.40     # between units in a row
 TAP_SPACE   = 0.70     # around a well or substrate tie
-TAP_EVERY   = 20.0     # LU.a, LU.b: a tie within 20 um of every device
+TAP_EVERY   = 34.0     # LU.a, LU.b: a tie within 20 um of every device, ties on both sides
 TAP_PIECE   = 18.0     # widest unit between two ties
 TRACK_PITCH = 0.54     # M2 channel tracks, 0.29 wide (M2.e)
 TRACK_W     = 0.29
@@ -505,16 +505,17 @@ def build():
     for k, channel in enumerate(channels):
         near = [rows[j]["group"] for j in (k - 1, k) if 0 <= j < len(rows)]
         space = RING_SPACE if any(g in RING_GROUPS for g in near) else TRACK_PITCH - TRACK_W
-        tracks, cursor = {}, y + 0.45
+        tracks, cursor = {}, y + 0.25
         for section in ("lower", "upper"):
             for net in channel[section]:
                 width = POWER_W if net in POWER else TRACK_W
                 cursor += width / 2
                 tracks[(section, net)] = cursor
                 cursor += width / 2 + space
-            cursor += 0.2
+            cursor += 0.1
         channel["tracks"] = tracks
-        top = max(cursor + 0.25, y + CHANNEL_MIN)
+        kinds = {rows[j]["kind"] for j in (k - 1, k) if 0 <= j < len(rows)}
+        top = max(cursor + 0.1, y + (CHANNEL_MIN if len(kinds) > 1 else 0.4))
         if k < len(rows):
             rows[k]["base"] = top - rows[k]["y_min"]
             y = rows[k]["base"] + rows[k]["y_max"]

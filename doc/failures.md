@@ -826,3 +826,28 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: `lock_held` in scripts/loop_bench.py starts the test where lock has crossed vdd/2, within 1 ns of
   the stop, for the whole deck and the twin alike; known-answer cases in tests/test_known_loop.py. The
   same folders posted again give locked 1 at all five corners.
+
+## DCO layout: nb shorted to ngf through R1's leads
+- Seen: the first LVS of `make layout` (`signoff run signoff/dco.toml --only lvs`) found no rppd and one
+  net holding nb and ngf.
+- Cause: R1 was drawn in 18 segments, an even count, so both of its ends lay at the bottom, and both
+  Metal4 leads to the spines ran at the same height.
+- Fix: with an even count the far end drops 2.2 µm below the heads before its via stack; LVS matches.
+
+## DCO layout: first DRC errors (MIM.g, LU.a, M2.e, M3.c1, M4.b, M4.d)
+- Seen: the first `signoff run signoff/dco.toml --only drc`.
+- Cause and fix: C1 as one 240 x 240 µm cap_cmim is over MIM.g's 5,625 µm², so it is 16 parallel units
+  of 60 x 60 µm under one TopMetal1 plate. Runs of fine fingers up to 190 µm long stood between two ties
+  (LU.a), so no unit is wider than 18 µm and ties stand at most 34 µm apart. A 0.29-µm track counts as
+  wide for M2.e, so the track pitch went from 0.52 to 0.54 µm. Spine ends now pass their last via by
+  0.3 µm, and the capacitors' Via4 arrays sit under one Metal4 pad. DRC has been clean since.
+
+## DCO layout: out does not toggle at the top of the range on the extracted leaf
+- Seen: `signoff sim signoff/dco.toml dco --corner tt --at temp=27` (bench dco_high, band 15, fine 255)
+  failed its measure: out rose once in 30 ns while the ring's x1 toggled every 0.63 ns.
+- Cause: the extracted ring runs at 1.6 GHz (1.0 GHz at out on the schematic), and the buffer's first
+  stage (MPO1 0.5 µm) lifts ob1 to 0.54 V with the 39 fF of wiring of the first placement.
+- Fix, partial: the buffer, its latch taps and the runl driver moved into the ring's rows, their single
+  devices facing each other, and the tracks beside the ring 0.70 µm apart; ob1 carries 17 fF and
+  reaches 0.66 V, still short of a full swing. The leaf's buffer is not changed; range_high_drawn is not
+  met.
