@@ -69,19 +69,20 @@ The spines of nets met first in the lowest rows stand nearest the devices, so th
 the extraction, then the bench `dco` on the extracted leaf. LVS compares the layout with
 `build/layout/dco.spice`, which `make layout` writes from `spice/dco.spice` less its three `cparasitic`
 wire loads: signoff refuses ideal elements in an LVS schematic, and the drawn wires carry their real
-capacitance into the extracted netlist in their place. The bias leaf is simulated from its schematic.
-The extraction is capacitance only.
+capacitance into the extracted netlist in their place. The bias leaf feeds the bench as a fixture from
+its schematic (`[spice] include`), so the row is judged on the extracted DCO. Listed as a cell without
+a layout, it made signoff judge the row as a schematic item. The extraction is capacitance only.
 
-The results on the layout of commit dc8fb59 (24 December 2026) are listed below. The later change of
-the tie spacing from 20 to 34 µm was checked by `signoff run signoff/dco.toml --only drc,lvs`, with the
-same result.
+The results on the layout of the commit that adds this document (24 December 2026) are listed below.
+The whole `signoff run signoff/dco.toml -j 1` ran on commit dc8fb59 (549,190 µm², ties 20 µm apart,
+wider channels), with the same DRC, LVS and extraction results, in 36 CPU-minutes, 4 a bench run.
 
 | Check | Result | Time |
 |---|---|---|
-| `make layout` | 92 rows, 2,587 units | 2 s |
-| drc | 0 errors | 27 to 36 s |
-| lvs | 153 devices and 21 ports match, port order as the `.subckt` line | 10 to 18 s |
-| pex | 35,770 fF of wiring capacitance | 10 to 18 s |
+| `make layout` | 92 rows, 2,587 units | 1.2 s |
+| drc | 0 errors | 19 s wall, 0.52 CPU-min |
+| lvs | 153 devices and 21 ports match, port order as the `.subckt` line | 9 s with pex, 0.15 CPU-min |
+| pex | 35,248 fF of wiring capacitance | with lvs |
 
 The extracted wiring of the ring and its output buffer is listed below, against the schematic's
 estimate of 8 fF on each ring node.
@@ -104,7 +105,9 @@ against 1.0 GHz at out on the schematic). The extracted devices are simulated wi
 which drops the overlap and charge-length allowances (lov, dlq) that the kit's models add to schematic
 devices; how much of the difference that explains was not separated. The buffer's first stage (MPO1 0.5 µm, MNO1 1.5 µm) then lifts ob1 to 0.66 V at
 most, with 17 fF of wiring on ob1, so out rises once and the measure fails. With 39 fF on ob1, an
-earlier placement, ob1 reached 0.54 V. The row range_high_drawn is therefore not met on this layout.
+earlier placement, ob1 reached 0.54 V. In the whole run on dc8fb59 the measure failed in the same way
+at tt, ss and ff at -40, 27 and 125 °C (9 of 9 runs gave no value). The row range_high_drawn is
+therefore not met on this layout.
 The remedy lies in the leaf's buffer (a stronger first stage, its threshold kept below the ring's DC
 point) and was not tried here.
 
