@@ -12,8 +12,7 @@ PMOS switches either into `vs` or into a dump node `vd`, which a small amplifier
 
 The DAC's gate line `pg` is set by a mirror from the bias leaf's `ib`. Its RC filter sits on the gate of
 one NMOS (MNF), which feeds the diode on `pg`, so the sources' gate leakage flows into a low-impedance
-diode and not across the filter's resistor. While the logic holds en low in RESET, boosters settle the
-gate line and `pg` before the search begins. en and run reach the ring through latches that take
+diode and not across the filter's resistor. en and run reach the ring through latches that take
 their falls once a cycle, just after x1 rises, and pass their rises at once.
 
 The sizes are set by the jitter row (at most 15 ps rms, 10 kHz to 20 MHz, at 600 MHz and every corner;
@@ -21,7 +20,7 @@ Wardco: specification, The check). White relative noise of the path goes as gm/I
 the DAC, the starvers and the ring are four times (m = 4) the first sizing, with the path's devices near
 gm/Id 8. I_ref at the 600 MHz code is 0.91 mA at tt and 0.87 (ss) to 1.01 mA (ff) (section 5.7). The band, I0 and pg-diode fingers are
 0.6/4 µm and the fine and dith fingers 0.3/14 µm, long against flicker. The gate line's filter capacitor
-C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 204 MOS,
+C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 174 MOS,
 1 rppd, 2 cap_cmim and 3 `cparasitic` wire loads (8 fF on each ring node, until drawn).
 
 ## 2. Ports
@@ -44,57 +43,33 @@ of spice/dco.spice. The table gives each port's function.
 
 ## 3. Circuit
 
-### 3.1 Gate line, bypass and boot
+### 3.1 Gate line and bypass
 
 `ib` is the PMOS diode MPB (12 fingers of 0.3/2 µm). MPM (192 of the same fingers) mirrors 16·ib
-into the NMOS diode MNB (8 x 4/2 µm, node `nb`), eight units of MNF at 2·ib each. R1 (rppd 0.5/96 µm,
-about 50 kΩ) and C1 (cap_cmim 240 x 240 µm, 86 pF, to vss) filter `nb` into `ngf`, with R1·C1 about
-4.3 µs and a pole near 37 kHz. `ngf` drives only MNF (16 x 4/2 µm, so 32·ib, about 320 µA at tt),
-which feeds the pg diode MPG (8 x 48 fingers of 0.6/4 µm). MCG (48 x 10/10 µm, 4,800 µm² of PMOS
-capacitor to vdd) and the DAC's gates put the pole of `pg` near 1.4 MHz.
+into the NMOS diode MNB (8 x 4/2 µm, node `nb`), eight units of MNF at 2·ib each. The 16·ib let C1
+follow `nb` within about 1 µs of en at power-up. R1 (rppd 0.5/1800 µm, about 0.93 MΩ) and C1
+(cap_cmim 240 x 240 µm, 86 pF, to vss) filter `nb` into `ngf`, with R1·C1 about 80 µs and a pole near
+2 kHz. `ngf` drives only MNF (16 x 4/2 µm, so 32·ib, about 320 µA at tt), which feeds the pg diode MPG
+(8 x 48 fingers of 0.6/4 µm). MCG (48 x 10/10 µm, 4,800 µm² of PMOS capacitor to vdd) and the DAC's
+gates put the pole of `pg` near 1.4 MHz.
 
-MNF's gate leakage, up to about 0.7 nA at ff and 125 °C, is the only DC current in R1, so the settled
-`ngf` sits R1·I_leak below `nb`. R1 is small enough that this stays under 0.02 % of I_ref (at most
-25 µV and 0.012 % at the points of section 5.2), so the bypassed and the filtered points agree and a
-standby that outlasts R1·C1 does not move the held code (design review K16). A replica of MNF's leakage
-was not used, because the bypass's junctions leak into `ngf` with the other sign at 125 °C. Right after
-byp's fall `ngf` drifts at MNF's leakage over C1 whatever R1 is, so C1 stays at 86 pF. The DAC's own
-leakage, about ten times larger, is supplied by MPG. Every switch with a terminal on `ngf` is held at a
-negative gate-source voltage while off, because a minimum-length NMOS at zero Vgs leaks about 19 nA at
-ff and 125 °C, 0.4 % of I_ref across R1.
+Only MNF's 128 µm² of gate leaks through R1, so the settled `ngf` sits close to `nb` (design review
+K2, K11). The DAC's own leakage, about ten times larger, is supplied by MPG. Right after byp's fall
+`ngf` drifts at MNF's gate leakage over C1, whatever R1 is, so C1 is sized for that drift. At 86 pF it
+stays below the 0.005 %/µs budget at the seven points of section 5.2, where 43 pF left 0.0055 %/µs at ff and -40 °C
+(Design failures, "The gate line on the larger driver: drift and settling"). R1 at 0.93 MΩ puts the
+pole near 2 kHz with this C1, and the static offset R1·I_leak is half that of the first sizing's
+1.9 MΩ. MNF runs at 32·ib because the driver's relative noise on `pg` falls with its current. The gate
+line has no cascode, because one biased from a separate node put MNF in triode and added that node's
+noise to `pg`.
 
-The bypass is a transmission gate across R1, on while byp = 1 and boot = 0. It is led by the NMOS
-MBYN (24/0.13 µm), because `ngf` sits near 0.46 V, where a PMOS alone opens at ss and -40 °C (K12).
-At 24 µm it measures 0.13 to 0.22 kΩ, so C1 settles through it and MNB with about 0.1 µs. The PMOS MBYP
-(1/0.13 µm) is kept small, because its well leaks into `ngf` at 125 °C. MBYND (14/0.13 µm) and MBYPD
-(0.5/0.13 µm), with source and drain on `ngf` and gated opposite to their switches, take back the
-channel charge released when the bypass opens. MBYND is more than half of MBYN, because `nb`, the
-lower impedance, takes more than half of MBYN's charge. At 12 µm the residue was -55 µV at ff and
--40 °C, at 16 µm +31 µV, and at 14 µm it is within ±30 µV at every point.
-
-The search's first band trial opens its window 11 reference cycles after en rises, and C1 alone takes
-about 0.35 µs to slew from 16·ib and settles with about 0.13 µs, so at ss and -40 °C I_ref was 80 %
-short at that trial (K15). The leaf therefore boosts the gate line while the logic is in RESET. The
-signal boot (byp and not en, from MQIP/MQIN, MQSP1/MQSP2/MQSN1/MQSN2 and MQAP/MQAN) is high from
-power-up to the first reference edge after rst_n, and never while en = 1. While boot is high:
-
-- the bypass is open (MQNP1/MQNP2/MQNN1/MQNN2 and MBIP/MBIN), so `nb` carries only its own capacitance
-  and follows `ib` within a few ns;
-- MNX, a copy of MNB on `nb`, feeds the PMOS diode MPX, and MPY drives about 128·ib into `bx`, where
-  MNBB (8·MNB) sinks it with its gate on `bx` through MGXN/MGXP; `bx` reaches `ngf` through MBXN, so C1
-  slews in about 0.1 µs and settles to MNB's own voltage with MNBB's transconductance. MPY is 8·MPX
-  plus 2 %, for the drains of MNX and MPY, which sit about 60 mV below those of MNB and MPX;
-- MNFB (2·MNF, gate on `nb`) and MPGB (2·MPG, gate on `pg` through MPGN/MPGP) slew `pg` and settle it
-  at its own point, because they keep MNF's and MPG's current densities.
-
-When en rises, boot falls, the boosters turn off and the bypass closes, and what is left of the
-boosters' mismatch clears through the bypass before the first band trial. While boot is low, MBXU
-holds `bx` at vdd so MBXN sits far off, MNBB's gate switch lies between `bx` and `bg` rather than on
-`ngf`, and MPGU holds MPGB's gate at vdd, so `pg` carries only its own capacitance. The boosters draw
-about 200·ib (about 1.9 mA at tt) during RESET only. Because boot is combinational, every DC operating
-point with en = 1 has the boosters off. A reset released before the bias leaf has settled shortens the
-boost and leaves the rest to the unboosted line. The reset bench releases rst_n 200 ns after the ramp,
-when `ib` has settled at every point run.
+The bypass is a transmission gate across R1, on while byp = 1. It is led by the NMOS MBYN (8/0.13 µm),
+because `ngf` sits near 0.46 V, where a PMOS alone opens at ss and -40 °C (K12). MBYN is 8 µm wide so
+that C1 follows `nb` while it charges. At 2 µm (3.2 kΩ) `ngf` lagged `nb` by 20 mV at ss and 125 °C,
+and I_ref was 5.1 % off 1 µs after en. The PMOS MBYP (1/0.13 µm) is kept small, because its well leaks
+into `ngf` at 125 °C. The inverter MBIP/MBIN makes `bypn`. The half-size dummies MBYND (4/0.13 µm) and
+MBYPD (0.5/0.13 µm), with source and drain on `ngf` and gated opposite to their switches, take back the
+channel charge released when byp falls.
 
 ### 3.2 DAC and steering
 
@@ -272,57 +247,38 @@ the first cycles. K_fine is outside its window at four of the six points. The no
 give K_fine at 600 MHz of 326 kHz at tt, 240 kHz at ss (125 °C), 405 kHz at ff (-40 °C), 336 kHz at sf
 and 315 kHz at fs.
 
-On the leaf of commit 50947e4 (R1 50 kΩ, boosters), `python3 scripts/bench.py dco --corner tt`, run
-on 24 December 2026 in 4.99 CPU-min, gave the figures below. The same deck reduced to band 7, fine 166
-gives 629.9 MHz at tt.
-
-| Figure | tt 27 °C, 50947e4 | Limit |
-|---|---|---|
-| f_low_mhz | 141.6 | <= 320 |
-| f_high_mhz | 1009.1 | >= 600 |
-| overlap_min_pct | 31.2 | >= 20 |
-| f_15_207_mhz | 998.9 | >= 600 |
-| f_0_48_mhz | 156.3 | <= 320 |
-| kfine_khz_600 | 326.4 | 210 to 300 |
-| band_600 | 7 | |
-| power_mw_600 | 5.04 | <= 1.5 |
-| step_reach_ns | 2.83 | <= 5 |
-| filter_pole_khz | 37.1 | |
-
 ### 5.2 Power-up and bypass
 
-The table lists `python3 scripts/bench.py dco_powerup --corner C --temp T` at tt, ss and ff and -40,
-27 and 125 °C (ss at 1.14 V, ff at 1.26 V), on the leaf of commit 50947e4 with the bench of ae57b0f,
-run on 24 December 2026. Every figure is taken against the `.op` with byp = 0, the point the loop
-settles to. The trial instants follow from rtl/wardco_seq.sv and rtl/wardco_search.sv: en rises on
-the first reference edge after rst_n (322.5 ns), BIAS_WAIT lasts 8 cycles and 2 more are the first
-trial's settle, so the first band window counts from 597.5 to 797.5 ns; four band trials of 11 cycles
-and the fine trial's settle put the first fine window at 1597.5 to 1997.5 ns. The drift rate is
-(drift at 1 µs - drift at 5 µs) / 4 µs.
+The table lists `python3 scripts/bench.py dco_powerup --corner C [--temp T]` (recorded in
+714c604). Every figure is taken against the `.op` with byp = 0, the point the loop settles
+to. The drift rate is (drift at 1 µs - drift at 5 µs) / 4 µs.
 
-| Point | I_ref / 37.6 (µA) | bypassed against byp = 0 (%) | ngf - nb (µV) | ngf - nb after byp's edge (µV) | band trial, opening (%) | band trial, mean (%) | fine trial, opening (%) | drift 1 µs (%) | drift 2 µs (%) | drift 5 µs (%) | drift rate (%/µs) | bypass (kΩ) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 °C | 8.933 | +0.0040 | -4.8 | +11.5 | +0.083 | +0.042 | +0.0040 | +0.0115 | +0.0091 | +0.0046 | 0.0017 | 0.079 |
-| tt 27 °C | 9.074 | +0.0051 | -7.7 | +4.8 | +0.056 | +0.046 | +0.0051 | +0.0070 | +0.0056 | +0.0028 | 0.0011 | 0.075 |
-| tt 125 °C | 9.244 | +0.0042 | -8.8 | -3.9 | +0.008 | +0.062 | +0.0043 | +0.0020 | +0.0016 | +0.0008 | 0.0003 | 0.077 |
-| ss -40 °C | 7.552 | +0.0019 | -2.2 | +22.6 | -0.029 | -0.021 | +0.0019 | +0.0187 | +0.0154 | +0.0086 | 0.0025 | 0.224 |
-| ss 27 °C | 7.784 | +0.0022 | -3.3 | +19.5 | -0.301 | -0.128 | +0.0022 | +0.0136 | +0.0113 | +0.0064 | 0.0018 | 0.183 |
-| ss 125 °C | 8.074 | +0.0003 | -0.5 | +13.5 | -0.632 | -0.269 | +0.0002 | +0.0062 | +0.0052 | +0.0030 | 0.0008 | 0.156 |
-| ff -40 °C | 10.443 | +0.0058 | -6.8 | -11.6 | +0.142 | +0.056 | +0.0058 | -0.0028 | -0.0019 | -0.0006 | -0.0006 | 0.044 |
-| ff 27 °C | 10.473 | +0.0083 | -13.4 | -19.3 | +0.193 | +0.087 | +0.0083 | -0.0032 | -0.0025 | -0.0011 | -0.0005 | 0.045 |
-| ff 125 °C | 10.548 | +0.0118 | -25.2 | -29.9 | +0.278 | +0.167 | +0.0119 | -0.0018 | -0.0014 | -0.0006 | -0.0003 | 0.052 |
+| Point | I_ref / 37.6 (µA) | ngf - nb (µV) | bypassed against byp = 0 (%) | error at 1.5 µs (%) | drift 1 µs (%) | drift 5 µs (%) | drift rate (%/µs) | bypass (kΩ) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 °C | 9.064 | -161.5 | +0.106 | 0.104 | +0.104 | +0.099 | 0.0013 | 0.27 |
+| tt -40 °C | 8.926 | -102.4 | +0.084 | 0.084 | +0.082 | +0.078 | 0.0010 | 0.29 |
+| tt 125 °C | 9.210 | -170.6 | +0.082 | 0.070 | +0.080 | +0.077 | 0.0010 | 0.27 |
+| ss 125 °C, 1.14 V | 8.066 | +9.2 | -0.005 | 0.183 | -0.005 | -0.005 | 0.0000 | 0.59 |
+| ss -40 °C, 1.14 V | 7.549 | -42.9 | +0.037 | 0.099 | +0.036 | +0.035 | 0.0004 | 0.96 |
+| ff -40 °C, 1.26 V | 10.426 | -220.8 | +0.175 | 0.175 | +0.170 | +0.160 | 0.0026 | 0.15 |
+| ff 125 °C, 1.26 V | 10.445 | -673.7 | +0.315 | 0.314 | +0.309 | +0.291 | 0.0046 | 0.17 |
 
-The bypassed and the filtered points agree within 0.012 % of I_ref, against 0.02 % (K16). I_ref is
-within 0.63 % of its settled value at the opening of the first band trial's window and within 0.012 %
-at the first fine trial's, against 1 % and 0.5 % (K15), closest at ss and 125 °C. The channel charge
-of the bypass leaves ngf - nb within ±30 µV once byp's edge has settled, and the drift after byp's
-fall stays within 0.019 % of I_ref and below 0.0025 %/µs, against about 0.005 %/µs. The bypass is at
-most 0.22 kΩ against 10 kΩ. Before this revision (R1 0.93 MΩ, no boost, en at 0.5 µs in the bench) the
-bypassed line sat up to 0.315 % above the byp = 0 point (ff, 125 °C), and at ss, -40 °C, I_ref was 80 %
-short at the first band trial's opening. The bench holds the ring stopped and band 0, fine 128, while
-the search runs the ring at band 8, fine 32; I_ref's relative settling is set by `ngf` and `pg`, which
-every DAC source shares. Mismatch between the boosters and MNB, MNF and MPG was not simulated. It
-decays through the bypass with about 0.1 µs in the 0.28 µs before the first band trial.
+The drift stays below 0.005 %/µs at every point, closest at ff and 125 °C. The bypass is at most
+0.96 kΩ (ss, -40 °C, 1.14 V) against 10 kΩ. The bypassed line sits up to 0.315 % above the byp = 0
+point, because MNF's gate leakage flows through R1 only while byp = 0, so the 0.05 % asked at byp's
+fall holds only at ss. At ss the error 1 µs after the start of the ramp (0.5 µs after en) is 3.7 to
+4.6 %, and it is within 0.2 % at 1.5 µs.
+
+The table was made with the bench of 714c604 (en at 0.5 µs). The bench now raises en on BIAS_WAIT's
+first edge (322.5 ns) and prints I_ref at the first band and fine trials, ngf - nb 0.2 µs after byp's
+fall and the drift rate (ae57b0f); it has not been run on this leaf in that form.
+
+A gate line with R1 at 50 kΩ and boosters that charge C1 and `pg` while RESET holds en low (commit
+50947e4) met K15 and K16 at the nine points (bypassed against filtered +0.0003 to +0.012 %, I_ref
+within 0.63 % at the first band trial, lock 6.65 µs at ss, N = 15 in the reset bench by hand), but the
+noise bench gave 18.9 ps at ff, of which the gate line 12.4 ps, because the filter's pole moved from
+2 kHz to 37 kHz. That revision was withdrawn (Design failures, "R1 at 50 kΩ lets the bias noise
+through").
 
 ### 5.3 Stop
 
@@ -394,7 +350,7 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
 | Bench | Runs | cpu_user (min a run) | bench's own (min a run) |
 |---|---|---|---|
 | dco | 6 | 5.77 to 9.52 (r3 not timed) | 5.79 to 9.59 |
-| dco_powerup | 9 | not read | 0.11 to 0.23 |
+| dco_powerup | 7 | 0.17 to 0.28 | 0.17 to 0.28 |
 | dco_stop (phase sweeps) | 2 | 9.36 to 9.87 | 9.40 to 9.91 |
 | dco_supply_step | 1 | 0.28 | 0.28 |
 | dith | 3 | 20.5 to 23.5 | 20.9 to 24.0 |
@@ -410,8 +366,8 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
   row needed about 0.9 mA in the branch.
 - The DCO path is 11.35 ps at tt, 12.20 ps at ff, 11.24 ps at sf and 12.14 ps at fs against its 11 ps
   budget (9.62 ps at ss). jitter_ps meets the 15 ps row at every corner.
-- The noise bench was not run with R1 at 50 kΩ (pole near 37 kHz, about 2 kHz before). The boosters'
-  mismatch and the power-up bench with the ring running were not simulated.
+- byp_error: the bypassed line sits +0.08 to +0.32 % off the byp = 0 point at tt and ff, against
+  0.05 % at byp's fall. It is within 0.05 % at ss only.
 - dco_stop was run at tt and ss only, not at ff or the crossings.
 - The 15 signoff points of the dco bench (range_low, range_high, band_overlap) are not shown in this
   revision, because the `signoff run` was not in. Neither are sf and fs in any DCO bench other than
@@ -430,8 +386,3 @@ bypass of 8/0.13 µm, so the drift after byp's fall stays below 0.005 %/µs and 
 power-up. The ring's inverters are at L 0.15 µm, because at 0.13 µm the ring settled at its DC point at
 ff, 125 °C, 1.14 V. The benches that hold the leaf at byp = 0 solve at reltol 1e-4 and fall back to a
 1-ms pseudo-transient for their DC point, and the dith bench finds its codes with 130-ns runs.
-
-In this revision R1 is 50 kΩ (0.5/96 µm) and the bypass 24/0.13 µm with a 14 µm dummy, so the
-bypassed and the filtered points agree within 0.02 % of I_ref (K16), and boosters active while RESET
-holds en low settle C1 and `pg` before the search (K15). The power-up bench takes en from the logic's
-first BIAS_WAIT edge and reads I_ref at the search's first band and fine trials.

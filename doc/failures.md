@@ -908,3 +908,16 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
   devices facing each other, and the tracks beside the ring 0.70 µm apart; ob1 carries 17 fF and
   reaches 0.66 V, still short of a full swing. The leaf's buffer is not changed; range_high_drawn is not
   met.
+
+## R1 at 50 kΩ lets the bias noise through
+- Seen in `python3 scripts/noise.py --corner ff` on the merge of the sampled stop latch and the gate
+  line of 50947e4 (d84cfeb, 24 December 2026, 7.4 CPU-min): jitter_ps 18.89 (random 17.98, dither 5.81),
+  with the gate line at 12.37 ps against 1.30 ps on the leaf with R1 at 0.93 MΩ (noise bench of
+  201a1d0). The 15 ps row was met at every corner before.
+- Cause: R1·C1 fell from about 80 µs to 4.3 µs, so the pole moved from 2 kHz to 37 kHz. Above the pole
+  the noise of the bias leaf, MPM, MNB and R1 on `nb` is divided by f/f_pole, now about 18 times less
+  than before, and at 1 to 20 MHz the loop no longer removes it. A small R1 alone cannot hold both the
+  K16 offset (0.02 % of I_ref) and the gate line's 2 ps share with C1 at 86 pF.
+- Fix: the revision was withdrawn (revert of d84cfeb) and the leaf keeps R1 at 0.93 MΩ. K15 and K16
+  stay open: the offset has to be removed without moving the pole (a second filter section on a node
+  without gate leakage, or the leakage supplied to `ngf`), and the boost of 50947e4 reused with it.
