@@ -160,6 +160,7 @@ benches are listed below.
 | benches/dco_stop.sp | band 7 fine 166; run, then en, falls 0.1 ns after the 8th rise of out; narrowest pulse in % of the period, pulses after the stop, final level |
 | benches/dco_supply_step.sp | locked state at band 0 fine 128, ring stopped; vdd steps up 10 mV in 1 ns at 10 µs; I_ref's peak moves (printed) and its move 0.1, 1, 10, 30 and 59.9 µs after the step (in run.log) |
 | benches/dith.sp | band 0 at the even fine code nearest 320 MHz, and near 600 MHz in the last band whose fine 0 lies below it; dith and fine0 from kit buffers; kick of a toggle pair against its static step; figures by scripts/post_dith.py |
+| benches/fine.sp | every fine code of the lowest band, the band holding 600 MHz and the top band: `vs` by a DC sweep, frequency against `vs` by transients at 17 knots and 3 left-out codes a band; step ratios by scripts/post_fine.py (rows fine_monotonic and fine_step) |
 | benches/dco_msb.sp | `.op` of fine 0, 127, 128 and 255 in band 7 at one mismatch seed; the LSB current and the 127 -> 128 step in mean LSBs; scripts/msb_sigma.py runs it over 40 seeds (design review G9) |
 | benches/noise/*, scripts/noise.py | jitter at 600 MHz by source (below) |
 
@@ -179,6 +180,24 @@ pair (dith high for one reference period, 40 to 65 ns), four pairs at 1/2 (120 t
 period of the 1/64 pattern and is read 54 ns after it, because the ring settles from a code step within
 9 ns. The kick is the phase of a pair less its static effect, in units of one dith step held one
 reference period (25 ns). Its limit is 0.25 (Wardco architecture, dco row).
+
+The fine bench rests on the type-2 property: the ring sees the code only through I_ref, so its
+frequency is a function of the summing node `vs` alone (the PMOS starvers follow through MNC and MPD).
+Each band's 256 fine codes are solved in one warm-started DC sweep, with the bits split from a code
+voltage by B sources. The lowest band (0) and the top band (15) run first. The band holding 600 MHz is
+predicted from their four band ends (a cubic of ln f against ln I_ref), the predicted band and its
+neighbours are probed at fine 128, and the one nearest 600 MHz is taken. Each band then gets
+transients at 17 knots (0, 16, ..., 240, 255) and at fine 8, 136 and 248, which are left out of the
+interpolation. Every transient starts the ring from its stopped state and takes the frequency from
+the second to the fourth rise of out. A not-a-knot cubic spline of frequency against `vs` through the
+knots gives every code's frequency. The step ratio is each step over the band's nominal step
+(f(255) - f(0))/255, and step_min_ratio and step_max_ratio are the worst of the three bands. A
+left-out code more than 0.1 nominal step off the spline fails the bench. The time step of a run is
+1/50 of the period that iout predicts, so the trap rule's phase error stays a smooth function of `vs`.
+The two upper bands run at reltol 3e-6, because the step control scattered the frequency by 19 ppm from
+code to code at 1e-5 (Design failures, "Fine bench: knot frequencies scattered by the time-step
+control"). The lowest band, whose fine step is about 1,800 ppm, runs at 1e-4. The `.nodeset` on the
+dump amplifier and the stopped ring only speeds up each transient's DC point.
 
 `python3 scripts/noise.py --corner C --folder DIR` runs the decks of benches/noise on the fixture
 dco_fixture.spice (the leaf on its bias leaf, byp = 0). dco_freq.sp finds the code for 600 MHz, K_fine

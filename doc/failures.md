@@ -826,3 +826,20 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
 - Fix: `lock_held` in scripts/loop_bench.py starts the test where lock has crossed vdd/2, within 1 ns of
   the stop, for the whole deck and the twin alike; known-answer cases in tests/test_known_loop.py. The
   same folders posted again give locked 1 at all five corners.
+
+## Fine bench: knot frequencies scattered by the time-step control
+- Seen in the first runs of benches/fine.sp at tt (24 Dec, hand runs on 00415db): left-out code 136
+  of band 7 missed the interpolation by 0.155 nominal steps (limit 0.1), and leaving out one knot at a
+  time moved it up to 0.2 steps in band 7 and 0.33 in band 15. Twenty adjacent codes of band 7 showed
+  a frequency scatter of about 30 ppm from code to code, against a fine step of 520 ppm there.
+- Cause: numerical, not the DCO. At reltol 1e-4 the trap rule's step control makes different step
+  choices from one code to the next, and each run's steady frequency moves with them. A step size set
+  from the previous code's frequency added up to 100 ppm, because the phase error (about 0.2 % at 50
+  steps a cycle) changes with the step over the period. With the step control off (trtol 1000) band 7
+  was clean, but the lowest and the top band showed a slow error pattern as the step count per period
+  drifted through whole numbers.
+- Fix: the step of each run is 1/50 of the period that iout predicts, a smooth function of the summing
+  node, and the two upper bands run at reltol 3e-6; the lowest band, whose step is 1,800 ppm, stays at
+  1e-4. At reltol 1e-5 the ss run still failed (code 8 of the top band 0.129 steps off, a scatter of
+  19 ppm over twenty adjacent codes); at 3e-6 the same codes scatter by 4.7 ppm, for 1.46 times the
+  time points. Measuring more periods helps less: five periods at 1e-5 gave 8 ppm.
