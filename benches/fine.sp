@@ -232,6 +232,9 @@ while nb < 3
   end
 
   * ---- every fine code of the band by a warm-started DC sweep
+  * at reltol 1e-4: at 3e-6, left from the band before, the sweep's first point fell to the 1-ms
+  * pseudo-transient at ff
+  option reltol=1e-4
   let level = bsel + 0.5
   alter vband dc = $&level
   dc vcode 0.5 255.5 1

@@ -339,7 +339,28 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
 | dco_supply_step | 1 | 0.28 | 0.28 |
 | dith | 3 | 20.5 to 23.5 | 20.9 to 24.0 |
 | dco_msb, 40 seeds | 1 | 4.84 in all | |
+| fine | 2 | | 3.97 to 4.04 |
 | noise | 5 | 4.36 to 5.10 | 4.33 to 5.07 (ngspice only) |
+
+### 5.9 Fine steps
+
+The table lists `python3 scripts/bench.py fine --corner C` without mismatch, run on 24 December 2026
+on the DCO of 00415db with the bench of 389f785 (the DC sweep of the 600 MHz band then still solved at
+reltol 3e-6, the same solution). Every figure is from the schematic with wire loads, not extracted.
+ff, sf and fs and the mismatch seeds were not run for this revision (the first ff run was stopped
+when its DC sweep fell to the pseudo-transient at reltol 3e-6).
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| step_min_ratio | 0.897 (band 0, fine 31) | 0.698 (band 15, fine 127) | >= 0 |
+| step_max_ratio | 1.078 (band 0, fine 254) | 1.058 (band 7, fine 0) | <= 2 |
+| msb_step_ratio_min | 0.930 | 0.698 | |
+| left_out_miss_steps | 0.064 | 0.049 | <= 0.1 |
+| band_600, K_fine there (kHz) | 7, 321.7 | 7, 245.3 | |
+| CPU-minutes | 3.97 | 4.04 | |
+
+The MSB step (fine 127 to 128) is the smallest step at ss, 0.70 of the nominal step in the top band.
+With fine7 drawn one unit short (the fault fine7_unit) the tt run gives step_min_ratio -0.067.
 
 ## 6. Not met or not yet shown
 
@@ -358,6 +379,8 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
   noise.
 - The dith bench was not run at the crossings, and its lower code runs at 218 to 239 MHz, the top of
   band 0, not near 320 MHz.
+- The fine bench ran at tt and ss only, without mismatch. ff, sf, fs and the five seeds of each corner
+  were not run for this revision, and the fine rows are met on the schematic only.
 - The power-up, stop, supply step and MSB benches were run at the points named only. Extraction was not
   run.
 
