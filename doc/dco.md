@@ -347,8 +347,7 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
 The table lists `python3 scripts/bench.py fine --corner C` without mismatch, run on 24 December 2026
 on the DCO of 00415db with the bench of 389f785 (the DC sweep of the 600 MHz band then still solved at
 reltol 3e-6, the same solution). Every figure is from the schematic with wire loads, not extracted.
-ff, sf and fs and the mismatch seeds were not run for this revision (the first ff run was stopped
-when its DC sweep fell to the pseudo-transient at reltol 3e-6).
+ff, sf and fs and the mismatch seeds are not shown (section 6).
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
@@ -379,8 +378,10 @@ With fine7 drawn one unit short (the fault fine7_unit) the tt run gives step_min
   noise.
 - The dith bench was not run at the crossings, and its lower code runs at 218 to 239 MHz, the top of
   band 0, not near 320 MHz.
-- The fine bench ran at tt and ss only, without mismatch. ff, sf, fs and the five seeds of each corner
-  were not run for this revision, and the fine rows are met on the schematic only.
+- The fine bench ran at tt and ss only, without mismatch. At ff and sf its DC points at reltol 3e-6 fell
+  to the pseudo-transient and the runs did not finish (Design failures, "Fine bench: DC points at
+  reltol 3e-6"). fs and the five seeds of each corner were not run, and the fine rows are met on the
+  schematic at tt and ss only.
 - The power-up, stop, supply step and MSB benches were run at the points named only. Extraction was not
   run.
 

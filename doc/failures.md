@@ -843,3 +843,11 @@ first build (runs /work/runs/gate2/op_v0x_*) and for the cascoded line.
   1e-4. At reltol 1e-5 the ss run still failed (code 8 of the top band 0.129 steps off, a scatter of
   19 ppm over twenty adjacent codes); at 3e-6 the same codes scatter by 4.7 ppm, for 1.46 times the
   time points. Measuring more periods helps less: five periods at 1e-5 gave 8 ppm.
+
+## Fine bench: DC points at reltol 3e-6 fall to the pseudo-transient at ff and sf (open)
+- Seen in the hand runs of a81e539 at ff and sf (24 Dec): each transient's own DC point in the top band
+  (sf) and the 600 MHz band's first DC sweep point (ff) failed Newton, gmin and source stepping and went
+  to the 1-ms pseudo-transient; neither run finished within 12 minutes, against 4 CPU-min at tt and ss.
+- Cause: the tight reltol that the upper bands' transients need also applies to each transient's DC
+  point and to the state the next sweep starts from.
+- Fix: not made yet.
