@@ -184,6 +184,7 @@ benches are listed below.
 | benches/dco_stop.sp | band 7 fine 166; run, then en, falls at every phase of one period after the 3rd rise of out, in equal steps of at most 45 ps, one transient a phase, each to 2.5 periods past the fall; narrowest pulse of out over every case in % of the period, the most and fewest edges after the fall, the highest final level (scripts/post_dco_stop.py) |
 | benches/dco_supply_step.sp | locked state at band 0 fine 128, ring stopped; vdd steps up 10 mV in 1 ns at 10 µs; I_ref's peak moves (printed) and its move 0.1, 1, 10, 30 and 59.9 µs after the step (in run.log) |
 | benches/dith.sp | band 0 at the even fine code nearest 320 MHz, and near 600 MHz in the last band whose fine 0 lies below it; dith and fine0 from kit buffers; kick of a toggle pair against its static step; figures by scripts/post_dith.py |
+| benches/fine.sp | every fine code of the lowest band, the band holding 600 MHz and the top band: `vs` by a DC sweep, frequency against `vs` by transients at 17 knots and 3 left-out codes a band; step ratios by scripts/post_fine.py (rows fine_monotonic and fine_step) |
 | benches/dco_msb.sp | `.op` of fine 0, 127, 128 and 255 in band 7 at one mismatch seed; the LSB current and the 127 -> 128 step in mean LSBs; scripts/msb_sigma.py runs it over 40 seeds (design review G9) |
 | benches/noise/*, scripts/noise.py | jitter at 600 MHz by source (below) |
 
@@ -202,6 +203,24 @@ pair (dith high for one reference period, 40 to 65 ns), four pairs at 1/2 (120 t
 period of the 1/64 pattern and is read 54 ns after it, because the ring settles from a code step within
 9 ns. The kick is the phase of a pair less its static effect, in units of one dith step held one
 reference period (25 ns). Its limit is 0.25 (Wardco architecture, dco row).
+
+The fine bench rests on the type-2 property: the ring sees the code only through I_ref, so its
+frequency is a function of the summing node `vs` alone (the PMOS starvers follow through MNC and MPD).
+Each band's 256 fine codes are solved in one warm-started DC sweep, with the bits split from a code
+voltage by B sources. The lowest band (0) and the top band (15) run first. The band holding 600 MHz is
+predicted from their four band ends (a cubic of ln f against ln I_ref), the predicted band and its
+neighbours are probed at fine 128, and the one nearest 600 MHz is taken. Each band then gets
+transients at 17 knots (0, 16, ..., 240, 255) and at fine 8, 136 and 248, which are left out of the
+interpolation. Every transient starts the ring from its stopped state and takes the frequency from
+the second to the fourth rise of out. A not-a-knot cubic spline of frequency against `vs` through the
+knots gives every code's frequency. The step ratio is each step over the band's nominal step
+(f(255) - f(0))/255, and step_min_ratio and step_max_ratio are the worst of the three bands. A
+left-out code more than 0.1 nominal step off the spline fails the bench. The time step of a run is
+1/50 of the period that iout predicts, so the trap rule's phase error stays a smooth function of `vs`.
+The two upper bands run at reltol 3e-6, because the step control scattered the frequency by 19 ppm from
+code to code at 1e-5 (Design failures, "Fine bench: knot frequencies scattered by the time-step
+control"). The lowest band, whose fine step is about 1,800 ppm, runs at 1e-4. The `.nodeset` on the
+dump amplifier and the stopped ring only speeds up each transient's DC point.
 
 `python3 scripts/noise.py --corner C --folder DIR` runs the decks of benches/noise on the fixture
 dco_fixture.spice (the leaf on its bias leaf, byp = 0). dco_freq.sp finds the code for 600 MHz, K_fine
@@ -355,7 +374,27 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
 | dco_supply_step | 1 | 0.28 | 0.28 |
 | dith | 3 | 20.5 to 23.5 | 20.9 to 24.0 |
 | dco_msb, 40 seeds | 1 | 4.84 in all | |
+| fine | 2 | | 3.97 to 4.04 |
 | noise | 5 | 4.36 to 5.10 | 4.33 to 5.07 (ngspice only) |
+
+### 5.9 Fine steps
+
+The table lists `python3 scripts/bench.py fine --corner C` without mismatch, run on 24 December 2026
+on the DCO of 00415db with the bench of 389f785 (the DC sweep of the 600 MHz band then still solved at
+reltol 3e-6, the same solution). Every figure is from the schematic with wire loads, not extracted.
+ff, sf and fs and the mismatch seeds are not shown (section 6).
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| step_min_ratio | 0.897 (band 0, fine 31) | 0.698 (band 15, fine 127) | >= 0 |
+| step_max_ratio | 1.078 (band 0, fine 254) | 1.058 (band 7, fine 0) | <= 2 |
+| msb_step_ratio_min | 0.930 | 0.698 | |
+| left_out_miss_steps | 0.064 | 0.049 | <= 0.1 |
+| band_600, K_fine there (kHz) | 7, 321.7 | 7, 245.3 | |
+| CPU-minutes | 3.97 | 4.04 | |
+
+The MSB step (fine 127 to 128) is the smallest step at ss, 0.70 of the nominal step in the top band.
+With fine7 drawn one unit short (the fault fine7_unit) the tt run gives step_min_ratio -0.067.
 
 ## 6. Not met or not yet shown
 
@@ -374,6 +413,10 @@ the bench's own `# bench ... CPU-min` line, which is the wall time of its ngspic
   noise.
 - The dith bench was not run at the crossings, and its lower code runs at 218 to 239 MHz, the top of
   band 0, not near 320 MHz.
+- The fine bench ran at tt and ss only, without mismatch. At ff and sf its DC points at reltol 3e-6 fell
+  to the pseudo-transient and the runs did not finish (Design failures, "Fine bench: DC points at
+  reltol 3e-6"). fs and the five seeds of each corner were not run, and the fine rows are met on the
+  schematic at tt and ss only.
 - The power-up, stop, supply step and MSB benches were run at the points named only. Extraction was not
   run.
 
