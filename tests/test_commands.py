@@ -42,7 +42,7 @@ def test_noise_refuses_an_unknown_corner():
 
 
 def test_targets_not_built_say_so():
-    for target in ("layout", "lvs", "pex-loop", "pnr", "sweep-long"):
+    for target in ("lvs", "pex-loop", "pnr", "sweep-long"):
         done = make(target)
         assert done.returncode != 0 and "not built yet" in done.stderr, target
 
