@@ -373,9 +373,9 @@ built name the pending key that carries them.
 6. Redesigned DCO and closed-loop CAL (K15 to K22)
 ==================================================
 
-The findings of the review held on 00415db are covered as follows. The fixes of K15 to K21 are those of
-the amended architecture and are not in this revision; their tests are pending (pending key
-review_K15_K21).
+The findings of the review held on 00415db are covered as follows. K18, K20, K21 and K22 are built and
+run. K15 and K16 were built and withdrawn for the gate line's noise. K17 and K19 are not built (pending
+key review_K15_K21).
 
 .. list-table::
    :header-rows: 1
@@ -392,21 +392,23 @@ review_K15_K21).
        the first band trial counts 77 against a settled 122 and keeps band 8, and lock comes 8.40 us
        after the release, over the 8 us row.
      - high
-     - Planned: C1 charged faster while byp = 1, so I_ref is within 1 % at the first band trial and
-       0.5 % at the first fine trial at ss, -40 C, 1.14 V; BIAS_WAIT not lengthened (about 1 us of the
-       lock budget).
-     - pending: the reset bench at ss, N = 15 (``make reset CORNER=ss``), and ``make sweep-long``.
+     - Tried in 50947e4: boosters charge C1 and pg while RESET holds en low (I_ref within 0.63 % at the
+       first band trial and 0.012 % at the first fine trial at nine power-up points). Withdrawn with K16's
+       R1, on which the boosters' balance depends (doc/failures.md, "R1 at 50 kOhm lets the bias noise
+       through"). Open.
+     - Power-up bench of ae57b0f at tt, ss, ff x -40/27/125 C on 50947e4; the reset bench at ss, N = 15
+       by hand on 50947e4 (lock 6.65 us, band 7, cal_ok 1, 50.7 CPU-min). Pending on the present leaf.
    * - K16
      - A long standby soon after lock returns with a stale code: the bypassed gate line sits 0.11 to
        0.32 % above the filtered one and relaxes with R1 C1 of 65 to 99 us; relock 2.89 us at ff on the
        model.
      - high
-     - Planned: R1 about 50 kohm (R1 C1 about 4 to 5 us), its noise checked again; at the exit the
-       frequency error taken dead-beat from the first two reads (acc += (e1 - e0)/G), loss of lock and
-       case 1 held for those reads; run a reference cycle before div_rst with the kick in that cycle,
-       corrected at every exit.
-     - pending: the model's long-standby case and a held-code offset sweep (-2 to +2 %) at five corners,
-       N = 8 and 15.
+     - Tried in 50947e4: R1 at 50 kOhm (R1 C1 4.3 us); bypassed against filtered +0.0003 to +0.012 % at
+       nine points. Withdrawn: the noise bench then gave 18.9 ps at ff, the gate line 12.4 ps against
+       1.3 ps, because the pole moved from 2 to 37 kHz. The offset must go without moving the pole. The
+       dead-beat exit (logic) is not built.
+     - ``python3 scripts/noise.py --corner ff`` on d84cfeb (24 Dec 2026); power-up bench on 50947e4.
+       Pending: the model's long-standby case and a held-code offset sweep at five corners.
    * - K17
      - Lock is detected on a noiseless model: at ff, N = 8 the DCO's jitter is about 0.8 TDC code rms
        beside the sigma-delta's wander of about 1.1 to 1.35 codes, so relock would take about 2.5 to 3 us
@@ -419,10 +421,13 @@ review_K15_K21).
      - The stop latch still captures a fall of en or run in the last ~0.4 ns before out rises, and the
        ring then cuts a pulse of about 12 to 24 % of the period (estimated from the netlist).
      - high
-     - Planned: en and run sampled once a cycle just after out's fall while the ring runs; their rises
-       pass at once while it is stopped.
-     - pending: dco_stop with the stop swept over a whole period in steps of 50 ps at most, tt and ss,
-       no pulse at out under 40 %.
+     - Falls of en and run are taken only in a sample pulse just after x1 rises (at ss x1 starts its
+       next fall about when out falls, so a sample after out's fall would cut the next pulse); rises pass
+       at once; keepers off during the sample; an idle detector keeps the stopped ring the only DC
+       solution (4354c2f).
+     - ``python3 scripts/bench.py dco_stop --corner tt|ss`` on 4354c2f, run and en swept over a whole
+       period in steps of at most 50 ps: narrowest pulse 50.2 % (tt) and 53.3 % (ss), out low in every
+       case, at most 3 edges after the fall.
    * - K19
      - An exit with a pending N write goes straight to SEARCH and skips the bias wait; the status keeps
        the old N's cal_ok and Kp through the new search.
@@ -434,18 +439,21 @@ review_K15_K21).
      - The sigma-delta's in-band jitter (3.71 to 6.26 ps) is reported apart from the row's figure; in
        rss it gives 13.8 ps at ff and 13.2 ps at fs, over the 13 ps stretch.
      - medium
-     - Planned: jitter_ps the rss of the random and the dither's jitter, both printed apart; the dither's
-       step halved (two half-unit sources, thermometer-coded).
-     - pending: the noise bench at five corners.
+     - jitter_ps is the rss of random and dither at each gain, the worst gain taken; random_ps,
+       dither_ps and every source printed apart (a269c75). The half-step dither is not built.
+     - Noise bench at five corners (``python3 scripts/noise.py --corner C``, a269c75 and 201a1d0,
+       24 Dec 2026): 11.63 to 14.33 ps; known-answer cases in tests/test_known_noise.py.
    * - K21
      - The noise bench weights the starvers' current noise by a gate-voltage scale squared (1.2 to 1.7
        times low in amplitude); about 13.4 ps at tt against the bench's 11.5, and 15.1 to 15.6 ps at ff
        and fs with the dither in rss.
      - high
-     - Planned: the starvers' current noise through the ISF's current sensitivity, their gate-referred
-       noise through the fitted scale, the ring devices at their oscillating bias, a hand-run injection
-       of each group as the bench's check; the path current raised about 1.25 times (DCO near 7.5 mW).
-     - pending: the noise bench at five corners and the injection runs at tt.
+     - Drain noise through each device's own drain and source ISFs at its bias across the running
+       cycle; flicker through each gate's measured sensitivity; ISF means from DC currents; the probe
+       checked against the code change (a269c75, 201a1d0). The path current is not raised.
+     - Injection check at tt (``python3 scripts/noise_inject.py``, benches/noise/inject.sp, a269c75,
+       re-read at 201a1d0): 0.943 to 1.050 of the prediction at 1 MHz, 1.026 to 1.130 near the carrier,
+       vs 1.004 (doc/noise.md section 2); noise bench at five corners.
    * - K22
      - Pending rows and decks that the files did not bear out: byp_error's 9.68 mV (I_ref 7.07 %) was
        read at byp's 0.6 V crossing, mid-edge; warm_start_powerup quoted the earlier gate line's 1.4 %;
@@ -457,8 +465,7 @@ review_K15_K21).
        withdrawn; every loop deck (loop, loop_model, loop_nwrite, loop_reset, model_loop, reset) stops on
        lock at the corner's vdd/2 (``.csparam vhalf={vdd/2}`` from the header) and lock_held judges from
        that stop; the pending rows corrected (model_relock from CI run 8 of 00415db, 1.96 %); runs named
-       by command, commit and date. The DCO document's section 1 still counts 148 MOS; spice/dco.spice
-       of c4e3b81 holds 150 (46 NMOS, 104 PMOS).
+       by command, commit and date. The DCO document's count is corrected; the leaf holds 174 MOS with the sampled stop latch.
      - tests/test_known_posts.py runs the reset deck's read on known waves (an offset of either sign,
        the switch's charge alone, no fall); tests/test_known_loop.py holds lock_held at 1.14, 1.2 and
        1.26 V and refuses a lock between 0.6 V and vdd/2. On the DCO leaf (a copy of
