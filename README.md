@@ -30,12 +30,12 @@ or not built are in `signoff/pending`, with their reasons.
 | range_low | <= 320 MHz | 156.1 MHz worst (sf, 27 C); schematic | `make bench BLOCK=dco CORNER=c` at 5 corners x -40, 27, 125 C |
 | range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |
-| fine_monotonic, fine_step | >= 0, <= 2 | not built (fine bench) | pending |
+| fine_monotonic, fine_step | >= 0, <= 2 | 0.897 and 1.078 at tt, 0.698 and 1.058 at ss, no mismatch (schematic; bench of 389f785 by hand, 24 Dec 2026); the bench does not finish at ff and sf, so it is not yet in the sign-off | `python3 scripts/bench.py fine --corner c`; pending |
 | lock_time | <= 8 us | 7.06 µs worst (ss, N = 8); 6.29..7.06 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | `make model CORNER=c`, 5 corners, model |
 | relock_time | <= 2 us | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | `make model CORNER=c`, 5 corners, model |
 | bandwidth | 1.4..2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | same |
 | peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB | same |
-| jitter | <= 15 ps | 12.3 ps worst (fs), 9.9..12.3 ps over 5 corners, stretch 13 ps met too (estimate from simulated sensitivities and device noise) | `make noise CORNER=c`, 5 corners, schematic |
+| jitter | <= 15 ps | 14.33 ps worst (ff), 11.63..14.33 ps over 5 corners: the rss of random (11.1..13.2) and the dither (3.4..5.8); stretch 13 ps missed at tt, ff, sf, fs (estimate from simulated sensitivities and device noise, conversion checked by injected currents at tt; noise bench of a269c75 and 201a1d0 on the DCO of 47f770f, 24 Dec 2026) | `make noise CORNER=c`, 5 corners, schematic |
 | duty | 48..52 % | not built (dcc bench) | pending |
 | loop_locked | 1 | 1 at all five corners: tt whole deck (N = 15, standby exit with the model's held codes); ss, ff, sf, fs in the two-run form (twin's settling run, 24 TRACK cycles on transistors: 15 DCO edges a div cycle, correction of the right sign); `make loop CORNER=c` by hand on the DCO of c4e3b81, recorded in 4473eb1, 24 Dec 2026 | `make loop CORNER=c`, 5 corners, transistors |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form); -58.0 at tt | same |
@@ -48,8 +48,12 @@ or not built are in `signoff/pending`, with their reasons.
 
 The figures above are from the DCO of c4e3b81 (branch at m = 4, gate line on 86 pF, ring inverters at
 L 0.15 µm, output buffer re-centred for duty) in runs by hand named in each row, and for the range,
-lock, bandwidth, peaking and jitter rows from the clean-clone CI run of `signoff run` at 60cddd0 on the
+lock, bandwidth and peaking rows from the clean-clone CI run of `signoff run` at 60cddd0 on the
 DCO of 47f770f (the same ring; the buffer change moved the frequency at tt's held code by 0.02 %).
+The present DCO adds the sampled stop latch (4354c2f, 174 MOS), which moves the frequency at band 7,
+fine 166 by +0.008 %; the rows above were not rerun on it by hand. The DCO is drawn (`make layout`,
+501,034 µm², zero DRC errors and an LVS match in `signoff run signoff/dco.toml`), but its extraction
+does not yet run at the top code, so every row here is still on the schematic.
 
 `signoff run` writes its own table of every row and corner to build/signoff/wardco/spec/table.md.
 
@@ -75,7 +79,8 @@ fault of the specification not built yet, with its reason.
     make netlist [LEAF=dco]            # xschem leaves into spice/ (generated, committed)
     make loop CORNER=tt                # the loop bench: the transistor PLL at N = 15 from standby exit, and the N-write deck
     make noise CORNER=tt               # the jitter estimate at 600 MHz by source (ISF, .noise of the DCO path, TDC, receiver)
-    make layout | lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
+    make layout                        # the DCO's layout (KLayout, the kit's PCells); DRC and LVS by signoff/dco.toml
+    make lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
 
 Tools the project needs on the machine: ngspice 45 with XSPICE and d_cosim, xschem, Verilator, OpenVAF,
 g++, Python 3.11, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `.ci/run` installs the Python
