@@ -373,8 +373,9 @@ built name the pending key that carries them.
 6. Redesigned DCO and closed-loop CAL (K15 to K22)
 ==================================================
 
-The findings of the review held on 00415db are covered as follows. K18, K20, K21 and K22 are built and
-run. K15 and K16 were built and withdrawn for the gate line's noise. K17 and K19 are not built (pending
+The findings of the review held on 00415db are covered as follows. K20, K21 and K22 are built and
+run. K15 and K16 were built and withdrawn for the gate line's noise, K18 for a fault copy that no
+longer simulates. K17 and K19 are not built (pending
 key review_K15_K21).
 
 .. list-table::
@@ -424,7 +425,8 @@ key review_K15_K21).
      - Falls of en and run are taken only in a sample pulse just after x1 rises (at ss x1 starts its
        next fall about when out falls, so a sample after out's fall would cut the next pulse); rises pass
        at once; keepers off during the sample; an idle detector keeps the stopped ring the only DC
-       solution (4354c2f).
+       solution (4354c2f). Withdrawn: on its band0_weight copy the dco bench stopped at ss, -40 C
+       (clean-clone .ci/run at 2bb8d12), so the fault went uncaught. Open.
      - ``python3 scripts/bench.py dco_stop --corner tt|ss`` on 4354c2f, run and en swept over a whole
        period in steps of at most 50 ps: narrowest pulse 50.2 % (tt) and 53.3 % (ss), out low in every
        case, at most 3 edges after the fall.

@@ -50,10 +50,9 @@ The figures above are from the DCO of c4e3b81 (branch at m = 4, gate line on 86 
 L 0.15 µm, output buffer re-centred for duty) in runs by hand named in each row, and for the range,
 lock, bandwidth and peaking rows from the clean-clone CI run of `signoff run` at 60cddd0 on the
 DCO of 47f770f (the same ring; the buffer change moved the frequency at tt's held code by 0.02 %).
-The present DCO adds the sampled stop latch (4354c2f, 174 MOS), which moves the frequency at band 7,
-fine 166 by +0.008 %; the rows above were not rerun on it by hand. The DCO is drawn (`make layout`,
-501,034 µm², zero DRC errors and an LVS match in `signoff run signoff/dco.toml`), but its extraction
-does not yet run at the top code, so every row here is still on the schematic.
+The DCO is drawn (`make layout`, 488,325 µm², zero DRC errors and an LVS match in `signoff run
+layout/dco.toml --only drc,lvs,pex`, by hand), but its extraction does not yet run at the top code, so
+every row here is still on the schematic and layout/dco.toml is not yet in CI.
 
 `signoff run` writes its own table of every row and corner to build/signoff/wardco/spec/table.md.
 
@@ -79,7 +78,7 @@ fault of the specification not built yet, with its reason.
     make netlist [LEAF=dco]            # xschem leaves into spice/ (generated, committed)
     make loop CORNER=tt                # the loop bench: the transistor PLL at N = 15 from standby exit, and the N-write deck
     make noise CORNER=tt               # the jitter estimate at 600 MHz by source (ISF, .noise of the DCO path, TDC, receiver)
-    make layout                        # the DCO's layout (KLayout, the kit's PCells); DRC and LVS by signoff/dco.toml
+    make layout                        # the DCO's layout (KLayout, the kit's PCells); DRC and LVS by layout/dco.toml
     make lvs | pex-loop | pnr | sweep-long   # not built yet: they say so and exit non-zero
 
 Tools the project needs on the machine: ngspice 45 with XSPICE and d_cosim, xschem, Verilator, OpenVAF,

@@ -12,15 +12,15 @@ PMOS switches either into `vs` or into a dump node `vd`, which a small amplifier
 
 The DAC's gate line `pg` is set by a mirror from the bias leaf's `ib`. Its RC filter sits on the gate of
 one NMOS (MNF), which feeds the diode on `pg`, so the sources' gate leakage flows into a low-impedance
-diode and not across the filter's resistor. en and run reach the ring through latches that take
-their falls once a cycle, just after x1 rises, and pass their rises at once.
+diode and not across the filter's resistor. en and run reach the ring through latches that are
+transparent while out is low.
 
 The sizes are set by the jitter row (at most 15 ps rms, 10 kHz to 20 MHz, at 600 MHz and every corner;
 Wardco: specification, The check). White relative noise of the path goes as gm/Id over I, so the branch,
 the DAC, the starvers and the ring are four times (m = 4) the first sizing, with the path's devices near
 gm/Id 8. I_ref at the 600 MHz code is 0.91 mA at tt and 0.87 (ss) to 1.01 mA (ff) (section 5.7). The band, I0 and pg-diode fingers are
 0.6/4 µm and the fine and dith fingers 0.3/14 µm, long against flicker. The gate line's filter capacitor
-C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 174 MOS,
+C1 is sized for the drift after byp's fall and takes 0.058 mm² of cap_cmim. The leaf contains 150 MOS,
 1 rppd, 2 cap_cmim and 3 `cparasitic` wire loads (8 fF on each ring node, until drawn).
 
 ## 2. Ports
@@ -300,6 +300,11 @@ noise bench gave 18.9 ps at ff, of which the gate line 12.4 ps, because the filt
 through").
 
 ### 5.3 Stop
+
+The leaf is the DCO of 00415db. The sampled latch of 4354c2f that the figures below were run on is
+withdrawn, because the band0_weight fault's copy of it stopped the dco bench at ss, -40 °C (Design
+failures, "The sampled stop latch made the band0_weight fault uncatchable"). Its description in
+section 3 is kept for the next revision.
 
 The table lists `python3 scripts/bench.py dco_stop --corner C` on commit 4354c2f (24 December 2026),
 at band 7 fine 166. Each sweep puts the fall at every phase of one period in steps of at most 50 ps,

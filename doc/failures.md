@@ -946,3 +946,13 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
 - Cause: the tight reltol that the upper bands' transients need also applies to each transient's DC
   point and to the state the next sweep starts from.
 - Fix: not made yet.
+
+## The sampled stop latch made the band0_weight fault uncatchable
+- Seen in the clean-clone run of `bash .ci/run` at 2bb8d12 (24 December 2026, 6,871 s): on the copy
+  with band0_weight planted, the dco bench at ss, -40 °C stopped with "Transient op failed, timestep too
+  small", so no item of band_overlap went from pass to fail and the verdict was SIGNOFF FAIL. The
+  unpatched leaf with the same latch passed the dco bench at all 15 points of that run.
+- Cause: not found. The latch of 4354c2f added 24 devices (sample pulse, tapered stages, idle
+  detector); which of them stalls the time step at that code and corner was not examined.
+- Fix: the leaf is back at the DCO of 00415db (schematic and netlist), keeping the phase-sweep
+  dco_stop bench, which shows K18 on it. The latch returns once the patched copy runs at ss, -40 °C.

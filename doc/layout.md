@@ -65,7 +65,7 @@ The spines of nets met first in the lowest rows stand nearest the devices, so th
 
 ## 4. Checks
 
-`signoff run signoff/dco.toml` runs DRC (the kit's KLayout deck), LVS (Magic extraction and netgen) and
+`signoff run layout/dco.toml` runs DRC (the kit's KLayout deck), LVS (Magic extraction and netgen) and
 the extraction, then the bench `dco` on the extracted leaf. LVS compares the layout with
 `build/layout/dco.spice`, which `make layout` writes from `spice/dco.spice` less its three `cparasitic`
 wire loads: signoff refuses ideal elements in an LVS schematic, and the drawn wires carry their real
