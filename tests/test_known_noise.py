@@ -14,14 +14,14 @@ CASES = ROOT / "tests" / "cases" / "known"
 F_OUT = 600e6
 
 
-def module():
-    spec = importlib.util.spec_from_file_location("known_noise_bench", ROOT / "scripts" / "noise.py")
+def module(name, script):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / script)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
 
 
-NB = module()
+NB = module("known_noise_bench", "noise.py")
 
 
 def flat_case():
@@ -260,14 +260,7 @@ def test_garbled_gate_waveform_fails():
 
 
 # ------------------------------------------------------------------------------------------ injection check
-def inject_module():
-    spec = importlib.util.spec_from_file_location("known_noise_inject", ROOT / "scripts" / "noise_inject.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-NI = inject_module()
+NI = module("known_noise_inject", "noise_inject.py")
 
 
 def modulated_rises(f0, tones, duration=2e-6):
