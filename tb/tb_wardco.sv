@@ -915,6 +915,56 @@ module tb_wardco;
     end
   endtask
 
+  // ------------------------------------------------------------------ test: warm start without a Kp
+  // On the leaves' plants: lock from reset, then a reset and a warm start at that lock's band
+  // and fine code with register 9 at its reset value, 40 locked cycles, standby and exit. The
+  // warm code is right, so neither the start nor the exit may recount.
+  real warm_lock_max = 0.0, warm_relock_max = 0.0;
+  task automatic warm_nokp(input int c, input int nn, input real l_ps);
+    real t_us, t_rel;
+    int  wb, wf;
+    tname = $sformatf("%s N=%0d warm start, no Kp, L %.0f", cname[c], nn, l_ps);
+    corner_set(c, nn, 1'b0, 0.5);
+    T_START = l_ps;
+    clear_seen();
+    do_reset();
+    if (nn != 15) reg_write(4'd0, 8'(nn));
+    wait_lock(12.0, t_rst, t_us);
+    wb = band; wf = dut.u_lf.acc_int;
+    check(t_us > 0.0 && dut.cal_ok, $sformatf("lock from reset in %.2f us, band %0d, fine %0d", t_us, wb, wf));
+
+    // reset, then band and fine written during BIAS_WAIT, register 9 left at 0
+    clear_seen();
+    rst_n = 1'b0; #100000;
+    @(negedge ref_clk); rst_n = 1'b1; t_rst = $realtime;
+    if (nn != 15) reg_write(4'd0, 8'(nn));
+    reg_write(4'd7, 8'h80 | 8'(wb));
+    reg_write(4'd8, 8'(wf));
+    wait_lock(12.0, t_rst, t_us);
+    if (t_us < 0.0 || t_us > warm_lock_max) warm_lock_max = (t_us < 0.0) ? 99.0 : t_us;
+    check(t_us > 0.0 && t_us <= 8.0 && !seen[S_SEARCH] && !seen[S_RECOUNT],
+          $sformatf("warm start: lock in %.2f us (<= 8), no search, no recount (%0d), Kp %0d, g = %.3f",
+                    t_us, seen[S_RECOUNT], dut.kp_c, g_of(dut.kp_c)));
+    check(fabs(ferr_lsb()) < 1.0, $sformatf("frequency at lock within 1 LSB (%.2f LSB)", ferr_lsb()));
+    cycles(40);
+
+    standby_cycle(tname, l_ps, t_rel);
+    if (t_rel < 0.0 || t_rel > warm_relock_max) warm_relock_max = (t_rel < 0.0) ? 99.0 : t_rel;
+    reg_write(4'd7, 8'h00);
+    monitors_check();
+  endtask
+  // the leaf's start latency low and high, and at ss and ff the first edge of the transistor
+  // loop at N = 15 (2.29 and 1.65 ns after the restart, t_div included)
+  task automatic warm_nokp_tests();
+    for (int c = 0; c < 3; c++)
+      for (int ni = 0; ni < 2; ni++) begin
+        warm_nokp(c, ni ? 8 : 15, lat(c, 0));
+        warm_nokp(c, ni ? 8 : 15, lat(c, 2));
+        if (c == 1) warm_nokp(c, ni ? 8 : 15, 2290.0 - 445.0);
+        if (c == 2) warm_nokp(c, ni ? 8 : 15, 1650.0 - 232.0);
+      end
+  endtask
+
   // ------------------------------------------------------------------ test: CAL under drift (K3)
   // On the leaves' plants: the first DCO's gate-line drift (kind 0), or a 0.3 % frequency
   // step `at` cycles into CAL (kind 1, the sign alternating with N). CAL's G against the
@@ -1115,6 +1165,7 @@ module tb_wardco;
     if (sel < 0 || sel == 36) corner_tests();
     if (sel < 0 || sel == 37) cal_fail_tests();
     if (sel < 0 || sel == 38) cal_drift_tests();
+    if (sel < 0 || sel == 39) warm_nokp_tests();
 
     $display("lock_us_max = %.3f", lock_max_us);
     $display("lock_us_n8 = %.3f", lock_us_n8);
@@ -1125,6 +1176,10 @@ module tb_wardco;
         $display("lock_us_n15_%s = %.3f", cname[c], lock_c[c][1]);
         $display("relock_us_%s = %.3f", cname[c], relock_c[c]);
       end
+    if (sel < 0 || sel == 39) begin
+      $display("lock_us_warm = %.3f", warm_lock_max);
+      $display("relock_us_warm = %.3f", warm_relock_max);
+    end
     $display("search_cycles_n8 = %0d", search_len_n8);
     $display("search_cycles_n15 = %0d", search_len_n15);
     $display("failures = %0d", failures);
