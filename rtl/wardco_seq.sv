@@ -107,16 +107,17 @@ module wardco_seq (
   logic [9:0] acq_t;                    // ACQUIRE timeout
   logic [3:0] band_n;
 
-  // ------------------------------------------------------------------ exit allowance
+  // ------------------------------------------------------------------ restart allowance
   // The first div edge after an aligned restart lands L + t_div late: 39..91 codes on the
   // first leaves. TRACK takes an exit in the x2 gear (g >= 0.24) and the slew moves the phase
   // g*E_SAT codes a read, two reads after it starts, so loss of lock and the saturated-start
   // rule wait ALLOW = 2 + ceil((OFS_MAX - 8)/(g_min*E_SAT)) reads.
   // The present ring starts later, and its start latency is a share of the DCO period: the
   // model puts the first edge at N = 8 136 codes late at tt and about 215 at ff. After an exit
-  // the allowance therefore holds at HOLD_AT reads while the TDC stays saturated, so it ends
-  // HOLD_AT reads after the first unsaturated read, for at most ext_reads(N) reads: enough for
-  // OFS_EXIT codes at N = 8, scaled by 8/N. A short offset sees the allowance unchanged.
+  // or a warm start the allowance therefore holds at HOLD_AT reads while the TDC stays
+  // saturated, so it ends HOLD_AT reads after the first unsaturated read, for at most
+  // ext_reads(N) reads: enough for OFS_EXIT codes at N = 8, scaled by 8/N. A short offset sees
+  // the allowance unchanged.
   localparam int OFS_MAX  = 96;
   localparam int OFS_EXIT = 256;
   localparam int G_MIN_Q8 = 61;                                  // 0.24
@@ -128,20 +129,29 @@ module wardco_seq (
     ofs = (OFS_EXIT * 8 + n - 1) / n - OFS_MAX;
     return (ofs * 256 + G_MIN_Q8 * E_SAT - 1) / (G_MIN_Q8 * E_SAT);
   endfunction
-  function automatic logic [4:0] ext_for(input logic [3:0] n);
+  // A warm start without a Kp calibrates first, and acquires on the register's preset, whose
+  // g is 0.074 at the slowest leaves (ss, N = 15). Its extension is sized for the same offset
+  // at G_WARM: 36 reads at N = 15, 79 at N = 8.
+  localparam int G_WARM_Q8 = 18;                                 // 0.07
+  function automatic int warm_reads(input int n);
+    int ofs;
+    ofs = (OFS_EXIT * 8 + n - 1) / n - 8;
+    return (ofs * 256 + G_WARM_Q8 * E_SAT - 1) / (G_WARM_Q8 * E_SAT) + 2 - ALLOW;
+  endfunction
+  function automatic logic [6:0] ext_for(input logic [3:0] n, input logic warm);
     case (n)
-      4'd8:    ext_for = 5'(ext_reads(8));
-      4'd9:    ext_for = 5'(ext_reads(9));
-      4'd10:   ext_for = 5'(ext_reads(10));
-      4'd11:   ext_for = 5'(ext_reads(11));
-      4'd12:   ext_for = 5'(ext_reads(12));
-      4'd13:   ext_for = 5'(ext_reads(13));
-      4'd14:   ext_for = 5'(ext_reads(14));
-      default: ext_for = 5'(ext_reads(15));
+      4'd8:    ext_for = warm ? 7'(warm_reads(8))  : 7'(ext_reads(8));
+      4'd9:    ext_for = warm ? 7'(warm_reads(9))  : 7'(ext_reads(9));
+      4'd10:   ext_for = warm ? 7'(warm_reads(10)) : 7'(ext_reads(10));
+      4'd11:   ext_for = warm ? 7'(warm_reads(11)) : 7'(ext_reads(11));
+      4'd12:   ext_for = warm ? 7'(warm_reads(12)) : 7'(ext_reads(12));
+      4'd13:   ext_for = warm ? 7'(warm_reads(13)) : 7'(ext_reads(13));
+      4'd14:   ext_for = warm ? 7'(warm_reads(14)) : 7'(ext_reads(14));
+      default: ext_for = warm ? 7'(warm_reads(15)) : 7'(ext_reads(15));
     endcase
   endfunction
   logic [3:0] allow;
-  logic [4:0] ext;                      // reads the exit allowance may still hold
+  logic [6:0] ext;                      // reads the allowance may still hold
   assign lol_arm = allow == 4'd0;
   localparam int LAND_EXTRA = 4;
   logic [2:0] land_t;                  // reads left to land once the allowance is over
@@ -191,13 +201,9 @@ module wardco_seq (
                    e_diff <= 10'sd16 && e_diff >= -10'sd16;
 
   // ACQUIRE preset: the search's own once one has run (from its slope inv_dc), the register
-  // before (warm start)
+  // before (warm start without a Kp)
   logic        dc_ok;
   assign kp_acq_n = !dc_ok ? 10'((14'(kp_acq) * 14'(n_act)) >> 4) : kp_pre;
-  // warm start without a Kp: preset*15/32 (g = 0.13 where the preset gives 0.28), and
-  // 1/G = Kp/g with g = 0.16 (256/41 = 6.25 = 25/4)
-  logic [9:0] kp_fb;
-  assign kp_fb = 10'(((14'(kp_acq_n) << 4) - 14'(kp_acq_n)) >> 5);
 
   // CAL's outcome. A failed CAL leaves TRACK on the best estimate it has: its first step's G
   // (Kp for g_tgt, never below g = 0.12 by that G), else the preset itself, whose g is
@@ -214,6 +220,7 @@ module wardco_seq (
   assign inv_est_now = (s == CAL && c_done && c_est) ? c_inv : inv_est;
   assign kp_floor    = 10'(((17'(inv_est_now) << 5) - 17'(inv_est_now)) >> 8);   // g = 0.121
   assign c_abort     = s == CAL && nx != CAL;
+  // 1/G of a Kp taken as it stands: Kp/g with g = 0.16 (256/41 = 6.25 = 25/4)
   function automatic logic [11:0] inv_fb(input logic [9:0] k);
     logic [13:0] x;
     x = ((14'(k) << 4) + (14'(k) << 3) + 14'(k)) >> 2;
@@ -294,6 +301,7 @@ module wardco_seq (
           if (warm_en) begin
             nx = RESTART; after_rs_n = TRACK; timer_n = 8'd2;
             band_n = warm_band; lf_mode = LOAD; lf_load = warm_fine;
+            if (warm_kp == 8'd0) after_rs_n = ACQUIRE;                  // no Kp: CAL first
           end else begin
             nx = SEARCH; s_start = 1'b1;
           end
@@ -455,10 +463,10 @@ module wardco_seq (
       if (s == TRACK && nx == ACQUIRE && cal_fail && !retried) begin
         cal_valid <= 1'b0; retried <= 1'b1;
       end
-      if (s == BIAS_WAIT && timer == 0 && warm_en) begin
+      if (s == BIAS_WAIT && timer == 0 && warm_en && warm_kp != 8'd0) begin
         cal_valid <= 1'b1; cal_ok <= 1'b0; gear_hi <= 1'b1; frz <= 1'b1; no_x2 <= 1'b0;
-        kp_c      <= (warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb;
-        inv_g     <= inv_fb((warm_kp != 8'd0) ? {2'd0, warm_kp} : kp_fb);
+        kp_c      <= {2'd0, warm_kp};
+        inv_g     <= inv_fb({2'd0, warm_kp});
       end
 
       // TRACK: gear shift, lock, loss of lock, band steps
@@ -497,9 +505,12 @@ module wardco_seq (
       if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) skip <= 2'd1;
       if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) begin
         allow <= 4'(ALLOW);
-        ext   <= (s == EXIT) ? ext_for(n_act) : 5'd0;
+        // an exit and a restart before any search hold the allowance while slewing in; a
+        // search's restart does not, because its preset comes from the measured slope
+        ext   <= (s == EXIT || after_rs == TRACK) ? ext_for(n_act, 1'b0)
+               : !dc_ok                         ? ext_for(n_act, 1'b1) : 7'd0;
       end else if (ld_active && allow != 0) begin
-        if (allow == 4'(HOLD_AT) && mag >= 7'd16 && ext != 0) ext <= ext - 5'd1;   // slewing in
+        if (allow == 4'(HOLD_AT) && mag >= 7'd16 && ext != 0) ext <= ext - 7'd1;   // slewing in
         else                                                  allow <= allow - 4'd1;
       end
       if (nx == EXIT) begin land_t <= 3'(LAND_EXTRA); landed <= 1'b0; end

@@ -946,6 +946,8 @@ module tb_wardco;
           $sformatf("warm start: lock in %.2f us (<= 8), no search, no recount (%0d), Kp %0d, g = %.3f",
                     t_us, seen[S_RECOUNT], dut.kp_c, g_of(dut.kp_c)));
     check(fabs(ferr_lsb()) < 1.0, $sformatf("frequency at lock within 1 LSB (%.2f LSB)", ferr_lsb()));
+    check(seen[S_CAL] && dut.cal_ok && g_of(dut.kp_c) >= 0.12 && g_of(dut.kp_c) <= 0.20,
+          $sformatf("calibrated before the first lock: cal_ok %0d, g = %.3f", dut.cal_ok, g_of(dut.kp_c)));
     cycles(40);
 
     standby_cycle(tname, l_ps, t_rel);
