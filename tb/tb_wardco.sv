@@ -18,7 +18,9 @@ module tb_wardco;
   logic [3:0]  st_q = '0;
   int          sel = -1;                    // +case=k runs only test k
   int          seed_ofs = 0;                // +seed=k moves every case's noise seed
+  int          warm_ofs = 0;                // +warm_ofs=k writes the warm fine code k LSB off (a stale code)
   initial if (!$value$plusargs("seed=%d", seed_ofs)) seed_ofs = 0;
+  initial if (!$value$plusargs("warm_ofs=%d", warm_ofs)) warm_ofs = 0;
   initial if (!$value$plusargs("case=%d", sel)) sel = -1;
 
   wardco_ctrl dut (.ref_clk, .rst_n, .standby, .div, .duty_q, .state, .q, .reg_we, .reg_addr,
@@ -939,7 +941,7 @@ module tb_wardco;
     @(negedge ref_clk); rst_n = 1'b1; t_rst = $realtime;
     if (nn != 15) reg_write(4'd0, 8'(nn));
     reg_write(4'd7, 8'h80 | 8'(wb));
-    reg_write(4'd8, 8'(wf));
+    reg_write(4'd8, 8'(wf + warm_ofs));
     wait_lock(12.0, t_rst, t_us);
     if (t_us < 0.0 || t_us > warm_lock_max) warm_lock_max = (t_us < 0.0) ? 99.0 : t_us;
     check(t_us > 0.0 && t_us <= 8.0 && !seen[S_SEARCH] && !seen[S_RECOUNT],
