@@ -8,7 +8,7 @@ Wardco design review: findings table
 The plan was reviewed five times before and during design: the first plan (findings F1 to F11), four
 cases of a second reading (R1 to R4), the first transistor loop with its amended plan (G1 to G17), the
 loop at every corner with its amended plan (K1 to K14), and the redesigned DCO with the closed-loop CAL
-(K15 to K22).
+(K15 to K22). Faults found later in testing are in section 7 (T1 onwards).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. Severity is *high* where the case stops lock or misses a binding row, *medium* where it
 costs margin on a row, and *low* where it costs simulation time or documentation only. "Logic bench" is
@@ -475,3 +475,24 @@ key review_K15_K21).
        on 00415db, 24 Dec 2026) ngf - nb is 7.0 to 9.3 mV at the crossing and under 3 uV 10 ns later.
        The twin at ff (``python3 scripts/loop_bench.py --corner ff --model-only``, decks of d07b975,
        24 Dec 2026, 0.2 CPU-min) stopped at 0.63 V. The reset bench was not rerun (pending byp_error).
+
+7. Found in testing (T1 onwards)
+================================
+
+The faults found in testing after the reviews are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Warm start without a Kp: g = 0.034 at ss outlasts the allowance, a right code recounts, no CAL,
+       exit relock over 4 us.
+     - high
+     - CAL before the first lock; restart allowance held while saturated.
+     - Logic bench, warm-start case.

@@ -55,7 +55,7 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 | relock_time | <= 2 µs | 1.57 µs worst (ff, N = 8); N = 8 1.35..1.57 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
 | bandwidth | 1.4 to 2.8 MHz | 1.63..2.00 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | model | same |
 | peaking | <= 3 dB | 2.39 dB worst (sf, N = 15); 2.15..2.39 dB (runs of `make model CORNER=c` by hand on main's logic with the closed-loop CAL, recorded in 8b4ddeb, 24 Dec 2026) | model | same |
-| logic_failures, logic_checks | 0, >= 100 | 0, 1030 (base seed) | RTL | `make logic` |
+| logic_failures, logic_checks | 0, >= 100 | 0, 1474 (base seed; `bash scripts/logic.sh` on d8bff3a, 25 Dec 2026) | RTL | `make logic` |
 | loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (`make loop CORNER=c` by hand on the DCO of c4e3b81, recorded in 4473eb1, 24 Dec 2026; doc/loop_bench.md sections 5 and 6) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form, from the DCO's edges); -58.0 dBc at tt | transistors | same |
 | model_relock | <= 20 % | 1.96 % at tt: 1.364 against 1.338 µs (CI run 8 of 00415db on a clean clone, 24 Dec 2026; held code 73 from the model with the gate line; 3.8 % in a hand run of `make loop CORNER=tt` recorded in 7bbf4e4, and 24.4 % before the gate line); no transistor relock in the two-run form | transistors against the model | same |

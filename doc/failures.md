@@ -956,3 +956,20 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
   detector); which of them stalls the time step at that code and corner was not examined.
 - Fix: the leaf is back at the DCO of 00415db (schematic and netlist), keeping the phase-sweep
   dco_stop bench, which shows K18 on it. The latch returns once the patched copy runs at ss, -40 °C.
+
+## A warm start without a Kp recounted a right code and never calibrated
+- Seen in the RTL bench's warm-start case (case 39 of 9935e7c, 25 Dec 2026) on the ss plant: started
+  warm at the code of its own lock with register 9 at 0, the loop entered RECOUNT and locked 3.4 to
+  4.7 µs after reset, and the standby exit that followed did not relock within 4 µs at N = 15 (L 1270
+  and 1845 ps). The transistor loop warm started the same way at tt, ss and ff had entered RECOUNT and
+  had not locked 2.1 to 2.5 µs after rst_n.
+- Cause: without a Kp the warm start set Kp to 15/32 of register 1's preset and marked CAL done, so TRACK
+  ran at g = 0.034 (0.07 in the ×2 gear) at ss, N = 15. The restart's late first edge then slewed in at
+  about 3 codes a read, the 12-read allowance (sized for g = 0.24) ended with the TDC saturated, and
+  case 1 recounted a right code. CAL never ran, so every later exit repeated the slow slew.
+- Fix (341d999): a warm start without a Kp goes through ACQUIRE on register 1's preset and CAL before
+  its first lock, and a restart before any search holds its allowance while the TDC stays saturated, for
+  up to 79 (N = 8) and 36 (N = 15) reads, sized at g = 0.07. A warm start with a Kp holds it as an
+  exit does. The case now locks warm in 3.24 to 4.66 µs with CAL's g 0.150 to 0.169 and relocks after
+  its exit in 1.24 to 1.61 µs over the base seed and seeds 1..20. A stale warm code is not mended
+  (pending warm_stale).

@@ -51,7 +51,7 @@ state number on the d_cosim vector).
 | st | State | en run byp div_rst div_en gate | Leaves when |
 |---|---|---|---|
 | 0 | RESET | 0 0 1 1 0 0 | next cycle |
-| 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles; warm start -> RESTART |
+| 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles; warm start -> RESTART (-> TRACK with a Kp in register 9, -> ACQUIRE without) |
 | 2 | SEARCH | 1 1 1 0 (windows) 0 | search done -> RESTART |
 | 3 | RESTART | 1 0 held 1 1 0 | 2 cycles, then run = 1 and div_rst = 0 on one edge |
 | 4 | ACQUIRE | 1 1 0 0 1 0 | settled frequency -> CAL; 64 reads without it -> TRACK on the best estimate (cal_fail) |
@@ -69,7 +69,7 @@ filtered line is a constant bias that a code change does not move (every source 
 the sum's voltage), and each fall of byp would inject about 0.2 LSB.
 
 `lock` is set after 32 consecutive |e| <= 2 in TRACK and opens the gate on the same edge. `ready` is lock
-and trimmed. Standby is entered only from TRACK, so after CAL. `lol` is sticky until a status write.
+and trimmed. Standby is entered only from TRACK, so after CAL or a warm start with a Kp. `lol` is sticky until a status write.
 
 ## 4. Register map
 
@@ -78,7 +78,7 @@ The registers, their reset values and meanings are listed below.
 | Addr | Bits | Reset | Meaning |
 |---|---|---|---|
 | 0 | [3:0] | 15 | N. A write outside 8..15 is refused and sets n_err (sticky). Before SEARCH it only sets N; after that: gate closed, 1 cycle, N changes, SEARCH |
-| 1 | [7:0] | 66 | ACQUIRE Kp at N = 16, Q.8, used as kp_acq·N/16 only before any search has run (g = 0.35 at G = 2.7, N = 8) |
+| 1 | [7:0] | 66 | ACQUIRE Kp at N = 16, Q.8, used as kp_acq·N/16 only before any search has run (a warm start without a Kp; g = 0.35 at G = 2.7, N = 8) |
 | 2 | [7:0] | 40 | g_tgt, CAL's target loop gain, Q.8 (0.156) |
 | 3 | [2:0], [5:4] | 2, 0 | settle cycles before a window; windows × 2^wshift |
 | 4 | [7:0] | 8 | BIAS_WAIT cycles |
@@ -86,7 +86,7 @@ The registers, their reset values and meanings are listed below.
 | 6 | [7:0] | 0 | forced fine |
 | 7 | [7] [3:0] | 0 | warm start enable, warm band |
 | 8 | [7:0] | 128 | warm fine |
-| 9 | [7:0] | 0 | warm Kp (Q.8; 0: preset-derived) |
+| 9 | [7:0] | 0 | warm Kp (Q.8; 0: CAL runs before the first lock) |
 | 10 | [7] [4:0] | 0, 16 | DCC override, override code x (rise = x, fall = 31 - x) |
 | 11 | [7:0] | 16 | ref cycles a duty decision (at least 5 RC of the detector; min 4) |
 | 12 | [7:0] | 190 | band spacing in fine LSB until one is measured |
@@ -102,6 +102,13 @@ The status word is an output of wardco_ctrl (the d_cosim vector has no room for 
 
 cal_fail is set when TRACK runs on a fallback gain because CAL found no settled frequency, measured G
 outside 0.2..4 or was upset three times; it clears at the next successful CAL.
+
+**Warm start.** With register 7 bit 7 set, BIAS_WAIT loads the band and fine code of registers 7 and 8
+and goes to an aligned restart without SEARCH. With a Kp in register 9 (as CAL set it) the loop enters
+TRACK at ×2 that Kp, and the held codes are guarded as after an exit (case 1, section 9). With register
+9 at 0 it enters ACQUIRE on register 1's preset and runs CAL before its first lock, as after a search.
+The warm code must be that of a lock at the same N. A stale code is not recounted before CAL, and at the
+preset's low g (0.074 at ss, N = 15) ACQUIRE pulls it in slowly, so CAL can fail (pending warm_stale).
 
 ## 5. Search
 
@@ -157,16 +164,16 @@ late first edge in: there is no restart kick.
 - **ACQUIRE preset.** After a search, Kp = 149·N·inv_dc/2^16 (Q.8). inv_dc gives K_fine/f_out, so
   only τ is assumed, at its fastest corner (12.7 ps): g = 0.28 there, under 0.35 with a 20 % slope
   error, and about 0.14 at τ = 25 ps. A fixed N-scaled preset, held to g = 0.35 at G = 2.7, gave
-  g = 0.04..0.08 at G = 0.3 and ACQUIRE missed CAL's entry. Before any search (warm start) the
-  register is used.
+  g = 0.04..0.08 at G = 0.3 and ACQUIRE missed CAL's entry. Before any search (a warm start without
+  a Kp) the register is used: g = 0.074 at ss, N = 15 to 0.35 at ff, N = 8 on the bench's plants.
 - **CAL**: Kp for g_tgt = 0.156 from the measured G (section 8).
 - **TRACK**: ×2 the calibrated Kp, held to g = 0.30 by CAL's own G (at G = 2.7 one Kp LSB is 7 % of
   g), shifted code-continuously to ×1 after 16 reads of |e| <= 2; also ×2 after an exit, a band step,
   and on ACQUIRE re-entry after loss of lock.
 - **Fallback** (a failed CAL): Kp for g_tgt from CAL's first step, at least g = 0.121 by that G;
   without a first step, the ACQUIRE preset itself (g = 0.14..0.28), with 1/G = Kp/0.16. Neither has
-  the ×2 gear, because step 1 reads G to about 20 % and twice its Kp could pass g = 0.35. A warm
-  start without a Kp register uses preset·15/32.
+  the ×2 gear, because step 1 reads G to about 20 % and twice its Kp could pass g = 0.35.
+- **Warm start with a Kp**: register 9 as kp_c, 1/G = Kp/0.16, ×2 in TRACK without the g = 0.30 cap.
 
 ## 8. CAL
 
@@ -234,12 +241,23 @@ integrator is also held on saturated reads during the allowance: the offset is t
 a frequency error, and integrating it overshot the phase to -14 codes at G = 0.6. The run of
 |e| >= 8 that loss of lock counts starts only when the allowance ends.
 
-**Exit extension.** The present ring's start latency is a share of the DCO period, and the model
+**Extension.** The present ring's start latency is a share of the DCO period, and the model
 puts the first edge after an exit at N = 8 136 codes late at tt and about 215 at ff (16 saturated
-reads). After an exit the allowance therefore holds at 4 reads left while the TDC stays saturated,
-for at most ext(N) = ⌈(⌈256·8/N⌉ - 96)/(g_min·E_SAT)⌉ reads (17 at N = 8, 5 at N = 15), and
-ends 4 reads after the first unsaturated read. An offset within OFS_MAX sees the allowance
-unchanged. A stale code that keeps the TDC saturated pays the whole extension before RECOUNT.
+reads); in the transistor loop a restart's first edge lands 1.65 (ff) to 2.29 ns (ss) late at N = 15.
+After an exit and after a restart before any search (a warm start) the allowance therefore holds at 4
+reads left while the TDC stays saturated, and ends 4 reads after the first unsaturated read. The hold
+lasts at most ext(N) reads, sized for ⌈256·8/N⌉ codes at the lowest g of the gain in use:
+
+| Restart | Gain | ext(N) | N = 8 | N = 15 |
+|---|---|---|---|---|
+| exit, warm start with a Kp | ×2 calibrated, g_min = 0.24 | ⌈(⌈256·8/N⌉ - 96)/(g_min·E_SAT)⌉ | 17 | 5 |
+| warm start without a Kp | register 1's preset, g_warm = 0.07 | ⌈(⌈256·8/N⌉ - 8)/(g_warm·E_SAT)⌉ + 2 - ALLOW | 79 | 36 |
+| after a search | the search's preset | 0 | 0 | 0 |
+
+An offset within OFS_MAX sees the allowance unchanged, and a right warm code slews in within the hold.
+A stale code that keeps the TDC saturated pays the whole extension before RECOUNT (after an exit) or
+before ACQUIRE integrates it (a warm start without a Kp). After a search the integrator takes what the
+allowance leaves of the offset, and CAL waits for a settled frequency.
 
 **Standby.** The gate closes, then after one cycle en = run = 0; codes, dith, the sigma-delta residue
 and the trim are held. Exit: en = 1, after 4 cycles run = 1 and div_rst = 0 on one edge, TRACK at ×2.
@@ -248,9 +266,9 @@ at most 4 reads after the allowance. Integrating the slew's overshoot had wound 
 N = 8 (relock 2.04 µs); a stale code may never land, and holding acc 16 reads after the allowance made
 a 2.9-LSB stale code relock in 2.04 µs against 1.71 with 4.
 
-**Case 1 (stale code).** After an exit, 4 consecutive |e| >= 8 once the allowance is over start one
-W = 16 window at round(acc), acc += (T - C)·64/dC64, an aligned restart and ACQUIRE; if acc would
-leave 8..247, SEARCH.
+**Case 1 (stale code).** After an exit or a warm start with a Kp, 4 consecutive |e| >= 8 once the
+allowance is over start one W = 16 window at round(acc), acc += (T - C)·64/dC64, an aligned restart
+and ACQUIRE; if acc would leave 8..247, SEARCH.
 
 **Band steps (case 2).** acc at 8 or 247 for 8 cycles in TRACK moves the band by one and acc by the
 spacing on the same edge. The step measures its own error: one cycle held, E = Δφ/G (|Δφ| <= 1 is
@@ -377,6 +395,14 @@ and saturation at 256 units, STILL, saturation slew). Two cases cannot calibrate
 cal_fail and lock on the preset gain, and the second then loses lock on a 0.4 % step and checks that
 CAL runs again and succeeds.
 
+The warm start without a Kp (case 39) runs on the leaves' plants at tt, ss and ff, N = 15 and 8, with
+the start latency at its low and high value, and at ss and ff also with the first edge of the
+transistor loop (2.29 and 1.65 ns after the restart, t_div included). Each locks from reset, is reset
+for 100 ns, and is started warm at that lock's band and integer fine code with register 9 at 0. It
+checks lock within 8 µs with no search and no recount, the frequency within 1 LSB, cal_ok with g in
+0.12..0.20, and after 40 locked cycles a standby and exit with relock within 2 µs and no recount.
+`+warm_ofs=k` writes the warm code k LSB off instead (a stale code, run by hand).
+
 CAL under drift runs on the leaves' plants at tt, ss and ff, N = 8 and 15, with the middle fraction
 and start latency. The first DCO's gate-line drift is added to the plant: the frequency stands
 0.25 % high while byp = 1 and decays with τ = 5.7 µs from byp's fall, which is harder than the present
@@ -390,11 +416,13 @@ changing only on ref's rise, every window count equal to the DCO cycles counted 
 f·W·T_ref.
 
 Results of `bash scripts/logic.sh` (base seed; about 55 s wall, nearly all of it the Verilator build)
-and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each), both recorded in 3ec2f5b (24 Dec 2026):
+and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each), both on the logic and bench of d8bff3a
+(25 Dec 2026), are listed below. Every line outside the warm-start case equals the same run's line
+on the logic of 3ec2f5b.
 
 | Figure | Base seed | Seeds 1..20 |
 |---|---|---|
-| failures / checks | 0 / 1186 | 0 in 19 runs; 1 in seed 4 (below) |
+| failures / checks | 0 / 1474 | 0 in 19 runs; 1 in seed 4 (below) |
 | lock from reset, tt, N = 8 / 15, µs | 6.54 / 6.56 | 6.54..6.89 / 6.41..6.61 |
 | lock from reset, ss, N = 8 / 15, µs | 7.04 / 6.84 | 6.81..7.21 / 6.59..7.06 |
 | lock from reset, ff, N = 8 / 15, µs | 6.89 / 6.21 | 6.64..7.56 / 6.21..6.41 |
@@ -402,7 +430,7 @@ and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each), both recorded in 3ec
 | relock with a 2.9-LSB (0.12 %) stale code, µs | 1.69 | |
 | relock with a 1 % stale code (recount), µs | 2.74 | |
 | relock at N = 8, first edge 2.4 / 4.0 ns late, µs | 1.49 / 1.61 | |
-| CAL g over every corner and plant case | 0.147..0.168 | 0.143..0.171 |
+| CAL g over every corner and plant case | 0.147..0.169 | 0.143..0.171 |
 | ×2 gear, highest g | 0.320 | 0.326 |
 | CAL's G against the plant's, drift and step cases | -6.8..+3.7 % | -6.8..+6.5 %, cal_ok in 240 of 240 |
 | lock from reset under the gate-line drift, µs | 6.19..7.11 | 6.19..7.86 |
@@ -410,7 +438,9 @@ and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each), both recorded in 3ec
 | lock from reset, nine plants, µs | 6.19..6.84 | ≤ 7.34 |
 | cal_fail cases: lock after TRACK, µs | 0.82 (G = 0.14), 1.12 (ramp) | |
 | CAL again after a loss of lock: lock, µs | 3.15 | |
-| warm start / relock after lol, µs | 1.41 / 1.77 | |
+| warm start with CAL's Kp / relock after lol, µs | 1.41 / 1.77 | |
+| warm start without a Kp (case 39): lock, µs | 3.26..4.56 | 3.24..4.66 |
+| warm start without a Kp: relock after its exit, µs | 1.26..1.46 | 1.24..1.61 |
 
 Seed 4 misses one check, a relock after standby of 2.04 µs at ff, N = 8, L 370 ps; the logic
 before the closed-loop CAL missed the same exit at other seeds (recorded in a902cc0, 23 Dec 2026). It is listed in
@@ -418,8 +448,9 @@ before the closed-loop CAL missed the same exit at other seeds (recorded in a902
 cal_ok 0 at ff seven times, and a g of 0.145 in one sweep plant) do not recur. CI runs the base seed.
 
 The lock times printed as lock_us_n8_C and lock_us_n15_C are the worst of the three fractions at
-corner C, relock_us_C the worst exit. From reset at N = 8 on the mid plant: bias 0.23, search 2.95,
-restart 0.08, ACQUIRE 1.38, CAL 1.35, lock count 0.80 µs. At G = 2.7 the sigma-delta and the TDC's quantisation span
+corner C, relock_us_C the worst exit, and lock_us_warm and relock_us_warm the worst of case 39. From
+reset at N = 8 on the mid plant: bias 0.23, search 2.95, restart 0.08, ACQUIRE 1.38, CAL 1.35, lock
+count 0.80 µs. At G = 2.7 the sigma-delta and the TDC's quantisation span
 four of the five codes of the lock window, so one read of |e| = 3 while the integrator still centres
 the phase restarts the 32-read count; that is what the hold of acc after an exit is for.
 
