@@ -496,3 +496,8 @@ The faults found in testing after the reviews are covered as follows.
      - high
      - CAL before the first lock; restart allowance held while saturated.
      - Logic bench, warm-start case.
+   * - T2
+     - Documents said the extracted DCO failed only at its top code, and that no block was drawn.
+     - low
+     - Words corrected: out toggles at no code run on the extraction; remedy withdrawn.
+     - signoff/pending dco_extracted, dco_range_high_drawn.

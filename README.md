@@ -21,7 +21,7 @@ bias ─ib─► dco (3-stage starved ring) ─dco_out─┬─► divider (÷N 
 ## Results
 
 Every figure names the run that made it; doc/datasheet.md lists each run with its CPU-minutes. All
-transistor figures are from schematics with estimated wire loads (no block is drawn yet). Rows not met
+transistor figures are from schematics with estimated wire loads (the drawn DCO does not run on its extraction). Rows not met
 or not built are in `signoff/pending`, with their reasons.
 
 | Row | Limit | Result | Run |
@@ -51,8 +51,9 @@ L 0.15 µm, output buffer re-centred for duty) in runs by hand named in each row
 lock, bandwidth and peaking rows from the clean-clone CI run of `signoff run` at 60cddd0 on the
 DCO of 47f770f (the same ring; the buffer change moved the frequency at tt's held code by 0.02 %).
 The DCO is drawn (`make layout`, 488,325 µm², zero DRC errors and an LVS match in `signoff run
-layout/dco.toml --only drc,lvs,pex`, by hand), but its extraction does not yet run at the top code, so
-every row here is still on the schematic and layout/dco.toml is not yet in CI.
+layout/dco.toml --only drc,lvs,pex`, by hand), but out does not toggle on its extraction at any code run,
+the bottom and middle codes included, so every row here is still on the schematic and layout/dco.toml
+is not yet in CI.
 
 `signoff run` writes its own table of every row and corner to build/signoff/wardco/spec/table.md.
 

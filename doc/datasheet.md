@@ -13,9 +13,9 @@ and the SystemVerilog controller searches the band and fine code by counting DCO
 with a gear shift, calibrates its gain, detects lock and holds the codes through standby.
 
 Every figure below names the run that made it. All transistor figures are from schematics with
-estimated wire loads (cparasitic); no block is drawn or extracted yet. Model figures come from the
-behavioural loop, whose parameters are measured on the transistor leaves at the same corner. What is not
-met or not built is listed in `signoff/pending` and in section 7.
+estimated wire loads (cparasitic); the DCO is drawn, and out does not toggle on its extraction at any
+code run. Model figures come from the behavioural loop, whose parameters are measured on the transistor
+leaves at the same corner. What is not met or not built is listed in `signoff/pending` and in section 7.
 
 ## 2. Ports
 
@@ -159,8 +159,11 @@ The items below stand in `signoff/pending` with their reasons.
 - The DCO's budgets of Wardco architecture that are not rows: K_fine 168 to 577 kHz against 210 to 300,
   4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
-  (pnr rows), the drawn DCO and its extraction, sweep-long, the four faults and the Icarus reset test.
+  (pnr rows), sweep-long, the four faults and the Icarus reset test.
+- The drawn DCO: out does not toggle on its extraction at any code run, the bottom and middle codes
+  included, so every row stays on the schematic (doc/layout.md section 5).
 - CAL with the loop closed (K3) is run in transistors at tt only (reset bench); the other corners
   rest on the RTL bench's behavioural plant.
 - The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).
-- Area is not reported: no block is drawn.
+- Area is reported for the drawn DCO alone (488,325 µm², `signoff run layout/dco.toml --only
+  drc,lvs,pex` on the DCO of 00415db, 24 Dec 2026); the logic's is not, because its flow is not built.

@@ -973,3 +973,14 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
   exit does. The case now locks warm in 3.24 to 4.66 µs with CAL's g 0.150 to 0.169 and relocks after
   its exit in 1.24 to 1.61 µs over the base seed and seeds 1..20. A stale warm code is not mended
   (pending warm_stale).
+
+## Documents narrowed the extracted DCO's failure to the top code
+- Seen in README, doc/datasheet.md, doc/layout.md section 5 and signoff/pending: they said the
+  extraction did not yet run at the top code and that no block was drawn, and named a stronger buffer
+  as the remedy, while out does not toggle on the extraction at band 0, fine 0 and band 8, fine 128
+  either.
+- Cause: the only extracted bench, benches/dco_high.sp, runs band 15, fine 255 alone, and the
+  documents generalised from it.
+- Fix: the documents say that out does not toggle on the extraction at any code run, the datasheet
+  names the drawn DCO and its area, and the buffer is no longer named as the remedy; the cause stays
+  not found.

@@ -107,9 +107,9 @@ devices; how much of the difference that explains was not separated. The buffer'
 most, with 17 fF of wiring on ob1, so out rises once and the measure fails. With 39 fF on ob1, an
 earlier placement, ob1 reached 0.54 V. In the whole run on dc8fb59 the measure failed in the same way
 at tt, ss and ff at -40, 27 and 125 °C (9 of 9 runs gave no value). The row range_high_drawn is
-therefore not met on this layout.
-The remedy lies in the leaf's buffer (a stronger first stage, its threshold kept below the ring's DC
-point) and was not tried here.
+therefore not met on this layout. Out fails in the same way at band 0, fine 0 and at band 8, fine 128,
+fed and loaded as in wardco_core, so the extracted DCO gives no frequency at any code run. Why out does
+not toggle on the extraction was not found.
 
 ## 6. Not done
 
