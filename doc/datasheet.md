@@ -162,6 +162,8 @@ The items below stand in `signoff/pending` with their reasons.
   (pnr rows), sweep-long, the four faults and the Icarus reset test.
 - The drawn DCO: out does not toggle on its extraction at any code run, the bottom and middle codes
   included, so every row stays on the schematic (doc/layout.md section 5).
+- A warm start without a Kp whose fine code is stale is not recounted before CAL, and CAL can fail
+  (doc/logic.md section 4; pending warm_stale).
 - CAL with the loop closed (K3) is run in transistors at tt only (reset bench); the other corners
   rest on the RTL bench's behavioural plant.
 - The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).
