@@ -116,8 +116,8 @@ module wardco_seq (
   // model puts the first edge at N = 8 136 codes late at tt and about 215 at ff. After an exit
   // or a warm start the allowance therefore holds at HOLD_AT reads while the TDC stays
   // saturated, so it ends HOLD_AT reads after the first unsaturated read, for at most
-  // ext_reads(N) reads: enough for OFS_EXIT codes at N = 8, scaled by 8/N. A short offset sees
-  // the allowance unchanged.
+  // ext_reads(N) reads at the x2 gear: enough for OFS_EXIT codes at N = 8, scaled by 8/N. A
+  // short offset sees the allowance unchanged.
   localparam int OFS_MAX  = 96;
   localparam int OFS_EXIT = 256;
   localparam int G_MIN_Q8 = 61;                                  // 0.24
@@ -139,16 +139,9 @@ module wardco_seq (
     return (ofs * 256 + G_WARM_Q8 * E_SAT - 1) / (G_WARM_Q8 * E_SAT) + 2 - ALLOW;
   endfunction
   function automatic logic [6:0] ext_for(input logic [3:0] n, input logic warm);
-    case (n)
-      4'd8:    ext_for = warm ? 7'(warm_reads(8))  : 7'(ext_reads(8));
-      4'd9:    ext_for = warm ? 7'(warm_reads(9))  : 7'(ext_reads(9));
-      4'd10:   ext_for = warm ? 7'(warm_reads(10)) : 7'(ext_reads(10));
-      4'd11:   ext_for = warm ? 7'(warm_reads(11)) : 7'(ext_reads(11));
-      4'd12:   ext_for = warm ? 7'(warm_reads(12)) : 7'(ext_reads(12));
-      4'd13:   ext_for = warm ? 7'(warm_reads(13)) : 7'(ext_reads(13));
-      4'd14:   ext_for = warm ? 7'(warm_reads(14)) : 7'(ext_reads(14));
-      default: ext_for = warm ? 7'(warm_reads(15)) : 7'(ext_reads(15));
-    endcase
+    ext_for = warm ? 7'(warm_reads(15)) : 7'(ext_reads(15));
+    for (int k = 8; k < 15; k++)
+      if (n == 4'(k)) ext_for = warm ? 7'(warm_reads(k)) : 7'(ext_reads(k));
   endfunction
   logic [3:0] allow;
   logic [6:0] ext;                      // reads the allowance may still hold
