@@ -18,9 +18,7 @@ module tb_wardco;
   logic [3:0]  st_q = '0;
   int          sel = -1;                    // +case=k runs only test k
   int          seed_ofs = 0;                // +seed=k moves every case's noise seed
-  int          warm_ofs = 0;                // +warm_ofs=k writes the warm fine code k LSB off (a stale code)
   initial if (!$value$plusargs("seed=%d", seed_ofs)) seed_ofs = 0;
-  initial if (!$value$plusargs("warm_ofs=%d", warm_ofs)) warm_ofs = 0;
   initial if (!$value$plusargs("case=%d", sel)) sel = -1;
 
   wardco_ctrl dut (.ref_clk, .rst_n, .standby, .div, .duty_q, .state, .q, .reg_we, .reg_addr,
@@ -919,13 +917,15 @@ module tb_wardco;
 
   // ------------------------------------------------------------------ test: warm start without a Kp
   // On the leaves' plants: lock from reset, then a reset and a warm start at that lock's band
-  // and fine code with register 9 at its reset value, 40 locked cycles, standby and exit. The
-  // warm code is right, so neither the start nor the exit may recount.
+  // and fine code, or that code k LSB off, with register 9 at its reset value, 40 locked
+  // cycles, standby and exit. The warm code moves with temperature and supply between the lock
+  // and the start: a 2 K step moves the DCO by 10 to 13 fine LSB at ss. Neither the start nor
+  // the exit may recount.
   real warm_lock_max = 0.0, warm_relock_max = 0.0;
-  task automatic warm_nokp(input int c, input int nn, input real l_ps);
+  task automatic warm_nokp(input int c, input int nn, input real l_ps, input int k);
     real t_us, t_rel;
     int  wb, wf;
-    tname = $sformatf("%s N=%0d warm start, no Kp, L %.0f", cname[c], nn, l_ps);
+    tname = $sformatf("%s N=%0d warm start, no Kp, L %.0f, code %0d LSB off", cname[c], nn, l_ps, k);
     corner_set(c, nn, 1'b0, 0.5);
     T_START = l_ps;
     clear_seen();
@@ -941,7 +941,7 @@ module tb_wardco;
     @(negedge ref_clk); rst_n = 1'b1; t_rst = $realtime;
     if (nn != 15) reg_write(4'd0, 8'(nn));
     reg_write(4'd7, 8'h80 | 8'(wb));
-    reg_write(4'd8, 8'(wf + warm_ofs));
+    reg_write(4'd8, 8'(wf + k));
     wait_lock(12.0, t_rst, t_us);
     if (t_us < 0.0 || t_us > warm_lock_max) warm_lock_max = (t_us < 0.0) ? 99.0 : t_us;
     check(t_us > 0.0 && t_us <= 8.0 && !seen[S_SEARCH] && !seen[S_RECOUNT],
@@ -958,15 +958,22 @@ module tb_wardco;
     monitors_check();
   endtask
   // the leaf's start latency low and high, and at ss and ff the first edge of the transistor
-  // loop at N = 15 (2.29 and 1.65 ns after the restart, t_div included)
+  // loop at N = 15 (2.29 and 1.65 ns after the restart, t_div included); the warm code right,
+  // and k = +-3, +-10 LSB off at N = 15, +-10, +-20 at N = 8
   task automatic warm_nokp_tests();
+    int ofs15[5] = '{0, -3, 3, -10, 10};
+    int ofs8[5]  = '{0, -10, 10, -20, 20};
     for (int c = 0; c < 3; c++)
-      for (int ni = 0; ni < 2; ni++) begin
-        warm_nokp(c, ni ? 8 : 15, lat(c, 0));
-        warm_nokp(c, ni ? 8 : 15, lat(c, 2));
-        if (c == 1) warm_nokp(c, ni ? 8 : 15, 2290.0 - 445.0);
-        if (c == 2) warm_nokp(c, ni ? 8 : 15, 1650.0 - 232.0);
-      end
+      for (int ni = 0; ni < 2; ni++)
+        for (int j = 0; j < 5; j++) begin
+          int nn, k;
+          nn = ni ? 8 : 15;
+          k  = ni ? ofs8[j] : ofs15[j];
+          warm_nokp(c, nn, lat(c, 0), k);
+          warm_nokp(c, nn, lat(c, 2), k);
+          if (c == 1) warm_nokp(c, nn, 2290.0 - 445.0, k);
+          if (c == 2) warm_nokp(c, nn, 1650.0 - 232.0, k);
+        end
   endtask
 
   // ------------------------------------------------------------------ test: CAL under drift (K3)
