@@ -33,12 +33,12 @@ module wardco_ctrl (
 );
   // ---------------------------------------------------------------- registers
   logic [3:0] n_cfg;  logic n_wr, n_err, clr_lol;
-  logic [7:0] kp_acq, g_tgt, bias_cyc, frc_fine, warm_fine, warm_kp, dcc_wait, spacing, band_fine;
+  logic [7:0] g_tgt, bias_cyc, frc_fine, warm_fine, warm_kp, dcc_wait, spacing, band_fine;
   logic [2:0] settle; logic [1:0] wshift; logic [3:0] frc_band, warm_band, exit_wait;
   logic       frc_band_en, frc_fine_en, warm_en, dcc_ovr; logic [4:0] dcc_x;
   wardco_regs u_regs (
     .ref_clk, .rst_n, .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
-    .n_cfg, .n_wr, .n_err, .clr_lol, .kp_acq, .g_tgt, .settle, .wshift, .bias_cyc,
+    .n_cfg, .n_wr, .n_err, .clr_lol, .g_tgt, .settle, .wshift, .bias_cyc,
     .frc_band_en, .frc_fine_en, .frc_band, .frc_fine, .warm_en, .warm_band, .warm_fine,
     .warm_kp, .dcc_ovr, .dcc_x, .dcc_wait, .spacing, .exit_wait, .band_fine);
 
@@ -65,10 +65,11 @@ module wardco_ctrl (
   logic [3:0]  s_band; logic [7:0] s_fine; logic s_div_en, s_busy, s_done, rc_done;
   logic signed [11:0] rc_dc; logic [7:0] dc64; logic [8:0] spacing_meas; logic spacing_ok;
   logic [15:0] inv_dc; logic [9:0] kp_pre;
-  logic        s_start, s_recount, s_abort, s_rd; logic [11:0] s_rd_count, s_rd_target;
+  logic        s_start, s_start_fine, s_recount, s_abort, s_rd; logic [11:0] s_rd_count, s_rd_target;
   logic [3:0]  band_q; logic [7:0] fine_lf, acc_int; logic dith_lf;
   wardco_search u_search (
     .ref_clk, .rst_n, .start(s_start), .recount(s_recount), .abort(s_abort), .n,
+    .start_fine(s_start_fine), .fine_band(warm_band), .fine_code(warm_fine),
     .wshift, .settle, .band_fine, .cur_band(band_q), .cur_fine(acc_int), .rises, .state,
     .band_s(s_band), .fine_s(s_fine), .div_en(s_div_en), .busy(s_busy), .done(s_done),
     .rc_done, .rc_dc, .dc64, .inv_dc, .kp_pre, .spacing_meas, .spacing_ok, .rd(s_rd), .rd_count(s_rd_count),
@@ -91,13 +92,13 @@ module wardco_ctrl (
   // ---------------------------------------------------------------- sequencer
   logic searching, trim_start, trim_run, cal_valid, cal_ok, cal_fail, after_step; logic [9:0] kp_c;
   wardco_seq u_seq (
-    .ref_clk, .rst_n, .standby(sb_sync[1]), .n_cfg, .n_wr, .clr_lol, .kp_acq, .bias_cyc,
+    .ref_clk, .rst_n, .standby(sb_sync[1]), .n_cfg, .n_wr, .clr_lol, .bias_cyc,
     .exit_wait, .spacing_reg(spacing), .warm_en, .warm_band, .warm_fine, .warm_kp,
     .e, .good, .bad, .e_large, .at_lo, .at_hi, .acc_int, .fine_now(fine_lf), .dith_now(dith_lf),
     .s_busy, .s_done, .s_band, .s_fine, .s_div_en, .rc_done, .rc_dc, .dc64, .spacing_meas,
     .spacing_ok, .inv_dc, .kp_pre, .c_done, .c_ok, .c_est, .c_upset, .c_hold, .c_kp, .c_inv,
     .en, .run, .byp, .div_rst, .div_en, .gate_en, .n_act(n), .band(band_q), .searching,
-    .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .lol_arm, .s_start, .s_recount,
+    .lf_mode, .lf_freeze, .lf_absorb, .lf_probe(s_probe), .lf_kp, .lf_load, .lf_load_fr, .lf_shift, .ld_active, .lol_arm, .s_start, .s_start_fine, .s_recount,
     .s_abort, .c_start, .c_abort, .trim_start, .trim_run, .lock, .lol, .st, .kp_c, .cal_valid,
     .cal_ok, .cal_fail, .after_step);
 

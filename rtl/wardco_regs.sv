@@ -6,7 +6,8 @@
 // sticky status bit n_err (F6); n_wr pulses for each accepted write, and the
 // sequencer decides what it means (before SEARCH has begun it only sets N; after that
 // it closes the gate and re-enters SEARCH). Address 14 is the status: writing 1s there
-// clears the sticky bits lol (bit 0) and n_err (bit 1).
+// clears the sticky bits lol (bit 0) and n_err (bit 1). Address 1 is not used: a write there
+// changes nothing.
 module wardco_regs (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -17,7 +18,6 @@ module wardco_regs (
   output logic       n_wr,         // pulse: accepted write of N
   output logic       n_err,        // sticky: a refused N
   output logic       clr_lol,      // pulse
-  output logic [7:0] kp_acq,       // 1: ACQUIRE Kp at N = 16, Q.8 (scaled by N/16)
   output logic [7:0] g_tgt,        // 2: CAL's target loop gain, Q.8
   output logic [2:0] settle,       // 3[2:0]: settle cycles before a count window
   output logic [1:0] wshift,       // 3[5:4]: count windows x 2^wshift
@@ -26,7 +26,7 @@ module wardco_regs (
   output logic       frc_fine_en,  // 5[6]
   output logic [3:0] frc_band,     // 5[3:0]
   output logic [7:0] frc_fine,     // 6
-  output logic       warm_en,      // 7[7]: warm start (skip SEARCH, and CAL when 9 is set)
+  output logic       warm_en,      // 7[7]: warm start (no band search; no search and no CAL when 9 is set)
   output logic [3:0] warm_band,    // 7[3:0]
   output logic [7:0] warm_fine,    // 8
   output logic [7:0] warm_kp,      // 9: calibrated Kp for warm start, Q.8 (0: CAL first)
@@ -40,7 +40,7 @@ module wardco_regs (
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       n_cfg <= 4'd15; n_wr <= 1'b0; n_err <= 1'b0; clr_lol <= 1'b0;
-      kp_acq <= 8'd66; g_tgt <= 8'd40; settle <= 3'd2; wshift <= 2'd0;
+      g_tgt <= 8'd40; settle <= 3'd2; wshift <= 2'd0;
       bias_cyc <= 8'd8; frc_band_en <= 1'b0; frc_fine_en <= 1'b0; frc_band <= '0; frc_fine <= '0;
       warm_en <= 1'b0; warm_band <= '0; warm_fine <= 8'd128; warm_kp <= '0;
       dcc_ovr <= 1'b0; dcc_x <= 5'd16; dcc_wait <= 8'd16; spacing <= 8'd190;
@@ -51,7 +51,6 @@ module wardco_regs (
       if (we) case (addr)
         4'd0: if (wdata >= 8'd8 && wdata <= 8'd15) begin n_cfg <= wdata[3:0]; n_wr <= 1'b1; end
               else n_err <= 1'b1;
-        4'd1:  kp_acq <= wdata;
         4'd2:  g_tgt  <= wdata;
         4'd3:  begin settle <= (wdata[2:0] == 3'd0) ? 3'd1 : wdata[2:0]; wshift <= (wdata[5:4] == 2'd3) ? 2'd2 : wdata[5:4]; end
         4'd4:  bias_cyc <= wdata;

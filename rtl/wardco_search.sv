@@ -22,6 +22,11 @@
 //         (+-1 count is +-f_ref/32, 5 LSB at 250 kHz/LSB); the aligned restart then puts
 //         the phase inside the TDC's range, and ACQUIRE takes the rest (F3). (A last window
 //         of W = 64 halved that error but cost 0.8 us more than ACQUIRE saved, in the bench.)
+//   Fine alone (a warm start without a Kp): the fine trials at the warm band, the first at
+//         the warm code f1 and the second 64 LSB from it, towards the target where the
+//         range allows; the count nearer the target gives fine_e. The slope and the preset
+//         are then measured as after a whole search. (The search's own fine trials are this
+//         with f1 = 128.)
 //   If the result lies within 16 LSB of a rail (the band search's count error put the
 //   target at the band's edge) the fine search runs once more in the next band; the two
 //   results give the band spacing by count (+-10 LSB: a first value only, see wardco_seq).
@@ -34,6 +39,9 @@ module wardco_search (
   input  logic        rst_n,
   input  logic        start,        // pulse: full search
   input  logic        recount,      // pulse: one window at the present codes
+  input  logic        start_fine,   // pulse: the fine trials alone, at fine_band from fine_code
+  input  logic [3:0]  fine_band,
+  input  logic [7:0]  fine_code,
   input  logic        abort,
   input  logic [3:0]  n,
   input  logic [1:0]  wshift,
@@ -70,7 +78,8 @@ module wardco_search (
   logic        rerun;               // the fine search runs a second time
   logic [7:0]  fine_first;          // result in the first band (for the spacing)
   logic [3:0]  band_first;
-  logic signed [14:0] c1;           // count at fine 128 (W = 16)
+  logic signed [14:0] c1;           // count at f1 (W = 16)
+  logic [7:0]  f1;                  // code of the first fine trial: 128, or the warm code
   logic [7:0]  fe;                  // fine_e, the code of the last trial
 
   // window length of the present trial, 2^w_log
@@ -91,8 +100,10 @@ module wardco_search (
   assign dr  = rises - r0;
   assign cnt = 15'(n) * 15'(dr) + 15'(state) - 15'(s0);
   assign tgt = 15'(n) << w_log;
-  logic keep;
+  logic keep, up64;
   assign keep = cnt <= tgt;          // not above the target: this bit stays
+  // trial 2 lies 64 LSB from f1, towards the target unless that leaves 0..255
+  assign up64 = (f1 > 8'd191) ? 1'b0 : (f1 < 8'd64) ? 1'b1 : keep;
 
   // One divider, shared: by dC64 for fine_e after trial 2 (the nearer count's error x 64)
   // and for the final code after trial 3 (the error x 32, as W = 32). Errors beyond +-127
@@ -114,7 +125,7 @@ module wardco_search (
   always_comb begin
     dcu  = (kind == K_FINE && idx == 3'd1) ? ((cnt > c1) ? cnt - c1 : c1 - cnt) : 15'(dc64);
     den  = (dcu < 15'sd1) ? 6'd1 : (dcu > 15'sd63) ? 6'd63 : 6'(dcu);
-    e1   = clip127(tgt - c1);                           // counts to go from fine 128
+    e1   = clip127(tgt - c1);                           // counts to go from f1
     e2   = clip127(tgt - cnt);                          // from the present code
     use2 = ((e2 < 0) ? -e2 : e2) < ((e1 < 0) ? -e1 : e1);
     en   = use2 ? e2 : e1;
@@ -133,7 +144,7 @@ module wardco_search (
     end
     quo  = num[15] ? -16'(q_mag) : 16'(q_mag);
     // fine_e after trial 2
-    dn   = (use2 ? $signed({7'd0, fine_s}) : 15'sd128) + 15'(quo);
+    dn   = $signed({7'd0, use2 ? fine_s : f1}) + 15'(quo);
     fe_n = (dn < 0) ? 15'sd0 : (dn > 15'sd255) ? 15'sd255 : dn;
     // final: the last count as a number, +-24 LSB at most
     dcode = 15'(quo);
@@ -164,7 +175,7 @@ module wardco_search (
     .busy(ar_busy), .done(ar_done), .product(ar_p), .quotient(ar_q));
   always_comb begin
     ar_start = 1'b0; ar_div = 1'b1; ar_x = 16'd16384;
-    if (!abort && !start && !recount && ph == READ && kind == K_FINE && idx == 3'd1)
+    if (!abort && !start && !recount && !start_fine && ph == READ && kind == K_FINE && idx == 3'd1)
       ar_start = 1'b1;
     else if (ar_done && !ar_kp) begin
       ar_start = 1'b1; ar_div = 1'b0; ar_x = 16'(n) * 16'(ACQ_K);
@@ -184,7 +195,7 @@ module wardco_search (
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       ph <= IDLE; kind <= K_BAND; idx <= '0; timer <= '0; s0 <= '0; r0 <= '0;
-      band_s <= '0; fine_s <= 8'd128; div_en <= 1'b0; busy <= 1'b0; done <= 1'b0; fe <= 8'd128;
+      band_s <= '0; fine_s <= 8'd128; f1 <= 8'd128; div_en <= 1'b0; busy <= 1'b0; done <= 1'b0; fe <= 8'd128;
       rc_done <= 1'b0; rc_dc <= '0; dc64 <= 8'd6; rerun <= 1'b0; fine_first <= '0;
       band_first <= '0; c1 <= '0; spacing_meas <= '0; spacing_ok <= 1'b0;
       rd <= 1'b0; rd_count <= '0; rd_target <= '0;
@@ -195,6 +206,10 @@ module wardco_search (
       end else if (start) begin
         ph <= SETTLE; busy <= 1'b1; div_en <= 1'b0; timer <= 9'(settle);
         kind <= K_BAND; idx <= 3'd3; band_s <= 4'b1000; fine_s <= band_fine; rerun <= 1'b0;
+      end else if (start_fine) begin
+        ph <= SETTLE; busy <= 1'b1; div_en <= 1'b0; timer <= 9'(settle);
+        kind <= K_FINE; idx <= 3'd2; band_s <= fine_band; fine_s <= fine_code; f1 <= fine_code;
+        rerun <= 1'b0;
       end else if (recount) begin
         ph <= SETTLE; busy <= 1'b1; div_en <= 1'b0; timer <= 9'd1;
         kind <= K_RC; idx <= '0; band_s <= cur_band; fine_s <= cur_fine;
@@ -216,21 +231,21 @@ module wardco_search (
               if (idx != 3'd0) begin
                 band_s <= b | (4'b0001 << (idx - 3'd1)); idx <= idx - 3'd1;
               end else begin
-                band_s <= b; kind <= K_FINE; idx <= 3'd2; fine_s <= 8'd128;
+                band_s <= b; kind <= K_FINE; idx <= 3'd2; fine_s <= 8'd128; f1 <= 8'd128;
               end
             end
             K_FINE: begin
-              if (idx == 3'd2) begin                       // trial 1 at 128
-                c1 <= cnt; fine_s <= keep ? 8'd192 : 8'd64; idx <= 3'd1;
+              if (idx == 3'd2) begin                       // trial 1 at f1
+                c1 <= cnt; fine_s <= up64 ? f1 + 8'd64 : f1 - 8'd64; idx <= 3'd1;
               end else if (idx == 3'd1) begin              // trial 2: slope, fine_e
                 dc64 <= 8'(den);
                 fe <= fe_n[7:0]; fine_s <= fe_n[7:0]; idx <= 3'd0;
               end else if (!rerun && fest < 15'sd16 && band_s != 4'd0) begin
                 rerun <= 1'b1; fine_first <= fest[7:0]; band_first <= band_s;
-                band_s <= band_s - 4'd1; idx <= 3'd2; fine_s <= 8'd128;
+                band_s <= band_s - 4'd1; idx <= 3'd2; fine_s <= 8'd128; f1 <= 8'd128;
               end else if (!rerun && fest > 15'sd239 && band_s != 4'd15) begin
                 rerun <= 1'b1; fine_first <= fest[7:0]; band_first <= band_s;
-                band_s <= band_s + 4'd1; idx <= 3'd2; fine_s <= 8'd128;
+                band_s <= band_s + 4'd1; idx <= 3'd2; fine_s <= 8'd128; f1 <= 8'd128;
               end else begin
                 fine_s <= (fest < 15'sd8) ? 8'd8 : (fest > 15'sd247) ? 8'd247 : fest[7:0];
                 ph <= IDLE; busy <= 1'b0; done <= 1'b1;

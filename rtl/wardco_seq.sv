@@ -13,7 +13,6 @@ module wardco_seq (
   input  logic [3:0]        n_cfg,
   input  logic              n_wr,
   input  logic              clr_lol,
-  input  logic [7:0]        kp_acq,
   input  logic [7:0]        bias_cyc,
   input  logic [3:0]        exit_wait,
   input  logic [7:0]        spacing_reg,
@@ -75,6 +74,7 @@ module wardco_seq (
   output logic              ld_active,
   output logic              lol_arm,        // loss of lock counts |e| >= 8 from here
   output logic              s_start,
+  output logic              s_start_fine,   // the search's fine trials alone (warm start without a Kp)
   output logic              s_recount,
   output logic              s_abort,
   output logic              c_start,
@@ -114,7 +114,7 @@ module wardco_seq (
   // rule wait ALLOW = 2 + ceil((OFS_MAX - 8)/(g_min*E_SAT)) reads.
   // The present ring starts later, and its start latency is a share of the DCO period: the
   // model puts the first edge at N = 8 136 codes late at tt and about 215 at ff. After an exit
-  // or a warm start the allowance therefore holds at HOLD_AT reads while the TDC stays
+  // or a warm start with a Kp the allowance therefore holds at HOLD_AT reads while the TDC stays
   // saturated, so it ends HOLD_AT reads after the first unsaturated read, for at most
   // ext_reads(N) reads at the x2 gear: enough for OFS_EXIT codes at N = 8, scaled by 8/N. A
   // short offset sees the allowance unchanged.
@@ -129,22 +129,13 @@ module wardco_seq (
     ofs = (OFS_EXIT * 8 + n - 1) / n - OFS_MAX;
     return (ofs * 256 + G_MIN_Q8 * E_SAT - 1) / (G_MIN_Q8 * E_SAT);
   endfunction
-  // A warm start without a Kp calibrates first, and acquires on the register's preset, whose
-  // g is 0.074 at the slowest leaves (ss, N = 15). Its extension is sized for the same offset
-  // at G_WARM: 36 reads at N = 15, 79 at N = 8.
-  localparam int G_WARM_Q8 = 18;                                 // 0.07
-  function automatic int warm_reads(input int n);
-    int ofs;
-    ofs = (OFS_EXIT * 8 + n - 1) / n - 8;
-    return (ofs * 256 + G_WARM_Q8 * E_SAT - 1) / (G_WARM_Q8 * E_SAT) + 2 - ALLOW;
-  endfunction
-  function automatic logic [6:0] ext_for(input logic [3:0] n, input logic warm);
-    ext_for = warm ? 7'(warm_reads(15)) : 7'(ext_reads(15));
+  function automatic logic [4:0] ext_for(input logic [3:0] n);
+    ext_for = 5'(ext_reads(15));
     for (int k = 8; k < 15; k++)
-      if (n == 4'(k)) ext_for = warm ? 7'(warm_reads(k)) : 7'(ext_reads(k));
+      if (n == 4'(k)) ext_for = 5'(ext_reads(k));
   endfunction
   logic [3:0] allow;
-  logic [6:0] ext;                      // reads the allowance may still hold
+  logic [4:0] ext;                      // reads the allowance may still hold
   assign lol_arm = allow == 4'd0;
   localparam int LAND_EXTRA = 4;
   logic [2:0] land_t;                  // reads left to land once the allowance is over
@@ -193,10 +184,9 @@ module wardco_seq (
                    e_sum <= 10'sd16 && e_sum >= -10'sd16 && e_win <= 10'sd16 && e_win >= -10'sd16 &&
                    e_diff <= 10'sd16 && e_diff >= -10'sd16;
 
-  // ACQUIRE preset: the search's own once one has run (from its slope inv_dc), the register
-  // before (warm start without a Kp)
-  logic        dc_ok;
-  assign kp_acq_n = !dc_ok ? 10'((14'(kp_acq) * 14'(n_act)) >> 4) : kp_pre;
+  // ACQUIRE preset: the search's, from the slope inv_dc it measured. Every entry into ACQUIRE
+  // without a calibrated gain follows a search (a warm start without a Kp runs its fine trials)
+  assign kp_acq_n = kp_pre;
 
   // CAL's outcome. A failed CAL leaves TRACK on the best estimate it has: its first step's G
   // (Kp for g_tgt, never below g = 0.12 by that G), else the preset itself, whose g is
@@ -282,7 +272,7 @@ module wardco_seq (
   always_comb begin
     nx = s; timer_n = (timer != 0) ? timer - 8'd1 : 8'd0; after_rs_n = after_rs;
     band_n = band;
-    s_start = 1'b0; s_recount = 1'b0; s_abort = 1'b0; c_start = 1'b0; trim_start = 1'b0;
+    s_start = 1'b0; s_start_fine = 1'b0; s_recount = 1'b0; s_abort = 1'b0; c_start = 1'b0; trim_start = 1'b0;
     lf_mode = HOLD; lf_freeze = 1'b0; lf_absorb = 1'b0; lf_probe = '0; lf_load = s_fine; lf_shift = '0;
     lf_load_fr = '0;
     lf_kp = gear_hi ? kp_hi : kp_c;
@@ -291,10 +281,11 @@ module wardco_seq (
       RESET: begin nx = BIAS_WAIT; timer_n = bias_cyc; end
       BIAS_WAIT:
         if (timer == 0) begin
-          if (warm_en) begin
+          if (warm_en && warm_kp != 8'd0) begin
             nx = RESTART; after_rs_n = TRACK; timer_n = 8'd2;
             band_n = warm_band; lf_mode = LOAD; lf_load = warm_fine;
-            if (warm_kp == 8'd0) after_rs_n = ACQUIRE;                  // no Kp: CAL first
+          end else if (warm_en) begin                                   // no Kp: slope, then CAL
+            nx = SEARCH; s_start_fine = 1'b1; band_n = warm_band;
           end else begin
             nx = SEARCH; s_start = 1'b1;
           end
@@ -385,7 +376,7 @@ module wardco_seq (
   // ------------------------------------------------------------------ registers
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      s <= RESET; timer <= '0; after_rs <= ACQUIRE; skip <= '0; allow <= '0; ext <= '0; dc_ok <= 1'b0;
+      s <= RESET; timer <= '0; after_rs <= ACQUIRE; skip <= '0; allow <= '0; ext <= '0;
       land_t <= '0; landed <= 1'b0;
       en <= 1'b0; run <= 1'b0; byp <= 1'b1; div_rst <= 1'b1; gate_en <= 1'b0;
       n_act <= 4'd15; band <= 4'd8; searching <= 1'b0;
@@ -398,7 +389,6 @@ module wardco_seq (
       w_cnt <= '0; w_valid <= 1'b0; f_acc <= '0; f_win <= '0; e_acc <= '0; e_win <= '0; acq_n <= '0;
     end else begin
       s <= nx; timer <= timer_n; after_rs <= after_rs_n; band <= band_n;
-      if (s == SEARCH && s_done) dc_ok <= 1'b1;
       e1 <= e; e2 <= e1;
       hist     <= (lf_mode == RUN) ? ((hist == 2'd2) ? hist : hist + 2'd1) : 2'd0;
       hold_off <= lf_absorb ? 2'd3 : (hold_off != 0) ? hold_off - 2'd1 : 2'd0;
@@ -498,12 +488,12 @@ module wardco_seq (
       if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) skip <= 2'd1;
       if ((s == RESTART || s == EXIT) && nx != s && nx != N_GATE) begin
         allow <= 4'(ALLOW);
-        // an exit and a restart before any search hold the allowance while slewing in; a
-        // search's restart does not, because its preset comes from the measured slope
-        ext   <= (s == EXIT || after_rs == TRACK) ? ext_for(n_act, 1'b0)
-               : !dc_ok                         ? ext_for(n_act, 1'b1) : 7'd0;
+        // an exit and a warm start with a Kp hold the allowance while slewing in, at the x2
+        // calibrated gear; a search's restart does not, because its preset comes from the
+        // measured slope
+        ext   <= (s == EXIT || after_rs == TRACK) ? ext_for(n_act) : 5'd0;
       end else if (ld_active && allow != 0) begin
-        if (allow == 4'(HOLD_AT) && mag >= 7'd16 && ext != 0) ext <= ext - 7'd1;   // slewing in
+        if (allow == 4'(HOLD_AT) && mag >= 7'd16 && ext != 0) ext <= ext - 5'd1;   // slewing in
         else                                                  allow <= allow - 4'd1;
       end
       if (nx == EXIT) begin land_t <= 3'(LAND_EXTRA); landed <= 1'b0; end

@@ -307,10 +307,11 @@ module tb_wardco;
   endfunction
 
   // search length in ref cycles (SEARCH state) and state history
-  int search_cycles = 0, searches = 0;
+  int search_cycles = 0, searches = 0, band_trials = 0;
   bit seen[16];
   always @(posedge ref_clk) if (rst_n) begin
     if (int'(st) == S_SEARCH) search_cycles++;
+    if (dut.u_search.ph == 2'd3 && int'(dut.u_search.kind) == 0) band_trials++;   // a band window read
     seen[st] = 1'b1;
   end
   always @(posedge ref_clk) begin
@@ -319,7 +320,7 @@ module tb_wardco;
   end
   task automatic clear_seen();
     foreach (seen[i]) seen[i] = 1'b0;
-    search_cycles = 0; searches = 0;
+    search_cycles = 0; searches = 0; band_trials = 0;
   endtask
 
   // ------------------------------------------------------------------ test: lock from reset
@@ -919,8 +920,9 @@ module tb_wardco;
   // On the leaves' plants: lock from reset, then a reset and a warm start at that lock's band
   // and fine code, or that code k LSB off, with register 9 at its reset value, 40 locked
   // cycles, standby and exit. The warm code moves with temperature and supply between the lock
-  // and the start: a 2 K step moves the DCO by 10 to 13 fine LSB at ss. Neither the start nor
-  // the exit may recount.
+  // and the start: a 2 K step moves the DCO by 10 to 13 fine LSB at ss. The start measures the
+  // slope with the search's fine trials alone, at the warm band; neither it nor the exit may
+  // recount.
   real warm_lock_max = 0.0, warm_relock_max = 0.0;
   task automatic warm_nokp(input int c, input int nn, input real l_ps, input int k);
     real t_us, t_rel;
@@ -944,9 +946,9 @@ module tb_wardco;
     reg_write(4'd8, 8'(wf + k));
     wait_lock(12.0, t_rst, t_us);
     if (t_us < 0.0 || t_us > warm_lock_max) warm_lock_max = (t_us < 0.0) ? 99.0 : t_us;
-    check(t_us > 0.0 && t_us <= 8.0 && !seen[S_SEARCH] && !seen[S_RECOUNT],
-          $sformatf("warm start: lock in %.2f us (<= 8), no search, no recount (%0d), Kp %0d, g = %.3f",
-                    t_us, seen[S_RECOUNT], dut.kp_c, g_of(dut.kp_c)));
+    check(t_us > 0.0 && t_us <= 8.0 && searches == 1 && band_trials == 0 && !seen[S_RECOUNT],
+          $sformatf("warm start: lock in %.2f us (<= 8), fine trials alone (%0d band trials, %0d searches), no recount (%0d), Kp %0d, g = %.3f",
+                    t_us, band_trials, searches, seen[S_RECOUNT], dut.kp_c, g_of(dut.kp_c)));
     check(fabs(ferr_lsb()) < 1.0, $sformatf("frequency at lock within 1 LSB (%.2f LSB)", ferr_lsb()));
     check(seen[S_CAL] && dut.cal_ok && g_of(dut.kp_c) >= 0.12 && g_of(dut.kp_c) <= 0.20,
           $sformatf("calibrated before the first lock: cal_ok %0d, g = %.3f", dut.cal_ok, g_of(dut.kp_c)));
@@ -1199,7 +1201,7 @@ module tb_wardco;
   end
 
   initial begin
-    #(2000000000);                                  // 2 ms of simulated time at most
+    #(5000000000);                                  // 5 ms of simulated time at most
     $display("MISS  bench timeout");
     $display("failures = %0d", failures + 1);
     $display("checks = %0d", checks + 1);
