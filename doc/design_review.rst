@@ -494,10 +494,16 @@ The faults found in testing after the reviews are covered as follows.
      - Warm start without a Kp: g = 0.034 at ss outlasts the allowance, a right code recounts, no CAL,
        exit relock over 4 us.
      - high
-     - CAL before the first lock; restart allowance held while saturated.
+     - CAL before the first lock, after the fine trials of T3.
      - Logic bench, warm-start case.
    * - T2
      - Documents said the extracted DCO failed only at its top code, and that no block was drawn.
      - low
      - Words corrected: out toggles at no code run on the extraction; remedy withdrawn.
      - signoff/pending dco_extracted, dco_range_high_drawn.
+   * - T3
+     - Warm start without a Kp, code 3 to 20 LSB off: CAL fails; relock 3.8 us (ss); lock after 8 us
+       (N = 8).
+     - high
+     - Fine trials at the warm band before ACQUIRE.
+     - Logic bench, case 39.

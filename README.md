@@ -43,7 +43,7 @@ or not built are in `signoff/pending`, with their reasons.
 | model_code | <= 4 LSB | 0.07 LSB at tt; 3.39 LSB worst (fs) in the two-run form on the held tables before the gate line | same |
 | clean_clock | >= 40 % | 45.1 % at tt, no runt in 983 pulses; not measured in the two-run form (the gate opens only at lock) | same; pending |
 | power | <= 25 mW | 6.69 mW at tt (analog part; standby 3.51 mW) | same |
-| logic_failures, logic_checks | 0, >= 100 | 0 failures, 1474 checks (base seed, logic of d8bff3a, 25 Dec 2026; seeds 1..20: listed misses, doc/logic.md) | `make logic` |
+| logic_failures, logic_checks | 0, >= 100 | 0 failures, 2626 checks (base seed, logic of 08235d9, 25 Dec 2026; seeds 1..20: listed misses, doc/logic.md) | `make logic` |
 | pnr_setup, pnr_hold, pnr_drc | >= 0, >= 0, 0 | not built (flow) | pending |
 
 The figures above are from the DCO of c4e3b81 (branch at m = 4, gate line on 86 pF, ring inverters at

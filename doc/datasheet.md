@@ -55,7 +55,7 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 | relock_time | <= 2 µs | 1.51 µs worst (ff, N = 8); N = 8 1.28..1.51 µs, N = 15 1.26..1.40 µs at every corner (same runs); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
 | bandwidth | 1.4 to 2.8 MHz | 1.65..2.15 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (same runs) | model | same |
 | peaking | <= 3 dB | 2.37 dB worst (sf, N = 11); 2.08..2.37 dB (same runs) | model | same |
-| logic_failures, logic_checks | 0, >= 100 | 0, 1474 (base seed; `bash scripts/logic.sh` on d8bff3a, 25 Dec 2026) | RTL | `make logic` |
+| logic_failures, logic_checks | 0, >= 100 | 0, 2626 (base seed; `bash scripts/logic.sh` on 08235d9, 25 Dec 2026) | RTL | `make logic` |
 | loop_locked | 1 | 1 at all five corners: tt whole deck; ss, ff, sf, fs two-run form (`make loop CORNER=c` by hand on the DCO of c4e3b81, recorded in 4473eb1, 24 Dec 2026; doc/loop_bench.md sections 5 and 6) | transistors; two-run form at four corners | `make loop CORNER=c`, 5 corners |
 | spur | <= -35 dBc | -51.3 dBc worst (ff, two-run form, from the DCO's edges); -58.0 dBc at tt | transistors | same |
 | model_relock | <= 20 % | 1.96 % at tt: 1.364 against 1.338 µs (CI run 8 of 00415db on a clean clone, 24 Dec 2026; held code 73 from the model with the gate line; 3.8 % in a hand run of `make loop CORNER=tt` recorded in 7bbf4e4, and 24.4 % before the gate line); no transistor relock in the two-run form | transistors against the model | same |
@@ -98,7 +98,7 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | divider | first out rise after rst | clk rise N + 1 at every corner and crossing |
 | divider | clk to out, top frequency, power at 600 MHz | 364 ps, 1.9 GHz (1.35 GHz at ss), 88 µW |
 | logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
-| logic | size | 10.3k generic cells (yosys read_slang, doc/logic.md section 11, recorded in 53c25d6, 24 Dec 2026) |
+| logic | size | 10.1k generic cells (yosys read_slang, doc/logic.md section 11, counted on 08235d9, 25 Dec 2026) |
 
 The DCO's tuning curves at tt are in doc/dco_tuning.png (`make bench BLOCK=dco CORNER=tt`, on the bias
 leaf before its temperature compensation), and the model's lock transient at tt, N = 15 in
@@ -163,8 +163,9 @@ The items below stand in `signoff/pending` with their reasons.
   (pnr rows), sweep-long, the four faults and the Icarus reset test.
 - The drawn DCO: out does not toggle on its extraction at any code run, the bottom and middle codes
   included, so every row stays on the schematic (doc/layout.md section 5).
-- A warm start without a Kp whose fine code is stale is not recounted before CAL, and CAL can fail
-  (doc/logic.md section 4; pending warm_stale).
+- The RTL bench at seeds other than CI's: relock after standby misses 2 µs at ff, N = 8 after about
+  1 % of the exits, those after a warm start without a Kp included (doc/logic.md section 13; pending
+  logic_seeds).
 - CAL with the loop closed (K3) is run in transistors at tt only (reset bench); the other corners
   rest on the RTL bench's behavioural plant.
 - The dith kick at ff, band 0; the DCO's code step; the loop's device count (about 760 against 750).

@@ -974,6 +974,24 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
   its exit in 1.24 to 1.61 µs over the base seed and seeds 1..20. A stale warm code is not mended
   (pending warm_stale).
 
+## A warm start without a Kp from a code a few LSB off failed CAL and relock
+- Seen in the RTL bench's case 39 with the warm code k LSB off the lock's (ac0c303, 25 Dec 2026, base
+  seed, 67 failed checks of 1440): CAL failed at every plant; after it, the exits at ss, N = 15
+  relocked in 3.81 to 3.99 µs (from k = +3 and ±10); at N = 8 lock came 8.01 to 12.06 µs after rst_n
+  or not within 12 µs (from k = ±10 and ±20 at tt, ss and ff). The logic before 341d999 had locked the
+  N = 8 starts at ±10 and ±20 through a recount, without CAL.
+- Cause: the start entered ACQUIRE on register 1's fixed N-scaled preset (g 0.074 at ss, N = 15, 0.10
+  at ss, N = 8) with its code uncorrected. From a code a few LSB off, ACQUIRE at that g ran out of its
+  64 reads or CAL failed, TRACK ran on the preset without a ×2 gear, and the exit allowance, sized for
+  g = 0.24, ended with the TDC saturated, so case 1 recounted a right code. Two recount rules in
+  ACQUIRE (when the hold ran out; on 7 reads of |e| >= 8) had made k = ±3 worse and were withdrawn.
+- Fix (08235d9): the start runs the search's fine trials alone at the warm band, the first at the warm
+  code, which measure the slope (so ACQUIRE runs on the search's preset, g 0.14 to 0.28) and the code
+  to about ±5 LSB; RESTART, ACQUIRE, CAL and TRACK follow as after a whole search. Register 1 and the
+  warm allowance extension are gone. Case 39 (80 starts, k up to ±20) passes at the base seed; lock
+  5.09 to 5.89 µs after rst_n, relock 1.26 to 1.54 µs. At other seeds its exits at ff, N = 8 share the
+  reset case's 2 µs misses (pending logic_seeds).
+
 ## Documents narrowed the extracted DCO's failure to the top code
 - Seen in README, doc/datasheet.md, doc/layout.md section 5 and signoff/pending: they said the
   extraction did not yet run at the top code and that no block was drawn, and named a stronger buffer

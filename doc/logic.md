@@ -51,7 +51,7 @@ state number on the d_cosim vector).
 | st | State | en run byp div_rst div_en gate | Leaves when |
 |---|---|---|---|
 | 0 | RESET | 0 0 1 1 0 0 | next cycle |
-| 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles; warm start -> RESTART (-> TRACK with a Kp in register 9, -> ACQUIRE without) |
+| 1 | BIAS_WAIT | 1 0 1 1 0 0 | bias_cyc cycles; warm start with a Kp in register 9 -> RESTART -> TRACK; without a Kp -> SEARCH (the fine trials alone) |
 | 2 | SEARCH | 1 1 1 0 (windows) 0 | search done -> RESTART |
 | 3 | RESTART | 1 0 held 1 1 0 | 2 cycles, then run = 1 and div_rst = 0 on one edge |
 | 4 | ACQUIRE | 1 1 0 0 1 0 | settled frequency -> CAL; 64 reads without it -> TRACK on the best estimate (cal_fail) |
@@ -78,15 +78,15 @@ The registers, their reset values and meanings are listed below.
 | Addr | Bits | Reset | Meaning |
 |---|---|---|---|
 | 0 | [3:0] | 15 | N. A write outside 8..15 is refused and sets n_err (sticky). Before SEARCH it only sets N; after that: gate closed, 1 cycle, N changes, SEARCH |
-| 1 | [7:0] | 66 | ACQUIRE Kp at N = 16, Q.8, used as kp_acq·N/16 only before any search has run (a warm start without a Kp; g = 0.35 at G = 2.7, N = 8) |
+| 1 | | | not used: a write changes nothing |
 | 2 | [7:0] | 40 | g_tgt, CAL's target loop gain, Q.8 (0.156) |
 | 3 | [2:0], [5:4] | 2, 0 | settle cycles before a window; windows × 2^wshift |
 | 4 | [7:0] | 8 | BIAS_WAIT cycles |
 | 5 | [7] [6] [3:0] | 0 | force band, force fine (dith 0), forced band |
 | 6 | [7:0] | 0 | forced fine |
 | 7 | [7] [3:0] | 0 | warm start enable, warm band |
-| 8 | [7:0] | 128 | warm fine |
-| 9 | [7:0] | 0 | warm Kp (Q.8; 0: CAL runs before the first lock) |
+| 8 | [7:0] | 128 | warm fine (without a Kp: the code of the first fine trial) |
+| 9 | [7:0] | 0 | warm Kp (Q.8; 0: the fine trials and CAL run before the first lock) |
 | 10 | [7] [4:0] | 0, 16 | DCC override, override code x (rise = x, fall = 31 - x) |
 | 11 | [7:0] | 16 | ref cycles a duty decision (at least 5 RC of the detector; min 4) |
 | 12 | [7:0] | 190 | band spacing in fine LSB until one is measured |
@@ -103,12 +103,16 @@ The status word is an output of wardco_ctrl (the d_cosim vector has no room for 
 cal_fail is set when TRACK runs on a fallback gain because CAL found no settled frequency, measured G
 outside 0.2..4 or was upset three times; it clears at the next successful CAL.
 
-**Warm start.** With register 7 bit 7 set, BIAS_WAIT loads the band and fine code of registers 7 and 8
-and goes to an aligned restart without SEARCH. With a Kp in register 9 (as CAL set it) the loop enters
-TRACK at ×2 that Kp, and the held codes are guarded as after an exit (case 1, section 9). With register
-9 at 0 it enters ACQUIRE on register 1's preset and runs CAL before its first lock, as after a search.
-The warm code must be that of a lock at the same N. A stale code is not recounted before CAL, and at the
-preset's low g (0.074 at ss, N = 15) ACQUIRE pulls it in slowly, so CAL can fail (pending warm_stale).
+**Warm start.** With register 7 bit 7 set there is no band search. With a Kp in register 9 (as CAL
+set it) BIAS_WAIT loads the band and fine code of registers 7 and 8, goes to an aligned restart and
+enters TRACK at ×2 that Kp; the held codes are guarded as after an exit (case 1, section 9). With
+register 9 at 0 the loop's gain is not known, so BIAS_WAIT starts the search's fine trials alone at
+the warm band, the first at the warm fine code (section 5). They measure the slope, from which the
+ACQUIRE preset is formed, and the code to about ±5 LSB; RESTART, ACQUIRE, CAL and TRACK follow as
+after a whole search, and byp falls at that restart, 2.1 µs after reset. The warm band must hold the
+target (the band of a lock at the same N; within 16 LSB of a rail the fine trials run once more in the
+next band). The fine code only places the first trial, so it may have moved since that lock; section
+13 gives the bench's starts from codes 3 to 20 LSB off.
 
 ## 5. Search
 
@@ -124,6 +128,11 @@ to one cycle; the target is T = N·W. A trial is settle + W + 1 cycles.
 4. Aligned restart.
 
 The search takes 118 ref cycles (2.95 µs) without the rerun, at every N in the bench.
+
+A warm start without a Kp runs steps 2 to 4 alone at the warm band, the first trial at the warm code
+f1 and the second at f1 ± 64, towards the target unless that leaves 0..255; the interpolation starts
+from the count nearer the target, as in step 2. The search's own step 2 is this with f1 = 128. The
+fine trials take 74 ref cycles (1.85 µs) without the rerun, in the bench.
 
 The slope inv_dc = 16384/dC64 and the ACQUIRE preset (section 7) are formed by wardco_arith, a serial
 unit of one bit a cycle, while trial 3 counts. It starts on the read of trial 2 and takes 16 cycles
@@ -164,8 +173,8 @@ late first edge in: there is no restart kick.
 - **ACQUIRE preset.** After a search, Kp = 149·N·inv_dc/2^16 (Q.8). inv_dc gives K_fine/f_out, so
   only τ is assumed, at its fastest corner (12.7 ps): g = 0.28 there, under 0.35 with a 20 % slope
   error, and about 0.14 at τ = 25 ps. A fixed N-scaled preset, held to g = 0.35 at G = 2.7, gave
-  g = 0.04..0.08 at G = 0.3 and ACQUIRE missed CAL's entry. Before any search (a warm start without
-  a Kp) the register is used: g = 0.074 at ss, N = 15 to 0.35 at ff, N = 8 on the bench's plants.
+  g = 0.04..0.08 at G = 0.3 and ACQUIRE missed CAL's entry. A warm start without a Kp measures the
+  slope with the fine trials first, so ACQUIRE without a calibrated gain always runs on this preset.
 - **CAL**: Kp for g_tgt = 0.156 from the measured G (section 8).
 - **TRACK**: ×2 the calibrated Kp, held to g = 0.30 by CAL's own G (at G = 2.7 one Kp LSB is 7 % of
   g), shifted code-continuously to ×1 after 16 reads of |e| <= 2; also ×2 after an exit, a band step,
@@ -244,19 +253,17 @@ a frequency error, and integrating it overshot the phase to -14 codes at G = 0.6
 **Extension.** The present ring's start latency is a share of the DCO period, and the model
 puts the first edge after an exit at N = 8 136 codes late at tt and about 215 at ff (16 saturated
 reads); in the transistor loop a restart's first edge lands 1.65 (ff) to 2.29 ns (ss) late at N = 15.
-After an exit and after a restart before any search (a warm start) the allowance therefore holds at 4
+After an exit and after the restart of a warm start with a Kp the allowance therefore holds at 4
 reads left while the TDC stays saturated, and ends 4 reads after the first unsaturated read. The hold
 lasts at most ext(N) reads, sized for ⌈256·8/N⌉ codes at the lowest g of the gain in use:
 
 | Restart | Gain | ext(N) | N = 8 | N = 15 |
 |---|---|---|---|---|
 | exit, warm start with a Kp | ×2 calibrated, g_min = 0.24 | ⌈(⌈256·8/N⌉ - 96)/(g_min·E_SAT)⌉ | 17 | 5 |
-| warm start without a Kp | register 1's preset, g_warm = 0.07 | ⌈(⌈256·8/N⌉ - 8)/(g_warm·E_SAT)⌉ + 2 - ALLOW | 79 | 36 |
-| after a search | the search's preset | 0 | 0 | 0 |
+| after a search (a warm start without a Kp included) | the search's preset | 0 | 0 | 0 |
 
 An offset within OFS_MAX sees the allowance unchanged, and a right warm code slews in within the hold.
-A stale code that keeps the TDC saturated pays the whole extension before RECOUNT (after an exit) or
-before ACQUIRE integrates it (a warm start without a Kp). After a search the integrator takes what the
+A stale code that keeps the TDC saturated pays the whole extension before RECOUNT. After a search the integrator takes what the
 allowance leaves of the offset, and CAL waits for a settled frequency.
 
 **Standby.** The gate closes, then after one cycle en = run = 0; codes, dith, the sigma-delta residue
@@ -308,18 +315,19 @@ duty_q = 0 (duty below 50 %), so the search ends on the highest code below 50 %,
 
 (yosys 0.69, no liberty), with M = wardco_ctrl for the whole logic. Each module is synthesised on its
 own, so the modules do not add up exactly to the whole. The counts at af6b256, with the shared
-arithmetic, and with the shared arithmetic and the closed-loop CAL together are listed below (the first two
-recorded in 6bb4bdc, the third in 53c25d6, both 24 Dec 2026).
+arithmetic, with the shared arithmetic and the closed-loop CAL together, and with the warm start's fine
+trials (register 1 gone) are listed below (the first two recorded in 6bb4bdc, the third in 53c25d6,
+both 24 Dec 2026; the fourth counted on 08235d9, 25 Dec 2026).
 
-| Module | af6b256 | Shared arithmetic | With closed-loop CAL |
-|---|---:|---:|---:|
-| wardco_ctrl (whole logic) | 12,518 | 11,194 | 10,337 |
-| wardco_seq | 4,647 | 3,305 | 3,540 |
-| wardco_cal | 2,745 | 2,745 | 1,698 |
-| wardco_loop_filter | 2,456 | 2,132 | 2,155 |
-| wardco_search (with wardco_arith) | 2,158 | 2,412 | 2,412 |
-| wardco_arith (alone) | | 377 | 377 |
-| regs, dcc_trim, lock_detect, tdc_decode, divcount | 591 | 591 | 591 |
+| Module | af6b256 | Shared arithmetic | With closed-loop CAL | Warm fine trials |
+|---|---:|---:|---:|---:|
+| wardco_ctrl (whole logic) | 12,518 | 11,194 | 10,337 | 10,124 |
+| wardco_seq | 4,647 | 3,305 | 3,540 | 3,308 |
+| wardco_cal | 2,745 | 2,745 | 1,698 | 1,698 |
+| wardco_loop_filter | 2,456 | 2,132 | 2,155 | 2,155 |
+| wardco_search (with wardco_arith) | 2,158 | 2,412 | 2,412 | 2,468 |
+| wardco_arith (alone) | | 377 | 377 | 377 |
+| regs, dcc_trim, lock_detect, tdc_decode, divcount | 591 | 591 | 591 | 584 |
 
 The changes are these:
 
@@ -397,11 +405,13 @@ CAL runs again and succeeds.
 
 The warm start without a Kp (case 39) runs on the leaves' plants at tt, ss and ff, N = 15 and 8, with
 the start latency at its low and high value, and at ss and ff also with the first edge of the
-transistor loop (2.29 and 1.65 ns after the restart, t_div included). Each locks from reset, is reset
-for 100 ns, and is started warm at that lock's band and integer fine code with register 9 at 0. It
-checks lock within 8 µs with no search and no recount, the frequency within 1 LSB, cal_ok with g in
-0.12..0.20, and after 40 locked cycles a standby and exit with relock within 2 µs and no recount.
-`+warm_ofs=k` writes the warm code k LSB off instead (a stale code, run by hand).
+transistor loop (2.29 and 1.65 ns after the restart, t_div included). Each start locks from reset, is
+reset for 100 ns, and is started warm at that lock's band with register 9 at 0 and the fine code at
+the lock's integer code or k LSB off it: k = 0, ±3 and ±10 at N = 15, and 0, ±10 and ±20 at N = 8
+(a 2 K step in standby moves the DCO by 10 to 13 LSB at ss); 80 starts. It checks lock within 8 µs
+of rst_n with the fine trials alone (no band trial, one search) and no recount, the frequency within
+1 LSB, cal_ok with g in 0.12..0.20, and after 40 locked cycles a standby and exit with relock within
+2 µs and no recount.
 
 CAL under drift runs on the leaves' plants at tt, ss and ff, N = 8 and 15, with the middle fraction
 and start latency. The first DCO's gate-line drift is added to the plant: the frequency stands
@@ -416,13 +426,14 @@ changing only on ref's rise, every window count equal to the DCO cycles counted 
 f·W·T_ref.
 
 Results of `bash scripts/logic.sh` (base seed; about 55 s wall, nearly all of it the Verilator build)
-and of `obj/tb_wardco +seed=k`, k = 1..20 (about 2 s each), both on the logic and bench of d8bff3a
-(25 Dec 2026), are listed below. Every line outside the warm-start case equals the same run's line
-on the logic of 3ec2f5b.
+and of `obj/tb_wardco +seed=k`, k = 1..20 (about 3 s each), both on the logic and bench of 08235d9
+(25 Dec 2026), are listed below. Every line outside case 39 equals the line of the logic of 1bc8863
+run with this bench, at the base seed and at each seed; those lines were the same on the bench of
+d8bff3a, and on that bench every line outside case 39 equalled the logic of 3ec2f5b.
 
 | Figure | Base seed | Seeds 1..20 |
 |---|---|---|
-| failures / checks | 0 / 1474 | 0 in 19 runs; 1 in seed 4 (below) |
+| failures / checks | 0 / 2626 | 0 in 15 runs; 1, 1, 1, 2 and 1 in seeds 4, 9, 10, 11 and 19 (below) |
 | lock from reset, tt, N = 8 / 15, µs | 6.54 / 6.56 | 6.54..6.89 / 6.41..6.61 |
 | lock from reset, ss, N = 8 / 15, µs | 7.04 / 6.84 | 6.81..7.21 / 6.59..7.06 |
 | lock from reset, ff, N = 8 / 15, µs | 6.89 / 6.21 | 6.64..7.56 / 6.21..6.41 |
@@ -430,7 +441,7 @@ on the logic of 3ec2f5b.
 | relock with a 2.9-LSB (0.12 %) stale code, µs | 1.69 | |
 | relock with a 1 % stale code (recount), µs | 2.74 | |
 | relock at N = 8, first edge 2.4 / 4.0 ns late, µs | 1.49 / 1.61 | |
-| CAL g over every corner and plant case | 0.147..0.169 | 0.143..0.171 |
+| CAL g over every corner and plant case (case 39 below) | 0.147..0.169 | 0.143..0.171 |
 | ×2 gear, highest g | 0.320 | 0.326 |
 | CAL's G against the plant's, drift and step cases | -6.8..+3.7 % | -6.8..+6.5 %, cal_ok in 240 of 240 |
 | lock from reset under the gate-line drift, µs | 6.19..7.11 | 6.19..7.86 |
@@ -439,13 +450,24 @@ on the logic of 3ec2f5b.
 | cal_fail cases: lock after TRACK, µs | 0.82 (G = 0.14), 1.12 (ramp) | |
 | CAL again after a loss of lock: lock, µs | 3.15 | |
 | warm start with CAL's Kp / relock after lol, µs | 1.41 / 1.77 | |
-| warm start without a Kp (case 39): lock, µs | 3.26..4.56 | 3.24..4.66 |
-| warm start without a Kp: relock after its exit, µs | 1.26..1.46 | 1.24..1.61 |
+| warm start without a Kp (case 39): lock after rst_n, µs | 5.09..5.89 (k = 0: 5.09..5.76) | 5.09..7.31 |
+| warm start without a Kp: CAL g | 0.148..0.165, cal_ok in 80 of 80 | 0.137..0.175, cal_ok in 1600 of 1600 |
+| warm start without a Kp: relock after its exit, µs | 1.26..1.54 | 1.24..2.29 |
 
 Seed 4 misses one check, a relock after standby of 2.04 µs at ff, N = 8, L 370 ps; the logic
-before the closed-loop CAL missed the same exit at other seeds (recorded in a902cc0, 23 Dec 2026). It is listed in
-`signoff/pending` (logic_seeds). The open-loop CAL's misses at these seeds (a g of 0.126 to 0.130 with
-cal_ok 0 at ff seven times, and a g of 0.145 in one sweep plant) do not recur. CI runs the base seed.
+before the closed-loop CAL missed the same exit at other seeds (recorded in a902cc0, 23 Dec 2026).
+Case 39 misses five checks in seeds 9, 10, 11 and 19, all at ff, N = 8: the relock after the exit
+takes 2.01..2.29 µs (seed 9, k = -10, L 930 ps; seed 10, k = 0, L 1418 ps; seed 11, k = 0, L 1418 ps
+and k = -20, L 930 ps), and in seed 19 the lock from reset before a start (L 1418 ps) ends with
+cal_ok 0. These exits are the reset case's: one read of |e| = 3 late in the 32-read count restarts it
+(below). Over seeds 1..500 of case 39 (`obj/tb_wardco +case=39 +seed=k` on 08235d9, 40,000 starts)
+no warm lock took over 8 µs (at most 7.54 µs); relock missed 2 µs after 67 exits, 61 of them at ff,
+N = 8 (over every k and latency) and 6 at ss, N = 15, L 1845 ps, k = +10, each after a CAL that
+failed and through a recount; and the lock from reset before a start ended with cal_ok 0 twice. After a start at the lock's
+own code the exits missed 18 of 8,000, all at ff, N = 8, where the logic of 1bc8863 missed 15 of
+8,000 (6 at ff, N = 8 and 9 at ss, N = 15). They are listed in `signoff/pending` (logic_seeds). The
+open-loop CAL's misses at these seeds (a g of 0.126 to 0.130 with cal_ok 0 at ff seven times, and a g
+of 0.145 in one sweep plant) do not recur. CI runs the base seed.
 
 The lock times printed as lock_us_n8_C and lock_us_n15_C are the worst of the three fractions at
 corner C, relock_us_C the worst exit, and lock_us_warm and relock_us_warm the worst of case 39. From
