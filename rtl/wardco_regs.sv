@@ -29,7 +29,7 @@ module wardco_regs (
   output logic       warm_en,      // 7[7]: warm start (no band search; no search and no CAL when 9 is set)
   output logic [3:0] warm_band,    // 7[3:0]
   output logic [7:0] warm_fine,    // 8
-  output logic [7:0] warm_kp,      // 9: calibrated Kp for warm start, Q.8 (0: CAL first)
+  output logic [7:0] warm_kp,      // 9: calibrated Kp for warm start, Q.8 (0: fine trials and CAL first)
   output logic       dcc_ovr,      // 10[7]
   output logic [4:0] dcc_x,        // 10[4:0]
   output logic [7:0] dcc_wait,     // 11: ref cycles a duty decision (>= 5 RC)
