@@ -31,8 +31,8 @@ or not built are in `signoff/pending`, with their reasons.
 | range_high | >= 600 MHz | 663.8 MHz worst (ss, -40 C); schematic | same |
 | band_overlap | >= 20 % | 27.8 % worst (fs, 125 C); schematic | same |
 | fine_monotonic, fine_step | >= 0, <= 2 | 0.897 and 1.078 at tt, 0.698 and 1.058 at ss, no mismatch (schematic; bench of 389f785 by hand, 24 Dec 2026); the bench does not finish at ff and sf, so it is not yet in the sign-off | `python3 scripts/bench.py fine --corner c`; pending |
-| lock_time | <= 8 us | 7.01 µs worst (ff, N = 8); 6.16..7.01 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `python3 scripts/model.py --corner c` (make model) by hand on 341d999, 25 Dec 2026) | `make model CORNER=c`, 5 corners, model |
-| relock_time | <= 2 us | 1.51 µs worst (ff, N = 8); N = 8 1.28..1.51 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs of `python3 scripts/model.py --corner c` (make model) by hand on 341d999, 25 Dec 2026) | `make model CORNER=c`, 5 corners, model |
+| lock_time | <= 8 us | 7.01 µs worst (ff, N = 8); 6.16..7.01 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `python3 scripts/model.py --corner c` (make model) by hand on 08235d9, 25 Dec 2026) | `make model CORNER=c`, 5 corners, model |
+| relock_time | <= 2 us | 1.51 µs worst (ff, N = 8); N = 8 1.28..1.51 µs, N = 15 1.26..1.40 µs at every corner (model with the gate line and the closed-loop CAL, runs of `python3 scripts/model.py --corner c` (make model) by hand on 08235d9, 25 Dec 2026) | `make model CORNER=c`, 5 corners, model |
 | bandwidth | 1.4..2.8 MHz | 1.65..2.15 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (same runs) | same |
 | peaking | <= 3 dB | 2.37 dB worst (sf, N = 11); 2.08..2.37 dB (same runs) | same |
 | jitter | <= 15 ps | 14.33 ps worst (ff), 11.63..14.33 ps over 5 corners: the rss of random (11.1..13.2) and the dither (3.4..5.8); stretch 13 ps missed at tt, ff, sf, fs (estimate from simulated sensitivities and device noise, conversion checked by injected currents at tt; noise bench of a269c75 and 201a1d0 on the DCO of 47f770f, 24 Dec 2026) | `make noise CORNER=c`, 5 corners, schematic |

@@ -51,7 +51,7 @@ while the TDC stays saturated), named in each row; the others from the clean-clo
 | range_low | <= 320 MHz | 156.1 MHz (sf, 27 °C) | schematic | `make bench BLOCK=dco CORNER=c`, 5 corners × -40, 27, 125 °C |
 | range_high | >= 600 MHz | 663.8 MHz (ss, -40 °C) | schematic | same |
 | band_overlap | >= 20 % | 27.8 % (fs, 125 °C) | schematic | same |
-| lock_time | <= 8 µs | 7.01 µs worst (ff, N = 8); 6.16..7.01 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `python3 scripts/model.py --corner c` (make model) by hand on 341d999, 25 Dec 2026, DCO of c4e3b81) | model | `make model CORNER=c`, 5 corners |
+| lock_time | <= 8 µs | 7.01 µs worst (ff, N = 8); 6.16..7.01 µs over 5 corners, N = 8 and 15 at three fractional codes and N = 9..14 (model with the gate line and the closed-loop CAL, runs of `python3 scripts/model.py --corner c` (make model) by hand on 08235d9, 25 Dec 2026, DCO of c4e3b81) | model | `make model CORNER=c`, 5 corners |
 | relock_time | <= 2 µs | 1.51 µs worst (ff, N = 8); N = 8 1.28..1.51 µs, N = 15 1.26..1.40 µs at every corner (same runs); missed at N = 8 (2.29..2.55 µs) before the exit allowance held while the TDC stays saturated | model | same |
 | bandwidth | 1.4 to 2.8 MHz | 1.65..2.15 MHz over 5 corners, N = 8..15, from the Kp that CAL set in each run (same runs) | model | same |
 | peaking | <= 3 dB | 2.37 dB worst (sf, N = 11); 2.08..2.37 dB (same runs) | model | same |
@@ -70,7 +70,7 @@ The rows fine_monotonic, fine_step, duty and the flow's rows are not built (sect
 met by the DCO of 47f770f at every corner; the starvers (5.5 to 7.7 ps) and the gate driver (4.9 to
 6.9 ps) lead, and the reference side (TDC 1.3 to 2.5 ps, receiver 0.14 to 0.28 ps, divider bound 0.14 ps)
 is within its budget. The stretch row lock_time_stretch
-(5 µs) is missed: lock from reset takes 6.16 to 7.01 µs in the model (the runs of 341d999), of which the
+(5 µs) is missed: lock from reset takes 6.16 to 7.01 µs in the model (the runs of 08235d9), of which the
 search is 2.95 µs.
 
 ## 5. Figures by block
@@ -123,7 +123,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | model at N = 8 on measured leaves (--leaves-from, by hand) | 1.9 to 2.1 (`python3 scripts/model.py --corner C --n 8 --leaves-from DIR`, recorded in a902cc0, 23 Dec 2026) | 0 |
 | model with the gate line, by hand (--leaves-from) | model_dco bench 6.3 to 7.3, dith bench 13.0 (tt), loop runs 7.5 to 8.2 a corner (`python3 scripts/model.py --corner C --leaves-from DIR` and its leaf benches, recorded in 2bc7e3b, 24 Dec 2026) | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
-| model | 30.5 to 34.9 (model_dco 5.1 to 6.4, tdc 2.9 to 6.0, divider 4.8 to 5.5, dith 10.3 to 11.7, the 12 loop runs 6.7 to 6.9; `python3 scripts/model.py --corner c` by hand on 341d999, five corners side by side on 8 cores, 25 Dec 2026) | 5 |
+| model | 33.6 to 37.9 (model_dco 5.1 to 6.3, tdc 3.3 to 7.3, divider 5.8 to 6.6, dith 10.6 to 12.4, the 12 loop runs 6.6 to 7.2; `python3 scripts/model.py --corner c` by hand on 08235d9, five corners side by side on 8 cores, 25 Dec 2026) | 5 |
 | dco | 5.8 to 8.3 at reltol 1e-4 (`make bench BLOCK=dco CORNER=c` at three temperatures, recorded in 47f770f and 714c604, 23 Dec 2026, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
 | logic | 0.9 (Verilator build and run) | 1 |
 | tdc | 3.5 to 3.8 | 0 (leaf bench) |

@@ -109,19 +109,21 @@ bandwidth is the run's value nearest a limit, and the printed peaking is the lar
 
 ## 4. Results
 
-The present logic (the closed-loop CAL, and the warm start of 341d999, which no run of the model
+The present logic (the closed-loop CAL, and the warm start of 08235d9, which no run of the model
 uses) was run on the DCO of c4e3b81 with `python3 scripts/model.py --corner C --folder DIR` by hand on
-341d999 at the five corners side by side (25 December 2026), each measuring its leaves. The results
+08235d9 at the five corners side by side (25 December 2026), each measuring its leaves and building
+the d_cosim object. Every lock, relock, g, bandwidth and peaking figure equals that of the same runs
+on 341d999; the CPU-minutes are this run's. The results
 are listed below (lock and relock in µs over the three fractions at N = 8 and 15 and N = 9..14 once,
 relock over every exit phase; g, bandwidth and peaking over N = 8..15).
 
 | Corner | lock, N = 8 | lock, N = 15 | lock, N = 9..14 | relock, N = 8 | relock, N = 15 | g | bw_mhz | peaking_db | CPU-min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.73..6.89 | 6.37..6.54 | 6.37..6.57 | 1.41..1.48 | 1.35..1.37 | 0.150..0.163 | 1.77..1.95 | 2.17..2.28 | 32.8 |
-| ss | 6.88..6.91 | 6.36..6.71 | 6.57..6.85 | 1.28..1.39 | 1.30..1.35 | 0.145..0.165 | 1.71..1.97 | 2.16..2.32 | 30.5 |
-| ff | 6.35..7.01 | 6.37..6.48 | 6.27..6.39 | 1.43..1.51 | 1.36..1.40 | 0.147..0.162 | 1.73..1.93 | 2.18..2.31 | 33.5 |
-| sf | 6.61..6.73 | 6.16..6.45 | 6.37..6.84 | 1.38..1.49 | 1.26..1.40 | 0.141..0.177 | 1.65..2.15 | 2.08..2.37 | 34.9 |
-| fs | 6.73..6.89 | 6.40..6.56 | 6.34..6.74 | 1.45..1.48 | 1.33..1.36 | 0.149..0.160 | 1.76..1.91 | 2.20..2.29 | 31.9 |
+| tt | 6.73..6.89 | 6.37..6.54 | 6.37..6.57 | 1.41..1.48 | 1.35..1.37 | 0.150..0.163 | 1.77..1.95 | 2.17..2.28 | 34.9 |
+| ss | 6.88..6.91 | 6.36..6.71 | 6.57..6.85 | 1.28..1.39 | 1.30..1.35 | 0.145..0.165 | 1.71..1.97 | 2.16..2.32 | 33.6 |
+| ff | 6.35..7.01 | 6.37..6.48 | 6.27..6.39 | 1.43..1.51 | 1.36..1.40 | 0.147..0.162 | 1.73..1.93 | 2.18..2.31 | 35.3 |
+| sf | 6.61..6.73 | 6.16..6.45 | 6.37..6.84 | 1.38..1.49 | 1.26..1.40 | 0.141..0.177 | 1.65..2.15 | 2.08..2.37 | 37.9 |
+| fs | 6.73..6.89 | 6.40..6.56 | 6.34..6.74 | 1.45..1.48 | 1.33..1.36 | 0.149..0.160 | 1.76..1.91 | 2.20..2.29 | 34.6 |
 
 Every figure meets its row. The detailed tables that follow are from the earlier runs on the logic of
 af6b256, before the closed-loop CAL, and were not regenerated.
