@@ -1,10 +1,12 @@
 * ============================================================================
 * dco.sp  DCO range, design-target codes and fine step on the bias leaf
 * ============================================================================
-* Cost: ~140 PSP devices x ~45,000 points (20 ps; each run stops ~7 periods after its third edge)
-* x 45 us = ~4.7 CPU-min; measured 1.8-2.9.
+* Cost: ~140 PSP devices x ~53,000 points (20 ps; each run stops ~7 periods after its third edge)
+* x 45 us = ~5.6 CPU-min; measured in doc/datasheet.md.
+* scripts/bench.py runs section 1 as four concurrent parts, then sections 2 and 3 once (part.spice).
 .include header.spice
 .include cells.spice
+.include part.spice
 
 * ----------------------------------------------------------------------------
 * supply, bias leaf and loads
@@ -65,16 +67,17 @@ xdco vdco 0 ib en run byp band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 
 * run left ngf at 0.05 V in place of 0.50 V (band 3 and 4 at ss, -40 C)
 optran 1 1 1 1u 1m 0
 let vh = @vdd[dc]/2
-* ---- 1: fine 0 and 255 of every band, then the design-target codes (15, 207) and (0, 48)
+* ---- 1: fine 0 and 255 of every band, then the design-target codes (15, 207) and (0, 48); this part
+* runs the codes first to last - 1
 compose bandv values 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15 15 0
 compose finev values 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 207 48
-* after the first (70 ns), each run stops 7.5 periods past 3 ns at 3/4 of an earlier code's frequency
-* (fine 0 of band 0 for (0, 48)); too short a run fails its measure and the bench
+* each run stops 7.5 periods past 3 ns at 3/4 of an earlier code's frequency (fine 0 of band 0 for
+* (0, 48)), or at 70 ns where this part has not run that code; too short a run fails its measure
 compose prior values 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 0
 let ncode = length(bandv)
-let fv = vector(ncode)
-let i = 0
-while i < ncode
+let fv = vector(ncode)*0
+let i = first
+while i < last
   destroy all
   setplot const
   let bnd = bandv[i]
@@ -97,7 +100,7 @@ while i < ncode
     let k = k + 1
   end
   let tstop = 70n
-  if i > 0
+  if fv[prior[i]] > 0
     let tstop = 3n + 7.5/(0.75*fv[prior[i]]*1e6)
   end
   reset
@@ -121,35 +124,16 @@ while i < ncode
   let i = i + 1
 end
 
-* ---- 2: the band holding 600 MHz (600 nearest its middle) and the fine code c600 there
+* ---- 2: at the band holding 600 MHz (600 nearest its middle) and the fine code c600 there, both
+* chosen by scripts/pre_dco.py from section 1's frequencies
+if tail > 0
 destroy all
 setplot const
-let b600 = -1
-let best = 1e9
-let b = 0
-while b < 16
-  let flo = fv[2*b]
-  let fhi = fv[2*b+1]
-  if flo <= 600
-    if fhi >= 600
-      let dist = abs(600 - (flo + fhi)/2)
-      if dist < best
-        let best = dist
-        let b600 = b
-      end
-    end
-  end
-  let b = b + 1
-end
-* no band reaches 600 MHz: the top band stands in, so the range figures still print and fail their limit
-if b600 < 0
-  let b600 = 15
+if nohold > 0
   echo "no_band_holds_600 = 1"
 end
-let flo = fv[2*b600]
-let fhi = fv[2*b600+1]
-let c600 = floor(255*(600 - flo)/(fhi - flo) + 0.5)
-let c600 = min(max(c600, 0), 255)
+let b600 = band600
+let c600 = fine600
 let cm = max(c600 - 32, 0)
 let cp = min(c600 + 32, 255)
 let cl = max(c600 - 16, 0)
@@ -227,5 +211,6 @@ let hpg = db(v(xdco.ngf)/v(xdco.nb))
 meas ac fpole when hpg=-3 fall=1
 let fpk = fpole/1e3
 echo "filter_pole_khz = $&fpk"
+end
 .endc
 .end

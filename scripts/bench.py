@@ -19,6 +19,7 @@ import argparse
 import importlib.util
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -77,7 +78,8 @@ def prepare(block, corner, seed, temp, folder):
     pre = ROOT / "scripts" / f"pre_{block}.py"
     if pre.exists():
         module = load(pre, f"pre_{block}")
-        module.write(folder, corner)
+        if hasattr(module, "write"):
+            module.write(folder, corner)
     if "d_cosim" in (folder / "deck.sp").read_text():
         # The logic runs inside ngspice through d_cosim: build its Verilator library into this folder.
         # It builds in a folder of its own (vlnggen writes a .spiceinit there), linked as ./wardco_cosim.so.
@@ -99,21 +101,21 @@ def run(block, corner, seed=None, temp=None, folder=None):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / block / (corner + (f"_s{seed}" if seed else ""))).resolve()
     prepare(block, corner, seed, temp, folder)
     start = time.time()
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=os.environ.get("PDK", "ihp-sg13g2"))
-    with open(folder / "run.log", "w") as log:  # written as it runs, so a long run can be watched
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    cpu = time.time() - start
-    errors = [line for line in text.split("\n") if ERROR.search(line)]
-    failed = [a or b for a, b in FAILED.findall(text)]
-    if done.returncode or errors or failed:
-        sys.stderr.write(f"bench {block} at {corner}: ngspice failed (exit {done.returncode}); see {folder}/run.log\n")
-        for line in (errors + [f"measure failed: {name}" for name in failed])[:10]:
-            sys.stderr.write(f"  {line.strip()}\n")
-        raise SystemExit(1)
-    values = {}
-    for name, number in VALUE.findall(text):
-        values.setdefault(name.lower(), []).append(float(number))
+    pre = ROOT / "scripts" / f"pre_{block}.py"
+    module = load(pre, f"pre_{block}") if pre.exists() else None
+    text = ""
+    if hasattr(module, "PARTS"):
+        # The deck's first section as parts side by side, then its tail with what the parts measured.
+        parts = [part_folder(folder, k) for k in range(1, len(module.PARTS) + 1)]
+        for sub, (first, last) in zip(parts, module.PARTS):
+            (sub / "part.spice").write_text(module.part(first, last))
+        for sub, done in zip(parts, ngspice(parts, nice=5)):
+            text += checked(block, corner, sub, done)
+        (folder / "part.spice").write_text(module.tail(measured(text)))
+    text += checked(block, corner, folder, ngspice([folder])[0])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = cpu.ru_utime + cpu.ru_stime
+    values = measured(text)
     post = ROOT / "scripts" / f"post_{block}.py"
     if post.exists():
         module = load(post, f"post_{block}")
@@ -126,7 +128,55 @@ def run(block, corner, seed=None, temp=None, folder=None):
         raise SystemExit(1)
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
-    print(f"# bench {block} at {corner}: {cpu / 60:.2f} CPU-min (one ngspice thread), log {folder}/run.log", file=sys.stderr)
+    print(f"# bench {block} at {corner}: {cpu / 60:.2f} CPU-min in {(time.time() - start) / 60:.2f} min "
+          f"(one thread an ngspice run), log {folder}/run.log", file=sys.stderr)
+
+
+def part_folder(folder, k):
+    """FOLDER/partK: the deck and the run folder's files, for one part of a deck run side by side."""
+    sub = folder / f"part{k}"
+    sub.mkdir(exist_ok=True)
+    for name in ("header.spice", "cells.spice", ".spiceinit", "deck.sp", "root"):
+        target = sub / name
+        if target.is_symlink() or target.exists():
+            target.unlink()
+        if (folder / name).exists():
+            target.symlink_to(folder / name)
+    return sub
+
+
+def ngspice(folders, nice=0):
+    """Run deck.sp in each folder at once, one thread each; the exit codes in order.
+
+    Parts run at a lower priority, so that on a full machine they take only what the single runs of other
+    benches leave, and spread over the cores only where those are idle."""
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=os.environ.get("PDK", "ihp-sg13g2"))
+    running = []
+    for folder in folders:
+        with open(folder / "run.log", "w") as log:  # written as it runs, so a long run can be watched
+            running.append(subprocess.Popen(["nice", "-n", str(nice), "stdbuf", "-oL", "ngspice", "-b", "deck.sp"],
+                                            cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT))
+    return [process.wait() for process in running]
+
+
+def checked(block, corner, folder, code):
+    """The run's log; an ngspice error or a failed measure stops the bench."""
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.split("\n") if ERROR.search(line)]
+    failed = [a or b for a, b in FAILED.findall(text)]
+    if code or errors or failed:
+        sys.stderr.write(f"bench {block} at {corner}: ngspice failed (exit {code}); see {folder}/run.log\n")
+        for line in (errors + [f"measure failed: {name}" for name in failed])[:10]:
+            sys.stderr.write(f"  {line.strip()}\n")
+        raise SystemExit(1)
+    return text
+
+
+def measured(text):
+    values = {}
+    for name, number in VALUE.findall(text):
+        values.setdefault(name.lower(), []).append(float(number))
+    return values
 
 
 def main():

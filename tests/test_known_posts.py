@@ -16,11 +16,15 @@ P600 = 1 / 600e6
 EDGE = 20e-12
 
 
-def post(block):
-    spec = importlib.util.spec_from_file_location(f"known_post_{block}", ROOT / "scripts" / f"post_{block}.py")
+def script(name):
+    spec = importlib.util.spec_from_file_location(f"known_{name}", ROOT / "scripts" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def post(block):
+    return script(f"post_{block}")
 
 
 def level(t, pulses):
@@ -264,6 +268,44 @@ def test_dco_refuses_unequal_lists(tmp_path):
     values = dco_values()
     values["code_lat_ps"] = values["code_lat_ps"][:-1]
     refuses(lambda: post("dco").figures(tmp_path, values, "tt"))
+
+
+def tail_params(values):
+    line = script("pre_dco").tail(values)
+    return {key: float(number) for key, number in (word.split("=") for word in line.split()[1:])}
+
+
+def test_dco_parts_cover_every_code_once():
+    parts = script("pre_dco").PARTS
+    covered = [i for first, last in parts for i in range(first, last)]
+    assert covered == list(range(34))
+
+
+def test_dco_tail_takes_the_band_centred_nearest_600():
+    # bands 14 (580..605.5) and 15 (600..625.5) both reach 600; 14's middle lies 7.25 MHz off, 15's 12.75
+    params = tail_params(dco_values())
+    assert params["tail"] == 1 and params["nohold"] == 0 and params["band600"] == 14
+    assert params["fine600"] == 200    # floor(255 * 20 / 25.5 + 0.5)
+    # band 15 lowered 10 MHz: its middle now lies 2.75 MHz off and it is taken
+    values = dco_values()
+    values["code_f_mhz"] = [f - (10.0 if b == 15 else 0.0) for b, f in zip(values["code_band"], values["code_f_mhz"])]
+    params = tail_params(values)
+    assert params["band600"] == 15 and params["fine600"] == 100
+
+
+def test_dco_tail_without_a_band_at_600_takes_band_15():
+    values = dco_values()
+    values["code_f_mhz"] = [f / 2 for f in values["code_f_mhz"]]
+    params = tail_params(values)
+    assert params["nohold"] == 1 and params["band600"] == 15 and params["fine600"] == 255
+
+
+def test_dco_tail_refuses_a_missing_band():
+    values = dco_values()
+    keep = [k for k, (b, c) in enumerate(zip(values["code_band"], values["code_fine"])) if (b, c) != (9, 255)]
+    for key in ("code_band", "code_fine", "code_f_mhz"):
+        values[key] = [values[key][k] for k in keep]
+    refuses(lambda: script("pre_dco").tail(values))
 
 
 # ---------------------------------------------------------------------------------------------- model_dco

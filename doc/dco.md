@@ -179,7 +179,7 @@ benches are listed below.
 
 | Bench | Content |
 |---|---|
-| benches/dco.sp | fine 0 and 255 of every band, (15, 207) and (0, 48); in the band holding 600 MHz, f, iout and power at the 600 MHz code, K_fine from ±16 LSB and a 64-LSB step at 25 ns; the pole of v(ngf)/v(nb) by ac; figures by scripts/post_dco.py |
+| benches/dco.sp | fine 0 and 255 of every band, (15, 207) and (0, 48), in four parts run side by side (scripts/pre_dco.py); in the band holding 600 MHz, f, iout and power at the 600 MHz code, K_fine from ±16 LSB and a 64-LSB step at 25 ns; the pole of v(ngf)/v(nb) by ac; figures by scripts/post_dco.py |
 | benches/dco_powerup.sp | vdd from 0 V in 100 ns, byp = 1 until 3.2 µs, en at 322.5 ns (BIAS_WAIT's first edge after rst_n at 300 ns), band 0 fine 128, ring stopped; `.op` at byp = 0 and 1, the offset ngf - nb, the bypass by a 1 Hz probe on `ngf`; I_ref at the opening of the first band trial's window (597.5 ns) and the first fine trial's (1597.5 ns) and its mean over each window; ngf - nb 0.2 µs after byp's fall; the drift 1, 2 and 5 µs after the fall and its rate (Gear) |
 | benches/dco_stop.sp | band 7 fine 166; run, then en, falls at every phase of one period after the 3rd rise of out, in equal steps of at most 45 ps, one transient a phase, each to 2.5 periods past the fall; narrowest pulse of out over every case in % of the period, the most and fewest edges after the fall, the highest final level (scripts/post_dco_stop.py) |
 | benches/dco_supply_step.sp | locked state at band 0 fine 128, ring stopped; vdd steps up 10 mV in 1 ns at 10 µs; I_ref's peak moves (printed) and its move 0.1, 1, 10, 30 and 59.9 µs after the step (in run.log) |
