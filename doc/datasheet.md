@@ -110,7 +110,9 @@ gave 10.07 µA at tt against 10.00 now; they were not rerun on the final leaf.
 ## 6. CPU-minutes of each bench
 
 Each run uses one ngspice thread. The table gives the CPU-minutes measured in the runs named in
-sections 4 and 5 (wall time of one thread on a loaded machine).
+sections 4 and 5 (wall time of one thread on a loaded machine). The dco bench runs its first section as four
+ngspice runs side by side, each one thread at a lower priority, so they spread over the cores that
+other runs leave idle.
 
 | Bench | CPU-min a run | Runs in `signoff run` |
 |---|---|---|
@@ -124,7 +126,7 @@ sections 4 and 5 (wall time of one thread on a loaded machine).
 | model with the gate line, by hand (--leaves-from) | model_dco bench 6.3 to 7.3, dith bench 13.0 (tt), loop runs 7.5 to 8.2 a corner (`python3 scripts/model.py --corner C --leaves-from DIR` and its leaf benches, recorded in 2bc7e3b, 24 Dec 2026) | 0 |
 | standby step (scripts/standby_step.py, by hand) | about 3 a shifted point | 0 |
 | model | 33.6 to 37.9 (model_dco 5.1 to 6.3, tdc 3.3 to 7.3, divider 5.8 to 6.6, dith 10.6 to 12.4, the 12 loop runs 6.6 to 7.2; `python3 scripts/model.py --corner c` by hand on 08235d9, five corners side by side on 8 cores, 25 Dec 2026) | 5 |
-| dco | 5.8 to 8.3 at reltol 1e-4 (`make bench BLOCK=dco CORNER=c` at three temperatures, recorded in 47f770f and 714c604, 23 Dec 2026, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
+| dco | 3.56 in 1.37 minutes of wall time at tt, 27 °C: section 1 of the deck in four parts side by side, then the 600-MHz runs and the filter's ac (`python3 scripts/bench.py dco --corner tt` by hand on 579b16b, 25 Dec 2026; figures and dco_codes.csv equal to those of the single run on aec861d, which took 4.38 minutes the same day); 5.8 to 8.3 as a single run at reltol 1e-4 (`make bench BLOCK=dco CORNER=c` at three temperatures, recorded in 47f770f and 714c604, 23 Dec 2026, wall time of one thread on a loaded machine) | 15 (5 corners × 3 temperatures) |
 | logic | 0.9 (Verilator build and run) | 1 |
 | tdc | 3.5 to 3.8 | 0 (leaf bench) |
 | divider | 4.9 to 5.2 | 0 |
@@ -143,7 +145,11 @@ rows (14 of 23 met, every other on the pending list) and 1,045 s for the faults 
 verdict SIGNOFF OPEN. In it the loop's whole deck at tt took 76.2 minutes, the reset bench 44.1, the
 short loop decks 20.4 to 22.4, the noise bench 3.1 to 3.3 a corner. The rows' time is set by the loop
 bench's whole deck at tt (90.2 minutes beside seven other runs); the reset bench took 59.5. At 786c235,
-with the earlier DCO and the whole deck at five corners, the run took 4,596 s (77 minutes).
+with the earlier DCO and the whole deck at five corners, the run took 4,596 s (77 minutes). The clean-clone
+run at aec861d (started 13:55 UTC, 25 Dec) took 7,140 s (119 minutes): 4,851 s for the rows, set by the
+loop's whole deck at tt (80.2 minutes), and 2,262 s for the faults, set by band0_weight, whose copy runs
+the dco bench at its 15 points two at a time (37.6 minutes). CI's own run of that commit did not finish
+within 120 minutes. From 579b16b the dco bench runs its first section in four parts side by side.
 
 ## 7. Not met, not built and not characterised
 
@@ -160,7 +166,9 @@ The items below stand in `signoff/pending` with their reasons.
 - The DCO's budgets of Wardco architecture that are not rows: K_fine 168 to 577 kHz against 210 to 300,
   4.8 to 6.0 mW against 1.5 mW, the path's noise share over 11 ps at four corners, byp_error.
 - Fine bench (fine_monotonic, fine_step), dcc bench (duty), the logic's flow
-  (pnr rows), sweep-long, the four faults and the Icarus reset test.
+  (pnr rows) and sweep-long. Of the four faults, three are in the configuration (integrator_sign,
+  cal_probe_sign, band0_weight); the second circuit fault waits for the fine bench, and the layout
+  fault is not built.
 - The drawn DCO: out does not toggle on its extraction at any code run, the bottom and middle codes
   included, so every row stays on the schematic (doc/layout.md section 5).
 - The RTL bench at seeds other than CI's: relock after standby misses 2 µs at ff, N = 8 after about

@@ -1002,3 +1002,14 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
 - Fix: the documents say that out does not toggle on the extraction at any code run, the datasheet
   names the drawn DCO and its area, and the buffer is no longer named as the remedy; the cause stays
   not found.
+
+## CI ran past its 120 minutes
+- Seen in the clean-clone `bash .ci/run` at aec861d (25 Dec 2026): 7,140 s, and CI's own run of that
+  commit stopped at 7,200 s. CI's own run at 1bc8863, with the same benches, had taken 5,681 s.
+- Cause: two long single-thread stages in series. The rows end with the loop's whole deck at tt (80.2
+  minutes), and the faults then end with band0_weight, whose copy of the project runs the dco bench at
+  15 points with two cores (37.6 minutes), while six cores stay idle.
+- Fix (579b16b): the dco bench runs the 34 transients of its first section as four ngspice runs side
+  by side, at a lower priority so that they take only the cores other runs leave idle, and then its
+  600-MHz runs and ac once. At tt, 27 °C it took 1.37 minutes against 4.38, with equal figures. The
+  loop's whole deck at tt still sets the rows' time.
