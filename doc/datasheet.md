@@ -149,7 +149,12 @@ with the earlier DCO and the whole deck at five corners, the run took 4,596 s (7
 run at aec861d (started 13:55 UTC, 25 Dec) took 7,140 s (119 minutes): 4,851 s for the rows, set by the
 loop's whole deck at tt (80.2 minutes), and 2,262 s for the faults, set by band0_weight, whose copy runs
 the dco bench at its 15 points two at a time (37.6 minutes). CI's own run of that commit did not finish
-within 120 minutes. From 579b16b the dco bench runs its first section in four parts side by side.
+within 120 minutes. From 579b16b the dco bench runs its first section in four parts side by side. The
+clean-clone run at bccdcc8 (empty HOME, started 18:32 UTC, 25 Dec) took 5,563 s (93 minutes), verdict
+SIGNOFF OPEN: 4,644 s for the rows (15 of 23 met, every figure equal to the run at aec861d), set by the
+loop's whole deck at tt (76.8 CPU-minutes), and 888 s for the faults (3 of 3 caught). In it the dco
+bench took 3.7 to 6.5 minutes a point beside the other runs and 1.5 to 2.4 minutes in band0_weight's
+copy; the reset bench took 59.7.
 
 ## 7. Not met, not built and not characterised
 

@@ -1012,4 +1012,5 @@ first build and for the cascoded line (dc points, recorded in 96d361b, 23 Dec 20
 - Fix (579b16b): the dco bench runs the 34 transients of its first section as four ngspice runs side
   by side, at a lower priority so that they take only the cores other runs leave idle, and then its
   600-MHz runs and ac once. At tt, 27 °C it took 1.37 minutes against 4.38, with equal figures. The
-  loop's whole deck at tt still sets the rows' time.
+  clean-clone run at bccdcc8 took 5,563 s, its faults 888 s. The loop's whole deck at tt still sets
+  the rows' time.
