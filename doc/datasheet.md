@@ -97,7 +97,7 @@ is `make bench BLOCK=<leaf> CORNER=<c>` (or `python3 scripts/bench.py <leaf> --c
 | tdc | DNL | 0.05 LSB; 0.77 LSB at sf |
 | divider | first out rise after rst | clk rise N + 1 at every corner and crossing |
 | divider | clk to out, top frequency, power at 600 MHz | 364 ps, 1.9 GHz (1.35 GHz at ss), 88 µW |
-| logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.19 / 6.11 µs, ss 6.64 / 6.39, ff 6.76 / 5.84 µs |
+| logic | RTL bench on the leaves' plants, lock N = 8 / 15 | tt 6.54 / 6.56 µs, ss 7.04 / 6.84, ff 6.89 / 6.21 µs (`bash scripts/logic.sh`, base seed, on 08235d9, 25 Dec 2026; doc/logic.md section 13) |
 | logic | size | 10.1k generic cells (yosys read_slang, doc/logic.md section 11, counted on 08235d9, 25 Dec 2026) |
 
 The DCO's tuning curves at tt are in doc/dco_tuning.png (`make bench BLOCK=dco CORNER=tt`, on the bias
