@@ -57,6 +57,7 @@ def load(path, name):
 
 
 def prepare(block, corner, seed, temp, folder):
+    """Lay out the run folder; the block's pre script, loaded, or None."""
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "root"
     if link.is_symlink() or link.exists():
@@ -76,10 +77,9 @@ def prepare(block, corner, seed, temp, folder):
         (folder / ".spiceinit").write_text(spiceinit())
     shutil.copy(ROOT / "benches" / f"{block}.sp", folder / "deck.sp")
     pre = ROOT / "scripts" / f"pre_{block}.py"
-    if pre.exists():
-        module = load(pre, f"pre_{block}")
-        if hasattr(module, "write"):
-            module.write(folder, corner)
+    module = load(pre, f"pre_{block}") if pre.exists() else None
+    if hasattr(module, "write"):
+        module.write(folder, corner)
     if "d_cosim" in (folder / "deck.sp").read_text():
         # The logic runs inside ngspice through d_cosim: build its Verilator library into this folder.
         # It builds in a folder of its own (vlnggen writes a .spiceinit there), linked as ./wardco_cosim.so.
@@ -92,6 +92,7 @@ def prepare(block, corner, seed, temp, folder):
         if library.is_symlink() or library.exists():
             library.unlink()
         library.symlink_to(folder / "cosim" / "wardco_cosim.so")
+    return module
 
 
 def run(block, corner, seed=None, temp=None, folder=None):
@@ -99,10 +100,8 @@ def run(block, corner, seed=None, temp=None, folder=None):
         raise SystemExit(f"unknown BLOCK '{block}'; valid blocks: {' '.join(blocks())}")
     corner_header.header(corner)  # an unknown corner stops here, listing the valid ones
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / block / (corner + (f"_s{seed}" if seed else ""))).resolve()
-    prepare(block, corner, seed, temp, folder)
+    module = prepare(block, corner, seed, temp, folder)
     start = time.time()
-    pre = ROOT / "scripts" / f"pre_{block}.py"
-    module = load(pre, f"pre_{block}") if pre.exists() else None
     text = ""
     if hasattr(module, "PARTS"):
         # The deck's first section as parts side by side, then its tail with what the parts measured.
